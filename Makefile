@@ -1,0 +1,24 @@
+# SRX front end: the OOK demo at typical, and the project's checks
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all demo test unit signoff deps clean
+
+all: demo
+
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+demo: deps
+	$(PYTHON) benches/ook.py $(CORNER)
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/srx.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

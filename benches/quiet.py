@@ -1,0 +1,38 @@
+"""Quiet and loud codes of the start-up search, kicked on the whole front end in CAL mode."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from srx import frontend, measure, ngspice, search  # noqa: E402
+
+
+def main():
+    bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    bank, frequencies = frontend.select_bank(bench)
+    print(f"bank_code = {bank}")
+    print(f"f_bank_ghz = {frequencies[bank] / 1e9:.5f}")
+    try:
+        found, estimate, tanks, early = frontend.find_code(bench, bank)
+    except search.SearchError as error:
+        print(f"search failed: {error}", file=sys.stderr)
+        return 1
+    print(f"critical_code_ac = {estimate}")
+    print(f"found_code = {found.code}")
+    print(f"trials = {len(found.trials)}")
+    for code, amplitude in sorted(found.trials.items()):
+        print(f"amp_code{code}_mv = {amplitude:.6g}")
+    print(f"kick_amp_mv = {early[found.code]:.6g}")
+    print(f"amp_found_mv = {found.amp_found_mv:.6g}")
+    print(f"amp_next_mv = {found.amp_next_mv:.6g}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"quiet bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,26 @@
+* srx_lna: cascode common-source LNA, current into one side of the tank
+.subckt srx_lna RFIN VBL OUTP VDD VSS
+
+* input match
+* With the off-chip Lg, C2 and the gate capacitance transform the 1 kohm bias resistor to 50 ohm
+* (input Q near 4.4). C2 was centred for the worst S11 over the four corners, not for tt alone.
+xc1 RFIN gate cap_cmim w=50u l=50u $ DC block, 3.75 pF, 18 ohm at 2.42 GHz
+xc2 gate VSS cap_cmim w=9.3u l=9.3u $ 130 fF shunt
+
+* gate bias
+xrb gate VBL VSS rppd w=1u l=3.6u b=0 $ 1 kohm, the real part that is matched
+xcb VBL VSS cap_cmim w=36.5u l=36.5u $ 2 pF, keeps the far end of xrb at AC ground
+
+* input device
+* The fingers are 1u x 0.2u like the two-finger VBL diode in srx_bias, so 94 fingers give 47 times
+* its current. L is 0.2u rather than 0.13u because the shorter device's current follows VDS and
+* length mismatch too closely.
+xmin drain gate VSS VSS sg13_lv_nmos w=94u l=0.2u ng=94 as=18.16p ad=17.86p ps=132.32u pd=129.72u $ 450 uA, moderate inversion
+
+* cascode
+xmcas OUTP VDD drain VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide for headroom at ss_cold
+
+* wiring
+xwg gate VSS cparasitic c=10f
+xwd drain VSS cparasitic c=5f
+.ends srx_lna

@@ -1,0 +1,175 @@
+"""The front end on its board: decks for the AC code estimate, kicked runs and the OOK pattern."""
+
+import numpy as np
+
+from . import measure, search
+
+PERIOD = 200e-9
+KICK_AMPS = 2e-6
+KICK_WIDTH = 1e-9
+KICK_AT = 30e-9
+QUIET_MV = 100.0
+LG = "13.5n"
+TANK_NODES = "v(xtop.outp) v(xtop.outn)"
+
+
+def pins(bank, code, cal, vdd):
+    """Static control pins, each through 1 kohm from a level source."""
+    levels = {"cal": cal, **{f"b{bit}": bank >> bit & 1 for bit in range(4)}, **{f"d{bit}": code >> bit & 1 for bit in range(5)}}
+    return "\n".join(f"v{name} {name}s 0 dc {value * vdd:g}\nr{name} {name}s {name} 1k" for name, value in levels.items())
+
+
+def board(rf_source, qclk_start=100e-9):
+    """Supply, reference, RF port and QCLK around srx_top. QCLK is low for the first half of every period."""
+    return f"""vdd vdd 0 {{vdd}}
+iref vdd iref dc 10u
+{rf_source}
+xboard emf rfin srx_board lg={LG}
+vqclk qclks 0 pulse(0 {{vdd}} {qclk_start:g} 100p 100p {PERIOD / 2 - 100e-12:g} {PERIOD:g})
+rqclk qclks qclk 50
+xtop rfin qclk iref cal b3 b2 b1 b0 d4 d3 d2 d1 d0 dout vdd 0 srx_top
+cdout dout 0 10f
+"""
+
+
+def set_code(code, vdd):
+    return "\n".join(f"alter vd{bit} dc = {(code >> bit & 1) * vdd:g}" for bit in range(5))
+
+
+def set_bank(bank, vdd):
+    return "\n".join(f"alter vb{bit} dc = {(bank >> bit & 1) * vdd:g}" for bit in range(4))
+
+
+def ac_deck(settings, vdd, start=1.9e9, stop=2.9e9, points=201):
+    """Small-signal tank impedance in CAL mode at each (bank, code), one wrdata file each."""
+    runs = []
+    for bank, code in settings:
+        runs.append(f"{set_bank(bank, vdd)}\n{set_code(code, vdd)}\nop\nac lin {points} {start:g} {stop:g}\n"
+                    f"let zd = v(xtop.outp) - v(xtop.outn)\nwrdata ac_{bank}_{code}.txt real(zd) imag(zd)\ndestroy all")
+    body = "\n".join(runs)
+    return f"""{pins(0, 0, 1, vdd)}
+{board("vrf emf 0 dc 0")}
+iac xtop.outn xtop.outp dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+{body}
+.endc
+"""
+
+
+def tank(folder, bank, code):
+    """(resonance in Hz, net differential conductance in S, tank capacitance in F) from one AC file."""
+    table = measure.read_table(folder / f"ac_{bank}_{code}.txt", ["re", "im"])
+    f, z = table["x"], table["re"] + 1j * table["im"]
+    f0 = measure.resonance(f, z)
+    y = 1 / z
+    conductance = float(np.interp(f0, f, y.real))
+    slope = np.gradient(y.imag, 2 * np.pi * f)
+    capacitance = float(np.interp(f0, f, slope)) / 2
+    return f0, conductance, capacitance
+
+
+def kick_deck(bank, code, vdd, stop):
+    """A 2 uA, 1 ns differential kick into the tank in CAL mode, 20 ps steps, trapezoidal."""
+    edge = 100e-12
+    kick = f"ikick xtop.outn xtop.outp dc 0 pulse(0 {KICK_AMPS:g} {KICK_AT:g} {edge:g} {edge:g} {KICK_WIDTH - edge:g} 1)"
+    return f"""{pins(bank, code, 1, vdd)}
+{board("vrf emf 0 dc 0")}
+{kick}
+.options method=trap
+.control
+set num_threads=1
+save v(xtop.outp) v(xtop.outn)
+tran 20p {stop:g} 0 20p
+let zd = v(xtop.outp) - v(xtop.outn)
+meas tran kick_max max zd from={KICK_AT + 5e-9:g} to={KICK_AT + 25e-9:g}
+meas tran kick_min min zd from={KICK_AT + 5e-9:g} to={KICK_AT + 25e-9:g}
+meas tran late_max max zd from={KICK_AT + 1e-6:g} to={KICK_AT + 1.05e-6:g}
+meas tran late_min min zd from={KICK_AT + 1e-6:g} to={KICK_AT + 1.05e-6:g}
+.endc
+"""
+
+
+def kicked(bench, bank, code):
+    """Tank amplitude in mV 1 us after the kick, and 5 to 25 ns after it."""
+    text = bench.run(f"kick_{bank}_{code}", kick_deck(bank, code, bench.vdd, KICK_AT + 1.06e-6))
+    found = measure.parse_values(text, ["kick_max", "kick_min", "late_max", "late_min"])
+    return measure.amplitude(found["late_max"], found["late_min"]) * 1e3, measure.amplitude(found["kick_max"], found["kick_min"]) * 1e3
+
+
+def select_bank(bench, code=16, target=2.42e9):
+    """The bank code whose resonance, with the pair at DAC code 16, lies nearest the channel."""
+    settings = [(bank, code) for bank in range(16)]
+    bench.run("ac_bank", ac_deck(settings, bench.vdd))
+    frequencies = {bank: tank(bench.folder, bank, code)[0] for bank, _ in settings}
+    return min(frequencies, key=lambda bank: abs(frequencies[bank] - target)), frequencies
+
+
+def find_code(bench, bank):
+    """The interim search at one bank code. Returns the search result, the AC estimate and each code's tank."""
+    settings = [(bank, code) for code in range(search.TOP + 1)]
+    bench.run(f"ac_codes_{bank}", ac_deck(settings, bench.vdd))
+    tanks = {code: tank(bench.folder, bank, code) for _, code in settings}
+    estimate = search.critical_estimate({code: values[1] for code, values in tanks.items()})
+    early = {}
+
+    def trial(code):
+        late, early[code] = kicked(bench, bank, code)
+        return late
+
+    found = search.search(estimate, trial, QUIET_MV)
+    return found, estimate, tanks, early
+
+
+PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 0]
+READ_DELAY = 10e-9
+OOK_STOP = 1.85e-6
+OOK_DBM = -55.0
+
+
+def envelope(pattern, edge=1e-9):
+    """PWL corners of the OOK envelope: bit k is on from k to k+1 periods, with 1 ns edges."""
+    points, level = [(0.0, 0.0)], 0
+    for index, bit in enumerate(pattern):
+        if bit != level:
+            start = index * PERIOD
+            points += [(start, level), (start + edge, bit)]
+            level = bit
+    points.append((OOK_STOP, level))
+    return points
+
+
+def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN):
+    corners = " ".join(f"{time:.6g} {level}" for time, level in envelope(pattern))
+    amplitude = measure.dbm_to_emf(dbm)
+    source = f"venv env 0 pwl({corners})\nbrf emf 0 v = {amplitude:.6g} * v(env) * sin(6.283185307 * {carrier:.6g} * time)"
+    strobes = [(index + 1) * PERIOD for index in range(len(pattern))]
+    reads = "\n".join(f"meas tran dout{index} find v(dout) at={strobe + READ_DELAY:g}\n"
+                      f"meas tran sep{index} find vsep at={strobe:g}" for index, strobe in enumerate(strobes))
+    return f"""{pins(bank, code, 0, vdd)}
+{board(source)}
+.options method=trap
+.control
+set num_threads=1
+save v(dout) v(xtop.edo) v(xtop.edr) vdd#branch
+tran 1n {OOK_STOP:g} 0 5p
+let vsep = v(xtop.edo) - v(xtop.edr)
+{reads}
+meas tran charge integ vdd#branch from={PERIOD:g} to={strobes[-2] + PERIOD:g}
+linearize v(dout) v(xtop.edo) v(xtop.edr)
+wrdata ook_wave.txt v(dout) v(xtop.edo) v(xtop.edr)
+.endc
+"""
+
+
+def ook(bench, bank, code, carrier, dbm=OOK_DBM, pattern=PATTERN):
+    """Decoded bits, detector samples at the strobes and average power of the pattern run."""
+    text = bench.run("ook", ook_deck(bank, code, bench.vdd, carrier, dbm, pattern))
+    count = len(pattern)
+    names = [f"dout{index}" for index in range(count)] + [f"sep{index}" for index in range(count)] + ["charge"]
+    values = measure.parse_values(text, names)
+    bits = measure.bits_from_levels([values[f"dout{index}"] for index in range(count)], bench.vdd)
+    separations = [values[f"sep{index}"] for index in range(count)]
+    power = -values["charge"] / ((count - 1) * PERIOD) * bench.vdd
+    return bits, separations, power
