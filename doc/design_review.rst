@@ -142,3 +142,43 @@ Each case was checked with the shortest run that shows it. The runs are named in
      - Not built yet. The extracted DAC netlist must carry the wiring resistance of the source rails
        and their branches to every unit, and dnl must run on it.
      - The dnl row on the extracted core, with the layout.
+   * - A4
+     - The specification holds DNL under mismatch at the worst corner, but the dnl row draws its 30
+       samples at tt only. At -40 C the unit's overdrive falls, so the same threshold mismatch costs
+       more there.
+     - could hide a dnl miss
+     - Fixed. The project's own row ``dnl_corners`` draws the same 30 fixed seeds at ss_cold, ss_hot
+       and ff_cold. Each sample sweeps all 32 codes in one ngspice run, about 5 s of CPU.
+     - Rows dnl and dnl_corners. By ``signoff sim`` the worst is 0.163 LSB at tt and 0.192 LSB at
+       ss_cold (schematic).
+
+Found while wiring the blocks
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - P1
+     - The block table gives srx_aqg no port for the ramp voltage that srx_phase must read, and no
+       control input for its reset switch.
+     - blocks the quench timing
+     - The ramp is one net. srx_aqg holds the ramp capacitor, its charging source and the
+       transconductor, and its RAMP port is the capacitor's top plate. The reset switch is the
+       open-drain output on srx_phase's RAMP port, and srx_phase's RAMPV port senses the same net.
+       Port orders are as in the block table.
+     - ``benches/blocks/quench.sp``, and every run of srx_top.
+   * - P2
+     - Just above critical the oscillation settles at a small amplitude. At tt the first loud code
+       settles at 100.3 mV, so loud_next holds by only 0.3 mV, and at a corner where it settles below
+       100 mV the found code itself will run a small steady oscillation.
+     - threatens ook at the corners
+     - Open. The search keeps moving up until a code is loud, so the rows hold as defined. Whether a
+       found code with a small steady oscillation still slices zeros correctly is shown by the ook
+       row at every corner.
+     - The quiet and ook benches at every corner.

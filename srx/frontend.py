@@ -10,7 +10,6 @@ KICK_WIDTH = 1e-9
 KICK_AT = 30e-9
 QUIET_MV = 100.0
 LG = "13.5n"
-TANK_NODES = "v(xtop.outp) v(xtop.outn)"
 
 
 def pins(bank, code, cal, vdd):
@@ -152,6 +151,7 @@ def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN):
 .options method=trap
 .control
 set num_threads=1
+set wr_singlescale
 save v(dout) v(xtop.edo) v(xtop.edr) vdd#branch
 tran 1n {OOK_STOP:g} 0 5p
 let vsep = v(xtop.edo) - v(xtop.edr)

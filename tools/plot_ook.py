@@ -1,0 +1,38 @@
+"""Draws doc/ook_tt.png from the waveforms of an ook bench run: detector, replica and DOUT against the bits."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from srx import frontend, measure  # noqa: E402
+
+
+def main(folder, target):
+    table = measure.read_table(Path(folder) / "ook_wave.txt", ["dout", "edo", "edr"])
+    time = table["x"] * 1e9
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), height_ratios=(2, 1))
+    top.plot(time, table["edo"] * 1e3, label="EDO")
+    top.plot(time, table["edr"] * 1e3, label="EDR")
+    top.set_ylabel("detector (mV)")
+    top.legend(loc="upper left", fontsize=8)
+    bottom.plot(time, table["dout"], color="black")
+    bottom.set_ylabel("DOUT (V)")
+    bottom.set_xlabel("time (ns)")
+    for index, bit in enumerate(frontend.PATTERN):
+        strobe = (index + 1) * frontend.PERIOD * 1e9
+        for axis in (top, bottom):
+            axis.axvline(strobe, color="grey", linewidth=0.5)
+        top.text(strobe - 100, top.get_ylim()[1], str(bit), ha="center", va="bottom", fontsize=9)
+    figure.suptitle(f"OOK at -55 dBm, {Path(folder).name}, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else "doc/ook_tt.png")
