@@ -89,7 +89,7 @@ Plan review
      - ook runs trapezoidal at 5 ps, kicks at 20 ps, and the interim search starts from an AC
        estimate of the critical code, so it needs two or three kicked runs.
      - Each command bench prints ``cpu_s``. The README records every bench's CPU time and the CI wall
-       time.
+       time (56 minutes on eight cores, over the 30-minute aim, listed in ``signoff/pending``).
    * - F11
      - Meeting the -65 dBm stretch leaves 10 dB of excess at -55 dBm, which widens the band with a
        BER below 1e-3 past 15 MHz.
@@ -175,10 +175,10 @@ Found while wiring the blocks
      - ``benches/blocks/quench.sp``, and every run of srx_top.
    * - P2
      - Just above critical the oscillation settles at a small amplitude. At tt the first loud code
-       settles at 100.3 mV, so loud_next holds by only 0.3 mV, and at a corner where it settles below
-       100 mV the found code itself will run a small steady oscillation.
+       settles at 100.3 mV, so loud_next holds by only 0.3 mV, and at ss_cold the found code itself
+       runs a steady 60.8 mV oscillation after the kick.
      - threatens ook at the corners
-     - Open. The search keeps moving up until a code is loud, so the rows hold as defined. Whether a
-       found code with a small steady oscillation still slices zeros correctly is shown by the ook
-       row at every corner.
-     - The quiet and ook benches at every corner.
+     - None needed so far. The search keeps moving up until a code is loud, so the rows hold as
+       defined. In the pattern run the DAC is on for only the last 50 ns of the high phase, and the
+       zeros at ss_cold stay at 0.03 mV on the detector.
+     - The quiet and ook benches at every corner (CI run: 0 bit errors at all four corners).

@@ -20,27 +20,27 @@ Each period starts with a 100 ns quench (QCLK low), in which the DAC, its pedest
 
 ## Results
 
-All figures are simulated on the schematic (transistors with junction areas and estimated wire loads). No figure comes from a model or an extracted layout yet, because neither exists. The run that made each figure is named in the last column; `signoff` runs name their bench and corner, and block benches are named by their deck.
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|---|---|
+| s11 | worst S11 across 2.36 to 2.485 GHz | at most -8 dB | -15.1 | -16.5 | -15.6 | -15.2 | CI, s11 |
+| bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.300 | 2.237 | 2.276 | 2.320 | CI, bank |
+| bank_high | highest bank frequency (GHz) | at least 2.485 | 2.572 | 2.518 | 2.570 | 2.565 | CI, bank |
+| bank_step | largest step between adjacent codes (MHz) | at most 28 | 21.2 | 22.1 | 23.3 | 18.8 | CI, bank |
+| dnl | largest DAC DNL of 30 fixed-seed samples (LSB) | at most 0.5 | 0.163 | | | | CI, dnl |
+| dnl_corners | the same seeds at the other corners (LSB) | at most 0.5 | | 0.192 | 0.130 | 0.192 | CI, dnl |
+| (search) | bank code / found DAC code | | 8 / 10 | 4 / 6 | 7 / 21 | 8 / 5 | CI, quiet |
+| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.0009 | 60.8 | 0.34 | 0.62 | CI, quiet |
+| loud_next | the same, next code (mV) | at least 100 | 100.3 | 118.5 | 121.6 | 106.7 | CI, quiet |
+| (kick) | tank 5 to 25 ns after the kick (mV) | | 0.158 | 0.227 | 0.158 | 0.172 | CI, quiet |
+| ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 | 0 | CI, ook |
+| power | average power over the pattern (mW) | at most 1.8 at tt | 1.107 | 0.778 | 1.024 | 1.280 | CI, ook |
+| (agree) | detector one/zero separation, transistors (mV) | | 121.2 | 98.7 | 123.7 | 129.4 | CI, ook |
 
-| row | figure | limit | tt | worst over the corners | run |
-|---|---|---|---|---|---|
-| s11 | worst S11 across 2.36 to 2.485 GHz | at most -8 dB | -15.1 dB | -15.1 dB | `signoff sim` s11, tt |
-| bank_low | lowest bank frequency | at most 2.36 GHz | 2.300 GHz | | `signoff sim` bank, tt |
-| bank_high | highest bank frequency | at least 2.485 GHz | 2.572 GHz | | `signoff sim` bank, tt |
-| bank_step | largest step between adjacent codes | at most 28 MHz | 21.2 MHz | | `signoff sim` bank, tt |
-| dnl | largest DAC DNL, 30 fixed-seed samples | at most 0.5 LSB | 0.163 LSB | | `signoff sim` dnl, tt, 30 samples |
-| dnl_corners | the same at ss_cold, ss_hot and ff_cold | at most 0.5 LSB | | 0.192 LSB (ss_cold) | `signoff sim` dnl, 90 samples |
-| quiet_found | tank 1 us after the kick at the found code (10) | at most 100 mV | 0.0009 mV | | `signoff sim` quiet, tt |
-| loud_next | the same at the next code (11) | at least 100 mV | 100.3 mV | | `signoff sim` quiet, tt |
-| ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | | `signoff sim` ook, tt |
-| power | average power over the pattern, 1.2 V, 27 C | at most 1.8 mW | 1.107 mW | | `signoff sim` ook, tt |
-| (agree) | detector one/zero separation, transistors | | 121.2 mV | | `signoff sim` ook, tt |
-
-The worst-case column is filled where a run covered the other corners. The kick puts 0.158 mV on the tank 5 to 25 ns after it (quiet bench, tt), against the 0.18 mV that the kick's projection at the tank frequency predicts. The model rows (agree, sens and the two stretch rows) and the search logic's rows wait for parts that are not built yet.
+"CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/srx.toml`, every row at every corner). Every figure in the table is simulated on the schematic: transistors with junction areas and estimated wire loads. No figure comes from a model or an extracted layout yet, because neither exists. The power row binds at tt only, and the other corners are given for reference. The model rows (agree, sens and the two stretch rows) and the search logic's rows wait for parts that are not built yet. The kick's projection at the tank frequency predicts 0.18 mV, close to what the quiet bench measures. No run needed gear integration, so the kicked amplitudes are all from trapezoidal runs.
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
-The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `tools/plot_ook.py` from the waveforms of that run (schematic).
+The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `tools/plot_ook.py` (which needs matplotlib) from the waveforms of the ook bench at tt (schematic).
 
 The limits are the specification's. Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -64,12 +64,12 @@ Both install the two Python packages they need (numpy and pytest) from `requirem
 | s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 3 s a corner |
 | bank | deck and post step | 16 AC sweeps of the tank with the LNA and buffer as loads, DAC at code 16 | 5 s a corner |
 | dnl | deck and post step | 32 operating points of the DAC with the running pair as load, one mismatch sample a run | 4 s a sample |
-| quiet | command | bank and code AC sweeps, then kicked runs of 1.09 us at 20 ps on the whole front end | 648 s at tt (2 kicked runs) |
-| ook | command | the same search, then 1.85 us of the whole front end at 5 ps | 2154 s at tt (2 kicked runs and the pattern) |
+| quiet | command | bank and code AC sweeps, then kicked runs of 1.09 us at 20 ps on the whole front end | 818 s (tt), 1449 s (ss_cold), 1060 s (ss_hot), 1119 s (ff_cold) |
+| ook | command | the same search, then 1.85 us of the whole front end at 5 ps | 2669 s (tt), 3213 s (ss_cold), 2884 s (ss_hot), 3081 s (ff_cold) |
 
-CPU times are each bench's own report (`cpu_s`) or the time of one `signoff sim` run, on this machine. The pattern run alone takes about 28 minutes, so the ook bench sets the length of a sign-off run.
+The deck times are those of one `signoff sim` run, and the command times are each bench's own report (`cpu_s`) in the CI run, where eight benches share eight cores. The pattern run alone takes 28 minutes of CPU at tt when the machine is otherwise idle, so the ook bench sets the length of a sign-off run. The whole `.ci/run` took 56 minutes on eight cores (`make test`, 3337 s). On a two-core machine the same work would not fit in CI's 120 minutes, which is listed in `signoff/pending`.
 
-The command benches (quiet and ook) find their own codes, because benches share no results. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. The DAC code comes from an AC estimate of the critical code (the last code whose net differential tank conductance is still positive), checked by kicked transient runs that move one code at a time until a quiet code lies under a loud one. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude 1 us later stays under 100 mV. The OOK run uses trapezoidal integration at 5 ps, and the kicked runs at 20 ps.
+The command benches (quiet and ook) find their own codes, because benches share no results. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. The DAC code comes from an AC estimate of the critical code (the last code whose net differential tank conductance is still positive), checked by kicked transient runs that move one code at a time until a quiet code lies under a loud one. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The OOK run uses trapezoidal integration at 5 ps, and the kicked runs at 20 ps.
 
 ## Layout of the repository
 
