@@ -28,7 +28,7 @@ def main(folder, target):
         strobe = (index + 1) * frontend.PERIOD * 1e9
         for axis in (top, bottom):
             axis.axvline(strobe, color="grey", linewidth=0.5)
-        top.text(strobe - 100, top.get_ylim()[1], str(bit), ha="center", va="bottom", fontsize=9)
+        top.text(strobe - frontend.PERIOD * 0.5e9, top.get_ylim()[1], str(bit), ha="center", va="bottom", fontsize=9)
     figure.suptitle(f"OOK at -55 dBm, {Path(folder).name}, schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
