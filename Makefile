@@ -15,8 +15,9 @@ demo: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run, even when the first one fails
 signoff:
-	signoff run signoff/srx.toml
+	status=0; for config in signoff/srx_core.toml signoff/srx.toml; do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
