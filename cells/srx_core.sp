@@ -14,11 +14,6 @@ xcgn TAIL OUTN TAIL VSS sg13_lv_nmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=26
 * fixed MIM
 xcfix OUTP OUTN cap_cmim w=17.4u l=17.4u
 
-* wiring
-xwp OUTP VSS cparasitic c=25f
-xwn OUTN VSS cparasitic c=25f
-xwt TAIL VSS cparasitic c=20f
-
 * bank bit 3
 * Each bit is 2^k unit MIMs a side, 48 fF each, and one switch of 2^k 8u fingers (76 ohm a unit,
 * unit Q near 35). Off bits float at DC, held only by their pull-downs.

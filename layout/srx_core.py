@@ -1,0 +1,505 @@
+"""Layout of srx_core from the kit's PCells, written to build/layout/srx_core.gds."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+# sizes, um (w is one finger's width; the PCells take the total)
+PAIR = dict(w=8.0, l=0.3, fingers=6)            # a side
+GATE_CAP = dict(w=10.0, l=0.5, fingers=24)      # a side
+FIXED_MIM = 17.4
+BANK_MIM = 5.7
+BANK_UNITS = [1, 2, 4, 8]                       # unit MIMs a side, bit 0 first
+BANK_SWITCH = [dict(w=8.0, l=0.13, fingers=1), dict(w=8.0, l=0.13, fingers=2),
+               dict(w=8.0, l=0.13, fingers=4), dict(w=8.0, l=0.13, fingers=8)]
+BANK_PULL = [0.5, 1.0, 2.0, 4.0]                # one finger, l = 0.13
+DAC_UNIT = dict(w=6.0, l=1.0)
+DAC_UNITS = {"dacp": 6, "dac4": 16, "dac3": 8, "dac2": 4, "dac1": 2, "dac0": 1}
+DAC_SWITCH = {"dacp": 6, "dac4": 16, "dac3": 8, "dac2": 4, "dac1": 2, "dac0": 1}  # 2u fingers
+DAC_SWITCH_W = 2.0
+DAC_GATE = {"dacp": "DP", "dac4": "DG4", "dac3": "DG3", "dac2": "DG2", "dac1": "DG1", "dac0": "DG0"}
+DAC_COLUMNS = 8                                 # inner columns, inside the dummy ring
+
+# rail check
+M1_SHEET = 0.110          # ohm/sq, typical Metal1
+RAIL_WIDTH = 1.2
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = Path("build/layout/srx_core.gds")
+
+kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "V1": (19, 0),
+    "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
+    "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
+}
+PINS = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "TM1": (126, 2)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+CUTS = ["V1", "V2", "V3", "V4", "TV1"]
+
+LINE = 0.29               # M2 line and via pad height
+PITCH = 0.55              # M2 line pitch
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("srx_core")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pin_index = {name: layout.layer(*number) for name, number in PINS.items()}
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(layer, x1, y1, x2, y2, cell=None):
+    (cell or top).shapes(index[layer]).insert(
+        pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def hline(layer, x1, x2, y, height=LINE):
+    if abs(x2 - x1) < 0.6:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - 0.3, middle + 0.3
+    box(layer, x1, y - height / 2, x2, y + height / 2)
+
+
+def vline(layer, x, y1, y2, width=0.3):
+    box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(layer, text, x, y):
+    top.shapes(pin_index[layer]).insert(pya.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
+    top.shapes(pin_index[layer]).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
+
+
+def stack(x, y, lower, upper, columns=1, rows=1):
+    """Cuts from metal lower up to metal upper, with pads on the metals in between."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last):
+        cut = CUTS[level]
+        size, space = (0.42, 0.42) if cut == "TV1" else (0.19, 0.22)
+        pitch = size + space
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        for column in range(columns):
+            for row in range(rows):
+                cx = x - width / 2 + size / 2 + column * pitch
+                cy = y - height / 2 + size / 2 + row * pitch
+                box(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+        below, above = METALS[level], METALS[level + 1]
+        if cut == "TV1":
+            box(below, x - width / 2 - 0.1, y - height / 2 - 0.1, x + width / 2 + 0.1, y + height / 2 + 0.1)
+            side = max(1.64, width + 0.84)
+            box(above, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+            continue
+        for metal, inner in ((below, level > first), (above, level + 1 < last)):
+            if inner:
+                margin = 0.105
+                box(metal, x - width / 2 - margin, y - height / 2 - margin,
+                    x + width / 2 + margin, y + height / 2 + margin)
+            else:
+                box(metal, x - width / 2 - 0.01, y - height / 2 - 0.05,
+                    x + width / 2 + 0.01, y + height / 2 + 0.05)
+
+
+# devices
+class Device:
+    def __init__(self, cell, stripes, bar, width):
+        self.cell, self.stripes, self.bar, self.width = cell, stripes, bar, width
+
+
+class Placed:
+    def __init__(self, device, x, y):
+        self.device, self.x, self.y = device, x, y
+        self.stripes = [x + s for s in device.stripes]
+        self.top = y + device.width
+        self.bar = (x + device.bar[0], x + device.bar[1])
+        self.gate_x = (self.bar[0] + self.bar[1]) / 2
+        self.right = x + device.stripes[-1] + 0.15
+
+
+devices = {}
+
+
+def device(width, length, fingers):
+    """One nmos PCell with its gates joined by a poly bar and contacted on Metal1 above."""
+    key = (width, length, fingers)
+    if key in devices:
+        return devices[key]
+    pcell = layout.create_cell("nmos", "SG13_dev", {
+        "w": f"{width * fingers:.3f}u", "l": f"{length:.3f}u", "ng": fingers})
+    cell = layout.create_cell(f"nmos_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p"))
+    cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+    stripes, gates = [], []
+    for shape in pcell.begin_shapes_rec(index["M1"]):
+        shape_box = shape.shape().bbox().transformed(shape.trans())
+        if shape_box.height() == nm(width):
+            stripes.append(shape_box.center().x * layout.dbu)
+    for shape in pcell.begin_shapes_rec(index["GatPoly"]):
+        shape_box = shape.shape().bbox().transformed(shape.trans())
+        gates.append((shape_box.left * layout.dbu, shape_box.right * layout.dbu))
+    stripes = sorted(set(stripes))
+    gates.sort()
+
+    # gate bar
+    x1, x2 = gates[0][0], gates[-1][1]
+    if x2 - x1 < 0.36:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - 0.18, middle + 0.18
+    box("GatPoly", x1, width + 0.10, x2, width + 0.56, cell)
+    count = max(1, int((x2 - x1 - 0.30) / 0.34) + 1)
+    start = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
+    for number in range(count):
+        cx = start + number * 0.34
+        box("Cont", cx - 0.08, width + 0.255, cx + 0.08, width + 0.415, cell)
+    bar = (start - 0.13, start + (count - 1) * 0.34 + 0.13)
+    box("M1", bar[0], width + 0.19, bar[1], width + 0.48, cell)
+    devices[key] = Device(cell, stripes, bar, width)
+    return devices[key]
+
+
+def place(dev, x, y):
+    top.insert(pya.CellInstArray(dev.cell.cell_index(), pya.Trans(nm(x), nm(y))))
+    return Placed(dev, x, y)
+
+
+def drop(placed, stripe, y):
+    """Stripe down to an M2 line at y, below the device."""
+    x = placed.stripes[stripe]
+    box("M1", x - 0.08, y, x + 0.08, placed.y)
+    stack(x, y, "M1", "M2")
+
+
+def rise(placed, y):
+    """Gate bar up to an M2 line at y, above the device."""
+    x = placed.gate_x
+    box("M1", x - 0.105, placed.top + 0.3, x + 0.105, y)
+    stack(x, y, "M1", "M2")
+
+
+def below(y0, level):
+    return y0 - 0.55 - PITCH * level
+
+
+def above(y0, height, level):
+    return y0 + height + 1.0 + PITCH * level
+
+
+def ptap(x, y, width, height):
+    pcell = layout.create_cell("ptap1", "SG13_dev", {"w": f"{width:.3f}u", "l": f"{height:.3f}u"})
+    top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(nm(x - width / 2), nm(y - height / 2))))
+
+
+def mim(x, y, side):
+    pcell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
+    top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(nm(x), nm(y))))
+
+
+# DAC array
+def dac_grid(columns, counts):
+    """Common-centroid placement: bits take point-symmetric slot pairs, nearest the centre first."""
+    singles = [name for name, count in counts.items() if count % 2]
+    pairs_needed = {name: count // 2 for name, count in counts.items()}
+    slot_count = 2 * (sum(pairs_needed.values()) + (len(singles) + 1) // 2)
+    rows = math.ceil(slot_count / columns)
+    if rows * columns % 2:
+        rows += 1
+    cx, cy = (columns - 1) / 2, (rows - 1) / 2
+    slots = sorted(((c, r) for c in range(columns) for r in range(rows)),
+                   key=lambda s: ((s[0] - cx) ** 2 + (s[1] - cy) ** 2, s[1], s[0]))
+    pairs, seen = [], set()
+    for slot in slots:
+        if slot in seen:
+            continue
+        partner = (columns - 1 - slot[0], rows - 1 - slot[1])
+        seen |= {slot, partner}
+        pairs.append((slot, partner))
+
+    grid = {}
+    queue = list(pairs)
+    for first in range(0, len(singles), 2):
+        slot, partner = queue.pop(0)
+        grid[slot] = singles[first]
+        grid[partner] = singles[first + 1] if first + 1 < len(singles) else None
+    left = dict(pairs_needed)
+    for slot, partner in queue:
+        open_bits = [name for name in counts if left[name]]
+        if not open_bits:
+            grid[slot] = grid[partner] = None
+            continue
+        name = max(open_bits, key=lambda n: (left[n] / pairs_needed[n], pairs_needed[n]))
+        grid[slot] = grid[partner] = name
+        left[name] -= 1
+    return rows, grid
+
+
+inner_rows, grid = dac_grid(DAC_COLUMNS, DAC_UNITS)
+columns, rows = DAC_COLUMNS + 2, inner_rows + 2
+unit = device(DAC_UNIT["w"], DAC_UNIT["l"], 1)
+unit_pitch, row_pitch = 2.4, 8.5
+array_left = -columns * unit_pitch / 2
+nets = list(DAC_UNITS)
+drain_y = {name: 0.6 + PITCH * number for number, name in enumerate(nets)}
+x_vbd = 0.0
+x_vss = 8.5
+
+units = {}
+for row in range(rows):
+    y0 = 2.0 + row * row_pitch
+    rail_y = y0 - 1.0
+    for column in range(columns):
+        x = array_left + column * unit_pitch + (unit_pitch - 1.68) / 2
+        placed = place(unit, x, y0)
+        inner = 0 < row < rows - 1 and 0 < column < columns - 1
+        net = grid.get((column - 1, row - 1)) if inner else None
+        units[(column, row)] = (placed, net)
+
+        # source into the rail
+        source = placed.stripes[0]
+        box("M1", source - 0.08, rail_y, source + 0.08, y0 + 0.2)
+
+        drain = placed.stripes[1]
+        if net is None:
+            # dummy: drain into the rail, gate tied to the source above the device
+            box("M1", drain - 0.08, rail_y, drain + 0.08, y0 + 0.2)
+            box("M1", source - 0.08, y0 + 5.8, source + 0.08, y0 + 6.48)
+            box("M1", source - 0.08, y0 + 6.19, placed.bar[1], y0 + 6.48)
+        else:
+            stack(drain, y0 + drain_y[net], "M1", "M2")
+            stack(placed.gate_x, y0 + 6.335, "M1", "M2")
+
+    # rail with its substrate tap
+    box("M1", array_left - 0.6, rail_y - RAIL_WIDTH / 2, -array_left + 0.6, rail_y + RAIL_WIDTH / 2)
+    ptap(0.0, rail_y, columns * unit_pitch, 0.5)
+    for x in (-x_vss, x_vss):
+        stack(x, rail_y, "M1", "M3", columns=2, rows=2)
+
+    if 0 < row < rows - 1:
+        first = units[(1, row)][0]
+        last = units[(columns - 2, row)][0]
+        hline("M2", first.gate_x - 0.3, last.gate_x + 0.3, y0 + 6.335)
+        stack(x_vbd, y0 + 6.335, "M2", "M3")
+
+array_top = 2.0 + (rows - 1) * row_pitch + 6.48
+
+# DAC switches, above the array
+y_switch = array_top + 2.0
+order = ["dac4", "dac2", "dacp", "dac0", "dac1", "dac3"]
+widths = {name: DAC_SWITCH[name] * 0.51 + 0.3 for name in order}
+gap = 1.2
+x = -(sum(widths.values()) + gap * (len(order) - 1)) / 2
+switches = {}
+for name in order:
+    switches[name] = place(device(DAC_SWITCH_W, 0.13, DAC_SWITCH[name]), x, y_switch)
+    x += widths[name] + gap
+
+trunk_x = {}
+tail_line = below(y_switch, 0)
+source_line = below(y_switch, 1)
+gate_line = above(y_switch, DAC_SWITCH_W, 0)
+for name, placed in switches.items():
+    for number in range(len(placed.stripes)):
+        drop(placed, number, source_line if number % 2 == 0 else tail_line)
+    sources = placed.stripes[::2]
+    hline("M2", sources[0] - 0.145, sources[-1] + 0.145, source_line)
+    rise(placed, gate_line)
+    hline("M2", placed.gate_x - 0.2, placed.gate_x + 0.2, gate_line)
+    label("M2", DAC_GATE[name], placed.gate_x, gate_line)
+    # a trunk on a source stripe clear of the VSS trunks and of x = 0
+    candidates = sorted(sources, key=lambda s: abs(s - (sources[0] + sources[-1]) / 2))
+    trunk_x[name] = next(s for s in candidates
+                         if abs(abs(s) - x_vss) > 0.8 and abs(s - x_vbd) > 0.8)
+all_stripes = [s for placed in switches.values() for s in placed.stripes]
+hline("M2", min(all_stripes) - 0.145, max(all_stripes) + 0.145, tail_line)
+
+# drain lines of the array and their trunks
+line_left = min(array_left, min(trunk_x.values()) - 0.5)
+line_right = max(-array_left, max(trunk_x.values()) + 0.5)
+for row in range(1, rows - 1):
+    y0 = 2.0 + row * row_pitch
+    for name in nets:
+        hline("M2", line_left, line_right, y0 + drain_y[name])
+        stack(trunk_x[name], y0 + drain_y[name], "M2", "M3")
+for name in nets:
+    first_line = 2.0 + row_pitch + drain_y[name]
+    vline("M3", trunk_x[name], first_line - 0.2, source_line + 0.2)
+    stack(trunk_x[name], source_line, "M2", "M3")
+vline("M3", x_vbd, 2.0 + row_pitch + 6.1, 2.0 + (rows - 2) * row_pitch + 6.6)
+label("M3", "VBD", x_vbd, 2.0 + row_pitch + 6.335)
+
+# pair and gate capacitors
+y_pair = gate_line + 6.0
+pattern = "d" + "pnnp" * (PAIR["fingers"] // 2) + "d"
+pair_unit = device(PAIR["w"], PAIR["l"], 1)
+pair_pitch = 1.6
+pair_left = -len(pattern) * pair_pitch / 2
+x_out = -pair_left + 1.0
+cap = device(GATE_CAP["w"], GATE_CAP["l"], GATE_CAP["fingers"])
+cap_width = cap.stripes[-1] + 0.15
+height = max(PAIR["w"], GATE_CAP["w"])
+line = {"TAIL": below(y_pair, 0), "OUTP": below(y_pair, 1), "OUTN": below(y_pair, 2),
+        "VSS": below(y_pair, 3)}
+gate = {"OUTP": above(y_pair, height, 0), "OUTN": above(y_pair, height, 1),
+        "VSS": above(y_pair, height, 2)}
+
+pair = []
+for number, kind in enumerate(pattern):
+    placed = place(pair_unit, pair_left + number * pair_pitch + 0.3, y_pair)
+    drain_net, gate_net = {"p": ("OUTP", "OUTN"), "n": ("OUTN", "OUTP"), "d": ("VSS", "VSS")}[kind]
+    drop(placed, 0, line["TAIL"] if kind != "d" else line["VSS"])
+    drop(placed, 1, line[drain_net])
+    rise(placed, gate[gate_net])
+    pair.append(placed)
+
+cap_p = place(cap, -x_out - 1.0 - cap_width, y_pair)
+cap_n = place(cap, x_out + 1.0, y_pair)
+for placed, gate_net in ((cap_p, "OUTP"), (cap_n, "OUTN")):
+    for number in range(len(placed.stripes)):
+        drop(placed, number, line["TAIL"])
+    rise(placed, gate[gate_net])
+
+outer = x_out + 1.0 + cap_width + 1.5
+hline("M2", -outer + 0.5, outer - 0.5, line["TAIL"])
+hline("M2", -x_out - 0.3, pair[-2].stripes[1] + 0.145, line["OUTP"])
+hline("M2", pair[1].stripes[1] - 0.145, x_out + 0.3, line["OUTN"])
+hline("M2", -outer, outer, line["VSS"])
+hline("M2", cap_p.gate_x - 0.2, pair[-2].gate_x + 0.2, gate["OUTP"])
+hline("M2", pair[1].gate_x - 0.2, cap_n.gate_x + 0.2, gate["OUTN"])
+hline("M2", pair[0].gate_x - 0.2, pair[-1].gate_x + 0.2, gate["VSS"])
+for side in (-1, 1):
+    ptap(side * outer, line["VSS"] + 0.6, 1.0, 1.6)
+    stack(side * outer, line["VSS"], "M1", "M2")
+
+# tail trunk, from the pair down to the switches
+vline("M3", 0.0, tail_line - 0.3, line["TAIL"] + 0.3, width=1.0)
+stack(0.0, tail_line, "M2", "M3", columns=3)
+stack(0.0, line["TAIL"], "M2", "M3", columns=3)
+label("M3", "TAIL", 0.0, (tail_line + line["TAIL"]) / 2)
+
+# outputs: M3 at the pair, TopMetal1 trunks up through the bank
+tank_bottom = gate["VSS"] + 1.6
+for side, net in ((-1, "OUTP"), (1, "OUTN")):
+    x = side * x_out
+    vline("M3", x, line[net] - 0.3, tank_bottom + 0.5, width=0.6)
+    stack(x, line[net], "M2", "M3")
+    stack(x, gate[net], "M2", "M3")
+    stack(x, tank_bottom, "M3", "TM1", columns=2, rows=2)
+    label("M3", net, x, (line[net] + gate[net]) / 2)
+
+# switched bank, bit 3 lowest, switches on the tank axis
+mim_pitch = BANK_MIM + 1.2
+mim_start = x_out + 2.0
+band = tank_bottom + 2.0
+bank_rows = []
+for bit in reversed(range(len(BANK_UNITS))):
+    units_a_side = BANK_UNITS[bit]
+    per_row = min(units_a_side, 4)
+    mim_rows = math.ceil(units_a_side / per_row)
+    switch = BANK_SWITCH[bit]
+    y0 = band + 2.0
+    sw = place(device(switch["w"], switch["l"], switch["fingers"]),
+               -(switch["fingers"] * 0.51 + 0.3) / 2, y0)
+    pull = device(BANK_PULL[bit], 0.13, 1)
+    pull_p = place(pull, sw.x - 1.2 - 0.81, y0)
+    pull_n = place(pull, sw.right + 0.15 + 1.2, y0)
+    node_p, node_n, vss = below(y0, 0), below(y0, 1), below(y0, 2)
+    gate_y = above(y0, switch["w"], 0)
+
+    for number in range(len(sw.stripes)):
+        drop(sw, number, node_p if number % 2 == 0 else node_n)
+    drop(pull_p, 0, vss)
+    drop(pull_p, 1, node_p)
+    drop(pull_n, 0, node_n)
+    drop(pull_n, 1, vss)
+    for placed in (sw, pull_p, pull_n):
+        rise(placed, gate_y)
+    hline("M2", pull_p.gate_x - 0.2, pull_n.gate_x + 0.2, gate_y)
+    label("M2", f"B{bit}", sw.gate_x, gate_y)
+    hline("M2", -mim_start + 1.0, sw.stripes[-1 if len(sw.stripes) % 2 else -2] + 0.145, node_p)
+    hline("M2", sw.stripes[1] - 0.145, mim_start - 1.0, node_n)
+    hline("M2", -x_vss, pull_p.stripes[0] + 0.145, vss)
+    hline("M2", pull_n.stripes[1] - 0.145, x_vss, vss)
+
+    # unit MIMs, mirrored about the axis
+    mim_y = band + 0.6
+    for side, node_y in ((-1, node_p), (1, node_n)):
+        for number in range(units_a_side):
+            column, mim_row = number % per_row, number // per_row
+            inner = mim_start + column * mim_pitch
+            x = inner if side > 0 else -inner - BANK_MIM
+            mim(x, mim_y + mim_row * mim_pitch, BANK_MIM)
+        # bottom plate down to its switch node
+        stack(side * (mim_start - 1.0), node_y, "M2", "M5")
+        box("M5", side * (mim_start - 1.3), node_y - 0.3, side * (mim_start - 0.3), node_y + 0.3)
+        # top plates to the output trunk
+        for mim_row in range(mim_rows):
+            y = mim_y + mim_row * mim_pitch
+            across = min(per_row, units_a_side - mim_row * per_row)
+            far = mim_start + (across - 1) * mim_pitch + BANK_MIM - 0.33
+            box("TM1", side * (x_out - 1.0), y + 0.33, side * far, y + BANK_MIM - 0.33)
+    for side in (-1, 1):
+        ptap(side * x_vss, y0 + 2.5, 1.0, 1.0)
+        stack(side * x_vss, y0 + 2.5, "M1", "M3")
+        stack(side * x_vss, vss, "M2", "M3")
+    top_of_band = max(gate_y + 0.5, mim_y + mim_rows * mim_pitch - 0.6)
+    band = top_of_band + 1.0
+
+# fixed MIM: top plate OUTP, bottom plate OUTN
+fixed_y = band + 0.6
+mim(-FIXED_MIM / 2, fixed_y, FIXED_MIM)
+box("TM1", -(x_out - 1.0), fixed_y + 0.33, -FIXED_MIM / 2 + 1.0, fixed_y + 4.0)
+stack(x_out, fixed_y + 2.0, "M5", "TM1", columns=2, rows=2)
+box("M5", FIXED_MIM / 2, fixed_y + 1.0, x_out, fixed_y + 3.0)
+tank_top = fixed_y + FIXED_MIM + 0.6
+for side in (-1, 1):
+    vline("TM1", side * x_out, tank_bottom - 1.0, fixed_y + 4.0, width=2.0)
+
+# VSS trunks, bottom rail to the top bank band
+bottom_rail = 2.0 - 1.0
+for side in (-1, 1):
+    x = side * x_vss
+    vline("M3", x, bottom_rail - 0.5, band - 1.0, width=0.6)
+    stack(x, line["VSS"], "M2", "M3")
+    stack(x, gate["VSS"], "M2", "M3")
+label("M3", "VSS", -x_vss, bottom_rail)
+
+
+def rail_drops():
+    """Worst IR drop on each bit's unit sources along the VSS rail, from the drawn widths."""
+    ua = 5.0                                   # one unit at the VBD current
+    drops = {name: 0.0 for name in nets}
+    for row in range(1, rows - 1):
+        loads = [(units[(c, row)][0].stripes[0], units[(c, row)][1]) for c in range(columns)]
+        for name in nets:
+            worst = 0.0
+            for x, net in loads:
+                if net != name:
+                    continue
+                # the rail is fed at both VSS trunks; current of every active unit between
+                ohm_per_um = M1_SHEET / RAIL_WIDTH
+                side = -x_vss if x < 0 else x_vss
+                if abs(x) < x_vss:
+                    between = [u for u, n in loads if n and (0 <= (u - side) * (x - side) and abs(u) <= abs(x) or abs(u) < abs(x) and u * x > 0)]
+                else:
+                    between = [u for u, n in loads if n and abs(u) >= abs(x) and u * x > 0]
+                worst = max(worst, len(between) * ua * 1e-6 * ohm_per_um * abs(x - side))
+            drops[name] = max(drops[name], worst)
+    return drops
+
+
+if __name__ == "__main__":
+    os.chdir(ROOT)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    for cell in list(layout.each_cell()):
+        if cell.is_pcell_variant() or cell.is_library_cell():
+            pass
+    layout.write(str(OUTPUT))
+    box_um = top.dbbox()
+    print(f"srx_core: {box_um.width():.2f} x {box_um.height():.2f} um, written to {OUTPUT}")
+    for name, value in rail_drops().items():
+        print(f"rail drop {name}: {value * 1e6:.2f} uV")
