@@ -1,8 +1,9 @@
 # SRX front end: the OOK demo at typical, and the project's checks
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 
-.PHONY: all demo test unit signoff deps clean
+.PHONY: all demo test unit signoff deps clean layout
 
 all: demo
 
@@ -20,6 +21,10 @@ signoff:
 	status=0; for config in signoff/srx_core.toml signoff/srx.toml; do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
+
+# srx_core's GDS, from the kit's PCells (needs the klayout module)
+layout:
+	$(PYTHON_EXE) layout/srx_core.py
 
 clean:
 	rm -rf build

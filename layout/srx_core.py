@@ -21,9 +21,7 @@ DAC_SWITCH_W = 2.0
 DAC_GATE = {"dacp": "DP", "dac4": "DG4", "dac3": "DG3", "dac2": "DG2", "dac1": "DG1", "dac0": "DG0"}
 DAC_COLUMNS = 8                                 # inner columns, inside the dummy ring
 
-# rail check
-M1_SHEET = 0.110          # ohm/sq, typical Metal1
-RAIL_WIDTH = 1.2
+RAIL_WIDTH = 1.2          # VSS rail under each DAC row, Metal1
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = Path("build/layout/srx_core.gds")
 
@@ -469,37 +467,9 @@ for side in (-1, 1):
 label("M3", "VSS", -x_vss, bottom_rail)
 
 
-def rail_drops():
-    """Worst IR drop on each bit's unit sources along the VSS rail, from the drawn widths."""
-    ua = 5.0                                   # one unit at the VBD current
-    drops = {name: 0.0 for name in nets}
-    for row in range(1, rows - 1):
-        loads = [(units[(c, row)][0].stripes[0], units[(c, row)][1]) for c in range(columns)]
-        for name in nets:
-            worst = 0.0
-            for x, net in loads:
-                if net != name:
-                    continue
-                # the rail is fed at both VSS trunks; current of every active unit between
-                ohm_per_um = M1_SHEET / RAIL_WIDTH
-                side = -x_vss if x < 0 else x_vss
-                if abs(x) < x_vss:
-                    between = [u for u, n in loads if n and (0 <= (u - side) * (x - side) and abs(u) <= abs(x) or abs(u) < abs(x) and u * x > 0)]
-                else:
-                    between = [u for u, n in loads if n and abs(u) >= abs(x) and u * x > 0]
-                worst = max(worst, len(between) * ua * 1e-6 * ohm_per_um * abs(x - side))
-            drops[name] = max(drops[name], worst)
-    return drops
-
-
 if __name__ == "__main__":
     os.chdir(ROOT)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    for cell in list(layout.each_cell()):
-        if cell.is_pcell_variant() or cell.is_library_cell():
-            pass
     layout.write(str(OUTPUT))
     box_um = top.dbbox()
     print(f"srx_core: {box_um.width():.2f} x {box_um.height():.2f} um, written to {OUTPUT}")
-    for name, value in rail_drops().items():
-        print(f"rail drop {name}: {value * 1e6:.2f} uV")

@@ -1,0 +1,81 @@
+srx dnl_core: tail DAC steps of the drawn core alone, with its VBD diode and the coil's DC path
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/srx_core.sp
+.include ../cells/srx_coil.sp
+
+.param vdd=1.2
+
+vsup vdd 0 {vdd}
+
+* tank and core
+* The DAC current is read in the core's VSS return. At DC the pair's current has no other way out.
+xcoil outp outn vdd srx_coil
+xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd vss_core srx_core
+vdac vss_core 0 0
+
+* bank code 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+* pedestal on, DAC bits set by the loops below
+vdp dp 0 {vdd}
+vdg4 dg4 0 0
+vdg3 dg3 0 0
+vdg2 dg2 0 0
+vdg1 dg1 0 0
+vdg0 dg0 0 0
+
+* VBD line with the devices and sizes of srx_bias: reference, 2 uA sink, VBA diode, 5 uA source
+iref vdd iref 10u
+xmref iref iref 0 0 sg13_lv_nmos w=5u l=8u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+xmsink vba iref 0 0 sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpa vba vba vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd vbd vba vdd vdd sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+xmnd vbd vbd 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+set num_threads=1
+op
+let vhi = v(vdd)
+set high = "$&vhi"
+setplot const
+let current = vector(32) * 0
+let count = vector(2)
+
+* DAC current at every code, bit 4 outermost
+foreach level4 0 $high
+  foreach level3 0 $high
+    foreach level2 0 $high
+      foreach level1 0 $high
+        foreach level0 0 $high
+          alter vdg4 dc = $level4
+          alter vdg3 dc = $level3
+          alter vdg2 dc = $level2
+          alter vdg1 dc = $level1
+          alter vdg0 dc = $level0
+          op
+          let sunk = i(vdac)
+          let index = const.count[0]
+          let const.current[$&index] = sunk
+          let const.count[0] = index + 1
+          destroy
+        end
+      end
+    end
+  end
+end
+
+* every code's current, for the DNL in the post step
+setplot const
+let code = 0
+while code < 32
+  let value = current[code] * 1e6
+  echo dac_code{$&code}_ua = $&value
+  let code = code + 1
+end
+.endc
+.end
