@@ -116,7 +116,10 @@ def merge(text):
         if drain == source == gate:
             dropped += 1
             continue
-        drain, source = sorted((drain, source))
+        if source < drain:
+            drain, source = source, drain
+            values = dict(values, **{"as": values["ad"], "ad": values["as"],
+                                     "ps": values["pd"], "pd": values["ps"]})
         key = (model, drain, gate, source, bulk, values["l"], values["w"])
         groups[key].append(values)
 
