@@ -5,22 +5,41 @@ import os
 import sys
 from pathlib import Path
 
-# sizes, um (w is one finger's width; the PCells take the total)
-PAIR = dict(w=8.0, l=0.3, fingers=6)            # a side
-GATE_CAP = dict(w=10.0, l=0.5, fingers=24)      # a side
-FIXED_MIM = 17.4
-BANK_MIM = 5.7
-BANK_UNITS = [1, 2, 4, 8]                       # unit MIMs a side, bit 0 first
-BANK_SWITCH = [dict(w=8.0, l=0.13, fingers=1), dict(w=8.0, l=0.13, fingers=2),
-               dict(w=8.0, l=0.13, fingers=4), dict(w=8.0, l=0.13, fingers=8)]
-BANK_PULL = [0.5, 1.0, 2.0, 4.0]                # one finger, l = 0.13
-DAC_UNIT = dict(w=6.0, l=1.0)
-DAC_UNITS = {"dacp": 6, "dac4": 16, "dac3": 8, "dac2": 4, "dac1": 2, "dac0": 1}
-DAC_SWITCH = {"dacp": 6, "dac4": 16, "dac3": 8, "dac2": 4, "dac1": 2, "dac0": 1}  # 2u fingers
-DAC_SWITCH_W = 2.0
-DAC_GATE = {"dacp": "DP", "dac4": "DG4", "dac3": "DG3", "dac2": "DG2", "dac1": "DG1", "dac0": "DG0"}
-DAC_COLUMNS = 8                                 # inner columns, inside the dummy ring
+# sizes: finger width w and length l in um, and fingers (units for the DAC sources and bank MIMs)
+SIZES = {
+    "xmp": (8.0, 0.3, 6),       # and xmn, one unit a finger
+    "xcgp": (10.0, 0.5, 24),    # and xcgn
+    "xcfix": (17.4, 17.4, 1),
+    "xcb3": (5.7, 5.7, 8),      # unit MIMs a side
+    "xcb2": (5.7, 5.7, 4),
+    "xcb1": (5.7, 5.7, 2),
+    "xcb0": (5.7, 5.7, 1),
+    "xsb3": (8.0, 0.13, 8),
+    "xsb2": (8.0, 0.13, 4),
+    "xsb1": (8.0, 0.13, 2),
+    "xsb0": (8.0, 0.13, 1),
+    "xpb3": (4.0, 0.13, 1),     # and its twin on the other side
+    "xpb2": (2.0, 0.13, 1),
+    "xpb1": (1.0, 0.13, 1),
+    "xpb0": (0.5, 0.13, 1),
+    "xdp": (6.0, 1.0, 6),
+    "xdg4": (6.0, 1.0, 16),
+    "xdg3": (6.0, 1.0, 8),
+    "xdg2": (6.0, 1.0, 4),
+    "xdg1": (6.0, 1.0, 2),
+    "xdg0": (6.0, 1.0, 1),
+    "xsp": (2.0, 0.13, 6),
+    "xsg4": (2.0, 0.13, 16),
+    "xsg3": (2.0, 0.13, 8),
+    "xsg2": (2.0, 0.13, 4),
+    "xsg1": (2.0, 0.13, 2),
+    "xsg0": (2.0, 0.13, 1),
+}
 
+# DAC bits: source units, switch, switch gate
+DAC = {"dacp": ("xdp", "xsp", "DP"), "dac4": ("xdg4", "xsg4", "DG4"), "dac3": ("xdg3", "xsg3", "DG3"),
+       "dac2": ("xdg2", "xsg2", "DG2"), "dac1": ("xdg1", "xsg1", "DG1"), "dac0": ("xdg0", "xsg0", "DG0")}
+DAC_COLUMNS = 8           # inner columns, inside the dummy ring
 RAIL_WIDTH = 1.2          # VSS rail under each DAC row, Metal1
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = Path("build/layout/srx_core.gds")
@@ -236,12 +255,16 @@ def dac_grid(columns, counts):
     return rows, grid
 
 
-inner_rows, grid = dac_grid(DAC_COLUMNS, DAC_UNITS)
+unit_sizes = {SIZES[source][:2] for source, _, _ in DAC.values()}
+if len(unit_sizes) != 1:
+    raise SystemExit(f"DAC source units differ in size: {sorted(unit_sizes)}")
+(unit_w, unit_l), = unit_sizes
+inner_rows, grid = dac_grid(DAC_COLUMNS, {name: SIZES[source][2] for name, (source, _, _) in DAC.items()})
 columns, rows = DAC_COLUMNS + 2, inner_rows + 2
-unit = device(DAC_UNIT["w"], DAC_UNIT["l"], 1)
-unit_pitch, row_pitch = 2.4, 8.5
+unit = device(unit_w, unit_l, 1)
+unit_pitch, row_pitch = unit.stripes[-1] + 0.15 + 0.72, unit_w + 2.5
 array_left = -columns * unit_pitch / 2
-nets = list(DAC_UNITS)
+nets = list(DAC)
 drain_y = {name: 0.6 + PITCH * number for number, name in enumerate(nets)}
 x_vbd = 0.0
 x_vss = 8.5
@@ -250,8 +273,9 @@ units = {}
 for row in range(rows):
     y0 = 2.0 + row * row_pitch
     rail_y = y0 - 1.0
+    bar_y = y0 + unit_w + 0.335
     for column in range(columns):
-        x = array_left + column * unit_pitch + (unit_pitch - 1.68) / 2
+        x = array_left + column * unit_pitch + 0.36
         placed = place(unit, x, y0)
         inner = 0 < row < rows - 1 and 0 < column < columns - 1
         net = grid.get((column - 1, row - 1)) if inner else None
@@ -265,11 +289,11 @@ for row in range(rows):
         if net is None:
             # dummy: drain into the rail, gate tied to the source above the device
             box("M1", drain - 0.08, rail_y, drain + 0.08, y0 + 0.2)
-            box("M1", source - 0.08, y0 + 5.8, source + 0.08, y0 + 6.48)
-            box("M1", source - 0.08, y0 + 6.19, placed.bar[1], y0 + 6.48)
+            box("M1", source - 0.08, y0 + unit_w - 0.2, source + 0.08, bar_y + 0.145)
+            box("M1", source - 0.08, bar_y - 0.145, placed.bar[1], bar_y + 0.145)
         else:
             stack(drain, y0 + drain_y[net], "M1", "M2")
-            stack(placed.gate_x, y0 + 6.335, "M1", "M2")
+            stack(placed.gate_x, bar_y, "M1", "M2")
 
     # rail with its substrate tap
     box("M1", array_left - 0.6, rail_y - RAIL_WIDTH / 2, -array_left + 0.6, rail_y + RAIL_WIDTH / 2)
@@ -280,26 +304,27 @@ for row in range(rows):
     if 0 < row < rows - 1:
         first = units[(1, row)][0]
         last = units[(columns - 2, row)][0]
-        hline("M2", first.gate_x - 0.3, last.gate_x + 0.3, y0 + 6.335)
-        stack(x_vbd, y0 + 6.335, "M2", "M3")
+        hline("M2", first.gate_x - 0.3, last.gate_x + 0.3, bar_y)
+        stack(x_vbd, bar_y, "M2", "M3")
 
-array_top = 2.0 + (rows - 1) * row_pitch + 6.48
+array_top = 2.0 + (rows - 1) * row_pitch + unit_w + 0.48
 
 # DAC switches, above the array
 y_switch = array_top + 2.0
 order = ["dac4", "dac2", "dacp", "dac0", "dac1", "dac3"]
-widths = {name: DAC_SWITCH[name] * 0.51 + 0.3 for name in order}
+switch_devices = {name: device(*SIZES[DAC[name][1]]) for name in order}
+widths = {name: dev.stripes[-1] + 0.15 for name, dev in switch_devices.items()}
 gap = 1.2
 x = -(sum(widths.values()) + gap * (len(order) - 1)) / 2
 switches = {}
 for name in order:
-    switches[name] = place(device(DAC_SWITCH_W, 0.13, DAC_SWITCH[name]), x, y_switch)
+    switches[name] = place(switch_devices[name], x, y_switch)
     x += widths[name] + gap
 
 trunk_x = {}
 tail_line = below(y_switch, 0)
 source_line = below(y_switch, 1)
-gate_line = above(y_switch, DAC_SWITCH_W, 0)
+gate_line = above(y_switch, max(dev.width for dev in switch_devices.values()), 0)
 for name, placed in switches.items():
     for number in range(len(placed.stripes)):
         drop(placed, number, source_line if number % 2 == 0 else tail_line)
@@ -307,7 +332,7 @@ for name, placed in switches.items():
     hline("M2", sources[0] - 0.145, sources[-1] + 0.145, source_line)
     rise(placed, gate_line)
     hline("M2", placed.gate_x - 0.2, placed.gate_x + 0.2, gate_line)
-    label("M2", DAC_GATE[name], placed.gate_x, gate_line)
+    label("M2", DAC[name][2], placed.gate_x, gate_line)
     # a trunk on a source stripe clear of the VSS trunks and of x = 0
     candidates = sorted(sources, key=lambda s: abs(s - (sources[0] + sources[-1]) / 2))
     trunk_x[name] = next(s for s in candidates
@@ -327,19 +352,20 @@ for name in nets:
     first_line = 2.0 + row_pitch + drain_y[name]
     vline("M3", trunk_x[name], first_line - 0.2, source_line + 0.2)
     stack(trunk_x[name], source_line, "M2", "M3")
-vline("M3", x_vbd, 2.0 + row_pitch + 6.1, 2.0 + (rows - 2) * row_pitch + 6.6)
-label("M3", "VBD", x_vbd, 2.0 + row_pitch + 6.335)
+vline("M3", x_vbd, 2.0 + row_pitch + unit_w + 0.1, 2.0 + (rows - 2) * row_pitch + unit_w + 0.6)
+label("M3", "VBD", x_vbd, 2.0 + row_pitch + unit_w + 0.335)
 
 # pair and gate capacitors
 y_pair = gate_line + 6.0
-pattern = "d" + "pnnp" * (PAIR["fingers"] // 2) + "d"
-pair_unit = device(PAIR["w"], PAIR["l"], 1)
+pair_w, pair_l, pair_fingers = SIZES["xmp"]
+pattern = "d" + "pnnp" * (pair_fingers // 2) + "pn" * (pair_fingers % 2) + "d"
+pair_unit = device(pair_w, pair_l, 1)
 pair_pitch = 1.6
 pair_left = -len(pattern) * pair_pitch / 2
 x_out = -pair_left + 1.0
-cap = device(GATE_CAP["w"], GATE_CAP["l"], GATE_CAP["fingers"])
+cap = device(*SIZES["xcgp"])
 cap_width = cap.stripes[-1] + 0.15
-height = max(PAIR["w"], GATE_CAP["w"])
+height = max(pair_w, cap.width)
 line = {"TAIL": below(y_pair, 0), "OUTP": below(y_pair, 1), "OUTN": below(y_pair, 2),
         "VSS": below(y_pair, 3)}
 gate = {"OUTP": above(y_pair, height, 0), "OUTN": above(y_pair, height, 1),
@@ -390,23 +416,23 @@ for side, net in ((-1, "OUTP"), (1, "OUTN")):
     label("M3", net, x, (line[net] + gate[net]) / 2)
 
 # switched bank, bit 3 lowest, switches on the tank axis
-mim_pitch = BANK_MIM + 1.2
+bank_mim = SIZES["xcb0"][0]
+mim_pitch = bank_mim + 1.2
 mim_start = x_out + 2.0
 band = tank_bottom + 2.0
 bank_rows = []
-for bit in reversed(range(len(BANK_UNITS))):
-    units_a_side = BANK_UNITS[bit]
+for bit in (3, 2, 1, 0):
+    units_a_side = SIZES[f"xcb{bit}"][2]
     per_row = min(units_a_side, 4)
     mim_rows = math.ceil(units_a_side / per_row)
-    switch = BANK_SWITCH[bit]
+    switch = device(*SIZES[f"xsb{bit}"])
     y0 = band + 2.0
-    sw = place(device(switch["w"], switch["l"], switch["fingers"]),
-               -(switch["fingers"] * 0.51 + 0.3) / 2, y0)
-    pull = device(BANK_PULL[bit], 0.13, 1)
-    pull_p = place(pull, sw.x - 1.2 - 0.81, y0)
+    sw = place(switch, -(switch.stripes[-1] + 0.15) / 2, y0)
+    pull = device(*SIZES[f"xpb{bit}"])
+    pull_p = place(pull, sw.x - 1.2 - pull.stripes[-1] - 0.15, y0)
     pull_n = place(pull, sw.right + 0.15 + 1.2, y0)
     node_p, node_n, vss = below(y0, 0), below(y0, 1), below(y0, 2)
-    gate_y = above(y0, switch["w"], 0)
+    gate_y = above(y0, max(switch.width, pull.width), 0)
 
     for number in range(len(sw.stripes)):
         drop(sw, number, node_p if number % 2 == 0 else node_n)
@@ -429,8 +455,8 @@ for bit in reversed(range(len(BANK_UNITS))):
         for number in range(units_a_side):
             column, mim_row = number % per_row, number // per_row
             inner = mim_start + column * mim_pitch
-            x = inner if side > 0 else -inner - BANK_MIM
-            mim(x, mim_y + mim_row * mim_pitch, BANK_MIM)
+            x = inner if side > 0 else -inner - bank_mim
+            mim(x, mim_y + mim_row * mim_pitch, bank_mim)
         # bottom plate down to its switch node
         stack(side * (mim_start - 1.0), node_y, "M2", "M5")
         box("M5", side * (mim_start - 1.3), node_y - 0.3, side * (mim_start - 0.3), node_y + 0.3)
@@ -438,8 +464,8 @@ for bit in reversed(range(len(BANK_UNITS))):
         for mim_row in range(mim_rows):
             y = mim_y + mim_row * mim_pitch
             across = min(per_row, units_a_side - mim_row * per_row)
-            far = mim_start + (across - 1) * mim_pitch + BANK_MIM - 0.33
-            box("TM1", side * (x_out - 1.0), y + 0.33, side * far, y + BANK_MIM - 0.33)
+            far = mim_start + (across - 1) * mim_pitch + bank_mim - 0.33
+            box("TM1", side * (x_out - 1.0), y + 0.33, side * far, y + bank_mim - 0.33)
     for side in (-1, 1):
         ptap(side * x_vss, y0 + 2.5, 1.0, 1.0)
         stack(side * x_vss, y0 + 2.5, "M1", "M3")
@@ -449,11 +475,11 @@ for bit in reversed(range(len(BANK_UNITS))):
 
 # fixed MIM: top plate OUTP, bottom plate OUTN
 fixed_y = band + 0.6
-mim(-FIXED_MIM / 2, fixed_y, FIXED_MIM)
-box("TM1", -(x_out - 1.0), fixed_y + 0.33, -FIXED_MIM / 2 + 1.0, fixed_y + 4.0)
+fixed_mim = SIZES["xcfix"][0]
+mim(-fixed_mim / 2, fixed_y, fixed_mim)
+box("TM1", -(x_out - 1.0), fixed_y + 0.33, -fixed_mim / 2 + 1.0, fixed_y + 4.0)
 stack(x_out, fixed_y + 2.0, "M5", "TM1", columns=2, rows=2)
-box("M5", FIXED_MIM / 2, fixed_y + 1.0, x_out, fixed_y + 3.0)
-tank_top = fixed_y + FIXED_MIM + 0.6
+box("M5", fixed_mim / 2, fixed_y + 1.0, x_out, fixed_y + 3.0)
 for side in (-1, 1):
     vline("TM1", side * x_out, tank_bottom - 1.0, fixed_y + 4.0, width=2.0)
 
