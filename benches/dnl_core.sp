@@ -15,11 +15,13 @@ xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd vss_core srx_core
 vdac vss_core 0 0
 
-* bank code 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+* bank code 15
+* With every bit on, the pull-downs hold the bank nodes. At code 0 they float at DC, and at ss_cold
+* each operating point then takes ten times as long.
+vb3 b3 0 {vdd}
+vb2 b2 0 {vdd}
+vb1 b1 0 {vdd}
+vb0 b0 0 {vdd}
 
 * pedestal on, DAC bits set by the loops below
 vdp dp 0 {vdd}
@@ -39,6 +41,8 @@ xmnd vbd vbd 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
+* Plain Newton fails from scratch at the cold corner, so every point goes straight to gmin stepping.
+option noopiter
 op
 let vhi = v(vdd)
 set high = "$&vhi"
