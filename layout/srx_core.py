@@ -79,6 +79,7 @@ def box(layer, x1, y1, x2, y2, cell=None):
 
 
 def hline(layer, x1, x2, y, height=LINE):
+    # short stubs grow to 0.6 um, above the Metal2 minimum area
     if abs(x2 - x1) < 0.6:
         middle = (x1 + x2) / 2
         x1, x2 = middle - 0.3, middle + 0.3
@@ -144,7 +145,10 @@ devices = {}
 
 
 def device(width, length, fingers):
-    """One nmos PCell with its gates joined by a poly bar and contacted on Metal1 above."""
+    """One nmos PCell with its gates joined by a poly bar and contacted on Metal1 above.
+
+    The kit's nmos PCell draws bare poly fingers with no gate contact, so the bar is drawn here.
+    """
     key = (width, length, fingers)
     if key in devices:
         return devices[key]
