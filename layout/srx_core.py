@@ -7,7 +7,7 @@ from pathlib import Path
 
 # sizes: finger width w and length l in um, and fingers (units for the DAC sources and bank MIMs)
 SIZES = {
-    "xmp": (8.0, 0.3, 6),       # and xmn, one unit a finger
+    "xmp": (3.0, 0.13, 4),       # and xmn, one unit a finger
     "xcgp": (10.0, 0.5, 24),    # and xcgn
     "xcfix": (17.4, 17.4, 1),
     "xcb3": (5.7, 5.7, 8),      # unit MIMs a side
@@ -22,13 +22,13 @@ SIZES = {
     "xpb2": (2.0, 0.13, 1),
     "xpb1": (1.0, 0.13, 1),
     "xpb0": (0.5, 0.13, 1),
-    "xdp": (6.0, 1.0, 6),
+    "xdp": (6.0, 1.0, 10),
     "xdg4": (6.0, 1.0, 16),
     "xdg3": (6.0, 1.0, 8),
     "xdg2": (6.0, 1.0, 4),
     "xdg1": (6.0, 1.0, 2),
     "xdg0": (6.0, 1.0, 1),
-    "xsp": (2.0, 0.13, 6),
+    "xsp": (2.0, 0.13, 10),
     "xsg4": (2.0, 0.13, 16),
     "xsg3": (2.0, 0.13, 8),
     "xsg2": (2.0, 0.13, 4),
