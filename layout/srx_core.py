@@ -366,7 +366,9 @@ pattern = "d" + "pnnp" * (pair_fingers // 2) + "pn" * (pair_fingers % 2) + "d"
 pair_unit = device(pair_w, pair_l, 1)
 pair_pitch = 1.6
 pair_left = -len(pattern) * pair_pitch / 2
-x_out = -pair_left + 1.0
+# The output trunks clear the pair, the VSS trunks and the fixed MIM (TopMetal1 space 1.64 um).
+# A narrow pair alone would put them on top of the VSS trunks.
+x_out = max(-pair_left + 1.0, x_vss + 1.2, SIZES["xcfix"][0] / 2 + 3.0)
 cap = device(*SIZES["xcgp"])
 cap_width = cap.stripes[-1] + 0.15
 height = max(pair_w, cap.width)
@@ -398,7 +400,8 @@ hline("M2", pair[1].stripes[1] - 0.145, x_out + 0.3, line["OUTN"])
 hline("M2", -outer, outer, line["VSS"])
 hline("M2", cap_p.gate_x - 0.2, pair[-2].gate_x + 0.2, gate["OUTP"])
 hline("M2", pair[1].gate_x - 0.2, cap_n.gate_x + 0.2, gate["OUTN"])
-hline("M2", pair[0].gate_x - 0.2, pair[-1].gate_x + 0.2, gate["VSS"])
+hline("M2", min(pair[0].gate_x - 0.2, -x_vss - 0.3), max(pair[-1].gate_x + 0.2, x_vss + 0.3),
+      gate["VSS"])
 for side in (-1, 1):
     ptap(side * outer, line["VSS"] + 0.6, 1.0, 1.6)
     stack(side * outer, line["VSS"], "M1", "M2")
