@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 
-.PHONY: all demo test unit signoff deps clean layout
+.PHONY: all demo test unit signoff deps clean layout extracted
 
 all: demo
 
@@ -20,11 +20,16 @@ unit: deps
 signoff:
 	status=0; for config in signoff/srx_core.toml signoff/srx.toml; do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+test: unit extracted signoff
 
 # srx_core's GDS, from the kit's PCells (needs the klayout module)
 layout:
 	$(PYTHON_EXE) layout/srx_core.py
+
+# the front end simulates the drawn core extracted, its parallel units merged
+extracted: layout
+	signoff extract signoff/srx_core.toml srx_core
+	$(PYTHON) layout/merge_extracted.py
 
 clean:
 	rm -rf build

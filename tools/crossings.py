@@ -1,0 +1,116 @@
+"""Block benches at the crossings of the specification's ranges, one signoff sim a bench and case, as RST tables."""
+
+import argparse
+import concurrent.futures
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from srx import measure  # noqa: E402
+
+CONFIG = "benches/crossings.toml"
+
+# corner of benches/crossings.toml: the supplies and temperatures run there
+CASES = {
+    "ff_bcs": ([1.08], [-40, 125]),
+    "ss_bcs": ([1.08, 1.32], [-40, 125]),
+    "ff_wcs": ([1.08, 1.32], [-40, 125]),
+    "ss_wcs": ([1.32], [-40, 125]),
+}
+
+# figure, and the limit that it answers to (None where only the plan gives a target)
+FIGURES = {
+    "s11": [("s11_max_db", "max", -8)],
+    "bank": [("f_low_ghz", "max", 2.36), ("f_high_ghz", "min", 2.485), ("step_max_mhz", "max", 28)],
+    "dnl": [("dnl_max_lsb", "max", 0.5), ("lsb_ua", None, None)],
+    "quench": [("window_ns", None, None), ("window_open_ns", None, None), ("sclk_delay_ns", None, None)],
+    "detector": [("gain", None, None), ("sep", None, None), ("current", None, None)],
+    "slicer": [("vth_mv", None, None), ("vth_max_mv", None, None), ("delay_ns_cm300", None, None),
+               ("delay_ns_cm500", None, None)],
+    "core": [("code_critical", None, None), ("amp_quiet_mv", "max", 100), ("amp_next_mv", "min", 100)],
+}
+
+FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[-\d.]+)_vdd_(?P<vdd>[\d.]+)$")
+
+
+def run(bench, corner, out):
+    supplies, temperatures = CASES[corner]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out),
+               "--at", "vdd=" + ",".join(map(str, supplies)), "--at", "temp=" + ",".join(map(str, temperatures))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
+    return done.returncode
+
+
+def collect(bench, corner, out):
+    """{(corner, vdd, temp): {figure: value}} from every run folder of one bench at one corner."""
+    names = [name for name, _, _ in FIGURES[bench]]
+    results = {}
+    for folder in sorted((out / "spec" / bench).iterdir()):
+        match = FOLDER.match(folder.name)
+        if not match:
+            raise measure.MeasureError(f"unexpected run folder {folder}")
+        text = "".join(path.read_text() for path in (folder / "run.log", folder / "post.log") if path.exists())
+        key = (match["corner"], float(match["vdd"]), float(match["temp"]))
+        results[key] = measure.parse_values(text, names)
+    supplies, temperatures = CASES[corner]
+    if len(results) != len(supplies) * len(temperatures):
+        raise measure.MeasureError(f"{bench} at {corner}: {len(results)} runs found, "
+                                   f"{len(supplies) * len(temperatures)} expected")
+    return results
+
+
+def verdict(value, bound, limit):
+    if bound == "max":
+        return value <= limit
+    if bound == "min":
+        return value >= limit
+    return True
+
+
+def table(bench, results):
+    figures = FIGURES[bench]
+    header = ["corner", "vdd", "temp"] + [name for name, _, _ in figures]
+    lines = [f"``{bench}``", "", ".. csv-table::", "   :header: " + ", ".join(header), ""]
+    for (corner, vdd, temp), values in sorted(results.items()):
+        cells = [corner, f"{vdd:g}", f"{temp:g}"]
+        for name, bound, limit in figures:
+            mark = "" if verdict(values[name], bound, limit) else " (misses)"
+            cells.append(f"{values[name]:.4g}{mark}")
+        lines.append("   " + ", ".join(cells))
+    limits = [f"{name} {'at most' if bound == 'max' else 'at least'} {limit:g}" for name, bound, limit in figures if bound]
+    if limits:
+        lines += ["", "Limits: " + ", ".join(limits) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="*", default=list(FIGURES))
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    arguments = parser.parse_args()
+    base = ROOT / "build" / "crossings"
+    base.mkdir(parents=True, exist_ok=True)
+    jobs = [(bench, corner, base / f"{bench}-{corner}") for bench in arguments.benches for corner in CASES]
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        codes = list(pool.map(lambda job: run(*job), jobs))
+    failed = [f"{bench} at {corner}" for (bench, corner, _), code in zip(jobs, codes) if code]
+    sections = []
+    for bench in arguments.benches:
+        results = {}
+        for corner in CASES:
+            results.update(collect(bench, corner, base / f"{bench}-{corner}"))
+        sections.append(table(bench, results))
+    print("\n".join(sections))
+    if failed:
+        print("runs that failed: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
