@@ -20,13 +20,20 @@ def main():
         print(f"search failed: {error}")
         return 0
     print(f"critical_code_ac = {estimate}")
+    print(f"predicted_code = {found.start}")
     print(f"found_code = {found.code}")
     print(f"trials = {len(found.trials)}")
     for code, amplitude in sorted(found.trials.items()):
         print(f"amp_code{code}_mv = {amplitude:.6g}")
+    _, projection = frontend.predict(tanks)
     print(f"kick_amp_mv = {early[found.code]:.6g}")
+    print(f"kick_projection_mv = {projection[found.code] * 1e3:.6g}")
     print(f"amp_found_mv = {found.amp_found_mv:.6g}")
     print(f"amp_next_mv = {found.amp_next_mv:.6g}")
+    for label, code in (("found", found.code), ("next", found.code + 1)):
+        print(f"g_{label}_us = {tanks[code][1] * 1e6:.4g}")
+        print(f"c_{label}_pf = {tanks[code][2] * 1e12:.4g}")
+        print(f"pred_{label}_mv = {found.predicted[code]:.4g}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 

@@ -10,13 +10,13 @@ xmsink VBA IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmpa VBA VBA VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ contract device, 2 uA
 
 * PMOS sources, 2u x 2u units of the VBA diode
-xmpd VBD VBA VDD VDD sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 5 uA
+xmpd VBD VBA VDD VDD sg13_lv_pmos w=7.5u l=2u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ 7.5 uA, sets the DAC unit
 xmps VBS VBA VDD VDD sg13_lv_pmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 10 uA
 xmpe VBE VBA VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA
 xmpl VBL VBA VDD VDD sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 8 uA
 
 * line diodes
-xmnd VBD VBD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ contract device, 5 uA
+xmnd VBD VBD VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ contract device, 7.5 uA
 xmns VBS VBS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ contract device, 10 uA
 xmne VBE VBE VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ contract device, 2 uA
 

@@ -2,8 +2,11 @@
 .subckt srx_core OUTP OUTN TAIL B3 B2 B1 B0 DP DG4 DG3 DG2 DG1 DG0 VBD VSS
 
 * pair
-xmp OUTP OUTN TAIL VSS sg13_lv_nmos w=48u l=0.3u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ wide, so gm/Id moves little with temperature
-xmn OUTN OUTP TAIL VSS sg13_lv_nmos w=48u l=0.3u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
+* Narrow and short for about 0.25 V of overdrive at critical. A code just past critical settles
+* near V_ov sqrt(32 e / 3), so a wide pair in moderate inversion left codes that grow fast enough
+* to pass 100 mV in 1 us settling below it.
+xmp OUTP OUTN TAIL VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmn OUTN OUTP TAIL VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 
 * gate capacitance of the tank
 * Source and drain go to TAIL, not VSS, to keep the oxide under 1.32 V at full swing. Its oxide
@@ -75,8 +78,8 @@ xpb0n bank0n B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * One source instance a bit with m = 2^k. The kit divides each mismatch draw by sqrt(m w l), so a
 * bit spreads as its 2^k units would, and no two bits share a draw. Units are 6u x 1u (6 um2 for
 * DNL) and mirror the VBD diode in srx_bias. Switches are 2u a unit, under 50 mV at ss_cold.
-xsp TAIL DP dacp VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xdp dacp VBD VSS VSS sg13_lv_nmos w=6u l=1u ng=1 m=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ pedestal, six units
+xsp TAIL DP dacp VSS sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xdp dacp VBD VSS VSS sg13_lv_nmos w=6u l=1u ng=1 m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ pedestal, ten units
 xsg4 TAIL DG4 dac4 VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xdg4 dac4 VBD VSS VSS sg13_lv_nmos w=6u l=1u ng=1 m=16 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xsg3 TAIL DG3 dac3 VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u

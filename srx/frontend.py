@@ -8,6 +8,8 @@ PERIOD = 200e-9
 KICK_AMPS = 2e-6
 KICK_WIDTH = 1e-9
 KICK_AT = 30e-9
+KICK_EDGE = 100e-12
+LATE = (1e-6, 1.05e-6)
 QUIET_MV = 100.0
 LG = "13.5n"
 
@@ -69,10 +71,11 @@ def tank(folder, bank, code):
     return f0, conductance, capacitance
 
 
-def kick_deck(bank, code, vdd, stop):
-    """A 2 uA, 1 ns differential kick into the tank in CAL mode, 20 ps steps, trapezoidal."""
-    edge = 100e-12
-    kick = f"ikick xtop.outn xtop.outp dc 0 pulse(0 {KICK_AMPS:g} {KICK_AT:g} {edge:g} {edge:g} {KICK_WIDTH - edge:g} 1)"
+def kick_deck(bank, code, vdd):
+    """A 2 uA, 1 ns differential kick into the tank in CAL mode, 20 ps steps, trapezoidal, run to the end of the
+    verdict window."""
+    kick = (f"ikick xtop.outn xtop.outp dc 0 pulse(0 {KICK_AMPS:g} {KICK_AT:g} {KICK_EDGE:g} {KICK_EDGE:g} "
+            f"{KICK_WIDTH - KICK_EDGE:g} 1)")
     return f"""{pins(bank, code, 1, vdd)}
 {board("vrf emf 0 dc 0")}
 {kick}
@@ -80,19 +83,19 @@ def kick_deck(bank, code, vdd, stop):
 .control
 set num_threads=1
 save v(xtop.outp) v(xtop.outn)
-tran 20p {stop:g} 0 20p
+tran 20p {KICK_AT + LATE[1]:g} 0 20p
 let zd = v(xtop.outp) - v(xtop.outn)
 meas tran kick_max max zd from={KICK_AT + 5e-9:g} to={KICK_AT + 25e-9:g}
 meas tran kick_min min zd from={KICK_AT + 5e-9:g} to={KICK_AT + 25e-9:g}
-meas tran late_max max zd from={KICK_AT + 1e-6:g} to={KICK_AT + 1.05e-6:g}
-meas tran late_min min zd from={KICK_AT + 1e-6:g} to={KICK_AT + 1.05e-6:g}
+meas tran late_max max zd from={KICK_AT + LATE[0]:g} to={KICK_AT + LATE[1]:g}
+meas tran late_min min zd from={KICK_AT + LATE[0]:g} to={KICK_AT + LATE[1]:g}
 .endc
 """
 
 
 def kicked(bench, bank, code):
     """Tank amplitude in mV 1 us after the kick, and 5 to 25 ns after it."""
-    text = bench.run(f"kick_{bank}_{code}", kick_deck(bank, code, bench.vdd, KICK_AT + 1.06e-6))
+    text = bench.run(f"kick_{bank}_{code}", kick_deck(bank, code, bench.vdd))
     found = measure.parse_values(text, ["kick_max", "kick_min", "late_max", "late_min"])
     return measure.amplitude(found["late_max"], found["late_min"]) * 1e3, measure.amplitude(found["kick_max"], found["kick_min"]) * 1e3
 
@@ -105,19 +108,32 @@ def select_bank(bench, code=16, target=2.42e9):
     return min(frequencies, key=lambda bank: abs(frequencies[bank] - target)), frequencies
 
 
+def predict(tanks):
+    """Each code's amplitude over the verdict window from the AC alone: the kick's projection at the tank
+    frequency, grown or decayed at G_net / 2C. The window is timed from the middle of the kick."""
+    projection = {code: search.kick_projection(f0, capacitance, KICK_AMPS, KICK_WIDTH, KICK_EDGE)
+                  for code, (f0, _, capacitance) in tanks.items()}
+    middle = KICK_EDGE / 2 + KICK_WIDTH / 2
+    amplitudes = search.predicted_amplitudes(tanks, 1.0, (LATE[0] - middle, LATE[1] - middle))
+    return {code: amplitudes[code] * projection[code] for code in amplitudes}, projection
+
+
 def find_code(bench, bank):
-    """The interim search at one bank code. Returns the search result, the AC estimate and each code's tank."""
+    """The interim search at one bank code. Returns the search result, the AC estimate and each code's tank.
+    The kicked trials start at the highest code that the AC predicts quiet, so two runs usually settle it."""
     settings = [(bank, code) for code in range(search.TOP + 1)]
     bench.run(f"ac_codes_{bank}", ac_deck(settings, bench.vdd))
     tanks = {code: tank(bench.folder, bank, code) for _, code in settings}
     estimate = search.critical_estimate({code: values[1] for code, values in tanks.items()})
+    predicted, _ = predict(tanks)
     early = {}
 
     def trial(code):
         late, early[code] = kicked(bench, bank, code)
         return late
 
-    found = search.search(estimate, trial, QUIET_MV)
+    found = search.search(search.predicted_code(predicted, QUIET_MV), trial, QUIET_MV)
+    found.predicted = predicted
     return found, estimate, tanks, early
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from srx import frontend
+from srx import frontend, measure
 
 
 def test_envelope_follows_the_bits_from_strobe_to_strobe():
@@ -37,3 +37,59 @@ def test_tank_of_a_known_impedance(tmp_path):
     assert resonance == pytest.approx(1 / (2 * np.pi * np.sqrt(3e-9 * 1.4e-12)), rel=2e-3)
     assert conductance == pytest.approx(-2e-4, rel=0.02)
     assert capacitance == pytest.approx(1.4e-12, rel=0.02)
+
+
+class FakeBench:
+    """Tank of known conductance at each code, and kicked runs that are loud from one code up."""
+
+    def __init__(self, folder, loud_from, garble=False):
+        self.folder, self.vdd, self.loud_from, self.garble, self.kicks = folder, 1.2, loud_from, garble, []
+
+    def run(self, name, body):
+        if name.startswith("ac_codes_"):
+            bank = int(name.rsplit("_", 1)[1])
+            f = np.linspace(1.9e9, 2.9e9, 201)
+            w = 2 * np.pi * f
+            for code in range(32):
+                z = 1 / (100e-6 - 25e-6 * code + 1j * w * 1.4e-12 + 1 / (1j * w * 3e-9))
+                np.savetxt(self.folder / f"ac_{bank}_{code}.txt", np.column_stack([f, z.real, z.imag]))
+            return ""
+        code = int(name.rsplit("_", 1)[1])
+        self.kicks.append(code)
+        late = 0.4 if code >= self.loud_from else 0.01
+        lines = [f"kick_max = {0.18e-3:g}", f"kick_min = {-0.18e-3:g}", f"late_min = {-late:g}"]
+        if not self.garble:
+            lines.append(f"late_max = {late:g}")
+        return "\n".join(lines)
+
+
+def test_find_code_kicks_where_the_ac_puts_the_boundary(tmp_path):
+    # code 4 sits at zero net conductance, and code 5 at -25 uS grows past 100 mV in 1 us
+    bench = FakeBench(tmp_path, loud_from=5)
+    found, estimate, tanks, early = frontend.find_code(bench, 8)
+    assert (bench.kicks, found.code, estimate) == ([4, 5], 4, 3)
+    assert (found.amp_found_mv, found.amp_next_mv) == pytest.approx((10.0, 400.0))
+    assert found.predicted[4] < 100 < found.predicted[5]
+    assert early[4] == pytest.approx(0.18)
+    assert tanks[5][1] == pytest.approx(-25e-6, rel=0.02)
+
+
+def test_find_code_walks_when_the_prediction_is_off(tmp_path):
+    bench = FakeBench(tmp_path, loud_from=7)
+    found, *_ = frontend.find_code(bench, 8)
+    assert (bench.kicks, found.code) == ([4, 5, 6, 7], 6)
+    bench = FakeBench(tmp_path, loud_from=3)
+    found, *_ = frontend.find_code(bench, 8)
+    assert (bench.kicks, found.code) == ([4, 3, 2], 2)
+
+
+def test_find_code_fails_on_a_garbled_kick(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        frontend.find_code(FakeBench(tmp_path, loud_from=5, garble=True), 8)
+
+
+def test_kick_deck_ends_with_the_verdict_window():
+    deck = frontend.kick_deck(8, 12, 1.2)
+    assert "tran 20p 1.08e-06 0 20p" in deck
+    assert "late_max max zd from=1.03e-06 to=1.08e-06" in deck
+    assert "pulse(0 2e-06 3e-08 1e-10 1e-10 9e-10 1)" in deck

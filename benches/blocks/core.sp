@@ -11,7 +11,8 @@ vsup vdd 0 {vdd}
 
 * tank and core
 xcoil outp outn vdd srx_coil
-xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
+xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd vsscore srx_core
+vdac vsscore 0 0
 
 * bank code 8, mid band
 vb3 b3 0 {vdd}
@@ -28,7 +29,7 @@ vdg1 dg1 0 0
 vdg0 dg0 0 0
 
 * DAC bias line as srx_bias makes it
-ibd vdd vbd 5u
+ibd vdd vbd 7.5u
 xbd vbd vbd 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LNA stand-in, a 450 uA cascode on OUTP
@@ -107,12 +108,20 @@ let g_next = conductance[critical + 1] * 1e6
 echo g_quiet_us = $&g_quiet
 echo g_next_us = $&g_next
 
-* kicked transients at the critical code and the next one up
-* The amplitude is half the peak-to-peak, so the LNA's DC offset across the coil drops out.
-let codes = critical + vector(2)
-let amplitudes = vector(2) * 0 - 1
+* kicked transients at the critical code and the two above it
+* The amplitude is half the peak-to-peak, so the LNA's DC offset across the coil drops out. The run
+* goes on to 1.5 us so that a code past critical has settled, and TAIL and the DAC current are read
+* there against their operating point, which tells the pair's own compression from a tail that
+* loses current on its 2f ripple.
+let codes = critical + vector(3)
+let amplitudes = vector(3) * 0 - 1
+let settled = vector(3) * 0 - 1
+let tail_low = vector(3)
+let tail_high = vector(3)
+let dac_dc = vector(3)
+let dac_settled = vector(3)
 let run = 0
-while run < 2
+while run < 3
   let value = codes[run]
   let bits = vector(5)
   let weight = 16
@@ -133,14 +142,38 @@ while run < 2
   alter vdg1 dc = $&level
   let level = bits[4]
   alter vdg0 dc = $&level
-  tran 20p 1.05u 0 20p
+  op
+  let const.dac_dc[$&const.run] = -i(vdac) * 1e6
+  destroy
+  tran 20p 1.5u 0 20p
   let differential = v(outp) - v(outn)
   meas tran highest max differential from=1.002u to=1.05u > /dev/null
   meas tran lowest min differential from=1.002u to=1.05u > /dev/null
   let const.amplitudes[$&const.run] = (highest - lowest) / 2 * 1000
+  meas tran highest max differential from=1.4u to=1.45u > /dev/null
+  meas tran lowest min differential from=1.4u to=1.45u > /dev/null
+  let const.settled[$&const.run] = (highest - lowest) / 2 * 1000
+  meas tran low min v(tail) from=1.4u to=1.45u > /dev/null
+  meas tran high max v(tail) from=1.4u to=1.45u > /dev/null
+  meas tran drawn avg i(vdac) from=1.4u to=1.45u > /dev/null
+  let const.tail_low[$&const.run] = low
+  let const.tail_high[$&const.run] = high
+  let const.dac_settled[$&const.run] = -drawn * 1e6
   destroy
   setplot const
   let run = run + 1
+end
+let index = 0
+while index < 3
+  let code = codes[index]
+  let late = amplitudes[index]
+  let final = settled[index]
+  let low = tail_low[index]
+  let high = tail_high[index]
+  let before = dac_dc[index]
+  let after = dac_settled[index]
+  echo code $&code: amp_1us_mv = $&late settled_mv = $&final tail_v = $&low to $&high dac_ua = $&before at rest, $&after settled
+  let index = index + 1
 end
 let amp_quiet = amplitudes[0]
 let amp_next = amplitudes[1]
