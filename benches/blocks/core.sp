@@ -143,7 +143,7 @@ while run < 3
   let level = bits[4]
   alter vdg0 dc = $&level
   op
-  let const.dac_dc[$&const.run] = -i(vdac) * 1e6
+  let const.dac_dc[$&const.run] = i(vdac) * 1e6
   destroy
   tran 20p 1.5u 0 20p
   let differential = v(outp) - v(outn)
@@ -158,7 +158,7 @@ while run < 3
   meas tran drawn avg i(vdac) from=1.4u to=1.45u > /dev/null
   let const.tail_low[$&const.run] = low
   let const.tail_high[$&const.run] = high
-  let const.dac_settled[$&const.run] = -drawn * 1e6
+  let const.dac_settled[$&const.run] = drawn * 1e6
   destroy
   setplot const
   let run = run + 1
