@@ -77,7 +77,8 @@ xpb0n bank0n B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * DAC
 * One source instance a bit with m = 2^k. The kit divides each mismatch draw by sqrt(m w l), so a
 * bit spreads as its 2^k units would, and no two bits share a draw. Units are 6u x 1u (6 um2 for
-* DNL) and mirror the VBD diode in srx_bias. Switches are 2u a unit, under 50 mV at ss_cold.
+* DNL) and mirror the VBD diode in srx_bias. Switches are 2u a unit, 66 mV at ss_cold with TAIL at
+* 0.31 V, where a unit still gives 97% of its current.
 xsp TAIL DP dacp VSS sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 xdp dacp VBD VSS VSS sg13_lv_nmos w=6u l=1u ng=1 m=10 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ pedestal, ten units
 xsg4 TAIL DG4 dac4 VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
