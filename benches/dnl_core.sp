@@ -31,12 +31,12 @@ vdg2 dg2 0 0
 vdg1 dg1 0 0
 vdg0 dg0 0 0
 
-* VBD line with the devices and sizes of srx_bias: reference, 2 uA sink, VBA diode, 5 uA source
+* VBD line with the devices and sizes of srx_bias: reference, 2 uA sink, VBA diode, 7.5 uA source
 iref vdd iref 10u
 xmref iref iref 0 0 sg13_lv_nmos w=5u l=8u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 xmsink vba iref 0 0 sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpa vba vba vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpd vbd vba vdd vdd sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+xmpd vbd vba vdd vdd sg13_lv_pmos w=7.5u l=2u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
 xmnd vbd vbd 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
