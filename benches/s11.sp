@@ -19,7 +19,9 @@ xboard emf rfin srx_board
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
 xlna rfin vbl outp vdd 0 srx_lna
 
-* tank at bank code 1000, DAC code 16 with the pedestal on
+* tank at bank code 1000, DAC at code 0 with the pedestal on
+* Code 0 lies below critical at every corner. Past critical the tank's conductance is negative and
+* the operating point that AC linearises is one that the circuit never rests at.
 xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
 rb3 vdd b3 1k
@@ -27,7 +29,7 @@ rb2 b2 0 1k
 rb1 b1 0 1k
 rb0 b0 0 1k
 rdp vdd dp 1k
-rdg4 vdd dg4 1k
+rdg4 dg4 0 1k
 rdg3 dg3 0 1k
 rdg2 dg2 0 1k
 rdg1 dg1 0 1k

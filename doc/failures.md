@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix.
+Each entry is a failure met while the circuit was built, tuned or drawn, with its cause and the fix.
 
 ## Detector output at the floor at ss_cold
 
@@ -29,3 +29,35 @@ At 0.13 um the LNA input device's current tracked VDS and length mismatch too cl
 ## Bias sink off by 8 to 15%
 
 The 2 uA sink that feeds the VBA diode read 8% high at tt and 15% at ff_cold with 2 um length, because its drain sits at VDD less the PMOS diode. The reference and the sink are now 8 um long.
+
+## Soft quiet boundary from a pair in moderate inversion
+
+With the 48u x 0.3u pair the critical current was 0.63 mA at tt and the pair ran near moderate inversion, so its large-signal conductance fell off quickly with amplitude. Settled kicked runs of the core (schematic) gave about 12.8 mV per square root of uS of excess conductance at tt and 10.2 at ss_cold, so a code 36 uS past critical settled at 61 mV and stayed quiet although its small-signal growth would have carried it past 100 mV within 1 us. TAIL moved by only 2 to 6 mV at 2f in those runs, and the DAC current of a settled run equalled its operating point within 0.1%, so the tail did not lose current and the compression was the pair's own. The pair is now 12u x 0.13u, which gives about 0.25 V of overdrive at critical and 19 to 30 mV per square root of uS, and the pedestal (ten units) and the VBD line (7.5 uA) were raised to keep the critical current inside the DAC range.
+
+## A narrower pair runs out of tail headroom at ss_hot
+
+A 9u x 0.13u pair with 12u x 1u DAC units put the critical current at ss_hot at 2.26 mA, where TAIL fell to 0.18 V, the DAC units left saturation and the conductance step shrank to 12 uS. ss_hot has the highest critical current, so it sets how far the overdrive can go. The 12u pair keeps TAIL near 0.30 V there and at ss_cold.
+
+## DAC units shorted VBD in the first drawn array
+
+In the first LVS run VBD was shorted to VSS. Inner dummy slots of the DAC array tied their gates to their sources with Metal1 at the height of the gate bars, where a Metal1 VBD line crossed the row. VBD now runs on Metal2 over the gate bars with a via on each live unit only, and the dummy gates stay on Metal1.
+
+## Metal2 area and Metal1 spacing in the first drawn core
+
+Short Metal2 gate and source stubs of the single-finger switches failed the 0.144 um2 minimum area, so every Metal2 line is now at least 0.6 um long. A dummy's gate tie overlapped its drain stripe's top end and failed Metal1 spacing, so the tie runs up the source stripe and turns over only above the stripe ends.
+
+## dnl_core slow at ss_cold
+
+The DC bench of the drawn core took about 150 s of CPU a sample at ss_cold, ten times tt. At bank code 0 the bank nodes float at DC (switches and pull-downs are off) and the rc extraction splits them into resistor chains, so plain Newton failed at every point and fell back to gmin and source stepping. The bench now holds bank code 15, where the pull-downs hold every bank node and the DAC current is the same, and starts every point with gmin stepping. A sample takes about 10 s.
+
+## Narrow pair shorted the output trunks to VSS
+
+With the 12u pair (4 fingers of 3u) the layout script still placed the OUTP and OUTN trunks 1 um outside the pair, which put OUTP's Metal3 trunk on the VSS trunk, and the dummies' gate line no longer reached the VSS trunks. The trunks now sit at the largest of the pair edge plus 1 um, the VSS trunk plus 1.2 um and the fixed MIM's half side plus 3 um (the last keeps TopMetal1 1.64 um from the MIM's top plate), and the dummy gate line always reaches both VSS trunks.
+
+## Band moved down after extraction
+
+Once the front end simulated the extracted core, the band moved down by about 3.5% (f_high 2.460 GHz at ss_cold against the 2.485 GHz limit). The drawn OUTP and OUTN trunks and the unit wiring add more capacitance than the 25 fF a side that the schematic estimated. The fixed MIM went from 17.4 um to 16 um square, which gives f_high 2.532 GHz at ss_cold and f_low 2.321 GHz at ff_cold (`signoff sim signoff/srx.toml bank`, extracted core).
+
+## S11 taken about an operating point past critical
+
+With the larger DAC unit, code 16 lies five to nine codes above critical at the fast corners, and the s11 bench still held the DAC there. The tank's conductance is then negative, so AC linearised an operating point that the circuit never rests at, and the reverse path of the LNA pulled the match to -7.94 dB at ff with bcs passives, 1.08 V and 125 C (extracted core, crossing run). The bench now holds the DAC at code 0 with the pedestal on, below critical at every corner, which gives -11.6 dB at that crossing and -15.7 to -16.4 dB at the four corners.
