@@ -23,7 +23,7 @@ def main():
     print(f"found_code = {found.code}")
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
 
-    bits, separations, power = frontend.ook(bench, bank, found.code, carrier)
+    bits, separations, power, delays = frontend.ook(bench, bank, found.code, carrier)
     sent = frontend.PATTERN
     print("sent     " + "".join(map(str, sent)))
     print("received " + "".join(map(str, bits)))
@@ -33,6 +33,9 @@ def main():
         print(f"sep_bit{index}_mv = {value * 1e3:.4g}")
     print(f"sep_tran_mv = {measure.separation(separations, sent) * 1e3:.5g}")
     print(f"power_mw = {power * 1e3:.5g}")
+    for strobe, delay in delays:
+        print(f"dout_delay_bit{round(strobe / frontend.PERIOD) - 1}_ns = {delay * 1e9:.4g}")
+    print(f"dout_delay_ns = {max(delay for _, delay in delays) * 1e9:.4g}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 

@@ -122,8 +122,8 @@ def find_code(bench, bank):
 
 
 PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 0]
-READ_DELAY = 10e-9
-OOK_STOP = 1.85e-6
+READ_DELAY = PERIOD / 2
+OOK_STOP = 1.905e-6
 OOK_DBM = -55.0
 
 
@@ -143,6 +143,7 @@ def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN):
     corners = " ".join(f"{time:.6g} {level}" for time, level in envelope(pattern))
     amplitude = measure.dbm_to_emf(dbm)
     source = f"venv env 0 pwl({corners})\nbrf emf 0 v = {amplitude:.6g} * v(env) * sin(6.283185307 * {carrier:.6g} * time)"
+    # each bit is read at the QCLK rising edge after its strobe, where the data's user samples it
     strobes = [(index + 1) * PERIOD for index in range(len(pattern))]
     reads = "\n".join(f"meas tran dout{index} find v(dout) at={strobe + READ_DELAY:g}\n"
                       f"meas tran sep{index} find vsep at={strobe:g}" for index, strobe in enumerate(strobes))
@@ -152,11 +153,12 @@ def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN):
 .control
 set num_threads=1
 set wr_singlescale
-save v(dout) v(xtop.edo) v(xtop.edr) vdd#branch
+save v(dout) v(xtop.edo) v(xtop.edr) v(xtop.sclk) vdd#branch
 tran 1n {OOK_STOP:g} 0 5p
 let vsep = v(xtop.edo) - v(xtop.edr)
 {reads}
 meas tran charge integ vdd#branch from={PERIOD:g} to={strobes[-2] + PERIOD:g}
+wrdata ook_edges.txt v(xtop.sclk) v(dout)
 linearize v(dout) v(xtop.edo) v(xtop.edr)
 wrdata ook_wave.txt v(dout) v(xtop.edo) v(xtop.edr)
 .endc
@@ -164,7 +166,8 @@ wrdata ook_wave.txt v(dout) v(xtop.edo) v(xtop.edr)
 
 
 def ook(bench, bank, code, carrier, dbm=OOK_DBM, pattern=PATTERN):
-    """Decoded bits, detector samples at the strobes and average power of the pattern run."""
+    """Decoded bits, detector samples at the strobes, average power of the pattern run, and the SCLK-to-DOUT
+    delay of every strobe whose bit changes."""
     text = bench.run("ook", ook_deck(bank, code, bench.vdd, carrier, dbm, pattern))
     count = len(pattern)
     names = [f"dout{index}" for index in range(count)] + [f"sep{index}" for index in range(count)] + ["charge"]
@@ -172,4 +175,6 @@ def ook(bench, bank, code, carrier, dbm=OOK_DBM, pattern=PATTERN):
     bits = measure.bits_from_levels([values[f"dout{index}"] for index in range(count)], bench.vdd)
     separations = [values[f"sep{index}"] for index in range(count)]
     power = -values["charge"] / ((count - 1) * PERIOD) * bench.vdd
-    return bits, separations, power
+    edges = measure.read_table(bench.folder / "ook_edges.txt", ["sclk", "dout"])
+    delays = measure.dout_delays(edges["x"], edges["sclk"], edges["dout"], bench.vdd, start=PERIOD / 2)
+    return bits, separations, power, delays

@@ -149,3 +149,42 @@ def steps_mhz(frequencies):
 def dbm_to_emf(dbm, resistance=50.0):
     """Peak EMF of a source that delivers this power into a matched load."""
     return math.sqrt(8 * resistance * 1e-3 * 10 ** (dbm / 10))
+
+
+def crossings(t, y, level, rising):
+    """Times at which y crosses level upwards (rising) or downwards, by linear interpolation."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if t.shape != y.shape or t.size < 2 or not np.all(np.isfinite(y)):
+        raise MeasureError("a crossing needs two or more finite samples of equal length")
+    above = y >= level
+    if rising:
+        found = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        found = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (level - y[found]) / (y[found + 1] - y[found])
+    return t[found] + share * (t[found + 1] - t[found])
+
+
+def dout_delays(t, sclk, dout, vdd, start=0.0):
+    """Delay from each SCLK rising edge to the DOUT edge that follows it, for every strobe whose bit changes.
+    Both at mid-supply. DOUT may change only once between one strobe and the next."""
+    half = vdd / 2
+    strobes = crossings(t, sclk, half, rising=True)
+    strobes = strobes[strobes >= start]
+    if strobes.size == 0:
+        raise MeasureError("SCLK has no rising edge")
+    edges = np.sort(np.concatenate([crossings(t, dout, half, True), crossings(t, dout, half, False)]))
+    edges = edges[edges >= start]
+    if edges.size == 0:
+        raise MeasureError("DOUT never changes")
+    if edges[0] < strobes[0]:
+        raise MeasureError(f"DOUT changes at {edges[0]:.4g} s, before the first SCLK rising edge")
+    delays = []
+    for index, strobe in enumerate(strobes):
+        end = strobes[index + 1] if index + 1 < strobes.size else np.inf
+        inside = edges[(edges >= strobe) & (edges < end)]
+        if inside.size > 1:
+            raise MeasureError(f"DOUT changes {inside.size} times after the strobe at {strobe:.4g} s")
+        if inside.size:
+            delays.append((float(strobe), float(inside[0] - strobe)))
+    return delays

@@ -171,3 +171,55 @@ def test_amplitude_ignores_the_offset():
         measure.amplitude(-0.1, 0.1)
     with pytest.raises(measure.MeasureError):
         measure.amplitude(float("nan"), 0.0)
+
+
+def strobed(delays, vdd=1.2, edge=0.2e-9):
+    """SCLK rising every 200 ns from 200 ns, high for 100 ns; DOUT toggles the given delay after each strobe
+    (None keeps it)."""
+    t = np.arange(0, 1.3e-6, 0.05e-9)
+    sclk = np.zeros_like(t)
+    dout = np.zeros_like(t)
+    level = 0.0
+    for index, delay in enumerate(delays):
+        strobe = (index + 1) * 200e-9
+        sclk = np.where((t >= strobe) & (t < strobe + 100e-9), vdd, sclk)
+        if delay is not None:
+            level = vdd - level
+            dout = np.where(t >= strobe + delay, level, dout)
+    sclk = np.convolve(sclk, np.ones(4) / 4, mode="same")
+    return t, sclk, dout
+
+
+def test_dout_delays_of_known_edges():
+    t, sclk, dout = strobed([3e-9, None, 11e-9, 5e-9, None])
+    found = measure.dout_delays(t, sclk, dout, 1.2, start=100e-9)
+    assert [strobe for strobe, _ in found] == pytest.approx([200e-9, 600e-9, 800e-9], abs=0.2e-9)
+    assert [delay for _, delay in found] == pytest.approx([3e-9, 11e-9, 5e-9], abs=0.1e-9)
+    # the worst is the same whichever order the bits come in
+    t, sclk, dout = strobed([11e-9, 3e-9, None, 5e-9])
+    assert max(delay for _, delay in measure.dout_delays(t, sclk, dout, 1.2)) == pytest.approx(11e-9, abs=0.1e-9)
+
+
+def test_dout_delays_catch_a_swapped_edge():
+    # timed from SCLK's falling edge, the first DOUT edge comes before any strobe
+    t, sclk, dout = strobed([3e-9, 7e-9])
+    with pytest.raises(measure.MeasureError, match="before the first"):
+        measure.dout_delays(t, 1.2 - sclk, dout, 1.2, start=150e-9)
+    # SCLK and DOUT given in the wrong order
+    with pytest.raises(measure.MeasureError):
+        measure.dout_delays(t, dout, sclk, 1.2)
+
+
+def test_dout_delays_without_edges_fail():
+    t, sclk, dout = strobed([None, None, None])
+    with pytest.raises(measure.MeasureError, match="never"):
+        measure.dout_delays(t, sclk, dout, 1.2)
+    with pytest.raises(measure.MeasureError, match="no rising"):
+        measure.dout_delays(t, np.zeros_like(t), dout, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.dout_delays(t[:1], sclk[:1], dout[:1], 1.2)
+    # a glitch, two DOUT edges after one strobe
+    t, sclk, dout = strobed([3e-9])
+    dout = np.where((t > 250e-9) & (t < 260e-9), 0.0, dout)
+    with pytest.raises(measure.MeasureError, match="3 times"):
+        measure.dout_delays(t, sclk, dout, 1.2)

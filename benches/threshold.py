@@ -1,0 +1,202 @@
+"""Decision threshold of detector, replica and slicer for one mismatch sample, with the quench's falling detector."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from srx import measure, ngspice  # noqa: E402
+
+STROBE = 5e-9
+STOP = 30e-9
+TANK_MV = [0, 40, 60, 80, 100, 130]
+STEP = 45e-9
+LIFT_UA = (0.0, 6.0)
+STATIC_STEPS = 8
+FALLING_UA = (-0.5, 2.0)
+FALLING_STEPS = 6
+
+# Each run starts in the regeneration phase with the DAC window open and strobes at 5 ns, so SCLK and the
+# quench after it come from srx_phase. The detector is lifted by a current into EDO, which the follower
+# meets as it meets a rectified tone. In the falling runs the lift dies with the tank once DP has fallen,
+# which is how the quench lets EDO down. RFO only needs a DC path, because the detector couples it in.
+FRONT = f"""vdd vdd 0 {{vdd}}
+.csparam vdd={{vdd}}
+iref vdd iref dc 10u
+xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
+rrfo rfo vdd 2.6k
+xed rfo edo edr vbe vdd 0 srx_ed
+xslicer edo edr sclk dout vdd 0 srx_slicer
+vqclk qclks 0 pwl(0 {{vdd}} {STROBE:g} {{vdd}} {STROBE + 100e-12:g} 0)
+rqclk qclks qclk 50
+vlow low 0 0
+xphase qclk low ramp vdd low vdd vdd low dp dg4 dg3 dg2 dg1 dg0 ramp sclk vdd 0 srx_phase
+xaqg ramp tail vba vdd 0 srx_aqg
+vtail tail 0 0.5
+xcdp dp 0 cparasitic c=90f
+xcdg dg4 0 cparasitic c=70f
+xcwo edo 0 cparasitic c=3f
+xcwr edr 0 cparasitic c=3f
+xcdout dout 0 cparasitic c=10f
+vlift lift 0 dc 0
+vfall fall 0 dc 0
+balive alive0 0 v = (v(dp) < {{vdd}}/2 && v(fall) > 0.5) ? 0 : 1
+ralive alive0 alive 1k
+calive alive 0 0.65p
+blift 0 edo i = v(lift) * 1e-6 * v(alive)
+"""
+
+
+def bisection(name, low, high, steps, falling):
+    """ngspice lines that halve [low, high] in uA of lift, steps times, and keep the separation at each end."""
+    return f"""alter vfall dc = {int(falling)}
+let lo = {low}
+let hi = {high}
+let count = 0
+while count < {steps}
+  let mid = (lo + hi) / 2
+  alter vlift dc = $&mid
+  tran 0.2n {STOP:g}
+  meas tran tck when v(sclk)=$&half rise=1
+  meas tran dend find v(dout) at={STOP:g}
+  let vsep = v(edo) - v(edr)
+  meas tran sep find vsep at=tck
+  let const.dnow = dend
+  let const.snow = sep
+  setplot const
+  destroy all
+  if dnow > half
+    let hi = mid
+    let shi = snow
+  else
+    let lo = mid
+    let slo = snow
+  end
+  let count = count + 1
+end
+let {name}_lo_ua = lo
+let {name}_hi_ua = hi
+let {name}_sep_lo = slo
+let {name}_sep_hi = shi
+print {name}_lo_ua {name}_hi_ua {name}_sep_lo {name}_sep_hi
+"""
+
+
+def sample_deck():
+    return f"""{FRONT}
+.options method=gear
+.control
+set num_threads=1
+setplot const
+let half = vdd/2
+let slo = 0
+let shi = 0
+let dnow = 0
+let snow = 0
+let rest_sep = 0
+let rest_edo = 0
+let rest_dp = 0
+op
+let const.rest_sep = v(edo) - v(edr)
+let const.rest_edo = v(edo)
+let const.rest_dp = v(dp)
+setplot const
+destroy all
+print rest_sep rest_edo rest_dp
+{bisection("static", LIFT_UA[0], LIFT_UA[1], STATIC_STEPS, False)}
+let flo = static_lo_ua + {FALLING_UA[0]}
+let fhi = static_hi_ua + {FALLING_UA[1]}
+{bisection("falling", "flo", "fhi", FALLING_STEPS, True)}
+.endc
+"""
+
+
+def transfer_deck():
+    """The tank tone at each amplitude of TANK_MV in turn, STEP long each, into buffer and detector."""
+    corners = []
+    for index, amplitude in enumerate(TANK_MV):
+        start = index * STEP
+        corners += [f"{start + 1e-9:g} {amplitude * 1e-3:g}", f"{start + STEP:g} {amplitude * 1e-3:g}"]
+    reads = "let vsep = v(edo) - v(edr)\n" + "\n".join(f"meas tran sep{index} find vsep at={(index + 1) * STEP - 1e-9:g}" for index in range(len(TANK_MV)))
+    return f"""vdd vdd 0 {{vdd}}
+iref vdd iref dc 10u
+xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
+vamp amp 0 pwl(0 0 {" ".join(corners)})
+bp sp vdd v = v(amp)/2 * sin(6.283185307*2.42e9*time)
+bn sn vdd v = -v(amp)/2 * sin(6.283185307*2.42e9*time)
+rp sp outp 10
+rn sn outn 10
+xdsc outp outn rfo vbs vdd 0 srx_dsc
+xed rfo edo edr vbe vdd 0 srx_ed
+xcwo edo 0 cparasitic c=3f
+xcwr edr 0 cparasitic c=3f
+.control
+set num_threads=1
+save v(edo) v(edr)
+tran 20p {len(TANK_MV) * STEP:g} 0 20p
+{reads}
+.endc
+"""
+
+
+def tank_for(rise_mv, tank_mv, rises_mv):
+    """Tank amplitude whose detector rise is rise_mv, by interpolation in the measured transfer."""
+    rises = np.asarray(rises_mv, dtype=float)
+    if np.any(np.diff(rises) <= 0):
+        raise measure.MeasureError(f"the detector's transfer does not rise with the tank: {rises}")
+    if not rises[0] <= rise_mv <= rises[-1]:
+        raise measure.MeasureError(f"a rise of {rise_mv:.3g} mV lies outside the transfer ({rises[0]:.3g} to {rises[-1]:.3g} mV)")
+    return float(np.interp(rise_mv, rises, tank_mv))
+
+
+def trip(values, name, bounds):
+    """Separation at the trip, the middle of the last bracket. A bracket at either end of the range means no trip."""
+    low, high = values[f"{name}_lo_ua"], values[f"{name}_hi_ua"]
+    if low <= bounds[0] or high >= bounds[1]:
+        raise measure.MeasureError(f"the {name} trip lies outside {bounds[0]:g} to {bounds[1]:g} uA of lift")
+    return (values[f"{name}_sep_lo"] + values[f"{name}_sep_hi"]) / 2
+
+
+def figures(sample_text, transfer_text):
+    """The sample's figures, in mV, from the output of the sample deck and of the transfer deck."""
+    names = ["rest_sep"] + [f"{name}_{end}" for name in ("static", "falling") for end in ("lo_ua", "hi_ua", "sep_lo", "sep_hi")]
+    values = measure.parse_values(sample_text, names)
+    static = trip(values, "static", LIFT_UA)
+    falling = trip(values, "falling", (values["static_lo_ua"] + FALLING_UA[0], values["static_hi_ua"] + FALLING_UA[1]))
+    seps = measure.parse_values(transfer_text, [f"sep{index}" for index in range(len(TANK_MV))])
+    rises = [(seps[f"sep{index}"] - seps["sep0"]) * 1e3 for index in range(len(TANK_MV))]
+    rest = values["rest_sep"]
+    found = {"offset_mv": rest * 1e3, "slicer_trip_mv": static * 1e3, "threshold_static_mv": (static - rest) * 1e3,
+             "r1_cost_mv": (falling - static) * 1e3, "threshold_mv": (falling - rest) * 1e3}
+    found.update({f"rise_at_{amplitude}mv_mv": rise for amplitude, rise in zip(TANK_MV[1:], rises[1:])})
+    found["tank_mv"] = tank_for(found["threshold_mv"], TANK_MV, rises)
+    return found
+
+
+def main():
+    bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    sample_text = bench.run("threshold", sample_deck())
+
+    # the transfer belongs to the corner, so it runs without the sample's mismatch
+    nominal = bench.folder / "nominal_header.spice"
+    nominal.write_text(ngspice.header_text(ngspice.corners()[bench.corner]))
+    sample, bench.header = bench.header, nominal
+    try:
+        transfer_text = bench.run("transfer", transfer_deck())
+    finally:
+        bench.header = sample
+
+    for name, value in figures(sample_text, transfer_text).items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"threshold bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
