@@ -10,13 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from srx import measure, ngspice  # noqa: E402
 
 STROBE = 5e-9
-STOP = 30e-9
-TANK_MV = [0, 40, 60, 80, 100, 130]
-STEP = 45e-9
+STOP = 27e-9
+TANK_MV = [0, 30, 50, 70, 100]
+STEP = 40e-9
 LIFT_UA = (0.0, 6.0)
 STATIC_STEPS = 8
-FALLING_UA = (-0.5, 2.0)
-FALLING_STEPS = 6
+FALLING_UA = (-0.2, 0.4)
+FALLING_STEPS = 4
 
 # Each run starts in the regeneration phase with the DAC window open and strobes at 5 ns, so SCLK and the
 # quench after it come from srx_phase. The detector is lifted by a current into EDO, which the follower
@@ -60,7 +60,7 @@ while count < {steps}
   alter vlift dc = $&mid
   tran 0.2n {STOP:g}
   meas tran tck when v(sclk)=$&half rise=1
-  meas tran dend find v(dout) at={STOP:g}
+  meas tran dend find v(dout) at={STOP - 0.5e-9:g}
   let vsep = v(edo) - v(edr)
   meas tran sep find vsep at=tck
   let const.dnow = dend

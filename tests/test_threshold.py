@@ -10,7 +10,7 @@ threshold = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(threshold)
 
 
-def sample_log(rest=0.002, static=(2.5, 2.52, 0.0309, 0.0311), falling=(2.6, 2.64, 0.0329, 0.0331)):
+def sample_log(rest=0.002, static=(2.5, 2.52, 0.0309, 0.0311), falling=(2.55, 2.57, 0.0329, 0.0331)):
     lines = [f"rest_sep = {rest}", "rest_edo = 0.5"]
     for name, values in (("static", static), ("falling", falling)):
         for end, value in zip(("lo_ua", "hi_ua", "sep_lo", "sep_hi"), values):
@@ -18,7 +18,7 @@ def sample_log(rest=0.002, static=(2.5, 2.52, 0.0309, 0.0311), falling=(2.6, 2.6
     return "\n".join(lines) + "\n"
 
 
-def transfer_log(rises_mv=(0, 15, 30, 50, 70, 100), rest=0.002):
+def transfer_log(rises_mv=(0, 10, 25, 45, 70), rest=0.002):
     return "\n".join(f"sep{index} = {rest + rise * 1e-3}" for index, rise in enumerate(rises_mv)) + "\n"
 
 
@@ -29,9 +29,9 @@ def test_figures_of_a_known_sample():
     assert found["threshold_static_mv"] == pytest.approx(29)
     assert found["r1_cost_mv"] == pytest.approx(2)
     assert found["threshold_mv"] == pytest.approx(31)
-    # 31 mV of rise lies between 30 mV (60 mV of tank) and 50 mV (80 mV of tank)
-    assert found["tank_mv"] == pytest.approx(61)
-    assert found["rise_at_130mv_mv"] == pytest.approx(100)
+    # 31 mV of rise lies between 25 mV (50 mV of tank) and 45 mV (70 mV of tank)
+    assert found["tank_mv"] == pytest.approx(56)
+    assert found["rise_at_100mv_mv"] == pytest.approx(70)
 
 
 def test_a_detector_offset_moves_the_threshold_the_other_way():
@@ -59,7 +59,7 @@ def test_garbled_or_missing_output_fails():
 
 def test_a_transfer_that_does_not_rise_fails():
     with pytest.raises(measure.MeasureError, match="does not rise"):
-        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 15, 30, 30, 70, 100)))
+        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 10, 25, 25, 70)))
     # a threshold beyond the largest tank amplitude of the transfer
     with pytest.raises(measure.MeasureError, match="outside"):
-        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 5, 10, 15, 20, 25)))
+        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 5, 10, 15, 20)))
