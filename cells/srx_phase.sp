@@ -13,9 +13,10 @@ xms2p window sense VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 xmcan calb CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcap calb CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* quench hold-off, RUN follows QCLK up at once and down about 15 ns late
+* quench hold-off, RUN follows QCLK up at once and down 9 to 24 ns late
 * The DAC and the ramp keep running while the slicer integrates, so the tank and EDO hold still until the
-* decision is in. The hold node charges through a long PMOS like the slicer's triode tail, so the delay tracks it.
+* decision is in. The hold node charges through a long PMOS, so the delay grows at the slow corners as the
+* slicer's does.
 xmhn hold QCLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmhp hold QCLK VDD VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xch hold VSS cap_cmim w=4u l=4u
