@@ -22,9 +22,11 @@ FALLING_STEPS = 4
 # quench after it come from srx_phase. The detector is lifted by a current into EDO, which the follower
 # meets as it meets a rectified tone. In the falling runs the lift dies with the tank once DP has fallen,
 # which is how the quench lets EDO down. RFO only needs a DC path, because the detector couples it in.
+# Without a wire load on IREF one ss_hot sample stopped on a time step too small at the IREF node.
 FRONT = f"""vdd vdd 0 {{vdd}}
 .csparam vdd={{vdd}}
 iref vdd iref dc 10u
+xwiref iref 0 cparasitic c=50f
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
 rrfo rfo vdd 2.6k
 xed rfo edo edr vbe vdd 0 srx_ed
@@ -122,6 +124,7 @@ def transfer_deck():
     reads = "let vsep = v(edo) - v(edr)\n" + "\n".join(f"meas tran sep{index} find vsep at={(index + 1) * STEP - 1e-9:g}" for index in range(len(TANK_MV)))
     return f"""vdd vdd 0 {{vdd}}
 iref vdd iref dc 10u
+xwiref iref 0 cparasitic c=50f
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
 vamp amp 0 pwl(0 0 {" ".join(corners)})
 bp sp vdd v = v(amp)/2 * sin(6.283185307*2.42e9*time)
