@@ -21,7 +21,8 @@ FALLING_STEPS = 4
 # Each run starts in the regeneration phase with the DAC window open and strobes at 5 ns, so SCLK and the
 # quench after it come from srx_phase. The detector is lifted by a current into EDO, which the follower
 # meets as it meets a rectified tone. In the falling runs the lift dies with the tank once DP has fallen,
-# which is how the quench lets EDO down. RFO only needs a DC path, because the detector couples it in.
+# which is how the quench lets EDO down. The lift goes with about the square of the tank amplitude, so it
+# dies in half the loaded tank's 1.3 ns. RFO only needs a DC path, because the detector couples it in.
 # Without a wire load on IREF one ss_hot sample stopped on a time step too small at the IREF node.
 FRONT = f"""vdd vdd 0 {{vdd}}
 .csparam vdd={{vdd}}
