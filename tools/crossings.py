@@ -31,37 +31,30 @@ FIGURES = {
     "detector": [("gain", None, None), ("sep", None, None), ("current", None, None)],
     "slicer": [("vth_mv", None, None), ("vth_max_mv", None, None), ("delay_ns_cm300", None, None),
                ("delay_ns_cm500", None, None)],
-    "core": [("code_critical", None, None), ("amp_quiet_mv", "max", 100), ("amp_next_mv", "min", 100)],
+    "quiet": [("bank_code", None, None), ("found_code", None, None), ("amp_found_mv", "max", 100),
+              ("amp_next_mv", "min", 100), ("g_found_us", None, None), ("g_next_us", None, None)],
 }
 
 FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[-\d.]+)_vdd_(?P<vdd>[\d.]+)$")
 
 
-def run(bench, corner, out):
-    supplies, temperatures = CASES[corner]
+def run(bench, corner, vdd, temp, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out),
-               "--at", "vdd=" + ",".join(map(str, supplies)), "--at", "temp=" + ",".join(map(str, temperatures))]
+               "--at", f"vdd={vdd}", "--at", f"temp={temp}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
     return done.returncode
 
 
-def collect(bench, corner, out):
-    """{(corner, vdd, temp): {figure: value}} from every run folder of one bench at one corner."""
+def collect(bench, out):
+    """{figure: value} of the one run of a bench and case in its folder."""
     names = [name for name, _, _ in FIGURES[bench]]
-    results = {}
-    for folder in sorted((out / "spec" / bench).iterdir()):
-        match = FOLDER.match(folder.name)
-        if not match:
-            raise measure.MeasureError(f"unexpected run folder {folder}")
-        text = "".join(path.read_text() for path in (folder / "run.log", folder / "post.log") if path.exists())
-        key = (match["corner"], float(match["vdd"]), float(match["temp"]))
-        results[key] = measure.parse_values(text, names)
-    supplies, temperatures = CASES[corner]
-    if len(results) != len(supplies) * len(temperatures):
-        raise measure.MeasureError(f"{bench} at {corner}: {len(results)} runs found, "
-                                   f"{len(supplies) * len(temperatures)} expected")
-    return results
+    folders = [folder for folder in (out / "spec" / bench).iterdir() if FOLDER.match(folder.name)]
+    if len(folders) != 1:
+        raise measure.MeasureError(f"{out}: {len(folders)} run folders, one expected")
+    text = "".join(path.read_text() for path in (folders[0] / "run.log", folders[0] / "post.log",
+                                                 folders[0] / "command.log") if path.exists())
+    return measure.parse_values(text, names)
 
 
 def verdict(value, bound, limit):
@@ -95,15 +88,22 @@ def main():
     arguments = parser.parse_args()
     base = ROOT / "build" / "crossings"
     base.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner, base / f"{bench}-{corner}") for bench in arguments.benches for corner in CASES]
+    cases = [(corner, vdd, temp) for corner, (supplies, temperatures) in CASES.items()
+             for vdd in supplies for temp in temperatures]
+    jobs = [(bench, *case, base / f"{bench}-{case[0]}-{case[1]:g}-{case[2]:g}")
+            for bench in arguments.benches for case in cases]
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         codes = list(pool.map(lambda job: run(*job), jobs))
-    failed = [f"{bench} at {corner}" for (bench, corner, _), code in zip(jobs, codes) if code]
+    failed = [f"{bench} at {corner} {vdd:g} V {temp:g} C" for (bench, corner, vdd, temp, _), code in zip(jobs, codes) if code]
     sections = []
     for bench in arguments.benches:
         results = {}
-        for corner in CASES:
-            results.update(collect(bench, corner, base / f"{bench}-{corner}"))
+        for job in jobs:
+            if job[0] == bench:
+                try:
+                    results[job[1:4]] = collect(bench, job[4])
+                except measure.MeasureError as error:
+                    print(f"{bench} at {job[1]} {job[2]:g} V {job[3]:g} C gave no figures: {error}", file=sys.stderr)
         sections.append(table(bench, results))
     print("\n".join(sections))
     if failed:
