@@ -23,13 +23,15 @@ vb2 b2 0 {vdd}
 vb1 b1 0 {vdd}
 vb0 b0 0 {vdd}
 
-* pedestal on, DAC bits set by the loops below
+* pedestal on, DAC bits decoded from the swept code
+* One DC sweep of the code, so every point starts from the one before.
 vdp dp 0 {vdd}
-vdg4 dg4 0 0
-vdg3 dg3 0 0
-vdg2 dg2 0 0
-vdg1 dg1 0 0
-vdg0 dg0 0 0
+vcode code 0 0
+bdg4 dg4 0 v = {vdd} * floor((v(code) + 0.25) / 16)
+bdg3 dg3 0 v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
+bdg2 dg2 0 v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
+bdg1 dg1 0 v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+bdg0 dg0 0 v = {vdd} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
 
 * VBD line with the devices and sizes of srx_bias: reference, 2 uA sink, VBA diode, 7.5 uA source
 iref vdd iref 10u
@@ -41,40 +43,16 @@ xmnd vbd vbd 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
-* Plain Newton fails from scratch at the cold corner, so every point goes straight to gmin stepping.
+* Plain Newton fails from scratch at the cold corner, so the first point goes straight to gmin stepping.
 option noopiter
-op
-let vhi = v(vdd)
-set high = "$&vhi"
-setplot const
-let current = vector(32) * 0
-let count = vector(2)
-
-* DAC current at every code, bit 4 outermost
-foreach level4 0 $high
-  foreach level3 0 $high
-    foreach level2 0 $high
-      foreach level1 0 $high
-        foreach level0 0 $high
-          alter vdg4 dc = $level4
-          alter vdg3 dc = $level3
-          alter vdg2 dc = $level2
-          alter vdg1 dc = $level1
-          alter vdg0 dc = $level0
-          op
-          let sunk = i(vdac)
-          let index = const.count[0]
-          let const.current[$&index] = sunk
-          let const.count[0] = index + 1
-          destroy
-        end
-      end
-    end
-  end
+dc vcode 0 31 1
+let current = i(vdac)
+if length(current) <> 32
+  echo dnl_core: the sweep gave $&length(current) points, not 32
+  quit 1
 end
 
 * every code's current, for the DNL in the post step
-setplot const
 let code = 0
 while code < 32
   let value = current[code] * 1e6

@@ -1,5 +1,6 @@
 """Decision threshold of detector, replica and slicer for one mismatch sample, with the quench's falling detector."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -87,7 +88,11 @@ print {name}_lo_ua {name}_hi_ua {name}_sep_lo {name}_sep_hi
 """
 
 
-def sample_deck():
+def sample_deck(falling):
+    """Rest level and static trip. With falling, the trip again with the lift dying at the quench."""
+    second = f"""let flo = static_lo_ua + {FALLING_UA[0]}
+let fhi = static_hi_ua + {FALLING_UA[1]}
+{bisection("falling", "flo", "fhi", FALLING_STEPS, True)}""" if falling else ""
     return f"""{FRONT}
 .options method=gear
 .control
@@ -109,9 +114,7 @@ setplot const
 destroy all
 print rest_sep rest_edo rest_dp
 {bisection("static", LIFT_UA[0], LIFT_UA[1], STATIC_STEPS, False)}
-let flo = static_lo_ua + {FALLING_UA[0]}
-let fhi = static_hi_ua + {FALLING_UA[1]}
-{bisection("falling", "flo", "fhi", FALLING_STEPS, True)}
+{second}
 .endc
 """
 
@@ -163,34 +166,41 @@ def trip(values, name, bounds):
     return (values[f"{name}_sep_lo"] + values[f"{name}_sep_hi"]) / 2
 
 
-def figures(sample_text, transfer_text):
-    """The sample's figures, in mV, from the output of the sample deck and of the transfer deck."""
-    names = ["rest_sep"] + [f"{name}_{end}" for name in ("static", "falling") for end in ("lo_ua", "hi_ua", "sep_lo", "sep_hi")]
+def figures(sample_text, transfer_text=None):
+    """A run's figures in mV. Every run gives the threshold, and the nominal run (with transfer_text) also
+    the cost of the falling detector and the tank amplitude that the decision takes."""
+    names = ["rest_sep"] + [f"static_{end}" for end in ("lo_ua", "hi_ua", "sep_lo", "sep_hi")]
+    if transfer_text is not None:
+        names += [f"falling_{end}" for end in ("lo_ua", "hi_ua", "sep_lo", "sep_hi")]
     values = measure.parse_values(sample_text, names)
     static = trip(values, "static", LIFT_UA)
+    rest = values["rest_sep"]
+    found = {"offset_mv": rest * 1e3, "slicer_trip_mv": static * 1e3, "threshold_mv": (static - rest) * 1e3}
+    if transfer_text is None:
+        return found
+
     falling = trip(values, "falling", (values["static_lo_ua"] + FALLING_UA[0], values["static_hi_ua"] + FALLING_UA[1]))
     seps = measure.parse_values(transfer_text, [f"sep{index}" for index in range(len(TANK_MV))])
     rises = [(seps[f"sep{index}"] - seps["sep0"]) * 1e3 for index in range(len(TANK_MV))]
-    rest = values["rest_sep"]
-    found = {"offset_mv": rest * 1e3, "slicer_trip_mv": static * 1e3, "threshold_static_mv": (static - rest) * 1e3,
-             "r1_cost_mv": (falling - static) * 1e3, "threshold_mv": (falling - rest) * 1e3}
+    found["r1_cost_mv"] = (falling - static) * 1e3
+    found["threshold_falling_mv"] = (falling - rest) * 1e3
     found.update({f"rise_at_{amplitude}mv_mv": rise for amplitude, rise in zip(TANK_MV[1:], rises[1:])})
-    found["tank_mv"] = tank_for(found["threshold_mv"], TANK_MV, rises)
+    found["tank_mv"] = tank_for(found["threshold_falling_mv"], TANK_MV, rises)
+    # tank mV per mV of detector rise at the decision, which carries the threshold's spread to the tank
+    step = 1.0
+    found["tank_per_mv"] = (tank_for(found["threshold_falling_mv"] + step, TANK_MV, rises)
+                            - tank_for(found["threshold_falling_mv"] - step, TANK_MV, rises)) / (2 * step)
     return found
 
 
 def main():
     bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
-    sample_text = bench.run("threshold", sample_deck())
 
-    # the transfer belongs to the corner, so it runs without the sample's mismatch
-    nominal = bench.folder / "nominal_header.spice"
-    nominal.write_text(ngspice.header_text(ngspice.corners()[bench.corner]))
-    sample, bench.header = bench.header, nominal
-    try:
-        transfer_text = bench.run("transfer", transfer_deck())
-    finally:
-        bench.header = sample
+    # A mismatch sample takes its threshold alone. The falling detector and the transfer belong to the
+    # corner, so only the nominal run (no seed) measures them.
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    sample_text = bench.run("threshold", sample_deck(falling=nominal))
+    transfer_text = bench.run("transfer", transfer_deck()) if nominal else None
 
     for name, value in figures(sample_text, transfer_text).items():
         print(f"{name} = {value:.4f}")

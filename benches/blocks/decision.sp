@@ -8,7 +8,6 @@
 .include ../../cells/srx_dsc.sp
 .include ../../cells/srx_ed.sp
 .include ../../cells/srx_slicer.sp
-.temp 27
 .param vdd=1.2
 .param tau=1.3n
 .csparam vdd={vdd}

@@ -5,7 +5,6 @@
 .include ../../cells/srx_phase.sp
 .include ../../cells/srx_aqg.sp
 .include ../../cells/srx_slicer.sp
-.temp 27
 .param vdd=1.2
 .csparam vdd={vdd}
 .options method=gear reltol=1e-4

@@ -3,7 +3,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../cells/srx_slicer.sp
-.temp 27
 .param vdd=1.2
 .param slope=0.5m
 .csparam vdd={vdd}
