@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 
-.PHONY: all demo test unit signoff deps clean layout extracted
+.PHONY: all demo test unit signoff deps clean layout extracted crossings
 
 all: demo
 
@@ -30,6 +30,10 @@ layout:
 extracted: layout
 	signoff extract signoff/srx_core.toml srx_core
 	$(PYTHON) layout/merge_extracted.py
+
+# block benches at the crossings of the ranges, once outside the sign-off (about 2 CPU-hours)
+crossings: extracted
+	$(PYTHON) tools/crossings.py --reference -j 4
 
 clean:
 	rm -rf build

@@ -15,6 +15,12 @@ from srx import measure  # noqa: E402
 CONFIG = "benches/crossings.toml"
 
 # corner of benches/crossings.toml: the supplies and temperatures run there
+REFERENCE = {
+    "tt": ([1.2], [27]),
+    "ss_cold": ([1.08], [-40]),
+    "ss_hot": ([1.08], [125]),
+    "ff_cold": ([1.32], [-40]),
+}
 CASES = {
     "ff_bcs": ([1.08], [-40, 125]),
     "ss_bcs": ([1.08, 1.32], [-40, 125]),
@@ -86,10 +92,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", default=list(FIGURES))
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--reference", action="store_true", help="the sign-off corners too")
     arguments = parser.parse_args()
+    chosen = {**(REFERENCE if arguments.reference else {}), **CASES}
     base = ROOT / "build" / "crossings"
     base.mkdir(parents=True, exist_ok=True)
-    cases = [(corner, vdd, temp) for corner, (supplies, temperatures) in CASES.items()
+    cases = [(corner, vdd, temp) for corner, (supplies, temperatures) in chosen.items()
              for vdd in supplies for temp in temperatures]
     jobs = [(bench, *case, base / f"{bench}-{case[0]}-{case[1]:g}-{case[2]:g}")
             for bench in arguments.benches for case in cases]

@@ -1,0 +1,203 @@
+Crossings
+=========
+
+The sign-off corners pair the slow process with slow passives and the fast process with fast ones,
+and each with one supply and temperature. The crossings that the specification's ranges also allow
+were run once, outside the sign-off, with each block's shortest bench: fast and hot at low supply
+(ff, bcs passives, 1.08 V, 125 C), passives against transistors (ss with bcs passives, ff with wcs
+passives, each at both supplies and both temperature ends), and the two window cases of A1 in
+``doc/design_review.rst`` (ss with wcs passives at 1.32 V, ff with bcs passives at 1.08 V). The
+sign-off corners are given beside them where the bench has no sign-off row of its own.
+
+Every figure below comes from ``make crossings`` (``tools/crossings.py`` on the configuration
+``benches/crossings.toml``) on the design of this release: srx_core extracted with its parallel units
+merged, every other block the schematic. The tables are written by that script, and a figure that
+misses its limit is marked. Corner names give the process and the passives (``ss_bcs`` is the slow
+process with bcs resistors, capacitors and HBTs).
+
+What the crossings show
+-----------------------
+
+The input match, the DAC's linearity (nominal) and the start-up search hold at every crossing. The
+search found a quiet code under a loud one in all twelve cases, and in two of them the found code
+settles just under 100 mV after the kick (90.7 mV at ss_bcs, 1.08 V, -40 C and 57.8 mV at ff_wcs,
+1.08 V, -40 C), which is the soft part of the boundary that R3 narrowed but did not remove.
+
+The tuning bank misses where passives and transistors cross. At ss with bcs passives and 125 C the
+lowest code sits at 2.381 to 2.385 GHz, above 2.36 GHz, and at ff with wcs passives and -40 C the
+highest code reaches only 2.476 to 2.480 GHz, under 2.485 GHz. The centre of the band moves by about
+7.3% between these two cases and the bank spans about 10.8%, while covering the channel from both
+needs about 13%. That takes capacitance steps near 2.0%, where by our estimate the top step at
+ss_hot reaches the 28 MHz limit with no margin, so this stays open in ``signoff/pending``. About 1.2% of the centre's movement is temperature, mostly the gate
+capacitors, which are biased at the pair's VGS and lose about 8% of their capacitance from -40 to
+125 C.
+
+The DAC window (DP rising to DP falling, with the quench hold-off) runs from 53 ns at ss with wcs
+passives and 1.32 V to 80 ns at ss with bcs passives, 1.08 V and 125 C, against 65.5 ns at tt. The
+gain budget at these windows needs the model and stays listed. The slicer's threshold stays between
+22 and 43 mV and its delay under 11 ns, well inside the 50 ns that DOUT allows.
+
+Input match
+-----------
+
+.. csv-table::
+   :header: corner, vdd, temp, s11_max_db
+
+   ff_bcs, 1.08, -40, -16.41
+   ff_bcs, 1.08, 125, -11.62
+   ff_wcs, 1.08, -40, -13.52
+   ff_wcs, 1.08, 125, -19.14
+   ff_wcs, 1.32, -40, -13.83
+   ff_wcs, 1.32, 125, -18.53
+   ss_bcs, 1.08, -40, -13.7
+   ss_bcs, 1.08, 125, -10.24
+   ss_bcs, 1.32, -40, -13.51
+   ss_bcs, 1.32, 125, -10.11
+   ss_wcs, 1.32, -40, -16.58
+   ss_wcs, 1.32, 125, -15.39
+
+Limits: s11_max_db at most -8.
+
+Tuning bank
+-----------
+
+.. csv-table::
+   :header: corner, vdd, temp, f_low_ghz, f_high_ghz, step_max_mhz
+
+   ff_bcs, 1.08, -40, 2.318, 2.555, 18.76
+   ff_bcs, 1.08, 125, 2.349, 2.596, 19.64
+   ff_wcs, 1.08, -40, 2.214, 2.48 (misses), 20.98
+   ff_wcs, 1.08, 125, 2.242, 2.517, 21.86
+   ff_wcs, 1.32, -40, 2.211, 2.476 (misses), 20.91
+   ff_wcs, 1.32, 125, 2.238, 2.513, 21.73
+   ss_bcs, 1.08, -40, 2.356, 2.605, 19.84
+   ss_bcs, 1.08, 125, 2.385 (misses), 2.642, 20.66
+   ss_bcs, 1.32, -40, 2.352, 2.6, 19.78
+   ss_bcs, 1.32, 125, 2.381 (misses), 2.637, 20.56
+   ss_wcs, 1.32, -40, 2.243, 2.521, 22.04
+   ss_wcs, 1.32, 125, 2.269, 2.555, 22.85
+
+Limits: f_low_ghz at most 2.36, f_high_ghz at least 2.485, step_max_mhz at most 28.
+
+DAC linearity (nominal)
+-----------------------
+
+.. csv-table::
+   :header: corner, vdd, temp, dnl_max_lsb, lsb_ua
+
+   ff_bcs, 1.08, -40, 0.03905, 49.8
+   ff_bcs, 1.08, 125, 0.03831, 46.93
+   ff_wcs, 1.08, -40, 0.03905, 49.8
+   ff_wcs, 1.08, 125, 0.03831, 46.93
+   ff_wcs, 1.32, -40, 0.03064, 55.75
+   ff_wcs, 1.32, 125, 0.02524, 51.2
+   ss_bcs, 1.08, -40, 0.08681, 50.2
+   ss_bcs, 1.08, 125, 0.1335, 44.39
+   ss_bcs, 1.32, -40, 0.03596, 57.86
+   ss_bcs, 1.32, 125, 0.03186, 51.75
+   ss_wcs, 1.32, -40, 0.03596, 57.86
+   ss_wcs, 1.32, 125, 0.03186, 51.75
+
+Limits: dnl_max_lsb at most 0.5.
+
+Start-up search and kicked trials
+---------------------------------
+
+The quiet bench as in the sign-off: bank code nearest 2.42 GHz, AC prediction, kicked trials at the
+found code and the next. ``g_found_us`` and ``g_next_us`` are their AC net conductances.
+
+.. csv-table::
+   :header: corner, vdd, temp, bank_code, found_code, amp_found_mv, amp_next_mv, g_found_us, g_next_us
+
+   ff_bcs, 1.08, -40, 8, 9, 0.002008, 134.7, 13.89, -49.4
+   ff_bcs, 1.08, 125, 10, 20, 0.0008956, 112.8, 16.11, -22.79
+   ff_wcs, 1.08, -40, 3, 9, 57.84, 172.2, -18.83, -80.61
+   ff_wcs, 1.08, 125, 5, 20, 0.07166, 146.8, 3.827, -34.76
+   ff_wcs, 1.32, -40, 3, 7, 0.005591, 150.9, 10.94, -60.63
+   ff_wcs, 1.32, 125, 4, 17, 0.4141, 165.9, -3.38, -46.11
+   ss_bcs, 1.08, -40, 10, 9, 90.74, 177.4, -21.71, -81.87
+   ss_bcs, 1.08, 125, 12, 24, 0.08438, 144.8, 1.177, -25.76
+   ss_bcs, 1.32, -40, 10, 6, 0.0001437, 106.4, 40.91, -28.98
+   ss_bcs, 1.32, 125, 12, 20, 7.939, 191.2, -12.22, -43.07
+   ss_wcs, 1.32, -40, 5, 6, 0.000149, 114.1, 34.35, -32.6
+   ss_wcs, 1.32, 125, 6, 19, 3.018, 185.9, -6.723, -41.61
+
+Limits: amp_found_mv at most 100, amp_next_mv at least 100.
+
+Quench timing
+-------------
+
+``benches/blocks/quench.sp``: srx_phase and srx_aqg with the slicer as load. Times are in ns from the
+QCLK edges.
+
+.. csv-table::
+   :header: corner, vdd, temp, window_ns, window_open_ns, window_close_ns, sclk_delay_ns
+
+   ff_bcs, 1.08, -40, 71.83, 40.06, 11.89, 0.1282
+   ff_bcs, 1.08, 125, 76.09, 41.09, 17.18, 0.1252
+   ff_cold, 1.32, -40, 61.58, 47.69, 9.274, 0.0912
+   ff_wcs, 1.08, -40, 65.23, 47.53, 12.76, 0.1313
+   ff_wcs, 1.08, 125, 69.78, 48.64, 18.43, 0.1285
+   ff_wcs, 1.32, -40, 53.18, 56.75, 9.939, 0.0935
+   ff_wcs, 1.32, 125, 55.99, 59, 15, 0.0976
+   ss_bcs, 1.08, -40, 73.41, 42.36, 15.77, 0.1942
+   ss_bcs, 1.08, 125, 79.93, 42.4, 22.32, 0.1908
+   ss_bcs, 1.32, -40, 61.76, 49.27, 11.03, 0.1263
+   ss_bcs, 1.32, 125, 66.42, 50.35, 16.78, 0.1353
+   ss_cold, 1.08, -40, 66.91, 50.1, 17.01, 0.1989
+   ss_hot, 1.08, 125, 74.01, 50.06, 24.07, 0.196
+   ss_wcs, 1.32, -40, 53.27, 58.61, 11.88, 0.1294
+   ss_wcs, 1.32, 125, 58.26, 59.8, 18.06, 0.1389
+   tt, 1.2, 27, 65.5, 48.77, 14.27, 0.1311
+
+Buffer and detector
+-------------------
+
+``benches/blocks/detector.sp``: buffer and detector driven by a 100 mV tank tone. ``sep`` is EDO minus
+EDR in mV, ``current`` the supply current in uA.
+
+.. csv-table::
+   :header: corner, vdd, temp, gain, sep, current
+
+   ff_bcs, 1.08, -40, 1.756, 27.77, 233.7
+   ff_bcs, 1.08, 125, 1.396, 14.08, 221.8
+   ff_cold, 1.32, -40, 1.84, 30.5, 254.3
+   ff_wcs, 1.08, -40, 1.763, 29.2, 229.7
+   ff_wcs, 1.08, 125, 1.396, 14.77, 217.9
+   ff_wcs, 1.32, -40, 1.848, 32.06, 249.4
+   ff_wcs, 1.32, 125, 1.448, 16.18, 232.5
+   ss_bcs, 1.08, -40, 1.703, 28.7, 209.8
+   ss_bcs, 1.08, 125, 1.368, 14.87, 205
+   ss_bcs, 1.32, -40, 1.949, 35.96, 253
+   ss_bcs, 1.32, 125, 1.509, 18.14, 234
+   ss_cold, 1.08, -40, 1.708, 30.04, 205.9
+   ss_hot, 1.08, 125, 1.367, 15.53, 201.2
+   ss_wcs, 1.32, -40, 1.956, 37.61, 248.1
+   ss_wcs, 1.32, 125, 1.508, 18.94, 229.2
+   tt, 1.2, 27, 1.685, 24.82, 233.4
+
+Slicer
+------
+
+``benches/blocks/slicer.sp``: the slicer alone on a slow EDO ramp at two common modes (0.3 and 0.5 V),
+threshold in mV and SCLK-to-DOUT delay in ns.
+
+.. csv-table::
+   :header: corner, vdd, temp, vth_mv, vth_max_mv, delay_ns_cm300, delay_ns_cm500
+
+   ff_bcs, 1.08, -40, 24.12, 26.12, 5.07, 6.47
+   ff_bcs, 1.08, 125, 37.12, 37.62, 6.58, 7.18
+   ff_cold, 1.32, -40, 30.62, 31.12, 3.38, 3.73
+   ff_wcs, 1.08, -40, 24.12, 26.62, 4.66, 6.65
+   ff_wcs, 1.08, 125, 37.12, 37.12, 5.63, 7.79
+   ff_wcs, 1.32, -40, 30.62, 31.12, 3.41, 3.75
+   ff_wcs, 1.32, 125, 42.12, 43.12, 4.09, 5.08
+   ss_bcs, 1.08, -40, 22.12, 24.62, 8.53, 10.66
+   ss_bcs, 1.08, 125, 35.62, 36.62, 7.99, 10.76
+   ss_bcs, 1.32, -40, 29.12, 30.62, 4.68, 4.89
+   ss_bcs, 1.32, 125, 40.62, 41.12, 5.46, 6.74
+   ss_cold, 1.08, -40, 22.12, 24.62, 8.84, 10.88
+   ss_hot, 1.08, 125, 35.62, 36.62, 8.06, 10.93
+   ss_wcs, 1.32, -40, 29.12, 30.62, 4.8, 4.98
+   ss_wcs, 1.32, 125, 41.12, 41.12, 5.49, 5.96
+   tt, 1.2, 27, 31.62, 32.62, 5.17, 6.05
