@@ -61,3 +61,15 @@ Once the front end simulated the extracted core, the band moved down by about 3.
 ## S11 taken about an operating point past critical
 
 With the larger DAC unit, code 16 lies five to nine codes above critical at the fast corners, and the s11 bench still held the DAC there. The tank's conductance is then negative, so AC linearised an operating point that the circuit never rests at, and the reverse path of the LNA pulled the match to -7.94 dB at ff with bcs passives, 1.08 V and 125 C (extracted core, crossing run). The bench now holds the DAC at code 0 with the pedestal on, below critical at every corner, which gives -11.6 dB at that crossing and -15.7 to -16.4 dB at the four corners.
+
+## Threshold decks read stale values
+
+The first decision-threshold decks measured `find v(edo)-v(edr)`, which ngspice's meas refuses, and assigned `let const.x = ...` to vectors that did not exist yet in the const plot, which ngspice drops with only a warning, so every bisection step read the values of the step before. The difference now goes into a vector first, and every vector that a loop carries is created in the const plot before the first analysis.
+
+## RF decision bench too slow for a corner sweep
+
+The first RF decision bench started in the quench and waited 100 ns for the ramp to open the DAC window at a 10 ps step, which took more than 10 minutes of CPU a corner for 20 runs. QCLK now starts high, so the operating point already has the ramp charged and the window open, and the strobe comes after 60 ns of tone. The threshold bench takes the same start and strobes at 5 ns.
+
+## The falling detector cost less than feared
+
+The review expected a one to be judged up to about 20 mV below its strobe level, from 2 mV/ns over the 9 to 11 ns that the slicer takes at ss. The RF decision bench gave 1.9 to 3.2 mV, because a one at threshold is only about 30 mV above rest, where the follower is not cut off and EDO falls at a fraction of the sink's current, and because the input pair sets the decision in the first few ns. The quench hold-off in srx_phase removes even that (0.04 mV at ss_cold).
