@@ -90,7 +90,7 @@ Plan review
      - ook runs trapezoidal at 5 ps, kicks at 20 ps, and the interim search starts from an AC
        estimate of the critical code, so it needs two or three kicked runs.
      - Each command bench prints ``cpu_s``. The README records every bench's CPU time and the CI wall
-       time (56 minutes on eight cores, over the 30-minute aim, listed in ``signoff/pending``).
+       time (23 minutes on eight cores in the CI run of 0cd118e, 137 CPU-minutes in all).
    * - F11
      - Meeting the -65 dBm stretch leaves 10 dB of excess at -55 dBm, which widens the band with a
        BER below 1e-3 past 15 MHz.
@@ -149,8 +149,8 @@ Each case was checked with the shortest run that shows it. The runs are named in
        (``parasitics = "rc"``, 2121 resistors) and runs dnl_core, the DAC of the core alone with its
        VBD diode, on it. The front end's transient and AC benches take the capacitance of the same
        extraction with the parallel units merged.
-     - Row dnl_core at every corner, 30 seeds (worst 0.290 LSB at ss_cold by ``signoff sim``,
-       extracted rc).
+     - Row dnl_core at every corner, 30 seeds (worst 0.290 LSB at ss_cold in the CI run, extracted
+       rc).
    * - A4
      - The specification holds DNL under mismatch at the worst corner, but the dnl row draws its 30
        samples at tt only. At -40 C the unit's overdrive falls, so the same threshold mismatch costs
@@ -210,15 +210,15 @@ Review of the first landing
        feared, because a one near threshold sits only about 30 mV above rest and EDO falls slower
        there. Mended all the same: srx_phase holds the DAC and the ramp on for 9 to 24 ns after
        QCLK falls (a long PMOS charging a small MIM, then three inverters), so the tank and EDO stand
-       still until the decision is in. The cost is now 0.04 mV at ss_cold, and power rose from 1.107
-       to about 1.17 mW at tt.
+       still until the decision is in. The cost is now 0.04 to 0.06 mV (CI run). The hold-off added
+       about 0.06 mW at tt, and the power there is 1.39 mW with the tuned core of R3.
      - Row decision_fall at every corner (threshold bench, nominal run), within plus and minus 1 mV.
    * - R2
      - DOUT was read 10 ns after the strobe while the slicer takes up to 11 ns at ss.
      - threatens ook at ss
      - DOUT is read at the next QCLK rising edge, 100 ns after the strobe, and the pattern runs to
-       1.905 us. The ook bench prints the worst SCLK-to-DOUT delay from unsampled edges (4.46 ns at
-       tt by ``signoff sim``).
+       1.905 us. The ook bench prints the worst SCLK-to-DOUT delay from unsampled edges: 3.2 to
+       6.8 ns over the corners in the CI run.
      - Row dout_delay (at most 50 ns) at every corner.
    * - R3
      - The boundary between quiet and loud codes was soft: the first loud code at tt settled at
@@ -229,7 +229,8 @@ Review of the first landing
        about 12.8 mV per square root of uS of excess conductance at tt. The pair went from 48u x 0.3u
        to 12u x 0.13u (about 0.25 V of overdrive at critical, 19 to 30 mV per square root of uS), the
        pedestal from six to ten units and the VBD line from 5 to 7.5 uA, which stays in srx_bias
-       outside the drawn core. The first loud code now settles at 120 to 184 mV. The 200 mV aim is
+       outside the drawn core. The first loud code now settles at 120 to 184 mV, and in the CI run it
+       reads 114.9 to 183.7 mV at 1 us while the found code reads at most 13.9 mV. The 200 mV aim is
        not met, because the kick only needs about 17.5 uS of excess to pass 100 mV in 1 us and
        settling at 200 mV there would need about 0.65 V of overdrive. Listed in
        ``signoff/pending``.
@@ -246,7 +247,8 @@ Review of the first landing
        (202 MOS), so the front end simulates a netlist with the parallel units merged and the
        shorted dummies dropped (28 MOS, every capacitor kept), which signoff matches against the
        schematic. dnl_core sweeps the code in one DC sweep, and a mismatch sample of the threshold
-       bench takes its threshold alone.
+       bench takes its threshold alone. The CI run of 0cd118e used 137 CPU-minutes in all, and the
+       longest bench at one corner (ook) 21.5, so a two-core machine would need about 79 minutes.
      - The CPU table in the README, from the CI run.
    * - R5
      - srx_core.sp was written by a generator script.

@@ -29,7 +29,7 @@ def main(folder, target):
         for axis in (top, bottom):
             axis.axvline(strobe, color="grey", linewidth=0.5)
         top.text(strobe - frontend.PERIOD * 0.5e9, top.get_ylim()[1], str(bit), ha="center", va="bottom", fontsize=9)
-    figure.suptitle(f"OOK at -55 dBm, {Path(folder).name}, schematic", fontsize=10)
+    figure.suptitle(f"OOK at -55 dBm, {Path(folder).name}, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
