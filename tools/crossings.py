@@ -111,8 +111,8 @@ def main():
             if job[0] == bench:
                 try:
                     results[job[1:4]] = collect(bench, job[4])
-                except measure.MeasureError as error:
-                    print(f"{bench} at {job[1]} {job[2]:g} V {job[3]:g} C gave no figures: {error}", file=sys.stderr)
+                except (OSError, measure.MeasureError) as error:
+                    failed.append(f"{bench} at {job[1]} {job[2]:g} V {job[3]:g} C (no figures: {error})")
         sections.append(table(bench, results))
     print("\n".join(sections))
     if failed:
