@@ -33,7 +33,7 @@ extracted: layout
 
 # block benches at the crossings of the ranges, once outside the sign-off (about 2 CPU-hours)
 crossings: extracted
-	$(PYTHON) tools/crossings.py --reference -j 4
+	$(PYTHON) benches/crossings.py --reference -j 4
 
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
 """The OOK pattern on the whole front end: bank and code found first, then one transient at 5 ps."""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from srx import frontend, measure, ngspice, search  # noqa: E402
+import frontend
+import interim_search as search
+import measure
+import ngspice
 
 
 def main():

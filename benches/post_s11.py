@@ -4,9 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from srx import measure  # noqa: E402
+import measure
 
 
 def main(folder):

@@ -1,11 +1,11 @@
 """Quiet and loud codes of the start-up search, kicked on the whole front end in CAL mode."""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from srx import frontend, measure, ngspice, search  # noqa: E402
+import frontend
+import interim_search as search
+import measure
+import ngspice
 
 
 def main():

@@ -2,13 +2,11 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from srx import measure, ngspice  # noqa: E402
+import measure
+import ngspice
 
 STROBE = 5e-9
 STOP = 27e-9

@@ -9,7 +9,7 @@ passives, each at both supplies and both temperature ends), and the two window c
 ``doc/design_review.rst`` (ss with wcs passives at 1.32 V, ff with bcs passives at 1.08 V). The
 sign-off corners are given beside them where the bench has no sign-off row of its own.
 
-Every figure below comes from ``make crossings`` (``tools/crossings.py`` on the configuration
+Every figure below comes from ``make crossings`` (``benches/crossings.py`` on the configuration
 ``benches/crossings.toml``) on the design of this release: srx_core extracted with its parallel units
 merged, every other block the schematic. The tables are written by that script, and a figure that
 misses its limit is marked. Corner names give the process and the passives (``ss_bcs`` is the slow

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from srx import measure
+import measure
 
-SPEC = importlib.util.spec_from_file_location("crossings", Path(__file__).resolve().parent.parent / "tools" / "crossings.py")
+SPEC = importlib.util.spec_from_file_location("crossings", Path(__file__).resolve().parent.parent / "benches" / "crossings.py")
 crossings = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(crossings)
 

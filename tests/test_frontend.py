@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from srx import frontend, measure
+import frontend
+import measure
 
 
 def test_envelope_follows_the_bits_from_strobe_to_strobe():

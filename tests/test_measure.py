@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from srx import measure
+import measure
 
 
 def test_parse_values_reads_the_last_value():

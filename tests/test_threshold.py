@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from srx import measure
+import measure
 
 SPEC = importlib.util.spec_from_file_location("threshold", Path(__file__).resolve().parent.parent / "benches" / "threshold.py")
 threshold = importlib.util.module_from_spec(SPEC)

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from . import measure, search
+import interim_search as search
+import measure
 
 PERIOD = 200e-9
 KICK_AMPS = 2e-6

@@ -7,10 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+import measure
 
-from srx import measure  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CONFIG = "benches/crossings.toml"
 

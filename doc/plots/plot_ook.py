@@ -8,9 +8,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from srx import frontend, measure  # noqa: E402
+import frontend  # noqa: E402
+import measure  # noqa: E402
 
 
 def main(folder, target):

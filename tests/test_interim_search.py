@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from srx import search
+import interim_search as search
 
 
 def boundary(loud_from):

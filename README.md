@@ -50,7 +50,7 @@ The two figures in bold miss their project rows and are listed in `signoff/pendi
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
-The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `tools/plot_ook.py` (which needs matplotlib) from the waveforms of the ook bench at tt in the CI run (extracted core).
+The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` (which needs matplotlib) from the waveforms of the ook bench at tt in the CI run (extracted core).
 
 ## The drawn core
 
@@ -98,10 +98,8 @@ The threshold bench draws the decision threshold of bias, detector, replica and 
 |---|---|
 | cells/ | one SPICE subcircuit a block, and srx_top |
 | layout/ | the layout script of srx_core, the merge of its extracted units and the picture's script |
-| benches/ | the sign-off benches, their post steps, the board around the RF input and the crossings' configuration |
+| benches/ | the sign-off benches with their post steps and the Python of the command benches (decks, search, measurements), the board around the RF input, and the crossings' driver with its configuration |
 | benches/blocks/ | block benches used while designing |
-| srx/ | measurement, search and deck code of the command benches |
-| tools/ | the crossings driver and the OOK plot |
 | signoff/ | the configurations, the locked limits and the open items |
 | tests/ | tests of the measurement code, and planted faults |
-| doc/ | design review, crossings, design failures and the plots |
+| doc/ | design review, crossings, design failures, the plots and their scripts (doc/plots/) |
