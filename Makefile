@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 
-.PHONY: all demo test unit signoff deps clean layout extracted crossings
+.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet
 
 all: demo
 
@@ -34,6 +34,14 @@ extracted: layout
 # block benches at the crossings of the ranges, once outside the sign-off (about 2 CPU-hours)
 crossings: extracted
 	$(PYTHON) benches/crossings.py --reference -j 4
+
+# the datasheet's plots and table from a finished sign-off run, named in RUN (needs matplotlib)
+RUN_DIR ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='CI run of COMMIT'"; exit 1; }
+	$(PYTHON) doc/plots/plot_blocks.py $(RUN_DIR)/srx --run "$(RUN)"
+	$(PYTHON) doc/plots/plot_ook.py $(RUN_DIR)/srx/spec/ook/tt doc/ook_tt.png
+	$(PYTHON) doc/plots/datasheet_table.py $(RUN_DIR) --run "$(RUN)"
 
 clean:
 	rm -rf build
