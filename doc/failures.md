@@ -73,3 +73,7 @@ The first RF decision bench started in the quench and waited 100 ns for the ramp
 ## The falling detector cost less than feared
 
 The review expected a one to be judged up to about 20 mV below its strobe level, from 2 mV/ns over the 9 to 11 ns that the slicer takes at ss. The RF decision bench gave 1.9 to 3.2 mV, because a one at threshold is only about 30 mV above rest, where the follower is not cut off and EDO falls at a fraction of the sink's current, and because the input pair sets the decision in the first few ns. The quench hold-off in srx_phase removes even that (0.04 mV at ss_cold).
+
+## Detector offset at ss_cold
+
+With 10u x 0.13u followers the lowest of the 30 threshold samples at ss_cold was 5.39 mV against the project's 10.1 mV, and sigma over mean was 0.272 against 0.25 (CI run of 0cd118e). Two attempts did not find the cause: wider and longer followers on three seeds only, which looked no better, and longer sinks, which did not move it. Across all 30 seeds the detector's offset was 5.0 mV of sigma, which is just the threshold mismatch of two 1.3 um2 followers (3.9 mV um over the square root of the area, times the square root of 2), so the three-seed trial had been too small to show the gain. The followers are now 20u x 0.26u in four fingers. The offset sigma fell to 2.5 to 2.6 mV and the threshold's to 4.2 to 4.3 mV at every corner, and the lowest sample at ss_cold is 10.98 mV, with sigma over mean 0.186 (`signoff sim signoff/srx.toml threshold --corner X --samples 30`, schematic). The tank amplitude at the nominal threshold rose by about 2 dB (57.0 mV at ss_cold, 115.6 mV at ss_hot). A coupling capacitor twice the size won back only 0.4 dB, so it stayed.
