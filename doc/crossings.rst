@@ -154,27 +154,28 @@ Buffer and detector
 -------------------
 
 ``benches/blocks/detector.sp``: buffer and detector driven by a 100 mV tank tone. ``sep`` is EDO minus
-EDR in mV, ``current`` the supply current in uA.
+EDR in mV, ``current`` the supply current in uA. This table was made again (``benches/crossings.py detector
+--reference``) once the detector followers grew to 20u x 0.26u, whose larger gate takes about 4 dB of ``sep``.
 
 .. csv-table::
    :header: corner, vdd, temp, gain, sep, current
 
-   ff_bcs, 1.08, -40, 1.756, 27.77, 233.7
-   ff_bcs, 1.08, 125, 1.396, 14.08, 221.8
-   ff_cold, 1.32, -40, 1.84, 30.5, 254.3
-   ff_wcs, 1.08, -40, 1.763, 29.2, 229.7
-   ff_wcs, 1.08, 125, 1.396, 14.77, 217.9
-   ff_wcs, 1.32, -40, 1.848, 32.06, 249.4
-   ff_wcs, 1.32, 125, 1.448, 16.18, 232.5
-   ss_bcs, 1.08, -40, 1.703, 28.7, 209.8
-   ss_bcs, 1.08, 125, 1.368, 14.87, 205
-   ss_bcs, 1.32, -40, 1.949, 35.96, 253
-   ss_bcs, 1.32, 125, 1.509, 18.14, 234
-   ss_cold, 1.08, -40, 1.708, 30.04, 205.9
-   ss_hot, 1.08, 125, 1.367, 15.53, 201.2
-   ss_wcs, 1.32, -40, 1.956, 37.61, 248.1
-   ss_wcs, 1.32, 125, 1.508, 18.94, 229.2
-   tt, 1.2, 27, 1.685, 24.82, 233.4
+   ff_bcs, 1.08, -40, 1.438, 17.9, 233.9
+   ff_bcs, 1.08, 125, 1.137, 7.806, 222
+   ff_cold, 1.32, -40, 1.513, 19.94, 254.5
+   ff_wcs, 1.08, -40, 1.424, 19.07, 230
+   ff_wcs, 1.08, 125, 1.122, 8.329, 218.1
+   ff_wcs, 1.32, -40, 1.499, 21.22, 249.6
+   ff_wcs, 1.32, 125, 1.168, 9.264, 232.7
+   ss_bcs, 1.08, -40, 1.395, 18.04, 210.1
+   ss_bcs, 1.08, 125, 1.115, 7.982, 205.3
+   ss_bcs, 1.32, -40, 1.606, 23.25, 253.3
+   ss_bcs, 1.32, 125, 1.235, 9.976, 234.2
+   ss_cold, 1.08, -40, 1.381, 19.14, 206.2
+   ss_hot, 1.08, 125, 1.1, 8.48, 201.4
+   ss_wcs, 1.32, -40, 1.591, 24.62, 248.4
+   ss_wcs, 1.32, 125, 1.219, 10.58, 229.4
+   tt, 1.2, 27, 1.371, 15.14, 233.7
 
 Slicer
 ------
