@@ -1,0 +1,416 @@
+"""Parameters of the front end's model from lean block runs at the bench's corner."""
+
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+import frontend
+import interim_search as search
+import measure as measures
+import ngspice
+
+GROUPS = ["tank", "compression", "quench", "lna", "detector", "slicer", "noise"]
+CODES = search.TOP + 1
+TWO_PI = 2 * math.pi
+
+
+class ParamsError(measures.MeasureError):
+    """A parameter can't be measured or written."""
+
+
+# tank
+
+def tank_deck(bank, vdd):
+    """AC of the tank at every DAC code in CAL mode with the supply current of each operating point, then
+    once in the quench (CAL low, QCLK low), where the DAC and the ramp are off."""
+    runs = []
+    for code in range(CODES):
+        runs.append(f"{frontend.set_code(code, vdd)}\nop\nlet idd_{code} = -i(vdd)\nprint idd_{code}\n"
+                    f"ac lin 201 1.9g 2.9g\nlet zd = v(xtop.outp) - v(xtop.outn)\n"
+                    f"wrdata ac_{bank}_{code}.txt real(zd) imag(zd)\ndestroy all")
+    body = "\n".join(runs)
+    return f"""{frontend.pins(bank, 0, 1, vdd)}
+{frontend.board("vrf emf 0 dc 0")}
+iac xtop.outn xtop.outp dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+{body}
+alter vcal dc = 0
+op
+let idd_off = -i(vdd)
+print idd_off
+ac lin 401 1.9g 3.9g
+let zd = v(xtop.outp) - v(xtop.outn)
+wrdata ac_{bank}_off.txt real(zd) imag(zd)
+.endc
+"""
+
+
+def dac_currents(text):
+    """Each code's DAC current: the CAL-mode supply current less that of the quench, where the DAC is off."""
+    values = measures.parse_values(text, [f"idd_{code}" for code in range(CODES)] + ["idd_off"])
+    currents = [values[f"idd_{code}"] - values["idd_off"] for code in range(CODES)]
+    if min(currents) <= 0 or any(np.diff(currents) <= 0):
+        raise ParamsError(f"the DAC currents do not rise from zero with the code: {currents}")
+    return currents
+
+
+def measure_tank(bench, bank):
+    text = bench.run(f"params_tank_{bank}", tank_deck(bank, bench.vdd))
+    tanks = [frontend.tank(bench.folder, bank, code) for code in range(CODES)]
+    f_off, g_off, c_off = frontend.tank(bench.folder, bank, "off")
+    return {"f0": [value[0] for value in tanks], "g_net": [value[1] for value in tanks],
+            "c_tank": [value[2] for value in tanks], "i_dac": dac_currents(text), "g_off": g_off, "c_off": c_off,
+            "f_off": f_off}
+
+
+# compression
+
+COMP_A = [0.005, 0.05, 0.09, 0.12, 0.15, 0.2, 0.3]
+COMP_SETTLE = 6e-9
+COMP_CYCLES = 8
+COMP_STEP = 10e-12
+
+
+def loaded_core(bank, code, vdd, cal=1):
+    """Core, coil, LNA on its board, buffer and detector with srx_top's wire loads, the pins through 1 kohm.
+    The phase logic and the slicer are left out, and the ramp is held at VSS as CAL holds it."""
+    levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal,
+              **{f"dg{bit}": code >> bit & 1 for bit in range(5)}}
+    pins = "\n".join(f"vl{name} {name}s 0 dc {value * vdd:g}\nrl{name} {name}s {name} 1k" for name, value in levels.items())
+    return f"""vdd vdd 0 {{vdd}}
+iref vdd iref dc 10u
+vrf emf 0 dc 0
+xboard emf rfin srx_board lg={frontend.LG}
+xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
+xlna rfin vbl outp vdd 0 srx_lna
+xcoil outp outn vdd srx_coil
+xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
+xaqg ramp tail vba vdd 0 srx_aqg
+rramp ramp 0 1k
+xdsc outp outn rfo vbs vdd 0 srx_dsc
+xed rfo edo edr vbe vdd 0 srx_ed
+{pins}
+xwp outp 0 cparasitic c=8f
+xwn outn 0 cparasitic c=8f
+xwt tail 0 cparasitic c=5f
+xwo rfo 0 cparasitic c=4f
+xwe edo 0 cparasitic c=3f
+xwf edr 0 cparasitic c=3f
+xwd dp 0 cparasitic c=6f
+xwg4 dg4 0 cparasitic c=6f
+xwg3 dg3 0 cparasitic c=5f
+xwg2 dg2 0 cparasitic c=5f
+xwg1 dg1 0 cparasitic c=5f
+xwg0 dg0 0 cparasitic c=5f
+"""
+
+
+def warped(frequency, step):
+    """The drive frequency that trapezoidal steps of this length turn into the given one. The tank then sees its
+    resonance, so the coil's loss, which moves with frequency, comes out as the AC gives it."""
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+def compression_deck(bank, code, frequency, vdd, amplitudes=COMP_A):
+    """The loaded core driven across OUTP and OUTN at its resonance through 1 ohm a side, one amplitude after the
+    other. Each amplitude settles for COMP_SETTLE, then COMP_CYCLES whole periods are recorded."""
+    drive = warped(frequency, COMP_STEP)
+    length = COMP_SETTLE + COMP_CYCLES / drive
+    corners = []
+    for index, amplitude in enumerate(amplitudes):
+        start = index * length
+        corners += [f"{start + 0.5e-9:.9g} {amplitude:g}", f"{start + length:.9g} {amplitude:g}"]
+    return f"""{loaded_core(bank, code, vdd)}
+vamp amp 0 pwl(0 {amplitudes[0]:g} {" ".join(corners)})
+bdrive drivep driven v = v(amp) * sin({TWO_PI:.10g} * {drive:.10g} * time)
+vsense drivep sensep dc 0
+rsp sensep outp 1
+rsn driven outn 1
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+save v(outp) v(outn) i(vsense)
+tran {COMP_STEP:g} {len(amplitudes) * length + 0.2e-9:.9g} 0 {COMP_STEP:g}
+wrdata comp_{code}.txt v(outp) v(outn) i(vsense)
+.endc
+"""
+
+
+def describing(t, v, i, frequency, start, cycles, points=200):
+    """Amplitude and net conductance of a driven tank over whole cycles from start: A is the fundamental of v,
+    and G = 2 mean(v i) / A^2 with the DC of both taken out, because the LNA's DC current through one coil
+    half puts a DC offset across the tank. i is the current into the tank, so G is positive when losses win."""
+    t, v, i = (np.asarray(x, dtype=float) for x in (t, v, i))
+    stop = start + cycles / frequency
+    if t.shape != v.shape or t.shape != i.shape or not np.all(np.isfinite(v) & np.isfinite(i)):
+        raise ParamsError("the driven record is garbled")
+    if cycles < 1 or start < t[0] or stop > t[-1]:
+        raise ParamsError(f"{cycles} cycles from {start:.4g} s do not lie inside the record ({t[0]:.4g} to {t[-1]:.4g} s)")
+    grid = start + np.arange(cycles * points) / (frequency * points)
+    vv, ii = np.interp(grid, t, v), np.interp(grid, t, i)
+    fundamental = 2 * np.mean(vv * np.exp(-1j * TWO_PI * frequency * grid))
+    amplitude = abs(fundamental)
+    if amplitude <= 0:
+        raise ParamsError("the driven tank has no swing")
+    return float(amplitude), float(2 * np.mean((vv - vv.mean()) * (ii - ii.mean())) / amplitude ** 2)
+
+
+def compression_codes(g_net):
+    """The AC critical code and the two above it, inside the DAC's range."""
+    critical = search.critical_estimate(dict(enumerate(g_net)))
+    first = min(max(critical, 0), CODES - 3)
+    return [first, first + 1, first + 2]
+
+
+def measure_compression(bench, bank, tank):
+    codes = compression_codes(tank["g_net"])
+    table = []
+    for code in codes:
+        bench.run(f"params_comp_{code}", compression_deck(bank, code, tank["f0"][code], bench.vdd))
+        record = measures.read_table(bench.folder / f"comp_{code}.txt", ["outp", "outn", "i"])
+        drive = warped(tank["f0"][code], COMP_STEP)
+        length = COMP_SETTLE + COMP_CYCLES / drive
+        row = []
+        for index, amplitude in enumerate(COMP_A):
+            found, conductance = describing(record["x"], record["outp"] - record["outn"], record["i"], drive,
+                                            index * length + COMP_SETTLE, COMP_CYCLES)
+            if abs(found - amplitude) > 0.05 * amplitude:
+                raise ParamsError(f"code {code}: the drive of {amplitude * 1e3:g} mV put {found * 1e3:.4g} mV on the tank")
+            row.append(conductance)
+        table.append(row)
+    return {"comp_i": [tank["i_dac"][code] for code in codes], "comp_a": list(COMP_A),
+            "comp_g": [value for row in table for value in row], "comp_codes": codes}
+
+
+# quench
+
+QUENCH_STOP = 360e-9
+RAMP_STEP = 1e-9
+
+
+def quench_deck(bank, code, vdd):
+    """The front end in normal mode without RF for two high phases from the operating point of the quench, so
+    the second one starts from where the first left the bias lines. The coil's two halves carry the DAC and
+    ramp currents, and the transconductor's drain current is the ramp's."""
+    ramp = "@n.xtop.xaqg.xmg.nsg13_lv_nmos[ids]"
+    return f"""{frontend.pins(bank, code, 0, vdd)}
+{frontend.board("vrf emf 0 dc 0", qclk_start=0)}
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+save v(qclk) v(xtop.dp) v(xtop.sclk) l.xtop.xcoil.lp#branch l.xtop.xcoil.ln#branch {ramp}
+tran 0.1n {QUENCH_STOP:g} 0 0.1n
+let coil = l.xtop.xcoil.lp#branch + l.xtop.xcoil.ln#branch
+linearize v(qclk) v(xtop.dp) v(xtop.sclk) coil {ramp}
+wrdata quench.txt v(qclk) v(xtop.dp) v(xtop.sclk) coil {ramp}
+.endc
+"""
+
+
+def first_crossing(t, y, level, rising, after):
+    """The first time after after at which y crosses level in the given direction."""
+    found = measures.crossings(t, y, level, rising)
+    found = found[found > after]
+    if found.size == 0:
+        raise ParamsError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g} s")
+    return float(found[0])
+
+
+def quench_timing(t, qclk, sclk, tail, ramp, i_dac, vdd, period=frontend.PERIOD):
+    """Window, strobe and ramp of the second high phase. tail is the current into TAIL from the coil, ramp the
+    transconductor's. The DAC's edges are where the rest crosses half of i_dac."""
+    rise = first_crossing(t, qclk, vdd / 2, True, period / 2)
+    fall = first_crossing(t, qclk, vdd / 2, False, rise)
+    dac = np.asarray(tail) - np.asarray(ramp)
+    opens = first_crossing(t, dac, i_dac / 2, True, rise)
+    closes = first_crossing(t, dac, i_dac / 2, False, opens)
+    strobe = first_crossing(t, sclk, vdd / 2, True, fall)
+    if not rise < opens < fall < closes < rise + period:
+        raise ParamsError(f"the DAC window {opens:.4g} to {closes:.4g} s does not straddle the QCLK falling edge at {fall:.4g} s")
+    times = np.arange(0, period + RAMP_STEP / 2, RAMP_STEP)
+    inside = (times + rise >= opens) & (times + rise < closes)
+    excess = np.interp(times + rise, t, tail) - np.where(inside, i_dac, 0.0)
+    return {"t_dac_on": opens - rise, "t_hold": closes - fall, "t_sclk": strobe - fall,
+            "ramp_t": [float(value) for value in times], "ramp_i": [float(value) for value in excess]}
+
+
+def measure_quench(bench, bank, code, i_dac):
+    bench.run("params_quench", quench_deck(bank, code, bench.vdd))
+    record = measures.read_table(bench.folder / "quench.txt", ["qclk", "dp", "sclk", "coil", "ramp"])
+    # the coil carries the LNA's current alone in the quench's operating point at time 0
+    tail = record["coil"][0] - record["coil"]
+    return quench_timing(record["x"], record["qclk"], record["sclk"], tail, record["ramp"], i_dac, bench.vdd)
+
+
+# the parameter file
+
+SCALARS = ["vdd", "temp", "bank", "g_off", "c_off", "t_dac_on", "t_hold", "t_sclk", "det_tau_rise", "det_tau_fall",
+           "threshold", "threshold_sigma", "noise_i"]
+PER_CODE = ["f0", "g_net", "c_tank", "i_dac"]
+PAIRS = [("ramp_t", "ramp_i"), ("lna_f", "lna_gm"), ("det_a", "det_v")]
+NAMES = ["vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i", "comp_a", "comp_g",
+         "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lna_f", "lna_gm", "det_a", "det_v", "det_tau_rise",
+         "det_tau_fall", "threshold", "threshold_sigma", "noise_i"]
+
+
+def check(parameters):
+    """Every name known, every figure finite, counts and orders as the model reads them."""
+    unknown = sorted(set(parameters) - set(NAMES))
+    if unknown:
+        raise ParamsError(f"unknown parameters {unknown}")
+    values = {}
+    for name, value in parameters.items():
+        array = np.atleast_1d(np.asarray(value, dtype=float))
+        if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+            raise ParamsError(f"{name} is not a finite scalar or list: {value!r}")
+        if name in SCALARS and array.size != 1:
+            raise ParamsError(f"{name} has {array.size} values, not 1")
+        if name in PER_CODE and array.size != CODES:
+            raise ParamsError(f"{name} has {array.size} values, not one a code")
+        values[name] = array
+    for first, second in PAIRS + [("comp_i", "comp_a")]:
+        if (first in values) != (second in values):
+            raise ParamsError(f"{first} and {second} come together")
+    for first, second in PAIRS:
+        if first in values and values[first].size != values[second].size:
+            raise ParamsError(f"{first} has {values[first].size} values and {second} {values[second].size}")
+    for name in ("comp_i", "comp_a", "ramp_t", "lna_f", "det_a", "i_dac"):
+        if name in values and np.any(np.diff(values[name]) <= 0):
+            raise ParamsError(f"{name} does not rise")
+    if "comp_i" in values:
+        if "comp_g" not in values or values["comp_g"].size != values["comp_i"].size * values["comp_a"].size:
+            raise ParamsError("comp_g needs one value for each pair of comp_i and comp_a")
+        if values["comp_a"][0] > 5e-3:
+            raise ParamsError(f"comp_a starts at {values['comp_a'][0] * 1e3:.3g} mV, above 5 mV")
+    if "det_a" in values and values["det_a"][0] != 0:
+        raise ParamsError("det_a must start at 0")
+    return values
+
+
+def write(path, parameters, comments=()):
+    """The parameter file: one name a line, its count and its values in SI units."""
+    values = check(parameters)
+    lines = [f"# {line}" for line in comments]
+    for name in NAMES:
+        if name in values:
+            lines.append(f"{name} {values[name].size} " + " ".join(f"{value:.9e}" for value in values[name]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    """A parameter file as {name: list}. A garbled line, a wrong count or an unknown name fails."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParamsError(f"can't read {path}: {error}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            count = int(fields[1])
+            values = [float(field) for field in fields[2:]]
+        except (IndexError, ValueError):
+            raise ParamsError(f"{path}:{number} is garbled: {line!r}") from None
+        if count != len(values):
+            raise ParamsError(f"{path}:{number}: {fields[0]} says {count} values and has {len(values)}")
+        if fields[0] in found:
+            raise ParamsError(f"{path}:{number}: {fields[0]} comes twice")
+        found[fields[0]] = values
+    check(found)
+    return found
+
+
+# groups
+
+NOTES = ["ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the transconductor",
+         "and the DAC's own excess, which the kick of VBD at the window's opening leaves and which decays over it"]
+
+NEEDS = {"tank": [], "compression": ["tank"], "quench": ["tank"], "lna": ["tank"], "detector": [], "slicer": [],
+         "noise": ["tank"]}
+
+
+def measure(bench, groups, bank=None, log=print):
+    """The named groups' parameters at the bench's corner, with the groups they need. log gets each group's
+    CPU seconds and the figures that are not parameters."""
+    unknown = sorted(set(groups) - set(GROUPS))
+    if unknown:
+        raise ParamsError(f"unknown groups {unknown}, not among {GROUPS}")
+    wanted = set(groups)
+    for group in groups:
+        wanted.update(NEEDS[group])
+    parameters = {"vdd": bench.vdd, "temp": bench.temp}
+    clock = ngspice.cpu_seconds()
+
+    def lap(group):
+        nonlocal clock
+        now = ngspice.cpu_seconds()
+        log(f"cpu_{group}_s = {now - clock:.1f}")
+        clock = now
+
+    if bank is None and wanted & {"tank", "compression", "quench", "lna", "noise"}:
+        bank, _ = frontend.select_bank(bench)
+        lap("bank")
+    tank = None
+    if "tank" in wanted:
+        tank = measure_tank(bench, bank)
+        parameters["bank"] = bank
+        parameters.update({name: tank[name] for name in ("f0", "g_net", "c_tank", "i_dac", "g_off", "c_off")})
+        critical = search.critical_estimate(dict(enumerate(tank["g_net"])))
+        log(f"critical_code_ac = {critical}")
+        log(f"f_off_ghz = {tank['f_off'] / 1e9:.5f}")
+        lap("tank")
+    if "compression" in wanted:
+        found = measure_compression(bench, bank, tank)
+        log(f"comp_codes = {' '.join(str(code) for code in found.pop('comp_codes'))}")
+        parameters.update(found)
+        lap("compression")
+    if "quench" in wanted:
+        code = min(max(search.critical_estimate(dict(enumerate(tank["g_net"]))), 0), search.TOP)
+        parameters.update(measure_quench(bench, bank, code, tank["i_dac"][code]))
+        log(f"quench_code = {code}")
+        lap("quench")
+    return parameters
+
+
+def hand_bench(corner):
+    """A bench for a run by hand. The drawn core is simulated extracted when make extracted has left its netlist,
+    as the sign-off run does."""
+    bench = ngspice.Bench(corner)
+    extracted = ngspice.ROOT / "build" / "extracted" / "srx_core_merged.spice"
+    if extracted.exists() and not os.environ.get("SIGNOFF_HEADER"):
+        cells = [cell for cell in ngspice.CELLS if cell != "srx_core"]
+        text = "".join((ngspice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in cells) + extracted.read_text()
+        bench.netlist = bench.folder / "cells_extracted.spice"
+        bench.netlist.write_text(text)
+    return bench
+
+
+def main():
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    groups = sys.argv[2:] or GROUPS
+    bench = hand_bench(corner)
+    print(f"netlist = {bench.netlist.name}")
+    parameters = measure(bench, groups)
+    path = bench.folder / "params.txt"
+    write(path, parameters, [f"SRX model parameters at {bench.corner} ({bench.netlist.name}), groups {' '.join(groups)}",
+                             *NOTES])
+    print(f"written to {path}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measures.MeasureError, search.SearchError) as error:
+        print(f"params failed: {error}", file=sys.stderr)
+        sys.exit(1)
