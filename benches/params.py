@@ -2,8 +2,9 @@
 
 import math
 import os
+import re
 import sys
-import time
+from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +12,7 @@ import frontend
 import interim_search as search
 import measure as measures
 import ngspice
+import threshold
 
 GROUPS = ["tank", "compression", "quench", "lna", "detector", "slicer", "noise"]
 CODES = search.TOP + 1
@@ -249,6 +251,346 @@ def measure_quench(bench, bank, code, i_dac):
     return quench_timing(record["x"], record["qclk"], record["sclk"], tail, record["ramp"], i_dac, bench.vdd)
 
 
+# lna
+
+LNA_BAND = (2.30e9, 2.55e9)
+LNA_POINTS = 26
+LNA_BELOW = 3
+
+
+def lna_deck(bank, code, vdd):
+    """The tank's differential voltage per volt of source EMF, then its impedance to a differential current,
+    over the same band in CAL mode."""
+    sweep = f"ac lin {LNA_POINTS} {LNA_BAND[0]:g} {LNA_BAND[1]:g}"
+    return f"""{frontend.pins(bank, code, 1, vdd)}
+{frontend.board("vrf emf 0 dc 0 ac 1")}
+iac xtop.outn xtop.outp dc 0 ac 0
+.control
+set num_threads=1
+set wr_singlescale
+op
+{sweep}
+let vd = v(xtop.outp) - v(xtop.outn)
+wrdata lna_v.txt real(vd) imag(vd)
+alter vrf acmag = 0
+alter iac acmag = 1
+{sweep}
+let zd = v(xtop.outp) - v(xtop.outn)
+wrdata lna_z.txt real(zd) imag(zd)
+.endc
+"""
+
+
+def lna_transfer(f_voltage, voltage, f_impedance, impedance):
+    """Differential current into the tank per volt of EMF: the tank voltage over the tank impedance."""
+    if len(f_voltage) != len(f_impedance) or not np.allclose(f_voltage, f_impedance, rtol=1e-9):
+        raise ParamsError("the LNA's two sweeps do not share their frequencies")
+    impedance = np.asarray(impedance)
+    if np.any(np.abs(impedance) <= 0):
+        raise ParamsError("the tank impedance vanishes")
+    return [float(value) for value in np.abs(np.asarray(voltage) / impedance)]
+
+
+def measure_lna(bench, bank, code):
+    bench.run("params_lna", lna_deck(bank, code, bench.vdd))
+    voltage = measures.read_table(bench.folder / "lna_v.txt", ["re", "im"])
+    impedance = measures.read_table(bench.folder / "lna_z.txt", ["re", "im"])
+    gm = lna_transfer(voltage["x"], voltage["re"] + 1j * voltage["im"], impedance["x"], impedance["re"] + 1j * impedance["im"])
+    return {"lna_f": [float(value) for value in voltage["x"]], "lna_gm": gm}
+
+
+# detector
+
+DET_A = [0.0, 0.03, 0.06, 0.1, 0.15, 0.2, 0.3, 0.4]
+DET_STEP_A = 0.1
+DET_TONE = 2.42e9
+DET_START = 5e-9
+DET_RISE = 80e-9
+DET_FALL = 120e-9
+DET_DWELL = 80e-9
+DET_EDGE = 0.5e-9
+
+
+def detector_times(amplitudes=DET_A):
+    """Start of the rise, of the fall, and the end of each step of the transfer."""
+    fall = DET_START + DET_RISE
+    first = fall + DET_FALL
+    return DET_START, fall, [first + (index + 1) * DET_DWELL for index in range(len(amplitudes) - 1)]
+
+
+def detector_deck(vdd, amplitudes=DET_A):
+    """Buffer and detector on a tank tone: a step up to DET_STEP_A and back to zero, then the transfer as a
+    rising staircase. The slicer's input gates are stood in for by their capacitance."""
+    rise, fall, ends = detector_times(amplitudes)
+    corners = [(rise, 0.0), (rise + DET_EDGE, DET_STEP_A), (fall, DET_STEP_A), (fall + DET_EDGE, 0.0)]
+    start = fall + DET_FALL
+    for amplitude, end in zip(amplitudes[1:], ends):
+        corners += [(start, corners[-1][1]), (start + DET_EDGE, amplitude)]
+        start = end
+    points = " ".join(f"{time:.6g} {value:g}" for time, value in corners)
+    return f"""vdd vdd 0 {{vdd}}
+iref vdd iref dc 10u
+xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
+vamp amp 0 pwl(0 0 {points})
+bp sp vdd v = v(amp) / 2 * sin({TWO_PI:.10g} * {DET_TONE:g} * time)
+bn sn vdd v = -v(amp) / 2 * sin({TWO_PI:.10g} * {DET_TONE:g} * time)
+rp sp outp 10
+rn sn outn 10
+xdsc outp outn rfo vbs vdd 0 srx_dsc
+xed rfo edo edr vbe vdd 0 srx_ed
+xwo rfo 0 cparasitic c=4f
+xwe edo 0 cparasitic c=3f
+xwf edr 0 cparasitic c=3f
+xgo edo 0 cparasitic c=15f
+xgr edr 0 cparasitic c=5f
+.control
+set num_threads=1
+set wr_singlescale
+save v(edo) v(edr)
+tran 20p {ends[-1] + 1e-9:.6g} 0 20p
+let sep = v(edo) - v(edr)
+linearize sep
+wrdata detector.txt sep
+.endc
+"""
+
+
+def time_constant(t, y, start, stop):
+    """Time constant of a step response from start to stop: the 10% to 90% time over ln 9, which is exact for an
+    exponential and holds for a rise as for a fall."""
+    first, last = measures.sample(t, y, start), measures.sample(t, y, stop)
+    change = last - first
+    if not abs(change) > 0:
+        raise ParamsError(f"no step between {start:.4g} and {stop:.4g} s")
+    inside = (np.asarray(t) >= start) & (np.asarray(t) <= stop)
+    times, values = np.asarray(t)[inside], np.asarray(y)[inside]
+    ten = first_crossing(times, values, first + 0.1 * change, change > 0, start)
+    ninety = first_crossing(times, values, first + 0.9 * change, change > 0, start)
+    return (ninety - ten) / math.log(9)
+
+
+def detector_figures(t, sep, amplitudes=DET_A, window=5e-9):
+    """det_a, det_v and the two time constants from the detector run."""
+    rise, fall, ends = detector_times(amplitudes)
+    rest = measures.average(t, sep, rise - 4e-9, rise)
+    levels = [0.0] + [measures.average(t, sep, end - window, end) - rest for end in ends]
+    if np.any(np.diff(levels) <= 0):
+        raise ParamsError(f"the detector's transfer does not rise with the tank: {levels}")
+    return {"det_a": list(amplitudes), "det_v": levels, "det_tau_rise": time_constant(t, sep, rise, fall),
+            "det_tau_fall": time_constant(t, sep, fall, fall + DET_FALL)}
+
+
+def measure_detector(bench):
+    bench.run("params_detector", detector_deck(bench.vdd))
+    record = measures.read_table(bench.folder / "detector.txt", ["sep"])
+    return detector_figures(record["x"], record["sep"])
+
+
+# slicer
+
+DETECTOR_DEVICES = ["xm1", "xm2", "xm3", "xm4"]
+INPUT_DEVICES = ["xmio", "xmir"]
+# one device of each latch pair, the partner counted alike: the latch is balanced at the trip
+LATCH_DEVICES = {"xmlo": "xmlr", "xmno": "xmnr"}
+LATCH_SHIFT = 0.05
+LATCH_BRACKET_UA = 3.0
+LATCH_STEPS = 7
+MISMATCH = ["delvto", "factuo", "dw", "dl"]
+
+
+def kit_mismatch():
+    """The kit's one-sigma mismatch by device kind: threshold and mobility of a 1 um2 device, width and length."""
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParamsError(f"can't read the kit's mismatch: {error}") from None
+    found = {}
+    for kind in ("nmos", "pmos"):
+        for quantity in MISMATCH:
+            match = re.search(rf"^\.param\s+sg13g2_lv_{kind}_{quantity}_mm\s*=\s*({measures.NUMBER})", text, re.M)
+            if not match:
+                raise ParamsError(f"the kit's mismatch has no {kind} {quantity}")
+            found[kind, quantity] = float(match[1])
+    return found
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({measures.NUMBER})([fpnumk]?)[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def devices(netlist, cell, names, mismatch):
+    """{name: (kind, w, l, sigmas)} of the named MOS instances of a cell in the netlist, with the kit's
+    one-sigma mismatch of each: threshold and mobility over sqrt(m w l), width and length as they are."""
+    inside, found = False, {}
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == cell
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0] in names:
+            kind = next((field[-4:] for field in fields if field.startswith("sg13_lv_")), None)
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            try:
+                width, length, count = (spice_number(values.get(key, "1")) for key in ("w", "l", "m"))
+            except ValueError:
+                raise ParamsError(f"{cell}.{fields[0]} has no readable size: {line!r}") from None
+            if kind not in ("nmos", "pmos") or "w" not in values or "l" not in values:
+                raise ParamsError(f"{cell}.{fields[0]} is no sized sg13_lv MOS: {line!r}")
+            root = math.sqrt(count * width * length * 1e12)
+            found[fields[0]] = (kind, width, length, {
+                "delvto": mismatch[kind, "delvto"] / root, "factuo": mismatch[kind, "factuo"] / root,
+                "dw": mismatch[kind, "dw"], "dl": mismatch[kind, "dl"]})
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ParamsError(f"{cell} has no MOS {', '.join(missing)}")
+    return found
+
+
+def slicer_deck(detector, latch):
+    """The threshold bench's nominal sample (rest level and static trip). Then the rest level with each detector
+    device moved by one sigma of each mismatch, and the trip with each latch device's threshold moved by
+    LATCH_SHIFT, bisected in a bracket around the nominal trip."""
+    ops = []
+    for name, (kind, width, length, sigma) in detector.items():
+        device = f"@n.xed.{name}.nsg13_lv_{kind}"
+        moves = [("delvto", sigma["delvto"], 0), ("factuo", 1 + sigma["factuo"], 1),
+                 ("w", width + sigma["dw"], width), ("l", length + sigma["dl"], length)]
+        for parameter, value, nominal in moves:
+            ops.append(f"""alter {device}[{parameter}] = {value:.9g}
+op
+let const.rest_{name}_{parameter} = v(edo) - v(edr)
+setplot const
+destroy all
+print rest_{name}_{parameter}
+alter {device}[{parameter}] = {nominal:.9g}""")
+    bisections = []
+    for name, (kind, *_rest) in latch.items():
+        device = f"@n.xslicer.{name}.nsg13_lv_{kind}"
+        bisections.append(f"""alter {device}[delvto] = {LATCH_SHIFT:g}
+{threshold.bisection(name, "blo", "bhi", LATCH_STEPS, False)}
+alter {device}[delvto] = 0""")
+    lets = "\n".join(f"let rest_{name}_{parameter} = 0" for name in detector for parameter in ("delvto", "factuo", "w", "l"))
+    return f"""{threshold.FRONT}
+.options method=gear
+.control
+set num_threads=1
+setplot const
+let half = vdd/2
+let slo = 0
+let shi = 0
+let dnow = 0
+let snow = 0
+let rest_sep = 0
+{lets}
+op
+let const.rest_sep = v(edo) - v(edr)
+setplot const
+destroy all
+print rest_sep
+{chr(10).join(ops)}
+{threshold.bisection("static", threshold.LIFT_UA[0], threshold.LIFT_UA[1], threshold.STATIC_STEPS, False)}
+let blo = static_lo_ua - {LATCH_BRACKET_UA}
+let bhi = static_hi_ua + {LATCH_BRACKET_UA}
+{chr(10).join(bisections)}
+.endc
+"""
+
+
+def slicer_figures(text, detector, inputs, latch):
+    """Nominal threshold and its one-sigma spread from mismatch, both in V, with each device's shift of the
+    threshold at one sigma. The shifts add in quadrature. A detector device moves the rest level, above which
+    the threshold is taken, and a latch device moves the trip. The input pair's threshold mismatch sits at the
+    slicer's inputs, so it moves the trip by exactly its own size."""
+    names = ["rest_sep"] + [f"rest_{name}_{parameter}" for name in detector for parameter in ("delvto", "factuo", "w", "l")]
+    for name in ["static", *latch]:
+        names += [f"{name}_{end}" for end in ("lo_ua", "hi_ua", "sep_lo", "sep_hi")]
+    values = measures.parse_values(text, names)
+    rest = values["rest_sep"]
+    static = threshold.trip(values, "static", threshold.LIFT_UA)
+    bracket = (values["static_lo_ua"] - LATCH_BRACKET_UA, values["static_hi_ua"] + LATCH_BRACKET_UA)
+    shifts = {}
+    for name in detector:
+        for parameter in ("delvto", "factuo", "w", "l"):
+            shifts[f"{name}_{parameter}"] = rest - values[f"rest_{name}_{parameter}"]
+    for name, (_, _, _, sigma) in inputs.items():
+        shifts[f"{name}_delvto"] = sigma["delvto"]
+    for name, (_, _, _, sigma) in latch.items():
+        shift = (threshold.trip(values, name, bracket) - static) / LATCH_SHIFT * sigma["delvto"]
+        shifts[f"{name}_delvto"] = shift
+        shifts[f"{LATCH_DEVICES[name]}_delvto"] = -shift
+    sigma = math.sqrt(sum(shift ** 2 for shift in shifts.values()))
+    return {"threshold": static - rest, "threshold_sigma": sigma}, shifts
+
+
+def measure_slicer(bench):
+    netlist = bench.netlist.read_text()
+    mismatch = kit_mismatch()
+    detector = devices(netlist, "srx_ed", DETECTOR_DEVICES, mismatch)
+    inputs = devices(netlist, "srx_slicer", INPUT_DEVICES, mismatch)
+    latch = devices(netlist, "srx_slicer", list(LATCH_DEVICES), mismatch)
+    text = bench.run("params_slicer", slicer_deck(detector, latch))
+    return slicer_figures(text, detector, inputs, latch)
+
+
+# noise
+
+BOLTZMANN = 1.380649e-23
+RPPD_CHECK = "w=1u l=3.6u b=0"
+
+
+def noise_deck(bank, code, frequency, vdd):
+    """.noise of the front end in CAL mode referred to a differential current into the tank, at the tank's
+    resonance. A lone rppd beside it, fed 1 uA for its resistance, shows that the kit's resistor is noisy.
+    KLU gives wrong noise, so the sparse solver runs it."""
+    return f"""{frontend.pins(bank, code, 1, vdd)}
+{frontend.board("vrf emf 0 dc 0")}
+iac xtop.outn xtop.outp dc 0 ac 1
+ichk 0 rchk dc 1u ac 0
+xrchk rchk 0 0 rppd {RPPD_CHECK}
+.options sparse
+.control
+set num_threads=1
+op
+let r_check = v(rchk) / 1u
+print r_check
+noise v(xtop.outp, xtop.outn) iac lin 3 {frequency - 1e6:.9g} {frequency + 1e6:.9g}
+setplot noise1
+let tank_density = inoise_spectrum[1] * inoise_spectrum[1]
+print tank_density
+noise v(rchk) ichk lin 3 {frequency - 1e6:.9g} {frequency + 1e6:.9g}
+setplot noise3
+let rppd_density = inoise_spectrum[1] * inoise_spectrum[1]
+print rppd_density
+.endc
+"""
+
+
+def noise_figures(text, temperature):
+    """noise_i in A^2/Hz, and the rppd check as its density over 4kT/R, which must be near one."""
+    values = measures.parse_values(text, ["r_check", "tank_density", "rppd_density"])
+    if not values["r_check"] > 0 or not values["tank_density"] > 0:
+        raise ParamsError(f"no noise figure: {values}")
+    ratio = values["rppd_density"] * values["r_check"] / (4 * BOLTZMANN * (temperature + 273.15))
+    if not 0.8 < ratio < 1.25:
+        raise ParamsError(f"the kit's rppd gives {ratio:.3g} of its thermal noise, so the noise estimate can't stand")
+    return values["tank_density"], ratio
+
+
+def measure_noise(bench, bank, code, frequency):
+    text = bench.run("params_noise", noise_deck(bank, code, frequency, bench.vdd))
+    return noise_figures(text, bench.temp)
+
+
 # the parameter file
 
 SCALARS = ["vdd", "temp", "bank", "g_off", "c_off", "t_dac_on", "t_hold", "t_sclk", "det_tau_rise", "det_tau_fall",
@@ -378,6 +720,27 @@ def measure(bench, groups, bank=None, log=print):
         parameters.update(measure_quench(bench, bank, code, tank["i_dac"][code]))
         log(f"quench_code = {code}")
         lap("quench")
+    if "lna" in wanted:
+        code = max(search.critical_estimate(dict(enumerate(tank["g_net"]))) - LNA_BELOW, 0)
+        parameters.update(measure_lna(bench, bank, code))
+        log(f"lna_code = {code}")
+        lap("lna")
+    if "detector" in wanted:
+        parameters.update(measure_detector(bench))
+        lap("detector")
+    if "slicer" in wanted:
+        found, shifts = measure_slicer(bench)
+        parameters.update(found)
+        for name, shift in shifts.items():
+            log(f"threshold_shift_{name}_mv = {shift * 1e3:.4f}")
+        lap("slicer")
+    if "noise" in wanted:
+        code = min(max(search.critical_estimate(dict(enumerate(tank["g_net"]))), 0), search.TOP)
+        parameters["noise_i"], ratio = measure_noise(bench, bank, code, tank["f0"][code])
+        log(f"noise_code = {code}")
+        log(f"noise_i_estimate = {parameters['noise_i']:.4e}")
+        log(f"rppd_noise_ratio = {ratio:.4f}")
+        lap("noise")
     return parameters
 
 
