@@ -744,10 +744,10 @@ def measure(bench, groups, bank=None, log=print):
     return parameters
 
 
-def hand_bench(corner):
+def hand_bench(corner, folder=None):
     """A bench for a run by hand. The drawn core is simulated extracted when make extracted has left its netlist,
     as the sign-off run does."""
-    bench = ngspice.Bench(corner)
+    bench = ngspice.Bench(corner, folder)
     extracted = ngspice.ROOT / "build" / "extracted" / "srx_core_merged.spice"
     if extracted.exists() and not os.environ.get("SIGNOFF_HEADER"):
         cells = [cell for cell in ngspice.CELLS if cell != "srx_core"]

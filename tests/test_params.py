@@ -1,0 +1,304 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import params
+
+F0 = 2.42e9
+
+
+def driven(conductance, amplitude=0.1, capacitance=1.4e-12, offset=0.9e-3, cycles=10, points=97):
+    """A tank voltage with a DC offset and the current into it: conductance, capacitance and a DC current."""
+    t = np.linspace(0, cycles / F0, cycles * points + 1)
+    v = offset + amplitude * np.sin(2 * np.pi * F0 * t)
+    i = 2.4e-4 + conductance * (v - offset) + capacitance * amplitude * 2 * np.pi * F0 * np.cos(2 * np.pi * F0 * t)
+    return t, v, i
+
+
+@pytest.mark.parametrize("conductance", [1 / 440, -48.9e-6, 7.4e-6])
+def test_describing_function_of_a_known_conductance(conductance):
+    t, v, i = driven(conductance)
+    amplitude, found = params.describing(t, v, i, F0, 2 / F0, 6)
+    assert amplitude == pytest.approx(0.1, rel=1e-3)
+    assert found == pytest.approx(conductance, rel=1e-3, abs=1e-8)
+
+
+def test_describing_function_keeps_the_sign_of_a_negative_conductance():
+    t, v, i = driven(-1e-3)
+    _, found = params.describing(t, v, i, F0, 0, 8)
+    assert found < 0
+
+
+def test_describing_function_fails_outside_the_record_or_on_garbage():
+    t, v, i = driven(1e-3)
+    with pytest.raises(measure.MeasureError):
+        params.describing(t, v, i, F0, 5 / F0, 8)
+    v[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        params.describing(t, v, i, F0, 0, 4)
+
+
+def test_warped_drive_frequency_lands_on_the_resonance_after_trapezoidal_steps():
+    step = 10e-12
+    drive = params.warped(F0, step)
+    assert drive < F0
+    assert 2 / step * math.tan(math.pi * drive * step) == pytest.approx(2 * math.pi * F0, rel=1e-12)
+
+
+def exponential(t, start, first, last, tau):
+    return np.where(t < start, first, last + (first - last) * np.exp(-(t - start) / tau))
+
+
+@pytest.mark.parametrize("tau", [12e-9, 20e-9])
+def test_time_constant_of_a_rise_and_a_fall(tau):
+    t = np.linspace(0, 200e-9, 20001)
+    rise = exponential(t, 10e-9, 0.002, 0.062, tau)
+    fall = exponential(t, 10e-9, 0.062, 0.002, tau)
+    assert params.time_constant(t, rise, 10e-9, 190e-9) == pytest.approx(tau, rel=2e-3)
+    assert params.time_constant(t, fall, 10e-9, 190e-9) == pytest.approx(tau, rel=2e-3)
+
+
+def test_time_constant_without_a_step_fails():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        params.time_constant(t, np.full_like(t, 0.01), 0, 100e-9)
+
+
+def detector_record(levels, tau_rise=12e-9, tau_fall=20e-9, rest=0.003):
+    """A detector run as detector_deck times it: rest, the step up and down, then the staircase."""
+    rise, fall, ends = params.detector_times()
+    t = np.linspace(0, ends[-1] + 1e-9, 200001)
+    step_level = 0.062
+    y = np.full_like(t, rest)
+    up = (t >= rise) & (t < fall)
+    y[up] = rest + step_level * (1 - np.exp(-(t[up] - rise) / tau_rise))
+    top = rest + step_level * (1 - np.exp(-(fall - rise) / tau_rise))
+    down = t >= fall
+    y[down] = rest + (top - rest) * np.exp(-(t[down] - fall) / tau_fall)
+    start = fall + params.DET_FALL
+    for level, end in zip(levels[1:], ends):
+        inside = (t >= start) & (t <= end + 2e-9)
+        y[inside] = rest + level - (level - (y[inside][0] - rest)) * np.exp(-(t[inside] - start) / 2e-9)
+        start = end
+    return t, y
+
+
+def test_detector_transfer_and_time_constants_from_a_known_record():
+    levels = [0.0, 0.008, 0.029, 0.062, 0.104, 0.142, 0.194, 0.222]
+    t, y = detector_record(levels)
+    found = params.detector_figures(t, y)
+    assert found["det_a"] == params.DET_A
+    assert found["det_v"] == pytest.approx(levels, abs=2e-5)
+    assert found["det_tau_rise"] == pytest.approx(12e-9, rel=0.02)
+    assert found["det_tau_fall"] == pytest.approx(20e-9, rel=0.02)
+
+
+def test_detector_transfer_that_does_not_rise_fails():
+    t, y = detector_record([0.0, 0.008, 0.029, 0.062, 0.05, 0.142, 0.194, 0.222])
+    with pytest.raises(measure.MeasureError):
+        params.detector_figures(t, y)
+
+
+def quench_record(opens=48e-9, closes=14e-9, strobe=0.13e-9, i_dac=1.1e-3, excess=2e-4):
+    """Two periods with QCLK rising at 0 and 200 ns. The DAC is on from opens after the rise to closes after the
+    fall with an excess that decays, and the ramp current rises linearly while the window is open."""
+    vdd = 1.2
+    t = np.linspace(0, 360e-9, 36001)
+    phase = t % 200e-9
+    qclk = np.where(phase < 100e-9, vdd, 0.0)
+    sclk = np.where((phase >= 100e-9 + strobe) | (phase < 0.0), vdd, 0.0)
+    on = (phase >= opens) & (phase < 100e-9 + closes)
+    ramp = np.where(on, 50e-6 * (phase - opens) / 66e-9, 0.0)
+    tail = on * (i_dac + excess * np.exp(-(phase - opens) / 40e-9)) + ramp
+    return t, qclk, sclk, tail, ramp, vdd
+
+
+def test_quench_timing_of_a_known_record():
+    t, qclk, sclk, tail, ramp, vdd = quench_record()
+    found = params.quench_timing(t, qclk, sclk, tail, ramp, 1.1e-3, vdd)
+    assert found["t_dac_on"] == pytest.approx(48e-9, abs=0.02e-9)
+    assert found["t_hold"] == pytest.approx(14e-9, abs=0.02e-9)
+    assert found["t_sclk"] == pytest.approx(0.13e-9, abs=0.02e-9)
+    times, excess = np.array(found["ramp_t"]), np.array(found["ramp_i"])
+    assert times[0] == 0 and times[-1] == pytest.approx(200e-9)
+    # 60 ns after the rise: 12 ns into the window
+    index = int(np.argmin(abs(times - 60e-9)))
+    assert excess[index] == pytest.approx(2e-4 * math.exp(-12 / 40) + 50e-6 * 12 / 66, rel=1e-3)
+    assert excess[int(np.argmin(abs(times - 30e-9)))] == 0
+    assert excess[int(np.argmin(abs(times - 150e-9)))] == 0
+
+
+def test_quench_timing_fails_when_the_window_closes_before_the_fall():
+    t, qclk, sclk, tail, ramp, vdd = quench_record(closes=-20e-9)
+    with pytest.raises(measure.MeasureError):
+        params.quench_timing(t, qclk, sclk, tail, ramp, 1.1e-3, vdd)
+
+
+def test_dac_currents_are_supply_currents_less_the_quench():
+    text = "\n".join(f"idd_{code} = {2.0e-3 + 5.4e-4 + code * 5e-5:.6e}" for code in range(32)) + "\nidd_off = 2.0e-03\n"
+    currents = params.dac_currents(text)
+    assert currents[0] == pytest.approx(5.4e-4)
+    assert currents[31] == pytest.approx(5.4e-4 + 31 * 5e-5)
+
+
+def test_dac_currents_that_fall_or_are_missing_fail():
+    lines = [f"idd_{code} = {2.0e-3 + 5.4e-4 + code * 5e-5:.6e}" for code in range(32)]
+    with pytest.raises(measure.MeasureError):
+        params.dac_currents("\n".join(lines))
+    lines[20], lines[21] = lines[21].replace("idd_21", "idd_20"), lines[20].replace("idd_20", "idd_21")
+    with pytest.raises(measure.MeasureError):
+        params.dac_currents("\n".join(lines) + "\nidd_off = 2.0e-03\n")
+
+
+def test_lna_transfer_is_the_voltage_over_the_impedance():
+    f = np.linspace(2.3e9, 2.55e9, 26)
+    impedance = 440 / (1 + 1j * 12 * (f / 2.42e9 - 2.42e9 / f))
+    gm = 6.3e-3 * (1 - ((f - 2.42e9) / 1e9) ** 2)
+    assert params.lna_transfer(f, gm * impedance, f, impedance) == pytest.approx(gm.tolist())
+    with pytest.raises(measure.MeasureError):
+        params.lna_transfer(f, gm * impedance, f[::-1], impedance)
+
+
+def slicer_log(rest=0.002, static=(2.50, 2.52, 0.0309, 0.0311), latch=(2.55, 2.57, 0.0329, 0.0331)):
+    lines = [f"rest_sep = {rest}"]
+    for name in ("xm1", "xm2"):
+        for parameter, moved in (("delvto", 0.003), ("factuo", 0.0001), ("w", 0.0), ("l", -0.001)):
+            shift = moved if name == "xm1" else -moved
+            lines.append(f"rest_{name}_{parameter} = {rest + shift}")
+    for name, values in (("static", static), ("xmno", latch)):
+        lines += [f"{name}_{end} = {value}" for end, value in zip(("lo_ua", "hi_ua", "sep_lo", "sep_hi"), values)]
+    return "\n".join(lines) + "\n"
+
+
+def slicer_devices():
+    detector = {name: ("nmos", 10e-6, 0.13e-6, {}) for name in ("xm1", "xm2")}
+    inputs = {"xmio": ("pmos", 6e-6, 0.5e-6, {"delvto": 0.0013}), "xmir": ("pmos", 2e-6, 0.5e-6, {"delvto": 0.0022})}
+    latch = {"xmno": ("nmos", 0.5e-6, 0.13e-6, {"delvto": 0.015})}
+    return detector, inputs, latch
+
+
+def test_slicer_threshold_and_its_spread_from_known_shifts():
+    detector, inputs, latch = slicer_devices()
+    found, shifts = params.slicer_figures(slicer_log(), detector, inputs, latch)
+    assert found["threshold"] == pytest.approx(0.029)
+    # the latch moved the trip by 2 mV at 50 mV, so 0.6 mV at its 15 mV sigma, and its partner alike
+    assert shifts["xmno_delvto"] == pytest.approx(0.0006)
+    assert shifts["xmnr_delvto"] == pytest.approx(-0.0006)
+    assert shifts["xm1_delvto"] == pytest.approx(-0.003)
+    expected = 2 * (0.003 ** 2 + 0.0001 ** 2 + 0.001 ** 2) + 0.0013 ** 2 + 0.0022 ** 2 + 2 * 0.0006 ** 2
+    assert found["threshold_sigma"] == pytest.approx(math.sqrt(expected))
+
+
+def test_slicer_with_a_missing_figure_or_a_trip_at_the_bracket_fails():
+    detector, inputs, latch = slicer_devices()
+    with pytest.raises(measure.MeasureError):
+        params.slicer_figures(slicer_log().replace("rest_xm2_l", "rest_xm2_x"), detector, inputs, latch)
+    with pytest.raises(measure.MeasureError):
+        params.slicer_figures(slicer_log(static=(0.0, 0.02, 0.0, 0.001)), detector, inputs, latch)
+
+
+NETLIST = """.subckt srx_ed RFO EDO EDR VBE VDD VSS
+xm1 VDD g1 EDO VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xm3 EDO VBE VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc1 EDO VSS cap_cmim w=36u l=36u
+.ends srx_ed
+.subckt other A B
+xm1 A B A A sg13_lv_pmos w=1u l=1u
+.ends other
+"""
+KIT = {("nmos", "delvto"): 0.0039, ("nmos", "factuo"): 0.005, ("nmos", "dw"): 4e-9, ("nmos", "dl"): 2e-9,
+       ("pmos", "delvto"): 0.0022, ("pmos", "factuo"): 0.0033, ("pmos", "dw"): 4e-9, ("pmos", "dl"): 2e-9}
+
+
+def test_devices_read_from_the_netlist_with_the_kits_scaling():
+    found = params.devices(NETLIST, "srx_ed", ["xm1", "xm3"], KIT)
+    kind, width, length, sigma = found["xm1"]
+    assert (kind, width, length) == ("nmos", pytest.approx(10e-6), pytest.approx(0.13e-6))
+    assert sigma["delvto"] == pytest.approx(0.0039 / math.sqrt(1.3))
+    assert found["xm3"][3]["factuo"] == pytest.approx(0.005 / 2)
+    assert found["xm3"][3]["dl"] == 2e-9
+    with pytest.raises(measure.MeasureError):
+        params.devices(NETLIST, "srx_ed", ["xm1", "xm2"], KIT)
+    with pytest.raises(measure.MeasureError):
+        params.devices(NETLIST, "srx_ed", ["xc1"], KIT)
+
+
+def test_noise_figures_and_the_resistor_check():
+    temperature = 27.0
+    thermal = 4 * params.BOLTZMANN * 300.15 / 1000.0
+    text = f"r_check = 1000.0\ntank_density = 1.5e-22\nrppd_density = {thermal:.6e}\n"
+    density, ratio = params.noise_figures(text, temperature)
+    assert density == 1.5e-22 and ratio == pytest.approx(1, rel=1e-5)
+    with pytest.raises(measure.MeasureError):
+        params.noise_figures(text.replace(f"{thermal:.6e}", "0"), temperature)
+    with pytest.raises(measure.MeasureError):
+        params.noise_figures("r_check = 1000.0\n", temperature)
+
+
+def complete():
+    """A parameter set with every name."""
+    codes = range(32)
+    return {
+        "vdd": 1.2, "temp": 27.0, "bank": 7, "f0": [2.44e9 - code * 1e6 for code in codes],
+        "g_net": [7.5e-4 - code * 5e-5 for code in codes], "c_tank": [1.4e-12] * 32,
+        "i_dac": [5.4e-4 + code * 5e-5 for code in codes], "g_off": 1.3e-3, "c_off": 0.86e-12,
+        "comp_i": [1.1e-3, 1.2e-3], "comp_a": [0.005, 0.1, 0.3], "comp_g": [7e-6, 4e-5, 2e-4, -5e-5, -2e-5, 1.5e-4],
+        "t_dac_on": 48e-9, "t_hold": 14e-9, "t_sclk": 0.13e-9, "ramp_t": [0, 1e-9, 2e-9], "ramp_i": [0, 1e-6, 2e-6],
+        "lna_f": [2.3e9, 2.55e9], "lna_gm": [6.1e-3, 6.2e-3], "det_a": [0, 0.1], "det_v": [0, 0.06],
+        "det_tau_rise": 12e-9, "det_tau_fall": 20e-9, "threshold": 0.031, "threshold_sigma": 0.0055, "noise_i": 1.5e-22}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    params.write(path, complete(), ["a corner"])
+    text = path.read_text()
+    assert text.startswith("# a corner\n")
+    assert "\ncomp_g 6 7.000000000e-06 4.000000000e-05 " in text
+    assert "\nthreshold 1 3.100000000e-02\n" in text
+    found = params.read(path)
+    assert list(found) == params.NAMES
+    for name, value in complete().items():
+        assert found[name] == pytest.approx(np.atleast_1d(value).tolist())
+
+
+@pytest.mark.parametrize("change", [
+    {"comp_g": [1e-6] * 5}, {"f0": [2.4e9] * 31}, {"comp_a": [0.01, 0.1, 0.3]}, {"det_a": [0.01, 0.1]},
+    {"comp_i": [1.2e-3, 1.1e-3]}, {"ramp_i": [0, 1e-6]}, {"threshold": float("nan")}, {"noise": 1e-22},
+    {"g_off": [1e-3, 2e-3]}])
+def test_a_wrong_parameter_set_is_not_written(tmp_path, change):
+    with pytest.raises(measure.MeasureError):
+        params.write(tmp_path / "params.txt", {**complete(), **change})
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("threshold 1 ", "threshold 2 "),
+    lambda text: text.replace("3.100000000e-02", "3.1e-02x"),
+    lambda text: text.replace("noise_i 1", "noise_j 1"),
+    lambda text: text + "vdd 1 1.2\n",
+    lambda text: text + "bank\n",
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("comp_g")),
+])
+def test_a_garbled_parameter_file_fails(tmp_path, edit):
+    path = tmp_path / "params.txt"
+    params.write(path, complete())
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(measure.MeasureError):
+        params.read(path)
+
+
+def test_a_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        params.read(tmp_path / "none.txt")
+
+
+def test_compression_codes_straddle_the_critical_code():
+    assert params.compression_codes([1.05e-4 - code * 1e-5 for code in range(32)]) == [10, 11, 12]
+    assert params.compression_codes([-1e-5 - code * 1e-5 for code in range(32)]) == [0, 1, 2]
+    assert params.compression_codes([1e-3 - code * 1e-6 for code in range(32)]) == [29, 30, 31]
+
+
+def test_unknown_group_fails():
+    with pytest.raises(measure.MeasureError):
+        params.measure(None, ["tank", "bias"])
