@@ -61,21 +61,49 @@ def dac_currents(text):
     return currents
 
 
+def resonance(f, z):
+    """Resonance, net conductance, capacitance and dG/df of a tank from its differential impedance. The
+    resonance is where the susceptance crosses zero upwards, interpolated, because near critical the peak of
+    |Z| is far narrower than the sweep's step."""
+    f, admittance = np.asarray(f, dtype=float), 1 / np.asarray(z)
+    peak = measures.resonance(f, z)
+    crossings = measures.crossings(f, admittance.imag, 0.0, rising=True)
+    if crossings.size == 0:
+        raise ParamsError("the tank's susceptance never crosses zero")
+    frequency = float(crossings[np.argmin(abs(crossings - peak))])
+    conductance = float(np.interp(frequency, f, admittance.real))
+    capacitance = float(np.interp(frequency, f, np.gradient(admittance.imag, TWO_PI * f))) / 2
+    slope = float(np.interp(frequency, f, np.gradient(admittance.real, f)))
+    if not capacitance > 0:
+        raise ParamsError(f"the tank's capacitance at {frequency / 1e9:.4g} GHz is not positive")
+    return frequency, conductance, capacitance, slope
+
+
+def tank_file(folder, bank, code):
+    table = measures.read_table(folder / f"ac_{bank}_{code}.txt", ["re", "im"])
+    return resonance(table["x"], table["re"] + 1j * table["im"])
+
+
 def measure_tank(bench, bank):
     text = bench.run(f"params_tank_{bank}", tank_deck(bank, bench.vdd))
-    tanks = [frontend.tank(bench.folder, bank, code) for code in range(CODES)]
-    f_off, g_off, c_off = frontend.tank(bench.folder, bank, "off")
+    tanks = [tank_file(bench.folder, bank, code) for code in range(CODES)]
+    slopes = [value[3] for value in tanks]
+    f_off, g_off, c_off, _ = tank_file(bench.folder, bank, "off")
     return {"f0": [value[0] for value in tanks], "g_net": [value[1] for value in tanks],
             "c_tank": [value[2] for value in tanks], "i_dac": dac_currents(text), "g_off": g_off, "c_off": c_off,
-            "f_off": f_off}
+            "f_off": f_off, "g_slope": slopes}
 
 
 # compression
 
-COMP_A = [0.005, 0.05, 0.09, 0.12, 0.15, 0.2, 0.3]
-COMP_SETTLE = 6e-9
-COMP_CYCLES = 8
+COMP_A = [0.005, 0.06, 0.1, 0.12, 0.14, 0.16, 0.18, 0.2, 0.25, 0.3]
+COMP_SETTLE = 5e-9
+COMP_CYCLES = 6
 COMP_STEP = 10e-12
+# the bias drifts for tens of ns under a swing, so each code starts with a dwell that shows its drift
+DWELL_A = 0.2
+DWELL = 40e-9
+DWELL_WINDOWS = [10e-9, 22.5e-9, 35e-9]
 
 
 def loaded_core(bank, code, vdd, cal=1):
@@ -118,17 +146,25 @@ def warped(frequency, step):
     return math.atan(math.pi * frequency * step) / (math.pi * step)
 
 
-def compression_deck(bank, code, frequency, vdd, amplitudes=COMP_A):
-    """The loaded core driven across OUTP and OUTN at its resonance through 1 ohm a side, one amplitude after the
-    other. Each amplitude settles for COMP_SETTLE, then COMP_CYCLES whole periods are recorded."""
+def compression_schedule(frequency, amplitudes=COMP_A):
+    """Drive frequency, the amplitude steps as (start, amplitude) and the start of each step's record. The dwell
+    at DWELL_A comes first, then each amplitude settles for COMP_SETTLE and COMP_CYCLES whole periods follow."""
     drive = warped(frequency, COMP_STEP)
     length = COMP_SETTLE + COMP_CYCLES / drive
-    corners = []
-    for index, amplitude in enumerate(amplitudes):
-        start = index * length
-        corners += [f"{start + 0.5e-9:.9g} {amplitude:g}", f"{start + length:.9g} {amplitude:g}"]
+    steps = [(0.0, DWELL_A)] + [(DWELL + index * length, amplitude) for index, amplitude in enumerate(amplitudes)]
+    records = [DWELL + index * length + COMP_SETTLE for index in range(len(amplitudes))]
+    return drive, steps, records, DWELL + len(amplitudes) * length
+
+
+def compression_deck(bank, code, frequency, vdd, amplitudes=COMP_A):
+    """The loaded core driven across OUTP and OUTN at its resonance through 1 ohm a side, as the schedule sets
+    the amplitude."""
+    drive, steps, _, stop = compression_schedule(frequency, amplitudes)
+    corners = [f"0 {steps[0][1]:g}"]
+    for (start, amplitude), (_, before) in zip(steps[1:], steps):
+        corners += [f"{start:.9g} {before:g}", f"{start + 0.5e-9:.9g} {amplitude:g}"]
     return f"""{loaded_core(bank, code, vdd)}
-vamp amp 0 pwl(0 {amplitudes[0]:g} {" ".join(corners)})
+vamp amp 0 pwl({" ".join(corners)})
 bdrive drivep driven v = v(amp) * sin({TWO_PI:.10g} * {drive:.10g} * time)
 vsense drivep sensep dc 0
 rsp sensep outp 1
@@ -138,16 +174,48 @@ rsn driven outn 1
 set num_threads=1
 set wr_singlescale
 save v(outp) v(outn) i(vsense)
-tran {COMP_STEP:g} {len(amplitudes) * length + 0.2e-9:.9g} 0 {COMP_STEP:g}
+tran {COMP_STEP:g} {stop + 0.2e-9:.9g} 0 {COMP_STEP:g}
 wrdata comp_{code}.txt v(outp) v(outn) i(vsense)
 .endc
 """
 
 
+def settling(times, values):
+    """Final value and time constant of a one-pole settling from three samples equally spaced in time."""
+    first, second, third = values
+    spacing = times[1] - times[0]
+    if not math.isclose(times[2] - times[1], spacing, rel_tol=1e-6) or spacing <= 0:
+        raise ParamsError("settling needs three samples equally spaced in time")
+    if second == first:
+        raise ParamsError("the samples do not move, so they show no settling")
+    ratio = (third - second) / (second - first)
+    if not 0 < ratio < 1:
+        raise ParamsError(f"the samples {values} do not settle like one pole")
+    return third + (third - second) * ratio / (1 - ratio), spacing / math.log(1 / ratio)
+
+
+def drift(steps, rate, tau, times):
+    """State of a one-pole drift that settles to rate * A^2 with time constant tau, from zero at time 0, under
+    the amplitude steps [(start, amplitude)], at each of times."""
+    found = []
+    for moment in times:
+        state, clock = 0.0, 0.0
+        for index, (start, amplitude) in enumerate(steps):
+            if start > moment:
+                break
+            end = min(steps[index + 1][0] if index + 1 < len(steps) else moment, moment)
+            target = rate * amplitude ** 2
+            state = target + (state - target) * math.exp(-(end - max(start, clock)) / tau)
+            clock = end
+        found.append(state)
+    return found
+
+
 def describing(t, v, i, frequency, start, cycles, points=200):
-    """Amplitude and net conductance of a driven tank over whole cycles from start: A is the fundamental of v,
-    and G = 2 mean(v i) / A^2 with the DC of both taken out, because the LNA's DC current through one coil
-    half puts a DC offset across the tank. i is the current into the tank, so G is positive when losses win."""
+    """Amplitude, conductance and susceptance of a driven tank over whole cycles from start. A is the fundamental
+    of v, G = 2 mean(v i) / A^2 with the DC of both taken out (the LNA's DC current through one coil half puts
+    a DC offset across the tank), and B is the quadrature part of the fundamental current over A. i is the
+    current into the tank, so G is positive when losses win."""
     t, v, i = (np.asarray(x, dtype=float) for x in (t, v, i))
     stop = start + cycles / frequency
     if t.shape != v.shape or t.shape != i.shape or not np.all(np.isfinite(v) & np.isfinite(i)):
@@ -156,11 +224,24 @@ def describing(t, v, i, frequency, start, cycles, points=200):
         raise ParamsError(f"{cycles} cycles from {start:.4g} s do not lie inside the record ({t[0]:.4g} to {t[-1]:.4g} s)")
     grid = start + np.arange(cycles * points) / (frequency * points)
     vv, ii = np.interp(grid, t, v), np.interp(grid, t, i)
-    fundamental = 2 * np.mean(vv * np.exp(-1j * TWO_PI * frequency * grid))
-    amplitude = abs(fundamental)
+    turn = np.exp(-1j * TWO_PI * frequency * grid)
+    voltage, current = 2 * np.mean(vv * turn), 2 * np.mean((ii - ii.mean()) * turn)
+    amplitude = abs(voltage)
     if amplitude <= 0:
         raise ParamsError("the driven tank has no swing")
-    return float(amplitude), float(2 * np.mean((vv - vv.mean()) * (ii - ii.mean())) / amplitude ** 2)
+    conductance = 2 * np.mean((vv - vv.mean()) * (ii - ii.mean())) / amplitude ** 2
+    return float(amplitude), float(conductance), float((current / voltage).imag)
+
+
+def at_own_resonance(conductances, susceptances, slope, capacitance):
+    """Conductance at each amplitude's own resonance. A large swing adds susceptance, so a free tank runs off f0
+    by -(B - B0) / (4 pi C), and its net conductance moves along slope (dG/df of the AC) with it. The first
+    entry is the small-signal reference."""
+    conductances, susceptances = np.asarray(conductances, dtype=float), np.asarray(susceptances, dtype=float)
+    if not capacitance > 0 or not math.isfinite(slope):
+        raise ParamsError(f"no resonance shift with C {capacitance:.4g} F and dG/df {slope:.4g} S/Hz")
+    shift = -(susceptances - susceptances[0]) / (2 * TWO_PI * capacitance)
+    return [float(value) for value in conductances + slope * shift], [float(value) for value in shift]
 
 
 def compression_codes(g_net):
@@ -170,22 +251,37 @@ def compression_codes(g_net):
     return [first, first + 1, first + 2]
 
 
-def measure_compression(bench, bank, tank):
+def measure_compression(bench, bank, tank, log=print):
+    """comp_g at each code's own resonance and with its bias settled. The drive's record is fast, so the drift
+    of the bias under the swing, which the dwell shows, is taken out of each record and its settled value put in."""
     codes = compression_codes(tank["g_net"])
     table = []
     for code in codes:
-        bench.run(f"params_comp_{code}", compression_deck(bank, code, tank["f0"][code], bench.vdd))
+        frequency = tank["f0"][code]
+        bench.run(f"params_comp_{code}", compression_deck(bank, code, frequency, bench.vdd))
         record = measures.read_table(bench.folder / f"comp_{code}.txt", ["outp", "outn", "i"])
-        drive = warped(tank["f0"][code], COMP_STEP)
-        length = COMP_SETTLE + COMP_CYCLES / drive
-        row = []
-        for index, amplitude in enumerate(COMP_A):
-            found, conductance = describing(record["x"], record["outp"] - record["outn"], record["i"], drive,
-                                            index * length + COMP_SETTLE, COMP_CYCLES)
+        drive, steps, starts, _ = compression_schedule(frequency)
+        t, v, i = record["x"], record["outp"] - record["outn"], record["i"]
+        window = COMP_CYCLES / drive
+        dwell = [describing(t, v, i, drive, start, COMP_CYCLES)[1] for start in DWELL_WINDOWS]
+        middles = [start + window / 2 for start in DWELL_WINDOWS]
+        final, tau = settling(middles, dwell)
+        rate = (final - dwell[0]) * math.exp(middles[0] / tau) / DWELL_A ** 2
+        conductances, susceptances = [], []
+        states = drift(steps, rate, tau, [start + window / 2 for start in starts])
+        for amplitude, start, state in zip(COMP_A, starts, states):
+            found, conductance, susceptance = describing(t, v, i, drive, start, COMP_CYCLES)
             if abs(found - amplitude) > 0.05 * amplitude:
                 raise ParamsError(f"code {code}: the drive of {amplitude * 1e3:g} mV put {found * 1e3:.4g} mV on the tank")
-            row.append(conductance)
+            conductances.append(conductance - state + rate * amplitude ** 2)
+            susceptances.append(susceptance)
+        row, shifts = at_own_resonance(conductances, susceptances, tank["g_slope"][code], tank["c_tank"][code])
         table.append(row)
+        log(f"comp_code{code}_drift_us = {rate * DWELL_A ** 2 * 1e6:.4g}")
+        log(f"comp_code{code}_drift_ns = {tau * 1e9:.4g}")
+        log(f"comp_code{code}_small_us = {row[0] * 1e6:.4g}")
+        log(f"comp_code{code}_g_net_us = {tank['g_net'][code] * 1e6:.4g}")
+        log(f"comp_code{code}_top_shift_mhz = {shifts[-1] / 1e6:.4g}")
     return {"comp_i": [tank["i_dac"][code] for code in codes], "comp_a": list(COMP_A),
             "comp_g": [value for row in table for value in row], "comp_codes": codes}
 
@@ -207,11 +303,11 @@ def quench_deck(bank, code, vdd):
 .control
 set num_threads=1
 set wr_singlescale
-save v(qclk) v(xtop.dp) v(xtop.sclk) l.xtop.xcoil.lp#branch l.xtop.xcoil.ln#branch {ramp}
+save v(qclk) v(xtop.sclk) l.xtop.xcoil.lp#branch l.xtop.xcoil.ln#branch {ramp}
 tran 0.1n {QUENCH_STOP:g} 0 0.1n
 let coil = l.xtop.xcoil.lp#branch + l.xtop.xcoil.ln#branch
-linearize v(qclk) v(xtop.dp) v(xtop.sclk) coil {ramp}
-wrdata quench.txt v(qclk) v(xtop.dp) v(xtop.sclk) coil {ramp}
+linearize v(qclk) v(xtop.sclk) coil {ramp}
+wrdata quench.txt v(qclk) v(xtop.sclk) coil {ramp}
 .endc
 """
 
@@ -245,7 +341,7 @@ def quench_timing(t, qclk, sclk, tail, ramp, i_dac, vdd, period=frontend.PERIOD)
 
 def measure_quench(bench, bank, code, i_dac):
     bench.run("params_quench", quench_deck(bank, code, bench.vdd))
-    record = measures.read_table(bench.folder / "quench.txt", ["qclk", "dp", "sclk", "coil", "ramp"])
+    record = measures.read_table(bench.folder / "quench.txt", ["qclk", "sclk", "coil", "ramp"])
     # the coil carries the LNA's current alone in the quench's operating point at time 0
     tail = record["coil"][0] - record["coil"]
     return quench_timing(record["x"], record["qclk"], record["sclk"], tail, record["ramp"], i_dac, bench.vdd)
@@ -341,7 +437,7 @@ xed rfo edo edr vbe vdd 0 srx_ed
 xwo rfo 0 cparasitic c=4f
 xwe edo 0 cparasitic c=3f
 xwf edr 0 cparasitic c=3f
-xgo edo 0 cparasitic c=15f
+xgo edo 0 cparasitic c=15f $ slicer input gates, 3 um2 and 1 um2
 xgr edr 0 cparasitic c=5f
 .control
 set num_threads=1
@@ -673,8 +769,11 @@ def read(path):
 
 # groups
 
-NOTES = ["ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the transconductor",
-         "and the DAC's own excess, which the kick of VBD at the window's opening leaves and which decays over it"]
+NOTES = ["f0 is where the tank's susceptance crosses zero, and g_net and c_tank are taken there",
+         "comp_g is the CAL-mode conductance at each amplitude's own resonance with the bias settled under the swing",
+         "ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the transconductor",
+         "and the DAC's own excess, which the kick of VBD at the window's opening leaves and which decays over it",
+         "threshold_sigma is a linear estimate from the kit's mismatch of each device, noise_i an estimate from .noise"]
 
 NEEDS = {"tank": [], "compression": ["tank"], "quench": ["tank"], "lna": ["tank"], "detector": [], "slicer": [],
          "noise": ["tank"]}
@@ -711,8 +810,8 @@ def measure(bench, groups, bank=None, log=print):
         log(f"f_off_ghz = {tank['f_off'] / 1e9:.5f}")
         lap("tank")
     if "compression" in wanted:
-        found = measure_compression(bench, bank, tank)
-        log(f"comp_codes = {' '.join(str(code) for code in found.pop('comp_codes'))}")
+        found = measure_compression(bench, bank, tank, log)
+        log(f"comp_first_code = {found.pop('comp_codes')[0]}")
         parameters.update(found)
         lap("compression")
     if "quench" in wanted:

@@ -20,14 +20,15 @@ def driven(conductance, amplitude=0.1, capacitance=1.4e-12, offset=0.9e-3, cycle
 @pytest.mark.parametrize("conductance", [1 / 440, -48.9e-6, 7.4e-6])
 def test_describing_function_of_a_known_conductance(conductance):
     t, v, i = driven(conductance)
-    amplitude, found = params.describing(t, v, i, F0, 2 / F0, 6)
+    amplitude, found, susceptance = params.describing(t, v, i, F0, 2 / F0, 6)
     assert amplitude == pytest.approx(0.1, rel=1e-3)
     assert found == pytest.approx(conductance, rel=1e-3, abs=1e-8)
+    assert susceptance == pytest.approx(2 * np.pi * F0 * 1.4e-12, rel=1e-3)
 
 
 def test_describing_function_keeps_the_sign_of_a_negative_conductance():
     t, v, i = driven(-1e-3)
-    _, found = params.describing(t, v, i, F0, 0, 8)
+    _, found, _ = params.describing(t, v, i, F0, 0, 8)
     assert found < 0
 
 
@@ -38,6 +39,15 @@ def test_describing_function_fails_outside_the_record_or_on_garbage():
     v[10] = np.nan
     with pytest.raises(measure.MeasureError):
         params.describing(t, v, i, F0, 0, 4)
+
+
+def test_conductance_follows_the_swing_to_its_own_resonance():
+    # 10 uS more susceptance at 1.4 pF moves the resonance down by 10u / (4 pi 1.4p) = 0.568 MHz
+    conductances, shifts = params.at_own_resonance([-40e-6, -20e-6], [0.0, 10e-6], -1.3e-12, 1.4e-12)
+    assert shifts == pytest.approx([0.0, -10e-6 / (4 * np.pi * 1.4e-12)])
+    assert conductances == pytest.approx([-40e-6, -20e-6 + 1.3e-12 * 10e-6 / (4 * np.pi * 1.4e-12)])
+    with pytest.raises(measure.MeasureError):
+        params.at_own_resonance([0.0], [0.0], -1e-12, 0.0)
 
 
 def test_warped_drive_frequency_lands_on_the_resonance_after_trapezoidal_steps():
@@ -302,3 +312,59 @@ def test_compression_codes_straddle_the_critical_code():
 def test_unknown_group_fails():
     with pytest.raises(measure.MeasureError):
         params.measure(None, ["tank", "bias"])
+
+
+def tank_sweep(conductance, f0=2.4213e9, capacitance=1.417e-12, slope=-1.3e-12, step=5e6):
+    f = np.arange(1.9e9, 2.9e9 + step / 2, step)
+    inductance = 1 / ((2 * np.pi * f0) ** 2 * capacitance)
+    admittance = conductance + slope * (f - f0) + 1j * (2 * np.pi * f * capacitance - 1 / (2 * np.pi * f * inductance))
+    return f, 1 / admittance
+
+
+@pytest.mark.parametrize("conductance", [-39.9e-6, 7.4e-6, 1.3e-3])
+def test_resonance_is_where_the_susceptance_crosses_zero(conductance):
+    f, z = tank_sweep(conductance)
+    frequency, found, capacitance, slope = params.resonance(f, z)
+    assert frequency == pytest.approx(2.4213e9, abs=20e3)
+    assert found == pytest.approx(conductance, abs=0.05e-6)
+    assert capacitance == pytest.approx(1.417e-12, rel=2e-3)
+    assert slope == pytest.approx(-1.3e-12, rel=1e-3)
+
+
+def test_resonance_without_a_zero_susceptance_fails():
+    f, z = tank_sweep(1e-3, f0=3.2e9)
+    with pytest.raises(measure.MeasureError):
+        params.resonance(f, z)
+
+
+@pytest.mark.parametrize("first, final", [(0.9e-6, 2.1e-6), (2.1e-6, 0.9e-6)])
+def test_settling_of_three_samples(first, final):
+    times = [12.5e-9, 25e-9, 37.5e-9]
+    values = [final + (first - final) * math.exp(-(time - 10e-9) / 50e-9) for time in times]
+    found, tau = params.settling(times, values)
+    assert found == pytest.approx(final, rel=1e-9)
+    assert tau == pytest.approx(50e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [1.0, 1.0, 1.0], [1.0, 2.0, 1.5]])
+def test_settling_that_is_not_one_pole_fails(values):
+    with pytest.raises(measure.MeasureError):
+        params.settling([0.0, 1.0, 2.0], values)
+
+
+def test_drift_follows_the_square_of_the_amplitude_through_the_steps():
+    rate, tau = 1.5e-6 / 0.04, 42e-9
+    steps = [(0.0, 0.2), (40e-9, 0.1)]
+    at_dwell_end = 1.5e-6 * (1 - math.exp(-40 / 42))
+    later = 0.375e-6 + (at_dwell_end - 0.375e-6) * math.exp(-20 / 42)
+    found = params.drift(steps, rate, tau, [40e-9, 60e-9, 1e-3])
+    assert found == pytest.approx([at_dwell_end, later, 0.375e-6], rel=1e-9)
+
+
+def test_compression_schedule_starts_with_the_dwell():
+    drive, steps, records, stop = params.compression_schedule(2.42e9)
+    assert steps[0] == (0.0, params.DWELL_A)
+    assert [amplitude for _, amplitude in steps[1:]] == params.COMP_A
+    assert records[0] == pytest.approx(params.DWELL + params.COMP_SETTLE)
+    assert stop == pytest.approx(params.DWELL + len(params.COMP_A) * (params.COMP_SETTLE + params.COMP_CYCLES / drive))
+    assert max(params.DWELL_WINDOWS) + params.COMP_CYCLES / drive <= params.DWELL
