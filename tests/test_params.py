@@ -368,3 +368,17 @@ def test_compression_schedule_starts_with_the_dwell():
     assert records[0] == pytest.approx(params.DWELL + params.COMP_SETTLE)
     assert stop == pytest.approx(params.DWELL + len(params.COMP_A) * (params.COMP_SETTLE + params.COMP_CYCLES / drive))
     assert max(params.DWELL_WINDOWS) + params.COMP_CYCLES / drive <= params.DWELL
+
+
+def test_a_truncated_detector_record_fails():
+    t, y = detector_record([0.0, 0.008, 0.029, 0.062, 0.104, 0.142, 0.194, 0.222])
+    keep = t < t[-1] - 50e-9
+    with pytest.raises(measure.MeasureError):
+        params.detector_figures(t[keep], y[keep])
+
+
+def test_a_quench_record_without_its_second_period_fails():
+    t, qclk, sclk, tail, ramp, vdd = quench_record()
+    keep = t < 190e-9
+    with pytest.raises(measure.MeasureError):
+        params.quench_timing(t[keep], qclk[keep], sclk[keep], tail[keep], ramp[keep], 1.1e-3, vdd)
