@@ -769,11 +769,14 @@ def read(path):
 
 # groups
 
-NOTES = ["f0 is where the tank's susceptance crosses zero, and g_net and c_tank are taken there",
-         "comp_g is the CAL-mode conductance at each amplitude's own resonance with the bias settled under the swing",
-         "ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the transconductor",
-         "and the DAC's own excess, which the kick of VBD at the window's opening leaves and which decays over it",
-         "threshold_sigma is a linear estimate from the kit's mismatch of each device, noise_i an estimate from .noise"]
+NOTES = {
+    "tank": ["f0 is where the tank's susceptance crosses zero, and g_net and c_tank are taken there"],
+    "compression": ["comp_g is the CAL-mode conductance at each amplitude's own resonance with the bias settled"],
+    "quench": ["ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the transconductor",
+               "and the DAC's own excess, which the kick of VBD at the window's opening leaves and which decays over it"],
+    "slicer": ["threshold_sigma is a linear estimate from the kit's mismatch of each device"],
+    "noise": ["noise_i is an estimate from .noise"]}
+
 
 NEEDS = {"tank": [], "compression": ["tank"], "quench": ["tank"], "lna": ["tank"], "detector": [], "slicer": [],
          "noise": ["tank"]}
@@ -863,8 +866,9 @@ def main():
     print(f"netlist = {bench.netlist.name}")
     parameters = measure(bench, groups)
     path = bench.folder / "params.txt"
+    notes = [line for group in GROUPS if group in groups for line in NOTES.get(group, [])]
     write(path, parameters, [f"SRX model parameters at {bench.corner} ({bench.netlist.name}), groups {' '.join(groups)}",
-                             *NOTES])
+                             *notes])
     print(f"written to {path}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
