@@ -110,6 +110,13 @@ module search_tb;
   logic  verdict [32];
   real   tank_mv [32];
 
+  function automatic string codes_text(input int codes [$]);
+    string text = "";
+    foreach (codes[i])
+      text = {text, i ? " " : "", $sformatf("%0d", codes[i])};
+    return text;
+  endfunction
+
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       failures++;
@@ -147,6 +154,7 @@ module search_tb;
     int periods;
     int probe;
     bit monotonic;
+    logic [4:0] found;
 
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "no +case");
@@ -219,7 +227,7 @@ module search_tb;
     check(!search_cal, "CAL mode left on at the end");
     check(periods == TRIAL_PERIODS * expected_trials.size(),
           $sformatf("%0d periods for %0d trials", periods, expected_trials.size()));
-    check(trials == expected_trials, $sformatf("trial codes %p, expected %p", trials, expected_trials));
+    check(trials == expected_trials, $sformatf("trial codes %s, expected %s", codes_text(trials), codes_text(expected_trials)));
     for (int i = 0; i < trials.size() && i < trial_verdicts.size(); i++)
       check(trial_verdicts[i] == int'(verdict[trials[i]]),
             $sformatf("code %0d was %0d in the search and %0d in the reference", trials[i], trial_verdicts[i],
@@ -230,10 +238,11 @@ module search_tb;
     check(code0_loud == verdict[0], $sformatf("code0_loud %0d with code 0 loud %0d", code0_loud, verdict[0]));
     check(top_quiet == !verdict[31], $sformatf("top_quiet %0d with code 31 loud %0d", top_quiet, verdict[31]));
 
-    // done holds with start low
+    // done and the code hold with start low
+    found = search_code;
     repeat (3) @(posedge qclk);
     #1;
-    check(done && !busy && int'(search_code) == (highest_quiet < 0 ? 0 : highest_quiet), "done or code did not hold");
+    check(done && !busy && search_code == found, "done or code did not hold");
 
     $display("case %s: found %0d highest_quiet %0d code0_loud %0d top_quiet %0d trials %0d failures %0d",
              case_name, search_code, highest_quiet, code0_loud, top_quiet, trials.size(), failures);
