@@ -15,6 +15,7 @@ KICK_AMPS = 2e-6
 KICK_WIDTH = 1e-9
 KICK_EDGE = 100e-12
 VERDICT_S = 1e-6
+SETTLED_S = 3e-6
 LOUD_MV = 100.0
 STEPS = 1000
 BISECTIONS = 60
@@ -59,6 +60,12 @@ def interpolate(x, xs, ys):
     return ys[index - 1] + fraction * (ys[index] - ys[index - 1])
 
 
+def check_rising(*tables):
+    for table in tables:
+        if len(table) != len(set(table)) or list(table) != sorted(table):
+            raise CaseError("a table that must rise does not")
+
+
 class Tank:
     """The kicked tank of one parameter set in CAL mode: the model's envelope equation without noise."""
 
@@ -72,16 +79,12 @@ class Tank:
             self.comp_i = params["comp_i"]
             self.comp_a = params["comp_a"]
             self.comp_g = params["comp_g"]
-            self.det_a = params["det_a"]
-            self.det_v = params["det_v"]
-            self.threshold = params["threshold"][0]
         except KeyError as error:
             raise CaseError(f"no parameter {error}") from error
+        self.params = params
         if len(self.comp_g) != len(self.comp_i) * len(self.comp_a) or len(self.g_net) != 32:
             raise CaseError("g_net or comp_g has the wrong count")
-        for table in (self.comp_i, self.comp_a, self.det_a, self.det_v):
-            if any(b <= a for a, b in zip(table, table[1:])):
-                raise CaseError("comp_i, comp_a, det_a and det_v must rise")
+        check_rising(self.comp_i, self.comp_a)
 
     @functools.lru_cache(maxsize=None)
     def compression(self, code):
@@ -104,9 +107,14 @@ class Tank:
 
     def trip_mv(self):
         """Tank amplitude at which the detector reaches the slicer's nominal threshold."""
-        if not self.det_v[0] < self.threshold < self.det_v[-1]:
+        try:
+            det_a, det_v, threshold = self.params["det_a"], self.params["det_v"], self.params["threshold"][0]
+        except KeyError as error:
+            raise CaseError(f"no parameter {error}") from error
+        check_rising(det_a, det_v)
+        if not det_v[0] < threshold < det_v[-1]:
             raise CaseError("the threshold lies outside the detector table")
-        return interpolate(self.threshold, self.det_v, self.det_a) * 1e3
+        return interpolate(threshold, det_v, det_a) * 1e3
 
     def shift_for(self, code, target_mv):
         """g_net shift at which code reaches target_mv at the verdict; more shift, more loss, less amplitude."""
@@ -181,6 +189,11 @@ def make_cases(folder):
         code = 15
     shift = tank.shift_for(code, (trip + LOUD_MV) / 2)
     boundary_case("f1_slicer_trip", shift, code, trip)
+    settled = tank.amplitude_mv(code, shift, SETTLED_S)
+    if not trip < settled < LOUD_MV:
+        raise CaseError(f"f1_slicer_trip: code {code} settles at {settled:.4g} mV, outside the trip and 100 mV")
+    source, settings, note, entries = cases["f1_slicer_trip"]
+    cases["f1_slicer_trip"] = (source, settings, f"{note}, code {code} {settled:.4g} mV at 3 us", entries)
     return cases
 
 
