@@ -150,8 +150,11 @@ def shifted(entries, shift):
     return [(name, [value + shift for value in values] if name == "g_net" else values) for name, values in entries]
 
 
-def make_cases(folder):
+def make_cases(folder, label=""):
     """{name: (first comment line, settings line, note, entries)} for every case."""
+    def origin(corner):
+        return f"{folder}/params-{corner}.txt" + (f" ({label})" if label else "")
+
     sets = {}
     for corner in CORNERS:
         path = folder / f"params-{corner}.txt"
@@ -162,7 +165,7 @@ def make_cases(folder):
 
     cases = {}
     for corner in CORNERS:
-        cases[f"corner_{corner}"] = (f"from {folder}/params-{corner}.txt", "expect=-2 trip_mv=0", None, sets[corner])
+        cases[f"corner_{corner}"] = (f"from {origin(corner)}", "expect=-2 trip_mv=0", None, sets[corner])
 
     # F6: boundaries halfway in g_net between the codes' own marginal shifts
     tank = Tank(sets["tt"])
@@ -174,7 +177,7 @@ def make_cases(folder):
             raise CaseError(f"{name}: a shift of {shift:.4g} S gives highest quiet code {found}, not {expect}")
         shown = [code for code in (expect, expect + 1) if 0 <= code <= 31]
         note = ", ".join(f"code {code} {tank.amplitude_mv(code, shift):.4g} mV" for code in shown)
-        cases[name] = (f"from {folder}/params-tt.txt, g_net shifted by {shift:.6e} S", f"expect={expect} "
+        cases[name] = (f"from {origin('tt')}, g_net shifted by {shift:.6e} S", f"expect={expect} "
                        f"trip_mv={trip_mv:.6g}", f"predicted at 1 us: {note}", shifted(sets["tt"], shift))
 
     boundary_case("f6_all_loud", marginal(0) - (marginal(1) - marginal(0)) / 2, -1)
@@ -200,10 +203,11 @@ def make_cases(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="folder with params-CORNER.txt of one run")
+    parser.add_argument("--label", default="", help="the run's name, kept with the source")
     parser.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args()
     try:
-        cases = make_cases(arguments.folder)
+        cases = make_cases(arguments.folder, arguments.label)
     except CaseError as error:
         print(f"search cases: {error}", file=sys.stderr)
         return 1
