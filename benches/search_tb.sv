@@ -227,7 +227,8 @@ module search_tb;
     check(!search_cal, "CAL mode left on at the end");
     check(periods == TRIAL_PERIODS * expected_trials.size(),
           $sformatf("%0d periods for %0d trials", periods, expected_trials.size()));
-    check(trials == expected_trials, $sformatf("trial codes %s, expected %s", codes_text(trials), codes_text(expected_trials)));
+    check(trials == expected_trials,
+          $sformatf("trial codes %s, expected %s", codes_text(trials), codes_text(expected_trials)));
     for (int i = 0; i < trials.size() && i < trial_verdicts.size(); i++)
       check(trial_verdicts[i] == int'(verdict[trials[i]]),
             $sformatf("code %0d was %0d in the search and %0d in the reference", trials[i], trial_verdicts[i],
