@@ -86,3 +86,24 @@ def test_antenna_missing_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.figures(tmp_path)
+
+
+def test_figures_from_a_work_folder(tmp_path):
+    logs = tmp_path / "logs" / "ihp-sg13g2" / "srx_search" / "base"
+    reports = tmp_path / "reports" / "ihp-sg13g2" / "srx_search" / "base"
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    (logs / "5_2_route.log").write_text("[INFO DRT-0199]   Number of violations = 0.\n"
+                                        "[INFO ANT-0002] Found 0 net violations.\n"
+                                        "[INFO ANT-0001] Found 1 pin violations.\n")
+    (reports / "5_route_drc.rpt").write_text("")
+    (reports / "6_slack_slow.rpt").write_text(path("max", "slow", 157.06) + path("min", "slow", 0.75))
+    (reports / "6_slack_fast.rpt").write_text(path("max", "fast", 158.74) + path("min", "fast", 0.24))
+    assert flow.figures(tmp_path) == {
+        "drc_violations": 0, "antenna_violations": 1,
+        "setup_slack_slow_ns": 157.06, "hold_slack_slow_ns": 0.75,
+        "setup_slack_fast_ns": 158.74, "hold_slack_fast_ns": 0.24,
+    }
+    (reports / "6_slack_fast.rpt").unlink()
+    with pytest.raises(flow.FlowError):
+        flow.figures(tmp_path)
