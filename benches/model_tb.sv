@@ -1,0 +1,201 @@
+// Harness of srx_model, alone or under srx_search, in one of the modes search, trial, pattern and ber (+mode=)
+module model_tb #(parameter real STEP = 1e-9);
+  localparam real PERIOD = 200e-9;
+  localparam longint PERIOD_STEPS = longint'(PERIOD / STEP);
+  localparam longint HALF_STEPS = PERIOD_STEPS / 2;
+  localparam int HALF_TICK = int'(STEP * 1e12 / 2);
+  localparam longint SEARCH_PERIODS = 80;
+
+  bit clk = 0;
+  always #(HALF_TICK) clk = ~clk;
+
+  // model inputs from the harness or the search
+  logic       qclk = 0;
+  logic       bench_cal = 0, bench_kick = 0;
+  logic [4:0] bench_code = 0;
+  logic       rf_on = 0, noise_on = 0;
+  real        rf_dbm = -200, rf_hz = 2.42e9;
+  logic       cal, kick, loud, dout;
+  logic [4:0] code;
+  real        tank_v, ed_v;
+
+  logic       rst_n = 0, start = 0;
+  logic       search_cal, search_kick, busy, done, code0_loud, top_quiet;
+  logic [4:0] search_code;
+  bit         searching;
+
+  assign cal = searching ? search_cal : bench_cal;
+  assign code = searching ? search_code : bench_code;
+  assign kick = searching ? search_kick : bench_kick;
+
+  srx_search search (.qclk, .rst_n, .start, .loud, .cal(search_cal), .code(search_code), .kick(search_kick), .busy,
+                     .done, .code0_loud, .top_quiet);
+
+  srx_model #(.STEP(STEP)) model (.clk, .qclk, .cal, .code, .kick, .rf_on, .rf_dbm, .rf_hz, .noise_on, .loud, .dout,
+                                  .tank_v, .ed_v);
+
+  // settings
+  string mode, bits;
+  int    trial_code;
+  longint count;
+  real   p_one, settle_limit;
+  longint unsigned pattern_state;
+
+  initial begin
+    int value;
+    real number;
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=");
+    if (mode != "search" && mode != "trial" && mode != "pattern" && mode != "ber")
+      $fatal(1, "model_tb: unknown mode '%s'", mode);
+    searching = mode == "search";
+    trial_code = 0;
+    if ($value$plusargs("code=%d", value)) trial_code = value;
+    else if (mode != "search") $fatal(1, "model_tb: mode %s needs +code=", mode);
+    if (trial_code < 0 || trial_code > 31) $fatal(1, "model_tb: +code=%0d is no DAC code", trial_code);
+    bench_code = 5'(trial_code);
+    if ($value$plusargs("dbm=%f", number)) rf_dbm = number;
+    if ($value$plusargs("hz=%f", number)) rf_hz = number;
+    p_one = 0.5;
+    if ($value$plusargs("p_one=%f", number)) p_one = number;
+    settle_limit = 200e-6;
+    if ($value$plusargs("settle=%f", number)) settle_limit = number;
+    pattern_state = 64'h2545F4914F6CDD1D;
+    if ($value$plusargs("seed=%d", value)) pattern_state ^= 64'(value) * 64'h9E3779B97F4A7C15;
+    if (pattern_state == 0) pattern_state = 1;
+
+    if (mode == "pattern") begin
+      if (!$value$plusargs("bits=%s", bits) || bits.len() == 0) $fatal(1, "model_tb: pattern needs +bits=");
+      for (int k = 0; k < bits.len(); k++)
+        if (bits[k] != "0" && bits[k] != "1") $fatal(1, "model_tb: +bits=%s is not a string of 0 and 1", bits);
+      count = longint'(bits.len());
+    end
+    if (mode == "trial" && $value$plusargs("noise=%d", value)) noise_on = value != 0;
+    if (mode == "ber") begin
+      if (!$value$plusargs("bits=%d", count) || count < 1) $fatal(1, "model_tb: ber needs +bits=COUNT");
+      if (!(p_one >= 0 && p_one <= 1)) $fatal(1, "model_tb: +p_one=%g is no probability", p_one);
+      noise_on = 1;
+    end
+    if ((mode == "pattern" || mode == "ber") && !$test$plusargs("dbm=")) $fatal(1, "model_tb: %s needs +dbm=", mode);
+    if ((mode == "pattern" || mode == "ber") && !$test$plusargs("hz=")) $fatal(1, "model_tb: %s needs +hz=", mode);
+    if (STEP * 1e12 / 2 - real'(HALF_TICK) > 1e-6 || real'(HALF_TICK) - STEP * 1e12 / 2 > 1e-6 ||
+        real'(PERIOD_STEPS) * STEP - PERIOD > 1e-15 || PERIOD - real'(PERIOD_STEPS) * STEP > 1e-15 || PERIOD_STEPS % 2 != 0)
+      $fatal(1, "model_tb: STEP of %g s does not divide the period into whole picoseconds (%0d, %0d)", STEP, HALF_TICK, PERIOD_STEPS);
+  end
+
+  function automatic bit random_bit();
+    pattern_state ^= pattern_state >> 12;
+    pattern_state ^= pattern_state << 25;
+    pattern_state ^= pattern_state >> 27;
+    return real'((pattern_state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0 < p_one;
+  endfunction
+
+  // The model sees what is assigned at one edge on the next, and its outputs lag it by one more, so the
+  // harness reads the model's state at a QCLK edge one step after it drives that edge.
+  longint step = 0;
+  longint period, phase;
+  longint kicked_at = 64'd1 << 40;
+  real    peak, last_sample;
+  real    power_sum = 0;
+  longint power_count = 0;
+  bit     sent, sent_last, have_last;
+  longint errors = 0, ones = 0, zeros = 0, false_ones = 0, missed_ones = 0;
+
+  always @(posedge clk) begin
+    period = step / PERIOD_STEPS;
+    phase = step % PERIOD_STEPS;
+    qclk <= phase >= HALF_STEPS;
+
+    case (mode)
+      "search": begin
+        rst_n <= period >= 1;
+        start <= period == 2;
+        if (period >= 4 && done && !busy) begin
+          $display("found_code = %0d", search_code);
+          $display("code0_loud = %0d", code0_loud);
+          $display("top_quiet = %0d", top_quiet);
+          $display("search_periods = %0d", period);
+          $finish;
+        end
+        if (period > SEARCH_PERIODS) $fatal(1, "model_tb: the search is not done after %0d periods", SEARCH_PERIODS);
+      end
+
+      "trial": begin
+        if (period == 0 && phase == HALF_STEPS) bench_cal <= 0;
+        if (period == 1 && phase == HALF_STEPS) begin
+          bench_cal <= 1;
+          bench_kick <= 1;
+          kicked_at = step + 1;
+          peak = 0;
+          have_last = 0;
+        end
+        if (period == 2 && phase == HALF_STEPS) bench_kick <= 0;
+        if (period >= 1 && step - kicked_at >= longint'(1.00e-6 / STEP) && step - kicked_at <= longint'(1.05e-6 / STEP))
+          if (tank_v > peak) peak = tank_v;
+        if (period >= 1 && step - kicked_at == longint'(1.05e-6 / STEP)) begin
+          $display("peak_v = %.9e", peak);
+          if (settle_limit == 0) $finish;
+        end
+
+        // with noise, the mean square over the run from 5 us after the kick
+        if (noise_on && period >= 2 && real'(step - kicked_at) * STEP >= 5e-6 && phase % 8 == 0) begin
+          power_sum += tank_v * tank_v;
+          power_count++;
+        end
+        if (noise_on && period >= 2 && real'(step - kicked_at) * STEP >= settle_limit) begin
+          if (power_count < 100) $fatal(1, "model_tb: +settle=%g s leaves too few noise samples", settle_limit);
+          $display("noise_var_v2 = %.9e", power_sum / power_count / 2);
+          $display("settled_v = %.9e", $sqrt(power_sum / power_count));
+          $finish;
+        end
+
+        // settled: dead, or still to 1e-7 over 100 ns
+        if (!noise_on && period >= 8 && phase % HALF_STEPS == 1) begin
+          if (have_last && (tank_v < 1e-7 || (tank_v > 1e-3 && (tank_v - last_sample < 1e-7 * tank_v) &&
+                                              (last_sample - tank_v < 1e-7 * tank_v)))) begin
+            $display("settled_v = %.9e", tank_v);
+            $display("settled_us = %.4f", real'(step - kicked_at) * STEP * 1e6);
+            $finish;
+          end
+          last_sample = tank_v;
+          have_last = 1;
+        end
+        if (!noise_on && settle_limit > 0 && real'(step - kicked_at) * STEP > settle_limit && period >= 2)
+          $fatal(1, "model_tb: the tank has not settled %g s after the kick (%.6e V)", settle_limit, tank_v);
+      end
+
+      "pattern", "ber": begin
+        // bit k spans period k, its strobe is the QCLK falling edge that ends it, and DOUT is read at the
+        // rising edge after the strobe
+        if (phase == 0 && period < count) begin
+          sent_last = sent;
+          sent = mode == "pattern" ? bits[int'(period)] == "1" : random_bit();
+          rf_on <= sent;
+        end
+        if (phase == 0 && period == count) begin
+          sent_last = sent;
+          rf_on <= 0;
+        end
+        if (mode == "pattern" && phase == 1 && period >= 1) $display("sep%0d = %.9e", period - 1, ed_v);
+        if (phase == HALF_STEPS + 1 && period >= 1) begin
+          if (mode == "pattern") $display("bit%0d = %0d", period - 1, dout);
+          if (sent_last) ones++;
+          else zeros++;
+          if (dout != sent_last) errors++;
+          if (dout && !sent_last) false_ones++;
+          if (!dout && sent_last) missed_ones++;
+          if (period == count) begin
+            $display("errors = %0d", errors);
+            $display("ones = %0d", ones);
+            $display("zeros = %0d", zeros);
+            $display("false_ones = %0d", false_ones);
+            $display("missed_ones = %0d", missed_ones);
+            $finish;
+          end
+        end
+      end
+
+      default: ;
+    endcase
+    step <= step + 1;
+  end
+endmodule

@@ -1,0 +1,587 @@
+// Real-number model of the SRX front end in the complex envelope, one step of STEP a clk rising edge.
+// The tank envelope A, in the frame of the code's resonance, obeys dA/dt = -G(I, |A|) A / 2C + i_in / 2C,
+// where the tail current I follows the quench (DAC window and ramp) or stays at the DAC in CAL mode, and
+// i_in is the LNA's current at the carrier's offset plus a white noise current. Each step is solved exactly
+// with G, I and the drive frozen, split where the DAC window or SCLK falls inside it, so STEP can be coarse.
+// The detector follows its table with separate rise and fall time constants, and the slicer decides at SCLK.
+module srx_model #(parameter real STEP = 0.25e-9) (
+  input  logic       clk,
+  input  logic       qclk,
+  input  logic       cal,
+  input  logic [4:0] code,
+  input  logic       kick,
+  input  logic       rf_on,
+  input  real        rf_dbm,
+  input  real        rf_hz,
+  input  logic       noise_on,
+  output logic       loud,
+  output logic       dout,
+  output real        tank_v,
+  output real        ed_v
+);
+  localparam real PI = 3.14159265358979323846;
+  localparam real HALF_PERIOD = 100e-9;
+  localparam real LOUD_V = 0.1;
+  localparam real KICK_AMPS = 2e-6;
+  localparam real KICK_WIDTH = 1e-9;
+  localparam real KICK_EDGE = 100e-12;
+  localparam real SOURCE_OHMS = 50.0;
+  localparam int CODES = 32;
+  localparam int MAX_VALUES = 1024;
+  localparam int MAX_COMP_I = 16;
+  localparam int MAX_COMP_A = 64;
+  localparam int NAMES = 28;
+
+  // corner parameters, from the file
+  real vdd, temp, bank;
+  real f0[CODES], g_net[CODES], c_tank[CODES], i_dac[CODES];
+  real g_off, c_off;
+  real comp_i[MAX_COMP_I], comp_a[MAX_COMP_A], comp_g[MAX_COMP_I * MAX_COMP_A];
+  int  comp_i_count, comp_a_count, comp_g_count;
+  real t_dac_on, t_hold, t_sclk;
+  real ramp_t[MAX_VALUES], ramp_i[MAX_VALUES];
+  int  ramp_t_count, ramp_i_count;
+  real lna_f[MAX_VALUES], lna_gm[MAX_VALUES];
+  int  lna_f_count, lna_gm_count;
+  real det_a[MAX_VALUES], det_v[MAX_VALUES];
+  int  det_a_count, det_v_count;
+  real det_tau_rise, det_tau_fall;
+  real threshold, threshold_sigma;
+  real noise_i;
+
+  // bench overrides
+  real tail_override, window_override, threshold_shift;
+  longint unsigned seed;
+
+  // --------------------------------------------------------------------------------------------------
+  // parameter file
+
+  function automatic bit is_number(string text);
+    int position = 0;
+    int digits = 0;
+    int exponent_digits = 0;
+    if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+    while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
+      position++;
+      digits++;
+    end
+    if (position < text.len() && text[position] == ".") begin
+      position++;
+      while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
+        position++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+      position++;
+      if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+      while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
+        position++;
+        exponent_digits++;
+      end
+      if (exponent_digits == 0) return 0;
+    end
+    return position == text.len();
+  endfunction
+
+  function automatic bit is_count(string text);
+    if (text.len() == 0 || text.len() > 6) return 0;
+    for (int index = 0; index < text.len(); index++)
+      if (text[index] < "0" || text[index] > "9") return 0;
+    return 1;
+  endfunction
+
+  function automatic bit is_space(byte character);
+    return character == " " || character == "\t" || character == "\n" || character == "\r";
+  endfunction
+
+  function automatic int name_index(string name);
+    case (name)
+      "vdd": return 0;
+      "temp": return 1;
+      "bank": return 2;
+      "f0": return 3;
+      "g_net": return 4;
+      "c_tank": return 5;
+      "i_dac": return 6;
+      "g_off": return 7;
+      "c_off": return 8;
+      "comp_i": return 9;
+      "comp_a": return 10;
+      "comp_g": return 11;
+      "t_dac_on": return 12;
+      "t_hold": return 13;
+      "t_sclk": return 14;
+      "ramp_t": return 15;
+      "ramp_i": return 16;
+      "lna_f": return 17;
+      "lna_gm": return 18;
+      "det_a": return 19;
+      "det_v": return 20;
+      "det_tau_rise": return 21;
+      "det_tau_fall": return 22;
+      "threshold": return 23;
+      "threshold_sigma": return 24;
+      "noise_i": return 25;
+      default: return -1;
+    endcase
+  endfunction
+
+  function automatic string index_name(int index);
+    string names[NAMES] = '{"vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i",
+                            "comp_a", "comp_g", "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lna_f",
+                            "lna_gm", "det_a", "det_v", "det_tau_rise", "det_tau_fall", "threshold",
+                            "threshold_sigma", "noise_i", "", ""};
+    return names[index];
+  endfunction
+
+  // count a name must have: 1, CODES, or 0 for a table whose length the file sets
+  function automatic int fixed_count(int index);
+    case (index)
+      3, 4, 5, 6: return CODES;
+      9, 10, 11, 15, 16, 17, 18, 19, 20: return 0;
+      default: return 1;
+    endcase
+  endfunction
+
+  function automatic int table_limit(int index);
+    case (index)
+      9: return MAX_COMP_I;
+      10: return MAX_COMP_A;
+      11: return MAX_COMP_I * MAX_COMP_A;
+      default: return MAX_VALUES;
+    endcase
+  endfunction
+
+  task automatic store(int index, real values[MAX_VALUES], int count);
+    for (int k = 0; k < count; k++) begin
+      case (index)
+        0: vdd = values[k];
+        1: temp = values[k];
+        2: bank = values[k];
+        3: f0[k] = values[k];
+        4: g_net[k] = values[k];
+        5: c_tank[k] = values[k];
+        6: i_dac[k] = values[k];
+        7: g_off = values[k];
+        8: c_off = values[k];
+        9: comp_i[k] = values[k];
+        10: comp_a[k] = values[k];
+        11: comp_g[k] = values[k];
+        12: t_dac_on = values[k];
+        13: t_hold = values[k];
+        14: t_sclk = values[k];
+        15: ramp_t[k] = values[k];
+        16: ramp_i[k] = values[k];
+        17: lna_f[k] = values[k];
+        18: lna_gm[k] = values[k];
+        19: det_a[k] = values[k];
+        20: det_v[k] = values[k];
+        21: det_tau_rise = values[k];
+        22: det_tau_fall = values[k];
+        23: threshold = values[k];
+        24: threshold_sigma = values[k];
+        25: noise_i = values[k];
+        default: ;
+      endcase
+    end
+    case (index)
+      9: comp_i_count = count;
+      10: comp_a_count = count;
+      11: comp_g_count = count;
+      15: ramp_t_count = count;
+      16: ramp_i_count = count;
+      17: lna_f_count = count;
+      18: lna_gm_count = count;
+      19: det_a_count = count;
+      20: det_v_count = count;
+      default: ;
+    endcase
+  endtask
+
+  task automatic load_parameters(string path);
+    int file;
+    int line_number = 0;
+    string line;
+    string tokens[$];
+    bit seen[NAMES];
+    real values[MAX_VALUES];
+    int index, count, start;
+    real number;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "srx_model: can't open the parameter file '%s'", path);
+    for (int k = 0; k < NAMES; k++) seen[k] = 0;
+
+    while ($fgets(line, file) != 0) begin
+      line_number++;
+
+      // split on white space
+      tokens.delete();
+      start = -1;
+      for (int position = 0; position <= line.len(); position++) begin
+        if (position == line.len() || is_space(line[position])) begin
+          if (start >= 0) tokens.push_back(line.substr(start, position - 1));
+          start = -1;
+        end else if (start < 0) begin
+          start = position;
+        end
+      end
+      if (tokens.size() == 0 || tokens[0][0] == "#") continue;
+
+      index = name_index(tokens[0]);
+      if (index < 0) $fatal(1, "srx_model: %s line %0d: unknown name '%s'", path, line_number, tokens[0]);
+      if (seen[index]) $fatal(1, "srx_model: %s line %0d: '%s' given twice", path, line_number, tokens[0]);
+      if (tokens.size() < 2 || !is_count(tokens[1]))
+        $fatal(1, "srx_model: %s line %0d: '%s' has no count", path, line_number, tokens[0]);
+      count = tokens[1].atoi();
+      if (count < 1 || count > table_limit(index) || (fixed_count(index) != 0 && count != fixed_count(index)))
+        $fatal(1, "srx_model: %s line %0d: '%s' has a count of %0d", path, line_number, tokens[0], count);
+      if (tokens.size() != count + 2)
+        $fatal(1, "srx_model: %s line %0d: '%s' has %0d values for a count of %0d", path, line_number, tokens[0],
+               tokens.size() - 2, count);
+      for (int k = 0; k < count; k++) begin
+        if (!is_number(tokens[k + 2]))
+          $fatal(1, "srx_model: %s line %0d: '%s' value %0d is '%s'", path, line_number, tokens[0], k, tokens[k + 2]);
+        number = tokens[k + 2].atoreal();
+        if (number != number || number - number != 0.0)
+          $fatal(1, "srx_model: %s line %0d: '%s' value %0d is not finite", path, line_number, tokens[0], k);
+        values[k] = number;
+      end
+      store(index, values, count);
+      seen[index] = 1;
+    end
+    $fclose(file);
+
+    for (int k = 0; k < 26; k++)
+      if (!seen[k]) $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
+    check_parameters(path);
+  endtask
+
+  task automatic check_parameters(string path);
+    for (int k = 0; k < CODES; k++) begin
+      if (!(f0[k] > 0 && c_tank[k] > 0)) $fatal(1, "srx_model: %s: f0 or c_tank of code %0d is not positive", path, k);
+      if (k > 0 && !(i_dac[k] > i_dac[k - 1])) $fatal(1, "srx_model: %s: i_dac does not rise at code %0d", path, k);
+    end
+    if (!(i_dac[0] > 0)) $fatal(1, "srx_model: %s: i_dac of code 0 is not positive", path);
+    if (!(g_off > 0 && c_off > 0)) $fatal(1, "srx_model: %s: g_off and c_off must be positive", path);
+    if (comp_g_count != comp_i_count * comp_a_count)
+      $fatal(1, "srx_model: %s: comp_g has %0d values for %0d currents and %0d amplitudes", path, comp_g_count,
+             comp_i_count, comp_a_count);
+    for (int k = 1; k < comp_i_count; k++)
+      if (!(comp_i[k] > comp_i[k - 1])) $fatal(1, "srx_model: %s: comp_i does not rise", path);
+    for (int k = 1; k < comp_a_count; k++)
+      if (!(comp_a[k] > comp_a[k - 1])) $fatal(1, "srx_model: %s: comp_a does not rise", path);
+    if (!(comp_a[0] > 0 && comp_a[0] <= 5e-3)) $fatal(1, "srx_model: %s: comp_a[0] must lie in (0, 5 mV]", path);
+    if (ramp_t_count != ramp_i_count) $fatal(1, "srx_model: %s: ramp_t and ramp_i differ in length", path);
+    if (lna_f_count != lna_gm_count) $fatal(1, "srx_model: %s: lna_f and lna_gm differ in length", path);
+    if (det_a_count != det_v_count) $fatal(1, "srx_model: %s: det_a and det_v differ in length", path);
+    for (int k = 1; k < ramp_t_count; k++)
+      if (!(ramp_t[k] > ramp_t[k - 1])) $fatal(1, "srx_model: %s: ramp_t does not rise", path);
+    for (int k = 1; k < lna_f_count; k++)
+      if (!(lna_f[k] > lna_f[k - 1])) $fatal(1, "srx_model: %s: lna_f does not rise", path);
+    for (int k = 1; k < det_a_count; k++)
+      if (!(det_a[k] > det_a[k - 1])) $fatal(1, "srx_model: %s: det_a does not rise", path);
+    if (det_a[0] != 0.0) $fatal(1, "srx_model: %s: det_a[0] must be 0", path);
+    if (!(det_tau_rise > 0 && det_tau_fall > 0)) $fatal(1, "srx_model: %s: detector time constants must be positive", path);
+    if (!(t_dac_on > 0 && t_dac_on < HALF_PERIOD && t_hold >= 0 && t_hold < HALF_PERIOD && t_sclk >= 0 &&
+          t_sclk < HALF_PERIOD))
+      $fatal(1, "srx_model: %s: t_dac_on, t_hold or t_sclk lies outside a half period", path);
+    if (!(threshold > 0 && threshold_sigma >= 0)) $fatal(1, "srx_model: %s: threshold must be positive", path);
+    if (!(noise_i >= 0)) $fatal(1, "srx_model: %s: noise_i is negative", path);
+  endtask
+
+  // --------------------------------------------------------------------------------------------------
+  // tables
+
+  // linear in a rising table, held at both ends
+  `define SRX_HELD(NAME, XS, YS, COUNT) \
+  function automatic real NAME(real x); \
+    if (COUNT == 1 || x <= XS[0]) return YS[0]; \
+    if (x >= XS[COUNT - 1]) return YS[COUNT - 1]; \
+    for (int k = 1; k < COUNT; k++) \
+      if (x <= XS[k]) return YS[k - 1] + (YS[k] - YS[k - 1]) * (x - XS[k - 1]) / (XS[k] - XS[k - 1]); \
+    return YS[COUNT - 1]; \
+  endfunction
+
+  `SRX_HELD(ramp_at, ramp_t, ramp_i, ramp_t_count)
+  `SRX_HELD(lna_at, lna_f, lna_gm, lna_f_count)
+  `SRX_HELD(detector_at, det_a, det_v, det_a_count)
+
+  // small-signal net conductance against tail current, extrapolated past both ends
+  function automatic real conductance_small(real current);
+    int k = 1;
+    while (k < CODES - 1 && current > i_dac[k]) k++;
+    return g_net[k - 1] + (g_net[k] - g_net[k - 1]) * (current - i_dac[k - 1]) / (i_dac[k] - i_dac[k - 1]);
+  endfunction
+
+  function automatic real compression_at(int row, real amplitude);
+    int k = 1;
+    if (comp_a_count == 1 || amplitude <= comp_a[0]) return comp_g[row * comp_a_count];
+    if (amplitude >= comp_a[comp_a_count - 1]) return comp_g[row * comp_a_count + comp_a_count - 1];
+    while (amplitude > comp_a[k]) k++;
+    return comp_g[row * comp_a_count + k - 1] + (comp_g[row * comp_a_count + k] - comp_g[row * comp_a_count + k - 1]) *
+           (amplitude - comp_a[k - 1]) / (comp_a[k] - comp_a[k - 1]);
+  endfunction
+
+  // comp_g(I, A) - comp_g(I, comp_a[0]), bilinear, held at the ends
+  function automatic real compression(real current, real amplitude);
+    int k = 1;
+    real share, low, high;
+    if (comp_i_count == 1 || current <= comp_i[0])
+      return compression_at(0, amplitude) - compression_at(0, comp_a[0]);
+    if (current >= comp_i[comp_i_count - 1])
+      return compression_at(comp_i_count - 1, amplitude) - compression_at(comp_i_count - 1, comp_a[0]);
+    while (current > comp_i[k]) k++;
+    share = (current - comp_i[k - 1]) / (comp_i[k] - comp_i[k - 1]);
+    low = compression_at(k - 1, amplitude) - compression_at(k - 1, comp_a[0]);
+    high = compression_at(k, amplitude) - compression_at(k, comp_a[0]);
+    return low + share * (high - low);
+  endfunction
+
+  function automatic real kick_projection(real frequency, real capacitance);
+    real omega = 2 * PI * frequency;
+    real spread = $sin(omega * KICK_EDGE / 2) / (omega * KICK_EDGE / 2);
+    real peak = 2 * KICK_AMPS * $sin(omega * KICK_WIDTH / 2) * spread / (omega * capacitance);
+    return peak < 0 ? -peak : peak;
+  endfunction
+
+  // --------------------------------------------------------------------------------------------------
+  // noise source: xorshift64* and Box-Muller
+
+  longint unsigned state;
+  real spare_normal;
+  bit has_spare;
+
+  function automatic real uniform();
+    state ^= state >> 12;
+    state ^= state << 25;
+    state ^= state >> 27;
+    return (real'((state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal();
+    real x, y, size;
+    if (has_spare) begin
+      has_spare = 0;
+      return spare_normal;
+    end
+    // Marsaglia's polar method, a pair per accepted point
+    do begin
+      x = 2 * uniform() - 1;
+      y = 2 * uniform() - 1;
+      size = x * x + y * y;
+    end while (size >= 1 || size == 0);
+    size = $sqrt(-2 * $ln(size) / size);
+    spare_normal = y * size;
+    has_spare = 1;
+    return x * size;
+  endfunction
+
+  // --------------------------------------------------------------------------------------------------
+  // state
+
+  real envelope_re, envelope_im;   // tank envelope, peak differential volts
+  real detector;                   // EDO - EDR above rest
+  real drive_phase;                // carrier phase against the tank frame
+  real since_rise, since_fall;
+  bit  qclk_last, kick_last, strobe_due, decision;
+  real dac_on_at, rise_share, fall_share;
+
+  // factors of the last stretch, reused while the tank's rate, the span and the offset stay put
+  real last_rate, last_span, last_capacitance, last_offset;
+  real decay, sigma, gain_re, gain_im;
+  real last_target;
+
+  initial begin
+    string path;
+    real value;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "srx_model: no +params= file given");
+    load_parameters(path);
+
+    tail_override = 0;
+    window_override = 0;
+    threshold_shift = 0;
+    seed = 1;
+    if ($value$plusargs("i_tail=%f", value)) tail_override = value;
+    if ($value$plusargs("dac_window=%f", value)) window_override = value;
+    if ($value$plusargs("threshold_shift=%f", value)) threshold_shift = value;
+    if ($value$plusargs("seed=%d", seed)) ;
+    if (STEP <= 0 || STEP > 2e-9) $fatal(1, "srx_model: STEP of %g s is outside (0, 2 ns]", STEP);
+    if (tail_override < 0) $fatal(1, "srx_model: +i_tail= must be positive");
+    if (window_override != 0 && !(window_override > t_hold && window_override < HALF_PERIOD + t_hold))
+      $fatal(1, "srx_model: +dac_window=%g s does not fit the high half and the hold", window_override);
+
+    // the window's close stays at t_hold, so a longer window opens earlier
+    dac_on_at = window_override != 0 ? HALF_PERIOD + t_hold - window_override : t_dac_on;
+    state = seed * 64'h9E3779B97F4A7C15 + 64'h632BE59BD9B4E019;
+    if (state == 0) state = 64'h632BE59BD9B4E019;
+    has_spare = 0;
+    rise_share = 1 - $exp(-STEP / det_tau_rise);
+    fall_share = 1 - $exp(-STEP / det_tau_fall);
+    last_rate = 0;
+    last_span = 0;
+    last_capacitance = 0;
+    last_offset = 0;
+    last_target = 0;
+
+    envelope_re = 0;
+    envelope_im = 0;
+    detector = 0;
+    drive_phase = 0;
+    since_rise = 1.0;
+    since_fall = 1.0;
+    qclk_last = 0;
+    kick_last = 0;
+    strobe_due = 0;
+    decision = 0;
+    loud = 0;
+    dout = 0;
+    tank_v = 0;
+    ed_v = 0;
+  end
+
+  function automatic real tail_current(real dac_current, bit high, real rise, real fall);
+    bit dac_on, ramp_on;
+    if (cal) return dac_current;
+    dac_on = high ? rise >= dac_on_at : fall < t_hold;
+    ramp_on = high || fall < t_hold;
+    return (dac_on ? dac_current : 0.0) + (ramp_on ? ramp_at(rise) : 0.0);
+  endfunction
+
+  // (e^x - 1) / x for complex x
+  task automatic phi1(input real x_re, input real x_im, output real y_re, output real y_im);
+    real size = x_re * x_re + x_im * x_im;
+    real grow, e_re, e_im;
+    if (size < 1e-8) begin
+      // 1 + x/2 + x^2/6
+      y_re = 1 + x_re / 2 + (x_re * x_re - x_im * x_im) / 6;
+      y_im = x_im / 2 + x_re * x_im / 3;
+    end else begin
+      grow = $exp(x_re);
+      e_re = grow * $cos(x_im) - 1;
+      e_im = grow * $sin(x_im);
+      y_re = (e_re * x_re + e_im * x_im) / size;
+      y_im = (e_im * x_re - e_re * x_im) / size;
+    end
+  endtask
+
+  // one stretch of constant switches, length span, from the present state
+  task automatic advance(real span, real current, real drive, real offset);
+    real conductance, capacitance, rate, size, variance, rotate_re, rotate_im, target, share, tau;
+    size = $sqrt(envelope_re * envelope_re + envelope_im * envelope_im);
+    if (current > 0) begin
+      capacitance = c_tank[code];
+      // no tail current can lose more than the tank with the pair off
+      conductance = conductance_small(current);
+      if (conductance > g_off) conductance = g_off;
+      conductance += compression(current, size);
+    end else begin
+      capacitance = c_off;
+      conductance = g_off;
+    end
+    rate = conductance / (2 * capacitance);
+
+    if (rate != last_rate || span != last_span || capacitance != last_capacitance || offset != last_offset) begin
+      decay = $exp(-rate * span);
+      // exact variance of an Ornstein-Uhlenbeck step, each quadrature with the two-sided density noise_i
+      if (rate * span > -1e-6 && rate * span < 1e-6) variance = span;
+      else variance = (1 - decay * decay) / (2 * rate);
+      sigma = $sqrt(variance * noise_i) / (2 * capacitance);
+      // the drive's phasor integrated over the stretch: span e^(-rate span) phi1((rate + j offset) span) / 2C
+      phi1(rate * span, offset * span, gain_re, gain_im);
+      gain_re *= decay * span / (2 * capacitance);
+      gain_im *= decay * span / (2 * capacitance);
+      last_rate = rate;
+      last_span = span;
+      last_capacitance = capacitance;
+      last_offset = offset;
+    end
+
+    envelope_re *= decay;
+    envelope_im *= decay;
+    if (drive != 0) begin
+      rotate_re = drive * $cos(drive_phase);
+      rotate_im = drive * $sin(drive_phase);
+      envelope_re += rotate_re * gain_re - rotate_im * gain_im;
+      envelope_im += rotate_re * gain_im + rotate_im * gain_re;
+    end
+    if (noise_on && sigma > 0) begin
+      envelope_re += sigma * normal();
+      envelope_im += sigma * normal();
+    end
+
+    drive_phase += offset * span;
+    if (drive_phase > PI || drive_phase < -PI) drive_phase -= 2 * PI * $floor((drive_phase + PI) / (2 * PI));
+
+    // the detector's target moves linearly over the stretch, which a first-order lag follows exactly
+    size = $sqrt(envelope_re * envelope_re + envelope_im * envelope_im);
+    target = detector_at(size);
+    tau = target > detector ? det_tau_rise : det_tau_fall;
+    if (span == STEP) share = target > detector ? rise_share : fall_share;
+    else share = 1 - $exp(-span / tau);
+    detector = target + (detector - last_target) * (1 - share) - (target - last_target) * tau / span * share;
+    last_target = target;
+  endtask
+
+  real dac_current, drive, offset, carrier_amps;
+  real last_dbm = 1e9, last_hz = -1;
+  real elapsed, boundary, event_at, middle, trip;
+  bit  high;
+
+  always @(posedge clk) begin
+    // edges at the start of the step
+    if (qclk && !qclk_last) since_rise = 0;
+    if (!qclk && qclk_last) begin
+      since_fall = 0;
+      strobe_due = 1;
+    end
+    qclk_last = qclk;
+    high = qclk;
+
+    if (kick && !kick_last) envelope_re += kick_projection(f0[code], c_tank[code]);
+    kick_last = kick;
+
+    dac_current = tail_override > 0 ? tail_override : i_dac[code];
+    offset = 2 * PI * (rf_hz - f0[code]);
+    if (rf_dbm != last_dbm || rf_hz != last_hz) begin
+      // peak EMF of a matched 50 ohm source times the LNA's transconductance
+      carrier_amps = lna_at(rf_hz) * $sqrt(8 * SOURCE_OHMS * 1e-3 * $pow(10.0, rf_dbm / 10));
+      last_dbm = rf_dbm;
+      last_hz = rf_hz;
+    end
+    drive = rf_on ? carrier_amps : 0;
+    trip = threshold + threshold_shift * threshold_sigma;
+
+    // split the step where the DAC window opens or closes and where SCLK rises
+    elapsed = 0;
+    while (elapsed < STEP) begin
+      boundary = STEP;
+      event_at = dac_on_at - since_rise;
+      if (!cal && high && event_at > elapsed && event_at < boundary) boundary = event_at;
+      event_at = t_hold - since_fall;
+      if (!cal && !high && event_at > elapsed && event_at < boundary) boundary = event_at;
+      event_at = t_sclk - since_fall;
+      if (!high && strobe_due && event_at < boundary) boundary = event_at > elapsed ? event_at : elapsed;
+
+      if (boundary > elapsed) begin
+        middle = (elapsed + boundary) / 2;
+        advance(boundary - elapsed, tail_current(dac_current, high, since_rise + middle, since_fall + middle), drive,
+                offset);
+      end
+      if (!high && strobe_due && since_fall + boundary >= t_sclk) begin
+        decision = detector > trip;
+        strobe_due = 0;
+      end
+      elapsed = boundary;
+    end
+    since_rise += STEP;
+    since_fall += STEP;
+
+    tank_v <= $sqrt(envelope_re * envelope_re + envelope_im * envelope_im);
+    loud <= $sqrt(envelope_re * envelope_re + envelope_im * envelope_im) > LOUD_V;
+    ed_v <= detector;
+    dout <= decision;
+  end
+endmodule

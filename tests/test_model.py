@@ -1,0 +1,138 @@
+import math
+
+import numpy as np
+import pytest
+
+import interim_search
+import verilated
+
+CODES = 32
+
+
+def tables(**changes):
+    """Round figures of the front end at tt: critical between codes 11 and 12, the first loud code settling
+    near 150 mV."""
+    codes = np.arange(CODES)
+    currents = 0.55e-3 + 30e-6 * codes
+    amplitudes = np.array([2e-3, 50e-3, 100e-3, 200e-3, 300e-3])
+    comp_i = np.array([0.8e-3, 0.9e-3, 1.0e-3])
+    values = {
+        "vdd": 1.2, "temp": 27.0, "bank": 7.0,
+        "f0": 2.42e9 - 0.1e6 * codes,
+        "g_net": 30e-6 - 20e-6 * (codes - 10),
+        "c_tank": np.full(CODES, 1.4e-12),
+        "i_dac": currents,
+        "g_off": 2.3e-3, "c_off": 1.35e-12,
+        "comp_i": comp_i, "comp_a": amplitudes,
+        "comp_g": np.concatenate([-50e-6 + 1.33e-3 * amplitudes ** 2 for _ in comp_i]),
+        "t_dac_on": 48.8e-9, "t_hold": 14.3e-9, "t_sclk": 0.13e-9,
+        "ramp_t": np.array([0.0, 100e-9, 114.3e-9]), "ramp_i": np.array([0.0, 22e-6, 25e-6]),
+        "lna_f": np.array([2.30e9, 2.42e9, 2.55e9]), "lna_gm": np.array([5e-3, 7e-3, 5e-3]),
+        "det_a": np.array([0.0, 0.05, 0.1, 0.2, 0.4]), "det_v": np.array([0.0, 0.024, 0.06, 0.14, 0.32]),
+        "det_tau_rise": 20e-9, "det_tau_fall": 40e-9,
+        "threshold": 0.030, "threshold_sigma": 0.0065,
+        "noise_i": 8e-23,
+    }
+    values.update(changes)
+    return values
+
+
+def synthetic(path, **changes):
+    lines = ["# round figures, not a corner"]
+    for name, value in tables(**changes).items():
+        numbers = np.atleast_1d(np.asarray(value, dtype=float))
+        lines.append(f"{name} {numbers.size} " + " ".join(f"{number:.9e}" for number in numbers))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model")
+    verilated.build(path)
+    return path
+
+
+def flat(code, conductance, **changes):
+    """One code at a given small-signal conductance and no compression."""
+    g_net = tables()["g_net"].copy()
+    g_net[code] = conductance
+    return dict(g_net=g_net, comp_g=np.zeros(15), **changes)
+
+
+def test_growth_after_a_known_time(folder):
+    code, conductance, capacitance = 12, -5e-6, 1.4e-12
+    projection = interim_search.kick_projection(tables()["f0"][code], capacitance, 2e-6, 1e-9, 100e-12)
+    expected = projection * math.exp(conductance / (-2 * capacitance) * 1.05e-6)
+    path = synthetic(folder / "growth.txt", **flat(code, conductance))
+    peak, _ = verilated.trial(folder, code, path, settle=False)
+    assert peak == pytest.approx(expected, rel=0.01)
+
+    # twice the capacitance, or the sign of the conductance swapped, is far off
+    doubled = synthetic(folder / "doubled.txt", **flat(code, conductance, c_tank=np.full(CODES, 2.8e-12)))
+    assert abs(verilated.trial(folder, code, doubled, settle=False)[0] / expected - 1) > 0.1
+    swapped = synthetic(folder / "swapped.txt", **flat(code, -conductance))
+    assert abs(verilated.trial(folder, code, swapped, settle=False)[0] / expected - 1) > 0.1
+
+
+def test_kick_projection(folder):
+    code = 12
+    path = synthetic(folder / "kick.txt", **flat(code, 0.0))
+    peak, _ = verilated.trial(folder, code, path, settle=False)
+    expected = interim_search.kick_projection(tables()["f0"][code], 1.4e-12, 2e-6, 1e-9, 100e-12)
+    assert expected == pytest.approx(0.18e-3, rel=0.2)
+    assert peak == pytest.approx(expected, rel=1e-3)
+
+
+def test_settles_where_compression_cancels_growth(folder):
+    # code 13 at -30 uS small-signal and 0.2 mS/V of compression settles 150 mV above comp_a[0]
+    amplitudes = tables()["comp_a"]
+    path = synthetic(folder / "settle.txt", comp_g=np.tile(0.2e-3 * amplitudes, 3))
+    _, settled = verilated.trial(folder, 13, path)
+    assert settled == pytest.approx(amplitudes[0] + 30e-6 / 0.2e-3, rel=1e-3)
+    _, quiet = verilated.trial(folder, 11, path)
+    assert quiet < 1e-6
+
+
+def test_noise_variance(folder):
+    code, conductance, capacitance, density = 11, 30e-6, 1.4e-12, 8e-23
+    path = synthetic(folder / "noise.txt", **flat(code, conductance))
+    found = verilated.run(folder, "trial", path, code=code, noise=1, settle=200e-6, seed=3)
+    expected = density / (4 * conductance * capacitance)
+    assert found["noise_var_v2"] == pytest.approx(expected, rel=0.15)
+
+
+def test_ber_counts(folder):
+    path = synthetic(folder / "quiet_noise.txt", noise_i=0.0)
+    carrier = tables()["f0"][12]
+    strong = verilated.ber(folder, path, 12, 200, -50.0, carrier, seed=5)
+    assert strong["errors"] == 0 and strong["ones"] > 50 and strong["zeros"] > 50
+    off = verilated.ber(folder, path, 12, 200, -250.0, carrier, seed=5)
+    assert off["missed_ones"] == off["ones"] == strong["ones"] and off["false_ones"] == 0
+    assert off["errors"] == off["ones"]
+
+
+def test_pattern_separation(folder):
+    path = synthetic(folder / "pattern.txt")
+    separations, bits = verilated.pattern(folder, path, 12, [0, 1, 0, 1, 1, 0, 0, 1, 0], -55.0, tables()["f0"][12])
+    assert bits == [0, 1, 0, 1, 1, 0, 0, 1, 0]
+    assert verilated.agree(folder, path, 12, tables()["f0"][12], [0, 1, 0, 1, 1, 0, 0, 1, 0], -55.0) == pytest.approx(
+        np.mean([separations[k] for k in (1, 3, 4, 7)]) - np.mean([separations[k] for k in (0, 2, 5, 6, 8)]))
+
+
+@pytest.mark.parametrize("damage", ["missing", "unknown", "count", "value", "absent"])
+def test_bad_parameter_file_fails(folder, damage):
+    path = synthetic(folder / f"bad_{damage}.txt")
+    text = path.read_text()
+    if damage == "missing":
+        path = folder / "no_such_file.txt"
+    elif damage == "unknown":
+        path.write_text(text + "g_extra 1 1.0e-3\n")
+    elif damage == "count":
+        path.write_text(text.replace("g_off 1 ", "g_off 2 "))
+    elif damage == "value":
+        path.write_text(text.replace("threshold 1 3.000000000e-02", "threshold 1 3.0e-0x2"))
+    else:
+        path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("noise_i")) + "\n")
+    with pytest.raises(verilated.VerilatorError):
+        verilated.trial(folder, 12, path, settle=False)
