@@ -35,6 +35,8 @@ module model_tb #(parameter real STEP = 1e-9);
                                   .tank_v, .ed_v);
 
   // settings
+  typedef enum {SEARCH, TRIAL, PATTERN, BER} kind_t;
+  kind_t kind;
   string mode, bits;
   int    trial_code;
   longint count;
@@ -48,6 +50,7 @@ module model_tb #(parameter real STEP = 1e-9);
     if (mode != "search" && mode != "trial" && mode != "pattern" && mode != "ber")
       $fatal(1, "model_tb: unknown mode '%s'", mode);
     searching = mode == "search";
+    kind = mode == "search" ? SEARCH : mode == "trial" ? TRIAL : mode == "pattern" ? PATTERN : BER;
     trial_code = 0;
     if ($value$plusargs("code=%d", value)) trial_code = value;
     else if (mode != "search") $fatal(1, "model_tb: mode %s needs +code=", mode);
@@ -105,8 +108,8 @@ module model_tb #(parameter real STEP = 1e-9);
     phase = step % PERIOD_STEPS;
     qclk <= phase >= HALF_STEPS;
 
-    case (mode)
-      "search": begin
+    case (kind)
+      SEARCH: begin
         rst_n <= period >= 1;
         start <= period == 2;
         if (period >= 4 && done && !busy) begin
@@ -119,7 +122,7 @@ module model_tb #(parameter real STEP = 1e-9);
         if (period > SEARCH_PERIODS) $fatal(1, "model_tb: the search is not done after %0d periods", SEARCH_PERIODS);
       end
 
-      "trial": begin
+      TRIAL: begin
         if (period == 0 && phase == HALF_STEPS) bench_cal <= 0;
         if (period == 1 && phase == HALF_STEPS) begin
           bench_cal <= 1;
@@ -131,6 +134,7 @@ module model_tb #(parameter real STEP = 1e-9);
         if (period == 2 && phase == HALF_STEPS) bench_kick <= 0;
         if (period >= 1 && step - kicked_at >= longint'(1.00e-6 / STEP) && step - kicked_at <= longint'(1.05e-6 / STEP))
           if (tank_v > peak) peak = tank_v;
+        if (period >= 1 && step - kicked_at == longint'(1.00e-6 / STEP)) $display("verdict_v = %.9e", tank_v);
         if (period >= 1 && step - kicked_at == longint'(1.05e-6 / STEP)) begin
           $display("peak_v = %.9e", peak);
           if (settle_limit == 0) $finish;
@@ -163,21 +167,21 @@ module model_tb #(parameter real STEP = 1e-9);
           $fatal(1, "model_tb: the tank has not settled %g s after the kick (%.6e V)", settle_limit, tank_v);
       end
 
-      "pattern", "ber": begin
+      PATTERN, BER: begin
         // bit k spans period k, its strobe is the QCLK falling edge that ends it, and DOUT is read at the
         // rising edge after the strobe
         if (phase == 0 && period < count) begin
           sent_last = sent;
-          sent = mode == "pattern" ? bits[int'(period)] == "1" : random_bit();
+          sent = kind == PATTERN ? bits[int'(period)] == "1" : random_bit();
           rf_on <= sent;
         end
         if (phase == 0 && period == count) begin
           sent_last = sent;
           rf_on <= 0;
         end
-        if (mode == "pattern" && phase == 1 && period >= 1) $display("sep%0d = %.9e", period - 1, ed_v);
+        if (kind == PATTERN && phase == 1 && period >= 1) $display("sep%0d = %.9e", period - 1, ed_v);
         if (phase == HALF_STEPS + 1 && period >= 1) begin
-          if (mode == "pattern") $display("bit%0d = %0d", period - 1, dout);
+          if (kind == PATTERN) $display("bit%0d = %0d", period - 1, dout);
           if (sent_last) ones++;
           else zeros++;
           if (dout != sent_last) errors++;

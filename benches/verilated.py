@@ -90,6 +90,28 @@ def run(folder, mode, parameters, step=STEP, **options):
     return found
 
 
+def read_parameters(path):
+    """The parameter file as {name: float or list}, read as the model reads it."""
+    values = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise VerilatorError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            count = int(fields[1])
+            numbers = [float(field) for field in fields[2:]]
+        except (IndexError, ValueError):
+            raise VerilatorError(f"{path} line {number} can't be read") from None
+        if count != len(numbers) or count < 1 or not all(math.isfinite(value) for value in numbers):
+            raise VerilatorError(f"{path} line {number}: {fields[0]} has {len(numbers)} values for a count of {count}")
+        values[fields[0]] = numbers[0] if count == 1 else numbers
+    return values
+
+
 def parameter_file(folder, parameters):
     """A path stays as given, and a dict is written into the folder by the parameter bench."""
     if isinstance(parameters, (str, Path)):

@@ -295,14 +295,19 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   // --------------------------------------------------------------------------------------------------
   // tables
 
-  // linear in a rising table, held at both ends
+  // Linear in a rising table, held at both ends. The search starts from the last segment used, because
+  // the ramp and the detector move little from one step to the next.
   `define SRX_HELD(NAME, XS, YS, COUNT) \
+  int NAME``_segment = 1; \
   function automatic real NAME(real x); \
+    int k; \
     if (COUNT == 1 || x <= XS[0]) return YS[0]; \
     if (x >= XS[COUNT - 1]) return YS[COUNT - 1]; \
-    for (int k = 1; k < COUNT; k++) \
-      if (x <= XS[k]) return YS[k - 1] + (YS[k] - YS[k - 1]) * (x - XS[k - 1]) / (XS[k] - XS[k - 1]); \
-    return YS[COUNT - 1]; \
+    k = NAME``_segment; \
+    while (k > 1 && x <= XS[k - 1]) k--; \
+    while (x > XS[k]) k++; \
+    NAME``_segment = k; \
+    return YS[k - 1] + (YS[k] - YS[k - 1]) * (x - XS[k - 1]) / (XS[k] - XS[k - 1]); \
   endfunction
 
   `SRX_HELD(ramp_at, ramp_t, ramp_i, ramp_t_count)
@@ -310,9 +315,12 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   `SRX_HELD(detector_at, det_a, det_v, det_a_count)
 
   // small-signal net conductance against tail current, extrapolated past both ends
+  int current_segment = 1;
   function automatic real conductance_small(real current);
-    int k = 1;
+    int k = current_segment;
+    while (k > 1 && current <= i_dac[k - 1]) k--;
     while (k < CODES - 1 && current > i_dac[k]) k++;
+    current_segment = k;
     return g_net[k - 1] + (g_net[k] - g_net[k - 1]) * (current - i_dac[k - 1]) / (i_dac[k] - i_dac[k - 1]);
   endfunction
 
@@ -390,8 +398,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real dac_on_at, rise_share, fall_share;
 
   // factors of the last stretch, reused while the tank's rate, the span and the offset stay put
-  real last_rate, last_span, last_capacitance, last_offset;
-  real decay, sigma, gain_re, gain_im;
+  real last_rate, last_span, last_capacitance, last_offset, last_detuning;
+  real decay, decay_re, decay_im, sigma, gain_re, gain_im;
   real last_target;
 
   initial begin
@@ -424,6 +432,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     last_span = 0;
     last_capacitance = 0;
     last_offset = 0;
+    last_detuning = 0;
     last_target = 0;
 
     envelope_re = 0;
@@ -442,12 +451,18 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     ed_v = 0;
   end
 
+  // The ramp table carries the DAC's own excess after the window opens, so a moved window (+dac_window=)
+  // reads the table from the opening in it and stretches the transconductor's part before the opening.
   function automatic real tail_current(real dac_current, bit high, real rise, real fall);
     bit dac_on, ramp_on;
+    real table_time;
     if (cal) return dac_current;
     dac_on = high ? rise >= dac_on_at : fall < t_hold;
     ramp_on = high || fall < t_hold;
-    return (dac_on ? dac_current : 0.0) + (ramp_on ? ramp_at(rise) : 0.0);
+    if (dac_on) table_time = t_dac_on + rise - dac_on_at;
+    else table_time = rise * t_dac_on / dac_on_at;
+    if (table_time > HALF_PERIOD + t_hold) table_time = HALF_PERIOD + t_hold;
+    return (dac_on ? dac_current : 0.0) + (ramp_on ? ramp_at(table_time) : 0.0);
   endfunction
 
   // (e^x - 1) / x for complex x
@@ -467,40 +482,55 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     end
   endtask
 
-  // one stretch of constant switches, length span, from the present state
+  // One stretch of constant switches, length span, from the present state. With the tail off the tank
+  // loses the pair's capacitance and rings at f0 sqrt(c_tank / c_off), which the frame of the code sees as a
+  // detuning. Between no tail current and code 0's, G, C and the detuning go linearly from one to the other.
   task automatic advance(real span, real current, real drive, real offset);
-    real conductance, capacitance, rate, size, variance, rotate_re, rotate_im, target, share, tau;
+    real conductance, capacitance, detuning, rate, size, variance, rotate_re, rotate_im, target, share, tau;
+    real turn_re, turn_im, share_off;
     size = $sqrt(envelope_re * envelope_re + envelope_im * envelope_im);
-    if (current > 0) begin
+    share_off = current <= 0 ? 1.0 : current >= i_dac[0] ? 0.0 : 1 - current / i_dac[0];
+    if (share_off == 0) begin
       capacitance = c_tank[code];
       // no tail current can lose more than the tank with the pair off
       conductance = conductance_small(current);
       if (conductance > g_off) conductance = g_off;
-      conductance += compression(current, size);
     end else begin
-      capacitance = c_off;
-      conductance = g_off;
+      capacitance = c_off + (1 - share_off) * (c_tank[code] - c_off);
+      conductance = g_off + (1 - share_off) * (g_net[0] - g_off);
     end
+    if (current > 0) conductance += compression(current, size);
+    detuning = share_off * 2 * PI * f0[code] * ($sqrt(c_tank[code] / c_off) - 1);
     rate = conductance / (2 * capacitance);
 
-    if (rate != last_rate || span != last_span || capacitance != last_capacitance || offset != last_offset) begin
+    if (rate != last_rate || span != last_span || capacitance != last_capacitance || offset != last_offset ||
+        detuning != last_detuning) begin
       decay = $exp(-rate * span);
+      turn_re = $cos(detuning * span);
+      turn_im = $sin(detuning * span);
       // exact variance of an Ornstein-Uhlenbeck step, each quadrature with the two-sided density noise_i
       if (rate * span > -1e-6 && rate * span < 1e-6) variance = span;
       else variance = (1 - decay * decay) / (2 * rate);
       sigma = $sqrt(variance * noise_i) / (2 * capacitance);
-      // the drive's phasor integrated over the stretch: span e^(-rate span) phi1((rate + j offset) span) / 2C
-      phi1(rate * span, offset * span, gain_re, gain_im);
-      gain_re *= decay * span / (2 * capacitance);
-      gain_im *= decay * span / (2 * capacitance);
+      // the drive's phasor over the stretch: span e^(lambda span) phi1((j offset - lambda) span) / 2C, where
+      // lambda = -rate + j detuning
+      phi1(rate * span, (offset - detuning) * span, gain_re, gain_im);
+      rotate_re = (gain_re * turn_re - gain_im * turn_im) * decay * span / (2 * capacitance);
+      rotate_im = (gain_re * turn_im + gain_im * turn_re) * decay * span / (2 * capacitance);
+      gain_re = rotate_re;
+      gain_im = rotate_im;
+      decay_re = decay * turn_re;
+      decay_im = decay * turn_im;
       last_rate = rate;
       last_span = span;
       last_capacitance = capacitance;
       last_offset = offset;
+      last_detuning = detuning;
     end
 
-    envelope_re *= decay;
-    envelope_im *= decay;
+    rotate_re = envelope_re * decay_re - envelope_im * decay_im;
+    envelope_im = envelope_re * decay_im + envelope_im * decay_re;
+    envelope_re = rotate_re;
     if (drive != 0) begin
       rotate_re = drive * $cos(drive_phase);
       rotate_im = drive * $sin(drive_phase);

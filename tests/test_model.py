@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import interim_search
+import model
 import verilated
 
 CODES = 32
@@ -136,3 +137,42 @@ def test_bad_parameter_file_fails(folder, damage):
         path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("noise_i")) + "\n")
     with pytest.raises(verilated.VerilatorError):
         verilated.trial(folder, 12, path, settle=False)
+
+
+class Curve:
+    """A counter whose BER follows a known curve of power and carrier offset, counted exactly."""
+
+    def __init__(self, rate_at, carrier=2.42e9):
+        self.rate_at, self.carrier, self.bits = rate_at, carrier, 0
+
+    def rate(self, dbm, bits, carrier=None, seed=1):
+        errors = round(self.rate_at(dbm, (carrier or self.carrier) - self.carrier) * bits)
+        self.bits += bits
+        return errors / bits, errors
+
+    def counted(self, dbm):
+        return self.rate(dbm, 100000)[1], 100000
+
+
+def test_sensitivity_of_a_known_curve():
+    # a decade of BER for every dB, 1e-3 at -67.3 dBm
+    curve = Curve(lambda dbm, offset: min(0.5, 10 ** (-3 - (dbm + 67.3))))
+    dbm, ends = model.sensitivity(curve)
+    assert dbm == pytest.approx(-67.3, abs=0.05)
+    assert ends["failing"][0] < dbm < ends["passing"][0] and ends["failing"][1] >= 100
+    # the same curve 10 dB higher, reached from the other side of the starting point
+    dbm, _ = model.sensitivity(Curve(lambda dbm, offset: min(0.5, 10 ** (-3 - (dbm + 57.3)))))
+    assert dbm == pytest.approx(-57.3, abs=0.05)
+
+
+def test_sensitivity_without_a_crossing():
+    dbm, reason = model.sensitivity(Curve(lambda dbm, offset: 0.01))
+    assert dbm is None and "no BER crossing" in reason
+
+
+def test_band_edges_of_a_known_window():
+    # BER under 1e-3 from 6 MHz below the carrier to 11 MHz above it
+    curve = Curve(lambda dbm, offset: 0.0 if -6e6 < offset < 11e6 else 0.1)
+    assert model.band_edge(curve, 1, 100e6) == pytest.approx(11e6, abs=0.6e6)
+    assert model.band_edge(curve, -1, 100e6) == pytest.approx(6e6, abs=0.6e6)
+    assert model.band_edge(curve, 1, 8e6) is None

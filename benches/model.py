@@ -1,0 +1,258 @@
+"""The model bench: srx_search against srx_model, then sensitivity, bandwidth and the gain budget by BER count."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import measure
+import ngspice
+import verilated
+
+GROUPS = ["tank", "compression", "quench", "lna", "detector", "slicer", "noise"]
+TARGET = 1e-3
+SEED = 1
+QUIET_V = 0.1
+
+# sensitivity: 3 dB strides to a bracket, halved three times, then both ends counted in chunks until 100
+# errors or 100,000 bits
+SENS_START_DBM = -60.0
+SENS_STRIDE_DB = 3.0
+SENS_STRIDES = 12
+SENS_HALVINGS = 3
+SENS_WIDENINGS = 3
+COARSE_BITS = 4000
+HALVING_BITS = 20000
+CHUNK_BITS = 25000
+CHUNKS = 4
+FINAL_ERRORS = 100
+
+# bandwidth at -55 dBm: offsets doubling from 1 MHz on each side to a bracket, then halved four times
+BW_DBM = -55.0
+BW_FIRST_HZ = 1e6
+BW_DOUBLINGS = 9
+BW_HALVINGS = 4
+BW_COARSE_BITS = 5000
+BW_HALVING_BITS = 8000
+
+# gain budget over the found interval
+F3_DBM = -60.0
+CURRENT_HALVINGS = 14
+ZERO_BITS = 30000
+WINDOWS = [("f3", None), ("window_short", 53e-9), ("window_long", 80e-9)]
+
+
+class Counter:
+    """BER runs of one code and carrier, with every bit counted for the printout."""
+
+    def __init__(self, folder, path, code, carrier, **options):
+        self.folder, self.path, self.code, self.carrier, self.options = folder, path, code, carrier, options
+        self.bits = 0
+
+    def rate(self, dbm, bits, carrier=None, seed=SEED):
+        counts = verilated.ber(self.folder, self.path, self.code, bits, dbm, carrier or self.carrier, seed=seed,
+                               **self.options)
+        self.bits += bits
+        return counts["errors"] / bits, counts["errors"]
+
+    def counted(self, dbm):
+        """(errors, bits) at one power, in chunks of fresh seeds until 100 errors or the last chunk."""
+        errors = bits = 0
+        for chunk in range(CHUNKS):
+            errors += self.rate(dbm, CHUNK_BITS, seed=SEED + 1 + chunk)[1]
+            bits += CHUNK_BITS
+            if errors >= FINAL_ERRORS:
+                break
+        return errors, bits
+
+
+def sensitivity(counter):
+    """Input power for a BER of 1e-3: (dBm, {end: (dBm, errors, bits)}), or (None, reason)."""
+    dbm = SENS_START_DBM
+    failing = passing = None
+    for _ in range(SENS_STRIDES):
+        rate, _ = counter.rate(dbm, COARSE_BITS)
+        if rate > TARGET:
+            failing = dbm
+            if passing is not None:
+                break
+            dbm += SENS_STRIDE_DB
+        else:
+            passing = dbm
+            if failing is not None:
+                break
+            dbm -= SENS_STRIDE_DB
+    if failing is None or passing is None:
+        return None, f"no BER crossing of 1e-3 within {SENS_STRIDES} strides of {SENS_STRIDE_DB:g} dB from {SENS_START_DBM:g} dBm"
+
+    for _ in range(SENS_HALVINGS):
+        middle = (failing + passing) / 2
+        rate, _ = counter.rate(middle, HALVING_BITS)
+        if rate > TARGET:
+            failing = middle
+        else:
+            passing = middle
+
+    # both ends counted; an end that turns out on the wrong side moves out by the bracket's width
+    width = passing - failing
+    ends = {}
+    for _ in range(SENS_WIDENINGS):
+        for name, end in (("failing", failing), ("passing", passing)):
+            if name not in ends or ends[name][0] != end:
+                ends[name] = (end, *counter.counted(end))
+        if ends["failing"][1] / ends["failing"][2] <= TARGET:
+            failing -= width
+        elif ends["passing"][1] / ends["passing"][2] > TARGET:
+            passing += width
+        else:
+            break
+    else:
+        return None, f"the counted ends {ends} do not bracket 1e-3"
+
+    (low, low_errors, low_bits), (high, high_errors, high_bits) = ends["failing"], ends["passing"]
+    if high_errors == 0:
+        # no slope to interpolate on, so the passing end stands
+        return high, ends
+    slope = (math.log10(high_errors / high_bits) - math.log10(low_errors / low_bits)) / (high - low)
+    return low + (math.log10(TARGET) - math.log10(low_errors / low_bits)) / slope, ends
+
+
+def band_edge(counter, sign, reach):
+    """Carrier offset (Hz, one side) where the BER at -55 dBm rises past 1e-3, or None when it stays under it
+    as far as reach, the edge of the LNA's table."""
+    inside, outside = 0.0, None
+    for doubling in range(BW_DOUBLINGS):
+        offset = min(BW_FIRST_HZ * 2 ** doubling, reach)
+        rate, _ = counter.rate(BW_DBM, BW_COARSE_BITS, counter.carrier + sign * offset)
+        if rate > TARGET:
+            outside = offset
+            break
+        inside = offset
+        if offset == reach:
+            break
+    if outside is None:
+        return None
+    for _ in range(BW_HALVINGS):
+        middle = (inside + outside) / 2
+        rate, _ = counter.rate(BW_DBM, BW_HALVING_BITS, counter.carrier + sign * middle)
+        if rate > TARGET:
+            outside = middle
+        else:
+            inside = middle
+    return (inside + outside) / 2
+
+
+def verdict(folder, path, code, current):
+    return verilated.run(folder, "trial", path, code=code, settle=0, i_tail=current)["verdict_v"]
+
+
+def loud_current(folder, path, code, currents):
+    """Tail current whose kicked tank reaches 100 mV at 1 us, between the found code and the next."""
+    quiet, loud = currents[code], currents[code + 1]
+    if not (verdict(folder, path, code, quiet) < QUIET_V <= verdict(folder, path, code, loud)):
+        raise verilated.VerilatorError(f"codes {code} and {code + 1} do not bracket 100 mV at 1 us")
+    for _ in range(CURRENT_HALVINGS):
+        middle = (quiet + loud) / 2
+        if verdict(folder, path, code, middle) < QUIET_V:
+            quiet = middle
+        else:
+            loud = middle
+    return (quiet + loud) / 2
+
+
+def parameters_for(corner, given):
+    """The run folder and parameter file: measured at the bench's corner, or a file given by hand."""
+    if given:
+        folder = (ngspice.ROOT / "build" / "runs" / corner / "model").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder, Path(given).resolve()
+    import params
+
+    bench = ngspice.Bench(corner)
+    values = params.measure(bench, GROUPS)
+    path = bench.folder / verilated.PARAMETERS
+    params.write(path, values)
+    return bench.folder, path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("--params", help="a parameter file to use instead of the block runs")
+    options = parser.parse_args()
+    folder, path = parameters_for(options.corner, options.params)
+    values = verilated.read_parameters(path)
+    f0, currents = values["f0"], values["i_dac"]
+    print(f"note: parameters from {path.name if not options.params else path}")
+    print(f"note: noise_i = {values['noise_i']:.4g} A^2/Hz is an estimate from .noise of the LNA and tank, "
+          "so every BER and sensitivity figure below is an estimate")
+
+    code, code0_loud, top_quiet = verilated.search(folder, path)
+    print(f"found_code = {code}")
+    print(f"code0_loud = {int(code0_loud)}")
+    print(f"top_quiet = {int(top_quiet)}")
+    if code0_loud or top_quiet:
+        # no figure stands without a found code, so the rows fail as unmeasured
+        print("search failed: a status flag is set")
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+        return 0
+    carrier = f0[code]
+    print(f"carrier_ghz = {carrier / 1e9:.5f}")
+
+    # sensitivity, and with the slicer's threshold 3 sigma either side
+    for label, shift in (("sens", 0.0), ("sens_lo", -3.0), ("sens_hi", 3.0)):
+        counter = Counter(folder, path, code, carrier, threshold_shift=shift)
+        dbm, ends = sensitivity(counter)
+        if dbm is None:
+            print(f"note: {label}: {ends}")
+        else:
+            print(f"{label}_dbm = {dbm:.3f}")
+            for name, (end, errors, bits) in ends.items():
+                print(f"{label}_{name}_dbm = {end:.3f}")
+                print(f"{label}_{name}_errors = {errors}")
+                print(f"{label}_{name}_bits = {bits}")
+        print(f"{label}_bits = {counter.bits}")
+
+    # bandwidth at -55 dBm
+    counter = Counter(folder, path, code, carrier)
+    rate, _ = counter.rate(BW_DBM, BW_COARSE_BITS)
+    if rate > TARGET:
+        print("bw_mhz = 0")
+    else:
+        reaches = (values["lna_f"][-1] - carrier, carrier - values["lna_f"][0])
+        edges = [band_edge(counter, sign, reach) for sign, reach in zip((1, -1), reaches)]
+        if None in edges:
+            print("note: bw: the BER stays under 1e-3 out to the edge of the LNA's table on one side at least")
+            print(f"bw_at_least_mhz = {sum(edge or reach for edge, reach in zip(edges, reaches)) / 1e6:.3f}")
+        else:
+            print(f"bw_high_mhz = {edges[0] / 1e6:.3f}")
+            print(f"bw_low_mhz = {edges[1] / 1e6:.3f}")
+            print(f"bw_mhz = {sum(edges) / 1e6:.3f}")
+    print(f"bw_bits = {counter.bits}")
+
+    # gain budget at both ends of the found interval, at the corner's window and the two crossing windows
+    top = loud_current(folder, path, code, currents)
+    step = currents[code + 1] - currents[code]
+    bottom = top - step
+    print(f"i_top_ua = {top * 1e6:.3f}")
+    print(f"i_bottom_ua = {bottom * 1e6:.3f}")
+    threshold = values["threshold"]
+    for label, window in WINDOWS:
+        extra = {"dac_window": window} if window else {}
+        separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom, **extra)
+        print(f"{label}_one_margin_mv = {(separations[1] - threshold) * 1e3:.3f}")
+        zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0, **extra)
+        print(f"{label}_zero_ber = {zeros['false_ones'] / zeros['zeros']:.4g}")
+        print(f"{label}_zero_false_ones = {zeros['false_ones']}")
+        print(f"{label}_zero_bits = {zeros['zeros']}")
+
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError, verilated.VerilatorError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
