@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+import interim_search
 import measure
 import ngspice
 import verilated
@@ -53,6 +54,7 @@ class Counter:
         counts = verilated.ber(self.folder, self.path, self.code, bits, dbm, carrier or self.carrier, seed=seed,
                                **self.options)
         self.bits += bits
+        self.last = (dbm, counts)
         return counts["errors"] / bits, counts["errors"]
 
     def counted(self, dbm):
@@ -83,7 +85,11 @@ def sensitivity(counter):
                 break
             dbm -= SENS_STRIDE_DB
     if failing is None or passing is None:
-        return None, f"no BER crossing of 1e-3 within {SENS_STRIDES} strides of {SENS_STRIDE_DB:g} dB from {SENS_START_DBM:g} dBm"
+        dbm, counts = counter.last
+        side = "above" if passing is None else "below"
+        return None, (f"no BER crossing of 1e-3: the BER stays {side} it from {SENS_START_DBM:g} to {dbm:g} dBm, where "
+                      f"{counts['false_ones']} of {counts['zeros']} zeros were read as ones and {counts['missed_ones']} "
+                      f"of {counts['ones']} ones were missed")
 
     for _ in range(SENS_HALVINGS):
         middle = (failing + passing) / 2
@@ -169,9 +175,12 @@ def parameters_for(corner, given):
     import params
 
     bench = ngspice.Bench(corner)
-    values = params.measure(bench, GROUPS)
+    try:
+        values = params.measure(bench, GROUPS)
+    except params.ParamsError as error:
+        raise measure.MeasureError(f"parameters: {error}") from None
     path = bench.folder / verilated.PARAMETERS
-    params.write(path, values)
+    params.write(path, values, [f"SRX model parameters at {bench.corner}, for the model bench"])
     return bench.folder, path
 
 
@@ -222,8 +231,10 @@ def main():
         reaches = (values["lna_f"][-1] - carrier, carrier - values["lna_f"][0])
         edges = [band_edge(counter, sign, reach) for sign, reach in zip((1, -1), reaches)]
         if None in edges:
-            print("note: bw: the BER stays under 1e-3 out to the edge of the LNA's table on one side at least")
-            print(f"bw_at_least_mhz = {sum(edge or reach for edge, reach in zip(edges, reaches)) / 1e6:.3f}")
+            # the LNA's table ends there, so the width printed is a floor
+            print("note: bw: the BER stays under 1e-3 out to the edge of the LNA's table on one side at least, "
+                  "so bw_mhz is a lower bound")
+            print(f"bw_mhz = {sum(edge or reach for edge, reach in zip(edges, reaches)) / 1e6:.3f}")
         else:
             print(f"bw_high_mhz = {edges[0] / 1e6:.3f}")
             print(f"bw_low_mhz = {edges[1] / 1e6:.3f}")
@@ -234,6 +245,7 @@ def main():
     top = loud_current(folder, path, code, currents)
     step = currents[code + 1] - currents[code]
     bottom = top - step
+    print(f"i_found_ua = {currents[code] * 1e6:.3f}")
     print(f"i_top_ua = {top * 1e6:.3f}")
     print(f"i_bottom_ua = {bottom * 1e6:.3f}")
     threshold = values["threshold"]
@@ -253,6 +265,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError, verilated.VerilatorError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, interim_search.SearchError,
+            verilated.VerilatorError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -29,9 +29,15 @@ class VerilatorError(Exception):
     """The harness did not build, stopped with an error, or printed something that can't be read."""
 
 
+BUILT = {}
+
+
 def build(folder, step=STEP):
-    """The harness binary in folder/verilated, rebuilt only when a source or the step changes."""
-    folder = Path(folder)
+    """The harness binary in folder/verilated, rebuilt only when a source or the step changes. A process builds
+    once a folder, so a source edited during a bench can't mix two models in one run."""
+    folder = Path(folder).resolve()
+    if (folder, step) in BUILT:
+        return BUILT[folder, step]
     target = folder / "verilated"
     missing = [str(path) for path in SOURCES if not path.is_file()]
     if missing:
@@ -42,6 +48,7 @@ def build(folder, step=STEP):
     stamp = target / "sources.sha256"
     binary = target / "Vmodel_tb"
     if binary.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
+        BUILT[folder, step] = binary
         return binary
     target.mkdir(parents=True, exist_ok=True)
     stamp.unlink(missing_ok=True)
@@ -52,6 +59,7 @@ def build(folder, step=STEP):
         errors = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith(("%Error", "%Warning"))]
         raise VerilatorError(f"the harness did not build: {errors[0] if errors else f'exit code {done.returncode}'}")
     stamp.write_text(digest.hexdigest())
+    BUILT[folder, step] = binary
     return binary
 
 

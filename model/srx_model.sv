@@ -1,9 +1,9 @@
-// Real-number model of the SRX front end in the complex envelope, one step of STEP a clk rising edge.
-// The tank envelope A, in the frame of the code's resonance, obeys dA/dt = -G(I, |A|) A / 2C + i_in / 2C,
-// where the tail current I follows the quench (DAC window and ramp) or stays at the DAC in CAL mode, and
-// i_in is the LNA's current at the carrier's offset plus a white noise current. Each step is solved exactly
-// with G, I and the drive frozen, split where the DAC window or SCLK falls inside it, so STEP can be coarse.
-// The detector follows its table with separate rise and fall time constants, and the slicer decides at SCLK.
+// Real-number model of the SRX front end in the complex envelope, advanced by STEP at every clk rising edge.
+// The tank envelope, in the frame of the code's resonance, follows dA/dt = -G(I, |A|) A / 2C + i_in / 2C, where
+// the quench or CAL mode sets the tail current I and i_in is the LNA's current plus white noise. Every step is
+// solved exactly with G, I and the drive held, and is split where the DAC window or SCLK falls inside it, so
+// STEP can be coarse. The detector follows its table with its own rise and fall time constants, and the slicer
+// compares it with the threshold at SCLK.
 module srx_model #(parameter real STEP = 0.25e-9) (
   input  logic       clk,
   input  logic       qclk,
@@ -30,7 +30,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   localparam int MAX_VALUES = 1024;
   localparam int MAX_COMP_I = 16;
   localparam int MAX_COMP_A = 64;
-  localparam int NAMES = 28;
+  localparam int NAMES = 26;
 
   // corner parameters, from the file
   real vdd, temp, bank;
@@ -49,7 +49,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real threshold, threshold_sigma;
   real noise_i;
 
-  // bench overrides
+  // bench overrides: +i_tail= (A), +dac_window= (s), +threshold_shift= (sigmas), +seed=
   real tail_override, window_override, threshold_shift;
   longint unsigned seed;
 
@@ -132,7 +132,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     string names[NAMES] = '{"vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i",
                             "comp_a", "comp_g", "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lna_f",
                             "lna_gm", "det_a", "det_v", "det_tau_rise", "det_tau_fall", "threshold",
-                            "threshold_sigma", "noise_i", "", ""};
+                            "threshold_sigma", "noise_i"};
     return names[index];
   endfunction
 
@@ -254,7 +254,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     end
     $fclose(file);
 
-    for (int k = 0; k < 26; k++)
+    for (int k = 0; k < NAMES; k++)
       if (!seen[k]) $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
     check_parameters(path);
   endtask

@@ -148,6 +148,7 @@ class Curve:
     def rate(self, dbm, bits, carrier=None, seed=1):
         errors = round(self.rate_at(dbm, (carrier or self.carrier) - self.carrier) * bits)
         self.bits += bits
+        self.last = (dbm, {"false_ones": errors, "zeros": bits // 2, "missed_ones": 0, "ones": bits // 2})
         return errors / bits, errors
 
     def counted(self, dbm):
