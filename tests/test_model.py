@@ -177,3 +177,27 @@ def test_band_edges_of_a_known_window():
     assert model.band_edge(curve, 1, 100e6) == pytest.approx(11e6, abs=0.6e6)
     assert model.band_edge(curve, -1, 100e6) == pytest.approx(6e6, abs=0.6e6)
     assert model.band_edge(curve, 1, 8e6) is None
+
+
+def test_harness_failures(tmp_path, monkeypatch):
+    # a source that does not compile
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module model_tb; this is not verilog endmodule\n")
+    monkeypatch.setattr(verilated, "SOURCES", [broken])
+    with pytest.raises(verilated.VerilatorError, match="did not build"):
+        verilated.build(tmp_path / "broken")
+
+    # a run that prints a line nobody reads, or leaves out a figure
+    params = synthetic(tmp_path / "params.txt")
+    fake = tmp_path / "fake"
+    monkeypatch.setattr(verilated, "build", lambda folder, step=verilated.STEP: fake)
+    fake.write_text("#!/bin/sh\necho 'peak_v = 1e-3'\necho 'something else'\n")
+    fake.chmod(0o755)
+    with pytest.raises(verilated.VerilatorError, match="can't be read"):
+        verilated.run(tmp_path, "trial", params, code=3)
+    fake.write_text("#!/bin/sh\necho 'settled_v = 1e-3'\n")
+    with pytest.raises(verilated.VerilatorError, match="no peak_v"):
+        verilated.run(tmp_path, "trial", params, code=3)
+    fake.write_text("#!/bin/sh\necho 'peak_v = 1e-3'\nexit 3\n")
+    with pytest.raises(verilated.VerilatorError, match="exit code 3"):
+        verilated.run(tmp_path, "trial", params, code=3)
