@@ -87,9 +87,9 @@ def sensitivity(counter):
     if failing is None or passing is None:
         dbm, counts = counter.last
         side = "above" if passing is None else "below"
-        return None, (f"no BER crossing of 1e-3: the BER stays {side} it from {SENS_START_DBM:g} to {dbm:g} dBm, where "
-                      f"{counts['false_ones']} of {counts['zeros']} zeros were read as ones and {counts['missed_ones']} "
-                      f"of {counts['ones']} ones were missed")
+        return None, (f"no BER crossing of 1e-3: the BER stays {side} it from {SENS_START_DBM:g} to {dbm:g} dBm, "
+                      f"where {counts['false_ones']} of {counts['zeros']} zeros were read as ones and "
+                      f"{counts['missed_ones']} of {counts['ones']} ones were missed")
 
     for _ in range(SENS_HALVINGS):
         middle = (failing + passing) / 2

@@ -81,8 +81,9 @@ module model_tb #(parameter real STEP = 1e-9);
     if ((mode == "pattern" || mode == "ber") && !$test$plusargs("dbm=")) $fatal(1, "model_tb: %s needs +dbm=", mode);
     if ((mode == "pattern" || mode == "ber") && !$test$plusargs("hz=")) $fatal(1, "model_tb: %s needs +hz=", mode);
     if (STEP * 1e12 / 2 - real'(HALF_TICK) > 1e-6 || real'(HALF_TICK) - STEP * 1e12 / 2 > 1e-6 ||
-        real'(PERIOD_STEPS) * STEP - PERIOD > 1e-15 || PERIOD - real'(PERIOD_STEPS) * STEP > 1e-15 || PERIOD_STEPS % 2 != 0)
-      $fatal(1, "model_tb: STEP of %g s does not divide the period into whole picoseconds (%0d, %0d)", STEP, HALF_TICK, PERIOD_STEPS);
+        real'(PERIOD_STEPS) * STEP - PERIOD > 1e-15 || PERIOD - real'(PERIOD_STEPS) * STEP > 1e-15 ||
+        PERIOD_STEPS % 2 != 0)
+      $fatal(1, "model_tb: a STEP of %g s does not split the period into an even count of whole picoseconds", STEP);
   end
 
   function automatic bit random_bit();

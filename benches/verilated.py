@@ -158,7 +158,8 @@ def pattern(folder, parameters, code, bits, dbm, carrier, **options):
     missing = [name for name in names if name not in found]
     if missing:
         raise VerilatorError(f"pattern run printed no {', '.join(missing[:3])}")
-    return [found[f"sep{index}"] for index in range(len(text))], [int(found[f"bit{index}"]) for index in range(len(text))]
+    separations = [found[f"sep{index}"] for index in range(len(text))]
+    return separations, [int(found[f"bit{index}"]) for index in range(len(text))]
 
 
 def ber(folder, parameters, code, count, dbm, carrier, seed=1, **options):

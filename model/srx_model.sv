@@ -284,7 +284,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     for (int k = 1; k < det_a_count; k++)
       if (!(det_a[k] > det_a[k - 1])) $fatal(1, "srx_model: %s: det_a does not rise", path);
     if (det_a[0] != 0.0) $fatal(1, "srx_model: %s: det_a[0] must be 0", path);
-    if (!(det_tau_rise > 0 && det_tau_fall > 0)) $fatal(1, "srx_model: %s: detector time constants must be positive", path);
+    if (!(det_tau_rise > 0 && det_tau_fall > 0))
+      $fatal(1, "srx_model: %s: the detector's time constants must be positive", path);
     if (!(t_dac_on > 0 && t_dac_on < HALF_PERIOD && t_hold >= 0 && t_hold < HALF_PERIOD && t_sclk >= 0 &&
           t_sclk < HALF_PERIOD))
       $fatal(1, "srx_model: %s: t_dac_on, t_hold or t_sclk lies outside a half period", path);
