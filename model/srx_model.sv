@@ -500,7 +500,15 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       capacitance = c_off + (1 - share_off) * (c_tank[code] - c_off);
       conductance = g_off + (1 - share_off) * (g_net[0] - g_off);
     end
-    if (current > 0) conductance += compression(current, size);
+    if (current > 0 && size <= comp_a[comp_a_count - 1]) begin
+      conductance += compression(current, size);
+    end else if (current > 0) begin
+      // Past the table the pair switches fully, so the fundamental of its current stops growing and its share
+      // of G falls as 1/A. Held at the table's end instead, G stays negative at the codes far above critical
+      // and the envelope grows without bound, which no quench can clear.
+      conductance += compression(current, comp_a[comp_a_count - 1]);
+      conductance = g_off + (conductance - g_off) * comp_a[comp_a_count - 1] / size;
+    end
     detuning = share_off * 2 * PI * f0[code] * ($sqrt(c_tank[code] / c_off) - 1);
     rate = conductance / (2 * capacitance);
 

@@ -95,6 +95,28 @@ def test_settles_where_compression_cancels_growth(folder):
     assert quiet < 1e-6
 
 
+def test_bounded_far_above_critical(folder):
+    # code 31: -390 uS small-signal and 59.6 uS of compression at the table's end (0.3 V), past which the pair's
+    # share of G, g_off less G, falls as 1/A
+    amplitudes = tables()["comp_a"]
+    path = synthetic(folder / "far.txt", comp_g=np.tile(0.2e-3 * amplitudes, 3))
+    at_end = 30e-6 - 20e-6 * 21 + 0.2e-3 * (0.3 - amplitudes[0])
+    _, settled = verilated.trial(folder, 31, path)
+    assert settled == pytest.approx(0.3 * (2.3e-3 - at_end) / 2.3e-3, rel=1e-3)
+
+
+def test_search_against_the_model(folder):
+    # code 12 grows to 5.8 mV in 1 us and code 13 is loud; code 16, tried first, stays past critical at the
+    # compression table's end, and the trial after it must still start from a quenched tank
+    g_net = tables()["g_net"]
+    g_net[14:] = -50e-6 - 200e-6 * (np.arange(14, CODES) - 13)
+    assert verilated.search(folder, synthetic(folder / "search.txt", g_net=g_net)) == (12, False, False)
+    loud = synthetic(folder / "all_loud.txt", g_net=np.full(CODES, -100e-6))
+    assert verilated.search(folder, loud) == (0, True, False)
+    quiet = synthetic(folder / "all_quiet.txt", g_net=np.full(CODES, 100e-6))
+    assert verilated.search(folder, quiet) == (31, False, True)
+
+
 def test_noise_variance(folder):
     code, conductance, capacitance, density = 11, 30e-6, 1.4e-12, 8e-23
     path = synthetic(folder / "noise.txt", **flat(code, conductance))
