@@ -1,8 +1,7 @@
-"""The front end on its board: decks for the AC code estimate, kicked runs and the OOK pattern."""
+"""The front end on its board: decks for the bank's AC, kicked runs and the OOK pattern."""
 
 import numpy as np
 
-import interim_search as search
 import measure
 
 PERIOD = 200e-9
@@ -107,35 +106,6 @@ def select_bank(bench, code=16, target=2.42e9):
     bench.run("ac_bank", ac_deck(settings, bench.vdd))
     frequencies = {bank: tank(bench.folder, bank, code)[0] for bank, _ in settings}
     return min(frequencies, key=lambda bank: abs(frequencies[bank] - target)), frequencies
-
-
-def predict(tanks):
-    """Each code's amplitude over the verdict window from the AC alone: the kick's projection at the tank
-    frequency, grown or decayed at G_net / 2C. The window is timed from the middle of the kick."""
-    projection = {code: search.kick_projection(f0, capacitance, KICK_AMPS, KICK_WIDTH, KICK_EDGE)
-                  for code, (f0, _, capacitance) in tanks.items()}
-    middle = KICK_EDGE / 2 + KICK_WIDTH / 2
-    amplitudes = search.predicted_amplitudes(tanks, 1.0, (LATE[0] - middle, LATE[1] - middle))
-    return {code: amplitudes[code] * projection[code] for code in amplitudes}, projection
-
-
-def find_code(bench, bank):
-    """The interim search at one bank code. Returns the search result, the AC estimate and each code's tank.
-    The kicked trials start at the highest code that the AC predicts quiet, so two runs usually settle it."""
-    settings = [(bank, code) for code in range(search.TOP + 1)]
-    bench.run(f"ac_codes_{bank}", ac_deck(settings, bench.vdd))
-    tanks = {code: tank(bench.folder, bank, code) for _, code in settings}
-    estimate = search.critical_estimate({code: values[1] for code, values in tanks.items()})
-    predicted, _ = predict(tanks)
-    early = {}
-
-    def trial(code):
-        late, early[code] = kicked(bench, bank, code)
-        return late
-
-    found = search.search(search.predicted_code(predicted, QUIET_MV), trial, QUIET_MV)
-    found.predicted = predicted
-    return found, estimate, tanks, early
 
 
 PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 0]

@@ -2,15 +2,16 @@
 
 import argparse
 import math
-import sys
 from pathlib import Path
 
-import interim_search
+import critical
 import measure
 import ngspice
+import params
+import startup
 import verilated
 
-GROUPS = ["tank", "compression", "quench", "lna", "detector", "slicer", "noise"]
+GROUPS = params.GROUPS
 TARGET = 1e-3
 SEED = 1
 QUIET_V = 0.1
@@ -167,21 +168,16 @@ def loud_current(folder, path, code, currents):
 
 
 def parameters_for(corner, given):
-    """The run folder and parameter file: measured at the bench's corner, or a file given by hand."""
+    """The run folder, parameter file and search result: the parameters measured at the bench's corner, or a
+    file given by hand."""
     if given:
         folder = (ngspice.ROOT / "build" / "runs" / corner / "model").resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        return folder, Path(given).resolve()
-    import params
-
+        path = Path(given).resolve()
+        code, code0_loud, top_quiet = verilated.search(folder, path)
+        return folder, startup.Startup(verilated.read_parameters(path), path, code, code0_loud, top_quiet)
     bench = ngspice.Bench(corner)
-    try:
-        values = params.measure(bench, GROUPS)
-    except params.ParamsError as error:
-        raise measure.MeasureError(f"parameters: {error}") from None
-    path = bench.folder / verilated.PARAMETERS
-    params.write(path, values, [f"SRX model parameters at {bench.corner}, for the model bench"])
-    return bench.folder, path
+    return bench.folder, startup.search(bench, GROUPS)
 
 
 def main():
@@ -189,20 +185,15 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("--params", help="a parameter file to use instead of the block runs")
     options = parser.parse_args()
-    folder, path = parameters_for(options.corner, options.params)
-    values = verilated.read_parameters(path)
+    folder, found = parameters_for(options.corner, options.params)
+    path, values, code = found.path, found.parameters, found.code
     f0, currents = values["f0"], values["i_dac"]
     print(f"note: parameters from {path.name if not options.params else path}")
     print(f"note: noise_i = {values['noise_i']:.4g} A^2/Hz is an estimate from .noise of the LNA and tank, "
           "so every BER and sensitivity figure below is an estimate")
 
-    code, code0_loud, top_quiet = verilated.search(folder, path)
-    print(f"found_code = {code}")
-    print(f"code0_loud = {int(code0_loud)}")
-    print(f"top_quiet = {int(top_quiet)}")
-    if code0_loud or top_quiet:
-        # no figure stands without a found code, so the rows fail as unmeasured
-        print("search failed: a status flag is set")
+    startup.report(found)
+    if found.failed:
         print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
         return 0
     carrier = f0[code]
@@ -263,9 +254,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError, interim_search.SearchError,
-            verilated.VerilatorError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_bench(main, "model", (measure.MeasureError, critical.CriticalError, verilated.VerilatorError))

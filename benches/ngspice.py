@@ -5,6 +5,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -79,3 +80,13 @@ def cpu_seconds():
     """CPU time of this process and the simulators it ran."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_bench(main, name, errors=()):
+    """Run a command bench's main. A failed simulation, or one of the bench's own errors, ends it with exit code 1,
+    so that its rows can't pass."""
+    try:
+        sys.exit(main())
+    except (SimulationError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,29 +1,32 @@
-"""The OOK pattern on the whole front end: bank and code found first, then one transient at 5 ps."""
+"""The OOK pattern on the whole front end at the model's found code, one transient at 5 ps, and the noiseless
+model on the same pattern."""
 
+import math
 import sys
 
+import critical
 import frontend
-import interim_search as search
 import measure
 import ngspice
+import params
+import startup
+import verilated
+
+GROUPS = params.GROUPS
 
 
 def main():
     bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
-    bank, frequencies = frontend.select_bank(bench)
-    try:
-        found, estimate, tanks, _ = frontend.find_code(bench, bank)
-    except search.SearchError as error:
-        # no figure stands without a found code, so the rows fail as unmeasured
-        print(f"search failed: {error}")
+    found = startup.search(bench, GROUPS)
+    startup.report(found)
+    if found.failed:
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
         return 0
-    carrier = tanks[found.code][0]
-    print(f"bank_code = {bank}")
-    print(f"critical_code_ac = {estimate}")
-    print(f"found_code = {found.code}")
+    bank, code = int(found.parameters["bank"]), found.code
+    carrier = found.parameters["f0"][code]
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
 
-    bits, separations, power, delays = frontend.ook(bench, bank, found.code, carrier)
+    bits, separations, power, delays = frontend.ook(bench, bank, code, carrier)
     sent = frontend.PATTERN
     print("sent     " + "".join(map(str, sent)))
     print("received " + "".join(map(str, bits)))
@@ -31,18 +34,24 @@ def main():
     print(f"bit_errors = {measure.bit_errors(sent[1:], bits[1:])}")
     for index, value in enumerate(separations):
         print(f"sep_bit{index}_mv = {value * 1e3:.4g}")
-    print(f"sep_tran_mv = {measure.separation(separations, sent) * 1e3:.5g}")
     print(f"power_mw = {power * 1e3:.5g}")
     for strobe, delay in delays:
         print(f"dout_delay_bit{round(strobe / frontend.PERIOD) - 1}_ns = {delay * 1e9:.4g}")
     print(f"dout_delay_ns = {max(delay for _, delay in delays) * 1e9:.4g}")
+
+    # agreement of the noiseless model with the transistors on the detector's one/zero separation
+    transistors = measure.separation(separations, sent)
+    model = verilated.agree(bench.folder, found.path, code, carrier, sent, frontend.OOK_DBM)
+    print(f"sep_tran_mv = {transistors * 1e3:.5g}")
+    print(f"sep_model_mv = {model * 1e3:.5g}")
+    if transistors > 0 and model > 0:
+        print(f"sep_err_db = {abs(20 * math.log10(model / transistors)):.4g}")
+    else:
+        # the agree row then fails as unmeasured, and the pattern's own rows still stand
+        print("note: no separation to compare, so sep_err_db is not printed")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"ook bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_bench(main, "ook", (measure.MeasureError, critical.CriticalError, verilated.VerilatorError))

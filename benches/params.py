@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
+import critical
 import frontend
-import interim_search as search
 import measure as measures
 import ngspice
 import threshold
 
 GROUPS = ["tank", "compression", "quench", "lna", "detector", "slicer", "noise"]
-CODES = search.TOP + 1
+CODES = critical.TOP + 1
 TWO_PI = 2 * math.pi
 
 
@@ -246,8 +246,8 @@ def at_own_resonance(conductances, susceptances, slope, capacitance):
 
 def compression_codes(g_net):
     """The AC critical code and the two above it, inside the DAC's range."""
-    critical = search.critical_estimate(dict(enumerate(g_net)))
-    first = min(max(critical, 0), CODES - 3)
+    estimate = critical.critical_estimate(dict(enumerate(g_net)))
+    first = min(max(estimate, 0), CODES - 3)
     return [first, first + 1, first + 2]
 
 
@@ -808,8 +808,8 @@ def measure(bench, groups, bank=None, log=print):
         tank = measure_tank(bench, bank)
         parameters["bank"] = bank
         parameters.update({name: tank[name] for name in ("f0", "g_net", "c_tank", "i_dac", "g_off", "c_off")})
-        critical = search.critical_estimate(dict(enumerate(tank["g_net"])))
-        log(f"critical_code_ac = {critical}")
+        critical_code = critical.critical_estimate(dict(enumerate(tank["g_net"])))
+        log(f"critical_code_ac = {critical_code}")
         log(f"f_off_ghz = {tank['f_off'] / 1e9:.5f}")
         lap("tank")
     if "compression" in wanted:
@@ -818,12 +818,12 @@ def measure(bench, groups, bank=None, log=print):
         parameters.update(found)
         lap("compression")
     if "quench" in wanted:
-        code = min(max(search.critical_estimate(dict(enumerate(tank["g_net"]))), 0), search.TOP)
+        code = min(max(critical.critical_estimate(dict(enumerate(tank["g_net"]))), 0), critical.TOP)
         parameters.update(measure_quench(bench, bank, code, tank["i_dac"][code]))
         log(f"quench_code = {code}")
         lap("quench")
     if "lna" in wanted:
-        code = max(search.critical_estimate(dict(enumerate(tank["g_net"]))) - LNA_BELOW, 0)
+        code = max(critical.critical_estimate(dict(enumerate(tank["g_net"]))) - LNA_BELOW, 0)
         parameters.update(measure_lna(bench, bank, code))
         log(f"lna_code = {code}")
         lap("lna")
@@ -837,7 +837,7 @@ def measure(bench, groups, bank=None, log=print):
             log(f"threshold_shift_{name}_mv = {shift * 1e3:.4f}")
         lap("slicer")
     if "noise" in wanted:
-        code = min(max(search.critical_estimate(dict(enumerate(tank["g_net"]))), 0), search.TOP)
+        code = min(max(critical.critical_estimate(dict(enumerate(tank["g_net"]))), 0), critical.TOP)
         parameters["noise_i"], ratio = measure_noise(bench, bank, code, tank["f0"][code])
         log(f"noise_code = {code}")
         log(f"noise_i_estimate = {parameters['noise_i']:.4e}")
@@ -877,6 +877,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, measures.MeasureError, search.SearchError) as error:
+    except (ngspice.SimulationError, measures.MeasureError, critical.CriticalError) as error:
         print(f"params failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-import interim_search
+import critical
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 BOUNDARIES = (0, 1, 3, 7, 15, 16, 30)
@@ -97,7 +97,7 @@ class Tank:
     def amplitude_mv(self, code, shift, seconds=VERDICT_S):
         """Tank amplitude after the kick, g_net shifted by shift (S)."""
         capacitance = self.c_tank[code]
-        amplitude = interim_search.kick_projection(self.f0[code], capacitance, KICK_AMPS, KICK_WIDTH, KICK_EDGE)
+        amplitude = critical.kick_projection(self.f0[code], capacitance, KICK_AMPS, KICK_WIDTH, KICK_EDGE)
         step = seconds / STEPS
         compression = self.compression(code)
         for _ in range(STEPS):

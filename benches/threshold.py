@@ -207,8 +207,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"threshold bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_bench(main, "threshold", (measure.MeasureError,))

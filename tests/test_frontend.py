@@ -41,52 +41,27 @@ def test_tank_of_a_known_impedance(tmp_path):
 
 
 class FakeBench:
-    """Tank of known conductance at each code, and kicked runs that are loud from one code up."""
+    """Kicked runs that settle at a known amplitude, one measure left out when garbled."""
 
-    def __init__(self, folder, loud_from, garble=False):
-        self.folder, self.vdd, self.loud_from, self.garble, self.kicks = folder, 1.2, loud_from, garble, []
+    def __init__(self, folder, late, garble=False):
+        self.folder, self.vdd, self.late, self.garble = folder, 1.2, late, garble
 
     def run(self, name, body):
-        if name.startswith("ac_codes_"):
-            bank = int(name.rsplit("_", 1)[1])
-            f = np.linspace(1.9e9, 2.9e9, 201)
-            w = 2 * np.pi * f
-            for code in range(32):
-                z = 1 / (100e-6 - 25e-6 * code + 1j * w * 1.4e-12 + 1 / (1j * w * 3e-9))
-                np.savetxt(self.folder / f"ac_{bank}_{code}.txt", np.column_stack([f, z.real, z.imag]))
-            return ""
-        code = int(name.rsplit("_", 1)[1])
-        self.kicks.append(code)
-        late = 0.4 if code >= self.loud_from else 0.01
-        lines = [f"kick_max = {0.18e-3:g}", f"kick_min = {-0.18e-3:g}", f"late_min = {-late:g}"]
+        lines = [f"kick_max = {0.18e-3:g}", f"kick_min = {-0.16e-3:g}", f"late_min = {-self.late * 0.9:g}"]
         if not self.garble:
-            lines.append(f"late_max = {late:g}")
+            lines.append(f"late_max = {self.late * 1.1:g}")
         return "\n".join(lines)
 
 
-def test_find_code_kicks_where_the_ac_puts_the_boundary(tmp_path):
-    # code 4 sits at zero net conductance, and code 5 at -25 uS grows past 100 mV in 1 us
-    bench = FakeBench(tmp_path, loud_from=5)
-    found, estimate, tanks, early = frontend.find_code(bench, 8)
-    assert (bench.kicks, found.code, estimate) == ([4, 5], 4, 3)
-    assert (found.amp_found_mv, found.amp_next_mv) == pytest.approx((10.0, 400.0))
-    assert found.predicted[4] < 100 < found.predicted[5]
-    assert early[4] == pytest.approx(0.18)
-    assert tanks[5][1] == pytest.approx(-25e-6, rel=0.02)
+def test_kicked_gives_half_the_peak_to_peak_in_mv(tmp_path):
+    late, early = frontend.kicked(FakeBench(tmp_path, 0.4), 8, 12)
+    assert late == pytest.approx(400.0)
+    assert early == pytest.approx(0.17)
 
 
-def test_find_code_walks_when_the_prediction_is_off(tmp_path):
-    bench = FakeBench(tmp_path, loud_from=7)
-    found, *_ = frontend.find_code(bench, 8)
-    assert (bench.kicks, found.code) == ([4, 5, 6, 7], 6)
-    bench = FakeBench(tmp_path, loud_from=3)
-    found, *_ = frontend.find_code(bench, 8)
-    assert (bench.kicks, found.code) == ([4, 3, 2], 2)
-
-
-def test_find_code_fails_on_a_garbled_kick(tmp_path):
+def test_kicked_fails_on_a_garbled_run(tmp_path):
     with pytest.raises(measure.MeasureError):
-        frontend.find_code(FakeBench(tmp_path, loud_from=5, garble=True), 8)
+        frontend.kicked(FakeBench(tmp_path, 0.4, garble=True), 8, 12)
 
 
 def test_kick_deck_ends_with_the_verdict_window():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-import interim_search
+import critical
 import model
 import verilated
 
@@ -63,7 +63,7 @@ def flat(code, conductance, **changes):
 
 def test_growth_after_a_known_time(folder):
     code, conductance, capacitance = 12, -5e-6, 1.4e-12
-    projection = interim_search.kick_projection(tables()["f0"][code], capacitance, 2e-6, 1e-9, 100e-12)
+    projection = critical.kick_projection(tables()["f0"][code], capacitance, 2e-6, 1e-9, 100e-12)
     expected = projection * math.exp(conductance / (-2 * capacitance) * 1.05e-6)
     path = synthetic(folder / "growth.txt", **flat(code, conductance))
     peak, _ = verilated.trial(folder, code, path, settle=False)
@@ -80,7 +80,7 @@ def test_kick_projection(folder):
     code = 12
     path = synthetic(folder / "kick.txt", **flat(code, 0.0))
     peak, _ = verilated.trial(folder, code, path, settle=False)
-    expected = interim_search.kick_projection(tables()["f0"][code], 1.4e-12, 2e-6, 1e-9, 100e-12)
+    expected = critical.kick_projection(tables()["f0"][code], 1.4e-12, 2e-6, 1e-9, 100e-12)
     assert expected == pytest.approx(0.18e-3, rel=0.2)
     assert peak == pytest.approx(expected, rel=1e-3)
 

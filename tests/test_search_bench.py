@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-import interim_search
+import critical
 import search
 import search_cases
 
@@ -90,7 +90,7 @@ def test_read_params_garbled_fails(text):
 def test_uncompressed_growth_known():
     # no compression: A(1 us) = A0 exp(-G t / 2C), 10 uS of gain grows by exp(3.571)
     tank = search_cases.Tank(search_cases.read_params(params_text([-1e-5] * 32)))
-    start = interim_search.kick_projection(2.42e9, 1.4e-12, 2e-6, 1e-9, 100e-12) * 1e3
+    start = critical.kick_projection(2.42e9, 1.4e-12, 2e-6, 1e-9, 100e-12) * 1e3
     assert tank.amplitude_mv(0, 0.0) == pytest.approx(start * math.exp(1e-5 * 1e-6 / 2.8e-12), rel=1e-6)
     assert tank.amplitude_mv(0, 2e-5) == pytest.approx(start * math.exp(-1e-5 * 1e-6 / 2.8e-12), rel=1e-6)
 
