@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 
-.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet
+.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber
 
 all: demo
 
@@ -34,6 +34,12 @@ extracted: layout
 # block benches at the crossings of the ranges, once outside the sign-off (about 2 CPU-hours)
 crossings: extracted
 	$(PYTHON) benches/crossings.py --reference -j 4
+
+# BER against power and carrier offset on the model at the four corners, outside the sign-off (about
+# 15 CPU-minutes); the datasheet records the results
+ber: extracted
+	$(PYTHON) benches/ber_curves.py -j 2
+	$(PYTHON) doc/plots/plot_ber.py build/ber --run "make ber at $$(git rev-parse --short HEAD)"
 
 # the datasheet's plots and table from a finished sign-off run, named in RUN (needs matplotlib)
 RUN_DIR ?= build/signoff

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import measure
+import params
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "srx_model.sv", ROOT / "rtl" / "srx_search.sv", ROOT / "benches" / "model_tb.sv"]
@@ -124,8 +125,6 @@ def parameter_file(folder, parameters):
     """A path stays as given, and a dict is written into the folder by the parameter bench."""
     if isinstance(parameters, (str, Path)):
         return Path(parameters)
-    import params
-
     path = Path(folder) / PARAMETERS
     params.write(path, parameters)
     return path

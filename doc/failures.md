@@ -77,3 +77,35 @@ The review expected a one to be judged up to about 20 mV below its strobe level,
 ## Detector offset at ss_cold
 
 With 10u x 0.13u followers the lowest of the 30 threshold samples at ss_cold was 5.39 mV against the project's 10.1 mV, and sigma over mean was 0.272 against 0.25 (CI run of 0cd118e). Two attempts did not find the cause: wider and longer followers on three seeds only, which looked no better, and longer sinks, which did not move it. Across all 30 seeds the detector's offset was 5.0 mV of sigma, which is just the threshold mismatch of two 1.3 um2 followers (3.9 mV um over the square root of the area, times the square root of 2), so the three-seed trial had been too small to show the gain. The followers are now 20u x 0.26u in four fingers. The offset sigma fell to 2.5 to 2.6 mV and the threshold's to 4.2 to 4.3 mV at every corner, and the lowest sample at ss_cold is 10.98 mV, with sigma over mean 0.186 (`signoff sim signoff/srx.toml threshold --corner X --samples 30`, schematic). The tank amplitude at the nominal threshold rose by about 2 dB (57.0 mV at ss_cold, 115.6 mV at ss_hot). A coupling capacitor twice the size won back only 0.4 dB, so it stayed.
+
+## Driven tank conductance off by the time step
+
+The first compression runs drove OUTP and OUTN at the AC resonance with 10 ps trapezoidal steps, and the small-signal conductance came out 6.3 uS more negative than the AC (-55.2 against -48.9 uS at tt, code 12), an error that fell as the square of the step. The trapezoidal rule is the bilinear map, so the circuit sees a drive at f0 at (2/h) tan(pi f0 h), above f0, where the coil's series loss gives less parallel loss. The drive now runs at the pre-warped frequency atan(pi f0 h)/(pi h), and the driven small-signal conductance matches the AC within 0.1 uS at every corner. A free-running kicked tank needs no such care, because the map keeps its critical point.
+
+## DC in the describing function
+
+The LNA's current in one coil half puts about 0.9 mV of DC across the tank, and the floating drive source then carries about 0.24 mA of DC. The mean of v times i over whole cycles picked up that product and gave -3600 uS at 5 mV. The DC is now taken out of both before the product.
+
+## Settled amplitude 2.5% low at ss_hot
+
+The first compression tables gave 179.1 mV at ss_hot, code 24, against 183.7 mV from the transistors (tt and ss_cold were within 0.6%). Three causes cost 1 to 2% each. G(A) is convex and was interpolated over 50 mV steps. The free tank runs about 1 MHz above f0 at that swing, where the coil loses less, while the drive held f0. And the bias drifts under the swing over about 50 ns, which the 7.5 ns steps did not see. The amplitudes are now 20 mV apart from 100 to 200 mV, each amplitude's conductance is moved to its own resonance along the AC's dG/df, and a 40 ns dwell at 200 mV gives the drift's size and time constant, whose settled value goes into every step. The settled amplitude of the first loud code now agrees within 0.25% at all four corners.
+
+## Resonance from the impedance peak
+
+A code just past critical has a Q near 550, so its |Z| peak (4.4 MHz wide) is narrower than the 5 MHz step of the AC sweep, and the parabola through three points missed it by up to 0.9 MHz. The driven run showed it as -15 uS of small-signal susceptance at the drive. The model's resonance is now where the susceptance crosses zero, and g_net and c_tank are taken there.
+
+## Latch sensitivities lost in the bisection
+
+Moving each latch device's threshold by one sigma moved the slicer's trip by less than one bisection step (0.43 mV), so every device read plus or minus 0.43 mV. The devices are now moved by 50 mV and the trip's shift is scaled back to one sigma.
+
+## A kicked tank that never stopped growing
+
+With the compression table held at its last amplitude (0.3 V), G stayed negative at every amplitude for the codes well above critical (at tt from code 15 up, -695 uS at code 31). A trial at code 16 grew by about e^90 in 1 us, and one quench (about e^-77) did not clear it, so every later trial of the search read loud. The search bench caught it, because it compares each trial's verdict with a reference sweep of every code. Past the table the pair's share of G now falls as 1/A towards g_off, as a fully switching pair does, and tt code 31 settles near 0.5 V.
+
+## The quenched tank charged from the carrier
+
+With the tail off the tank's capacitance (c_off, 0.86 pF at tt) is far below its running value (1.41 pF), so it rings near 3.1 GHz through the quench. The first model kept the tank at the code's f0 and charged it from the carrier all through the quench. The model now detunes the tail-off tank by f0 (sqrt(c_tank / c_off) - 1), which matches the 3.114 GHz that the AC of the off tank gives.
+
+## Model step and speed
+
+The first harness spent 300 to 500 ns of CPU on each model step, about half of it in Verilator's timing scheduler. The model now integrates each step exactly (the linear part as an exponential, the detector's lag for a target that moves linearly over the step) and the harness steps at 1 ns, where the one's separation moves by 0.1 to 0.3% and kicked amplitudes by 1e-5 against 0.25 ns. At 2 ns the separation moved by 1 to 1.8%, too much. A comment line that began with the word Verilator was read as a pragma and stopped the build, and `int'(x + 0.5)` rounded once more than meant, because a cast from real already rounds.
