@@ -294,20 +294,19 @@ RAMP_STEP = 1e-9
 
 def quench_deck(bank, code, vdd):
     """The front end in normal mode without RF for two high phases from the operating point of the quench, so
-    the second one starts from where the first left the bias lines. The coil's two halves carry the DAC and
-    ramp currents, and the transconductor's drain current is the ramp's."""
-    ramp = "@n.xtop.xaqg.xmg.nsg13_lv_nmos[ids]"
+    the second one starts from where the first left the bias lines. The coil's two halves carry the DAC's
+    current and any push on TAIL."""
     return f"""{frontend.pins(bank, code, 0, vdd)}
 {frontend.board("vrf emf 0 dc 0", qclk_start=0)}
 .options method=gear
 .control
 set num_threads=1
 set wr_singlescale
-save v(qclk) v(xtop.sclk) l.xtop.xcoil.lp#branch l.xtop.xcoil.ln#branch {ramp}
+save v(qclk) v(xtop.sclk) l.xtop.xcoil.lp#branch l.xtop.xcoil.ln#branch
 tran 0.1n {QUENCH_STOP:g} 0 0.1n
 let coil = l.xtop.xcoil.lp#branch + l.xtop.xcoil.ln#branch
-linearize v(qclk) v(xtop.sclk) coil {ramp}
-wrdata quench.txt v(qclk) v(xtop.sclk) coil {ramp}
+linearize v(qclk) v(xtop.sclk) coil
+wrdata quench.txt v(qclk) v(xtop.sclk) coil
 .endc
 """
 
@@ -341,10 +340,11 @@ def quench_timing(t, qclk, sclk, tail, ramp, i_dac, vdd, period=frontend.PERIOD)
 
 def measure_quench(bench, bank, code, i_dac):
     bench.run("params_quench", quench_deck(bank, code, bench.vdd))
-    record = measures.read_table(bench.folder / "quench.txt", ["qclk", "sclk", "coil", "ramp"])
+    record = measures.read_table(bench.folder / "quench.txt", ["qclk", "sclk", "coil"])
     # the coil carries the LNA's current alone in the quench's operating point at time 0
     tail = record["coil"][0] - record["coil"]
-    return quench_timing(record["x"], record["qclk"], record["sclk"], tail, record["ramp"], i_dac, bench.vdd)
+    # srx_aqg has no transconductor on TAIL, so the DAC's edges are read from the whole tail current
+    return quench_timing(record["x"], record["qclk"], record["sclk"], tail, np.zeros_like(tail), i_dac, bench.vdd)
 
 
 # lna

@@ -1,4 +1,4 @@
-* srx_phase with srx_aqg: quench timing, DAC window, ramp transconductor, in normal and CAL mode
+* srx_phase with srx_aqg: quench timing, DAC window and ramp, in normal and CAL mode
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -24,15 +24,13 @@ iba vba 0 2u
 vmp0 vdd vp0 0
 vma0 vdd va0 0
 xp0 qclk 0 ramp0 one 0 one one 0 dp0 dg40 dg30 dg20 dg10 dg00 ramp0 sclk0 vp0 0 srx_phase
-xa0 ramp0 ta0 vba va0 0 srx_aqg
-vit0 tail0 ta0 0
+xa0 ramp0 tail0 vba va0 0 srx_aqg
 
 * calibration run, CAL high
 vmp1 vdd vp1 0
 vma1 vdd va1 0
 xp1 qclk one ramp1 one 0 one one 0 dp1 dg41 dg31 dg21 dg11 dg01 ramp1 sclk1 vp1 0 srx_phase
-xa1 ramp1 ta1 vba va1 0 srx_aqg
-vit1 tail1 ta1 0
+xa1 ramp1 tail1 vba va1 0 srx_aqg
 
 * DAC switch gates, w=2u l=0.13u a unit, pedestal as large as DG4
 vsw sw 0 0.3
@@ -87,21 +85,16 @@ meas tran g4r9 when v(dg40)=hi rise=2
 meas tran g4f9 when v(dg40)=hi fall=2
 meas tran g4f1 when v(dg40)=lo fall=2
 meas tran ramp_strobe find v(ramp0) at=tqf
-meas tran igm_strobe find i(vit0) at=tqf
-meas tran igm_peak max i(vit0) from=200n to=400n
-meas tran igm_avg avg i(vit0) from=200n to=600n
-meas tran igm_mid find i(vit0) at=trc
 meas tran ip avg i(vmp0) from=200n to=600n
 meas tran ia avg i(vma0) from=200n to=600n
 meas tran g3max max v(dg30) from=200n to=600n
 meas tran g0max max v(dg00) from=200n to=600n
 
-* calibration: DAC lines stay on, ramp and transconductor stay off, the slicer still strobes
+* calibration: DAC lines stay on, the ramp stays off, the slicer still strobes
 meas tran cal_dp_min min v(dp1) from=150n to=650n
 meas tran cal_dg4_min min v(dg41) from=150n to=650n
 meas tran cal_dg3_max max v(dg31) from=150n to=650n
 meas tran cal_ramp_max max v(ramp1) from=150n to=650n
-meas tran cal_igm_max max i(vit1) from=150n to=650n
 meas tran cal_tckr when v(sclk1)=half rise=2
 meas tran ip1 avg i(vmp1) from=200n to=600n
 meas tran ia1 avg i(vma1) from=200n to=600n
@@ -118,10 +111,6 @@ let dg4_rise_ns = (g4r9 - g4r1)*1e9
 let dg4_fall_ns = (g4f1 - g4f9)*1e9
 let sclk_delay_ns = (tckr - tqf)*1e9
 let ramp_at_strobe_v = ramp_strobe
-let gm_strobe_ua = igm_strobe*1e6
-let gm_peak_ua = igm_peak*1e6
-let gm_at_cross_ua = igm_mid*1e6
-let gm_avg_ua = igm_avg*1e6
 let phase_ua = ip*1e6
 let aqg_ua = ia*1e6
 let supply_ua = (ip + ia)*1e6
@@ -129,15 +118,14 @@ let dg3_off_max_v = g3max
 let dg0_off_max_v = g0max
 print ramp_cross_ns window_open_ns window_close_ns window_ns dg4_open_ns dg4_close_ns
 print dp_rise_ns dp_fall_ns dg4_rise_ns dg4_fall_ns sclk_delay_ns ramp_at_strobe_v
-print gm_strobe_ua gm_peak_ua gm_at_cross_ua gm_avg_ua phase_ua aqg_ua supply_ua dg3_off_max_v dg0_off_max_v
+print phase_ua aqg_ua supply_ua dg3_off_max_v dg0_off_max_v
 
 let cal_dp_min_v = cal_dp_min
 let cal_dg4_min_v = cal_dg4_min
 let cal_dg3_max_v = cal_dg3_max
 let cal_ramp_max_v = cal_ramp_max
-let cal_gm_max_ua = cal_igm_max*1e6
 let cal_sclk_delay_ns = (cal_tckr - tqf)*1e9
 let cal_supply_ua = (ip1 + ia1)*1e6
-print cal_dp_min_v cal_dg4_min_v cal_dg3_max_v cal_ramp_max_v cal_gm_max_ua cal_sclk_delay_ns cal_supply_ua
+print cal_dp_min_v cal_dg4_min_v cal_dg3_max_v cal_ramp_max_v cal_sclk_delay_ns cal_supply_ua
 .endc
 .end
