@@ -146,6 +146,43 @@ def test_quench_timing_fails_when_the_window_closes_before_the_fall():
         params.quench_timing(t, qclk, sclk, tail, ramp, 1.1e-3, vdd)
 
 
+class RecordedBench:
+    """Stands in for a bench whose quench run has left its record in the folder."""
+
+    def __init__(self, folder, vdd):
+        self.folder, self.vdd = folder, vdd
+
+    def run(self, name, body):
+        assert "xmg" not in body
+        return ""
+
+
+def write_quench(folder, t, qclk, sclk, coil):
+    rows = np.column_stack([t, qclk, sclk, coil])
+    (folder / "quench.txt").write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def test_quench_from_the_coil_current_alone(tmp_path):
+    t, qclk, sclk, tail, ramp, vdd = quench_record()
+    # the DAC's own lift alone, as srx_aqg puts no current on TAIL; the LNA's 0.45 mA sits in the coil
+    tail = tail - ramp
+    write_quench(tmp_path, t, qclk, sclk, 4.5e-4 - tail)
+    found = params.measure_quench(RecordedBench(tmp_path, vdd), 7, 11, 1.1e-3)
+    assert found["t_dac_on"] == pytest.approx(48e-9, abs=0.02e-9)
+    assert found["t_hold"] == pytest.approx(14e-9, abs=0.02e-9)
+    times, excess = np.array(found["ramp_t"]), np.array(found["ramp_i"])
+    assert excess[int(np.argmin(abs(times - 60e-9)))] == pytest.approx(2e-4 * math.exp(-12 / 40), rel=1e-3)
+    assert excess[int(np.argmin(abs(times - 90e-9)))] == pytest.approx(2e-4 * math.exp(-42 / 40), rel=1e-3)
+
+
+def test_quench_record_without_the_coil_fails(tmp_path):
+    t, qclk, sclk, *_ = quench_record()
+    rows = np.column_stack([t, qclk, sclk])
+    (tmp_path / "quench.txt").write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        params.measure_quench(RecordedBench(tmp_path, 1.2), 7, 11, 1.1e-3)
+
+
 def test_dac_currents_are_supply_currents_less_the_quench():
     text = "\n".join(f"idd_{code} = {2.0e-3 + 5.4e-4 + code * 5e-5:.6e}" for code in range(32)) + "\nidd_off = 2.0e-03\n"
     currents = params.dac_currents(text)
