@@ -2,7 +2,7 @@
 .subckt srx_phase QCLK CAL RAMPV D4 D3 D2 D1 D0 DP DG4 DG3 DG2 DG1 DG0 RAMP SCLK VDD VSS
 
 * ramp threshold
-* The ramp climbs through mid-rail at about 10 mV/ns, so the first inverter is long and narrow to
+* The ramp climbs through mid-rail at about 25 mV/ns, so the first inverter is long and narrow to
 * keep its crowbar current near 3 uA. The second one squares the edge up.
 xms1n sense RAMPV VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xms1p sense RAMPV VDD VDD sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
