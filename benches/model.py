@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 import critical
+import frontend
 import measure
 import ngspice
 import params
@@ -41,7 +42,10 @@ BW_HALVING_BITS = 8000
 F3_DBM = -60.0
 CURRENT_HALVINGS = 14
 ZERO_BITS = 30000
-WINDOWS = [("f3", None), ("window_short", 53e-9), ("window_long", 80e-9)]
+# The ramp reaches the window's threshold, a fixed fraction of VDD, at C V / I, so at the two crossings of
+# supply and passives the window opens later or earlier than at the sign-off corner nearest each: at 1.32 V
+# instead of ss_cold's 1.08 V, and with bcs MIM (0.9) instead of ss_hot's wcs (1.1). The closing stays.
+WINDOWS = [("f3", None), ("window_short", 1.32 / 1.08), ("window_long", 0.9 / 1.1)]
 
 
 class Counter:
@@ -240,8 +244,11 @@ def main():
     print(f"i_top_ua = {top * 1e6:.3f}")
     print(f"i_bottom_ua = {bottom * 1e6:.3f}")
     threshold = values["threshold"]
-    for label, window in WINDOWS:
-        extra = {"dac_window": window} if window else {}
+    for label, scale in WINDOWS:
+        extra = {}
+        if scale:
+            extra["dac_window"] = frontend.PERIOD / 2 + values["t_hold"] - scale * values["t_dac_on"]
+            print(f"{label}_ns = {extra['dac_window'] * 1e9:.4g}")
         separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom, **extra)
         print(f"{label}_one_margin_mv = {(separations[1] - threshold) * 1e3:.3f}")
         zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0, **extra)

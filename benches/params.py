@@ -772,8 +772,8 @@ def read(path):
 NOTES = {
     "tank": ["f0 is where the tank's susceptance crosses zero, and g_net and c_tank are taken there"],
     "compression": ["comp_g is the CAL-mode conductance at each amplitude's own resonance with the bias settled"],
-    "quench": ["ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the DAC's own",
-               "excess, which the lift of VBD at the window's opening leaves and which decays over it"],
+    "quench": ["ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the transconductor",
+               "and the DAC's own excess, which the lift of VBD at the window's opening leaves and which decays over it"],
     "slicer": ["threshold_sigma is a linear estimate from the kit's mismatch of each device"],
     "noise": ["noise_i is an estimate from .noise"]}
 
