@@ -71,20 +71,54 @@ def tank(folder, bank, code):
     return f0, conductance, capacitance
 
 
+def loaded_core(bank, code, vdd, cal=1):
+    """Core, coil, LNA on its board, buffer and detector with srx_top's wire loads, the pins through 1 kohm.
+    The phase logic and the slicer are left out, and the ramp is held at VSS as CAL holds it."""
+    levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal,
+              **{f"dg{bit}": code >> bit & 1 for bit in range(5)}}
+    pins = "\n".join(f"vl{name} {name}s 0 dc {value * vdd:g}\nrl{name} {name}s {name} 1k" for name, value in levels.items())
+    return f"""vdd vdd 0 {{vdd}}
+iref vdd iref dc 10u
+vrf emf 0 dc 0
+xboard emf rfin srx_board lg={LG}
+xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
+xlna rfin vbl outp vdd 0 srx_lna
+xcoil outp outn vdd srx_coil
+xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
+xaqg ramp tail vba vdd 0 srx_aqg
+rramp ramp 0 1k
+xdsc outp outn rfo vbs vdd 0 srx_dsc
+xed rfo edo edr vbe vdd 0 srx_ed
+{pins}
+xwp outp 0 cparasitic c=8f
+xwn outn 0 cparasitic c=8f
+xwt tail 0 cparasitic c=5f
+xwo rfo 0 cparasitic c=4f
+xwe edo 0 cparasitic c=3f
+xwf edr 0 cparasitic c=3f
+xwd dp 0 cparasitic c=6f
+xwg4 dg4 0 cparasitic c=6f
+xwg3 dg3 0 cparasitic c=5f
+xwg2 dg2 0 cparasitic c=5f
+xwg1 dg1 0 cparasitic c=5f
+xwg0 dg0 0 cparasitic c=5f
+"""
+
+
 def kick_deck(bank, code, vdd):
     """A 2 uA, 1 ns differential kick into the tank in CAL mode, 20 ps steps, trapezoidal, run to the end of the
-    verdict window."""
-    kick = (f"ikick xtop.outn xtop.outp dc 0 pulse(0 {KICK_AMPS:g} {KICK_AT:g} {KICK_EDGE:g} {KICK_EDGE:g} "
+    verdict window. In CAL mode the phase logic only holds its lines, so the loaded core stands in for the
+    whole front end and the run costs about a third."""
+    kick = (f"ikick outn outp dc 0 pulse(0 {KICK_AMPS:g} {KICK_AT:g} {KICK_EDGE:g} {KICK_EDGE:g} "
             f"{KICK_WIDTH - KICK_EDGE:g} 1)")
-    return f"""{pins(bank, code, 1, vdd)}
-{board("vrf emf 0 dc 0")}
+    return f"""{loaded_core(bank, code, vdd)}
 {kick}
 .options method=trap
 .control
 set num_threads=1
-save v(xtop.outp) v(xtop.outn)
+save v(outp) v(outn)
 tran 20p {KICK_AT + LATE[1]:g} 0 20p
-let zd = v(xtop.outp) - v(xtop.outn)
+let zd = v(outp) - v(outn)
 meas tran kick_max max zd from={KICK_AT + 5e-9:g} to={KICK_AT + 25e-9:g}
 meas tran kick_min min zd from={KICK_AT + 5e-9:g} to={KICK_AT + 25e-9:g}
 meas tran late_max max zd from={KICK_AT + LATE[0]:g} to={KICK_AT + LATE[1]:g}

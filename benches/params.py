@@ -106,40 +106,6 @@ DWELL = 40e-9
 DWELL_WINDOWS = [10e-9, 22.5e-9, 35e-9]
 
 
-def loaded_core(bank, code, vdd, cal=1):
-    """Core, coil, LNA on its board, buffer and detector with srx_top's wire loads, the pins through 1 kohm.
-    The phase logic and the slicer are left out, and the ramp is held at VSS as CAL holds it."""
-    levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal,
-              **{f"dg{bit}": code >> bit & 1 for bit in range(5)}}
-    pins = "\n".join(f"vl{name} {name}s 0 dc {value * vdd:g}\nrl{name} {name}s {name} 1k" for name, value in levels.items())
-    return f"""vdd vdd 0 {{vdd}}
-iref vdd iref dc 10u
-vrf emf 0 dc 0
-xboard emf rfin srx_board lg={frontend.LG}
-xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
-xlna rfin vbl outp vdd 0 srx_lna
-xcoil outp outn vdd srx_coil
-xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
-xaqg ramp tail vba vdd 0 srx_aqg
-rramp ramp 0 1k
-xdsc outp outn rfo vbs vdd 0 srx_dsc
-xed rfo edo edr vbe vdd 0 srx_ed
-{pins}
-xwp outp 0 cparasitic c=8f
-xwn outn 0 cparasitic c=8f
-xwt tail 0 cparasitic c=5f
-xwo rfo 0 cparasitic c=4f
-xwe edo 0 cparasitic c=3f
-xwf edr 0 cparasitic c=3f
-xwd dp 0 cparasitic c=6f
-xwg4 dg4 0 cparasitic c=6f
-xwg3 dg3 0 cparasitic c=5f
-xwg2 dg2 0 cparasitic c=5f
-xwg1 dg1 0 cparasitic c=5f
-xwg0 dg0 0 cparasitic c=5f
-"""
-
-
 def warped(frequency, step):
     """The drive frequency that trapezoidal steps of this length turn into the given one. The tank then sees its
     resonance, so the coil's loss, which moves with frequency, comes out as the AC gives it."""
@@ -163,7 +129,7 @@ def compression_deck(bank, code, frequency, vdd, amplitudes=COMP_A):
     corners = [f"0 {steps[0][1]:g}"]
     for (start, amplitude), (_, before) in zip(steps[1:], steps):
         corners += [f"{start:.9g} {before:g}", f"{start + 0.5e-9:.9g} {amplitude:g}"]
-    return f"""{loaded_core(bank, code, vdd)}
+    return f"""{frontend.loaded_core(bank, code, vdd)}
 vamp amp 0 pwl({" ".join(corners)})
 bdrive drivep driven v = v(amp) * sin({TWO_PI:.10g} * {drive:.10g} * time)
 vsense drivep sensep dc 0

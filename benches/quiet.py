@@ -1,4 +1,4 @@
-"""Quiet and loud codes of the start-up search: the search runs on the model, the kicks on the whole front end."""
+"""Quiet and loud codes of the start-up search: the search runs on the model, the kicks on the loaded core."""
 
 import sys
 
