@@ -10,8 +10,12 @@ passives, each at both supplies and both temperature ends), and the two window c
 sign-off corners are given beside them where the bench has no sign-off row of its own.
 
 Every figure below comes from ``make crossings`` (``benches/crossings.py`` on the configuration
-``benches/crossings.toml``) on the design of this release: srx_core extracted with its parallel units
-merged, every other block the schematic. The tables are written by that script, and a figure that
+``benches/crossings.toml``): srx_core extracted with its parallel units merged, every other block the
+schematic. The quench and detector tables were made again after their blocks last changed. The other
+tables were made before the model and its search landed, and before the detector, the ramp and VBD's
+decoupling changed. Those changes do not reach the input match, the bank or the DAC's DC sweep, and the
+quiet table's kicks run in CAL mode, where the ramp is held and the DAC is static, but its codes come
+from the interim search of that time, which the model's search has since replaced. The tables are written by that script, and a figure that
 misses its limit is marked. Corner names give the process and the passives (``ss_bcs`` is the slow
 process with bcs resistors, capacitors and HBTs).
 
@@ -32,9 +36,10 @@ ss_hot reaches the 28 MHz limit with no margin, so this stays open in ``signoff/
 capacitors, which are biased at the pair's VGS and lose about 8% of their capacitance from -40 to
 125 C.
 
-The DAC window (DP rising to DP falling, with the quench hold-off) runs from 53 ns at ss with wcs
-passives and 1.32 V to 80 ns at ss with bcs passives, 1.08 V and 125 C, against 65.5 ns at tt. The
-gain budget at these windows needs the model and stays listed. The slicer's threshold stays between
+The DAC window (DP rising to DP falling, with the quench hold-off) runs from 81 ns at ff and ss with
+wcs passives, 1.32 V and -40 C to 100 ns at ss with bcs passives, 1.08 V and 125 C, against 89 ns at
+tt. The model bench holds the gain budget at these windows, each at the sign-off corner nearest it
+(rows gain_short_window and gain_long_window). The slicer's threshold stays between
 22 and 43 mV and its delay under 11 ns, well inside the 50 ns that DOUT allows.
 
 Input match
@@ -103,7 +108,7 @@ Limits: dnl_max_lsb at most 0.5.
 Start-up search and kicked trials
 ---------------------------------
 
-The quiet bench as in the sign-off: bank code nearest 2.42 GHz, AC prediction, kicked trials at the
+The quiet bench of that time: bank code nearest 2.42 GHz, AC prediction, kicked trials at the
 found code and the next. ``g_found_us`` and ``g_next_us`` are their AC net conductances.
 
 .. csv-table::
@@ -128,27 +133,28 @@ Quench timing
 -------------
 
 ``benches/blocks/quench.sp``: srx_phase and srx_aqg with the slicer as load. Times are in ns from the
-QCLK edges.
+QCLK edges. This table was made again (``benches/crossings.py quench --reference``) once the ramp
+capacitor went to 11 um square, which opens the window about 24 ns into the high half.
 
 .. csv-table::
    :header: corner, vdd, temp, window_ns, window_open_ns, window_close_ns, sclk_delay_ns
 
-   ff_bcs, 1.08, -40, 71.83, 40.06, 11.89, 0.1282
-   ff_bcs, 1.08, 125, 76.09, 41.09, 17.18, 0.1252
-   ff_cold, 1.32, -40, 61.58, 47.69, 9.274, 0.0912
-   ff_wcs, 1.08, -40, 65.23, 47.53, 12.76, 0.1313
-   ff_wcs, 1.08, 125, 69.78, 48.64, 18.43, 0.1285
-   ff_wcs, 1.32, -40, 53.18, 56.75, 9.939, 0.0935
-   ff_wcs, 1.32, 125, 55.99, 59, 15, 0.0976
-   ss_bcs, 1.08, -40, 73.41, 42.36, 15.77, 0.1942
-   ss_bcs, 1.08, 125, 79.93, 42.4, 22.32, 0.1908
-   ss_bcs, 1.32, -40, 61.76, 49.27, 11.03, 0.1263
-   ss_bcs, 1.32, 125, 66.42, 50.35, 16.78, 0.1353
-   ss_cold, 1.08, -40, 66.91, 50.1, 17.01, 0.1989
-   ss_hot, 1.08, 125, 74.01, 50.06, 24.07, 0.196
-   ss_wcs, 1.32, -40, 53.27, 58.61, 11.88, 0.1294
-   ss_wcs, 1.32, 125, 58.26, 59.8, 18.06, 0.1389
-   tt, 1.2, 27, 65.5, 48.77, 14.27, 0.1311
+   ff_bcs, 1.08, -40, 90.85, 21.04, 11.89, 0.1281
+   ff_bcs, 1.08, 125, 95.22, 21.96, 17.18, 0.1253
+   ff_cold, 1.32, -40, 84.62, 24.66, 9.274, 0.0913
+   ff_wcs, 1.08, -40, 88.46, 24.3, 12.76, 0.1313
+   ff_wcs, 1.08, 125, 93.17, 25.26, 18.43, 0.1283
+   ff_wcs, 1.32, -40, 81.36, 28.58, 9.94, 0.0933
+   ff_wcs, 1.32, 125, 84.92, 30.08, 15, 0.0976
+   ss_bcs, 1.08, -40, 93.35, 22.42, 15.78, 0.1941
+   ss_bcs, 1.08, 125, 99.51, 22.81, 22.32, 0.1907
+   ss_bcs, 1.32, -40, 85.68, 25.35, 11.03, 0.1265
+   ss_bcs, 1.32, 125, 90.46, 26.31, 16.78, 0.1352
+   ss_cold, 1.08, -40, 91.18, 25.83, 17.01, 0.1987
+   ss_hot, 1.08, 125, 97.88, 26.19, 24.07, 0.196
+   ss_wcs, 1.32, -40, 82.46, 29.41, 11.88, 0.1295
+   ss_wcs, 1.32, 125, 87.63, 30.43, 18.06, 0.139
+   tt, 1.2, 27, 89.13, 25.14, 14.27, 0.1312
 
 Buffer and detector
 -------------------

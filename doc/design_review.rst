@@ -5,8 +5,10 @@ The plan of SRX was reviewed before any circuit was drawn. Each finding below is
 breaks the plan, with the fix that was taken and the run that shows it. Cases A1 to A4 came from a
 second reading of the plan and the specification. Cases P1 and P2 were found while the blocks were
 wired together, R1 to R5 in a reading of the first whole circuit's netlists, waveforms and sign-off
-run, and G3 to G5 in a review of the plan for the drawn core. A case whose covering part does not
-exist yet names that part, and the part stands in ``signoff/pending`` until it lands.
+run, G1 to G5 in a review of the plan for the drawn core and the model, D1 to D3 while the core was
+drawn, and M1 to M4 in the model's first runs. Figures named "CI" come from the CI run of the commit
+that the README names, and every one says whether it comes from the model, the schematic or the
+extracted core.
 
 Plan review
 -----------
@@ -26,8 +28,9 @@ Plan review
      - blocks quiet_found, loud_next
      - Every trial is the specification's own test: kick, then the tank amplitude 1 us later against
        100 mV. The slicer only slices data.
-     - The quiet bench at every corner (transistor kicks). The search-bench case with an amplitude
-       between the slicer's trip and 100 mV comes with the search logic.
+     - The quiet bench at every corner (search on the model, kicks on transistors). The search bench's
+       F1 case, a code whose tank settles at 81 mV, between the slicer's trip (63 mV of tank) and
+       100 mV, must count as quiet (model).
    * - F2
      - A one's carrier lasted through its own quench, so the passive tank still held about 3.4 mV at
        -55 dBm and a following zero regenerated to full swing.
@@ -40,32 +43,39 @@ Plan review
      - The highest quiet code can lie 2.3% (tt) to 5% (ff_cold) above critical. Over a 100 ns window
        the noise of a zero then reaches about 30 mV rms, a BER floor above 1e-3.
      - blocks sens
-     - The DAC is on only in the late part of the high phase, opened by the ramp crossing an inverter
-       threshold, with a step of about 30 uA.
-     - The model bench prints a one at -60 dBm at the bottom and a zero's noise at the top of the
-       found interval at every corner. It comes with the model.
+     - The DAC is on only in the later part of the high phase, opened by the ramp crossing an inverter
+       threshold. The push through critical grows with the DAC current (M1, M2).
+     - Rows gain_bottom_one and gain_top_zero of the model bench at every corner. The top of the
+       interval is the tail current whose kicked tank reaches 100 mV at 1 us, the bottom one DAC step
+       lower. CI: the one clears the threshold by 9.9 (ss_hot) to 62 mV, and the zeros hold at tt,
+       ss_cold and ss_hot, but at ff_cold they read as ones at 0.0185 against 1e-4 (listed, M2).
    * - F4
      - A 5% model error near 100 mV flips the quiet verdict at about one corner in two.
      - blocks quiet_found, loud_next
      - The model's large-signal conductance comes from driven transients of the loaded core, and its
        settled amplitude near 100 mV must agree within 1%.
-     - The quiet bench prints the transistor amplitudes at the found and next codes now, and the
-       model's beside them once the model lands.
+     - Row model_next: the model's amplitude at the code above the found one, in the verdict window,
+       against the kicked transistors, within 1%. CI: 0.02 to 0.47%. The quiet bench prints both
+       amplitudes at both codes.
    * - F5
      - The plan put 1.4 mV on the tank from the kick. A 1 ns pulse spans 2.4 carrier cycles, so the
        tank gets about 0.18 mV.
      - degrades the model's agreement
-     - Figure corrected. The model will inject the kick's projection at the tank frequency.
-     - The quiet bench prints ``kick_amp_mv``, the tank amplitude 5 to 25 ns after the kick. The model
-       test against it comes with the model.
+     - Figure corrected. The model injects the kick's projection at the tank frequency.
+     - The quiet bench prints ``kick_amp_mv``, the transistors' tank amplitude 5 to 25 ns after the
+       kick, beside ``kick_projection_mv`` (CI at tt: 0.159 and 0.163 mV). A test of the model
+       checks the projection, and row model_next checks the kicked amplitude 1 us later.
    * - F6
      - A trial had no kick and no quench, so a noiseless model found every code quiet and returned
        31, and code 0 was never tried.
      - blocks quiet_found, loud_next
-     - Every trial kicks the tank from rest at its code. The search stops with an error on code 0
-       loud and on code 31 quiet, and the bench then fails.
-     - ``tests/test_search.py`` (both end cases, both directions). The search-bench cases of the
-       SystemVerilog search come with the logic.
+     - Every trial of ``rtl/srx_search.sv`` quenches the tank for a period, kicks it at its code and
+       takes the verdict 1 us later. The search flags code 0 loud and code 31 quiet, and every bench
+       fails on either flag.
+     - The search bench's F6 cases: every code loud, every code quiet, and the boundary under each
+       bit (highest quiet codes 0, 1, 3, 7, 15, 16 and 30), each checked against a sweep of every
+       code on the model. Row search_bench (Verilator) and the planted fault that keeps a loud
+       trial's bit (28 failed checks in CI).
    * - F7
      - The pedestal had no switch and ran through the quench, costing 0.27 mW and slowing the quench
        sixfold at ff_cold.
@@ -87,16 +97,18 @@ Plan review
      - The CPU budget left out the fault reruns and builds. The ook run needs 5 ps steps, and an
        interim search of five kicked runs would overrun 30 minutes at one corner.
      - degrades the CI limit
-     - ook runs trapezoidal at 5 ps, kicks at 20 ps, and the interim search starts from an AC
-       estimate of the critical code, so it needs two or three kicked runs.
-     - Each command bench prints ``cpu_s``. The README records every bench's CPU time and the CI wall
-       time (23 minutes on eight cores in the CI run of 0cd118e, 137 CPU-minutes in all).
+     - ook runs trapezoidal at 5 ps and kicks at 20 ps. The search runs on the model, so the only
+       kicked transistor runs are the found code and the next, in the quiet bench.
+     - Each command bench prints ``cpu_s``. The README records every bench's CPU time, the sum and
+       the CI wall time.
    * - F11
      - Meeting the -65 dBm stretch leaves 10 dB of excess at -55 dBm, which widens the band with a
        BER below 1e-3 past 15 MHz.
      - minor (stretch rows)
      - Recorded. The bandwidth stretch needs about 10 dB of rejection at +-7.5 MHz.
-     - The model bench will print both stretch figures.
+     - Rows sens_stretch and bw_stretch of the model bench. CI: sensitivity -64.5 (ss_hot) to
+       -74.4 dBm, so the -65 dBm stretch misses at ss_hot alone, and the band with a BER under 1e-3
+       at -55 dBm is 44 to 195 MHz wide against 15 MHz (model, noise estimate).
 
 Second reading of the plan
 --------------------------
@@ -120,26 +132,29 @@ Each case was checked with the shortest run that shows it. The runs are named in
        52.6 ns at tt, 42 ns at ss with wcs passives and 1.32 V, and 61 ns at ff with bcs passives and
        1.08 V, at both -40 and 125 C.
      - threatens sens at the crossings
-     - Open. A supply-free threshold (an IREF times rppd reference, or a diode voltage) trades the
-       supply's 10% for the resistor's or the threshold's spread, so the choice needs the model's
-       gain budget at the crossings. With the quench hold-off of R1 the window runs from 53 to 80 ns
-       over the crossings (``doc/crossings.rst``). Listed in ``signoff/pending``.
-     - ``benches/blocks/quench.sp`` at the crossings. The model bench's two gain-budget cases at
-       ss/1.32 V and ff/1.08 V come with the model.
+     - The present window reference is kept, because the model shows it sufficient. The window
+       opens when the ramp reaches a fraction of VDD, at C V / I, so each crossing is its nearest
+       sign-off corner with the opening scaled: by 1.32/1.08 at ss_cold for the supply, and by 0.9/1.1
+       at ss_hot for the MIM. Both gain-budget cases hold there. With the faster ramp of M2 the
+       quench bench gives 82 to 100 ns of window over the crossings, and the scaled openings give 85
+       and 102 ns.
+     - Rows gain_short_window (ss_cold) and gain_long_window (ss_hot), one and zero each, of the model
+       bench. CI: the one clears the threshold by 28.5 and 14.5 mV, and no zero of 30,000 reads as a
+       one (model). ``benches/blocks/quench.sp`` at the crossings (``doc/crossings.rst``).
    * - A2
      - The slicer threshold is untrimmed and only the dnl row runs mismatch. With 20 fixed seeds the
        detector and its replica show 4.4 mV of offset (1 sigma, schematic, tt), and the slicer about
        2.9 mV, so about 5.2 mV together. The threshold is 22 to 37 mV over the corners, so a 3-sigma
        part trips anywhere from about 6 to 52 mV.
      - threatens sens
-     - Measured. The threshold bench draws 30 fixed seeds of bias, detector, replica and slicer at
-       every corner: sigma 6.1 to 6.9 mV, mean 23.7 mV (ss_cold) to 35.8 mV (ss_hot). At ss_cold the
-       lowest sample (5.39 mV) misses the project's 10.1 mV row and sigma/mean is 0.272 against 0.25,
-       both listed in ``signoff/pending``. The model will move the threshold by plus and minus
-       3 sigma in sens and both gain-budget cases.
-     - Rows threshold, threshold_spread, threshold_mean and the stretch rows of the threshold bench
-       (``signoff sim signoff/srx.toml threshold --samples 30``, schematic). The model bench comes
-       with the model.
+     - Measured, then fixed. The threshold bench draws 30 fixed seeds of bias, detector, replica and
+       slicer at every corner. With 10u x 0.13u followers the detector's offset was 5.0 mV of sigma,
+       and at ss_cold the lowest sample was 5.39 mV. The followers are now 20u x 0.26u: sigma 4.2 to
+       4.3 mV, the lowest sample 11.0 mV (ss_cold), sigma over mean at most 0.186. The model moves the
+       threshold by 3 sigma either way, with sigma estimated from the kit's mismatch of each device.
+     - Rows threshold, threshold_spread, threshold_mean (schematic), and sens_threshold_low and
+       sens_threshold_high of the model bench. CI: -62.5 dBm (ss_hot, threshold high) to -76.9 dBm
+       (model, noise estimate).
    * - A3
      - A capacitance-only extraction cannot change the result of a DC sweep, so the extracted dnl row
        would repeat the schematic whatever the source rail's resistance does to the units. Three ohm
@@ -269,6 +284,24 @@ Review of the plan for the drawn core
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
+   * - G1
+     - The model's parameter runs repeat in every bench that needs a found code, the search bench and
+       both new faults rerun them, and a slicer sigma from 30 full seeds would repeat inside the
+       model: 260 to 310 CPU-minutes in all.
+     - blocks landing on two cores
+     - The search bench runs on parameter sets in ``tests/cases/search/``. The LNA fault aims at
+       sens_tt, a model row at tt alone. The model's slicer sigma is a linear estimate from one
+       operating point and a bisection per device group, and the parameter runs take about 100 to
+       140 CPU-seconds a corner. The front end simulates the extracted core with its units merged,
+       and the quiet bench kicks the loaded core without the phase logic and the slicer.
+     - The CPU table in the README.
+   * - G2
+     - With 200 CPU-minutes and 40-minute benches, two cores can take 120 minutes before pip, pytest
+       and builds.
+     - blocks the 120-minute limit
+     - At most 180 CPU-minutes in all and 30 per bench. The README records each bench's CPU, the
+       sum and the two-core bound.
+     - The CPU table in the README and the CI wall time.
    * - G3
      - Keeping the first core's sizes fails at tt, and a margin measured on the schematic moves once
        the core is extracted, because the bank code is chosen again.
@@ -331,3 +364,48 @@ Found while drawing and extracting the core
      - The bench holds bank code 15, where the pull-downs hold every bank node and the DAC current is
        the same. In the front end the floating nodes only carry RF.
      - dnl_core's CPU time in the README.
+
+Found in the model's first runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - M1
+     - The DAC's units leave triode when the window opens, and their gate charge lifted VBD (1 pF) by
+       about 32 mV, so at tt the DAC gave about 5 LSB more than its CAL-mode current at the opening,
+       decaying to about 1 LSB at the hold. The ramp's transconductor added only 7 to 49 uA. The push
+       through critical was an accident of the bias line.
+     - threatens sens and F3
+     - The model takes the whole measured tail current of the window, beyond the CAL-mode current,
+       from a quench transient at each corner. The lift is now sized on purpose (M2).
+     - The model's quench group (``benches/params.py``), and every model row.
+   * - M2
+     - With that push, ss_hot lacked gain (a one at the bottom of the interval 5.6 mV under the
+       threshold, sens_threshold_high -57.8 dBm) and ff_cold had too much (zeros at the top of the
+       interval read as ones at 0.14). The ramp-driven transconductor gives 85 uA at ff_cold and
+       19 uA at ss_hot, the wrong way round, and no push of a fixed size meets both corners.
+     - blocks sens_threshold_high, gain_bottom_one, gain_top_zero
+     - VBD's decoupling went to 2 pF, so the lift is a fraction of the units' overdrive and grows with
+       the DAC current, and the ramp capacitor to 11 um square, so the window opens about 24 ns in.
+       The transconductor stays at an eighth of its W/L as the ramp's share of the push. Every row
+       holds except the zeros at ff_cold (0.0185), listed with six recorded attempts.
+     - Rows gain_bottom_one, gain_top_zero, sens_threshold_low and sens_threshold_high at every corner.
+   * - M3
+     - The detector followers that met the threshold rows (A2) take about 2 dB more tank amplitude to
+       reach the threshold, and with the first quench sensitivity at ss_hot fell to -60.25 dBm.
+     - threatened sens at ss_hot
+     - The quench of M2 gives ss_hot its margin back (-64.5 dBm in CI).
+     - Row sens at every corner, and threshold_tank (stretch).
+   * - M4
+     - The window cases of A1 were first fixed at 53 and 80 ns. Once the ramp was made faster the
+       corner's own window was about 90 ns, so the cases no longer stood for any crossing.
+     - would hide an A1 miss
+     - The cases scale the corner's own opening as the ramp scales (A1).
+     - Rows gain_short_window and gain_long_window.

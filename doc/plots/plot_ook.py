@@ -14,7 +14,7 @@ import frontend  # noqa: E402
 import measure  # noqa: E402
 
 
-def main(folder, target):
+def main(folder, target, run):
     table = measure.read_table(Path(folder) / "ook_wave.txt", ["dout", "edo", "edr"])
     time = table["x"] * 1e9
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), height_ratios=(2, 1))
@@ -30,10 +30,12 @@ def main(folder, target):
         for axis in (top, bottom):
             axis.axvline(strobe, color="grey", linewidth=0.5)
         top.text(strobe - frontend.PERIOD * 0.5e9, top.get_ylim()[1], str(bit), ha="center", va="bottom", fontsize=9)
-    figure.suptitle(f"OOK at -55 dBm, {Path(folder).name}, extracted core", fontsize=10)
+    figure.suptitle(f"OOK at -55 dBm, {Path(folder).name}, extracted core, {run}", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else "doc/ook_tt.png")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_ook.py RUN_FOLDER TARGET_PNG RUN_NAME")
+    main(*sys.argv[1:4])

@@ -1,0 +1,239 @@
+SRX datasheet
+=============
+
+SRX is a super-regenerative on-off-keying receiver front end for one 2.4 GHz body-area-network channel,
+hard IP on IHP SG13G2. It takes the antenna's signal from 50 ohm through an off-chip gate inductor and
+gives one decided bit per 200 ns quench period on DOUT, at 5 Mb/s. Every block is a transistor-level
+circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail
+DAC) is drawn, and every row simulates it extracted. A start-up search in SystemVerilog (srx_search) sets
+the DAC code.
+
+How it works
+------------
+
+An LNA injects the antenna signal as a current into an NMOS cross-coupled LC oscillator. Each period
+starts with a quench (QCLK low), in which the DAC, its pedestal and the ramp are off and the tank dies out.
+In the high half a ramp charges, and once it crosses an inverter threshold in srx_phase (about 24 ns in)
+the 5-bit DAC switches on at code D, which holds the oscillator near its critical current. As the DAC's
+units leave triode their gate charge lifts VBD, whose 2 pF of decoupling sizes the lift, so the DAC starts
+2.5 to 4.5 LSB above its CAL-mode current and settles back towards it by the strobe. That lift grows with
+the DAC current, which is what the gain budget needs over the corners, and the ramp's small transconductor
+adds a rising current on top. With a carrier present the oscillation grows past the detector's
+threshold before the period ends, and without one it stays small. At the QCLK falling edge SCLK rises, the
+StrongARM slicer compares the envelope detector with its replica, and an SR latch holds the bit until the
+next strobe. The DAC and the ramp stay on for another 9 to 24 ns, so the detector stands still while the
+slicer decides. The data's user reads DOUT at the next QCLK rising edge.
+
+The technique is the combined digital and analog quench of "A 500 uW 5Mbps ULP Super-regenerative RF
+Front-End" (Vidojkovic et al., Sections II and III.D).
+
+.. code-block:: none
+
+      50 ohm   Lg (off-chip)               CT = VDD
+     RF --||--UUU-- RFIN --> srx_lna --> OUTP ==[ srx_coil ]== OUTN --> srx_dsc --> RFO --> srx_ed --> EDO --+
+                                           |                    |                                  +-> EDR --+
+                                           +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
+                                                         TAIL <-- srx_aqg <-- ramp              srx_slicer --> DOUT
+     QCLK, CAL, D[4:0] --> srx_phase --> DP, DG[4:0], ramp reset, SCLK -----------------------------> SCLK
+     IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)
+
+     QCLK, start, loud --> srx_search --> CAL, D[4:0], kick, done, code0_loud, top_quiet
+
+Pins
+----
+
+.. list-table:: srx_top
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - RFIN
+     - in
+     - RF input, matched to 50 ohm with an off-chip 13.5 nH gate inductor (Q 40)
+   * - QCLK
+     - in
+     - 5 MHz quench clock, 50% duty, low half first in each bit period
+   * - IREF
+     - in
+     - 10 uA bias reference into the chip
+   * - CAL
+     - in
+     - 1 holds the DAC on at code D and the ramp reset (the search's trials), 0 for receiving
+   * - B3 to B0
+     - in
+     - tuning bank code; the host picks the code whose resonance lies nearest its channel
+   * - D4 to D0
+     - in
+     - DAC code from the start-up search
+   * - DOUT
+     - out
+     - decided bit, valid from the QCLK rising edge after its strobe
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+.. list-table:: srx_search
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - qclk, rst_n
+     - in
+     - quench clock (rising edge) and asynchronous reset, active low
+   * - start
+     - in
+     - a search starts at the first rising edge with start high; start must fall before the next
+   * - loud
+     - in
+     - the trial's verdict, high when the tank exceeds 100 mV
+   * - cal, code[4:0]
+     - out
+     - drive CAL and D4 to D0
+   * - kick
+     - out
+     - high for one period from the edge at which the 2 uA, 1 ns kick is due
+   * - busy, done
+     - out
+     - search running, and code found (held until the next start)
+   * - code0_loud, top_quiet
+     - out
+     - statuses: code 0 was loud, or code 31 was quiet; the code is then unusable
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 125 C
+   * - channel
+     - 2.36 to 2.485 GHz, 16 bank codes
+   * - data rate
+     - 5 Mb/s, one bit per QCLK period
+   * - RF source
+     - 50 ohm, off-chip gate inductor 13.5 nH with Q 40
+
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C), ss_hot (ss with
+wcs passives, 1.08 V, 125 C) and ff_cold (ff with bcs passives, 1.32 V, -40 C). The block benches also run
+at the crossings of the ranges (``doc/crossings.rst``).
+
+Start-up search
+---------------
+
+srx_search is a five-step binary search clocked by QCLK. Each trial takes six periods. The trial's code is
+set in normal mode, so the quench that follows clears the tank. The next rising edge switches to CAL mode
+and raises kick, and five periods (1 us) later the search takes the verdict and clears the trial's bit if
+the tank was loud. A result of 0 gets one more trial at code 0. The search returns the highest quiet code,
+and flags code 0 loud and code 31 quiet as statuses, on which every bench fails. A search takes 30 or 36
+periods (6 or 7.2 us).
+
+In these runs the verdict is the model's tank amplitude against 100 mV, because the specification defines
+a quiet code by the tank, and the benches then kick the transistors at the found code and the next. On
+silicon the verdict would come from the slicer in CAL mode, whose threshold stands for 57 to 114 mV of tank
+over the corners (threshold bench, schematic, CI run of fec9146). Where that trip lies under 100 mV, a
+silicon search would count a code whose tank settles between the trip and 100 mV as loud and find a code
+one lower. The search bench holds a case with such a code (F1), which the model's verdict counts as quiet.
+
+Results
+-------
+
+.. include:: datasheet_table.rst
+
+Every row of the specification and of the project's own checks is listed, with the worst value at each
+corner (the worst of the 30 mismatch samples where the row draws them), the least margin over the corners
+(positive when met) and the source of the figure. "Extracted core" means that srx_core is the extracted
+layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and
+estimated wire loads. "Model" means srx_model under Verilator, with parameters from block simulations at
+the same corner. Stretch rows are printed and gate nothing.
+
+Noise basis
+-----------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. Every BER, sensitivity and
+bandwidth figure therefore comes from the model, whose noise is a white current into the tank with the
+density that ``.noise`` of the LNA and tank gives at the tank frequency (a code below critical, the 50 ohm
+source in place). These figures are estimates. The noise run checks that rppd makes noise (the kit's rppd
+gives exactly its thermal noise). The model's agreement with the transistors is checked without noise on
+the detector's one/zero separation (row agree) and on the kicked amplitude above the found code (row
+model_next).
+
+Plots
+-----
+
+.. figure:: ook_tt.png
+
+   The OOK pattern at -55 dBm at tt: detector, replica and DOUT (ook bench, extracted core).
+
+.. figure:: bank.png
+
+   Tank frequency against bank code at the four corners (bank bench, extracted core).
+
+.. figure:: dac.png
+
+   DAC current against code, and DNL of the 30 mismatch samples at tt (dnl bench, extracted core).
+
+.. figure:: s11.png
+
+   S11 across the band (s11 bench, the LNA loaded by the extracted core).
+
+.. figure:: ber.png
+
+   BER against input power, and against carrier offset at -55 dBm (``make ber``, model, noise estimate).
+
+.. figure:: srx_core_layout.png
+
+   The drawn core, 80.0 by 163.8 um.
+
+Sweeps outside the sign-off
+---------------------------
+
+``make ber`` sweeps the model's BER against input power (-80 to -54 dBm, 20,000 bits a point) and
+against carrier offset at -55 dBm at the four corners, each with its own parameters and search. The run
+at commit ea718cf, whose circuits are those of the sign-off run, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - found code
+     - BER 1e-3 crossed between (dBm)
+     - offsets with BER under 1e-3 at -55 dBm (MHz)
+   * - tt
+     - 11
+     - -73 and -72
+     - -60 to +80 (misses at -80 and +120)
+   * - ss_cold
+     - 8
+     - -68 and -67
+     - -20 to +20 (misses at -30 and +30)
+   * - ss_hot
+     - 23
+     - -65 and -64
+     - -20 to +20 (misses at -30 and +30)
+   * - ff_cold
+     - 7
+     - -75 and -74
+     - -60 to +80 (misses at -80 and +120)
+
+The curves agree with the model bench's sensitivity in the sign-off run. The bandwidth stretch (15 MHz)
+is missed at every corner: a tank of Q near 9 with this much regenerative gain at -55 dBm passes offsets
+of tens of MHz, and the stretch needs about 10 dB of rejection at 7.5 MHz. ``make crossings`` runs the
+block benches at the crossings of the ranges (``doc/crossings.rst``).
+
+Open items
+----------
+
+``signoff/pending`` lists what is not met, with its reasons and the attempts made:
+
+- At ff_cold, zeros at the top of the found interval read as ones at 0.0185 against 1e-4 (model). The
+  found code itself meets every row there.
+- The first loud code settles at 124 to 194 mV over the corners, not the 200 mV aimed at, so the quiet
+  boundary stays soft (at ss_hot the found code settles at 73 mV).
+- At the passives-against-transistors crossings the bank misses the band's ends by up to 25 MHz.

@@ -1,6 +1,6 @@
 # SRX: 2.4 GHz super-regenerative OOK receiver front end
 
-SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per 200 ns quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a 5 MHz quench clock (QCLK) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) is drawn, and every row simulates it extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match.
+SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per 200 ns quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a 5 MHz quench clock (QCLK) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) is drawn, and every row simulates it extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match. A start-up search in SystemVerilog (`rtl/srx_search.sv`) sets the DAC code, and a real-number model of the front end (`model/srx_model.sv`, under Verilator) takes its parameters from block simulations at each corner. The datasheet is `doc/datasheet.rst`.
 
 The technique is the combined digital and analog quench of the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End", Vidojkovic et al., Sections II and III.D). A 5-bit current DAC parks an NMOS cross-coupled LC oscillator near its critical current, and once per bit a sawtooth ramp, turned into current by a small transconductor, rides on top of it and pushes the oscillator through. A carrier makes the oscillation grow past the detector threshold before the strobe, and without one it stays small.
 
@@ -16,41 +16,57 @@ The technique is the combined digital and analog quench of the reference design 
   IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)
 ```
 
-Each period starts with a quench (QCLK low), in which the DAC, its pedestal and the ramp are off and the tank dies out. In the high half the ramp charges, and when it crosses the threshold of an inverter in srx_phase (about 50 ns in) the DAC switches on at code D. At the QCLK falling edge SCLK rises and the slicer compares the detector with its replica, and the SR latch holds the bit until the next strobe. The DAC and the ramp stay on for another 9 to 24 ns (a long PMOS charging a small MIM in srx_phase), so the detector stands still while the slicer decides. The user reads DOUT at the next QCLK rising edge. In CAL mode the DAC stays on at code D and the ramp stays reset, which is how the start-up search tries a code.
+Each period starts with a quench (QCLK low), in which the DAC, its pedestal and the ramp are off and the tank dies out. In the high half the ramp charges, and when it crosses the threshold of an inverter in srx_phase (about 24 ns in) the DAC switches on at code D. As the DAC's units leave triode their gate charge lifts VBD, whose 2 pF of decoupling sizes that lift, so the DAC starts 2.5 to 4.5 LSB above its CAL-mode current and settles back towards it by the strobe. That lift and the ramp's small transconductor push the oscillator through critical. At the QCLK falling edge SCLK rises and the slicer compares the detector with its replica, and the SR latch holds the bit until the next strobe. The DAC and the ramp stay on for another 9 to 24 ns (a long PMOS charging a small MIM in srx_phase), so the detector stands still while the slicer decides. The user reads DOUT at the next QCLK rising edge. In CAL mode the DAC stays on at code D and the ramp stays reset, which is how the start-up search tries a code.
 
 ## Results
 
-Every figure below is from the CI run of commit 0cd118e (`.ci/run` on a clean clone, `signoff run` on both configurations).
+Every figure below is from the CI run of commit fec9146 (`.ci/run` on a clean clone, `signoff run` on both configurations). The last column says where each figure comes from.
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | netlist |
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -15.7 | -16.4 | -15.7 | -15.9 | extracted core |
+| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -15.7 | -16.4 | -15.7 | -15.9 | LNA loaded by the extracted core |
 | bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.293 | 2.247 | 2.272 | 2.315 | extracted core |
 | bank_high | highest bank frequency (GHz) | at least 2.485 | 2.555 | 2.525 | 2.559 | 2.551 | extracted core |
 | bank_step | largest step between adjacent codes (MHz) | at most 28 | 20.9 | 22.1 | 22.9 | 18.7 | extracted core |
 | dnl, dnl_corners | largest DAC DNL of 30 fixed-seed samples, loaded by the pair (LSB) | at most 0.5 | 0.224 | 0.231 | 0.172 | 0.253 | extracted core |
 | dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.227 | 0.290 | 0.228 | 0.264 | extracted core (rc) |
-| (search) | bank code / found DAC code | | 7 / 11 | 5 / 8 | 6 / 23 | 8 / 7 | extracted core |
-| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.010 | 0.0001 | 13.9 | 0.0002 | extracted core |
-| loud_next | the same, next code (mV) | at least 100 | 146.2 | 114.9 | 183.7 | 117.9 | extracted core |
-| (conductance) | AC net conductance, found / next code (uS) | | 7.4 / -48.9 | 25.7 / -36.6 | -13.5 / -38.8 | 33.3 / -38.5 | extracted core |
+| (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 8 | 6 / 23 | 8 / 7 | model |
+| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.090 | 0.0002 | 73.1 | 0.00002 | extracted core |
+| loud_next | the same, next code (mV) | at least 100 | 154.7 | 124.7 | 193.9 | 127.5 | extracted core |
+| model_next | model against transistors at the next code (%) | -1 to 1 | 0.021 | 0.025 | 0.47 | 0.13 | model and extracted core |
 | ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 | 0 | extracted core |
-| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 4.46 | 5.19 | 6.76 | 3.16 | extracted core |
-| power | average power over the pattern (mW) | at most 1.8 at tt | 1.392 | 1.018 | 1.393 | 1.566 | extracted core |
-| (agree) | detector one/zero separation, transistors (mV) | | 168.2 | 119.6 | 103.0 | 200.7 | extracted core |
-| threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 13.2 | **5.39** | 15.9 | 12.5 | schematic |
-| threshold_mean | mean threshold (mV) | 20 to 40 | 31.0 | 23.7 | 35.8 | 29.0 | schematic |
-| threshold_spread | sigma over mean | at most 0.25 | 0.206 | **0.272** | 0.193 | 0.212 | schematic |
-| decision_fall | threshold moved by the falling detector (mV) | -1 to 1 | 0.048 | 0.039 | 0.058 | 0.042 | schematic |
-| (threshold_tank) | tank amplitude at the nominal threshold (mV) | | 57.9 | 45.1 | 84.4 | 48.1 | schematic |
+| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 5.33 | 5.98 | 9.21 | 3.66 | extracted core |
+| power | average power over the pattern (mW) | at most 1.8 at tt | 1.531 | 1.136 | 1.579 | 1.687 | extracted core |
+| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.019 | 0.031 | 0.064 | 0.124 | model and extracted core |
+| sens, sens_tt | input power for a BER of 1e-3 (dBm) | at most -60 | -72.5 | -67.7 | -64.5 | -74.4 | model, noise estimate |
+| sens_threshold_low, _high | the same, slicer threshold 3 sigma low / high (dBm) | at most -60 | -74.7 / -70.6 | -71.1 / -65.4 | -66.8 / -62.5 | -76.9 / -72.6 | model, noise estimate |
+| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 46.8 | 30.1 | 9.85 | 62.3 | model |
+| gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 | **0.0185** | model, noise estimate |
+| gain_short_window, gain_long_window | the same two cases with the window of the supply and passives crossings (mV / BER) | at least 0 / at most 1e-4 | | 28.5 / 0 | 14.5 / 0 | | model |
+| sens_stretch | sensitivity (dBm), stretch | at most -65 | -72.5 | -67.7 | *-64.5* | -74.4 | model, noise estimate |
+| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *155.7* | *50.0* | *44.0* | *194.5* | model, noise estimate |
+| threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 18.9 | 11.0 | 24.4 | 16.6 | schematic |
+| threshold_mean | mean threshold (mV) | 20 to 40 | 29.8 | 23.0 | 35.3 | 27.4 | schematic |
+| threshold_spread | sigma over mean | at most 0.25 | 0.143 | 0.186 | 0.121 | 0.154 | schematic |
+| decision_fall | threshold moved by the falling detector (mV) | -1 to 1 | 0.045 | 0.036 | -0.748 | 0.039 | schematic |
+| (threshold_tank) | tank amplitude at the nominal threshold (mV), stretch | at most 150 | 74.2 | 57.0 | 113.9 | 58.8 | schematic |
+| search_bench, search_reset | failed checks of the search bench (14 cases), unknown outputs after reset | 0 | 0 / 0 | | | | model (Verilator), Icarus |
+| flow_drc, flow_antenna | routed DRC and antenna violations of srx_search | 0 | 0 / 0 | | | | OpenROAD flow |
+| setup, hold | worst slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | slow 157.1 / 0.75, fast 158.7 / 0.24 | | | | OpenROAD flow |
 
-The two figures in bold miss their project rows and are listed in `signoff/pending`. Both faults of each configuration were caught in the same run: the DAC bit one unit short (dnl and dnl_core_nominal fail, LVS still matches) and a DAC unit's source left open in the layout script (LVS fails).
+The one figure in bold misses its project row and is listed in `signoff/pending`, with the six attempts that were made on it. Figures in italics miss a stretch row, which gates nothing: the bandwidth stretch needs about 10 dB of rejection at 7.5 MHz, which a super-regenerative tank of Q near 9 with this much gain does not give (review case F11). All five faults were caught in the same run: the DAC bit one unit short (dnl at 1.21 LSB, and dnl_core_nominal), a DAC unit's source left open in the layout script (LVS), an LNA capacitor a decade off (sens_tt at -56.1 dBm) and a search that keeps a loud trial's bit (28 failed checks).
 
-"CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run` on `signoff/srx_core.toml` and `signoff/srx.toml`, every row at every corner). "Extracted" means that srx_core is the extracted layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and estimated wire loads. "Schematic" rows do not contain the core. No figure comes from a model yet, because the model is not built. The power row binds at tt only, and the other corners are given for reference. Rows that are not met, and the parts of the specification that are not built yet (the model, the search logic, its flow and the datasheet), are listed with their reasons in `signoff/pending`, which CI prints.
+"CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run` on `signoff/srx_core.toml` and `signoff/srx.toml`, every row at every corner). "Extracted core" means that srx_core is the extracted layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic"; the `cells.spice` of each run folder holds the merged extracted core. "Schematic" rows do not contain the core. "Model" means srx_model under Verilator with parameters measured by the same bench at the same corner. Every BER, sensitivity and bandwidth figure is an estimate, because the model's noise comes from `.noise` of the LNA and tank. The power row binds at tt only, and the other corners are given for reference.
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
-The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` (which needs matplotlib) from the waveforms of the ook bench at tt in the CI run (extracted core).
+The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` (which needs matplotlib) from the waveforms of the ook bench at tt in the CI run of fec9146 (extracted core). The datasheet has the bank, DAC, S11 and BER plots.
+
+## Start-up search and model
+
+`rtl/srx_search.sv` is a five-step binary search clocked by QCLK. A trial sets its code in normal mode, so the quench that follows clears the tank, then switches to CAL mode with a 2 uA, 1 ns kick, and takes the verdict (tank above 100 mV) five periods, or 1 us, later. The search returns the highest quiet code and flags code 0 loud and code 31 quiet, and every bench fails on either flag. In the benches the verdict comes from the model's tank amplitude. On silicon it would come from the slicer in CAL mode, whose threshold stands for 57 to 114 mV of tank over the corners (threshold bench, schematic), and the datasheet states that difference.
+
+`model/srx_model.sv` follows the tank's complex envelope, dA/dt = (-G(I, |A|) A + i_in) / 2C, with the tail current following the quench (the DAC window, the lift of VBD and the ramp's transconductor as measured), the LNA's current at the carrier's offset from resonance, the kick's projection at the tank frequency, and a seeded noise current with the density of `.noise`. The detector and the slicer follow their measured transfer and threshold. `benches/params.py` measures every parameter at the bench's corner in about 100 to 140 CPU-seconds: the AC of every code, short driven transients of the loaded core for the compression (the model's settled amplitude agrees with kicked transistor runs within 0.25%), one quench transient, the LNA's AC, the detector's transfer, the slicer's threshold with a linear mismatch estimate, and `.noise`. The quiet, ook and model benches each make their own, because benches share no results. The search bench runs on parameter sets in `tests/cases/search/`, written by `benches/search_cases.py` from the parameter files of a named run.
 
 ## The drawn core
 
@@ -62,14 +78,14 @@ Magic's extraction keeps every drawn unit and dummy (202 MOS). `layout/merge_ext
 
 ## Setting up and running
 
-Two commands on a fresh machine of this kind (Debian with ngspice, KLayout's Python module at `/opt/eda/bin/python3`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool installed):
+Two commands on a fresh machine of this kind (Debian with ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, KLayout's Python module at `/opt/eda/bin/python3`, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool installed):
 
 ```
-make          # OOK demo at the typical corner: finds the bank and DAC codes, sends 0 10110010, prints the sent and decoded bits
+make          # OOK demo at the typical corner: measures the model's parameters, runs the search, sends 0 10110010, prints the sent and decoded bits
 make test     # the project's tests, the core's layout and extraction, then signoff run on both configurations in signoff/
 ```
 
-Both install the two Python packages they need (numpy and pytest) from `requirements.txt`. `make demo CORNER=ss_cold` runs the demo at another corner of the specification (on the schematic core). `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, and `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`).
+Both install the two Python packages they need (numpy and pytest) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. `make demo CORNER=ss_cold` runs the demo at another corner of the specification (on the schematic core unless `make extracted` has run). `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. The plots need matplotlib.
 
 `signoff` is the project's sign-off tool and is needed to run `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -81,14 +97,17 @@ Both install the two Python packages they need (numpy and pytest) from `requirem
 | bank | deck and post step | 16 AC sweeps of the tank with the LNA and buffer as loads, DAC at code 16 | 5 s | 18 s |
 | dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 31 s | 124 s |
 | dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 84 s | 330 s |
-| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | 228 to 300 s | 1093 s |
-| quiet | command | bank and code AC sweeps, then two kicked runs of 1.08 us at 20 ps on the whole front end | 337 to 352 s | 1380 s |
-| ook | command | the same search, then 1.905 us of the whole front end at 5 ps | 1271 to 1291 s | 5127 s |
-| faults | | the short DAC bit (dnl at tt, dnl_core_nominal) with a redrawn and re-extracted core, and the open source (LVS) | | about 60 s |
+| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | 228 to 321 s | 1121 s |
+| quiet | command | the model's parameters and search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 290 to 308 s | 1196 s |
+| ook | command | the model's parameters and search, then 1.905 us of the whole front end at 5 ps, and the noiseless model on the same pattern | 1147 to 1188 s | 4686 s |
+| model | command | the model's parameters and search, then the BER searches of sens, the threshold cases, bandwidth and the gain-budget cases | 227 to 262 s | 977 s |
+| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test | | 21 s |
+| flow | command, no corners | the stock OpenROAD flow of srx_search for ihp-sg13g2, slow and fast corners | | 146 s |
+| faults | | the LNA capacitor (model at tt, 254 s), the search that keeps a bit (20 s), the short DAC bit with a redrawn and re-extracted core (dnl at tt, and dnl_core_nominal), and the open source (LVS) | | about 7 minutes |
 
-The command times are each bench's own report (`cpu_s`) in the CI run, where the benches shared eight cores. The deck times are those of one `signoff sim` run of the same bench at tt. The benches sum to about 8,150 s, or 136 CPU-minutes, and the whole `make test` (pytest, layout, extraction, DRC, LVS and both sign-off runs) used 136.7 CPU-minutes in the CI run, within the 180 allowed. The longest bench at one corner is ook at 21.5 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 136.7/2 + 21.5/2, about 79 minutes. On this machine's eight cores `make test` took 1386 s (23 minutes).
+The command times are each bench's own report (`cpu_s`) in the CI run of fec9146, where the benches shared eight cores. The deck times are those of one `signoff sim` run of the same bench at tt. The benches and faults sum to about 151 CPU-minutes, and the whole `make test` (pytest, layout, extraction, DRC, LVS and both sign-off runs) used 152.0 CPU-minutes in that run, within the 180 allowed. The longest bench at one corner is ook at 19.8 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 152.0/2 + 19.8/2, about 86 minutes. On this machine's eight cores `make test` took 1550 s (26 minutes).
 
-The command benches (quiet and ook) find their own codes, because benches share no results. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. The DAC code comes from the AC net conductance of every code: the kick's projection at the tank frequency (about 0.16 mV) grows or decays at G_net/2C, and the highest code predicted to stay under 100 mV at 1 us is tried first with a kicked transient run, then its neighbours one code at a time until a quiet code lies under a loud one. Two kicked runs sufficed at every corner. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The OOK run uses trapezoidal integration at 5 ps, and the kicked runs at 20 ps.
+The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector, bias and ramp, without the phase logic and the slicer that CAL mode leaves idle) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 5 ps. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 
 The threshold bench draws the decision threshold of bias, detector, replica and slicer under mismatch. Each sample takes the detector's rest offset from an operating point and the slicer's trip from an 8-step bisection of a current that lifts EDO, strobed by srx_phase. The nominal run also repeats the bisection with the lift dying at the quench (the cost of the falling detector) and measures the detector's transfer from a tank tone, which gives the tank amplitude that the threshold takes.
 
@@ -98,8 +117,11 @@ The threshold bench draws the decision threshold of bias, detector, replica and 
 |---|---|
 | cells/ | one SPICE subcircuit a block, and srx_top |
 | layout/ | the layout script of srx_core, the merge of its extracted units and the picture's script |
-| benches/ | the sign-off benches with their post steps and the Python of the command benches (decks, search, measurements), the board around the RF input, and the crossings' driver with its configuration |
+| model/ | srx_model.sv, the real-number model of the front end |
+| rtl/ | srx_search.sv, the start-up search |
+| flow/ | the OpenROAD flow of the search (configuration, constraints and the bench script) |
+| benches/ | the sign-off benches with their post steps and the Python of the command benches (decks, parameter runs, the Verilator harness, measurements), the board around the RF input, the crossings' driver with its configuration, and the BER sweeps |
 | benches/blocks/ | block benches used while designing |
 | signoff/ | the configurations, the locked limits and the open items |
-| tests/ | tests of the measurement code, and planted faults |
-| doc/ | design review, crossings, design failures, the plots and their scripts (doc/plots/) |
+| tests/ | tests of the measurement code and the model, the search bench's parameter sets (tests/cases/search/) and the planted faults |
+| doc/ | datasheet, design review, crossings, design failures, the plots and their scripts (doc/plots/) |

@@ -109,3 +109,27 @@ With the tail off the tank's capacitance (c_off, 0.86 pF at tt) is far below its
 ## Model step and speed
 
 The first harness spent 300 to 500 ns of CPU on each model step, about half of it in Verilator's timing scheduler. The model now integrates each step exactly (the linear part as an exponential, the detector's lag for a target that moves linearly over the step) and the harness steps at 1 ns, where the one's separation moves by 0.1 to 0.3% and kicked amplitudes by 1e-5 against 0.25 ns. At 2 ns the separation moved by 1 to 1.8%, too much. A comment line that began with the word Verilator was read as a pragma and stopped the build, and `int'(x + 0.5)` rounded once more than meant, because a cast from real already rounds.
+
+## The DAC's push came from a glitch on VBD
+
+The model's quench parameters showed that the tail current in the DAC window was not the CAL-mode DAC current plus the ramp's. When the DAC switches close, the unit sources leave triode and their gate charge lifts VBD by about 32 mV (1 pF of decoupling), so at tt the DAC gave about 5 LSB more than its CAL current at the window's opening, decaying to about 1 LSB at the hold, while the ramp transconductor added only 7 to 49 uA. The push through critical was an accident of the bias line, and it set the gain at every corner. The model takes the whole measured tail waveform (ramp_i holds everything beyond the CAL current), and the lift is now sized on purpose (next entries).
+
+## Ramp transconductor against the corners
+
+The ramp-driven NMOS gave 85 uA at the strobe at ff_cold and 19 uA at ss_hot, because the ramp tops out at VDD and the device is fastest there. ff_cold is the corner whose zeros at the top of the found interval fail first, and ss_hot the one whose ones at the bottom fail first, so the push must be larger at ss_hot, not smaller. Model runs with a hand-made ramp table showed that no push of a fixed size in uA meets both corners (ss_hot needs 1.2 to 1.5 times what ff_cold tolerates, for any opening from 20 to 48 ns), while a push of about 10% of the DAC current meets all four. VBD's decoupling is now 2 pF, so the units' gate charge lifts VBD by a fraction of their overdrive at the opening, and the lift decays through the diode, fastest at ff_cold. With the full transconductor on top, the zeros at the top of the interval at ff_cold read as ones at 0.91, at half its W/L 0.58, at a quarter 0.098 and at an eighth 0.0185 (model bench). The transconductor stays at an eighth, because it is the specification's switched transconductance stage, and the ff_cold row stays open.
+
+## Large VBD decoupling alone
+
+15 pF and 40 pF on VBD brought the lift down to 0.5 to 1 LSB and left the window short of gain at every corner (the one at the bottom of the interval at ss_hot far below the threshold with the window opening 48 ns in).
+
+## Late window
+
+With the window opening 48 ns into the high half, the one at the bottom of the interval at ss_hot grew too late for the detector, whose rise takes 16 ns there: the tank reached 171 mV at the strobe while EDO had reached only 28 of the 35 mV threshold. The ramp capacitor went from 17 um to 11 um square, which opens the window about 24 ns in.
+
+## Crossing windows fixed in ns
+
+The model bench first moved the DAC window to the 53 ns and 80 ns that the quench bench gave at the two crossings of supply and passives. Once the ramp was made faster, the corner's own window was about 90 ns, so the 53 ns case no longer stood for any crossing. The window now opens at the corner's own opening time scaled as the ramp scales, by 1.32/1.08 for the supply (at ss_cold) and by 0.9/1.1 for the MIM (at ss_hot). For the old ramp that gives 55 and 83 ns, against the crossing runs' 53 and 80 ns, and for the new one 85 and 102 ns, against 82 and 100 ns.
+
+## Detector followers against the hot corner
+
+The larger detector followers that met the threshold rows cost about 2 dB of tank amplitude at the threshold. With the old quench, sensitivity at ss_hot fell from -62.6 to -60.25 dBm (model), and a one at -60 dBm at the bottom of the found interval ended 5.6 mV under the threshold there. The detector's conversion is weakest at 125 C, where the threshold stands for about 116 mV of tank. The new quench (entries above) gives ss_hot its margin back.
