@@ -2,10 +2,10 @@
 
 import os
 import re
-import resource
 import subprocess
-import sys
 from pathlib import Path
+
+import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "search"
@@ -103,14 +103,9 @@ def main():
 
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        print(f"search bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_bench(main, "search", (BenchError,))
