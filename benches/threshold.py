@@ -17,7 +17,7 @@ STATIC_STEPS = 8
 FALLING_UA = (-0.2, 0.4)
 FALLING_STEPS = 4
 
-# Each run starts in the regeneration phase with the DAC window open and strobes at 5 ns, so SCLK and the
+# Each run starts in the regeneration phase with the DAC on and strobes at 5 ns, so SCLK and the
 # quench after it come from srx_phase. The detector is lifted by a current into EDO, which the follower
 # meets as it meets a rectified tone. In the falling runs the lift dies with the tank once DP has fallen,
 # which is how the quench lets EDO down. The lift goes with about the square of the tank amplitude, so it
@@ -34,8 +34,8 @@ xslicer edo edr sclk dout vdd 0 srx_slicer
 vqclk qclks 0 pwl(0 {{vdd}} {STROBE:g} {{vdd}} {STROBE + 100e-12:g} 0)
 rqclk qclks qclk 50
 vlow low 0 0
-xphase qclk low ramp vdd low vdd vdd low dp dg4 dg3 dg2 dg1 dg0 ramp sclk vdd 0 srx_phase
-xaqg ramp tail vba vdd 0 srx_aqg
+xphase qclk low vdd low vdd vdd low dp dg4 dg3 dg2 dg1 dg0 ramp sclk vdd 0 srx_phase
+xaqg ramp tail vba vbd dp vdd low vdd vdd low vdd 0 srx_aqg
 vtail tail 0 0.5
 xcdp dp 0 cparasitic c=90f
 xcdg dg4 0 cparasitic c=70f

@@ -1,21 +1,38 @@
-* srx_aqg: quench ramp and its tail transconductor
-.subckt srx_aqg RAMP TAIL VBA VDD VSS
+* srx_aqg: quench sawtooth, its switched transconductance stage, and the DAC's charge balance
+.subckt srx_aqg RAMP TAIL VBA VBD DP D4 D3 D2 D1 D0 VDD VSS
 
-* ramp source, three VBA units (6 uA)
+* sawtooth source
 xmc RAMP VBA VDD VDD sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmd RAMP RAMP VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xcr RAMP VSS cap_cmim w=20u l=20u
 
-* ramp capacitor
-* 0.18 pF, about 0.2 pF with its loads, so the ramp crosses the window threshold about 24 ns in.
-xcr RAMP VSS cap_cmim w=11u l=11u
+* stage fingers, a tenth of the DAC a bit
+xfp TAIL RAMP VSS VSS sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xf4 f4 RAMP VSS VSS sg13_lv_nmos w=9.6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xs4 TAIL D4 f4 VSS sg13_lv_nmos w=3.2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xf3 f3 RAMP VSS VSS sg13_lv_nmos w=4.8u l=1u as=1.63p ad=1.63p ps=10.28u pd=10.28u
+xs3 TAIL D3 f3 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xf2 f2 RAMP VSS VSS sg13_lv_nmos w=2.4u l=1u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xs2 TAIL D2 f2 VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xf1 f1 RAMP VSS VSS sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xs1 TAIL D1 f1 VSS sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xf0 f0 RAMP VSS VSS sg13_lv_nmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs0 TAIL D0 f0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* transconductor
-* The ramp's own share of the push, a small rising current into TAIL. It is long and narrow because a
-* ramp-driven NMOS gives its most current at ff_cold, where the pair's gain per unit of tail current is also
-* highest and the zeros' noise already sets the budget; at twice this W/L the zeros at the top of the found
-* interval read as ones five times as often there. The 1.1 kohm degeneration is light because the tail sits as
-* low as 0.38 V at ss_cold.
-xmg TAIL RAMP deg VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrg deg VSS VSS rppd w=0.5u l=2u b=0
+* charge balance on VBD
+xmbn dpb DP VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbp dpb DP VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xbp dpb VBD VSS VSS sg13_lv_nmos w=1u l=6.5u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb4 b4 VBD VSS VSS sg13_lv_nmos w=1u l=6.5u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp4 dpb D4 b4 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xb3 b3 VBD VSS VSS sg13_lv_nmos w=1u l=6.5u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp3 dpb D3 b3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xb2 b2 VBD VSS VSS sg13_lv_nmos w=1u l=6.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 dpb D2 b2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xb1 b1 VBD VSS VSS sg13_lv_nmos w=1u l=6.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 dpb D1 b1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xb0 b0 VBD VSS VSS sg13_lv_nmos w=1u l=6.5u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp0 dpb D0 b0 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * routing
 xwr RAMP VSS cparasitic c=5f

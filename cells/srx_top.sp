@@ -4,13 +4,12 @@ xbias IREF vbl vbd vba vbs vbe VDD VSS srx_bias
 xlna RFIN vbl outp VDD VSS srx_lna
 xcoil outp outn VDD srx_coil
 xcore outp outn tail B3 B2 B1 B0 dp dg4 dg3 dg2 dg1 dg0 vbd VSS srx_core
-xaqg ramp tail vba VDD VSS srx_aqg
+xaqg ramp tail vba vbd dp D4 D3 D2 D1 D0 VDD VSS srx_aqg
 xdsc outp outn rfo vbs VDD VSS srx_dsc
 xed rfo edo edr vbe VDD VSS srx_ed
 xslicer edo edr sclk DOUT VDD VSS srx_slicer
 
-* the ramp is one net: srx_phase resets it and reads it
-xphase QCLK CAL ramp D4 D3 D2 D1 D0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk VDD VSS srx_phase
+xphase QCLK CAL D4 D3 D2 D1 D0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk VDD VSS srx_phase
 
 * wires between blocks
 xwp outp VSS cparasitic c=8f

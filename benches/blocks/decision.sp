@@ -23,8 +23,8 @@ rq qd qclk 50
 
 * phase logic and ramp at code 10110, DAC switch gates as in the core, pair stand-in on TAIL
 vone one 0 {vdd}
-xphase qclk 0 ramp one 0 one one 0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk vdd 0 srx_phase
-xaqg ramp tail vba vdd 0 srx_aqg
+xphase qclk 0 one 0 one one 0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk vdd 0 srx_phase
+xaqg ramp tail vba vbd dp one 0 one one 0 vdd 0 srx_aqg
 vtail tail 0 0.5
 vsw sw 0 0.3
 xgp sw dp sw 0 sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u

@@ -23,14 +23,14 @@ iba vba 0 2u
 * normal run, CAL low
 vmp0 vdd vp0 0
 vma0 vdd va0 0
-xp0 qclk 0 ramp0 one 0 one one 0 dp0 dg40 dg30 dg20 dg10 dg00 ramp0 sclk0 vp0 0 srx_phase
-xa0 ramp0 tail0 vba va0 0 srx_aqg
+xp0 qclk 0 one 0 one one 0 dp0 dg40 dg30 dg20 dg10 dg00 ramp0 sclk0 vp0 0 srx_phase
+xa0 ramp0 tail0 vba vbd dp0 one 0 one one 0 va0 0 srx_aqg
 
 * calibration run, CAL high
 vmp1 vdd vp1 0
 vma1 vdd va1 0
-xp1 qclk one ramp1 one 0 one one 0 dp1 dg41 dg31 dg21 dg11 dg01 ramp1 sclk1 vp1 0 srx_phase
-xa1 ramp1 tail1 vba va1 0 srx_aqg
+xp1 qclk one one 0 one one 0 dp1 dg41 dg31 dg21 dg11 dg01 ramp1 sclk1 vp1 0 srx_phase
+xa1 ramp1 tail1 vba vbd dp1 one 0 one one 0 va1 0 srx_aqg
 
 * DAC switch gates, w=2u l=0.13u a unit, pedestal as large as DG4
 vsw sw 0 0.3
