@@ -27,10 +27,8 @@ xmnl0 VBL VBL VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmnl1 VBL VBL VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 uA
 
 * VBD decoupling
-* The on units' gate charge lifts VBD when the DAC window opens. At 2 pF the lift puts the DAC 2.5 to 4.5 LSB
-* above its CAL current early in the window, and it decays through the diode to 0.2 to 1.8 LSB at the strobe.
-* This is the push through critical. It grows with the DAC current and decays fastest at ff_cold, so the
-* lossy corners get the most of it.
+* What is left of the DAC's gate charge after the dummies in srx_aqg settles back through the diode over
+* about 35 ns. The 2 pF keep that residue under 0.25 LSB.
 xcd VBD VSS cap_cmim w=36.5u l=36.5u
 
 * line decoupling, 1 pF each
