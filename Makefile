@@ -3,6 +3,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 
+# the kit's place when the shell names none, as in .ci/run
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 .PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber
 
 all: demo

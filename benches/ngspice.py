@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_DEFAULT = "/opt/pdk"
 CELLS = ["srx_bias", "srx_lna", "srx_coil", "srx_core", "srx_aqg", "srx_dsc", "srx_ed", "srx_slicer", "srx_phase"]
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|timestep too small|"
                     r"no such vector|Unable to open|Too (few|many) parameters for subcircuit|unknown subckt", re.M)
@@ -17,6 +18,23 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep
 
 class SimulationError(Exception):
     """ngspice failed, so no figure of this run can stand."""
+
+
+class KitError(SimulationError):
+    """The IHP SG13G2 kit is not where PDK_ROOT points."""
+
+
+def kit(*parts):
+    """A path in the kit's ngspice folder. An unset or empty PDK_ROOT takes the default of .ci/run."""
+    # Set in the environment, not only read, because the kit's .spiceinit and the mismatch reader in params.py
+    # take PDK_ROOT from there too.
+    if not os.environ.get("PDK_ROOT"):
+        os.environ["PDK_ROOT"] = KIT_DEFAULT
+    root = Path(os.environ["PDK_ROOT"])
+    path = root.joinpath("ihp-sg13g2", "libs.tech", "ngspice", *parts)
+    if not path.exists():
+        raise KitError(f"no IHP SG13G2 kit under {root}: {path} is missing (set PDK_ROOT to the kit's folder)")
+    return path
 
 
 def corners():
@@ -27,7 +45,7 @@ def corners():
 
 def header_text(corner):
     """The kit's model sections, temperature and supply of a corner, as the sign-off header gives them."""
-    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder = kit("models")
     process, res, cap, hbt = (corner.get(key, "typ") for key in ("process", "res", "cap", "hbt"))
     sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{res}"), ("CAP", f"cap_{cap}"),
                 ("HBT", f"hbt_{hbt}"), ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
@@ -42,6 +60,7 @@ class Bench:
 
     def __init__(self, corner_name="tt", folder=None):
         given = os.environ.get("SIGNOFF_HEADER")
+        kit("models")
         self.folder = Path(os.environ.get("SIGNOFF_DIR") or folder or ROOT / "build" / "runs" / corner_name).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -58,8 +77,7 @@ class Bench:
             self.header.write_text(header_text(corner))
             self.netlist = self.folder / "cells.spice"
             self.netlist.write_text("".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
-            kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-            shutil.copy(kit, self.folder / ".spiceinit")
+            shutil.copy(kit(".spiceinit"), self.folder / ".spiceinit")
             self.env.pop("SPICE_USERINIT_DIR", None)
 
     def run(self, name, body):
