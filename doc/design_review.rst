@@ -6,9 +6,12 @@ breaks the plan, with the fix that was taken and the run that shows it. Cases A1
 second reading of the plan and the specification. Cases P1 and P2 were found while the blocks were
 wired together, R1 to R5 in a reading of the first whole circuit's netlists, waveforms and sign-off
 run, G1 to G5 in a review of the plan for the drawn core and the model, D1 to D3 while the core was
-drawn, and M1 to M4 in the model's first runs. Figures named "CI" come from the CI run of the commit
-that the README names, and every one says whether it comes from the model, the schematic or the
-extracted core.
+drawn, and M1 to M4 in the model's first runs. V1 to V4 came from a reading of the third landing (the
+drawn core, the model, the search and the flow), and W1 to W3 and W5 from a review of the plan for the
+quench and the calibration against the landed design's parameter tables (W4 concerns the tuning loop,
+which is not built yet). Figures named "CI" come from the CI
+run of the commit that the README names, and every one says whether it comes from the model, the
+schematic or the extracted core.
 
 Plan review
 -----------
@@ -409,3 +412,110 @@ Found in the model's first runs
      - would hide an A1 miss
      - The cases scale the corner's own opening as the ramp scales (A1).
      - Rows gain_short_window and gain_long_window.
+
+Review of the third landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - V1
+     - The push through critical was a step rather than a sawtooth. In the model's quench table at tt
+       the DAC opened 24.7 ns into the high half at 3.8 LSB (195 uA) above its CAL current, lifted by
+       VBD, and decayed with about 30 ns to 0.8 LSB at the strobe, while the ramp's transconductor
+       gave 4 uA. The tank went from passive straight into growth, so the BER stayed under 1e-3 at
+       -55 dBm over 44 to 195 MHz of carrier offset (model), where the reference design has 11 MHz.
+     - the specification's technique; bw_stretch, gain_top_zero, sens_stretch
+     - The quench now follows the reference design. The DAC opens at the QCLK rising edge at code D,
+       and dummy units on VBD take back the gate charge that its units release, so it holds its CAL
+       current through the window (Q-enhancement). The push comes from a sawtooth mirror in srx_aqg
+       whose stage rises through critical on top of the DAC, sized against the DAC current as in W1.
+       In the quench experiment on the extracted core (cells of 1aaa9e6) the DAC stayed within -10 to
+       +12 uA of its CAL current from 3 ns after opening to the strobe at the four corners.
+     - Rows lift, sawtooth and bw of the model bench at every corner (CI run).
+   * - V2
+     - Only the model showed the band, so a selectivity that the transistors do not have could pass.
+     - a selectivity that only the model shows
+     - The offset bench runs one short transient of the whole front end with the carrier 15 MHz above
+       the found code's resonance and one 15 MHz below, and compares the detector's one/zero
+       separation with the noiseless model's on the same bits.
+     - Row agree_offset (offset bench at tt, the larger of the two sides, within 3 dB, CI run).
+   * - V3
+     - The datasheet and the README named different sources for the same figure. The datasheet said
+       schematic for s11 where the README said the LNA was loaded by the extracted core, ook and power
+       named none, and the flow rows said nothing.
+     - misleads the IP's user
+     - One wording for each source in both documents. The locked rows of the specification describe
+       their netlist as the schematic, and the datasheet's table prints those descriptions, so both
+       documents state that the netlist of every front-end row holds the merged extracted core.
+     - Reading of both documents against the final sign-off run.
+   * - V4
+     - CPU time depends on the machine. The same commit took 152 CPU-minutes in the README's run and
+       224 on a 2.0 GHz Xeon (38 minutes on eight cores), where ook took 30.3 CPU-minutes a corner
+       against its cap of 30.
+     - threatens CI on a slower machine
+     - The README gives the processor model with every CPU figure, and no change lengthens the
+       pattern run.
+     - The CPU table in the README (CI run).
+
+Review of the plan for the quench and the calibration
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - W1
+     - A sawtooth sized in DAC LSBs does not follow the critical current. One LSB is 2.9% of it at
+       ss_hot and 5.6% at ff_cold (28 and 71 uS of tank conductance), so ss_hot, whose LNA and
+       detector are weakest, would get the smallest push and ff_cold, whose zeros already fail at the
+       top of the interval, the largest. A row that bounds the peak in LSB would also pass a shape that
+       tracks nothing.
+     - threatens sens at ss_hot and gain_top_zero at ff_cold
+     - The stage's fingers copy the DAC's bits at a tenth of their size, and D[4:0] enables them, so
+       at the strobe the stage gives a fixed share of I_DAC(D). The sawtooth is a mirror whose input
+       diode matches the VBD diode's current density, so the share holds over the corners: 0.0899 at
+       tt, 0.0897 at ss_cold, 0.0857 at ss_hot and 0.0904 at ff_cold (quench experiment on the
+       extracted core, cells of 1aaa9e6). RAMP is held at VSS in the quench and in CAL mode, so the
+       stage is off outside the window. At ss_hot the stage and the DAC share TAIL's headroom (see
+       "Design failures").
+     - Row sawtooth at every corner (model bench, CI run), and the quench block bench at the
+       crossings.
+   * - W2
+     - The model held its frequency frame at f0 of code D, while the sawtooth's current lowers the
+       resonance by 0.58 to 0.94 MHz a code. A frame 2 to 3 MHz off at a band edge that falls 5 to
+       16 dB over 15 MHz costs about 1 to 5 dB, against the 3 dB of agree_offset.
+     - threatens agree_offset and bw
+     - The model interpolates f0 and c_tank against the tail current, so its frame follows the
+       sawtooth. agree_offset compares the model with the transistors on both sides of the channel.
+     - Row agree_offset at +15 and -15 MHz (offset bench at tt, CI run), and the model's tests with a
+       tail current ramping at a known rate (``tests/test_model.py``).
+   * - W3
+     - The window rows stood for the crossings by scaling when the DAC opens. Once the DAC opens at
+       the QCLK rising edge that scaling means nothing, while the sawtooth's slope spreads 1.45 times
+       over the crossings against 1.06 times over the sign-off corners.
+     - the crossings lose their gain cover
+     - The window rows scale the sawtooth's table by the crossing's ramp ratio. The crossings' quench
+       and detector tables are made again with the new quench.
+     - Rows gain_short_window and gain_long_window (model bench, CI run), and the quench and detector
+       tables of "Crossings" (``make crossings``).
+   * - W5
+     - The extra bits of a pattern run for agree_offset would push the longest bench past its cap on
+       the slower machine (already 30.3 CPU-minutes a corner), and the calibration work adds BER
+       counts, a search with moved trips, the prescaler's runs and a second flow.
+     - threatens the CPU caps
+     - agree_offset comes from its own short transient a side at tt, and the pattern run is
+       unchanged. BER at the new rates uses few bits or runs in a make target. The aim is 150
+       CPU-minutes in the README's run.
+     - The CPU table in the README with the processor model (CI run).
