@@ -437,7 +437,8 @@ Review of the third landing
        current through the window (Q-enhancement). The push comes from a sawtooth mirror in srx_aqg
        whose stage rises through critical on top of the DAC, sized against the DAC current as in W1.
        In the quench experiment on the extracted core (cells of 1aaa9e6) the DAC stayed within -10 to
-       +12 uA of its CAL current from 3 ns after opening to the strobe at the four corners.
+       +12 uA of its CAL current from 3 ns after opening to the strobe at the four corners, except
+       that at ss_hot it falls to -31 uA by the strobe as the stage pulls TAIL down to 0.29 V.
      - Rows lift, sawtooth and bw of the model bench at every corner (CI run).
    * - V2
      - Only the model showed the band, so a selectivity that the transistors do not have could pass.

@@ -118,6 +118,8 @@ The model's quench parameters showed that the tail current in the DAC window was
 
 The ramp-driven NMOS gave 85 uA at the strobe at ff_cold and 19 uA at ss_hot, because the ramp tops out at VDD and the device is fastest there. ff_cold is the corner whose zeros at the top of the found interval fail first, and ss_hot the one whose ones at the bottom fail first, so the push must be larger at ss_hot, not smaller. Model runs with a hand-made ramp table showed that no push of a fixed size in uA meets both corners (ss_hot needs 1.2 to 1.5 times what ff_cold tolerates, for any opening from 20 to 48 ns), while a push of about 10% of the DAC current meets all four. VBD's decoupling is now 2 pF, so the units' gate charge lifts VBD by a fraction of their overdrive at the opening, and the lift decays through the diode, fastest at ff_cold. With the full transconductor on top, the zeros at the top of the interval at ff_cold read as ones at 0.91, at half its W/L 0.58, at a quarter 0.098 and at an eighth 0.0185 (model bench). The transconductor stays at an eighth, because it is the specification's switched transconductance stage, and the ff_cold row stays open.
 
+The quench as built no longer uses a ramp-driven NMOS. The sawtooth is a mirror whose input diode, matched in current density to the VBD diode, is released from reset at the QCLK rising edge, so RAMP settles at VBD's voltage. The stage's fingers are a tenth of each DAC bit and are enabled from D[4:0], so at the strobe it gives a fixed share of the enabled units: 0.086 to 0.090 of I_DAC(D) at the four corners (quench experiment on the extracted core, cells of 1aaa9e6).
+
 ## Large VBD decoupling alone
 
 15 pF and 40 pF on VBD brought the lift down to 0.5 to 1 LSB and left the window short of gain at every corner (the one at the bottom of the interval at ss_hot far below the threshold with the window opening 48 ns in).
@@ -133,3 +135,19 @@ The model bench first moved the DAC window to the 53 ns and 80 ns that the quenc
 ## Detector followers against the hot corner
 
 The larger detector followers that met the threshold rows cost about 2 dB of tank amplitude at the threshold. With the old quench, sensitivity at ss_hot fell from -62.6 to -60.25 dBm (model), and a one at -60 dBm at the bottom of the found interval ended 5.6 mV under the threshold there. The detector's conversion is weakest at 125 C, where the threshold stands for about 116 mV of tank. The new quench (entries above) gives ss_hot its margin back.
+
+## VBD lift when the DAC opens at the QCLK edge
+
+With the DAC opening at the QCLK rising edge and no push wanted from the bias line, the lift of VBD had to go. As the DAC's units leave triode their gate charge lifts VBD by 28 mV at tt, about 2.6 LSB at the opening, and the lift decays with about 35 ns. Large decoupling alone had left 0.5 to 1 LSB (entry above). We now give each DAC unit a dummy of equal gate area on VBD, long and narrow to draw little current. The dummies' drains are driven high in the quench through static switches enabled from D[4:0] and pulled low when the DAC opens, so their gates take back the charge that the units release. The trials, all from the quench experiment on the extracted core, were:
+
+| dummy | DAC's own current against its CAL current, 3 ns after opening to the strobe | drawn in the quench |
+|---|---|---|
+| 1.5u x 4u | +7 uA at tt, +18 uA at ff_cold | 85 uA |
+| 1u x 7u | -6 to -16 uA at tt and ss_cold, +6 uA at ff_cold | |
+| 1u x 6.5u | -10 to +12 uA at the four corners, at most 0.22 LSB above, apart from ss_hot's late droop (next entry) | 40 uA |
+
+The dummies are 1u x 6.5u.
+
+## Tail headroom shared with the stage at ss_hot
+
+At ss_hot the stage's current pulls TAIL from 0.298 V to 0.287 V by the strobe, and the DAC's units lose 31 uA (about 0.6 LSB) by then (quench experiment on the extracted core). The DAC and the stage share the tail's headroom at the slow corners, as the plan expected, and the stage's share of I_DAC(D) there is still 0.086. Nothing was changed for it.
