@@ -12,17 +12,99 @@ How it works
 ------------
 
 An LNA injects the antenna signal as a current into an NMOS cross-coupled LC oscillator. Each period
-starts with a quench (QCLK low), in which the DAC, its pedestal and the ramp are off and the tank dies out.
-In the high half a ramp charges, and once it crosses an inverter threshold in srx_phase (about 24 ns in)
-the 5-bit DAC switches on at code D, which holds the oscillator near its critical current. As the DAC's
-units leave triode their gate charge lifts VBD, whose 2 pF of decoupling sizes the lift, so the DAC starts
-2.5 to 4.5 LSB above its CAL-mode current and settles back towards it by the strobe. That lift grows with
-the DAC current, which is what the gain budget needs over the corners, and the ramp's small transconductor
-adds a rising current on top. With a carrier present the oscillation grows past the detector's
-threshold before the period ends, and without one it stays small. At the QCLK falling edge SCLK rises, the
-StrongARM slicer compares the envelope detector with its replica, and an SR latch holds the bit until the
-next strobe. The DAC and the ramp stay on for another 9 to 24 ns, so the detector stands still while the
-slicer decides. The data's user reads DOUT at the next QCLK rising edge.
+starts with a quench and ends with the strobe:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 30 36
+
+   * - phase
+     - QCLK
+     - tail current
+     - what it does
+   * - quench
+     - low, after the hold-off
+     - none (DAC, pedestal and sawtooth off, RAMP held at VSS)
+     - the tank dies out
+   * - Q-enhancement
+     - high, from the rising edge
+     - the DAC at code D, at its CAL-mode current
+     - the tank, just below critical, integrates the carrier with a high Q
+   * - regeneration
+     - high
+     - the DAC plus the sawtooth's stage, rising through critical
+     - a carrier grows past the detector's threshold, and without one the tank stays small
+   * - strobe
+     - falling edge, then 9 to 24 ns of hold-off
+     - unchanged until the hold-off ends
+     - the slicer decides on a detector that stands still
+   * - CAL = 1
+     - any
+     - the DAC at code D, RAMP held at VSS
+     - the start-up search's trials
+
+At the QCLK rising edge srx_phase opens the DAC lines (DP and DG[4:0]) and releases RAMP. The DAC starts
+at its CAL-mode current and stays there, because srx_aqg holds one dummy unit on VBD for every DAC unit.
+The dummies' drains are high in the quench and are pulled low as the DAC opens, so their gates take back
+the charge that the DAC's units give to VBD as they leave triode. In srx_aqg a 6 uA PMOS from VBA charges
+RAMP (a 20u x 20u MIM) against a diode matched to the VBD diode, so RAMP climbs and settles at VBD's
+voltage. The stage's fingers on RAMP are a tenth of each DAC bit, the pedestal's always enabled and the
+bits' enabled from D[4:0] through static switches, so at the strobe the stage adds a fixed share of
+I_DAC(D) at every corner. Its current starts about 20 ns (tt) to 40 ns (ss_cold) into the high half and
+rises as an S-curve to 0.086 to 0.090 of I_DAC(D) at the strobe (quench experiment on the extracted
+core, cells of 1aaa9e6). With a carrier present the oscillation grows past the detector's threshold
+before the period ends, and without one it stays small. At the QCLK falling edge SCLK (one inverter of
+QCLK) rises, the StrongARM slicer compares the envelope detector with its replica, and an SR latch holds
+the bit until the next strobe. The DAC and the sawtooth stay on until the hold-off ends, so the detector
+stands still while the slicer decides. The data's user reads DOUT at the next QCLK rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - block
+     - contents
+     - current at tt
+   * - srx_bias
+     - IREF's diode, the mirrors of VBA, VBD, VBS, VBE and VBL, and their decoupling
+     - IREF and 29.5 uA of lines
+   * - srx_lna
+     - cascode common source, rppd gate bias, capacitive match
+     - about 450 uA, always on
+   * - srx_coil
+     - centre-tapped 3 nH coil, lumped, Q 12
+     -
+   * - srx_core
+     - cross-coupled pair, 4-bit MIM bank, switched pedestal and five DAC bits (drawn)
+     - I_DAC(D) from the QCLK rising edge to the end of the hold-off
+   * - srx_aqg
+     - sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD
+     - 6 uA into RAMP, the stage rising to 0.090 of I_DAC(D) at the strobe, and 40 uA into the dummies in the quench
+   * - srx_dsc
+     - AC-coupled NMOS pair with mirror load, rppd gate bias
+     - 150 uA of tail and 8 uA of divider, always on
+   * - srx_ed
+     - weak-inversion follower with C_ED and its replica, rppd gate bias
+     - 4 uA a follower and 5 uA of divider
+   * - srx_slicer
+     - PMOS-input StrongARM latch and NAND SR latch
+     - dynamic
+   * - srx_phase
+     - hold-off, RAMP reset, DAC line drivers and SCLK
+     - dynamic
+
+The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies,
+which come from the quench experiment on the extracted core at tt (found code 11, cells of 1aaa9e6).
+
+SRX has no feedback amplifier and no self-biased block. Every bias comes from IREF through mirrors in
+srx_bias (the sawtooth's diode is fed from VBA too) or from rppd dividers on VDD (the gate biases of
+srx_dsc and srx_ed), so no stability or start-up bench applies.
+
+DOUT is not defined from power-up until the first strobe. The SR latch in srx_slicer is a pair of NAND
+gates with no reset input, and while SCLK is low both of its inputs are held high, so it keeps whatever
+state it came up in. The netlist guarantees only that each SCLK rising edge (the QCLK falling edge) sets
+or resets the latch from the StrongARM's decision, once the supply and the bias lines have settled.
+Until the start-up search has set D, those decisions are not data either.
 
 The technique is the combined digital and analog quench of "A 500 uW 5Mbps ULP Super-regenerative RF
 Front-End" (Vidojkovic et al., Sections II and III.D).
@@ -33,8 +115,8 @@ Front-End" (Vidojkovic et al., Sections II and III.D).
      RF --||--UUU-- RFIN --> srx_lna --> OUTP ==[ srx_coil ]== OUTN --> srx_dsc --> RFO --> srx_ed --> EDO --+
                                            |                    |                                  +-> EDR --+
                                            +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
-                                                         TAIL <-- srx_aqg <-- ramp              srx_slicer --> DOUT
-     QCLK, CAL, D[4:0] --> srx_phase --> DP, DG[4:0], ramp reset, SCLK -----------------------------> SCLK
+                                               TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT
+     QCLK, CAL, D[4:0] --> srx_phase --> DP, DG[4:0], RAMP reset, SCLK -----------------------------> SCLK
      IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)
 
      QCLK, start, loud --> srx_search --> CAL, D[4:0], kick, done, code0_loud, top_quiet

@@ -2,7 +2,7 @@
 
 SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per 200 ns quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a 5 MHz quench clock (QCLK) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) is drawn, and every row simulates it extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match. A start-up search in SystemVerilog (`rtl/srx_search.sv`) sets the DAC code, and a real-number model of the front end (`model/srx_model.sv`, under Verilator) takes its parameters from block simulations at each corner. The datasheet is `doc/datasheet.rst`.
 
-The technique is the combined digital and analog quench of the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End", Vidojkovic et al., Sections II and III.D). A 5-bit current DAC parks an NMOS cross-coupled LC oscillator near its critical current, and once per bit a sawtooth ramp, turned into current by a small transconductor, rides on top of it and pushes the oscillator through. A carrier makes the oscillation grow past the detector threshold before the strobe, and without one it stays small.
+The technique is the combined digital and analog quench of the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End", Vidojkovic et al., Sections II and III.D). A 5-bit current DAC parks an NMOS cross-coupled LC oscillator just below its critical current, and once per bit a sawtooth, turned into current by a switched transconductance stage, rides on top of it and carries the oscillator through critical. A carrier makes the oscillation grow past the detector threshold before the strobe, and without one it stays small.
 
 ## Block diagram
 
@@ -11,12 +11,40 @@ The technique is the combined digital and analog quench of the reference design 
   RF --||--UUU-- RFIN --> srx_lna --> OUTP ==[ srx_coil ]== OUTN --> srx_dsc --> RFO --> srx_ed --> EDO --+
                                         |                    |                                  +-> EDR --+
                                         +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
-                                                      TAIL <-- srx_aqg <-- ramp              srx_slicer --> DOUT
-  QCLK, CAL, D[4:0] --> srx_phase --> DP, DG[4:0], ramp reset, SCLK -----------------------------> SCLK
+                                            TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT
+  QCLK, CAL, D[4:0] --> srx_phase --> DP, DG[4:0], RAMP reset, SCLK -----------------------------> SCLK
   IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)
 ```
 
-Each period starts with a quench (QCLK low), in which the DAC, its pedestal and the ramp are off and the tank dies out. In the high half the ramp charges, and when it crosses the threshold of an inverter in srx_phase (about 24 ns in) the DAC switches on at code D. As the DAC's units leave triode their gate charge lifts VBD, whose 2 pF of decoupling sizes that lift, so the DAC starts 2.5 to 4.5 LSB above its CAL-mode current and settles back towards it by the strobe. That lift and the ramp's small transconductor push the oscillator through critical. At the QCLK falling edge SCLK rises and the slicer compares the detector with its replica, and the SR latch holds the bit until the next strobe. The DAC and the ramp stay on for another 9 to 24 ns (a long PMOS charging a small MIM in srx_phase), so the detector stands still while the slicer decides. The user reads DOUT at the next QCLK rising edge. In CAL mode the DAC stays on at code D and the ramp stays reset, which is how the start-up search tries a code.
+Each period starts with a quench and ends with the strobe:
+
+| phase | QCLK | tail current | what it does |
+|---|---|---|---|
+| quench | low, after the hold-off | none (DAC, pedestal and sawtooth off, RAMP held at VSS) | the tank dies out |
+| Q-enhancement | high, from the rising edge | the DAC at code D, at its CAL-mode current | the tank, just below critical, integrates the carrier with a high Q |
+| regeneration | high | the DAC plus the sawtooth's stage, rising through critical | a carrier grows past the detector's threshold, and without one the tank stays small |
+| strobe | falling edge, then 9 to 24 ns of hold-off | unchanged until the hold-off ends | the slicer decides on a detector that stands still |
+| CAL = 1 | any | the DAC at code D, RAMP held at VSS | the start-up search's trials |
+
+At the QCLK rising edge srx_phase opens the DAC lines (DP and DG[4:0]) and releases RAMP. The DAC starts at its CAL-mode current and stays there, because srx_aqg holds one dummy unit on VBD for every DAC unit. The dummies' drains are high in the quench and are pulled low as the DAC opens, so their gates take back the charge that the DAC's units give to VBD as they leave triode. In srx_aqg a 6 uA PMOS from VBA charges RAMP (a 20u x 20u MIM) against a diode matched to the VBD diode, so RAMP climbs and settles at VBD's voltage. The stage's fingers on RAMP are a tenth of each DAC bit, the pedestal's always enabled and the bits' enabled from D[4:0] through static switches, so at the strobe the stage adds a fixed share of I_DAC(D) at every corner. Its current starts about 20 ns (tt) to 40 ns (ss_cold) into the high half and rises as an S-curve to 0.086 to 0.090 of I_DAC(D) at the strobe (quench experiment on the extracted core, cells of 1aaa9e6). At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares the detector with its replica, and the SR latch holds the bit until the next strobe. The DAC and the sawtooth stay on until the hold-off ends (a long PMOS charging a small MIM in srx_phase), so the detector stands still while the slicer decides. The user reads DOUT at the next QCLK rising edge.
+
+| block | contents | current at tt |
+|---|---|---|
+| srx_bias | IREF's diode, the mirrors of VBA, VBD, VBS, VBE and VBL, and their decoupling | IREF and 29.5 uA of lines |
+| srx_lna | cascode common source, rppd gate bias, capacitive match | about 450 uA, always on |
+| srx_coil | centre-tapped 3 nH coil, lumped, Q 12 | |
+| srx_core | cross-coupled pair, 4-bit MIM bank, switched pedestal and five DAC bits (drawn) | I_DAC(D) from the QCLK rising edge to the end of the hold-off |
+| srx_aqg | sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD | 6 uA into RAMP, the stage rising to 0.090 of I_DAC(D) at the strobe, and 40 uA into the dummies in the quench |
+| srx_dsc | AC-coupled NMOS pair with mirror load, rppd gate bias | 150 uA of tail and 8 uA of divider, always on |
+| srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias | 4 uA a follower and 5 uA of divider |
+| srx_slicer | PMOS-input StrongARM latch and NAND SR latch | dynamic |
+| srx_phase | hold-off, RAMP reset, DAC line drivers and SCLK | dynamic |
+
+The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies, which come from the quench experiment on the extracted core at tt (found code 11, cells of 1aaa9e6).
+
+SRX has no feedback amplifier and no self-biased block. Every bias comes from IREF through mirrors in srx_bias (the sawtooth's diode is fed from VBA too) or from rppd dividers on VDD (the gate biases of srx_dsc and srx_ed), so no stability or start-up bench applies.
+
+DOUT is not defined from power-up until the first strobe. The SR latch in srx_slicer is a pair of NAND gates with no reset input, and while SCLK is low both of its inputs are held high, so it keeps whatever state it came up in. The netlist guarantees only that each SCLK rising edge (the QCLK falling edge) sets or resets the latch from the StrongARM's decision, once the supply and the bias lines have settled. Until the start-up search has set D, those decisions are not data either.
 
 ## Results
 
