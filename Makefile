@@ -51,6 +51,7 @@ datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='CI run of COMMIT'"; exit 1; }
 	$(PYTHON) doc/plots/plot_blocks.py $(RUN_DIR)/srx --run "$(RUN)"
 	$(PYTHON) doc/plots/plot_ook.py $(RUN_DIR)/srx/spec/ook/tt doc/ook_tt.png "$(RUN)"
+	$(PYTHON) doc/plots/plot_quench.py $(RUN_DIR)/srx --run "$(RUN)"
 	$(PYTHON) doc/plots/datasheet_table.py $(RUN_DIR) --run "$(RUN)"
 
 clean:
