@@ -1,4 +1,5 @@
-// Harness of srx_model, alone or under srx_search, in one of the modes search, trial, pattern and ber (+mode=)
+// Harness of srx_model, alone or under srx_search, in one of the modes search, trial, pattern, ber and carrier
+// (+mode=)
 module model_tb #(parameter real STEP = 1e-9);
   localparam real PERIOD = 200e-9;
   localparam longint PERIOD_STEPS = longint'(PERIOD / STEP);
@@ -35,11 +36,11 @@ module model_tb #(parameter real STEP = 1e-9);
                                   .tank_v, .ed_v);
 
   // settings
-  typedef enum {SEARCH, TRIAL, PATTERN, BER} kind_t;
+  typedef enum {SEARCH, TRIAL, PATTERN, BER, CARRIER} kind_t;
   kind_t kind;
   string mode, bits;
   int    trial_code;
-  longint count;
+  longint count, periods;
   real   p_one, settle_limit;
   longint unsigned pattern_state;
 
@@ -47,10 +48,11 @@ module model_tb #(parameter real STEP = 1e-9);
     int value;
     real number;
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=");
-    if (mode != "search" && mode != "trial" && mode != "pattern" && mode != "ber")
+    if (mode != "search" && mode != "trial" && mode != "pattern" && mode != "ber" && mode != "carrier")
       $fatal(1, "model_tb: unknown mode '%s'", mode);
     searching = mode == "search";
-    kind = mode == "search" ? SEARCH : mode == "trial" ? TRIAL : mode == "pattern" ? PATTERN : BER;
+    kind = mode == "search" ? SEARCH : mode == "trial" ? TRIAL : mode == "pattern" ? PATTERN : mode == "ber" ? BER :
+           CARRIER;
     trial_code = 0;
     if ($value$plusargs("code=%d", value)) trial_code = value;
     else if (mode != "search") $fatal(1, "model_tb: mode %s needs +code=", mode);
@@ -78,8 +80,14 @@ module model_tb #(parameter real STEP = 1e-9);
       if (!(p_one >= 0 && p_one <= 1)) $fatal(1, "model_tb: +p_one=%g is no probability", p_one);
       noise_on = 1;
     end
-    if ((mode == "pattern" || mode == "ber") && !$test$plusargs("dbm=")) $fatal(1, "model_tb: %s needs +dbm=", mode);
-    if ((mode == "pattern" || mode == "ber") && !$test$plusargs("hz=")) $fatal(1, "model_tb: %s needs +hz=", mode);
+    if (mode == "carrier") begin
+      periods = 2;
+      if ($value$plusargs("periods=%d", value)) periods = longint'(value);
+      if (periods < 1) $fatal(1, "model_tb: carrier needs one period or more");
+      if ($value$plusargs("cal=%d", value)) bench_cal = value != 0;
+    end
+    if (mode != "search" && mode != "trial" && !$test$plusargs("dbm=")) $fatal(1, "model_tb: %s needs +dbm=", mode);
+    if (mode != "search" && mode != "trial" && !$test$plusargs("hz=")) $fatal(1, "model_tb: %s needs +hz=", mode);
     if (STEP * 1e12 / 2 - real'(HALF_TICK) > 1e-6 || real'(HALF_TICK) - STEP * 1e12 / 2 > 1e-6 ||
         real'(PERIOD_STEPS) * STEP - PERIOD > 1e-15 || PERIOD - real'(PERIOD_STEPS) * STEP > 1e-15 ||
         PERIOD_STEPS % 2 != 0)
@@ -96,7 +104,7 @@ module model_tb #(parameter real STEP = 1e-9);
   // The model sees what is assigned at one edge on the next, and its outputs lag it by one more, so the
   // harness reads the model's state at a QCLK edge one step after it drives that edge.
   longint step = 0;
-  longint period, phase;
+  longint period, phase, sample;
   longint kicked_at = 64'd1 << 40;
   real    peak, last_sample;
   real    power_sum = 0;
@@ -197,6 +205,22 @@ module model_tb #(parameter real STEP = 1e-9);
             $finish;
           end
         end
+      end
+
+      // The carrier stays on, and every step of the last period, as the model sees it two steps later, prints
+      // the tank and the stretch that the model ran last: its tail current and frame, the middle of the stretch
+      // and the end of the step, both against the model's own QCLK rise.
+      CARRIER: begin
+        rf_on <= 1;
+        if (step >= (periods - 1) * PERIOD_STEPS + 2 && step < periods * PERIOD_STEPS + 2) begin
+          sample = step - (periods - 1) * PERIOD_STEPS - 2;
+          $display("tank_%0d = %.12e", sample, tank_v);
+          $display("tail_%0d = %.12e", sample, model.tail_now);
+          $display("frame_%0d = %.12e", sample, model.frame_now);
+          $display("middle_%0d = %.12e", sample, model.middle_now);
+          $display("clock_%0d = %.12e", sample, model.clock_now);
+        end
+        if (step == periods * PERIOD_STEPS + 2) $finish;
       end
 
       default: ;

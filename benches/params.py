@@ -254,25 +254,74 @@ def measure_compression(bench, bank, tank, log=print):
 
 # quench
 
-QUENCH_STOP = 360e-9
+QUENCH_STOP = 2 * frontend.PERIOD + 2e-9
 RAMP_STEP = 1e-9
+# the DAC's excess is read once its units are fully on, from 3 ns after its opening
+LIFT_SETTLE = 3e-9
+SAW_TIMES = [20e-9, 40e-9, 60e-9, 80e-9]
 
 
-def quench_deck(bank, code, vdd):
-    """The front end in normal mode without RF for two high phases from the operating point of the quench, so
-    the second one starts from where the first left the bias lines. The coil's two halves carry the DAC's
-    current and any push on TAIL."""
-    return f"""{frontend.pins(bank, code, 0, vdd)}
-{frontend.board("vrf emf 0 dc 0", qclk_start=0)}
+def subckt_ports(text, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise ParamsError(f"no subcircuit {cell}")
+    return [port.upper() for port in match[1].split() if "=" not in port]
+
+
+def probed_top(top, netlist):
+    """srx_top's blocks and wire loads at the deck's top level, its ports on the deck's nodes of the same names,
+    with a 0 V source in srx_core's VSS pin (vdac, the DAC's own current) and one in srx_aqg's TAIL pin (vsaw,
+    the sawtooth stage's current into it)."""
+    ports = subckt_ports(top, "srx_top")
+    names = {port: "0" if port == "VSS" else port.lower() for port in ports}
+    # each probe reads positive as its block sinks current
+    probes = {"srx_core": (subckt_ports(netlist, "srx_core").index("VSS"), "vssdac", "vdac {inside} {outside} dc 0"),
+              "srx_aqg": (subckt_ports(netlist, "srx_aqg").index("TAIL"), "tailaqg", "vsaw {outside} {inside} dc 0")}
+    match = re.search(r"^\.subckt\s+srx_top\b.*?$(.*?)^\.ends", top, re.M | re.S | re.I)
+    if not match:
+        raise ParamsError("srx_top has no body")
+    lines, sources = [], []
+    for line in match[1].splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        last = max(index for index, field in enumerate(fields) if "=" not in field)
+        nodes = [names.get(field.upper(), field) for field in fields[1:last]]
+        cell = fields[last].lower()
+        if cell in probes:
+            pin, inside, source = probes.pop(cell)
+            sources.append(source.format(inside=inside, outside=nodes[pin]))
+            nodes[pin] = inside
+        lines.append(" ".join([fields[0], *nodes, *fields[last:]]))
+    if probes:
+        raise ParamsError(f"srx_top has no {', '.join(probes)} to probe")
+    return "\n".join(lines + sources)
+
+
+def quench_deck(bank, code, vdd, top, netlist):
+    """srx_top's blocks on the board with the two probes. A CAL-mode operating point at the code gives the DAC's
+    CAL current in the same probe, then two periods in normal mode without RF from the operating point of the
+    quench, so the second one starts from where the first left the bias lines."""
+    board = frontend.board("vrf emf 0 dc 0", qclk_start=0).splitlines()
+    kept = [line for line in board if not line.startswith("xtop ")]
+    if len(kept) != len(board) - 1:
+        raise ParamsError("the board has no single srx_top to replace")
+    return f"""{frontend.pins(bank, code, 1, vdd)}
+{chr(10).join(kept)}
+{probed_top(top, netlist)}
 .options method=gear
 .control
 set num_threads=1
 set wr_singlescale
-save v(qclk) v(xtop.sclk) l.xtop.xcoil.lp#branch l.xtop.xcoil.ln#branch
-tran 0.1n {QUENCH_STOP:g} 0 0.1n
-let coil = l.xtop.xcoil.lp#branch + l.xtop.xcoil.ln#branch
-linearize v(qclk) v(xtop.sclk) coil
-wrdata quench.txt v(qclk) v(xtop.sclk) coil
+op
+let i_cal = i(vdac)
+let i_cal_stage = i(vsaw)
+print i_cal i_cal_stage
+alter vcal dc = 0
+save v(qclk) v(sclk) i(vdac) i(vsaw)
+tran 0.1n {QUENCH_STOP:.9g} 0 0.1n
+linearize v(qclk) v(sclk) i(vdac) i(vsaw)
+wrdata quench.txt v(qclk) v(sclk) i(vdac) i(vsaw)
 .endc
 """
 
@@ -286,31 +335,56 @@ def first_crossing(t, y, level, rising, after):
     return float(found[0])
 
 
-def quench_timing(t, qclk, sclk, tail, ramp, i_dac, vdd, period=frontend.PERIOD):
-    """Window, strobe and ramp of the second high phase. tail is the current into TAIL from the coil, ramp the
-    transconductor's. The DAC's edges are where the rest crosses half of i_dac."""
+def quench_timing(t, qclk, sclk, dac, stage, i_cal, lsb, vdd, period=frontend.PERIOD):
+    """Window, strobe, sawtooth and the DAC's excess over its CAL current in the second period, and the figures
+    of the push. dac is the DAC's own current and stage the sawtooth stage's. The DAC's edges are where it
+    crosses half its CAL current, and both tables run from the QCLK rise over the period. The pedestal's units
+    open ahead of the bits', so at a low code the current can dip back under half just after it opens, and the
+    close is taken after the QCLK fall."""
+    t, qclk, sclk, dac, stage = (np.asarray(x, dtype=float) for x in (t, qclk, sclk, dac, stage))
+    if not all(x.shape == t.shape for x in (qclk, sclk, dac, stage)) or not np.all(np.isfinite([qclk, sclk, dac, stage])):
+        raise ParamsError("the quench record is garbled")
+    if not (i_cal > 0 and lsb > 0):
+        raise ParamsError(f"no push figures for a CAL current of {i_cal:.4g} A and an LSB of {lsb:.4g} A")
     rise = first_crossing(t, qclk, vdd / 2, True, period / 2)
     fall = first_crossing(t, qclk, vdd / 2, False, rise)
-    dac = np.asarray(tail) - np.asarray(ramp)
-    opens = first_crossing(t, dac, i_dac / 2, True, rise)
-    closes = first_crossing(t, dac, i_dac / 2, False, opens)
+    opens = first_crossing(t, dac, i_cal / 2, True, rise)
+    closes = first_crossing(t, dac, i_cal / 2, False, fall)
     strobe = first_crossing(t, sclk, vdd / 2, True, fall)
-    if not rise < opens < fall < closes < rise + period:
-        raise ParamsError(f"the DAC window {opens:.4g} to {closes:.4g} s does not straddle the QCLK falling edge at {fall:.4g} s")
+    settled = (t >= opens + LIFT_SETTLE) & (t <= fall)
+    if not (rise < opens < fall and closes < rise + period and settled.any() and np.all(dac[settled] > i_cal / 2)):
+        raise ParamsError(f"the DAC window from {opens:.4g} s does not run on past the QCLK falling edge at {fall:.4g} s")
+    if rise + period > t[-1]:
+        raise ParamsError(f"the record ends at {t[-1]:.4g} s, before the period from {rise:.4g} s")
+
     times = np.arange(0, period + RAMP_STEP / 2, RAMP_STEP)
     inside = (times + rise >= opens) & (times + rise < closes)
-    excess = np.interp(times + rise, t, tail) - np.where(inside, i_dac, 0.0)
-    return {"t_dac_on": opens - rise, "t_hold": closes - fall, "t_sclk": strobe - fall,
-            "ramp_t": [float(value) for value in times], "ramp_i": [float(value) for value in excess]}
+    lift = np.where(inside, np.interp(times + rise, t, dac) - i_cal, 0.0)
+    excess = dac[settled] - i_cal
+    at_fall = measures.sample(t, stage, fall)
+    parameters = {"t_dac_on": opens - rise, "t_hold": closes - fall, "t_sclk": strobe - fall,
+                  "ramp_t": [float(value) for value in times],
+                  "ramp_i": [float(value) for value in np.interp(times + rise, t, stage)],
+                  "lift_i": [float(value) for value in lift]}
+    figures = {"lift_lsb": float(excess.max() / lsb), "lift_min_lsb": float(excess.min() / lsb),
+               "sawtooth_ratio": at_fall / i_cal, "saw_strobe_ua": at_fall * 1e6,
+               "saw_half_ns": (first_crossing(t, stage, at_fall / 2, True, rise) - rise) * 1e9}
+    for moment in SAW_TIMES:
+        figures[f"saw_{moment * 1e9:.0f}ns_ua"] = measures.sample(t, stage, rise + moment) * 1e6
+    return parameters, figures
 
 
-def measure_quench(bench, bank, code, i_dac):
-    bench.run("params_quench", quench_deck(bank, code, bench.vdd))
-    record = measures.read_table(bench.folder / "quench.txt", ["qclk", "sclk", "coil"])
-    # the coil carries the LNA's current alone in the quench's operating point at time 0
-    tail = record["coil"][0] - record["coil"]
-    # srx_aqg has no transconductor on TAIL, so the DAC's edges are read from the whole tail current
-    return quench_timing(record["x"], record["qclk"], record["sclk"], tail, np.zeros_like(tail), i_dac, bench.vdd)
+def measure_quench(bench, bank, code, currents):
+    """The quench parameters at the code, and the figures of the push with the CAL current (uA)."""
+    top = (ngspice.ROOT / "cells" / "srx_top.sp").read_text()
+    text = bench.run("params_quench", quench_deck(bank, code, bench.vdd, top, bench.netlist.read_text()))
+    i_cal = measures.parse_values(text, ["i_cal"])["i_cal"]
+    record = measures.read_table(bench.folder / "quench.txt", ["qclk", "sclk", "dac", "stage"])
+    upper = min(code + 1, CODES - 1)
+    parameters, figures = quench_timing(record["x"], record["qclk"], record["sclk"], record["dac"], record["stage"],
+                                        i_cal, currents[upper] - currents[upper - 1], bench.vdd)
+    figures["quench_i_cal_ua"] = i_cal * 1e6
+    return parameters, figures
 
 
 # lna
@@ -658,10 +732,10 @@ def measure_noise(bench, bank, code, frequency):
 SCALARS = ["vdd", "temp", "bank", "g_off", "c_off", "t_dac_on", "t_hold", "t_sclk", "det_tau_rise", "det_tau_fall",
            "threshold", "threshold_sigma", "noise_i"]
 PER_CODE = ["f0", "g_net", "c_tank", "i_dac"]
-PAIRS = [("ramp_t", "ramp_i"), ("lna_f", "lna_gm"), ("det_a", "det_v")]
+PAIRS = [("ramp_t", "ramp_i"), ("ramp_t", "lift_i"), ("lna_f", "lna_gm"), ("det_a", "det_v")]
 NAMES = ["vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i", "comp_a", "comp_g",
-         "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lna_f", "lna_gm", "det_a", "det_v", "det_tau_rise",
-         "det_tau_fall", "threshold", "threshold_sigma", "noise_i"]
+         "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lift_i", "lna_f", "lna_gm", "det_a", "det_v",
+         "det_tau_rise", "det_tau_fall", "threshold", "threshold_sigma", "noise_i"]
 
 
 def check(parameters):
@@ -738,8 +812,8 @@ def read(path):
 NOTES = {
     "tank": ["f0 is where the tank's susceptance crosses zero, and g_net and c_tank are taken there"],
     "compression": ["comp_g is the CAL-mode conductance at each amplitude's own resonance with the bias settled"],
-    "quench": ["ramp_i is all the normal-mode tail current beyond i_dac[code] inside the DAC window: the transconductor",
-               "and the DAC's own excess, which the lift of VBD at the window's opening leaves and which decays over it"],
+    "quench": ["ramp_i is the sawtooth stage's current on TAIL and lift_i the DAC's own current over its CAL current",
+               "inside the window, both against the time from the QCLK rise"],
     "slicer": ["threshold_sigma is a linear estimate from the kit's mismatch of each device"],
     "noise": ["noise_i is an estimate from .noise"]}
 
@@ -785,8 +859,11 @@ def measure(bench, groups, bank=None, log=print):
         lap("compression")
     if "quench" in wanted:
         code = min(max(critical.critical_estimate(dict(enumerate(tank["g_net"]))), 0), critical.TOP)
-        parameters.update(measure_quench(bench, bank, code, tank["i_dac"][code]))
+        found, figures = measure_quench(bench, bank, code, tank["i_dac"])
+        parameters.update(found)
         log(f"quench_code = {code}")
+        for name, value in figures.items():
+            log(f"{name} = {value:.4g}")
         lap("quench")
     if "lna" in wanted:
         code = max(critical.critical_estimate(dict(enumerate(tank["g_net"]))) - LNA_BELOW, 0)

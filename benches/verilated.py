@@ -12,6 +12,7 @@ import params
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "srx_model.sv", ROOT / "rtl" / "srx_search.sv", ROOT / "benches" / "model_tb.sv"]
 STEP = 1e-9
+PERIOD = 200e-9
 PARAMETERS = "model_params.txt"
 FLAGS = ["--binary", "--timing", "-j", "1", "-O3", "--x-assign", "fast", "--x-initial", "fast", "-CFLAGS", "-O2",
          "--timescale", "1ps/1ps", "--top-module", "model_tb"]
@@ -20,6 +21,7 @@ REQUIRED = {
     "trial": ["peak_v"],
     "pattern": ["errors", "ones", "zeros"],
     "ber": ["errors", "ones", "zeros", "false_ones", "missed_ones"],
+    "carrier": ["tank_0", "tail_0", "frame_0", "middle_0", "clock_0"],
 }
 VALUE = re.compile(rf"^(\w+) = ({measure.NUMBER})$")
 # Verilator's own closing lines
@@ -169,6 +171,20 @@ def ber(folder, parameters, code, count, dbm, carrier, seed=1, **options):
     if counts["ones"] + counts["zeros"] != count or counts["errors"] != counts["false_ones"] + counts["missed_ones"]:
         raise VerilatorError(f"ber run counts do not add up: {counts} for {count} bits")
     return counts
+
+
+def carrier(folder, parameters, code, dbm, hz, cal=False, periods=2, **options):
+    """The noiseless model with the carrier on throughout: the tank (V) at the end of every step of the last
+    period, with the tail current (A) and frame (Hz) of the step's last stretch, that stretch's middle and the
+    step's end (s from the model's QCLK rise), as {name: list} in step order."""
+    found = run(folder, "carrier", parameter_file(folder, parameters), code=code, dbm=float(dbm), hz=float(hz),
+                cal=int(cal), periods=int(periods), **options)
+    count = round(PERIOD / STEP)
+    names = ("tank", "tail", "frame", "middle", "clock")
+    missing = [f"{name}_{index}" for name in names for index in range(count) if f"{name}_{index}" not in found]
+    if missing:
+        raise VerilatorError(f"carrier run printed no {', '.join(missing[:3])}")
+    return {name: [found[f"{name}_{index}"] for index in range(count)] for name in names}
 
 
 def agree(bench_folder, parameters, code, carrier, pattern_bits, dbm):

@@ -1,9 +1,10 @@
 // Real-number model of the SRX front end in the complex envelope, advanced by STEP at every clk rising edge.
-// The tank envelope, in the frame of the code's resonance, follows dA/dt = -G(I, |A|) A / 2C + i_in / 2C, where
-// the quench or CAL mode sets the tail current I and i_in is the LNA's current plus white noise. Every step is
-// solved exactly with G, I and the drive held, and is split where the DAC window or SCLK falls inside it, so
-// STEP can be coarse. The detector follows its table with its own rise and fall time constants, and the slicer
-// compares it with the threshold at SCLK.
+// The tank envelope follows dA/dt = -G(I, |A|) A / 2C + i_in / 2C in a frame that runs at the tank's own
+// resonance, where the quench or CAL mode sets the tail current I and i_in is the LNA's current plus white
+// noise. G, C and the resonance follow I along the per-code tables, so the sawtooth detunes the tank as it
+// pushes it. Every step is solved exactly with I and the drive held, and is split where the DAC window or SCLK
+// falls inside it, so STEP can be coarse. The detector follows its table with its own rise and fall time
+// constants, and the slicer compares it with the threshold at SCLK.
 module srx_model #(parameter real STEP = 0.25e-9) (
   input  logic       clk,
   input  logic       qclk,
@@ -30,17 +31,18 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   localparam int MAX_VALUES = 1024;
   localparam int MAX_COMP_I = 16;
   localparam int MAX_COMP_A = 64;
-  localparam int NAMES = 26;
+  localparam int NAMES = 27;
 
   // corner parameters, from the file
   real vdd, temp, bank;
   real f0[CODES], g_net[CODES], c_tank[CODES], i_dac[CODES];
   real g_off, c_off;
+  real f_off;  // code 0's tank with the pair off, from f0 and c_off
   real comp_i[MAX_COMP_I], comp_a[MAX_COMP_A], comp_g[MAX_COMP_I * MAX_COMP_A];
   int  comp_i_count, comp_a_count, comp_g_count;
   real t_dac_on, t_hold, t_sclk;
-  real ramp_t[MAX_VALUES], ramp_i[MAX_VALUES];
-  int  ramp_t_count, ramp_i_count;
+  real ramp_t[MAX_VALUES], ramp_i[MAX_VALUES], lift_i[MAX_VALUES];
+  int  ramp_t_count, ramp_i_count, lift_i_count;
   real lna_f[MAX_VALUES], lna_gm[MAX_VALUES];
   int  lna_f_count, lna_gm_count;
   real det_a[MAX_VALUES], det_v[MAX_VALUES];
@@ -49,8 +51,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real threshold, threshold_sigma;
   real noise_i;
 
-  // bench overrides: +i_tail= (A), +dac_window= (s), +threshold_shift= (sigmas), +seed=
-  real tail_override, window_override, threshold_shift;
+  // bench overrides: +i_tail= (A), +saw_time= and +saw_size= (scales), +threshold_shift= (sigmas), +seed=
+  real tail_override, saw_time, saw_size, threshold_shift;
   longint unsigned seed;
 
   // --------------------------------------------------------------------------------------------------
@@ -124,6 +126,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       "threshold": return 23;
       "threshold_sigma": return 24;
       "noise_i": return 25;
+      "lift_i": return 26;
       default: return -1;
     endcase
   endfunction
@@ -132,7 +135,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     string names[NAMES] = '{"vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i",
                             "comp_a", "comp_g", "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lna_f",
                             "lna_gm", "det_a", "det_v", "det_tau_rise", "det_tau_fall", "threshold",
-                            "threshold_sigma", "noise_i"};
+                            "threshold_sigma", "noise_i", "lift_i"};
     return names[index];
   endfunction
 
@@ -140,7 +143,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   function automatic int fixed_count(int index);
     case (index)
       3, 4, 5, 6: return CODES;
-      9, 10, 11, 15, 16, 17, 18, 19, 20: return 0;
+      9, 10, 11, 15, 16, 17, 18, 19, 20, 26: return 0;
       default: return 1;
     endcase
   endfunction
@@ -183,6 +186,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
         23: threshold = values[k];
         24: threshold_sigma = values[k];
         25: noise_i = values[k];
+        26: lift_i[k] = values[k];
         default: ;
       endcase
     end
@@ -196,6 +200,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       18: lna_gm_count = count;
       19: det_a_count = count;
       20: det_v_count = count;
+      26: lift_i_count = count;
       default: ;
     endcase
   endtask
@@ -274,7 +279,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     for (int k = 1; k < comp_a_count; k++)
       if (!(comp_a[k] > comp_a[k - 1])) $fatal(1, "srx_model: %s: comp_a does not rise", path);
     if (!(comp_a[0] > 0 && comp_a[0] <= 5e-3)) $fatal(1, "srx_model: %s: comp_a[0] must lie in (0, 5 mV]", path);
-    if (ramp_t_count != ramp_i_count) $fatal(1, "srx_model: %s: ramp_t and ramp_i differ in length", path);
+    if (ramp_t_count != ramp_i_count || ramp_t_count != lift_i_count)
+      $fatal(1, "srx_model: %s: ramp_t, ramp_i and lift_i differ in length", path);
     if (lna_f_count != lna_gm_count) $fatal(1, "srx_model: %s: lna_f and lna_gm differ in length", path);
     if (det_a_count != det_v_count) $fatal(1, "srx_model: %s: det_a and det_v differ in length", path);
     for (int k = 1; k < ramp_t_count; k++)
@@ -312,18 +318,35 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   endfunction
 
   `SRX_HELD(ramp_at, ramp_t, ramp_i, ramp_t_count)
+  `SRX_HELD(lift_at, ramp_t, lift_i, ramp_t_count)
   `SRX_HELD(lna_at, lna_f, lna_gm, lna_f_count)
   `SRX_HELD(detector_at, det_a, det_v, det_a_count)
 
-  // small-signal net conductance against tail current, extrapolated past both ends
+  // Small-signal tank against tail current: linear in the per-code tables and extrapolated past the top. Below
+  // code 0's current G, C and the resonance go linearly to those of the tank with the pair off, which rings at
+  // f0 sqrt(c_tank / c_off) of code 0.
   int current_segment = 1;
-  function automatic real conductance_small(real current);
+  task automatic tank_at(input real current, output real conductance, output real capacitance,
+                         output real frequency);
     int k = current_segment;
-    while (k > 1 && current <= i_dac[k - 1]) k--;
-    while (k < CODES - 1 && current > i_dac[k]) k++;
-    current_segment = k;
-    return g_net[k - 1] + (g_net[k] - g_net[k - 1]) * (current - i_dac[k - 1]) / (i_dac[k] - i_dac[k - 1]);
-  endfunction
+    real share;
+    if (current < i_dac[0]) begin
+      share = current > 0 ? current / i_dac[0] : 0.0;
+      conductance = g_off + share * (g_net[0] - g_off);
+      capacitance = c_off + share * (c_tank[0] - c_off);
+      frequency = f_off + share * (f0[0] - f_off);
+    end else begin
+      while (k > 1 && current <= i_dac[k - 1]) k--;
+      while (k < CODES - 1 && current > i_dac[k]) k++;
+      current_segment = k;
+      share = (current - i_dac[k - 1]) / (i_dac[k] - i_dac[k - 1]);
+      conductance = g_net[k - 1] + share * (g_net[k] - g_net[k - 1]);
+      capacitance = c_tank[k - 1] + share * (c_tank[k] - c_tank[k - 1]);
+      frequency = f0[k - 1] + share * (f0[k] - f0[k - 1]);
+      // no tail current can lose more than the tank with the pair off
+      if (conductance > g_off) conductance = g_off;
+    end
+  endtask
 
   function automatic real compression_at(int row, real amplitude);
     int k = 1;
@@ -396,11 +419,15 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real drive_phase;                // carrier phase against the tank frame
   real since_rise, since_fall;
   bit  qclk_last, kick_last, strobe_due, decision;
-  real dac_on_at, rise_share, fall_share;
+  real rise_share, fall_share;
+
+  // the last stretch's tail current and frame, and when they held, for the harness
+  real tail_now, frame_now, middle_now, clock_now;
+  real last_tail, last_frame, last_middle;
 
   // factors of the last stretch, reused while the tank's rate, the span and the offset stay put
-  real last_rate, last_span, last_capacitance, last_offset, last_detuning;
-  real decay, decay_re, decay_im, sigma, gain_re, gain_im;
+  real last_rate, last_span, last_capacitance, last_offset;
+  real decay, sigma, gain_re, gain_im;
   real last_target;
 
   initial begin
@@ -408,22 +435,22 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     real value;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "srx_model: no +params= file given");
     load_parameters(path);
+    f_off = f0[0] * $sqrt(c_tank[0] / c_off);
 
     tail_override = 0;
-    window_override = 0;
+    saw_time = 1;
+    saw_size = 1;
     threshold_shift = 0;
     seed = 1;
     if ($value$plusargs("i_tail=%f", value)) tail_override = value;
-    if ($value$plusargs("dac_window=%f", value)) window_override = value;
+    if ($value$plusargs("saw_time=%f", value)) saw_time = value;
+    if ($value$plusargs("saw_size=%f", value)) saw_size = value;
     if ($value$plusargs("threshold_shift=%f", value)) threshold_shift = value;
     if ($value$plusargs("seed=%d", seed)) ;
     if (STEP <= 0 || STEP > 2e-9) $fatal(1, "srx_model: STEP of %g s is outside (0, 2 ns]", STEP);
     if (tail_override < 0) $fatal(1, "srx_model: +i_tail= must be positive");
-    if (window_override != 0 && !(window_override > t_hold && window_override < HALF_PERIOD + t_hold))
-      $fatal(1, "srx_model: +dac_window=%g s does not fit the high half and the hold", window_override);
+    if (!(saw_time > 0 && saw_size >= 0)) $fatal(1, "srx_model: +saw_time= must be positive, +saw_size= not negative");
 
-    // the window's close stays at t_hold, so a longer window opens earlier
-    dac_on_at = window_override != 0 ? HALF_PERIOD + t_hold - window_override : t_dac_on;
     state = seed * 64'h9E3779B97F4A7C15 + 64'h632BE59BD9B4E019;
     if (state == 0) state = 64'h632BE59BD9B4E019;
     has_spare = 0;
@@ -433,8 +460,10 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     last_span = 0;
     last_capacitance = 0;
     last_offset = 0;
-    last_detuning = 0;
     last_target = 0;
+    last_tail = 0;
+    last_frame = 0;
+    last_middle = 0;
 
     envelope_re = 0;
     envelope_im = 0;
@@ -452,18 +481,15 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     ed_v = 0;
   end
 
-  // The ramp table carries the DAC's own excess after the window opens, so a moved window (+dac_window=)
-  // reads the table from the opening in it and stretches the transconductor's part before the opening.
+  // In normal mode RUN is high from the QCLK rise to t_hold after the fall. The sawtooth runs while it is
+  // high, and the DAC from t_dac_on on, with its own excess over the CAL current. Both tables run from the
+  // rise, so they follow the window wherever it opens.
   function automatic real tail_current(real dac_current, bit high, real rise, real fall);
-    bit dac_on, ramp_on;
-    real table_time;
+    bit run, dac_on;
     if (cal) return dac_current;
-    dac_on = high ? rise >= dac_on_at : fall < t_hold;
-    ramp_on = high || fall < t_hold;
-    if (dac_on) table_time = t_dac_on + rise - dac_on_at;
-    else table_time = rise * t_dac_on / dac_on_at;
-    if (table_time > HALF_PERIOD + t_hold) table_time = HALF_PERIOD + t_hold;
-    return (dac_on ? dac_current : 0.0) + (ramp_on ? ramp_at(table_time) : 0.0);
+    run = high || fall < t_hold;
+    dac_on = run && rise >= t_dac_on;
+    return (dac_on ? dac_current + lift_at(rise) : 0.0) + (run ? saw_size * ramp_at(rise / saw_time) : 0.0);
   endfunction
 
   // (e^x - 1) / x for complex x
@@ -483,23 +509,12 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     end
   endtask
 
-  // One stretch of constant switches, length span, from the present state. With the tail off the tank
-  // loses the pair's capacitance and rings at f0 sqrt(c_tank / c_off), which the frame of the code sees as a
-  // detuning. Between no tail current and code 0's, G, C and the detuning go linearly from one to the other.
-  task automatic advance(real span, real current, real drive, real offset);
-    real conductance, capacitance, detuning, rate, size, variance, rotate_re, rotate_im, target, share, tau;
-    real turn_re, turn_im, share_off;
+  // One stretch of constant switches, length span, from the present state. The frame runs at the resonance of
+  // the stretch's tail current, so the carrier's phase against it advances at the carrier's offset from there.
+  task automatic advance(real span, real current, real drive, real carrier_hz);
+    real conductance, capacitance, frequency, offset, rate, size, variance, target, share, tau;
     size = $sqrt(envelope_re * envelope_re + envelope_im * envelope_im);
-    share_off = current <= 0 ? 1.0 : current >= i_dac[0] ? 0.0 : 1 - current / i_dac[0];
-    if (share_off == 0) begin
-      capacitance = c_tank[code];
-      // no tail current can lose more than the tank with the pair off
-      conductance = conductance_small(current);
-      if (conductance > g_off) conductance = g_off;
-    end else begin
-      capacitance = c_off + (1 - share_off) * (c_tank[code] - c_off);
-      conductance = g_off + (1 - share_off) * (g_net[0] - g_off);
-    end
+    tank_at(current, conductance, capacitance, frequency);
     if (current > 0 && size <= comp_a[comp_a_count - 1]) begin
       conductance += compression(current, size);
     end else if (current > 0) begin
@@ -509,42 +524,32 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       conductance += compression(current, comp_a[comp_a_count - 1]);
       conductance = g_off + (conductance - g_off) * comp_a[comp_a_count - 1] / size;
     end
-    detuning = share_off * 2 * PI * f0[code] * ($sqrt(c_tank[code] / c_off) - 1);
+    offset = 2 * PI * (carrier_hz - frequency);
     rate = conductance / (2 * capacitance);
+    last_tail = current;
+    last_frame = frequency;
 
-    if (rate != last_rate || span != last_span || capacitance != last_capacitance || offset != last_offset ||
-        detuning != last_detuning) begin
+    if (rate != last_rate || span != last_span || capacitance != last_capacitance || offset != last_offset) begin
       decay = $exp(-rate * span);
-      turn_re = $cos(detuning * span);
-      turn_im = $sin(detuning * span);
       // exact variance of an Ornstein-Uhlenbeck step, each quadrature with the two-sided density noise_i
       if (rate * span > -1e-6 && rate * span < 1e-6) variance = span;
       else variance = (1 - decay * decay) / (2 * rate);
       sigma = $sqrt(variance * noise_i) / (2 * capacitance);
-      // the drive's phasor over the stretch: span e^(lambda span) phi1((j offset - lambda) span) / 2C, where
-      // lambda = -rate + j detuning
-      phi1(rate * span, (offset - detuning) * span, gain_re, gain_im);
-      rotate_re = (gain_re * turn_re - gain_im * turn_im) * decay * span / (2 * capacitance);
-      rotate_im = (gain_re * turn_im + gain_im * turn_re) * decay * span / (2 * capacitance);
-      gain_re = rotate_re;
-      gain_im = rotate_im;
-      decay_re = decay * turn_re;
-      decay_im = decay * turn_im;
+      // the drive's phasor over the stretch: span e^(-rate span) phi1((rate + j offset) span) / 2C
+      phi1(rate * span, offset * span, gain_re, gain_im);
+      gain_re *= decay * span / (2 * capacitance);
+      gain_im *= decay * span / (2 * capacitance);
       last_rate = rate;
       last_span = span;
       last_capacitance = capacitance;
       last_offset = offset;
-      last_detuning = detuning;
     end
 
-    rotate_re = envelope_re * decay_re - envelope_im * decay_im;
-    envelope_im = envelope_re * decay_im + envelope_im * decay_re;
-    envelope_re = rotate_re;
+    envelope_re *= decay;
+    envelope_im *= decay;
     if (drive != 0) begin
-      rotate_re = drive * $cos(drive_phase);
-      rotate_im = drive * $sin(drive_phase);
-      envelope_re += rotate_re * gain_re - rotate_im * gain_im;
-      envelope_im += rotate_re * gain_im + rotate_im * gain_re;
+      envelope_re += drive * ($cos(drive_phase) * gain_re - $sin(drive_phase) * gain_im);
+      envelope_im += drive * ($cos(drive_phase) * gain_im + $sin(drive_phase) * gain_re);
     end
     if (noise_on && sigma > 0) begin
       envelope_re += sigma * normal();
@@ -564,7 +569,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     last_target = target;
   endtask
 
-  real dac_current, drive, offset, carrier_amps;
+  real dac_current, drive, carrier_amps, current, conductance, capacitance, frequency;
   real last_dbm = 1e9, last_hz = -1;
   real elapsed, boundary, event_at, middle, trip;
   bit  high;
@@ -579,11 +584,13 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     qclk_last = qclk;
     high = qclk;
 
-    if (kick && !kick_last) envelope_re += kick_projection(f0[code], c_tank[code]);
+    dac_current = tail_override > 0 ? tail_override : i_dac[code];
+    if (kick && !kick_last) begin
+      tank_at(tail_current(dac_current, high, since_rise, since_fall), conductance, capacitance, frequency);
+      envelope_re += kick_projection(frequency, capacitance);
+    end
     kick_last = kick;
 
-    dac_current = tail_override > 0 ? tail_override : i_dac[code];
-    offset = 2 * PI * (rf_hz - f0[code]);
     if (rf_dbm != last_dbm || rf_hz != last_hz) begin
       // peak EMF of a matched 50 ohm source times the LNA's transconductance
       carrier_amps = lna_at(rf_hz) * $sqrt(8 * SOURCE_OHMS * 1e-3 * $pow(10.0, rf_dbm / 10));
@@ -597,7 +604,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     elapsed = 0;
     while (elapsed < STEP) begin
       boundary = STEP;
-      event_at = dac_on_at - since_rise;
+      event_at = t_dac_on - since_rise;
       if (!cal && high && event_at > elapsed && event_at < boundary) boundary = event_at;
       event_at = t_hold - since_fall;
       if (!cal && !high && event_at > elapsed && event_at < boundary) boundary = event_at;
@@ -606,8 +613,9 @@ module srx_model #(parameter real STEP = 0.25e-9) (
 
       if (boundary > elapsed) begin
         middle = (elapsed + boundary) / 2;
-        advance(boundary - elapsed, tail_current(dac_current, high, since_rise + middle, since_fall + middle), drive,
-                offset);
+        current = tail_current(dac_current, high, since_rise + middle, since_fall + middle);
+        advance(boundary - elapsed, current, drive, rf_hz);
+        last_middle = since_rise + middle;
       end
       if (!high && strobe_due && since_fall + boundary >= t_sclk) begin
         decision = detector > trip;
@@ -622,5 +630,9 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     loud <= $sqrt(envelope_re * envelope_re + envelope_im * envelope_im) > LOUD_V;
     ed_v <= detector;
     dout <= decision;
+    tail_now <= last_tail;
+    frame_now <= last_frame;
+    middle_now <= last_middle;
+    clock_now <= since_rise;
   end
 endmodule

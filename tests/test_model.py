@@ -26,8 +26,9 @@ def tables(**changes):
         "g_off": 2.3e-3, "c_off": 1.35e-12,
         "comp_i": comp_i, "comp_a": amplitudes,
         "comp_g": np.concatenate([-50e-6 + 1.33e-3 * amplitudes ** 2 for _ in comp_i]),
-        "t_dac_on": 48.8e-9, "t_hold": 14.3e-9, "t_sclk": 0.13e-9,
+        "t_dac_on": 1.4e-9, "t_hold": 14.3e-9, "t_sclk": 0.13e-9,
         "ramp_t": np.array([0.0, 100e-9, 114.3e-9]), "ramp_i": np.array([0.0, 22e-6, 25e-6]),
+        "lift_i": np.array([0.0, -3e-6, -4e-6]),
         "lna_f": np.array([2.30e9, 2.42e9, 2.55e9]), "lna_gm": np.array([5e-3, 7e-3, 5e-3]),
         "det_a": np.array([0.0, 0.05, 0.1, 0.2, 0.4]), "det_v": np.array([0.0, 0.024, 0.06, 0.14, 0.32]),
         "det_tau_rise": 20e-9, "det_tau_fall": 40e-9,
@@ -74,6 +75,84 @@ def test_growth_after_a_known_time(folder):
     assert abs(verilated.trial(folder, code, doubled, settle=False)[0] / expected - 1) > 0.1
     swapped = synthetic(folder / "swapped.txt", **flat(code, -conductance))
     assert abs(verilated.trial(folder, code, swapped, settle=False)[0] / expected - 1) > 0.1
+
+
+def drive_amps(dbm, gm=6e-3):
+    return gm * math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+@pytest.mark.parametrize("offset", [0.0, 2e6, -3e6])
+def test_parked_tank_answers_an_offset_carrier_as_g_over_2c(folder, offset):
+    # in CAL mode at 30 uS and 1.4 pF the envelope settles at i / |G + j 2C dw| within 2.4 us
+    code, conductance, capacitance = 12, 30e-6, 1.4e-12
+    path = synthetic(folder / "parked.txt", **flat(code, conductance, lna_gm=np.full(3, 6e-3)))
+    carrier = tables()["f0"][code] + offset
+    found = verilated.carrier(folder, path, code, -70.0, carrier, cal=True, periods=12)
+    expected = drive_amps(-70.0) / abs(conductance + 2j * capacitance * 2 * math.pi * offset)
+    assert found["tank"][-1] == pytest.approx(expected, rel=2e-3)
+    assert found["frame"][-1] == pytest.approx(tables()["f0"][code], abs=1.0)
+
+
+def chirp(**changes):
+    """No loss in the window, and a sawtooth of 6 uA/ns on code 2, whose resonance falls 2 MHz a code (30 uA),
+    so the frame falls 0.4 MHz/ns. The pair-off tank loses 0.1 S, so the quench leaves nothing behind."""
+    codes = np.arange(CODES)
+    values = dict(g_net=np.zeros(CODES), comp_g=np.zeros(15), g_off=0.1, f0=2.42e9 - 2e6 * codes,
+                  lna_gm=np.full(3, 6e-3), ramp_t=np.array([0.0, 100e-9, 200e-9]),
+                  ramp_i=np.array([0.0, 600e-6, 600e-6]), lift_i=np.zeros(3))
+    values.update(changes)
+    return values
+
+
+def resonance(current):
+    return 2.42e9 - 2e6 * (current - 0.55e-3) / 30e-6
+
+
+def test_ramping_tail_moves_the_frame_as_the_tables_say(folder):
+    code, capacitance, dbm = 2, 1.4e-12, -70.0
+    i_dac = tables()["i_dac"][code]
+    path = synthetic(folder / "chirp.txt", **chirp())
+    # the carrier meets the frame 50 ns into the high half
+    carrier = resonance(i_dac + 300e-6)
+    found = verilated.carrier(folder, path, code, dbm, carrier)
+    middles, tails, frames = (np.array(found[name]) for name in ("middle", "tail", "frame"))
+    window = (middles > 2e-9) & (middles < 99e-9)
+    assert window.sum() > 90
+    assert tails[window] == pytest.approx(i_dac + 6e3 * middles[window], rel=1e-9)
+    assert frames[window] == pytest.approx(resonance(tails[window]), abs=1.0)
+
+    # with no loss the envelope is the drive's integral against the moving frame from the window's opening
+    clocks = np.array(found["clock"])
+    index = len(clocks) - 1
+    assert clocks[index] == pytest.approx(100e-9)
+    times = np.linspace(1.4e-9, clocks[index], 200001)
+    phase = 2 * np.pi * (carrier - resonance(i_dac + 6e3 * times))
+    angle = np.concatenate(([0.0], np.cumsum((phase[1:] + phase[:-1]) / 2 * np.diff(times))))
+    turns = np.exp(1j * angle)
+    integral = np.sum((turns[1:] + turns[:-1]) / 2 * np.diff(times))
+    expected = drive_amps(dbm) / (2 * capacitance) * abs(integral)
+    assert found["tank"][index] == pytest.approx(expected, rel=5e-3)
+    # a frame held at the code's resonance would leave the carrier 20 MHz off and far less on the tank
+    held = drive_amps(dbm) / (2 * capacitance) * 2 / (2 * np.pi * 20e6)
+    assert held < 0.5 * expected
+
+
+def test_tail_follows_the_window_and_its_tables(folder):
+    # the DAC from t_dac_on with its own excess, the sawtooth from the rise, both until t_hold after the fall,
+    # and the sawtooth's time base and size scaled by the bench
+    code = 2
+    i_dac = tables()["i_dac"][code]
+    lift = np.array([0.0, -30e-6, -40e-6])
+    path = synthetic(folder / "window.txt", **chirp(lift_i=lift))
+    for scale_time, scale_size in ((1.0, 1.0), (2.0, 1.0), (1.0, 1.5)):
+        found = verilated.carrier(folder, path, code, -70.0, 2.42e9, saw_time=scale_time, saw_size=scale_size)
+        middles, tails = np.array(found["middle"]), np.array(found["tail"])
+        sawtooth = scale_size * np.interp(middles / scale_time, [0.0, 100e-9, 200e-9], [0.0, 600e-6, 600e-6])
+        dac = i_dac + np.interp(middles, [0.0, 100e-9, 200e-9], lift)
+        before, inside, after = middles < 1.4e-9, (middles > 1.4e-9) & (middles < 114.3e-9), middles > 114.3e-9
+        assert tails[before] == pytest.approx(sawtooth[before], abs=1e-12)
+        assert tails[inside] == pytest.approx(dac[inside] + sawtooth[inside], rel=1e-9)
+        assert np.all(tails[after] == 0)
 
 
 def test_kick_projection(folder):

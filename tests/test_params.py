@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -111,76 +112,182 @@ def test_detector_transfer_that_does_not_rise_fails():
         params.detector_figures(t, y)
 
 
-def quench_record(opens=48e-9, closes=14e-9, strobe=0.13e-9, i_dac=1.1e-3, excess=2e-4):
-    """Two periods with QCLK rising at 0 and 200 ns. The DAC is on from opens after the rise to closes after the
-    fall with an excess that decays, and the ramp current rises linearly while the window is open."""
+LSB = 52e-6
+I_CAL = 1.12e-3
+
+
+def lift(tau, sign=1):
+    """A DAC excess with its largest value 3 ns into the window and its smallest at the fall, or the other way."""
+    return sign * (6e-6 * np.exp(-tau / 20e-9) - 5e-6 * tau / 98.6e-9)
+
+
+def sawtooth(phase):
+    return 1.2e-4 * phase ** 2 / (phase ** 2 + 50e-9 ** 2)
+
+
+def quench_record(opens=1.4e-9, closes=14e-9, strobe=0.08e-9, sign=1, stop=402e-9, dip=False):
+    """Two periods with QCLK rising at 0 and 200 ns. The DAC runs at its CAL current plus the excess from opens
+    after the rise to closes after the fall, and the sawtooth from the rise to the same close."""
     vdd = 1.2
-    t = np.linspace(0, 360e-9, 36001)
+    t = np.arange(0, stop + 5e-12, 10e-12)
     phase = t % 200e-9
     qclk = np.where(phase < 100e-9, vdd, 0.0)
-    sclk = np.where((phase >= 100e-9 + strobe) | (phase < 0.0), vdd, 0.0)
-    on = (phase >= opens) & (phase < 100e-9 + closes)
-    ramp = np.where(on, 50e-6 * (phase - opens) / 66e-9, 0.0)
-    tail = on * (i_dac + excess * np.exp(-(phase - opens) / 40e-9)) + ramp
-    return t, qclk, sclk, tail, ramp, vdd
+    sclk = np.where(phase >= 100e-9 + strobe, vdd, 0.0)
+    run = phase < 100e-9 + closes
+    on = run & (phase >= opens)
+    dac = np.where(on, I_CAL + lift(phase - opens, sign), 0.0)
+    if dip:
+        # the pedestal alone, then a dip under half as the bits' gates charge
+        dac = np.where(on & (phase < opens + 0.5e-9), 0.6 * I_CAL, dac)
+        dac = np.where(on & (phase >= opens + 0.3e-9) & (phase < opens + 0.5e-9), 0.4 * I_CAL, dac)
+    stage = np.where(run, sawtooth(phase), 0.0)
+    return t, qclk, sclk, dac, stage, vdd
 
 
 def test_quench_timing_of_a_known_record():
-    t, qclk, sclk, tail, ramp, vdd = quench_record()
-    found = params.quench_timing(t, qclk, sclk, tail, ramp, 1.1e-3, vdd)
-    assert found["t_dac_on"] == pytest.approx(48e-9, abs=0.02e-9)
+    t, qclk, sclk, dac, stage, vdd = quench_record()
+    found, figures = params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd)
+    assert found["t_dac_on"] == pytest.approx(1.4e-9, abs=0.02e-9)
     assert found["t_hold"] == pytest.approx(14e-9, abs=0.02e-9)
-    assert found["t_sclk"] == pytest.approx(0.13e-9, abs=0.02e-9)
-    times, excess = np.array(found["ramp_t"]), np.array(found["ramp_i"])
-    assert times[0] == 0 and times[-1] == pytest.approx(200e-9)
-    # 60 ns after the rise: 12 ns into the window
-    index = int(np.argmin(abs(times - 60e-9)))
-    assert excess[index] == pytest.approx(2e-4 * math.exp(-12 / 40) + 50e-6 * 12 / 66, rel=1e-3)
-    assert excess[int(np.argmin(abs(times - 30e-9)))] == 0
-    assert excess[int(np.argmin(abs(times - 150e-9)))] == 0
+    assert found["t_sclk"] == pytest.approx(0.08e-9, abs=0.02e-9)
+    times = np.array(found["ramp_t"])
+    assert times[0] == 0 and times[-1] == pytest.approx(200e-9) and np.diff(times) == pytest.approx(1e-9)
+    saw, excess = np.array(found["ramp_i"]), np.array(found["lift_i"])
+    at = {moment: int(np.argmin(abs(times - moment * 1e-9))) for moment in (1, 60, 113, 150)}
+    assert saw[at[60]] == pytest.approx(sawtooth(60e-9), rel=1e-3)
+    assert saw[at[113]] == pytest.approx(sawtooth(113e-9), rel=1e-3)
+    assert saw[at[150]] == 0
+    assert excess[at[60]] == pytest.approx(lift(58.6e-9), rel=2e-3)
+    assert excess[at[1]] == 0 and excess[at[150]] == 0
+
+    # largest excess 3 ns into the window, smallest at the QCLK fall, each over the LSB
+    assert figures["lift_lsb"] == pytest.approx(lift(3e-9) / LSB, rel=2e-3)
+    assert figures["lift_min_lsb"] == pytest.approx(lift(98.6e-9) / LSB, rel=2e-3)
+    assert figures["sawtooth_ratio"] == pytest.approx(96e-6 / I_CAL, rel=1e-3)
+    assert figures["saw_half_ns"] == pytest.approx(np.sqrt(1000 / 0.6), rel=1e-3)
+    assert figures["saw_40ns_ua"] == pytest.approx(sawtooth(40e-9) * 1e6, rel=1e-3)
+
+
+def test_quench_excess_in_the_other_order():
+    t, qclk, sclk, dac, stage, vdd = quench_record(sign=-1)
+    _, figures = params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd)
+    assert figures["lift_lsb"] == pytest.approx(-lift(98.6e-9) / LSB, rel=2e-3)
+    assert figures["lift_min_lsb"] == pytest.approx(-lift(3e-9) / LSB, rel=2e-3)
+
+
+def test_quench_window_that_dips_as_it_opens():
+    t, qclk, sclk, dac, stage, vdd = quench_record(dip=True)
+    found, _ = params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd)
+    assert found["t_dac_on"] == pytest.approx(1.4e-9, abs=0.02e-9)
+    assert found["t_hold"] == pytest.approx(14e-9, abs=0.02e-9)
 
 
 def test_quench_timing_fails_when_the_window_closes_before_the_fall():
-    t, qclk, sclk, tail, ramp, vdd = quench_record(closes=-20e-9)
+    t, qclk, sclk, dac, stage, vdd = quench_record(closes=-20e-9)
     with pytest.raises(measure.MeasureError):
-        params.quench_timing(t, qclk, sclk, tail, ramp, 1.1e-3, vdd)
+        params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd)
+
+
+@pytest.mark.parametrize("swap", ["qclk", "dac"])
+def test_quench_timing_fails_on_a_swapped_edge_or_probe(swap):
+    t, qclk, sclk, dac, stage, vdd = quench_record()
+    if swap == "qclk":
+        qclk = vdd - qclk
+    else:
+        dac = -dac
+    with pytest.raises(measure.MeasureError):
+        params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd)
+
+
+@pytest.mark.parametrize("i_cal, lsb", [(0.0, LSB), (I_CAL, 0.0), (I_CAL, float("nan"))])
+def test_quench_timing_without_a_cal_current_or_lsb_fails(i_cal, lsb):
+    t, qclk, sclk, dac, stage, vdd = quench_record()
+    with pytest.raises(measure.MeasureError):
+        params.quench_timing(t, qclk, sclk, dac, stage, i_cal, lsb, vdd)
+
+
+def test_a_garbled_quench_record_fails():
+    t, qclk, sclk, dac, stage, vdd = quench_record()
+    stage[5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd)
+    with pytest.raises(measure.MeasureError):
+        params.quench_timing(t, qclk, sclk, dac[:-1], stage[:-1], I_CAL, LSB, vdd)
+
+
+def test_a_quench_record_without_its_second_period_fails():
+    for stop in (190e-9, 360e-9):
+        t, qclk, sclk, dac, stage, vdd = quench_record(stop=stop)
+        with pytest.raises(measure.MeasureError):
+            params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd)
+
+
+TOP = (Path(params.__file__).parent.parent / "cells" / "srx_top.sp").read_text()
+CELLS = "".join(path.read_text() for path in sorted((Path(params.__file__).parent.parent / "cells").glob("srx_*.sp")))
+
+
+def test_probed_top_is_srx_top_with_its_probes():
+    deck = params.probed_top(TOP, CELLS).splitlines()
+    body = [line.split() for line in TOP.splitlines()[2:] if line.strip() and not line.startswith(("*", ".ends"))]
+    assert len(deck) == len(body) + 2
+    assert [fields[0] for fields in body] == [line.split()[0] for line in deck[:-2]]
+    assert deck[-2:] == ["vdac vssdac 0 dc 0", "vsaw tail tailaqg dc 0"]
+    core = next(line.split() for line in deck if line.startswith("xcore "))
+    aqg = next(line.split() for line in deck if line.startswith("xaqg "))
+    assert core[-2:] == ["vssdac", "srx_core"] and "0" not in core
+    assert aqg[1:3] == ["ramp", "tailaqg"] and aqg[-2] == "0" and aqg[6:11] == ["d4", "d3", "d2", "d1", "d0"]
+    assert "xslicer edo edr sclk dout vdd 0 srx_slicer" in deck
+    assert "xwt tail 0 cparasitic c=5f" in deck
+
+
+def test_probed_top_without_a_block_to_probe_fails():
+    top = "\n".join(line for line in TOP.splitlines() if not line.startswith("xaqg "))
+    with pytest.raises(measure.MeasureError):
+        params.probed_top(top, CELLS)
+    with pytest.raises(measure.MeasureError):
+        params.probed_top(TOP.replace("srx_top", "srx_other"), CELLS)
 
 
 class RecordedBench:
     """Stands in for a bench whose quench run has left its record in the folder."""
 
-    def __init__(self, folder, vdd):
-        self.folder, self.vdd = folder, vdd
+    def __init__(self, folder, vdd, printed="i_cal = 1.120000e-03\n"):
+        self.folder, self.vdd, self.printed = folder, vdd, printed
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(CELLS)
 
     def run(self, name, body):
-        assert "xmg" not in body
-        return ""
+        assert "vdac vssdac 0 dc 0" in body and "alter vcal dc = 0" in body
+        return self.printed
 
 
-def write_quench(folder, t, qclk, sclk, coil):
-    rows = np.column_stack([t, qclk, sclk, coil])
+def write_quench(folder, *columns):
+    rows = np.column_stack(columns)
     (folder / "quench.txt").write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
 
 
-def test_quench_from_the_coil_current_alone(tmp_path):
-    t, qclk, sclk, tail, ramp, vdd = quench_record()
-    # the DAC's own lift alone, as srx_aqg puts no current on TAIL; the LNA's 0.45 mA sits in the coil
-    tail = tail - ramp
-    write_quench(tmp_path, t, qclk, sclk, 4.5e-4 - tail)
-    found = params.measure_quench(RecordedBench(tmp_path, vdd), 7, 11, 1.1e-3)
-    assert found["t_dac_on"] == pytest.approx(48e-9, abs=0.02e-9)
-    assert found["t_hold"] == pytest.approx(14e-9, abs=0.02e-9)
-    times, excess = np.array(found["ramp_t"]), np.array(found["ramp_i"])
-    assert excess[int(np.argmin(abs(times - 60e-9)))] == pytest.approx(2e-4 * math.exp(-12 / 40), rel=1e-3)
-    assert excess[int(np.argmin(abs(times - 90e-9)))] == pytest.approx(2e-4 * math.exp(-42 / 40), rel=1e-3)
+def test_quench_from_its_probes(tmp_path):
+    t, qclk, sclk, dac, stage, vdd = quench_record()
+    write_quench(tmp_path, t, qclk, sclk, dac, stage)
+    currents = [5e-4 + code * LSB for code in range(32)]
+    found, figures = params.measure_quench(RecordedBench(tmp_path, vdd), 7, 11, currents)
+    assert found["t_dac_on"] == pytest.approx(1.4e-9, abs=0.02e-9)
+    assert figures["quench_i_cal_ua"] == pytest.approx(1120)
+    assert figures["lift_lsb"] == pytest.approx(lift(3e-9) / LSB, rel=2e-3)
+    # the top code has no step above it, so its LSB is the one below
+    _, figures = params.measure_quench(RecordedBench(tmp_path, vdd), 7, 31, currents)
+    assert figures["lift_lsb"] == pytest.approx(lift(3e-9) / LSB, rel=2e-3)
 
 
-def test_quench_record_without_the_coil_fails(tmp_path):
-    t, qclk, sclk, *_ = quench_record()
-    rows = np.column_stack([t, qclk, sclk])
-    (tmp_path / "quench.txt").write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+def test_quench_record_without_a_probe_or_the_cal_current_fails(tmp_path):
+    t, qclk, sclk, dac, stage, vdd = quench_record()
+    currents = [5e-4 + code * LSB for code in range(32)]
+    write_quench(tmp_path, t, qclk, sclk, dac)
     with pytest.raises(measure.MeasureError):
-        params.measure_quench(RecordedBench(tmp_path, 1.2), 7, 11, 1.1e-3)
+        params.measure_quench(RecordedBench(tmp_path, vdd), 7, 11, currents)
+    write_quench(tmp_path, t, qclk, sclk, dac, stage)
+    with pytest.raises(measure.MeasureError):
+        params.measure_quench(RecordedBench(tmp_path, vdd, printed="i_cal_stage = 1e-9\n"), 7, 11, currents)
 
 
 def test_dac_currents_are_supply_currents_less_the_quench():
@@ -293,6 +400,7 @@ def complete():
         "i_dac": [5.4e-4 + code * 5e-5 for code in codes], "g_off": 1.3e-3, "c_off": 0.86e-12,
         "comp_i": [1.1e-3, 1.2e-3], "comp_a": [0.005, 0.1, 0.3], "comp_g": [7e-6, 4e-5, 2e-4, -5e-5, -2e-5, 1.5e-4],
         "t_dac_on": 48e-9, "t_hold": 14e-9, "t_sclk": 0.13e-9, "ramp_t": [0, 1e-9, 2e-9], "ramp_i": [0, 1e-6, 2e-6],
+        "lift_i": [0, -2e-6, 1e-6],
         "lna_f": [2.3e9, 2.55e9], "lna_gm": [6.1e-3, 6.2e-3], "det_a": [0, 0.1], "det_v": [0, 0.06],
         "det_tau_rise": 12e-9, "det_tau_fall": 20e-9, "threshold": 0.031, "threshold_sigma": 0.0055, "noise_i": 1.5e-22}
 
@@ -312,7 +420,7 @@ def test_parameter_file_round_trip(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"comp_g": [1e-6] * 5}, {"f0": [2.4e9] * 31}, {"comp_a": [0.01, 0.1, 0.3]}, {"det_a": [0.01, 0.1]},
-    {"comp_i": [1.2e-3, 1.1e-3]}, {"ramp_i": [0, 1e-6]}, {"threshold": float("nan")}, {"noise": 1e-22},
+    {"comp_i": [1.2e-3, 1.1e-3]}, {"ramp_i": [0, 1e-6]}, {"lift_i": [0, 1e-6]}, {"threshold": float("nan")}, {"noise": 1e-22},
     {"g_off": [1e-3, 2e-3]}])
 def test_a_wrong_parameter_set_is_not_written(tmp_path, change):
     with pytest.raises(measure.MeasureError):
@@ -412,10 +520,3 @@ def test_a_truncated_detector_record_fails():
     keep = t < t[-1] - 50e-9
     with pytest.raises(measure.MeasureError):
         params.detector_figures(t[keep], y[keep])
-
-
-def test_a_quench_record_without_its_second_period_fails():
-    t, qclk, sclk, tail, ramp, vdd = quench_record()
-    keep = t < 190e-9
-    with pytest.raises(measure.MeasureError):
-        params.quench_timing(t[keep], qclk[keep], sclk[keep], tail[keep], ramp[keep], 1.1e-3, vdd)
