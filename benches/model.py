@@ -5,7 +5,6 @@ import math
 from pathlib import Path
 
 import critical
-import frontend
 import measure
 import ngspice
 import params
@@ -42,11 +41,15 @@ BW_HALVING_BITS = 8000
 F3_DBM = -60.0
 CURRENT_HALVINGS = 14
 ZERO_BITS = 30000
-# The ramp reaches the window's threshold, a fixed fraction of VDD, at C V / I, so at the two crossings of
-# supply and passives the window opens later or earlier than at the sign-off corner nearest each: at 1.32 V
-# instead of ss_cold's 1.08 V, and with bcs MIM (0.9) instead of ss_hot's wcs (1.1). The closing stays.
-WINDOWS = [("f3", None), ("window_short", 1.32 / 1.08), ("window_long", 0.9 / 1.1)]
-
+# The sawtooth's time base goes as C V / I of the RAMP node (its MIM, the VBD level that it settles at and the
+# 6 uA from VBA), and its size follows the DAC through the stage's fingers. The two window cases run the
+# corner's model with the sawtooth of a crossing nearby: the supply crossing (ss, wcs, 1.32 V, -40 C) against
+# ss_cold and the MIM crossing (ss, bcs, 1.08 V, 125 C) against ss_hot. Each pair of scales is a least-squares
+# fit of the crossing's stage current over its CAL current in the high half to the corner's, stretched in time
+# and scaled in size, from the crossings' quench bench on the extracted core. At 1.32 V the sawtooth starts a
+# little earlier and settles 6% lower, and with bcs MIM it runs 12% faster.
+WINDOWS = [("f3", {}), ("window_short", {"saw_time": 0.97, "saw_size": 0.94}),
+           ("window_long", {"saw_time": 0.88, "saw_size": 1.03})]
 
 class Counter:
     """BER runs of one code and carrier, with every bit counted for the printout."""
@@ -244,14 +247,12 @@ def main():
     print(f"i_top_ua = {top * 1e6:.3f}")
     print(f"i_bottom_ua = {bottom * 1e6:.3f}")
     threshold = values["threshold"]
-    for label, scale in WINDOWS:
-        extra = {}
-        if scale:
-            extra["dac_window"] = frontend.PERIOD / 2 + values["t_hold"] - scale * values["t_dac_on"]
-            print(f"{label}_ns = {extra['dac_window'] * 1e9:.4g}")
-        separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom, **extra)
+    for label, scales in WINDOWS:
+        for name, scale in scales.items():
+            print(f"{label}_{name} = {scale:.4g}")
+        separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom, **scales)
         print(f"{label}_one_margin_mv = {(separations[1] - threshold) * 1e3:.3f}")
-        zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0, **extra)
+        zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0, **scales)
         print(f"{label}_zero_ber = {zeros['false_ones'] / zeros['zeros']:.4g}")
         print(f"{label}_zero_false_ones = {zeros['false_ones']}")
         print(f"{label}_zero_bits = {zeros['zeros']}")
