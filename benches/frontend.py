@@ -83,7 +83,7 @@ iref vdd iref dc 10u
 vrf emf 0 dc 0
 xboard emf rfin srx_board lg={LG}
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
-xlna rfin vbl outp vdd 0 srx_lna
+xlna rfin vbl vdd outp vdd 0 srx_lna
 xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
 xaqg ramp tail vba vbd dp dg4 dg3 dg2 dg1 dg0 vdd 0 srx_aqg

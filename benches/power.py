@@ -10,14 +10,14 @@ import ngspice
 # block, instance line of srx_top with its probed pin renamed, and how its current is taken
 PROBES = [
     ("srx_bias", "xbias IREF vbl vbd vba vbs vbe vdd_bias VSS srx_bias", "vpbias vdd vdd_bias 0"),
-    ("srx_lna", "xlna RFIN vbl outp VDD vss_lna srx_lna", "vplna vss_lna VSS 0"),
+    ("srx_lna", "xlna RFIN vbl len outp VDD vss_lna srx_lna", "vplna vss_lna VSS 0"),
     ("srx_core", "xcore outp outn tail B3 B2 B1 B0 dp dg4 dg3 dg2 dg1 dg0 vbd vss_core srx_core", "vpcore vss_core VSS 0"),
     ("srx_aqg stage", "xaqg ramp tail_aqg vba vbd dp D4 D3 D2 D1 D0 vdd_aqg VSS srx_aqg", "vpstage tail tail_aqg 0"),
     ("srx_aqg sawtooth and balance", None, "vpaqg vdd vdd_aqg 0"),
     ("srx_dsc", "xdsc outp outn rfo vbs vdd_dsc VSS srx_dsc", "vpdsc vdd vdd_dsc 0"),
     ("srx_ed", "xed rfo edo edr vbe vdd_ed VSS srx_ed", "vped vdd vdd_ed 0"),
     ("srx_slicer", "xslicer edo edr sclk DOUT vdd_slicer VSS srx_slicer", "vpslicer vdd vdd_slicer 0"),
-    ("srx_phase", "xphase QCLK CAL D4 D3 D2 D1 D0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk vdd_phase VSS srx_phase",
+    ("srx_phase", "xphase QCLK CAL D4 D3 D2 D1 D0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk len vdd_phase VSS srx_phase",
      "vpphase vdd vdd_phase 0"),
 ]
 PATTERN = [0, 0, 1]

@@ -1,5 +1,5 @@
 * srx_lna: cascode common-source LNA, current into one side of the tank
-.subckt srx_lna RFIN VBL OUTP VDD VSS
+.subckt srx_lna RFIN VBL LEN OUTP VDD VSS
 
 * input match
 * With the off-chip Lg, C2 and the gate capacitance transform the 1 kohm bias resistor to 50 ohm
@@ -18,7 +18,9 @@ xcb VBL VSS cap_cmim w=36.5u l=36.5u $ 2 pF, keeps the far end of xrb at AC grou
 xmin drain gate VSS VSS sg13_lv_nmos w=94u l=0.2u ng=94 as=18.16p ad=17.86p ps=132.32u pd=129.72u $ 450 uA, moderate inversion
 
 * cascode
-xmcas OUTP VDD drain VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide for headroom at ss_cold
+* Its gate is LEN, which srx_phase pulls low through the quench, so the LNA rests there and its return at
+* QCLK's rise rings down in the passive tank before the DAC opens.
+xmcas OUTP LEN drain VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide for headroom at ss_cold
 
 * wiring
 xwg gate VSS cparasitic c=10f

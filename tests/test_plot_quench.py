@@ -26,7 +26,7 @@ def made_up_run(root, drop=None):
         folder.mkdir(parents=True)
         (folder / "model_params.txt").write_text("\n".join(line(name, values) for name, values in entries.items()
                                                            if name != drop) + "\n")
-        (folder / "run.log").write_text("bank_code = 7\nfound_code = 11\ncode0_loud = 0\ntop_quiet = 0\n")
+        (folder / "command.log").write_text("bank_code = 7\nfound_code = 11\ncode0_loud = 0\ntop_quiet = 0\n")
     return root
 
 
@@ -53,7 +53,7 @@ def test_a_missing_table_fails(tmp_path, drop, capsys):
 
 def test_a_missing_corner_or_log_fails(tmp_path):
     root = made_up_run(tmp_path)
-    (root / "spec" / "model" / "tt" / "run.log").unlink()
+    (root / "spec" / "model" / "tt" / "command.log").unlink()
     with pytest.raises(plot_quench.measure.MeasureError):
         plot_quench.curves(root / "spec")
     assert plot_quench.main([str(tmp_path / "absent"), "--run", "x", "--out", str(tmp_path / "q.png")]) == 1

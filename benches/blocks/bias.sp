@@ -16,7 +16,7 @@ iref 0 iref 10u
 xbias iref vbl vbd vba vbs vbe vddb 0 srx_bias
 
 * VBL loaded by the LNA, its input terminated in 50 ohm
-xlna rfin vbl drain vdd 0 srx_lna
+xlna rfin vbl vdd drain vdd 0 srx_lna
 rport rfin 0 50
 vlna outp drain 0
 xcoil outp outn vdd srx_coil

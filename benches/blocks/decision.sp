@@ -23,7 +23,7 @@ rq qd qclk 50
 
 * phase logic and ramp at code 10110, DAC switch gates as in the core, pair stand-in on TAIL
 vone one 0 {vdd}
-xphase qclk 0 one 0 one one 0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk vdd 0 srx_phase
+xphase qclk 0 one 0 one one 0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk len vdd 0 srx_phase
 xaqg ramp tail vba vbd dp one 0 one one 0 vdd 0 srx_aqg
 vtail tail 0 0.5
 vsw sw 0 0.3

@@ -22,7 +22,7 @@ lg port lgs {lg}
 rlg lgs rfin {rlg}
 
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
-xlna rfin vbl drain vdd 0 srx_lna
+xlna rfin vbl vdd drain vdd 0 srx_lna
 vout outp drain 0
 
 * tank, with cap_cmim standing in for the core

@@ -21,7 +21,7 @@ HALF_PERIOD = frontend.PERIOD / 2
 def corner_curves(folder):
     """The DAC's and the stage's current in one bit, in A against s from the QCLK rise, at the found code."""
     try:
-        log = (folder / "run.log").read_text()
+        log = (folder / "command.log").read_text()
     except OSError as error:
         raise measure.MeasureError(f"can't read the model bench's log: {error}") from None
     found = measure.parse_values(log, ["bank_code", "found_code"])
@@ -31,7 +31,7 @@ def corner_curves(folder):
             raise params.ParamsError(f"{folder / verilated.PARAMETERS} has no {name}")
     code = found["found_code"]
     if code != int(code) or not 0 <= code < len(values["i_dac"]):
-        raise measure.MeasureError(f"{folder / 'run.log'}: found_code {code:g} is not a DAC code")
+        raise measure.MeasureError(f"{folder / 'command.log'}: found_code {code:g} is not a DAC code")
     code = int(code)
 
     # the DAC runs at its CAL current from its opening to the hold-off's end, plus its own excess
