@@ -18,8 +18,8 @@ xcb VBL VSS cap_cmim w=36.5u l=36.5u $ 2 pF, keeps the far end of xrb at AC grou
 xmin drain gate VSS VSS sg13_lv_nmos w=94u l=0.2u ng=94 as=18.16p ad=17.86p ps=132.32u pd=129.72u $ 450 uA, moderate inversion
 
 * cascode
-* Its gate is LEN, which srx_phase pulls low through the quench, so the LNA rests there and its return at
-* QCLK's rise rings down in the passive tank before the DAC opens.
+* Its gate is LEN, which srx_phase pulls low for the first half of the quench, so the LNA rests there and
+* its return rings down in the passive tank before the DAC opens.
 xmcas OUTP LEN drain VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide for headroom at ss_cold
 
 * wiring

@@ -15,37 +15,38 @@ xch hold VSS cap_cmim w=4u l=4u
 xmh1n run hold VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmh1p run hold VDD VDD sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* LNA enable, LEN = RUN or CAL
-* It drives the cascode's 40u gate. hold climbs slowly through the threshold, so the devices are long to keep
-* the crowbar current small. In CAL mode the LNA stays on, so no step of its current reaches a kicked trial.
-xmln1 LEN hold lnan VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.228p ps=3.08u pd=1.58u
-xmln2 lnan calb VSS VSS sg13_lv_nmos w=1.2u l=0.5u as=0.228p ad=0.408p ps=1.58u pd=3.08u
-xmlp1 LEN hold VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlp2 LEN calb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* LNA rest, from the end of the hold-off until late rises about 55 ns after QCLK falls
+* late charges through the rppd, so it comes within about 20% of that over the corners, and the LNA's return
+* rings down in the passive tank well before the next QCLK rise opens the DAC.
+xmqn late QCLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmqp late QCLK lq VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrq VDD lq VSS rppd w=0.5u l=150u b=0
+xcq late VSS cap_cmim w=20u l=20u
+xmq1n early late VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmq1p early late VDD VDD sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* DAC opening, about 8 ns after RUN rises
-* The LNA returns with RUN, and its current step rings the tank. The passive tank loses that ringing in a few
-* ns, so the DAC and the sawtooth wait for it. wd falls through the rppd, which with the MIM sets the delay
-* within about 20% over the corners, and rises at once when RUN falls.
-xmwn wd run wr VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrw wr VSS VSS rppd w=0.5u l=40u b=0
-xmwp wd run VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcw wd VSS cap_cmim w=12u l=12u
-xmw2n window wd VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmw2p window wd VDD VDD sg13_lv_pmos w=0.9u l=1u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* LNA enable, LEN = not (hold and early) or CAL
+* It drives the cascode's 40u gate, and hold climbs slowly, so the devices are long to keep the crowbar
+* current small. In CAL mode the LNA stays on, so no step of its current reaches a kicked trial.
+xmln1 LEN hold lnan1 VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.228p ps=3.08u pd=1.58u
+xmln2 lnan1 early lnan2 VSS sg13_lv_nmos w=1.2u l=0.5u as=0.228p ad=0.228p ps=1.58u pd=1.58u
+xmln3 lnan2 calb VSS VSS sg13_lv_nmos w=1.2u l=0.5u as=0.228p ad=0.408p ps=1.58u pd=3.08u
+xmlp1 LEN hold VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlp2 LEN early VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlp3 LEN calb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sawtooth reset, on in the quench and in calibration
-xmrn1 reset window rsn VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xmrn1 reset run rsn VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 xmrn2 rsn calb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-xmrp1 reset window VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmrp1 reset run VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmrp2 reset calb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmrr RAMP reset VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* DAC enable, active low: not (CAL or window)
+* DAC enable, active low: not (CAL or RUN)
 xman1 dpn CAL VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xman2 dpn window VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xman2 dpn run VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmap1 apc CAL VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.228p ad=0.408p ps=1.58u pd=3.08u
-xmap2 dpn window apc VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=1.58u
+xmap2 dpn run apc VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.228p ps=3.08u pd=1.58u
 
 * DAC line driver
 * DP drives the pedestal's switches and, through each selected bit's gate, those of the bits (up to 41
