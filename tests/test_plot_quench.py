@@ -20,7 +20,7 @@ def made_up_run(root, drop=None):
     """A signoff run folder whose model bench found code 11 at every corner, each DAC unit 50 uA."""
     entries = {"vdd": [1.2], "temp": [27.0], "bank": [7.0], "i_dac": [(10 + code) * 50e-6 for code in range(32)],
                "t_dac_on": [5e-9], "t_hold": [15e-9], "t_sclk": [0.2e-9], "ramp_t": TIMES, "ramp_i": STAGE,
-               "lift_t": TIMES, "lift_i": LIFT}
+               "lift_i": LIFT}
     for corner in plot_quench.CORNERS:
         folder = root / "spec" / "model" / corner
         folder.mkdir(parents=True)

@@ -26,7 +26,7 @@ def corner_curves(folder):
         raise measure.MeasureError(f"can't read the model bench's log: {error}") from None
     found = measure.parse_values(log, ["bank_code", "found_code"])
     values = params.read(folder / verilated.PARAMETERS)
-    for name in ("i_dac", "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lift_t", "lift_i"):
+    for name in ("i_dac", "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lift_i"):
         if name not in values:
             raise params.ParamsError(f"{folder / verilated.PARAMETERS} has no {name}")
     code = found["found_code"]
@@ -36,7 +36,7 @@ def corner_curves(folder):
 
     # the DAC runs at its CAL current from its opening to the hold-off's end, plus its own excess
     opens, closes = values["t_dac_on"][0], HALF_PERIOD + values["t_hold"][0]
-    lift_t = np.asarray(values["lift_t"])
+    lift_t = np.asarray(values["ramp_t"])
     window = (lift_t >= opens) & (lift_t < closes)
     dac = np.where(window, values["i_dac"][code], 0.0) + np.asarray(values["lift_i"])
     return {"bank": int(found["bank_code"]), "code": code, "i_dac": values["i_dac"][code],
