@@ -11,38 +11,40 @@ xmd RAMP RAMP VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2
 xcr RAMP VSS cap_cmim w=20u l=20u
 
 * stage fingers
-* Each is 12% of its DAC bit in 1u-long units like the DAC's, so the stage adds about 11% of I_DAC(D) at
-* the strobe. The pedestal's finger is always enabled, the bits' follow D[4:0] through static switches sized as
-* the DAC's switches for the same drop.
-xfp TAIL RAMP VSS VSS sg13_lv_nmos w=7.2u l=1u as=2.45p ad=2.45p ps=15.08u pd=15.08u
-xf4 f4 RAMP VSS VSS sg13_lv_nmos w=11.52u l=1u as=3.92p ad=3.92p ps=23.72u pd=23.72u
+* Each finger has the W/L of 9% of its DAC bit but is 0.35u long, so at the strobe the stage adds about 10%
+* of I_DAC(D) at ss_hot and 9% at the cold corners. The short fingers lose more to velocity saturation where
+* mobility is high, which gives the hot corner, with the weakest LNA and detector, the larger push. The
+* pedestal's finger is always enabled, the bits' follow D[4:0] through static switches sized as the DAC's.
+xfp TAIL RAMP VSS VSS sg13_lv_nmos w=5u l=0.35u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xf4 f4 RAMP VSS VSS sg13_lv_nmos w=8u l=0.35u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs4 TAIL D4 f4 VSS sg13_lv_nmos w=3.84u l=0.13u as=1.31p ad=1.31p ps=8.36u pd=8.36u
-xf3 f3 RAMP VSS VSS sg13_lv_nmos w=5.76u l=1u as=1.96p ad=1.96p ps=12.2u pd=12.2u
+xf3 f3 RAMP VSS VSS sg13_lv_nmos w=4u l=0.35u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs3 TAIL D3 f3 VSS sg13_lv_nmos w=1.92u l=0.13u as=0.653p ad=0.653p ps=4.52u pd=4.52u
-xf2 f2 RAMP VSS VSS sg13_lv_nmos w=2.88u l=1u as=0.979p ad=0.979p ps=6.44u pd=6.44u
+xf2 f2 RAMP VSS VSS sg13_lv_nmos w=2u l=0.35u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2 TAIL D2 f2 VSS sg13_lv_nmos w=0.96u l=0.13u as=0.326p ad=0.326p ps=2.6u pd=2.6u
-xf1 f1 RAMP VSS VSS sg13_lv_nmos w=1.44u l=1u as=0.49p ad=0.49p ps=3.56u pd=3.56u
+xf1 f1 RAMP VSS VSS sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs1 TAIL D1 f1 VSS sg13_lv_nmos w=0.48u l=0.13u as=0.163p ad=0.163p ps=1.64u pd=1.64u
-xf0 f0 RAMP VSS VSS sg13_lv_nmos w=0.72u l=1u as=0.245p ad=0.245p ps=2.12u pd=2.12u
+xf0 f0 RAMP VSS VSS sg13_lv_nmos w=0.5u l=0.35u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs0 TAIL D0 f0 VSS sg13_lv_nmos w=0.36u l=0.13u as=0.122p ad=0.122p ps=1.4u pd=1.4u
 
 * charge balance on VBD
 * A DAC unit leaving triode gives its gate charge back to VBD, which lifted the DAC by about 2.6 LSB at tt
 * when it opened. Each unit has a dummy of the same gate area on VBD whose drain is high in the quench and
-* pulled low as the DAC opens, so the dummy takes that charge back. They are 1.5u wide, so their overlap
-* follows the units' over the corners, and 4.5u long to draw only about 2.5 uA a unit in the quench. A bit's dummies switch only when the bit is set.
+* pulled low as the DAC opens, so the dummy takes that charge back. Their width of 1.75u
+* balances overlap against channel charge, so the match holds from ss_hot to ff_cold, and at 3.9u long they
+* draw about 3.5 uA a unit in the quench. A bit's dummies switch only when the bit is set.
 xmbn dpb DP VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbp dpb DP VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xbp dpb VBD VSS VSS sg13_lv_nmos w=1.5u l=4.5u m=10 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xb4 b4 VBD VSS VSS sg13_lv_nmos w=1.5u l=4.5u m=16 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbp dpb VBD VSS VSS sg13_lv_nmos w=1.75u l=3.9u m=10 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xb4 b4 VBD VSS VSS sg13_lv_nmos w=1.75u l=3.9u m=16 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 xp4 dpb D4 b4 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xb3 b3 VBD VSS VSS sg13_lv_nmos w=1.5u l=4.5u m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xb3 b3 VBD VSS VSS sg13_lv_nmos w=1.75u l=3.9u m=8 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 xp3 dpb D3 b3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xb2 b2 VBD VSS VSS sg13_lv_nmos w=1.5u l=4.5u m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xb2 b2 VBD VSS VSS sg13_lv_nmos w=1.75u l=3.9u m=4 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 xp2 dpb D2 b2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xb1 b1 VBD VSS VSS sg13_lv_nmos w=1.5u l=4.5u m=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xb1 b1 VBD VSS VSS sg13_lv_nmos w=1.75u l=3.9u m=2 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 xp1 dpb D1 b1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xb0 b0 VBD VSS VSS sg13_lv_nmos w=1.5u l=4.5u m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xb0 b0 VBD VSS VSS sg13_lv_nmos w=1.75u l=3.9u m=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 xp0 dpb D0 b0 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * routing
