@@ -145,41 +145,74 @@ def select_bank(bench, code=16, target=2.42e9):
 
 PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 0]
 READ_DELAY = PERIOD / 2
-OOK_STOP = 1.905e-6
 OOK_DBM = -55.0
+STEP = 5e-12
+QCLK_START = 5e-9
+TAIL_TIME = 5e-9
 
 
-def envelope(pattern, edge=1e-9):
-    """PWL corners of the OOK envelope: bit k is on from k to k+1 periods, with 1 ns edges."""
-    points, level = [(0.0, 0.0)], 0
+def prewarp(frequency, step=STEP):
+    """The drive frequency that a trapezoidal run at a fixed step turns into a response at frequency.
+
+    The trapezoidal rule maps a drive at f onto the circuit's response at tan(pi f h) / (pi h), so the tank rings
+    numerically below its AC resonance. Driving at the inverse keeps the carrier where the AC places it."""
+    scale = np.pi * step
+    return float(np.arctan(scale * frequency) / scale)
+
+
+def strobes(count, start=QCLK_START):
+    """SCLK rising edges that end bits 0 to count - 1, QCLK rising first at start."""
+    return [start + PERIOD / 2 + index * PERIOD for index in range(count)]
+
+
+def pattern_stop(count, start=QCLK_START):
+    """The run ends a little after DOUT of the last bit is read."""
+    return strobes(count, start)[-1] + READ_DELAY + TAIL_TIME
+
+
+def envelope(pattern, start=QCLK_START, stop=None, edge=1e-9):
+    """PWL corners of the OOK envelope: bit k is on from the strobe before it to its own, with 1 ns edges. A bit
+    that begins before time zero is on from zero."""
+    stop = pattern_stop(len(pattern), start) if stop is None else stop
+    points, level = [(0.0, 0)], 0
     for index, bit in enumerate(pattern):
-        if bit != level:
-            start = index * PERIOD
-            points += [(start, level), (start + edge, bit)]
-            level = bit
-    points.append((OOK_STOP, level))
+        if bit == level:
+            continue
+        begin = strobes(index + 1, start)[-1] - PERIOD
+        if begin <= 0:
+            points = [(0.0, bit)]
+        else:
+            points += [(begin, level), (begin + edge, bit)]
+        level = bit
+    points.append((stop, level))
     return points
 
 
-def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN):
-    corners = " ".join(f"{time:.6g} {level}" for time, level in envelope(pattern))
+def rf_source(carrier, dbm, pattern, start, stop, step):
+    """The keyed carrier as the EMF of the board's 50 ohm source, pre-warped to the run's step."""
+    corners = " ".join(f"{time:.6g} {level}" for time, level in envelope(pattern, start, stop))
     amplitude = measure.dbm_to_emf(dbm)
-    source = f"venv env 0 pwl({corners})\nbrf emf 0 v = {amplitude:.6g} * v(env) * sin(6.283185307 * {carrier:.6g} * time)"
+    return (f"venv env 0 pwl({corners})\n"
+            f"brf emf 0 v = {amplitude:.6g} * v(env) * sin(6.283185307 * {prewarp(carrier, step):.9g} * time)")
+
+
+def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN, start=QCLK_START, step=STEP):
+    stop = pattern_stop(len(pattern), start)
+    times = strobes(len(pattern), start)
     # each bit is read at the QCLK rising edge after its strobe, where the data's user samples it
-    strobes = [(index + 1) * PERIOD for index in range(len(pattern))]
     reads = "\n".join(f"meas tran dout{index} find v(dout) at={strobe + READ_DELAY:g}\n"
-                      f"meas tran sep{index} find vsep at={strobe:g}" for index, strobe in enumerate(strobes))
+                      f"meas tran sep{index} find vsep at={strobe:g}" for index, strobe in enumerate(times))
     return f"""{pins(bank, code, 0, vdd)}
-{board(source)}
+{board(rf_source(carrier, dbm, pattern, start, stop, step), qclk_start=start)}
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 save v(dout) v(xtop.edo) v(xtop.edr) v(xtop.sclk) vdd#branch
-tran 1n {OOK_STOP:g} 0 5p
+tran 1n {stop:g} 0 {step:g}
 let vsep = v(xtop.edo) - v(xtop.edr)
 {reads}
-meas tran charge integ vdd#branch from={PERIOD:g} to={strobes[-2] + PERIOD:g}
+meas tran charge integ vdd#branch from={times[0]:g} to={times[-1]:g}
 wrdata ook_edges.txt v(xtop.sclk) v(dout)
 linearize v(dout) v(xtop.edo) v(xtop.edr)
 wrdata ook_wave.txt v(dout) v(xtop.edo) v(xtop.edr)
@@ -187,10 +220,10 @@ wrdata ook_wave.txt v(dout) v(xtop.edo) v(xtop.edr)
 """
 
 
-def ook(bench, bank, code, carrier, dbm=OOK_DBM, pattern=PATTERN):
-    """Decoded bits, detector samples at the strobes, average power of the pattern run, and the SCLK-to-DOUT
-    delay of every strobe whose bit changes."""
-    text = bench.run("ook", ook_deck(bank, code, bench.vdd, carrier, dbm, pattern))
+def ook(bench, bank, code, carrier, dbm=OOK_DBM, pattern=PATTERN, start=QCLK_START, step=STEP):
+    """Decoded bits, detector samples at the strobes, average power from the first strobe to the last, and the
+    SCLK-to-DOUT delay of every strobe whose bit changes, as (bit, delay)."""
+    text = bench.run("ook", ook_deck(bank, code, bench.vdd, carrier, dbm, pattern, start, step))
     count = len(pattern)
     names = [f"dout{index}" for index in range(count)] + [f"sep{index}" for index in range(count)] + ["charge"]
     values = measure.parse_values(text, names)
@@ -198,5 +231,31 @@ def ook(bench, bank, code, carrier, dbm=OOK_DBM, pattern=PATTERN):
     separations = [values[f"sep{index}"] for index in range(count)]
     power = -values["charge"] / ((count - 1) * PERIOD) * bench.vdd
     edges = measure.read_table(bench.folder / "ook_edges.txt", ["sclk", "dout"])
-    delays = measure.dout_delays(edges["x"], edges["sclk"], edges["dout"], bench.vdd, start=PERIOD / 2)
-    return bits, separations, power, delays
+    delays = measure.dout_delays(edges["x"], edges["sclk"], edges["dout"], bench.vdd, start=start)
+    first = strobes(1, start)[0]
+    return bits, separations, power, [(round((strobe - first) / PERIOD), delay) for strobe, delay in delays]
+
+
+def offset_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=(0, 1), start=QCLK_START, step=STEP):
+    """A short pattern with the detector sampled at each strobe, run to just past the last one."""
+    times = strobes(len(pattern), start)
+    stop = times[-1] + 1e-9
+    reads = "\n".join(f"meas tran sep{index} find vsep at={strobe:g}" for index, strobe in enumerate(times))
+    return f"""{pins(bank, code, 0, vdd)}
+{board(rf_source(carrier, dbm, pattern, start, stop, step), qclk_start=start)}
+.options method=trap
+.control
+set num_threads=1
+save v(xtop.edo) v(xtop.edr)
+tran 1n {stop:g} 0 {step:g}
+let vsep = v(xtop.edo) - v(xtop.edr)
+{reads}
+.endc
+"""
+
+
+def detector(bench, name, bank, code, carrier, dbm=OOK_DBM, pattern=(0, 1), start=QCLK_START, step=STEP):
+    """EDO minus EDR at the strobe of every bit of a short pattern."""
+    text = bench.run(name, offset_deck(bank, code, bench.vdd, carrier, dbm, pattern, start, step))
+    values = measure.parse_values(text, [f"sep{index}" for index in range(len(pattern))])
+    return [values[f"sep{index}"] for index in range(len(pattern))]

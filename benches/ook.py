@@ -1,4 +1,4 @@
-"""The OOK pattern on the whole front end at the model's found code, one transient at 5 ps, and the noiseless
+"""The OOK pattern on the whole front end at the model's found code, one trapezoidal transient, and the noiseless
 model on the same pattern."""
 
 import math
@@ -25,6 +25,7 @@ def main():
     bank, code = int(found.parameters["bank"]), found.code
     carrier = found.parameters["f0"][code]
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
+    print(f"drive_ghz = {frontend.prewarp(carrier) / 1e9:.6f}")
 
     bits, separations, power, delays = frontend.ook(bench, bank, code, carrier)
     sent = frontend.PATTERN
@@ -35,8 +36,8 @@ def main():
     for index, value in enumerate(separations):
         print(f"sep_bit{index}_mv = {value * 1e3:.4g}")
     print(f"power_mw = {power * 1e3:.5g}")
-    for strobe, delay in delays:
-        print(f"dout_delay_bit{round(strobe / frontend.PERIOD) - 1}_ns = {delay * 1e9:.4g}")
+    for index, delay in delays:
+        print(f"dout_delay_bit{index}_ns = {delay * 1e9:.4g}")
     print(f"dout_delay_ns = {max(delay for _, delay in delays) * 1e9:.4g}")
 
     # agreement of the noiseless model with the transistors on the detector's one/zero separation

@@ -6,10 +6,22 @@ import measure
 
 
 def test_envelope_follows_the_bits_from_strobe_to_strobe():
-    points = frontend.envelope([0, 1, 1, 0])
-    expected = [(0.0, 0.0), (200e-9, 0), (201e-9, 1), (600e-9, 1), (601e-9, 0), (frontend.OOK_STOP, 0)]
+    points = frontend.envelope([0, 1, 1, 0], start=100e-9)
+    expected = [(0.0, 0), (200e-9, 0), (201e-9, 1), (600e-9, 1), (601e-9, 0), (905e-9, 0)]
     assert [level for _, level in points] == [level for _, level in expected]
     assert [time for time, _ in points] == pytest.approx([time for time, _ in expected], abs=1e-15)
+
+
+def test_envelope_moves_with_qclk():
+    points = frontend.envelope([0, 1, 0], start=5e-9)
+    assert [time for time, _ in points] == pytest.approx([0.0, 105e-9, 106e-9, 305e-9, 306e-9, 610e-9], abs=1e-15)
+    assert [level for _, level in points] == [0, 0, 1, 1, 0, 0]
+
+
+def test_envelope_of_a_leading_one_is_on_from_zero():
+    points = frontend.envelope([1, 0], start=5e-9)
+    assert points[0] == (0.0, 1)
+    assert [level for _, level in points] == [1, 1, 0, 0]
 
 
 def test_envelope_of_the_test_pattern_is_on_only_in_the_ones():
@@ -17,8 +29,48 @@ def test_envelope_of_the_test_pattern_is_on_only_in_the_ones():
     times, levels = zip(*points)
     assert list(times) == sorted(times)
     for index, bit in enumerate(frontend.PATTERN):
-        middle = (index + 0.5) * frontend.PERIOD
+        middle = frontend.strobes(index + 1)[-1] - frontend.PERIOD / 2
         assert np.interp(middle, times, levels) == bit
+
+
+def test_strobes_fall_half_a_period_after_each_qclk_rise():
+    assert frontend.strobes(3, 5e-9) == pytest.approx([105e-9, 305e-9, 505e-9])
+    assert frontend.pattern_stop(9, 100e-9) == pytest.approx(1.905e-6)
+
+
+def test_prewarp_matches_the_trapezoidal_tank():
+    # a lossless LC tank integrated by the trapezoidal rule turns by a fixed angle each step
+    frequency, step = 2.42e9, 7.5e-12
+    omega = 2 * np.pi * frequency
+    system = np.array([[0, 1], [-omega ** 2, 0]])
+    identity = np.eye(2)
+    update = np.linalg.solve(identity - step / 2 * system, identity + step / 2 * system)
+    angle = np.angle(np.linalg.eigvals(update)).max()
+    assert angle / (2 * np.pi * step) == pytest.approx(frontend.prewarp(frequency, step), rel=1e-9)
+
+
+def test_prewarp_moves_the_carrier_down_by_the_known_amount():
+    assert frontend.prewarp(2.42e9, 5e-12) - 2.42e9 == pytest.approx(-1.164e6, rel=0.01)
+    assert frontend.prewarp(2.42e9, 1e-15) == pytest.approx(2.42e9, rel=1e-9)
+
+
+def test_ook_deck_drives_the_prewarped_carrier_at_its_step():
+    deck = frontend.ook_deck(7, 11, 1.2, 2.42e9, step=7.5e-12)
+    assert "tran 1n 1.81e-06 0 7.5e-12" in deck
+    assert f"{frontend.prewarp(2.42e9, 7.5e-12):.9g} * time" in deck
+    assert "pulse(0 {vdd} 5e-09 " in deck
+    assert "meas tran sep0 find vsep at=1.05e-07" in deck
+    assert "meas tran dout8 find v(dout) at=1.805e-06" in deck
+    assert "integ vdd#branch from=1.05e-07 to=1.705e-06" in deck
+
+
+def test_offset_deck_ends_just_past_the_last_strobe():
+    deck = frontend.offset_deck(7, 11, 1.2, 2.435e9)
+    assert "tran 1n 3.06e-07 0 5e-12" in deck
+    assert "meas tran sep0 find vsep at=1.05e-07" in deck
+    assert "meas tran sep1 find vsep at=3.05e-07" in deck
+    assert "pwl(0 0 1.05e-07 0 1.06e-07 1 3.06e-07 1)" in deck
+    assert "find v(dout)" not in deck
 
 
 def test_pins_set_the_codes_bit_by_bit():
@@ -69,3 +121,48 @@ def test_kick_deck_ends_with_the_verdict_window():
     assert "tran 20p 1.08e-06 0 20p" in deck
     assert "late_max max zd from=1.03e-06 to=1.08e-06" in deck
     assert "pulse(0 2e-06 3e-08 1e-10 1e-10 9e-10 1)" in deck
+
+
+class DetectorBench:
+    def __init__(self, folder, lines):
+        self.folder, self.vdd, self.lines = folder, 1.2, lines
+
+    def run(self, name, body):
+        return "\n".join(self.lines)
+
+
+def test_detector_reads_every_strobe_in_order(tmp_path):
+    bench = DetectorBench(tmp_path, ["sep1 = 2.5e-2", "sep0 = 1e-4"])
+    assert frontend.detector(bench, "offset_plus", 7, 11, 2.435e9) == [1e-4, 2.5e-2]
+
+
+def test_detector_fails_on_a_missing_strobe(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        frontend.detector(DetectorBench(tmp_path, ["sep0 = 1e-4"]), "offset_plus", 7, 11, 2.435e9)
+
+
+def test_detector_fails_on_a_failed_measure(tmp_path):
+    lines = ["sep0 = 1e-4", "meas tran sep1 find vsep at=3.05e-07 failed!"]
+    with pytest.raises(measure.MeasureError):
+        frontend.detector(DetectorBench(tmp_path, lines), "offset_plus", 7, 11, 2.435e9)
+
+
+class PatternBench(DetectorBench):
+    """An OOK run of two bits whose DOUT rises 4 ns after the second strobe."""
+
+    def run(self, name, body):
+        time = np.arange(0, 410e-9, 0.5e-9)
+        sclk = np.where(((time - 105e-9) % 200e-9) < 100e-9, 1.2, 0.0) * (time >= 105e-9)
+        dout = np.where(time >= 309e-9, 1.2, 0.0)
+        np.savetxt(self.folder / "ook_edges.txt", np.column_stack([time, sclk, dout]))
+        return "dout0 = 0\ndout1 = 1.2\nsep0 = 1e-4\nsep1 = 3e-2\ncharge = -3.2e-10"
+
+
+def test_ook_names_each_delay_by_its_bit(tmp_path):
+    bits, separations, power, delays = frontend.ook(PatternBench(tmp_path, []), 7, 11, 2.42e9, pattern=[0, 1])
+    assert bits == [0, 1]
+    assert separations == [1e-4, 3e-2]
+    assert power == pytest.approx(3.2e-10 / 200e-9 * 1.2)
+    assert len(delays) == 1
+    assert delays[0][0] == 1
+    assert delays[0][1] == pytest.approx(4e-9, abs=0.3e-9)
