@@ -25,8 +25,8 @@ def main(folder, target, run):
     bottom.plot(time, table["dout"], color="black")
     bottom.set_ylabel("DOUT (V)")
     bottom.set_xlabel("time (ns)")
-    for index, bit in enumerate(frontend.PATTERN):
-        strobe = (index + 1) * frontend.PERIOD * 1e9
+    for bit, strobe in zip(frontend.PATTERN, frontend.strobes(len(frontend.PATTERN))):
+        strobe *= 1e9
         for axis in (top, bottom):
             axis.axvline(strobe, color="grey", linewidth=0.5)
         top.text(strobe - frontend.PERIOD * 0.5e9, top.get_ylim()[1], str(bit), ha="center", va="bottom", fontsize=9)
