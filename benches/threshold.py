@@ -35,8 +35,6 @@ vqclk qclks 0 pwl(0 {{vdd}} {STROBE:g} {{vdd}} {STROBE + 100e-12:g} 0)
 rqclk qclks qclk 50
 vlow low 0 0
 xphase qclk low vdd low vdd vdd low dp dg4 dg3 dg2 dg1 dg0 ramp sclk len vdd 0 srx_phase
-xaqg ramp tail vba vbd dp vdd low vdd vdd low vdd 0 srx_aqg
-vtail tail 0 0.5
 xcdp dp 0 cparasitic c=90f
 xcdg dg4 0 cparasitic c=70f
 xcwo edo 0 cparasitic c=3f
