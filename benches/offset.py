@@ -13,7 +13,10 @@ import startup
 import verilated
 
 GROUPS = params.GROUPS
-OFFSET = 15e6
+# The band's edge at tt, where a one falls to about the threshold. Further out the response nears its first
+# null, about one over the time that the tank integrates, where the beat's phase at the crossing of critical
+# decides the figure and a few MHz of frame error swing it by 10 dB.
+OFFSET = 10e6
 PATTERN = [0, 1]
 SIDES = {"plus": OFFSET, "minus": -OFFSET}
 

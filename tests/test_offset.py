@@ -33,5 +33,5 @@ def test_worst_of_nothing_fails():
 
 
 def test_both_sides_lie_at_the_band_edge():
-    assert sorted(offset.SIDES.values()) == [-15e6, 15e6]
+    assert sorted(offset.SIDES.values()) == [-10e6, 10e6]
     assert offset.PATTERN == [0, 1]
