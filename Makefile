@@ -7,7 +7,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber
+.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber power
 
 all: demo
 
@@ -44,6 +44,11 @@ crossings: extracted
 ber: extracted
 	$(PYTHON) benches/ber_curves.py -j 2
 	$(PYTHON) doc/plots/plot_ber.py build/ber --run "make ber at $$(git rev-parse --short HEAD)"
+
+# supply power by block at typical from one transient, at a found code of a sign-off run
+power:
+	@test -n "$(BANK)" -a -n "$(CODE)" -a -n "$(CARRIER)" || { echo "give BANK, CODE and CARRIER (Hz) of the run"; exit 1; }
+	$(PYTHON) benches/power.py tt --bank $(BANK) --code $(CODE) --carrier $(CARRIER)
 
 # the datasheet's plots and table from a finished sign-off run, named in RUN (needs matplotlib)
 RUN_DIR ?= build/signoff

@@ -21,7 +21,8 @@ PROBES = [
      "vpphase vdd vdd_phase 0"),
 ]
 PATTERN = [0, 0, 1]
-START, STOP = frontend.PERIOD, 3 * frontend.PERIOD
+START = frontend.QCLK_START + frontend.PERIOD
+STOP = START + 2 * frontend.PERIOD
 
 
 def probed_top():
@@ -53,7 +54,7 @@ def power_deck(bank, code, vdd, carrier):
 .control
 set num_threads=1
 save vdd#branch {' '.join(f'v.xtop.{name}#branch' for name in names)}
-tran 1n {STOP:g} 0 5p
+tran 1n {STOP:g} 0 {frontend.STEP:g}
 meas tran total avg vdd#branch from={START:g} to={STOP:g}
 {means}
 .endc

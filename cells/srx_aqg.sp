@@ -11,20 +11,20 @@ xmd RAMP RAMP VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2
 xcr RAMP VSS cap_cmim w=20u l=20u
 
 * stage fingers
-* Each finger has the W/L of 9% of its DAC bit but is 0.35u long, so at the strobe the stage adds about 10%
-* of I_DAC(D) at ss_hot and 9% at the cold corners. The short fingers lose more to velocity saturation where
+* Each finger has the W/L of 9% of its DAC bit but is 0.35u long, so at the strobe the stage adds 13% of
+* I_DAC(D) at ss_hot, 12% at tt and 9 to 10% at the cold corners. The short fingers lose more to velocity saturation where
 * mobility is high, which gives the hot corner, with the weakest LNA and detector, the larger push. The
 * pedestal's finger is always enabled, the bits' follow D[4:0] through static switches sized as the DAC's.
-xfp TAIL RAMP VSS VSS sg13_lv_nmos w=5u l=0.35u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xf4 f4 RAMP VSS VSS sg13_lv_nmos w=8u l=0.35u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xfp TAIL RAMP VSS VSS sg13_lv_nmos w=5.25u l=0.35u as=1.79p ad=1.79p ps=11.18u pd=11.18u
+xf4 f4 RAMP VSS VSS sg13_lv_nmos w=8.4u l=0.35u as=2.86p ad=2.86p ps=17.48u pd=17.48u
 xs4 TAIL D4 f4 VSS sg13_lv_nmos w=3.84u l=0.13u as=1.31p ad=1.31p ps=8.36u pd=8.36u
-xf3 f3 RAMP VSS VSS sg13_lv_nmos w=4u l=0.35u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xf3 f3 RAMP VSS VSS sg13_lv_nmos w=4.2u l=0.35u as=1.43p ad=1.43p ps=9.08u pd=9.08u
 xs3 TAIL D3 f3 VSS sg13_lv_nmos w=1.92u l=0.13u as=0.653p ad=0.653p ps=4.52u pd=4.52u
-xf2 f2 RAMP VSS VSS sg13_lv_nmos w=2u l=0.35u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xf2 f2 RAMP VSS VSS sg13_lv_nmos w=2.1u l=0.35u as=0.714p ad=0.714p ps=4.88u pd=4.88u
 xs2 TAIL D2 f2 VSS sg13_lv_nmos w=0.96u l=0.13u as=0.326p ad=0.326p ps=2.6u pd=2.6u
-xf1 f1 RAMP VSS VSS sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xf1 f1 RAMP VSS VSS sg13_lv_nmos w=1.05u l=0.35u as=0.357p ad=0.357p ps=2.78u pd=2.78u
 xs1 TAIL D1 f1 VSS sg13_lv_nmos w=0.48u l=0.13u as=0.163p ad=0.163p ps=1.64u pd=1.64u
-xf0 f0 RAMP VSS VSS sg13_lv_nmos w=0.5u l=0.35u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xf0 f0 RAMP VSS VSS sg13_lv_nmos w=0.525u l=0.35u as=0.179p ad=0.179p ps=1.73u pd=1.73u
 xs0 TAIL D0 f0 VSS sg13_lv_nmos w=0.36u l=0.13u as=0.122p ad=0.122p ps=1.4u pd=1.4u
 
 * charge balance on VBD

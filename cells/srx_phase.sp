@@ -15,12 +15,12 @@ xch hold VSS cap_cmim w=4u l=4u
 xmh1n run hold VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmh1p run hold VDD VDD sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* LNA rest, from the end of the hold-off until late rises about 55 ns after QCLK falls
-* late charges through the rppd, so it comes within about 20% of that over the corners, and the LNA's return
-* rings down in the passive tank well before the next QCLK rise opens the DAC.
+* LNA rest, from the end of the hold-off until late rises about 60 ns after QCLK falls
+* late charges through the rppd, 43 to 91 ns after the fall over the corners, so the LNA's return rings down in
+* the passive tank at least 9 ns, seven of its time constants, before the next QCLK rise opens the DAC.
 xmqn late QCLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmqp late QCLK lq VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrq VDD lq VSS rppd w=0.5u l=150u b=0
+xrq VDD lq VSS rppd w=0.5u l=170u b=0
 xcq late VSS cap_cmim w=20u l=20u
 xmq1n early late VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmq1p early late VDD VDD sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
