@@ -17,7 +17,8 @@ xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
 * the tank's loads: LNA with its quiet 50 ohm port, and the buffer
 vport emf 0 dc 0
 xboard emf rfin srx_board
-xlna rfin vbl vdd outp vdd 0 srx_lna
+xlna rfin vbl len outp vdd 0 srx_lna
+rlen vdd len 1k
 xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
 xdsc outp outn rfo vbs vdd 0 srx_dsc

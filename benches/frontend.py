@@ -75,8 +75,8 @@ def loaded_core(bank, code, vdd, cal=1):
     """Core, coil, LNA on its board, buffer and detector with srx_top's wire loads, the pins through 1 kohm. The
     phase logic, the quench generator and the slicer are left out, because CAL mode holds them still: the
     sawtooth is reset, the balance dummies sit in triode and SCLK only strobes. In CAL mode LEN is high and each
-    bit line is its code bit."""
-    levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal,
+    bit line is its code bit, each through 1 kohm as from its driver."""
+    levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal, "len": 1,
               **{f"dg{bit}": code >> bit & 1 for bit in range(5)}}
     pins = "\n".join(f"vl{name} {name}s 0 dc {value * vdd:g}\nrl{name} {name}s {name} 1k" for name, value in levels.items())
     return f"""vdd vdd 0 {{vdd}}
@@ -84,7 +84,7 @@ iref vdd iref dc 10u
 vrf emf 0 dc 0
 xboard emf rfin srx_board lg={LG}
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
-xlna rfin vbl vdd outp vdd 0 srx_lna
+xlna rfin vbl len outp vdd 0 srx_lna
 xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
 xdsc outp outn rfo vbs vdd 0 srx_dsc

@@ -17,7 +17,8 @@ iref vdd iref 10u
 vport emf 0 dc 0 ac 1
 xboard emf rfin srx_board
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
-xlna rfin vbl vdd outp vdd 0 srx_lna
+xlna rfin vbl len outp vdd 0 srx_lna
+rlen vdd len 1k
 
 * tank at bank code 1000, DAC at code 0 with the pedestal on
 * Code 0 lies below critical at every corner. Past critical the tank's conductance is negative and

@@ -5,13 +5,13 @@
 xmcan calb CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcap calb CAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* quench hold-off, RUN follows QCLK up at once and down 9 to 24 ns late
+* quench hold-off, RUN follows QCLK up at once and down late, so the DAC closes 11 to 27 ns after QCLK falls
 * The DAC and the sawtooth keep running while the slicer integrates, so the tank and EDO hold still until the
 * decision is in. The hold node charges through a long PMOS, so the delay grows at the slow corners as the
 * slicer's does. The long inverter keeps the crowbar current small while hold climbs.
 xmhn hold QCLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmhp hold QCLK VDD VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xch hold VSS cap_cmim w=4u l=4u
+xch hold VSS cap_cmim w=3.3u l=3.3u
 xmh1n run hold VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmh1p run hold VDD VDD sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
@@ -26,14 +26,19 @@ xmq1n early late VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u p
 xmq1p early late VDD VDD sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * LNA enable, LEN = not (hold and early) or CAL
-* It drives the cascode's 40u gate, and hold climbs slowly, so the devices are long to keep the crowbar
-* current small. In CAL mode the LNA stays on, so no step of its current reaches a kicked trial.
-xmln1 LEN hold lnan1 VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.228p ps=3.08u pd=1.58u
+* hold climbs slowly, so the gate's devices are long to keep the crowbar current small. Two inverters drive
+* the 2 pF on the cascode's gate in about 2 ns. In CAL mode the LNA stays on, so no step of its current reaches
+* a kicked trial.
+xmln1 lenb hold lnan1 VSS sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.228p ps=3.08u pd=1.58u
 xmln2 lnan1 early lnan2 VSS sg13_lv_nmos w=1.2u l=0.5u as=0.228p ad=0.228p ps=1.58u pd=1.58u
 xmln3 lnan2 calb VSS VSS sg13_lv_nmos w=1.2u l=0.5u as=0.228p ad=0.408p ps=1.58u pd=3.08u
-xmlp1 LEN hold VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlp2 LEN early VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlp3 LEN calb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlp1 lenb hold VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlp2 lenb early VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlp3 lenb calb VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlan lenc lenb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlap lenc lenb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlbn LEN lenc VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
+xmlbp LEN lenc VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 as=2.12p ad=2.65p ps=13.4u pd=16.1u
 
 * sawtooth reset, on in the quench and in calibration
 xmrn1 reset run rsn VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
