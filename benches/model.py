@@ -44,12 +44,12 @@ ZERO_BITS = 30000
 # The sawtooth's time base goes as C V / I of the RAMP node (its MIM, the VBD level that it settles at and the
 # 6 uA from VBA), and its size follows the DAC through the stage's fingers. The two window cases run the
 # corner's model with the sawtooth of a crossing nearby: the supply crossing (ss, wcs, 1.32 V, -40 C) against
-# ss_cold and the MIM crossing (ss, bcs, 1.08 V, 125 C) against ss_hot. Each pair of scales is a least-squares
-# fit of the crossing's stage current over its CAL current in the high half to the corner's, stretched in time
-# and scaled in size, from the crossings' quench bench on the extracted core. At 1.32 V the sawtooth starts a
-# little earlier and settles 6% lower, and with bcs MIM it runs 12% faster.
-WINDOWS = [("f3", {}), ("window_short", {"saw_time": 0.97, "saw_size": 0.94}),
-           ("window_long", {"saw_time": 0.88, "saw_size": 1.03})]
+# ss_cold and the MIM crossing (ss, bcs, 1.08 V, 125 C) against ss_hot. Each pair of scales is the least-squares
+# fit of benches/window_scales.py to the crossings' quench runs of commit 9be2e5a, extracted core: the stage's
+# current over its CAL current in the high half, stretched in time and scaled in size. At 1.32 V the sawtooth
+# runs 4% faster at much the same size, and with bcs MIM it runs 16% faster.
+WINDOWS = [("f3", {}), ("window_short", {"saw_time": 0.960, "saw_size": 0.986}),
+           ("window_long", {"saw_time": 0.841, "saw_size": 0.994})]
 
 class Counter:
     """BER runs of one code and carrier, with every bit counted for the printout."""
