@@ -36,11 +36,12 @@ ss_hot reaches the 28 MHz limit with no margin, so this stays open in ``signoff/
 capacitors, which are biased at the pair's VGS and lose about 8% of their capacitance from -40 to
 125 C.
 
-The DAC window (DP rising to DP falling, with the quench hold-off) runs from 81 ns at ff and ss with
-wcs passives, 1.32 V and -40 C to 100 ns at ss with bcs passives, 1.08 V and 125 C, against 89 ns at
-tt. The model bench holds the gain budget at these windows, each at the sign-off corner nearest it
-(rows gain_short_window and gain_long_window). The slicer's threshold stays between
-22 and 43 mV and its delay under 11 ns, well inside the 50 ns that DOUT allows.
+The DAC opens within 2.7 ns of the QCLK rise at every crossing, rises at most 0.084 LSB above its
+CAL-mode current and sags up to 0.86 LSB below it when hot. The sawtooth's share at the strobe leaves
+the sign-off bounds at every crossing at 125 C (up to 0.1622 against 0.1356), as the quench section
+lists. The model bench runs the gain budget with the sawtooth of the supply and MIM crossings, each at
+the sign-off corner nearest it (rows gain_short_window and gain_long_window). The slicer's threshold
+stays between 22 and 43 mV and its delay under 11 ns, well inside the 50 ns that DOUT allows.
 
 Input match
 -----------
@@ -129,32 +130,76 @@ found code and the next. ``g_found_us`` and ``g_next_us`` are their AC net condu
 
 Limits: amp_found_mv at most 100, amp_next_mv at least 100.
 
-Quench timing
--------------
+Quench and sawtooth
+-------------------
 
-``benches/blocks/quench.sp``: srx_phase and srx_aqg with the slicer as load. Times are in ns from the
-QCLK edges. This table was made again (``benches/crossings.py quench --reference``) once the ramp
-capacitor went to 11 um square, which opens the window about 24 ns into the high half.
+The quench bench (``benches/quench.py``) runs the whole front end without RF for two periods in normal
+mode at the code nearest critical by the AC, with a probe in srx_core's VSS pin for the DAC's own
+current and one in srx_aqg's TAIL pin for the sawtooth stage's, and reads the second period. Times are
+in ns from the QCLK edges. ``t_dac_on_ns`` is the DAC's opening after the QCLK rise (where it crosses
+half its CAL-mode current), ``t_hold_ns`` the hold-off from the QCLK fall to its close and
+``t_sclk_ns`` the strobe's delay. ``saw_half_ns`` is where the stage reaches half of its current at
+the strobe, from the QCLK rise, and ``saw_strobe_ua`` is that current in uA. ``sawtooth_ratio`` is
+the same current over the DAC's CAL-mode current at the code. ``lift_lsb`` and ``lift_min_lsb`` are
+the largest and smallest excess of the DAC's current over its CAL-mode current, from 3 ns after the
+opening to the QCLK fall, in LSB of that code. Every figure comes from the crossing runs of commit
+9be2e5a (``benches/crossings.py quench --reference``) on the extracted core.
 
 .. csv-table::
-   :header: corner, vdd, temp, window_ns, window_open_ns, window_close_ns, sclk_delay_ns
+   :header: corner, vdd, temp, t_dac_on_ns, t_hold_ns, t_sclk_ns, saw_half_ns, saw_strobe_ua, sawtooth_ratio, lift_lsb, lift_min_lsb
 
-   ff_bcs, 1.08, -40, 90.85, 21.04, 11.89, 0.1281
-   ff_bcs, 1.08, 125, 95.22, 21.96, 17.18, 0.1253
-   ff_cold, 1.32, -40, 84.62, 24.66, 9.274, 0.0913
-   ff_wcs, 1.08, -40, 88.46, 24.3, 12.76, 0.1313
-   ff_wcs, 1.08, 125, 93.17, 25.26, 18.43, 0.1283
-   ff_wcs, 1.32, -40, 81.36, 28.58, 9.94, 0.0933
-   ff_wcs, 1.32, 125, 84.92, 30.08, 15, 0.0976
-   ss_bcs, 1.08, -40, 93.35, 22.42, 15.78, 0.1941
-   ss_bcs, 1.08, 125, 99.51, 22.81, 22.32, 0.1907
-   ss_bcs, 1.32, -40, 85.68, 25.35, 11.03, 0.1265
-   ss_bcs, 1.32, 125, 90.46, 26.31, 16.78, 0.1352
-   ss_cold, 1.08, -40, 91.18, 25.83, 17.01, 0.1987
-   ss_hot, 1.08, 125, 97.88, 26.19, 24.07, 0.196
-   ss_wcs, 1.32, -40, 82.46, 29.41, 11.88, 0.1295
-   ss_wcs, 1.32, 125, 87.63, 30.43, 18.06, 0.139
-   tt, 1.2, 27, 89.13, 25.14, 14.27, 0.1312
+   ff_bcs, 1.08, -40, 1.301, 15.74, 0.07265, 45.24, 98.04, 0.1048, -0.07116, -0.1216
+   ff_bcs, 1.08, 125, 1.814, 23.22, 0.06634, 41.18, 233.8, 0.1569, -0.2091, -0.3794
+   ff_cold, 1.32, -40, 0.9841, 12.33, 0.0379, 43.65, 97.56, 0.1055, 0.09219, -0.03788
+   ff_wcs, 1.08, -40, 1.339, 16.62, 0.07829, 53.81, 96.76, 0.1034, -0.06684, -0.1144
+   ff_wcs, 1.08, 125, 1.847, 24.46, 0.07359, 48.09, 220.8, 0.1529, -0.1977, -0.3439
+   ff_wcs, 1.32, -40, 0.9832, 13.01, 0.04978, 52, 96.54, 0.1044, 0.08365, -0.03516
+   ff_wcs, 1.32, 125, 1.322, 20.01, 0.05019, 46.77, 228.7, 0.1622, 0.06903, -0.1125
+   ss_bcs, 1.08, -40, 1.825, 20.67, 0.09443, 56.6, 92.15, 0.09548, -0.1422, -0.2021
+   ss_bcs, 1.08, 125, 2.65, 29.88, 0.09291, 52.17, 234.3, 0.1434, 0.04143, -0.8593
+   ss_bcs, 1.32, -40, 1.194, 14.54, 0.07477, 54.46, 91.7, 0.09502, -0.03454, -0.0818
+   ss_bcs, 1.32, 125, 1.711, 22.52, 0.07627, 50.87, 239.3, 0.1508, -0.162, -0.3077
+   ss_cold, 1.08, -40, 2.058, 21.92, 0.09907, 66.96, 88.19, 0.09138, -0.1289, -0.1868
+   ss_hot, 1.08, 125, 2.674, 31.6, 0.09846, 60.44, 215.7, 0.1355, -0.007663, -0.7567
+   ss_wcs, 1.32, -40, 1.197, 15.39, 0.08017, 64.62, 88.6, 0.09182, -0.03343, -0.07702
+   ss_wcs, 1.32, 125, 1.8, 23.88, 0.08197, 59.07, 217.5, 0.1417, -0.1227, -0.2597
+   tt, 1.2, 27, 1.496, 18.88, 0.07742, 53.02, 133, 0.1186, -0.06001, -0.1324
+
+The DAC opens 1.0 to 2.7 ns after the QCLK rise, latest at the slow process and hot, and the hold-off
+runs from 12.3 ns (ff_cold) to 31.6 ns (ss_hot). The sawtooth reaches half of its strobe current 41 to
+67 ns into the high half.
+
+The project row sawtooth bounds the ratio to 0.0904 to 0.1356 at the sign-off corners (1.5 times
+apart), and the row lift bounds ``lift_lsb`` to 0.25 LSB. The four sign-off corners are inside, with
+little room at either end (0.0914 at ss_cold and 0.1355 at ss_hot). Every crossing at 125 C is above
+the upper bound:
+
+- ff_bcs at 1.08 V: 0.1569
+- ff_wcs at 1.08 V: 0.1529
+- ff_wcs at 1.32 V: 0.1622
+- ss_bcs at 1.08 V: 0.1434
+- ss_bcs at 1.32 V: 0.1508
+- ss_wcs at 1.32 V: 0.1417
+
+No case is below the lower bound (the lowest crossing is ss_wcs at 1.32 V and -40 C, 0.0918), so over
+all sixteen runs the ratio spans 0.0914 to 0.1622, 1.77 times. At 125 C the share grows with the fast
+process (ff_wcs at 1.08 V is 13% above ss_hot), with bcs passives (ss_bcs at 1.08 V, 6%) and with the
+higher supply (ss_wcs at 1.32 V, 5%), none of which the one hot sign-off corner sees. ``lift_lsb`` is
+at most 0.092 LSB in every case, so no crossing exceeds 0.25 LSB. Below its CAL-mode current the DAC
+sags by up to 0.86 LSB (ss_bcs at 1.08 V and 125 C, against 0.76 LSB at ss_hot), which no row bounds.
+
+The model bench's two window cases take their sawtooth from these runs. ``benches/window_scales.py``
+fits each crossing's ratio over the high half to its corner's by a time stretch and a size scale
+(least squares), and the model bench passes them to the model as ``+saw_time`` and ``+saw_size``.
+
+.. csv-table::
+   :header: window case, crossing, corner, saw_time, saw_size
+
+   window_short, "ss_wcs, 1.32 V, -40 C", ss_cold, 0.960, 0.986
+   window_long, "ss_bcs, 1.08 V, 125 C", ss_hot, 0.841, 0.994
+
+The RMS misfit is 0.0003 of ratio for window_short and 0.0008 for window_long, against a ratio near
+0.1 at the strobe.
 
 Buffer and detector
 -------------------
