@@ -138,16 +138,38 @@ The larger detector followers that met the threshold rows cost about 2 dB of tan
 
 ## VBD lift when the DAC opens at the QCLK edge
 
-With the DAC opening at the QCLK rising edge and no push wanted from the bias line, the lift of VBD had to go. As the DAC's units leave triode their gate charge lifts VBD by 28 mV at tt, about 2.6 LSB at the opening, and the lift decays with about 35 ns. Large decoupling alone had left 0.5 to 1 LSB (entry above). We now give each DAC unit a dummy of equal gate area on VBD, long and narrow to draw little current. The dummies' drains are driven high in the quench through static switches enabled from D[4:0] and pulled low when the DAC opens, so their gates take back the charge that the units release. The trials, all from the quench experiment on the extracted core, were:
+With the DAC opening at the QCLK rising edge and no push wanted from the bias line, the lift of VBD had to go. As the DAC's units leave triode their gate charge lifts VBD by 28 mV at tt, about 2.6 LSB at the opening, and the lift decays with about 35 ns. Large decoupling alone had left 0.5 to 1 LSB (entry above). We now give each DAC unit a dummy of about the same gate area on VBD. The dummies' drains are driven high in the quench through static switches enabled from D[4:0] and pulled low when the DAC opens, so their gates take back the charge that the units release. Part of the units' charge comes through their overlap from the drain, whose swing follows TAIL (0.29 V at ss_hot, 0.62 V at ff_cold), so the dummies' width sets how the match moves over the corners. The trials, all from the quench experiment on the extracted core (the DAC's own current against its CAL current, from 3 ns after opening to the strobe), were:
 
-| dummy | DAC's own current against its CAL current, 3 ns after opening to the strobe | drawn in the quench |
-|---|---|---|
-| 1.5u x 4u | +7 uA at tt, +18 uA at ff_cold | 85 uA |
-| 1u x 7u | -6 to -16 uA at tt and ss_cold, +6 uA at ff_cold | |
-| 1u x 6.5u | -10 to +12 uA at the four corners, at most 0.22 LSB above, apart from ss_hot's late droop (next entry) | 40 uA |
+| dummy | tt | ss_hot | ff_cold | drawn in the quench at tt |
+|---|---|---|---|---|
+| 1.5u x 4u | +7 uA | | +18 uA | 85 uA |
+| 1u x 6.5u | 0 | -16 uA | +12 uA | 40 uA |
+| 1.5u x 4.5u | -4 uA | -15 uA | +8 uA | |
+| 2u x 3.5u | -6 uA | +16 uA | +4 uA | |
+| 1.75u x 3.9u | -5 uA | -2 uA | +6 uA | about 75 uA |
 
-The dummies are 1u x 6.5u.
+The dummies are 1.75u x 3.9u. The model bench gives lift_lsb of -0.15 to +0.12 LSB at the four corners.
 
-## Tail headroom shared with the stage at ss_hot
+## An equal share of push left ss_hot short
 
-At ss_hot the stage's current pulls TAIL from 0.298 V to 0.287 V by the strobe, and the DAC's units lose 31 uA (about 0.6 LSB) by then (quench experiment on the extracted core). The DAC and the stage share the tail's headroom at the slow corners, as the plan expected, and the stage's share of I_DAC(D) there is still 0.086. Nothing was changed for it.
+With the stage's fingers a fixed tenth of the DAC in 1u-long units, the share at the strobe was 0.086 to 0.090 of I_DAC(D) everywhere, and the model gave a one at -60 dBm at the bottom of the found interval 6.5 mV under the threshold at ss_hot and 69 mV over it at ff_cold (model bench). ss_hot has the weakest LNA and detector, and ff_cold tolerates no more push, because its zeros at the top of the interval start to read as ones. We now make the fingers 0.35u long. Short fingers lose more to velocity saturation where mobility is high, so at the strobe the stage gives 13% of I_DAC(D) at ss_hot, 12% at tt and 9 to 10% at the cold corners, which stays within the sawtooth row's 1.5 times. A faster sawtooth (a 16u MIM) gave ss_hot 5 dB of margin but took tt's band to 31.75 MHz and the spread of the share to 1.55 times, and 0.5u fingers with an 18u MIM made ff_cold's zeros read as ones at a BER of 0.0185 (model bench).
+
+## DAC opening behind the LNA's return
+
+The first rest of the LNA ran through the whole quench, and the DAC opened about 8 ns after QCLK rose so that the LNA's return would ring down in the passive tank first. Logic delay and the rppd delay made that 7 to 15 ns over the corners, and the slow corners lost the most of their high half: sensitivity at ss_hot fell to -56.25 dBm (model bench). The DAC opens with RUN again, and the LNA returns from its rest about 60 ns after QCLK falls (43 to 91 ns over the corners), at least 9 ns before the DAC opens.
+
+## LNA off in CAL mode
+
+In the first LNA rest, LEN followed RUN alone, so in CAL mode the LNA switched with QCLK and stepped its current into every kicked trial, and the tank's AC in CAL mode was taken with the LNA off. LEN is now RUN or CAL.
+
+## Floating cascode gate
+
+Driven only by a gate's output, the LNA's cascode gate followed OUTP through its Cgd, which moved the tank's conductance at ss_hot code 24 from -44 uS (LEN tied to VDD) to +4.9 uS and its resonance by 6 MHz. The model, whose tables come from the whole front end, then called code 24 quiet, while the kicked loaded core, with LEN at VDD, grew to 194 mV (quiet bench at ss_hot). 2 pF on LEN in srx_lna now hold the gate at AC ground (-41.9 uS in both decks), two inverters in srx_phase drive it, and the loaded core, the bank and the S11 benches take LEN through 1 kohm like the other pins.
+
+## Threshold sample stopped at RFO
+
+One ss_cold sample of the threshold bench stopped with a time step too small at RFO, which the bench holds with a resistor and the detector's coupling capacitor alone. RFO now carries its wire load from srx_top, 4 fF, like IREF.
+
+## Bandwidth at ff_cold
+
+The binding rows at ss_hot need a push that leaves ff_cold with about 20 dB more sensitivity than ss_hot, so at -55 dBm ff_cold has about 25 dB of excess and its band stays wide. FILLED_BY_FINAL
