@@ -1,5 +1,6 @@
 """Selectivity of the model against the transistors: the detector's one/zero separation with the carrier off the
-channel on both sides, one short transient of the whole front end a side and the noiseless model on the same bits."""
+channel on both sides, one short transient of the whole front end a side and the noiseless model on the same bits.
+The ook bench runs it at tt after its pattern, on its own parameters and search."""
 
 import math
 import sys
@@ -39,18 +40,12 @@ def worst(errors):
     return side, errors[side]
 
 
-def main():
-    bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
-    found = startup.search(bench, GROUPS)
-    startup.report(found)
-    if found.failed:
-        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
-        return 0
+def sides(bench, found):
+    """Both sides' separations and errors at the found code, printed; the larger error is offset_err_db."""
     bank, code = int(found.parameters["bank"]), found.code
     f0 = found.parameters["f0"][code]
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"offset_mhz = {OFFSET / 1e6:g}")
-
     errors = {}
     for side, offset in SIDES.items():
         carrier = f0 + offset
@@ -61,10 +56,17 @@ def main():
         print(f"sep_{side}_model_mv = {model * 1e3:.5g}")
         errors[side] = error_db(model, transistors)
         print(f"offset_{side}_err_db = {errors[side]:.4g}")
-
     side, value = worst(errors)
     print(f"offset_err_db = {value:.4g}")
     print(f"worst side: {side}")
+
+
+def main():
+    bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    found = startup.search(bench, GROUPS)
+    startup.report(found)
+    if not found.failed:
+        sides(bench, found)
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 

@@ -8,6 +8,7 @@ import critical
 import frontend
 import measure
 import ngspice
+import offset
 import params
 import startup
 import verilated
@@ -50,6 +51,14 @@ def main():
     else:
         # the agree row then fails as unmeasured, and the pattern's own rows still stand
         print("note: no separation to compare, so sep_err_db is not printed")
+
+    # selectivity against the model at the band's edge, at tt only
+    if bench.corner == "tt":
+        try:
+            offset.sides(bench, found)
+        except measure.MeasureError as error:
+            # the agree_offset row then fails as unmeasured, and the pattern's own rows still stand
+            print(f"note: the offset runs gave no figure: {error}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
