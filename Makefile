@@ -28,7 +28,9 @@ test: unit extracted signoff
 
 # srx_core's GDS, from the kit's PCells (needs the klayout module)
 layout:
-	$(PYTHON_EXE) layout/srx_core.py
+	@# the kit's PCell library writes and deletes a fixed file name in the temporary folder, so two builds at
+	@# once (the faults' copies) need folders of their own
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/srx_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # the front end simulates the drawn core extracted, its parallel units merged
 extracted: layout
