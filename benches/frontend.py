@@ -74,9 +74,10 @@ def tank(folder, bank, code):
 def loaded_core(bank, code, vdd, cal=1):
     """Core, coil, LNA on its board, buffer and detector with srx_top's wire loads, the pins through 1 kohm. The
     phase logic, the quench generator and the slicer are left out, because CAL mode holds them still: the
-    sawtooth is reset, the balance dummies sit in triode and SCLK only strobes. In CAL mode LEN is high and each
-    bit line is its code bit, each through 1 kohm as from its driver."""
-    levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal, "len": 1,
+    sawtooth is reset, the balance dummies sit in triode and SCLK only strobes. In CAL mode each bit line is
+    its code bit, through 1 kohm as from its driver, and LEN is high through a copy of srx_phase's last LEN
+    inverter, whose output resistance moves the tank's conductance by up to 1.6 uS over the corners."""
+    levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal, "lenq": 0,
               **{f"dg{bit}": code >> bit & 1 for bit in range(5)}}
     pins = "\n".join(f"vl{name} {name}s 0 dc {value * vdd:g}\nrl{name} {name}s {name} 1k" for name, value in levels.items())
     return f"""vdd vdd 0 {{vdd}}
@@ -85,6 +86,9 @@ vrf emf 0 dc 0
 xboard emf rfin srx_board lg={LG}
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
 xlna rfin vbl len outp vdd 0 srx_lna
+xlenn len lenq 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
+xlenp len lenq vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.12p ad=2.65p ps=13.4u pd=16.1u
+xwl len 0 cparasitic c=18f
 xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
 xdsc outp outn rfo vbs vdd 0 srx_dsc

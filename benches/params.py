@@ -319,7 +319,7 @@ let i_cal_stage = i(vsaw)
 print i_cal i_cal_stage
 alter vcal dc = 0
 save v(qclk) v(sclk) i(vdac) i(vsaw)
-tran 0.1n {QUENCH_STOP:.9g} 0 0.1n
+tran 0.2n {QUENCH_STOP:.9g} 0 0.2n
 linearize v(qclk) v(sclk) i(vdac) i(vsaw)
 wrdata quench.txt v(qclk) v(sclk) i(vdac) i(vsaw)
 .endc

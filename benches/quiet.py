@@ -10,8 +10,8 @@ import params
 import startup
 import verilated
 
-# the model loads every table, though the search in CAL mode reads only the tank, compression and quench
-GROUPS = params.GROUPS
+# The search's trials quench in normal mode and kick in CAL mode, so the model needs no signal chain here.
+GROUPS = ["tank", "compression", "quench"]
 
 
 def main():

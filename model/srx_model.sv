@@ -32,6 +32,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   localparam int MAX_COMP_I = 16;
   localparam int MAX_COMP_A = 64;
   localparam int NAMES = 27;
+  localparam int RF_FIRST = 17;  // lna_f
+  localparam int RF_LAST = 25;   // noise_i
 
   // corner parameters, from the file
   real vdd, temp, bank;
@@ -50,6 +52,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real det_tau_rise, det_tau_fall;
   real threshold, threshold_sigma;
   real noise_i;
+  bit  has_rf;  // the LNA, detector, slicer and noise tables, which runs in CAL mode alone can do without
 
   // bench overrides: +i_tail= (A), +saw_time= and +saw_size= (scales), +threshold_shift= (sigmas), +seed=
   real tail_override, saw_time, saw_size, threshold_shift;
@@ -214,6 +217,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     real values[MAX_VALUES];
     int index, count, start;
     real number;
+    int rf_seen;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "srx_model: can't open the parameter file '%s'", path);
@@ -259,8 +263,15 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     end
     $fclose(file);
 
+    // the signal chain's tables come all together or not at all
+    rf_seen = 0;
+    for (int k = RF_FIRST; k <= RF_LAST; k++) rf_seen += seen[k];
+    if (rf_seen != 0 && rf_seen != RF_LAST - RF_FIRST + 1)
+      $fatal(1, "srx_model: %s has only %0d of the %0d tables of the LNA, detector, slicer and noise", path, rf_seen,
+             RF_LAST - RF_FIRST + 1);
+    has_rf = rf_seen != 0;
     for (int k = 0; k < NAMES; k++)
-      if (!seen[k]) $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
+      if (!seen[k] && !(k >= RF_FIRST && k <= RF_LAST)) $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
     check_parameters(path);
   endtask
 
@@ -289,14 +300,14 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       if (!(lna_f[k] > lna_f[k - 1])) $fatal(1, "srx_model: %s: lna_f does not rise", path);
     for (int k = 1; k < det_a_count; k++)
       if (!(det_a[k] > det_a[k - 1])) $fatal(1, "srx_model: %s: det_a does not rise", path);
-    if (det_a[0] != 0.0) $fatal(1, "srx_model: %s: det_a[0] must be 0", path);
-    if (!(det_tau_rise > 0 && det_tau_fall > 0))
+    if (has_rf && det_a[0] != 0.0) $fatal(1, "srx_model: %s: det_a[0] must be 0", path);
+    if (has_rf && !(det_tau_rise > 0 && det_tau_fall > 0))
       $fatal(1, "srx_model: %s: the detector's time constants must be positive", path);
     if (!(t_dac_on > 0 && t_dac_on < HALF_PERIOD && t_hold >= 0 && t_hold < HALF_PERIOD && t_sclk >= 0 &&
           t_sclk < HALF_PERIOD))
       $fatal(1, "srx_model: %s: t_dac_on, t_hold or t_sclk lies outside a half period", path);
-    if (!(threshold > 0 && threshold_sigma >= 0)) $fatal(1, "srx_model: %s: threshold must be positive", path);
-    if (!(noise_i >= 0)) $fatal(1, "srx_model: %s: noise_i is negative", path);
+    if (has_rf && !(threshold > 0 && threshold_sigma >= 0)) $fatal(1, "srx_model: %s: threshold must be positive", path);
+    if (has_rf && !(noise_i >= 0)) $fatal(1, "srx_model: %s: noise_i is negative", path);
   endtask
 
   // --------------------------------------------------------------------------------------------------
@@ -454,8 +465,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     state = seed * 64'h9E3779B97F4A7C15 + 64'h632BE59BD9B4E019;
     if (state == 0) state = 64'h632BE59BD9B4E019;
     has_spare = 0;
-    rise_share = 1 - $exp(-STEP / det_tau_rise);
-    fall_share = 1 - $exp(-STEP / det_tau_fall);
+    rise_share = has_rf ? 1 - $exp(-STEP / det_tau_rise) : 0.0;
+    fall_share = has_rf ? 1 - $exp(-STEP / det_tau_fall) : 0.0;
     last_rate = 0;
     last_span = 0;
     last_capacitance = 0;
@@ -561,6 +572,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
 
     // the detector's target moves linearly over the stretch, which a first-order lag follows exactly
     size = $sqrt(envelope_re * envelope_re + envelope_im * envelope_im);
+    if (!has_rf) return;
     target = detector_at(size);
     tau = target > detector ? det_tau_rise : det_tau_fall;
     if (span == STEP) share = target > detector ? rise_share : fall_share;
@@ -593,11 +605,13 @@ module srx_model #(parameter real STEP = 0.25e-9) (
 
     if (rf_dbm != last_dbm || rf_hz != last_hz) begin
       // peak EMF of a matched 50 ohm source times the LNA's transconductance
-      carrier_amps = lna_at(rf_hz) * $sqrt(8 * SOURCE_OHMS * 1e-3 * $pow(10.0, rf_dbm / 10));
+      carrier_amps = !has_rf ? 0.0 : lna_at(rf_hz) * $sqrt(8 * SOURCE_OHMS * 1e-3 * $pow(10.0, rf_dbm / 10));
       last_dbm = rf_dbm;
       last_hz = rf_hz;
     end
     drive = rf_on ? carrier_amps : 0;
+    if ((rf_on || noise_on) && !has_rf)
+      $fatal(1, "srx_model: a carrier or noise asked for, but the parameters have no LNA, detector, slicer or noise");
     trip = threshold + threshold_shift * threshold_sigma;
 
     // split the step where the DAC window opens or closes and where SCLK rises

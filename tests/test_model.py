@@ -302,3 +302,26 @@ def test_harness_failures(tmp_path, monkeypatch):
     fake.write_text("#!/bin/sh\necho 'peak_v = 1e-3'\nexit 3\n")
     with pytest.raises(verilated.VerilatorError, match="exit code 3"):
         verilated.run(tmp_path, "trial", params, code=3)
+
+
+RF_TABLES = ["lna_f", "lna_gm", "det_a", "det_v", "det_tau_rise", "det_tau_fall", "threshold", "threshold_sigma",
+             "noise_i"]
+
+
+def without_rf(path):
+    text = path.read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if line.split()[:1] not in [[name] for name in RF_TABLES]) + "\n")
+    return path
+
+
+def test_cal_mode_runs_without_the_signal_chain(folder):
+    full = synthetic(folder / "with_rf.txt")
+    bare = without_rf(synthetic(folder / "without_rf.txt"))
+    assert verilated.trial(folder, 12, bare, settle=False)[0] == pytest.approx(verilated.trial(folder, 12, full, settle=False)[0], rel=1e-9)
+    assert verilated.search(folder, bare) == verilated.search(folder, full)
+
+
+def test_a_carrier_without_the_signal_chain_fails(folder):
+    bare = without_rf(synthetic(folder / "carrier_without_rf.txt"))
+    with pytest.raises(verilated.VerilatorError):
+        verilated.pattern(folder, bare, 12, [0, 1], -55.0, tables()["f0"][12])
