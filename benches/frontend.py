@@ -149,7 +149,7 @@ def select_bank(bench, code=16, target=2.42e9):
 PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 0]
 READ_DELAY = PERIOD / 2
 OOK_DBM = -55.0
-STEP = 10e-12
+STEP = 12.5e-12
 QCLK_START = 5e-9
 TAIL_TIME = 5e-9
 

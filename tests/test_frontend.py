@@ -66,7 +66,7 @@ def test_ook_deck_drives_the_prewarped_carrier_at_its_step():
 
 def test_offset_deck_ends_just_past_the_last_strobe():
     deck = frontend.offset_deck(7, 11, 1.2, 2.435e9)
-    assert "tran 1n 3.06e-07 0 1e-11" in deck
+    assert "tran 1n 3.06e-07 0 1.25e-11" in deck
     assert "meas tran sep0 find vsep at=1.05e-07" in deck
     assert "meas tran sep1 find vsep at=3.05e-07" in deck
     assert "pwl(0 0 1.05e-07 0 1.06e-07 1 3.06e-07 1)" in deck
