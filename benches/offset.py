@@ -14,9 +14,9 @@ import startup
 import verilated
 
 GROUPS = params.GROUPS
-# The band's edge at tt, where a one falls to about the threshold. Further out the response nears its first
-# null, about one over the time that the tank integrates, where the beat's phase at the crossing of critical
-# decides the figure and a few MHz of frame error swing it by 10 dB.
+# On the main lobe of the tank's response, about 5 dB down at tt and a little inside the band's edge there.
+# Further out the response nears its first null, about one over the time that the tank integrates, where the
+# beat's phase at the crossing of critical decides the figure and a few MHz of frame error swing it by 10 dB.
 OFFSET = 10e6
 PATTERN = [0, 1]
 SIDES = {"plus": OFFSET, "minus": -OFFSET}

@@ -5,15 +5,17 @@ The sign-off corners pair the slow process with slow passives and the fast proce
 and each with one supply and temperature. The crossings that the specification's ranges also allow
 were run once, outside the sign-off, with each block's shortest bench: fast and hot at low supply
 (ff, bcs passives, 1.08 V, 125 C), passives against transistors (ss with bcs passives, ff with wcs
-passives, each at both supplies and both temperature ends), and the two window cases of A1 in
-``doc/design_review.rst`` (ss with wcs passives at 1.32 V, ff with bcs passives at 1.08 V). The
-sign-off corners are given beside them where the bench has no sign-off row of its own.
+passives, each at both supplies and both temperature ends), and the two window cases of A1 in the
+design review (the supply crossing, ss with wcs passives at 1.32 V and -40 C, and the MIM crossing, ss
+with bcs passives at 1.08 V and 125 C). The sign-off corners are given beside them where the bench has no
+sign-off row of its own.
 
 Every figure below comes from ``make crossings`` (``benches/crossings.py`` on the configuration
 ``benches/crossings.toml``): srx_core extracted with its parallel units merged, every other block the
-schematic. The quench and detector tables were made again after their blocks last changed. The other
-tables were made before the model and its search landed, and before the detector, the ramp and VBD's
-decoupling changed. Those changes do not reach the input match, the bank or the DAC's DC sweep, and the
+schematic. The quench table was made again on the quench as built (commit 9be2e5a, before LEN's 2 pF and
+the shorter hold-off node, which leave the sawtooth as it is but move the hold-off by a few ns), and the
+detector table after the detector last changed. The other tables were made before the model and its
+search landed, and before the detector, the quench and the LNA's rest changed. Those changes move the input match by little (S11 at tt went from -15.7 to -15.9 dB in the sign-off runs) and do not reach the bank or the DAC's DC sweep, and the
 quiet table's kicks run in CAL mode, where the ramp is held and the DAC is static, but its codes come
 from the interim search of that time, which the model's search has since replaced. The tables are written by that script, and a figure that
 misses its limit is marked. Corner names give the process and the passives (``ss_bcs`` is the slow

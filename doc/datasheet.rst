@@ -16,47 +16,59 @@ starts with a quench and ends with the strobe:
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 20 30 36
+   :widths: 13 17 24 16 30
 
    * - phase
      - QCLK
      - tail current
+     - LNA
      - what it does
    * - quench
-     - low, after the hold-off
-     - none (DAC, pedestal and sawtooth off, RAMP held at VSS)
-     - the tank dies out
+     - low, from the end of the hold-off
+     - none: DAC, pedestal and sawtooth off, RAMP held at VSS
+     - off until about 60 ns after the fall, then on
+     - the tank dies out, and the LNA's return rings down in the passive tank
    * - Q-enhancement
      - high, from the rising edge
-     - the DAC at code D, at its CAL-mode current
-     - the tank, just below critical, integrates the carrier with a high Q
+     - the DAC at code D at its CAL-mode current
+     - on
+     - the tank, within about one LSB below critical, integrates the carrier with a high Q
    * - regeneration
-     - high
-     - the DAC plus the sawtooth's stage, rising through critical
+     - high, from about 25 ns (tt and hot) to 45 ns (ss_cold) in
+     - the DAC plus the stage's current, rising through critical
+     - on
      - a carrier grows past the detector's threshold, and without one the tank stays small
    * - strobe
-     - falling edge, then 9 to 24 ns of hold-off
+     - falling edge, then the hold-off
      - unchanged until the hold-off ends
+     - on
      - the slicer decides on a detector that stands still
    * - CAL = 1
      - any
      - the DAC at code D, RAMP held at VSS
+     - on
      - the start-up search's trials
 
-At the QCLK rising edge srx_phase opens the DAC lines (DP and DG[4:0]) and releases RAMP. The DAC starts
-at its CAL-mode current and stays there, because srx_aqg holds one dummy unit on VBD for every DAC unit.
-The dummies' drains are high in the quench and are pulled low as the DAC opens, so their gates take back
-the charge that the DAC's units give to VBD as they leave triode. In srx_aqg a 6 uA PMOS from VBA charges
-RAMP (a 20u x 20u MIM) against a diode matched to the VBD diode, so RAMP climbs and settles at VBD's
-voltage. The stage's fingers on RAMP are a tenth of each DAC bit, the pedestal's always enabled and the
-bits' enabled from D[4:0] through static switches, so at the strobe the stage adds a fixed share of
-I_DAC(D) at every corner. Its current starts about 20 ns (tt) to 40 ns (ss_cold) into the high half and
-rises as an S-curve to 0.086 to 0.090 of I_DAC(D) at the strobe (quench experiment on the extracted
-core, cells of 1aaa9e6). With a carrier present the oscillation grows past the detector's threshold
-before the period ends, and without one it stays small. At the QCLK falling edge SCLK (one inverter of
-QCLK) rises, the StrongARM slicer compares the envelope detector with its replica, and an SR latch holds
-the bit until the next strobe. The DAC and the sawtooth stay on until the hold-off ends, so the detector
-stands still while the slicer decides. The data's user reads DOUT at the next QCLK rising edge.
+At the QCLK rising edge srx_phase opens the DAC lines (DP and DG[4:0]) and releases RAMP, 1.0 to 2.7 ns
+after the edge. The DAC starts at its CAL-mode current and stays there, because srx_aqg holds one dummy
+unit on VBD for every DAC unit. The dummies' drains are high in the quench and are pulled low as the DAC
+opens, so their gates take back the charge that the DAC's units give to VBD as they leave triode, which
+otherwise lifted the DAC by 2.6 LSB at tt when it opened. In srx_aqg a 6 uA PMOS from VBA charges RAMP
+(a 20u x 20u MIM) against a diode matched to the VBD diode, so RAMP climbs and settles at VBD's voltage.
+The stage's fingers on RAMP have the W/L of 9% of each DAC bit and are 0.35u long. The pedestal's finger is
+always enabled and the bits' follow D[4:0] through static switches, so the stage's current is a share of
+I_DAC(D), which tracks the critical current over the corners. Short fingers lose more to velocity
+saturation where mobility is high, so the share at the strobe is largest at ss_hot, whose LNA and
+detector are the weakest, and smallest at the cold corners. With a carrier present the oscillation grows
+past the detector's threshold before the period ends, and without one it stays small.
+
+At the QCLK falling edge SCLK (one inverter of QCLK) rises, the StrongARM slicer compares the envelope
+detector with its replica, and an SR latch holds the bit until the next strobe. The DAC and the sawtooth
+stay on until the hold-off ends, 11 to 27 ns after the fall, so the detector stands still while the
+slicer decides. The LNA then rests until an rppd delay in srx_phase ends, about 60 ns after the fall at tt
+and 43 to 91 ns over the corners, so its return rings down in the passive tank at least 9 ns before the
+DAC opens. Its cascode gate (LEN) carries 2 pF, which hold it at AC ground while the LNA runs. In CAL mode
+the LNA stays on. The data's user reads DOUT at the next QCLK rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +81,8 @@ stands still while the slicer decides. The data's user reads DOUT at the next QC
      - IREF's diode, the mirrors of VBA, VBD, VBS, VBE and VBL, and their decoupling
      - IREF and 29.5 uA of lines
    * - srx_lna
-     - cascode common source, rppd gate bias, capacitive match
-     - about 450 uA, always on
+     - cascode common source, rppd gate bias, capacitive match, 2 pF on the cascode's gate (LEN)
+     - about 450 uA while LEN is high
    * - srx_coil
      - centre-tapped 3 nH coil, lumped, Q 12
      -
@@ -79,7 +91,7 @@ stands still while the slicer decides. The data's user reads DOUT at the next QC
      - I_DAC(D) from the QCLK rising edge to the end of the hold-off
    * - srx_aqg
      - sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD
-     - 6 uA into RAMP, the stage rising to 0.090 of I_DAC(D) at the strobe, and 40 uA into the dummies in the quench
+     - 6 uA into RAMP, the stage rising to 12% of I_DAC(D) at the strobe, about 75 uA into the dummies in the quench
    * - srx_dsc
      - AC-coupled NMOS pair with mirror load, rppd gate bias
      - 150 uA of tail and 8 uA of divider, always on
@@ -90,15 +102,17 @@ stands still while the slicer decides. The data's user reads DOUT at the next QC
      - PMOS-input StrongARM latch and NAND SR latch
      - dynamic
    * - srx_phase
-     - hold-off, RAMP reset, DAC line drivers and SCLK
+     - hold-off, LNA rest, RAMP reset, DAC line drivers and SCLK
      - dynamic
 
 The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies,
-which come from the quench experiment on the extracted core at tt (found code 11, cells of 1aaa9e6).
+which come from the quench runs on the extracted core at tt. The power of each block from one transient
+is given under "Power".
 
 SRX has no feedback amplifier and no self-biased block. Every bias comes from IREF through mirrors in
 srx_bias (the sawtooth's diode is fed from VBA too) or from rppd dividers on VDD (the gate biases of
-srx_dsc and srx_ed), so no stability or start-up bench applies.
+srx_dsc and srx_ed), and the LNA's rest and the hold-off are delays of logic gates, so no stability or
+start-up bench applies.
 
 DOUT is not defined from power-up until the first strobe. The SR latch in srx_slicer is a pair of NAND
 gates with no reset input, and while SCLK is low both of its inputs are held high, so it keeps whatever
@@ -113,10 +127,10 @@ Front-End" (Vidojkovic et al., Sections II and III.D).
 
       50 ohm   Lg (off-chip)               CT = VDD
      RF --||--UUU-- RFIN --> srx_lna --> OUTP ==[ srx_coil ]== OUTN --> srx_dsc --> RFO --> srx_ed --> EDO --+
-                                           |                    |                                  +-> EDR --+
-                                           +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
-                                               TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT
-     QCLK, CAL, D[4:0] --> srx_phase --> DP, DG[4:0], RAMP reset, SCLK -----------------------------> SCLK
+                              ^ LEN        |                    |                                  +-> EDR --+
+                              |            +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
+                              |                TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT
+     QCLK, CAL, D[4:0] --> srx_phase --> LEN, DP, DG[4:0], RAMP reset, SCLK ----------------------> SCLK
      IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)
 
      QCLK, start, loud --> srx_search --> CAL, D[4:0], kick, done, code0_loud, top_quiet
@@ -265,6 +279,11 @@ Plots
 
    S11 across the band (s11 bench, the LNA loaded by the extracted core).
 
+.. figure:: quench.png
+
+   Tail current in one bit at the four corners, the DAC's and the sawtooth stage's drawn apart (the model's
+   quench tables, measured on the extracted core by the model bench in the CI run).
+
 .. figure:: ber.png
 
    BER against input power, and against carrier offset at -55 dBm (``make ber``, model, noise estimate).
@@ -312,10 +331,14 @@ block benches at the crossings of the ranges (``doc/crossings.rst``).
 Open items
 ----------
 
-``signoff/pending`` lists what is not met, with its reasons and the attempts made:
+``signoff/pending`` lists what stays open, with its reasons and the attempts made. No row of the
+specification or of the project fails in the CI run named under "Results". The findings that stay open are:
 
-- At ff_cold, zeros at the top of the found interval read as ones at 0.0185 against 1e-4 (model). The
-  found code itself meets every row there.
-- The first loud code settles at 124 to 194 mV over the corners, not the 200 mV aimed at, so the quiet
-  boundary stays soft (at ss_hot the found code settles at 73 mV).
+- The first loud code settles at 120 to 190 mV over the corners, not the 200 mV aimed at, so the quiet
+  boundary stays soft (at ss_hot the found code settles at about 43 mV after the kick).
 - At the passives-against-transistors crossings the bank misses the band's ends by up to 25 MHz.
+- At the six crossings at 125 C the stage's share of I_DAC(D) at the strobe is 0.142 to 0.162, above the
+  0.1356 that the sawtooth row allows at the sign-off corners.
+- The row agree_offset ties the model's selectivity to the transistors 10 MHz either side at tt. A hand run
+  at 14 MHz, near the band's edge, gave 0.95 and 2.42 dB (commit 57b2f01). On earlier circuits, 15 MHz
+  out, near the response's first null, the two parted by up to 12.6 dB, and no row holds them there.

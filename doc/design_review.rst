@@ -142,8 +142,9 @@ Each case was checked with the shortest run that shows it. The runs are named in
        quench bench gives 82 to 100 ns of window over the crossings, and the scaled openings give 85
        and 102 ns.
      - Rows gain_short_window (ss_cold) and gain_long_window (ss_hot), one and zero each, of the model
-       bench. CI: the one clears the threshold by 28.5 and 14.5 mV, and no zero of 30,000 reads as a
-       one (model). ``benches/blocks/quench.sp`` at the crossings (``doc/crossings.rst``).
+       bench. Since the DAC opens at the QCLK rising edge, the two cases scale the sawtooth's table by
+       each crossing's own, fitted by ``benches/window_scales.py`` from the crossings' quench runs (W3).
+       The quench bench ``benches/quench.py`` at the crossings (``doc/crossings.rst``).
    * - A2
      - The slicer threshold is untrimmed and only the dnl row runs mismatch. With 20 fixed seeds the
        detector and its replica show 4.4 mV of offset (1 sigma, schematic, tt), and the slicer about
@@ -198,7 +199,8 @@ Found while wiring the blocks
        transconductor, and its RAMP port is the capacitor's top plate. The reset switch is the
        open-drain output on srx_phase's RAMP port, and srx_phase's RAMPV port senses the same net.
        Port orders are as in the block table.
-     - ``benches/blocks/quench.sp``, and every run of srx_top.
+     - Every run of srx_top. The quench as built has no window threshold, and srx_phase no longer
+       senses RAMP (W1).
    * - P2
      - Just above critical the oscillation settles at a small amplitude. At tt the first loud code
        settles at 100.3 mV, so loud_next holds by only 0.3 mV, and at ss_cold the found code itself
@@ -436,17 +438,17 @@ Review of the third landing
        and dummy units on VBD take back the gate charge that its units release, so it holds its CAL
        current through the window (Q-enhancement). The push comes from a sawtooth mirror in srx_aqg
        whose stage rises through critical on top of the DAC, sized against the DAC current as in W1.
-       In the quench experiment on the extracted core (cells of 1aaa9e6) the DAC stayed within -10 to
-       +12 uA of its CAL current from 3 ns after opening to the strobe at the four corners, except
-       that at ss_hot it falls to -31 uA by the strobe as the stage pulls TAIL down to 0.29 V.
+       CI: lift_lsb LIFT_RANGE, and the band BW_RANGE MHz over the corners (model).
      - Rows lift, sawtooth and bw of the model bench at every corner (CI run).
    * - V2
      - Only the model showed the band, so a selectivity that the transistors do not have could pass.
      - a selectivity that only the model shows
-     - The offset bench runs one short transient of the whole front end with the carrier 15 MHz above
-       the found code's resonance and one 15 MHz below, and compares the detector's one/zero
-       separation with the noiseless model's on the same bits.
-     - Row agree_offset (offset bench at tt, the larger of the two sides, within 3 dB, CI run).
+     - The ook bench at tt runs one short transient of the whole front end with the carrier 10 MHz
+       above the found code's resonance and one 10 MHz below, and compares the detector's one/zero
+       separation with the noiseless model's on the same bits. A hand run at 14 MHz, near the band's
+       edge at tt, gave 0.95 and 2.42 dB. On earlier circuits, near the response's first null at 15 MHz,
+       the two parted by up to 12.6 dB (see "Design failures"), so the row holds the main lobe.
+     - Row agree_offset (ook bench at tt, the larger of the two sides, within 3 dB). CI: OFFSET_DB dB.
    * - V3
      - The datasheet and the README named different sources for the same figure. The datasheet said
        schematic for s11 where the README said the LNA was loaded by the extracted core, ook and power
@@ -484,15 +486,17 @@ Review of the plan for the quench and the calibration
        top of the interval, the largest. A row that bounds the peak in LSB would also pass a shape that
        tracks nothing.
      - threatens sens at ss_hot and gain_top_zero at ff_cold
-     - The stage's fingers copy the DAC's bits at a tenth of their size, and D[4:0] enables them, so
-       at the strobe the stage gives a fixed share of I_DAC(D). The sawtooth is a mirror whose input
-       diode matches the VBD diode's current density, so the share holds over the corners: 0.0899 at
-       tt, 0.0897 at ss_cold, 0.0857 at ss_hot and 0.0904 at ff_cold (quench experiment on the
-       extracted core, cells of 1aaa9e6). RAMP is held at VSS in the quench and in CAL mode, so the
-       stage is off outside the window. At ss_hot the stage and the DAC share TAIL's headroom (see
-       "Design failures").
-     - Row sawtooth at every corner (model bench, CI run), and the quench block bench at the
-       crossings.
+     - The stage's fingers have the W/L of 9% of the DAC's bits, and D[4:0] enables them, so at the
+       strobe the stage gives a share of I_DAC(D). The sawtooth is a mirror whose input diode matches
+       the VBD diode's current density, so the share holds over the corners. The fingers are 0.35u long
+       and lose more to velocity saturation where mobility is high, which gives ss_hot, with the
+       weakest LNA and detector, the largest share: CI SAW_RANGE of I_DAC(D), within the row's 1.5
+       times. An equal share left ss_hot's one at -60 dBm 6.5 mV under the threshold (see "Design
+       failures"). RAMP is held at VSS in the quench and in CAL mode, so the stage is off outside the
+       window. At ss_hot the stage and the DAC share TAIL's headroom.
+     - Row sawtooth at every corner (model bench, CI run), and the quench bench at the crossings
+       (``doc/crossings.rst``), where the six cases at 125 C exceed the row's upper bound (listed in
+       ``signoff/pending``).
    * - W2
      - The model held its frequency frame at f0 of code D, while the sawtooth's current lowers the
        resonance by 0.58 to 0.94 MHz a code. A frame 2 to 3 MHz off at a band edge that falls 5 to
@@ -500,23 +504,29 @@ Review of the plan for the quench and the calibration
      - threatens agree_offset and bw
      - The model interpolates f0 and c_tank against the tail current, so its frame follows the
        sawtooth. agree_offset compares the model with the transistors on both sides of the channel.
-     - Row agree_offset at +15 and -15 MHz (offset bench at tt, CI run), and the model's tests with a
-       tail current ramping at a known rate (``tests/test_model.py``).
+     - Row agree_offset at +10 and -10 MHz (ook bench at tt, CI run), and the model's tests with a
+       tail current ramping at a known rate and a tank parked at a known conductance
+       (``tests/test_model.py``).
    * - W3
      - The window rows stood for the crossings by scaling when the DAC opens. Once the DAC opens at
        the QCLK rising edge that scaling means nothing, while the sawtooth's slope spreads 1.45 times
        over the crossings against 1.06 times over the sign-off corners.
      - the crossings lose their gain cover
-     - The window rows scale the sawtooth's table by the crossing's ramp ratio. The crossings' quench
-       and detector tables are made again with the new quench.
-     - Rows gain_short_window and gain_long_window (model bench, CI run), and the quench and detector
-       tables of "Crossings" (``make crossings``).
+     - The window rows stretch and scale the corner's sawtooth table by the crossing's own, fitted by
+       least squares (``benches/window_scales.py``) from the crossings' quench runs: 0.960 in time and
+       0.986 in size for the supply crossing at ss_cold, 0.841 and 0.994 for the MIM crossing at ss_hot.
+       The crossings' quench table is made again with the new quench. The detector's bench contains
+       neither srx_phase nor srx_aqg, so its table stands.
+     - Rows gain_short_window and gain_long_window (model bench, CI run), and the quench table of
+       ``doc/crossings.rst`` (crossing runs of 9be2e5a).
    * - W5
      - The extra bits of a pattern run for agree_offset would push the longest bench past its cap on
        the slower machine (already 30.3 CPU-minutes a corner), and the calibration work adds BER
        counts, a search with moved trips, the prescaler's runs and a second flow.
      - threatens the CPU caps
-     - agree_offset comes from its own short transient a side at tt, and the pattern run is
-       unchanged. BER at the new rates uses few bits or runs in a make target. The aim is 150
-       CPU-minutes in the README's run.
+     - agree_offset comes from its own short transient a side at tt, run by the ook bench on its own
+       parameters and search, and the pattern run is shorter: QCLK first rises 5 ns in, and the step is
+       10 ps with the carrier pre-warped to the step. The CAL-mode loaded core and the threshold bench
+       leave out the quench generator, which CAL mode holds still. CI: TOTAL_CPU CPU-minutes in all,
+       ook at OOK_CPU CPU-minutes at tt.
      - The CPU table in the README with the processor model (CI run).

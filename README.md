@@ -2,47 +2,49 @@
 
 SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per 200 ns quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a 5 MHz quench clock (QCLK) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) is drawn, and every row simulates it extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match. A start-up search in SystemVerilog (`rtl/srx_search.sv`) sets the DAC code, and a real-number model of the front end (`model/srx_model.sv`, under Verilator) takes its parameters from block simulations at each corner. The datasheet is `doc/datasheet.rst`.
 
-The technique is the combined digital and analog quench of the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End", Vidojkovic et al., Sections II and III.D). A 5-bit current DAC parks an NMOS cross-coupled LC oscillator just below its critical current, and once per bit a sawtooth, turned into current by a switched transconductance stage, rides on top of it and carries the oscillator through critical. A carrier makes the oscillation grow past the detector threshold before the strobe, and without one it stays small.
+The technique is the combined digital and analog quench of the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End", Vidojkovic et al., Sections II and III.D). A 5-bit current DAC parks an NMOS cross-coupled LC oscillator just below its critical current, and once per bit a sawtooth, turned into current by a switched transconductance stage, rides on top of it and carries the oscillator through critical. The LNA rests for the first half of the quench. A carrier makes the oscillation grow past the detector threshold before the strobe, and without one it stays small.
 
 ## Block diagram
 
 ```
    50 ohm   Lg (off-chip)               CT = VDD
   RF --||--UUU-- RFIN --> srx_lna --> OUTP ==[ srx_coil ]== OUTN --> srx_dsc --> RFO --> srx_ed --> EDO --+
-                                        |                    |                                  +-> EDR --+
-                                        +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
-                                            TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT
-  QCLK, CAL, D[4:0] --> srx_phase --> DP, DG[4:0], RAMP reset, SCLK -----------------------------> SCLK
+                           ^ LEN        |                    |                                  +-> EDR --+
+                           |            +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
+                           |                TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT
+  QCLK, CAL, D[4:0] --> srx_phase --> LEN, DP, DG[4:0], RAMP reset, SCLK ----------------------> SCLK
   IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)
 ```
 
 Each period starts with a quench and ends with the strobe:
 
-| phase | QCLK | tail current | what it does |
-|---|---|---|---|
-| quench | low, after the hold-off | none (DAC, pedestal and sawtooth off, RAMP held at VSS) | the tank dies out |
-| Q-enhancement | high, from the rising edge | the DAC at code D, at its CAL-mode current | the tank, just below critical, integrates the carrier with a high Q |
-| regeneration | high | the DAC plus the sawtooth's stage, rising through critical | a carrier grows past the detector's threshold, and without one the tank stays small |
-| strobe | falling edge, then 9 to 24 ns of hold-off | unchanged until the hold-off ends | the slicer decides on a detector that stands still |
-| CAL = 1 | any | the DAC at code D, RAMP held at VSS | the start-up search's trials |
+| phase | QCLK | tail current | LNA | what it does |
+|---|---|---|---|---|
+| quench | low, from the end of the hold-off | none: DAC, pedestal and sawtooth off, RAMP held at VSS | off until about 60 ns after the fall, then on | the tank dies out, and the LNA's return rings down in the passive tank |
+| Q-enhancement | high, from the rising edge | the DAC at code D at its CAL-mode current | on | the tank, within about one LSB below critical, integrates the carrier with a high Q |
+| regeneration | high, from about 20 ns (hot) to 45 ns (ss_cold) in | the DAC plus the stage's current, rising through critical | on | a carrier grows past the detector's threshold, and without one the tank stays small |
+| strobe | falling edge, then the hold-off | unchanged until the hold-off ends | on | the slicer decides on a detector that stands still |
+| CAL = 1 | any | the DAC at code D, RAMP held at VSS | on | the start-up search's trials |
 
-At the QCLK rising edge srx_phase opens the DAC lines (DP and DG[4:0]) and releases RAMP. The DAC starts at its CAL-mode current and stays there, because srx_aqg holds one dummy unit on VBD for every DAC unit. The dummies' drains are high in the quench and are pulled low as the DAC opens, so their gates take back the charge that the DAC's units give to VBD as they leave triode. In srx_aqg a 6 uA PMOS from VBA charges RAMP (a 20u x 20u MIM) against a diode matched to the VBD diode, so RAMP climbs and settles at VBD's voltage. The stage's fingers on RAMP are a tenth of each DAC bit, the pedestal's always enabled and the bits' enabled from D[4:0] through static switches, so at the strobe the stage adds a fixed share of I_DAC(D) at every corner. Its current starts about 20 ns (tt) to 40 ns (ss_cold) into the high half and rises as an S-curve to 0.086 to 0.090 of I_DAC(D) at the strobe (quench experiment on the extracted core, cells of 1aaa9e6). At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares the detector with its replica, and the SR latch holds the bit until the next strobe. The DAC and the sawtooth stay on until the hold-off ends (a long PMOS charging a small MIM in srx_phase), so the detector stands still while the slicer decides. The user reads DOUT at the next QCLK rising edge.
+At the QCLK rising edge srx_phase opens the DAC lines (DP and DG[4:0]) and releases RAMP, 1.0 to 2.7 ns after the edge. The DAC starts at its CAL-mode current and stays there, because srx_aqg holds one dummy unit on VBD for every DAC unit. The dummies' drains are high in the quench and are pulled low as the DAC opens, so their gates take back the charge that the DAC's units give to VBD as they leave triode, which otherwise lifted the DAC by 2.6 LSB at tt when it opened. In srx_aqg a 6 uA PMOS from VBA charges RAMP (a 20u x 20u MIM) against a diode matched to the VBD diode, so RAMP climbs and settles at VBD's voltage. The stage's fingers on RAMP have the W/L of 9% of each DAC bit and are 0.35u long. The pedestal's finger is always enabled and the bits' follow D[4:0] through static switches, so the stage's current is a share of I_DAC(D), which tracks the critical current over the corners. Short fingers lose more to velocity saturation where mobility is high, so the share at the strobe is largest at ss_hot, whose LNA and detector are the weakest, and smallest at the cold corners. With a carrier present the oscillation grows past the detector's threshold before the period ends, and without one it stays small.
+
+At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares the detector with its replica, and the SR latch holds the bit until the next strobe. The DAC and the sawtooth stay on until the hold-off ends (a long PMOS charging a small MIM in srx_phase), 11 to 27 ns after the fall, so the detector stands still while the slicer decides. The LNA then rests until an rppd delay in srx_phase ends, about 60 ns after the fall at tt and 43 to 91 ns over the corners, so its return rings down in the passive tank at least 9 ns before the DAC opens. Its cascode gate (LEN) carries 2 pF, which hold it at AC ground while the LNA runs. In CAL mode the LNA stays on. The user reads DOUT at the next QCLK rising edge.
 
 | block | contents | current at tt |
 |---|---|---|
 | srx_bias | IREF's diode, the mirrors of VBA, VBD, VBS, VBE and VBL, and their decoupling | IREF and 29.5 uA of lines |
-| srx_lna | cascode common source, rppd gate bias, capacitive match | about 450 uA, always on |
+| srx_lna | cascode common source, rppd gate bias, capacitive match, 2 pF on the cascode's gate (LEN) | about 450 uA while LEN is high |
 | srx_coil | centre-tapped 3 nH coil, lumped, Q 12 | |
 | srx_core | cross-coupled pair, 4-bit MIM bank, switched pedestal and five DAC bits (drawn) | I_DAC(D) from the QCLK rising edge to the end of the hold-off |
-| srx_aqg | sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD | 6 uA into RAMP, the stage rising to 0.090 of I_DAC(D) at the strobe, and 40 uA into the dummies in the quench |
+| srx_aqg | sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD | 6 uA into RAMP, the stage rising to 12% of I_DAC(D) at the strobe, about 75 uA into the dummies in the quench |
 | srx_dsc | AC-coupled NMOS pair with mirror load, rppd gate bias | 150 uA of tail and 8 uA of divider, always on |
 | srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias | 4 uA a follower and 5 uA of divider |
 | srx_slicer | PMOS-input StrongARM latch and NAND SR latch | dynamic |
-| srx_phase | hold-off, RAMP reset, DAC line drivers and SCLK | dynamic |
+| srx_phase | hold-off, LNA rest, RAMP reset, DAC line drivers and SCLK | dynamic |
 
-The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies, which come from the quench experiment on the extracted core at tt (found code 11, cells of 1aaa9e6).
+The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies, which come from the quench runs on the extracted core at tt. The datasheet gives the power of each block from one transient.
 
-SRX has no feedback amplifier and no self-biased block. Every bias comes from IREF through mirrors in srx_bias (the sawtooth's diode is fed from VBA too) or from rppd dividers on VDD (the gate biases of srx_dsc and srx_ed), so no stability or start-up bench applies.
+SRX has no feedback amplifier and no self-biased block. Every bias comes from IREF through mirrors in srx_bias (the sawtooth's diode is fed from VBA too) or from rppd dividers on VDD (the gate biases of srx_dsc and srx_ed), and the LNA's rest and the hold-off are delays of logic gates, so no stability or start-up bench applies.
 
 DOUT is not defined from power-up until the first strobe. The SR latch in srx_slicer is a pair of NAND gates with no reset input, and while SCLK is low both of its inputs are held high, so it keeps whatever state it came up in. The netlist guarantees only that each SCLK rising edge (the QCLK falling edge) sets or resets the latch from the StrongARM's decision, once the supply and the bias lines have settled. Until the start-up search has set D, those decisions are not data either.
 
@@ -94,7 +96,9 @@ The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench
 
 `rtl/srx_search.sv` is a five-step binary search clocked by QCLK. A trial sets its code in normal mode, so the quench that follows clears the tank, then switches to CAL mode with a 2 uA, 1 ns kick, and takes the verdict (tank above 100 mV) five periods, or 1 us, later. The search returns the highest quiet code and flags code 0 loud and code 31 quiet, and every bench fails on either flag. In the benches the verdict comes from the model's tank amplitude. On silicon it would come from the slicer in CAL mode, whose threshold stands for 57 to 114 mV of tank over the corners (threshold bench, schematic), and the datasheet states that difference.
 
-`model/srx_model.sv` follows the tank's complex envelope, dA/dt = (-G(I, |A|) A + i_in) / 2C, with the tail current following the quench (the DAC window, the lift of VBD and the ramp's transconductor as measured), the LNA's current at the carrier's offset from resonance, the kick's projection at the tank frequency, and a seeded noise current with the density of `.noise`. The detector and the slicer follow their measured transfer and threshold. `benches/params.py` measures every parameter at the bench's corner in about 100 to 140 CPU-seconds: the AC of every code, short driven transients of the loaded core for the compression (the model's settled amplitude agrees with kicked transistor runs within 0.25%), one quench transient, the LNA's AC, the detector's transfer, the slicer's threshold with a linear mismatch estimate, and `.noise`. The quiet, ook and model benches each make their own, because benches share no results. The search bench runs on parameter sets in `tests/cases/search/`, written by `benches/search_cases.py` from the parameter files of a named run.
+`model/srx_model.sv` follows the tank's complex envelope, dA/dt = (-G(I, |A|) A + i_in) / 2C, in a frame that runs at the tank's own resonance. The tail current I follows the quench as measured: the DAC at its CAL-mode current with its own small excess (lift_i) from its opening to the end of the hold-off, plus the sawtooth stage's current (ramp_i). G, C and the resonance follow I along the per-code tables, so the sawtooth detunes the tank as it pushes it (0.6 to 0.9 MHz a code). The model also takes the LNA's current at the carrier's offset from resonance, the kick's projection at the tank frequency, and a seeded noise current with the density of `.noise`. The detector and the slicer follow their measured transfer and threshold. `benches/params.py` measures every parameter at the bench's corner in about 170 to 200 CPU-seconds on this machine: the AC of every code, short driven transients of the loaded core for the compression, one quench transient of the whole front end with a probe in srx_core's VSS pin (the DAC's own current) and one in srx_aqg's TAIL pin (the stage's), the LNA's AC, the detector's transfer, the slicer's threshold with a linear mismatch estimate, and `.noise`. The quiet, ook and model benches each make their own, because benches share no results. The search bench runs on parameter sets in `tests/cases/search/`, written by `benches/search_cases.py` from the parameter files of a named run (the model bench runs of commit 22df635 at the four corners).
+
+The model's selectivity is held to the transistors at tt: the ook bench runs two short transients of the whole front end with the carrier 10 MHz above and below the found code's resonance, where the band's edge lies, and compares the detector's one/zero separation with the noiseless model's on the same bits (row agree_offset).
 
 ## The drawn core
 
@@ -113,7 +117,7 @@ make          # OOK demo at the typical corner: measures the model's parameters,
 make test     # the project's tests, the core's layout and extraction, then signoff run on both configurations in signoff/
 ```
 
-Both install the two Python packages they need (numpy and pytest) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. `make demo CORNER=ss_cold` runs the demo at another corner of the specification (on the schematic core unless `make extracted` has run). `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. The plots need matplotlib.
+Both install the Python packages they need (numpy, pytest and matplotlib) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. `make demo CORNER=ss_cold` runs the demo at another corner of the specification (on the schematic core unless `make extracted` has run). `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), `make power BANK=.. CODE=.. CARRIER=..` gives the supply power of each block at tt from one transient, and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. Without PDK_ROOT the benches and `make` take `/opt/pdk`, as `.ci/run` does, and a missing kit ends them with one line that names it.
 
 `signoff` is the project's sign-off tool and is needed to run `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -135,7 +139,7 @@ Both install the two Python packages they need (numpy and pytest) from `requirem
 
 The command times are each bench's own report (`cpu_s`) in the CI run of fec9146, where the benches shared eight cores. The deck times are those of one `signoff sim` run of the same bench at tt. The benches and faults sum to about 151 CPU-minutes, and the whole `make test` (pytest, layout, extraction, DRC, LVS and both sign-off runs) used 152.0 CPU-minutes in that run, within the 180 allowed. The longest bench at one corner is ook at 19.8 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 152.0/2 + 19.8/2, about 86 minutes. On this machine's eight cores `make test` took 1550 s (26 minutes).
 
-The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector, bias and ramp, without the phase logic and the slicer that CAL mode leaves idle) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 5 ps. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
+The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 10 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency; against 8 ps the ones' separations moved by -0.1 to -0.2 dB at tt, with the same bits, power and delays, and 8 ps against 5 ps by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 
 The threshold bench draws the decision threshold of bias, detector, replica and slicer under mismatch. Each sample takes the detector's rest offset from an operating point and the slicer's trip from an 8-step bisection of a current that lifts EDO, strobed by srx_phase. The nominal run also repeats the bisection with the lift dying at the quench (the cost of the falling detector) and measures the detector's transfer from a tank tone, which gives the tank amplitude that the threshold takes.
 

@@ -172,4 +172,20 @@ One ss_cold sample of the threshold bench stopped with a time step too small at 
 
 ## Bandwidth at ff_cold
 
-The binding rows at ss_hot need a push that leaves ff_cold with about 20 dB more sensitivity than ss_hot, so at -55 dBm ff_cold has about 25 dB of excess and its band stays wide. FILLED_BY_FINAL
+While the LNA's cascode gate floated at RF (entry above), the model gave ff_cold a band of 92 to 122 MHz at -55 dBm over every size of stage that kept ss_hot's rows, against the project's 30 MHz, while tt, ss_cold and ss_hot stayed at 16 to 29 MHz (model bench). ff_cold had about 20 dB more sensitivity than ss_hot, so its band stayed wide at -55 dBm. With the gate at AC ground the LNA's gain and the tank's tables changed at every corner, and ff_cold's band is 29.75 MHz, inside the limit with little room (model bench, commit 22df635).
+
+## Power margin with the first LNA rest
+
+The first rest of the LNA ended about 54 ns after QCLK fell, and the pattern at tt drew 1.707 mW, inside the 1.8 mW of the specification but with less than the 0.1 mW of margin we keep (ook bench at tt, 8 ps). The rest now ends about 60 ns after the fall and the hold-off node's MIM is 3.3u square, which gives 1.642 mW (ook bench at tt, commit 22df635).
+
+## Offset comparison near the first null
+
+The first offset runs put the carrier 15 MHz either side of the found code's resonance at tt. The transistors read 3.0 mV of one/zero separation at +15 MHz where the model read 12.8 mV (12.6 dB apart, the model with the frame that follows the tail current), and on the older quench 19 to 29 mV against 118 mV. At 15 MHz the response lies near its first null, about one over the time that the tank integrates, where the beat's phase at the crossing of critical sets the figure, so a few MHz of frame error or a ns of timing swings it by 10 dB. The row now compares at 10 MHz, on the main lobe, where a one at -55 dBm still gives 63 to 67 mV against 116 mV on the channel: 0.11 dB apart at +10 MHz and 0.49 dB at -10 MHz (offset runs at tt, commit 22df635). The band's edge at tt lies near 14 MHz (BER bandwidth 28.75 MHz, model), a little outside. A hand run of the offset transients there gave 0.95 dB at +14 MHz and 2.42 dB at -14 MHz (commit 57b2f01, extracted core), and no row holds the model to the transistors further out.
+
+## Faults' layout builds raced
+
+In the first CI run of the new quench, the build of one layout fault failed: the kit's PCell library writes and deletes a file of a fixed name in the temporary folder, and the two layout faults of srx_core.toml build at once. `make layout` now gives each run a temporary folder of its own.
+
+## Kicked core with an ideal LEN
+
+The first CI run of the new quench missed model_next at ff_cold (1.256% against 1%). The loaded core, which the quiet bench kicks, took LEN through 1 kohm from an ideal source, while in the whole front end LEN comes from srx_phase's last inverter. Even with LEN's 2 pF, the driver's output resistance moves the tank's conductance: at ff_cold code 8 the loaded core gave -42.13 uS against -43.07 uS for the whole front end (AC, extracted core), with 150 ohm -43.14 uS, and the driver's resistance changes over the corners. The loaded core now takes LEN from a copy of that inverter, which gives -43.31 uS at ff_cold, -53.08 at tt and -42.14 at ss_hot against the whole front end's -43.07, -52.93 and -41.90 (the rest is the quench generator, which the loaded core leaves out), and model_next is 0.14 to 0.40% at the four corners (quiet bench by corner, commit 6de4cbf).
