@@ -220,6 +220,54 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V
 wcs passives, 1.08 V, 125 C) and ff_cold (ff with bcs passives, 1.32 V, -40 C). The block benches also run
 at the crossings of the ranges (``doc/crossings.rst``).
 
+Power
+-----
+
+The table gives the supply power of each block at tt from one transient of the whole front end, a zero
+and then a one at -55 dBm at the found code (bank 7, code 11, carrier 2.42458 GHz), averaged over those two
+periods (``make power``, extracted core, commit 24279fc). Each block's supply, or the pin that carries its
+share of the tank current, has its own probe, and the blocks add up to the supply within 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - power (mW)
+     - what draws it
+   * - srx_core
+     - 0.768
+     - the DAC at code 11 from the QCLK rise to the end of the hold-off
+   * - srx_lna
+     - 0.422
+     - 450 uA while LEN is high, resting from the end of the hold-off to about 60 ns after the QCLK fall
+   * - srx_dsc
+     - 0.254
+     - the buffer's tail and gate divider, always on
+   * - srx_aqg, sawtooth and balance
+     - 0.060
+     - the sawtooth's 6 uA and the dummy units on VBD in the quench
+   * - srx_aqg, stage
+     - 0.049
+     - the stage's current into TAIL
+   * - srx_bias
+     - 0.048
+     - IREF and the bias lines
+   * - srx_phase
+     - 0.022
+     - the logic's switching, mostly LEN's 2 pF
+   * - srx_ed
+     - 0.017
+     - the followers and the gate divider
+   * - srx_slicer
+     - 0.0004
+     - one decision a period
+   * - total
+     - 1.640
+     -
+
+The pattern of the ook bench gives 1.642 mW at tt in the CI run of 24279fc, 0.158 mW under the
+specification's 1.8 mW.
+
 Start-up search
 ---------------
 
@@ -232,8 +280,8 @@ periods (6 or 7.2 us).
 
 In these runs the verdict is the model's tank amplitude against 100 mV, because the specification defines
 a quiet code by the tank, and the benches then kick the transistors at the found code and the next. On
-silicon the verdict would come from the slicer in CAL mode, whose threshold stands for 57 to 114 mV of tank
-over the corners (threshold bench, schematic, CI run of fec9146). Where that trip lies under 100 mV, a
+silicon the verdict would come from the slicer in CAL mode, whose threshold stands for 57 to 116 mV of tank
+over the corners (threshold bench, schematic, CI run of 24279fc). Where that trip lies under 100 mV, a
 silicon search would count a code whose tank settles between the trip and 100 mV as loud and find a code
 one lower. The search bench holds a case with such a code (F1), which the model's verdict counts as quiet.
 

@@ -438,7 +438,8 @@ Review of the third landing
        and dummy units on VBD take back the gate charge that its units release, so it holds its CAL
        current through the window (Q-enhancement). The push comes from a sawtooth mirror in srx_aqg
        whose stage rises through critical on top of the DAC, sized against the DAC current as in W1.
-       CI: lift_lsb LIFT_RANGE, and the band BW_RANGE MHz over the corners (model).
+       CI run of 24279fc: lift_lsb -0.13 to +0.12 LSB (extracted core), and the band 19 to 30.25 MHz over the
+       corners (model), where ff_cold misses the project's 30 MHz by one step of its bracket and is listed.
      - Rows lift, sawtooth and bw of the model bench at every corner (CI run).
    * - V2
      - Only the model showed the band, so a selectivity that the transistors do not have could pass.
@@ -448,7 +449,8 @@ Review of the third landing
        separation with the noiseless model's on the same bits. A hand run at 14 MHz, near the band's
        edge at tt, gave 0.95 and 2.42 dB. On earlier circuits, near the response's first null at 15 MHz,
        the two parted by up to 12.6 dB (see "Design failures"), so the row holds the main lobe.
-     - Row agree_offset (ook bench at tt, the larger of the two sides, within 3 dB). CI: OFFSET_DB dB.
+     - Row agree_offset (ook bench at tt, the larger of the two sides, within 3 dB). CI run of 24279fc:
+       0.59 dB.
    * - V3
      - The datasheet and the README named different sources for the same figure. The datasheet said
        schematic for s11 where the README said the LNA was loaded by the extracted core, ook and power
@@ -490,7 +492,8 @@ Review of the plan for the quench and the calibration
        strobe the stage gives a share of I_DAC(D). The sawtooth is a mirror whose input diode matches
        the VBD diode's current density, so the share holds over the corners. The fingers are 0.35u long
        and lose more to velocity saturation where mobility is high, which gives ss_hot, with the
-       weakest LNA and detector, the largest share: CI SAW_RANGE of I_DAC(D), within the row's 1.5
+       weakest LNA and detector, the largest share: 0.091 to 0.133 of I_DAC(D) in the CI run of 24279fc,
+       within the row's 1.5
        times. An equal share left ss_hot's one at -60 dBm 6.5 mV under the threshold (see "Design
        failures"). RAMP is held at VSS in the quench and in CAL mode, so the stage is off outside the
        window. At ss_hot the stage and the DAC share TAIL's headroom.
@@ -527,6 +530,6 @@ Review of the plan for the quench and the calibration
      - agree_offset comes from its own short transient a side at tt, run by the ook bench on its own
        parameters and search, and the pattern run is shorter: QCLK first rises 5 ns in, and the step is
        10 ps with the carrier pre-warped to the step. The CAL-mode loaded core and the threshold bench
-       leave out the quench generator, which CAL mode holds still. CI: TOTAL_CPU CPU-minutes in all,
-       ook at OOK_CPU CPU-minutes at tt.
+       leave out the quench generator, which CAL mode holds still. In the CI run of 24279fc about 154 CPU-minutes in all,
+       ook at 18.5 CPU-minutes at tt (README).
      - The CPU table in the README with the processor model (CI run).

@@ -50,51 +50,54 @@ DOUT is not defined from power-up until the first strobe. The SR latch in srx_sl
 
 ## Results
 
-Every figure below is from the CI run of commit fec9146 (`.ci/run` on a clean clone, `signoff run` on both configurations). The last column says where each figure comes from.
+Every figure below is from the CI run of commit 24279fc (`.ci/run` on a clean clone on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on both configurations). The last column says where each figure comes from. srx_core.toml ended SIGNOFF PASS. srx.toml missed one project row, the band at ff_cold (30.25 MHz against 30, in bold), which `signoff/pending` now lists with its attempts, so it ends SIGNOFF OPEN. Figures in italics miss a stretch row, which gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -15.7 | -16.4 | -15.7 | -15.9 | LNA loaded by the extracted core |
+| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -15.93 | -16.28 | -15.83 | -16.13 | LNA loaded by the extracted core |
 | bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.293 | 2.247 | 2.272 | 2.315 | extracted core |
 | bank_high | highest bank frequency (GHz) | at least 2.485 | 2.555 | 2.525 | 2.559 | 2.551 | extracted core |
-| bank_step | largest step between adjacent codes (MHz) | at most 28 | 20.9 | 22.1 | 22.9 | 18.7 | extracted core |
-| dnl, dnl_corners | largest DAC DNL of 30 fixed-seed samples, loaded by the pair (LSB) | at most 0.5 | 0.224 | 0.231 | 0.172 | 0.253 | extracted core |
-| dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.227 | 0.290 | 0.228 | 0.264 | extracted core (rc) |
+| bank_step | largest step between adjacent codes (MHz) | at most 28 | 20.85 | 22.1 | 22.93 | 18.69 | extracted core |
+| dnl, dnl_corners | largest DAC DNL of 30 fixed-seed samples, loaded by the pair (LSB) | at most 0.5 | 0.224 | 0.231 | 0.1715 | 0.2533 | extracted core |
+| dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.2273 | 0.2896 | 0.2281 | 0.2641 | extracted core (rc) |
 | (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 8 | 6 / 23 | 8 / 7 | model |
-| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.090 | 0.0002 | 73.1 | 0.00002 | extracted core |
-| loud_next | the same, next code (mV) | at least 100 | 154.7 | 124.7 | 193.9 | 127.5 | extracted core |
-| model_next | model against transistors at the next code (%) | -1 to 1 | 0.021 | 0.025 | 0.47 | 0.13 | model and extracted core |
+| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.04436 | 8.445e-05 | 42.97 | 1.155e-05 | extracted core |
+| loud_next | the same, next code (mV) | at least 100 | 151.7 | 121.2 | 189.8 | 124.5 | extracted core |
+| model_next | model against transistors at the next code (%) | -1 to 1 | -0.1422 | 0.164 | 0.4029 | 0.1439 | model and extracted core |
 | ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 | 0 | extracted core |
-| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 5.33 | 5.98 | 9.21 | 3.66 | extracted core |
-| power | average power over the pattern (mW) | at most 1.8 at tt | 1.531 | 1.136 | 1.579 | 1.687 | extracted core |
-| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.019 | 0.031 | 0.064 | 0.124 | model and extracted core |
-| sens, sens_tt | input power for a BER of 1e-3 (dBm) | at most -60 | -72.5 | -67.7 | -64.5 | -74.4 | model, noise estimate |
-| sens_threshold_low, _high | the same, slicer threshold 3 sigma low / high (dBm) | at most -60 | -74.7 / -70.6 | -71.1 / -65.4 | -66.8 / -62.5 | -76.9 / -72.6 | model, noise estimate |
-| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 46.8 | 30.1 | 9.85 | 62.3 | model |
-| gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 | **0.0185** | model, noise estimate |
-| gain_short_window, gain_long_window | the same two cases with the window of the supply and passives crossings (mV / BER) | at least 0 / at most 1e-4 | | 28.5 / 0 | 14.5 / 0 | | model |
-| sens_stretch | sensitivity (dBm), stretch | at most -65 | -72.5 | -67.7 | *-64.5* | -74.4 | model, noise estimate |
-| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *155.7* | *50.0* | *44.0* | *194.5* | model, noise estimate |
-| threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 18.9 | 11.0 | 24.4 | 16.6 | schematic |
-| threshold_mean | mean threshold (mV) | 20 to 40 | 29.8 | 23.0 | 35.3 | 27.4 | schematic |
-| threshold_spread | sigma over mean | at most 0.25 | 0.143 | 0.186 | 0.121 | 0.154 | schematic |
-| decision_fall | threshold moved by the falling detector (mV) | -1 to 1 | 0.045 | 0.036 | -0.748 | 0.039 | schematic |
-| (threshold_tank) | tank amplitude at the nominal threshold (mV), stretch | at most 150 | 74.2 | 57.0 | 113.9 | 58.8 | schematic |
+| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 5.327 | 5.978 | 8.954 | 3.655 | extracted core |
+| power | average power over the pattern (mW) | at most 1.8 at tt | 1.642 |  |  |  | extracted core |
+| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.142 | 0.05603 | 0.3193 | 0.3161 | model and extracted core |
+| agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.5855 |  |  |  | model and extracted core |
+| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.06143 | -0.1324 | -0.07162 | 0.1181 | extracted core |
+| sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1333 | 0.1044 | extracted core |
+| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 28.75 | 19 | 20 | **30.25** | model, noise estimate |
+| sens, sens_tt | input power for a BER of 1e-3 (dBm) | at most -60 | -73.39 | -66.38 | -65.89 | -75.47 | model, noise estimate |
+| sens_threshold_low, _high | the same, slicer threshold 3 sigma low / high (dBm) | at most -60 | -75.79 / -71.44 | -70.19 / -64.32 | -68.33 / -63.77 | -78.09 / -73.46 | model, noise estimate |
+| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 54.06 | 26.88 | 14.6 | 77.84 | model |
+| gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 | 0 | model, noise estimate |
+| gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 29.51 / 0 | 27.86 / 0 | | model |
+| sens_stretch | sensitivity (dBm), stretch | at most -65 | -73.39 | -66.38 | -65.89 | -75.47 | model, noise estimate |
+| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *28.75* | *19* | *20* | *30.25* | model, noise estimate |
+| threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 18.87 | 10.98 | 24.72 | 16.39 | schematic |
+| threshold_mean | mean threshold (mV) | 20 to 40 | 29.81 | 22.96 | 35.3 | 27.4 | schematic |
+| threshold_spread | sigma over mean | at most 0.25 | 0.143 | 0.183 | 0.121 | 0.154 | schematic |
+| decision_fall | threshold moved by the falling detector (mV) | -1 to 1 | 0.045 | 0.0361 | 0.0553 | 0.0392 | schematic |
+| (threshold_tank) | tank amplitude at the nominal threshold (mV), stretch | at most 150 | 74.21 | 56.96 | 115.6 | 58.75 | schematic |
 | search_bench, search_reset | failed checks of the search bench (14 cases), unknown outputs after reset | 0 | 0 / 0 | | | | model (Verilator), Icarus |
 | flow_drc, flow_antenna | routed DRC and antenna violations of srx_search | 0 | 0 / 0 | | | | OpenROAD flow |
 | setup, hold | worst slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | slow 157.1 / 0.75, fast 158.7 / 0.24 | | | | OpenROAD flow |
 
-The one figure in bold misses its project row and is listed in `signoff/pending`, with the six attempts that were made on it. Figures in italics miss a stretch row, which gates nothing: the bandwidth stretch needs about 10 dB of rejection at 7.5 MHz, which a super-regenerative tank of Q near 9 with this much gain does not give (review case F11). All five faults were caught in the same run: the DAC bit one unit short (dnl at 1.21 LSB, and dnl_core_nominal), a DAC unit's source left open in the layout script (LVS), an LNA capacitor a decade off (sens_tt at -56.1 dBm) and a search that keeps a loud trial's bit (28 failed checks).
 
 "CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run` on `signoff/srx_core.toml` and `signoff/srx.toml`, every row at every corner). "Extracted core" means that srx_core is the extracted layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic"; the `cells.spice` of each run folder holds the merged extracted core. "Schematic" rows do not contain the core. "Model" means srx_model under Verilator with parameters measured by the same bench at the same corner. Every BER, sensitivity and bandwidth figure is an estimate, because the model's noise comes from `.noise` of the LNA and tank. The power row binds at tt only, and the other corners are given for reference.
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
-The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` (which needs matplotlib) from the waveforms of the ook bench at tt in the CI run of fec9146 (extracted core). The datasheet has the bank, DAC, S11 and BER plots.
+The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` from the waveforms of the ook bench at tt in the CI run of 24279fc (extracted core). The datasheet has the quench, bank, DAC, S11 and BER plots and the power of each block.
 
 ## Start-up search and model
 
-`rtl/srx_search.sv` is a five-step binary search clocked by QCLK. A trial sets its code in normal mode, so the quench that follows clears the tank, then switches to CAL mode with a 2 uA, 1 ns kick, and takes the verdict (tank above 100 mV) five periods, or 1 us, later. The search returns the highest quiet code and flags code 0 loud and code 31 quiet, and every bench fails on either flag. In the benches the verdict comes from the model's tank amplitude. On silicon it would come from the slicer in CAL mode, whose threshold stands for 57 to 114 mV of tank over the corners (threshold bench, schematic), and the datasheet states that difference.
+`rtl/srx_search.sv` is a five-step binary search clocked by QCLK. A trial sets its code in normal mode, so the quench that follows clears the tank, then switches to CAL mode with a 2 uA, 1 ns kick, and takes the verdict (tank above 100 mV) five periods, or 1 us, later. The search returns the highest quiet code and flags code 0 loud and code 31 quiet, and every bench fails on either flag. In the benches the verdict comes from the model's tank amplitude. On silicon it would come from the slicer in CAL mode, whose threshold stands for 57 to 116 mV of tank over the corners (threshold bench, schematic, CI run of 24279fc), and the datasheet states that difference.
 
 `model/srx_model.sv` follows the tank's complex envelope, dA/dt = (-G(I, |A|) A + i_in) / 2C, in a frame that runs at the tank's own resonance. The tail current I follows the quench as measured: the DAC at its CAL-mode current with its own small excess (lift_i) from its opening to the end of the hold-off, plus the sawtooth stage's current (ramp_i). G, C and the resonance follow I along the per-code tables, so the sawtooth detunes the tank as it pushes it (0.6 to 0.9 MHz a code). The model also takes the LNA's current at the carrier's offset from resonance, the kick's projection at the tank frequency, and a seeded noise current with the density of `.noise`. The detector and the slicer follow their measured transfer and threshold. `benches/params.py` measures every parameter at the bench's corner in about 170 to 200 CPU-seconds on this machine: the AC of every code, short driven transients of the loaded core for the compression, one quench transient of the whole front end with a probe in srx_core's VSS pin (the DAC's own current) and one in srx_aqg's TAIL pin (the stage's), the LNA's AC, the detector's transfer, the slicer's threshold with a linear mismatch estimate, and `.noise`. The quiet, ook and model benches each make their own, because benches share no results. The search bench runs on parameter sets in `tests/cases/search/`, written by `benches/search_cases.py` from the parameter files of a named run (the model bench runs of commit 22df635 at the four corners).
 
@@ -125,21 +128,21 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 
 | bench | kind | what it runs | CPU a corner | CPU in all |
 |---|---|---|---|---|
-| s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 3 s | 13 s |
-| bank | deck and post step | 16 AC sweeps of the tank with the LNA and buffer as loads, DAC at code 16 | 5 s | 18 s |
-| dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 31 s | 124 s |
-| dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 84 s | 330 s |
-| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | 228 to 321 s | 1121 s |
-| quiet | command | the model's parameters and search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 290 to 308 s | 1196 s |
-| ook | command | the model's parameters and search, then 1.905 us of the whole front end at 5 ps, and the noiseless model on the same pattern | 1147 to 1188 s | 4686 s |
-| model | command | the model's parameters and search, then the BER searches of sens, the threshold cases, bandwidth and the gain-budget cases | 227 to 262 s | 977 s |
-| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test | | 21 s |
-| flow | command, no corners | the stock OpenROAD flow of srx_search for ihp-sg13g2, slow and fast corners | | 146 s |
-| faults | | the LNA capacitor (model at tt, 254 s), the search that keeps a bit (20 s), the short DAC bit with a redrawn and re-extracted core (dnl at tt, and dnl_core_nominal), and the open source (LVS) | | about 7 minutes |
+| s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 4.5 s | about 18 s |
+| bank | deck and post step | 16 AC sweeps of the tank with the LNA and buffer as loads, DAC at code 16 | 6.6 s | about 26 s |
+| dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 45 s | about 180 s |
+| dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 115 s | about 460 s |
+| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | about 310 s | 1254 s |
+| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 353 to 371 s | 1458 s |
+| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt also the two offset transients of 306 ns | 860 to 864 s, 1107 s at tt | 3695 s |
+| model | command | the model's parameters and search, then the BER searches of sens, the threshold cases, bandwidth and the gain-budget cases | 305 to 325 s | 1258 s |
+| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test | | 22 s |
+| flow | command, no corners | the stock OpenROAD flow of srx_search for ihp-sg13g2, slow and fast corners | | 184 s |
+| faults | | the LNA capacitor (model at tt, 301 s), the search that keeps a bit (23 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 10 minutes |
 
-The command times are each bench's own report (`cpu_s`) in the CI run of fec9146, where the benches shared eight cores. The deck times are those of one `signoff sim` run of the same bench at tt. The benches and faults sum to about 151 CPU-minutes, and the whole `make test` (pytest, layout, extraction, DRC, LVS and both sign-off runs) used 152.0 CPU-minutes in that run, within the 180 allowed. The longest bench at one corner is ook at 19.8 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 152.0/2 + 19.8/2, about 86 minutes. On this machine's eight cores `make test` took 1550 s (26 minutes).
+The command times are each bench's own report (`cpu_s`) in the CI run of 24279fc on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one `signoff sim` run of the same bench at tt on the same machine, and the corners are taken to cost the same. The two layout faults print no CPU figure, and the one short-bit fault reruns dnl at four corners (about 3 minutes by the deck time) besides its build. The benches and faults sum to about 151 CPU-minutes, and pytest, the layout, the extraction, DRC and LVS add about 3, so a whole `make test` comes to about 154 CPU-minutes, within the 180 allowed and near the 150 aimed at. That run stopped on the open band row before `.ci/run` printed its own CPU total, which the next CI run prints. The longest bench at one corner is ook at tt, 18.5 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 154/2 + 18.5/2, about 86 minutes. On this machine's eight cores the whole `.ci/run` took about 31 minutes. The commit 475b54f, before this quench, took 224 CPU-minutes in a run on a 2.0 GHz Xeon of eight cores, and the pattern run's step of 12.5 ps with the pre-warped carrier, the shorter start of the pattern, the CAL-mode loaded core without the quench generator and the quiet bench's smaller parameter set win that back.
 
-The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 10 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency; against 8 ps the ones' separations moved by -0.1 to -0.2 dB at tt, with the same bits, power and delays, and 8 ps against 5 ps by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
+The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The quiet bench measures only the tank, compression and quench tables, which CAL-mode trials read. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 12.5 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency. At tt, with the same bits, power and delays, the ones' separations were 115.3 to 117.2 mV at 12.5 ps (CI run of 24279fc) against 115.9 to 116.3 mV at 10 ps (CI run of 57b2f01), and 8 ps against 5 ps moved them by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 
 The threshold bench draws the decision threshold of bias, detector, replica and slicer under mismatch. Each sample takes the detector's rest offset from an operating point and the slicer's trip from an 8-step bisection of a current that lifts EDO, strobed by srx_phase. The nominal run also repeats the bisection with the lift dying at the quench (the cost of the falling detector) and measures the detector's transfer from a tank tone, which gives the tank amplitude that the threshold takes.
 
