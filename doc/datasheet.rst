@@ -344,8 +344,8 @@ Sweeps outside the sign-off
 ---------------------------
 
 ``make ber`` sweeps the model's BER against input power (-80 to -54 dBm, 20,000 bits a point) and
-against carrier offset at -55 dBm at the four corners, each with its own parameters and search. The run
-at commit ea718cf, whose circuits are those of the sign-off run, gave:
+against carrier offset at -55 dBm at the four corners, each with its own parameters and search. The run at
+commit 24279fc gave:
 
 .. list-table::
    :header-rows: 1
@@ -356,25 +356,26 @@ at commit ea718cf, whose circuits are those of the sign-off run, gave:
      - offsets with BER under 1e-3 at -55 dBm (MHz)
    * - tt
      - 11
-     - -73 and -72
-     - -60 to +80 (misses at -80 and +120)
+     - -74 and -73
+     - -10 to +15 (misses at -15 and +20)
    * - ss_cold
      - 8
-     - -68 and -67
-     - -20 to +20 (misses at -30 and +30)
+     - -67 and -66
+     - -7.5 to +7.5 (misses at -10 and +10)
    * - ss_hot
      - 23
-     - -65 and -64
-     - -20 to +20 (misses at -30 and +30)
+     - -66 and -65
+     - -10 to +7.5 (misses at -15 and +10)
    * - ff_cold
      - 7
-     - -75 and -74
-     - -60 to +80 (misses at -80 and +120)
+     - -76 and -75
+     - -10 to +15 (misses at -15 and +20)
 
-The curves agree with the model bench's sensitivity in the sign-off run. The bandwidth stretch (15 MHz)
-is missed at every corner: a tank of Q near 9 with this much regenerative gain at -55 dBm passes offsets
-of tens of MHz, and the stretch needs about 10 dB of rejection at 7.5 MHz. ``make crossings`` runs the
-block benches at the crossings of the ranges (``doc/crossings.rst``).
+The curves agree with the model bench's sensitivity in the sign-off run, and the offsets with the band it
+finds by bisection (19 to 30.25 MHz). The bandwidth stretch (15 MHz) is missed at every corner, because
+at -55 dBm the receiver still has 6 to 20 dB of excess over its sensitivity, and the stretch needs about
+10 dB of rejection at 7.5 MHz. ``make crossings`` runs the block benches at the crossings of the ranges
+(``doc/crossings.rst``).
 
 Open items
 ----------
