@@ -330,7 +330,10 @@ Plots
 .. figure:: quench.png
 
    Tail current in one bit at the four corners, the DAC's and the sawtooth stage's drawn apart (the model's
-   quench tables, measured on the extracted core by the model bench in the CI run).
+   quench tables, measured on the extracted core by the model bench in the CI run of 24279fc). The DAC's
+   level is the model's i_dac at the found code, the CAL-mode supply current less that of the quench state,
+   which also stops the balance dummies' current (about 75 uA at tt), so it lies that much under the DAC's
+   own current; the model's tables of conductance against current share that offset.
 
 .. figure:: ber.png
 
@@ -373,7 +376,7 @@ commit 24279fc gave:
 
 The curves agree with the model bench's sensitivity in the sign-off run, and the offsets with the band it
 finds by bisection (19 to 30.25 MHz). The bandwidth stretch (15 MHz) is missed at every corner, because
-at -55 dBm the receiver still has 6 to 20 dB of excess over its sensitivity, and the stretch needs about
+at -55 dBm the receiver still has 11 to 20 dB of excess over its sensitivity, and the stretch needs about
 10 dB of rejection at 7.5 MHz. ``make crossings`` runs the block benches at the crossings of the ranges
 (``doc/crossings.rst``).
 
