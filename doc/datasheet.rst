@@ -295,7 +295,11 @@ corner (the worst of the 30 mismatch samples where the row draws them), the leas
 (positive when met) and the source of the figure. "Extracted core" means that srx_core is the extracted
 layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and
 estimated wire loads. "Model" means srx_model under Verilator, with parameters from block simulations at
-the same corner. Stretch rows are printed and gate nothing.
+the same corner. Stretch rows are printed and gate nothing. The locked rows name their source as written
+before the core was drawn, so the table says "transistors, schematic" for s11, for example. In every row
+of the front end the simulated netlist holds the merged extracted core (each run folder's cells.spice), so
+the README's table says "extracted core" (s11: the LNA loaded by the extracted core). The threshold rows
+contain no core and are the schematic, and the flow rows come from the OpenROAD flow of srx_search.
 
 Noise basis
 -----------
