@@ -52,7 +52,7 @@ def main():
         # the agree row then fails as unmeasured, and the pattern's own rows still stand
         print("note: no separation to compare, so sep_err_db is not printed")
 
-    # selectivity against the model at the band's edge, at tt only
+    # selectivity against the model on the main lobe, 10 MHz off the channel, at tt only
     if bench.corner == "tt":
         try:
             offset.sides(bench, found)
