@@ -65,7 +65,11 @@ def table(text, vdd):
     """(block, mW) rows and the total, from the run's averages; the rows must add up to the supply."""
     names = [probe.split()[0] for _, _, probe in PROBES]
     values = measure.parse_values(text, ["total"] + names)
-    rows = [(block, abs(values[name]) * vdd * 1e3) for (block, _, _), name in zip(PROBES, names)]
+    # every probe is placed so that its block's current reads positive, so a negative one is a swapped probe
+    swapped = [name for name in names if values[name] < 0]
+    if swapped:
+        raise measure.MeasureError(f"the probes {', '.join(swapped)} read negative")
+    rows = [(block, values[name] * vdd * 1e3) for (block, _, _), name in zip(PROBES, names)]
     rows[0] = (rows[0][0], rows[0][1] + 10e-6 * vdd * 1e3)
     total = -values["total"] * vdd * 1e3
     if abs(sum(power for _, power in rows) - total) > 0.01 * total:
