@@ -23,7 +23,7 @@ SEED = 11
 
 def sweep(corner, out):
     """Both curves at one corner, written as CSV: kind, x, errors, bits, false ones, missed ones."""
-    bench = params.hand_bench(corner, out / corner)
+    bench = ngspice.Bench(corner, out / corner)
     found = startup.search(bench, params.GROUPS)
     if found.failed:
         raise verilated.VerilatorError(f"{corner}: the search set a status, so there is no code to sweep")

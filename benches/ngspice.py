@@ -70,13 +70,20 @@ class Bench:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.header = Path(given)
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.core = "sign-off run's"
         else:
             corner = corners()[corner_name]
             self.corner, self.vdd, self.temp = corner_name, float(corner["vdd"]), float(corner["temp"])
             self.header = self.folder / "header.spice"
             self.header.write_text(header_text(corner))
+            # the drawn core extracted once make extracted has left its netlist, as the sign-off run takes it
+            extracted = ROOT / "build" / "extracted" / "srx_core_merged.spice"
+            self.core = "extracted" if extracted.is_file() else "schematic"
+            sources = [ROOT / "cells" / f"{cell}.sp" for cell in CELLS if cell != "srx_core" or self.core == "schematic"]
+            if self.core == "extracted":
+                sources.append(extracted)
             self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
+            self.netlist.write_text("".join(path.read_text() for path in sources))
             shutil.copy(kit(".spiceinit"), self.folder / ".spiceinit")
             self.env.pop("SPICE_USERINIT_DIR", None)
 

@@ -16,8 +16,13 @@ import verilated
 GROUPS = params.GROUPS
 
 
+def step(text):
+    print(f"step: {text}", flush=True)
+
+
 def main():
     bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    step(f"the model's parameters at {bench.corner} from block runs, srx_core {bench.core}, then srx_search on the model")
     found = startup.search(bench, GROUPS)
     startup.report(found)
     if found.failed:
@@ -28,6 +33,8 @@ def main():
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
     print(f"drive_ghz = {frontend.prewarp(carrier) / 1e9:.6f}")
 
+    step(f"the pattern {frontend.PATTERN[0]} {''.join(map(str, frontend.PATTERN[1:]))} at {frontend.OOK_DBM:g} dBm on the "
+         f"whole front end, bank {bank}, DAC code {code}")
     bits, separations, power, delays = frontend.ook(bench, bank, code, carrier)
     sent = frontend.PATTERN
     print("sent     " + "".join(map(str, sent)))
@@ -42,6 +49,7 @@ def main():
     print(f"dout_delay_ns = {max(delay for _, delay in delays) * 1e9:.4g}")
 
     # agreement of the noiseless model with the transistors on the detector's one/zero separation
+    step("the noiseless model on the same pattern")
     transistors = measure.separation(separations, sent)
     model = verilated.agree(bench.folder, found.path, code, carrier, sent, frontend.OOK_DBM)
     print(f"sep_tran_mv = {transistors * 1e3:.5g}")
@@ -54,6 +62,7 @@ def main():
 
     # selectivity against the model on the main lobe, 10 MHz off the channel, at tt only
     if bench.corner == "tt":
+        step("two short transients with the carrier 10 MHz above and below the channel")
         try:
             offset.sides(bench, found)
         except measure.MeasureError as error:

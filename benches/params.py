@@ -889,28 +889,15 @@ def measure(bench, groups, bank=None, log=print):
     return parameters
 
 
-def hand_bench(corner, folder=None):
-    """A bench for a run by hand. The drawn core is simulated extracted when make extracted has left its netlist,
-    as the sign-off run does."""
-    bench = ngspice.Bench(corner, folder)
-    extracted = ngspice.ROOT / "build" / "extracted" / "srx_core_merged.spice"
-    if extracted.exists() and not os.environ.get("SIGNOFF_HEADER"):
-        cells = [cell for cell in ngspice.CELLS if cell != "srx_core"]
-        text = "".join((ngspice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in cells) + extracted.read_text()
-        bench.netlist = bench.folder / "cells_extracted.spice"
-        bench.netlist.write_text(text)
-    return bench
-
-
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     groups = sys.argv[2:] or GROUPS
-    bench = hand_bench(corner)
-    print(f"netlist = {bench.netlist.name}")
+    bench = ngspice.Bench(corner)
+    print(f"note: srx_core is the {bench.core} core")
     parameters = measure(bench, groups)
     path = bench.folder / "params.txt"
     notes = [line for group in GROUPS if group in groups for line in NOTES.get(group, [])]
-    write(path, parameters, [f"SRX model parameters at {bench.corner} ({bench.netlist.name}), groups {' '.join(groups)}",
+    write(path, parameters, [f"SRX model parameters at {bench.corner} ({bench.core} core), groups {' '.join(groups)}",
                              *notes])
     print(f"written to {path}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
