@@ -8,6 +8,7 @@ import critical
 import measure
 import ngspice
 import params
+import slicer_verdict
 import startup
 import verilated
 
@@ -162,16 +163,8 @@ def verdict(folder, path, code, current):
 
 def loud_current(folder, path, code, currents):
     """Tail current whose kicked tank reaches 100 mV at 1 us, between the found code and the next."""
-    quiet, loud = currents[code], currents[code + 1]
-    if not (verdict(folder, path, code, quiet) < QUIET_V <= verdict(folder, path, code, loud)):
-        raise verilated.VerilatorError(f"codes {code} and {code + 1} do not bracket 100 mV at 1 us")
-    for _ in range(CURRENT_HALVINGS):
-        middle = (quiet + loud) / 2
-        if verdict(folder, path, code, middle) < QUIET_V:
-            quiet = middle
-        else:
-            loud = middle
-    return (quiet + loud) / 2
+    return slicer_verdict.boundary_current(lambda current: verdict(folder, path, code, current) >= QUIET_V,
+                                           currents[code], currents[code + 1], CURRENT_HALVINGS)
 
 
 def parameters_for(corner, given):
@@ -207,9 +200,11 @@ def main():
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
 
     # sensitivity, and with the slicer's threshold 3 sigma either side
+    sens_at = {}
     for label, shift in (("sens", 0.0), ("sens_lo", -3.0), ("sens_hi", 3.0)):
         counter = Counter(folder, path, code, carrier, threshold_shift=shift)
         dbm, ends = sensitivity(counter)
+        sens_at[shift] = dbm
         if dbm is None:
             print(f"note: {label}: {ends}")
         else:
@@ -257,8 +252,51 @@ def main():
         print(f"{label}_zero_false_ones = {zeros['false_ones']}")
         print(f"{label}_zero_bits = {zeros['zeros']}")
 
+    silicon_verdict(folder, path, values, code, carrier, sens_at)
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
+
+
+def silicon_verdict(folder, path, values, found_code, carrier, sens_at):
+    """The search with the slicer's verdict, its threshold 3 sigma either way, and at the code that it finds the
+    sensitivity and the gain budget with the same threshold, on the same channel. Where it finds the code of the
+    100 mV search, the sensitivity is the one counted above for that threshold."""
+    clock = ngspice.cpu_seconds()
+    currents = values["i_dac"]
+    print(f"verdict_nominal_code = {slicer_verdict.search(folder, path, 0.0)[0]}")
+    for side, shift in slicer_verdict.SIDES:
+        code, code0_loud, top_quiet = slicer_verdict.search(folder, path, shift)
+        print(f"verdict_{side}_code = {code}")
+        print(f"verdict_{side}_code_step = {code - found_code}")
+        if code0_loud or top_quiet:
+            # its rows then fail as unmeasured
+            print(f"note: the slicer's search at {shift:+g} sigma flags code {'0 loud' if code0_loud else '31 quiet'}")
+            continue
+
+        if code == found_code and sens_at.get(shift) is not None:
+            dbm = sens_at[shift]
+        else:
+            counter = Counter(folder, path, code, carrier, threshold_shift=shift)
+            dbm, ends = sensitivity(counter)
+            print(f"verdict_{side}_sens_bits = {counter.bits}")
+        if dbm is None:
+            print(f"note: verdict_{side}: {ends}")
+        else:
+            print(f"verdict_{side}_sens_dbm = {dbm:.3f}")
+
+        top = slicer_verdict.boundary_current(slicer_verdict.slicer_loud(folder, path, code, shift), currents[code], currents[code + 1])
+        bottom = top - (currents[code + 1] - currents[code])
+        trip = values["threshold"] + shift * values["threshold_sigma"]
+        print(f"verdict_{side}_trip_mv = {trip * 1e3:.3f}")
+        print(f"verdict_{side}_i_top_ua = {top * 1e6:.3f}")
+        separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom,
+                                           threshold_shift=shift)
+        print(f"verdict_{side}_one_margin_mv = {(separations[1] - trip) * 1e3:.3f}")
+        zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0,
+                              threshold_shift=shift)
+        print(f"verdict_{side}_zero_ber = {zeros['false_ones'] / zeros['zeros']:.4g}")
+        print(f"verdict_{side}_zero_bits = {zeros['zeros']}")
+    print(f"cpu_verdict_s = {ngspice.cpu_seconds() - clock:.1f}")
 
 
 if __name__ == "__main__":

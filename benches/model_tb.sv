@@ -29,7 +29,13 @@ module model_tb #(parameter real STEP = 1e-9);
   assign code = searching ? search_code : bench_code;
   assign kick = searching ? search_kick : bench_kick;
 
-  srx_search search (.qclk, .rst_n, .start, .loud, .cal(search_cal), .code(search_code), .kick(search_kick), .busy,
+  // +verdict=slicer gives the search the slicer's decision in CAL mode, as on the chip, in place of the tank's
+  // amplitude against 100 mV
+  bit   slicer_verdict;
+  logic search_loud;
+  assign search_loud = slicer_verdict ? dout : loud;
+
+  srx_search search (.qclk, .rst_n, .start, .loud(search_loud), .cal(search_cal), .code(search_code), .kick(search_kick), .busy,
                      .done, .code0_loud, .top_quiet);
 
   srx_model #(.STEP(STEP)) model (.clk, .qclk, .cal, .code, .kick, .rf_on, .rf_dbm, .rf_hz, .noise_on, .loud, .dout,
@@ -38,7 +44,7 @@ module model_tb #(parameter real STEP = 1e-9);
   // settings
   typedef enum {SEARCH, TRIAL, PATTERN, BER, CARRIER} kind_t;
   kind_t kind;
-  string mode, bits;
+  string mode, bits, verdict;
   int    trial_code;
   longint count, periods;
   real   p_one, settle_limit;
@@ -51,6 +57,11 @@ module model_tb #(parameter real STEP = 1e-9);
     if (mode != "search" && mode != "trial" && mode != "pattern" && mode != "ber" && mode != "carrier")
       $fatal(1, "model_tb: unknown mode '%s'", mode);
     searching = mode == "search";
+    slicer_verdict = 0;
+    if ($value$plusargs("verdict=%s", verdict)) begin
+      if (verdict != "slicer" && verdict != "amplitude") $fatal(1, "model_tb: unknown +verdict=%s", verdict);
+      slicer_verdict = verdict == "slicer";
+    end
     kind = mode == "search" ? SEARCH : mode == "trial" ? TRIAL : mode == "pattern" ? PATTERN : mode == "ber" ? BER :
            CARRIER;
     trial_code = 0;
@@ -119,6 +130,8 @@ module model_tb #(parameter real STEP = 1e-9);
 
     case (kind)
       SEARCH: begin
+        if (step == 1 && slicer_verdict && !model.has_rf)
+          $fatal(1, "model_tb: the slicer's verdict needs the detector and slicer tables");
         rst_n <= period >= 1;
         start <= period == 2;
         if (period >= 4 && done && !busy) begin
@@ -143,7 +156,10 @@ module model_tb #(parameter real STEP = 1e-9);
         if (period == 2 && phase == HALF_STEPS) bench_kick <= 0;
         if (period >= 1 && step - kicked_at >= longint'(1.00e-6 / STEP) && step - kicked_at <= longint'(1.05e-6 / STEP))
           if (tank_v > peak) peak = tank_v;
-        if (period >= 1 && step - kicked_at == longint'(1.00e-6 / STEP)) $display("verdict_v = %.9e", tank_v);
+        if (period >= 1 && step - kicked_at == longint'(1.00e-6 / STEP)) begin
+          $display("verdict_v = %.9e", tank_v);
+          $display("verdict_dout = %0d", dout);
+        end
         if (period >= 1 && step - kicked_at == longint'(1.05e-6 / STEP)) begin
           $display("peak_v = %.9e", peak);
           if (settle_limit == 0) $finish;

@@ -132,9 +132,9 @@ def parameter_file(folder, parameters):
     return path
 
 
-def search(folder, parameters):
+def search(folder, parameters, **options):
     """srx_search against the model: (found code, code 0 loud, code 31 quiet)."""
-    found = run(folder, "search", parameter_file(folder, parameters))
+    found = run(folder, "search", parameter_file(folder, parameters), **options)
     return int(found["found_code"]), bool(found["code0_loud"]), bool(found["top_quiet"])
 
 
