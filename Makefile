@@ -7,7 +7,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber power
+.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber power modes
 
 all: demo
 
@@ -46,6 +46,15 @@ crossings: extracted
 ber: extracted
 	$(PYTHON) benches/ber_curves.py -j 2
 	$(PYTHON) doc/plots/plot_ber.py build/ber --run "make ber at $$(git rev-parse --short HEAD)"
+
+# a short pattern at 1 and 3 Mb/s on the whole front end, after the search at 5 MHz, with bit errors and the
+# power of each block, outside the sign-off (tens of CPU-minutes a rate; the two rates run side by side)
+modes: extracted
+	mkdir -p build/modes
+	$(PYTHON) benches/modes.py $(CORNER) --rate 1 > build/modes/$(CORNER)_1mbps.txt 2>&1 & one=$$!; \
+	$(PYTHON) benches/modes.py $(CORNER) --rate 3 > build/modes/$(CORNER)_3mbps.txt 2>&1; three=$$?; \
+	wait $$one; one=$$?; cat build/modes/$(CORNER)_1mbps.txt build/modes/$(CORNER)_3mbps.txt; \
+	test $$one -eq 0 -a $$three -eq 0
 
 # supply power by block at typical from one transient, at a found code of a sign-off run
 power:

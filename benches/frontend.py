@@ -5,6 +5,9 @@ import numpy as np
 import measure
 
 PERIOD = 200e-9
+# QCLK is high for the same 100 ns at every data rate, and only its low time grows
+HIGH = 100e-9
+PERIODS = {5: PERIOD, 3: 1e-6 / 3, 1: 1e-6}
 KICK_AMPS = 2e-6
 KICK_WIDTH = 1e-9
 KICK_AT = 30e-9
@@ -20,15 +23,18 @@ def pins(bank, code, cal, vdd):
     return "\n".join(f"v{name} {name}s 0 dc {value * vdd:g}\nr{name} {name}s {name} 1k" for name, value in levels.items())
 
 
-def board(rf_source, qclk_start=100e-9):
-    """Supply, reference, RF port and QCLK around srx_top. QCLK is low for the first half of every period."""
+def board(rf_source, qclk_start=100e-9, period=PERIOD, high=HIGH, top="srx_top"):
+    """Supply, reference, RF port and QCLK around srx_top. QCLK first rises at qclk_start and is high for high
+    in every period."""
+    if not 0 < high < period:
+        raise ValueError(f"a QCLK high time of {high:g} s does not fit a period of {period:g} s")
     return f"""vdd vdd 0 {{vdd}}
 iref vdd iref dc 10u
 {rf_source}
 xboard emf rfin srx_board lg={LG}
-vqclk qclks 0 pulse(0 {{vdd}} {qclk_start:g} 100p 100p {PERIOD / 2 - 100e-12:g} {PERIOD:g})
+vqclk qclks 0 pulse(0 {{vdd}} {qclk_start:g} 100p 100p {high - 100e-12:g} {period:g})
 rqclk qclks qclk 50
-xtop rfin qclk iref cal b3 b2 b1 b0 d4 d3 d2 d1 d0 dout vdd 0 srx_top
+xtop rfin qclk iref cal b3 b2 b1 b0 d4 d3 d2 d1 d0 dout vdd 0 {top}
 cdout dout 0 10f
 """
 
@@ -147,7 +153,6 @@ def select_bank(bench, code=16, target=2.42e9):
 
 
 PATTERN = [0, 1, 0, 1, 1, 0, 0, 1, 0]
-READ_DELAY = PERIOD / 2
 OOK_DBM = -55.0
 STEP = 12.5e-12
 QCLK_START = 5e-9
@@ -163,25 +168,30 @@ def prewarp(frequency, step=STEP):
     return float(np.arctan(scale * frequency) / scale)
 
 
-def strobes(count, start=QCLK_START):
+def strobes(count, start=QCLK_START, period=PERIOD, high=HIGH):
     """SCLK rising edges that end bits 0 to count - 1, QCLK rising first at start."""
-    return [start + PERIOD / 2 + index * PERIOD for index in range(count)]
+    return [start + high + index * period for index in range(count)]
 
 
-def pattern_stop(count, start=QCLK_START):
+def read_delay(period=PERIOD, high=HIGH):
+    """From a strobe to the QCLK rising edge after it, where the data's user reads DOUT."""
+    return period - high
+
+
+def pattern_stop(count, start=QCLK_START, period=PERIOD, high=HIGH):
     """The run ends a little after DOUT of the last bit is read."""
-    return strobes(count, start)[-1] + READ_DELAY + TAIL_TIME
+    return strobes(count, start, period, high)[-1] + read_delay(period, high) + TAIL_TIME
 
 
-def envelope(pattern, start=QCLK_START, stop=None, edge=1e-9):
+def envelope(pattern, start=QCLK_START, stop=None, edge=1e-9, period=PERIOD, high=HIGH):
     """PWL corners of the OOK envelope: bit k is on from the strobe before it to its own, with 1 ns edges. A bit
     that begins before time zero is on from zero."""
-    stop = pattern_stop(len(pattern), start) if stop is None else stop
+    stop = pattern_stop(len(pattern), start, period, high) if stop is None else stop
     points, level = [(0.0, 0)], 0
     for index, bit in enumerate(pattern):
         if bit == level:
             continue
-        begin = strobes(index + 1, start)[-1] - PERIOD
+        begin = strobes(index + 1, start, period, high)[-1] - period
         if begin <= 0:
             points = [(0.0, bit)]
         else:
@@ -191,31 +201,38 @@ def envelope(pattern, start=QCLK_START, stop=None, edge=1e-9):
     return points
 
 
-def rf_source(carrier, dbm, pattern, start, stop, step):
+def rf_source(carrier, dbm, pattern, start, stop, step, period=PERIOD, high=HIGH):
     """The keyed carrier as the EMF of the board's 50 ohm source, pre-warped to the run's step."""
-    corners = " ".join(f"{time:.6g} {level}" for time, level in envelope(pattern, start, stop))
+    corners = " ".join(f"{time:.6g} {level}" for time, level in envelope(pattern, start, stop, period=period, high=high))
     amplitude = measure.dbm_to_emf(dbm)
     return (f"venv env 0 pwl({corners})\n"
             f"brf emf 0 v = {amplitude:.6g} * v(env) * sin(6.283185307 * {prewarp(carrier, step):.9g} * time)")
 
 
-def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN, start=QCLK_START, step=STEP):
-    stop = pattern_stop(len(pattern), start)
-    times = strobes(len(pattern), start)
+def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN, start=QCLK_START, step=STEP, period=PERIOD,
+             high=HIGH, top="srx_top", probes=()):
+    """The pattern on the whole front end. probes name 0 V sources inside top whose currents, and the supply's
+    (total), are averaged from the first strobe to the last."""
+    stop = pattern_stop(len(pattern), start, period, high)
+    times = strobes(len(pattern), start, period, high)
     # each bit is read at the QCLK rising edge after its strobe, where the data's user samples it
-    reads = "\n".join(f"meas tran dout{index} find v(dout) at={strobe + READ_DELAY:g}\n"
+    reads = "\n".join(f"meas tran dout{index} find v(dout) at={strobe + read_delay(period, high):g}\n"
                       f"meas tran sep{index} find vsep at={strobe:g}" for index, strobe in enumerate(times))
+    saves = "".join(f" v.xtop.{name}#branch" for name in probes)
+    averaged = [("total", "vdd#branch")] + [(name, f"v.xtop.{name}#branch") for name in probes] if probes else []
+    means = "".join(f"\nmeas tran {name} avg {vector} from={times[0]:g} to={times[-1]:g}" for name, vector in averaged)
+    source = rf_source(carrier, dbm, pattern, start, stop, step, period, high)
     return f"""{pins(bank, code, 0, vdd)}
-{board(rf_source(carrier, dbm, pattern, start, stop, step), qclk_start=start)}
+{board(source, qclk_start=start, period=period, high=high, top=top)}
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
-save v(dout) v(xtop.edo) v(xtop.edr) v(xtop.sclk) vdd#branch
+save v(dout) v(xtop.edo) v(xtop.edr) v(xtop.sclk) vdd#branch{saves}
 tran 1n {stop:g} 0 {step:g}
 let vsep = v(xtop.edo) - v(xtop.edr)
 {reads}
-meas tran charge integ vdd#branch from={times[0]:g} to={times[-1]:g}
+meas tran charge integ vdd#branch from={times[0]:g} to={times[-1]:g}{means}
 wrdata ook_edges.txt v(xtop.sclk) v(dout)
 linearize v(dout) v(xtop.edo) v(xtop.edr)
 wrdata ook_wave.txt v(dout) v(xtop.edo) v(xtop.edr)
@@ -227,16 +244,21 @@ def ook(bench, bank, code, carrier, dbm=OOK_DBM, pattern=PATTERN, start=QCLK_STA
     """Decoded bits, detector samples at the strobes, average power from the first strobe to the last, and the
     SCLK-to-DOUT delay of every strobe whose bit changes, as (bit, delay)."""
     text = bench.run("ook", ook_deck(bank, code, bench.vdd, carrier, dbm, pattern, start, step))
+    return ook_figures(bench, text, pattern, start)
+
+
+def ook_figures(bench, text, pattern, start=QCLK_START, period=PERIOD, high=HIGH):
+    """The figures of ook from a finished run's output and its ook_edges.txt."""
     count = len(pattern)
     names = [f"dout{index}" for index in range(count)] + [f"sep{index}" for index in range(count)] + ["charge"]
     values = measure.parse_values(text, names)
     bits = measure.bits_from_levels([values[f"dout{index}"] for index in range(count)], bench.vdd)
     separations = [values[f"sep{index}"] for index in range(count)]
-    power = -values["charge"] / ((count - 1) * PERIOD) * bench.vdd
+    power = -values["charge"] / ((count - 1) * period) * bench.vdd
     edges = measure.read_table(bench.folder / "ook_edges.txt", ["sclk", "dout"])
     delays = measure.dout_delays(edges["x"], edges["sclk"], edges["dout"], bench.vdd, start=start)
-    first = strobes(1, start)[0]
-    return bits, separations, power, [(round((strobe - first) / PERIOD), delay) for strobe, delay in delays]
+    first = strobes(1, start, period, high)[0]
+    return bits, separations, power, [(round((strobe - first) / period), delay) for strobe, delay in delays]
 
 
 def offset_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=(0, 1), start=QCLK_START, step=STEP):
