@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 import critical
+import frontend
 import measure
 import ngspice
 import params
@@ -50,6 +51,15 @@ ZERO_BITS = 30000
 # runs 4% faster at much the same size, and with bcs MIM it runs 16% faster.
 WINDOWS = [("f3", {}), ("window_short", {"saw_time": 0.960, "saw_size": 0.986}),
            ("window_long", {"saw_time": 0.841, "saw_size": 0.994})]
+
+# 1 and 3 Mb/s keep the active quench of 5 Mb/s and stretch only QCLK's low time, so each mode's sensitivity is
+# sought in a short bracket about that of 5 Mb/s: two ends counted, the bracket moved by its own width while
+# both lie on one side, then halved
+MODE_RATES = [3, 1]
+MODE_HALF_DB = 1.0
+MODE_MOVES = 3
+MODE_HALVINGS = 2
+MODE_BITS = 10000
 
 class Counter:
     """BER runs of one code and carrier, with every bit counted for the printout."""
@@ -123,12 +133,87 @@ def sensitivity(counter):
     else:
         return None, f"the counted ends {ends} do not bracket 1e-3"
 
-    (low, low_errors, low_bits), (high, high_errors, high_bits) = ends["failing"], ends["passing"]
+    return crossing(ends["failing"], ends["passing"]), ends
+
+
+def crossing(failing, passing):
+    """Power where the BER, log-linear between two counted ends (dBm, errors, bits), crosses 1e-3."""
+    (low, low_errors, low_bits), (high, high_errors, high_bits) = failing, passing
     if high_errors == 0:
         # no slope to interpolate on, so the passing end stands
-        return high, ends
+        return high
     slope = (math.log10(high_errors / high_bits) - math.log10(low_errors / low_bits)) / (high - low)
-    return low + (math.log10(TARGET) - math.log10(low_errors / low_bits)) / slope, ends
+    return low + (math.log10(TARGET) - math.log10(low_errors / low_bits)) / slope
+
+
+def mode_sensitivity(counter, centre):
+    """Input power for a BER of 1e-3 from a bracket of MODE_BITS a point about centre: (dBm, {end: (dBm, errors,
+    bits)}), or (None, reason)."""
+    low, high = centre - MODE_HALF_DB, centre + MODE_HALF_DB
+    counted = {}
+
+    def count(dbm):
+        if dbm not in counted:
+            counted[dbm] = counter.rate(dbm, MODE_BITS)[1]
+        return counted[dbm]
+
+    for _ in range(MODE_MOVES + 1):
+        width = high - low
+        if count(low) <= TARGET * MODE_BITS:
+            low, high = low - width, low
+        elif count(high) > TARGET * MODE_BITS:
+            low, high = high, high + width
+        else:
+            break
+    else:
+        return None, f"no BER crossing of 1e-3 between {min(counted):g} and {max(counted):g} dBm: {counted}"
+    for _ in range(MODE_HALVINGS):
+        middle = (low + high) / 2
+        if count(middle) > TARGET * MODE_BITS:
+            low = middle
+        else:
+            high = middle
+    ends = {"failing": (low, counted[low], MODE_BITS), "passing": (high, counted[high], MODE_BITS)}
+    return crossing(ends["failing"], ends["passing"]), ends
+
+
+def modes(bench, found, centre, log=print):
+    """sens_1mbps_dbm and sens_3mbps_dbm: the quench tables measured with QCLK at the mode's period and the same
+    100 ns high time, the other parameters and the found code those of the search at 5 MHz."""
+    values, code = found.parameters, found.code
+    quench_code = params.quench_code(values["g_net"])
+    timing = ("t_dac_on", "t_hold", "t_sclk")
+    for name in timing:
+        log(f"{name}_ns = {values[name] * 1e9:.4g}")
+    for rate in MODE_RATES:
+        clock = ngspice.cpu_seconds()
+        period = frontend.PERIODS[rate]
+        quench, figures = params.measure_quench(bench, int(values["bank"]), quench_code, values["i_dac"], period)
+        for name in timing:
+            log(f"mode_{rate}mbps_{name}_ns = {quench[name] * 1e9:.4g}")
+        for name, value in figures.items():
+            log(f"mode_{rate}mbps_{name} = {value:.4g}")
+        path = bench.folder / f"model_params_{rate}mbps.txt"
+        params.write(path, {**values, **quench}, [f"SRX model parameters at {bench.corner}, the quench with QCLK "
+                                                  f"at {rate} MHz and {frontend.HIGH * 1e9:g} ns high"])
+        # the model steps whole nanoseconds, so 3 MHz's period rounds to 333 ns there
+        steps = round(period / verilated.STEP)
+        counter = Counter(bench.folder, path, code, values["f0"][code], period=steps * verilated.STEP)
+        report(f"sens_{rate}mbps", *mode_sensitivity(counter, centre), counter, log)
+        log(f"cpu_{rate}mbps_s = {ngspice.cpu_seconds() - clock:.1f}")
+
+
+def report(label, dbm, ends, counter, log=print):
+    """A sensitivity with its counted ends, or the reason that there is none, and the bits it took."""
+    if dbm is None:
+        log(f"note: {label}: {ends}")
+    else:
+        log(f"{label}_dbm = {dbm:.3f}")
+        for name, (end, errors, bits) in ends.items():
+            log(f"{label}_{name}_dbm = {end:.3f}")
+            log(f"{label}_{name}_errors = {errors}")
+            log(f"{label}_{name}_bits = {bits}")
+    log(f"{label}_bits = {counter.bits}")
 
 
 def band_edge(counter, sign, reach):
@@ -175,16 +260,16 @@ def loud_current(folder, path, code, currents):
 
 
 def parameters_for(corner, given):
-    """The run folder, parameter file and search result: the parameters measured at the bench's corner, or a
-    file given by hand."""
+    """The run folder, parameter file and search result, and the bench: the parameters measured at the bench's
+    corner, or a file given by hand with no bench."""
     if given:
         folder = (ngspice.ROOT / "build" / "runs" / corner / "model").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         path = Path(given).resolve()
         code, code0_loud, top_quiet = verilated.search(folder, path)
-        return folder, startup.Startup(verilated.read_parameters(path), path, code, code0_loud, top_quiet)
+        return folder, startup.Startup(verilated.read_parameters(path), path, code, code0_loud, top_quiet), None
     bench = ngspice.Bench(corner)
-    return bench.folder, startup.search(bench, GROUPS)
+    return bench.folder, startup.search(bench, GROUPS), bench
 
 
 def main():
@@ -192,7 +277,7 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("--params", help="a parameter file to use instead of the block runs")
     options = parser.parse_args()
-    folder, found = parameters_for(options.corner, options.params)
+    folder, found, bench = parameters_for(options.corner, options.params)
     path, values, code = found.path, found.parameters, found.code
     f0, currents = values["f0"], values["i_dac"]
     print(f"note: parameters from {path.name if not options.params else path}")
@@ -207,18 +292,12 @@ def main():
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
 
     # sensitivity, and with the slicer's threshold 3 sigma either side
+    sens = {}
     for label, shift in (("sens", 0.0), ("sens_lo", -3.0), ("sens_hi", 3.0)):
         counter = Counter(folder, path, code, carrier, threshold_shift=shift)
         dbm, ends = sensitivity(counter)
-        if dbm is None:
-            print(f"note: {label}: {ends}")
-        else:
-            print(f"{label}_dbm = {dbm:.3f}")
-            for name, (end, errors, bits) in ends.items():
-                print(f"{label}_{name}_dbm = {end:.3f}")
-                print(f"{label}_{name}_errors = {errors}")
-                print(f"{label}_{name}_bits = {bits}")
-        print(f"{label}_bits = {counter.bits}")
+        sens[label] = dbm
+        report(label, dbm, ends, counter)
 
     # bandwidth at -55 dBm
     counter = Counter(folder, path, code, carrier)
@@ -256,7 +335,13 @@ def main():
         print(f"{label}_zero_ber = {zeros['false_ones'] / zeros['zeros']:.4g}")
         print(f"{label}_zero_false_ones = {zeros['false_ones']}")
         print(f"{label}_zero_bits = {zeros['zeros']}")
+    print(f"cpu_5mbps_s = {ngspice.cpu_seconds():.1f}")
 
+    # the lower rates, on the quench of their own QCLK
+    if bench is None:
+        print("note: the 1 and 3 Mb/s modes need the block runs, so a given parameter file leaves them out")
+    else:
+        modes(bench, found, SENS_START_DBM if sens["sens"] is None else sens["sens"])
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 

@@ -1,11 +1,13 @@
 // Harness of srx_model, alone or under srx_search, in one of the modes search, trial, pattern, ber and carrier
 // (+mode=)
 module model_tb #(parameter real STEP = 1e-9);
-  localparam real PERIOD = 200e-9;
-  localparam longint PERIOD_STEPS = longint'(PERIOD / STEP);
-  localparam longint HALF_STEPS = PERIOD_STEPS / 2;
+  // QCLK is high for 100 ns at every rate, and +period= (s) sets the period, 200 ns unless given
+  localparam real HIGH = 100e-9;
+  localparam longint HIGH_STEPS = longint'(HIGH / STEP);
   localparam int HALF_TICK = int'(STEP * 1e12 / 2);
   localparam longint SEARCH_PERIODS = 80;
+  real    period_s = 200e-9;
+  longint period_steps, low_steps;
 
   bit clk = 0;
   always #(HALF_TICK) clk = ~clk;
@@ -89,9 +91,16 @@ module model_tb #(parameter real STEP = 1e-9);
     if (mode != "search" && mode != "trial" && !$test$plusargs("dbm=")) $fatal(1, "model_tb: %s needs +dbm=", mode);
     if (mode != "search" && mode != "trial" && !$test$plusargs("hz=")) $fatal(1, "model_tb: %s needs +hz=", mode);
     if (STEP * 1e12 / 2 - real'(HALF_TICK) > 1e-6 || real'(HALF_TICK) - STEP * 1e12 / 2 > 1e-6 ||
-        real'(PERIOD_STEPS) * STEP - PERIOD > 1e-15 || PERIOD - real'(PERIOD_STEPS) * STEP > 1e-15 ||
-        PERIOD_STEPS % 2 != 0)
-      $fatal(1, "model_tb: a STEP of %g s does not split the period into an even count of whole picoseconds", STEP);
+        real'(HIGH_STEPS) * STEP - HIGH > 1e-15 || HIGH - real'(HIGH_STEPS) * STEP > 1e-15)
+      $fatal(1, "model_tb: a STEP of %g s does not split QCLK's high time into even whole picoseconds", STEP);
+    if ($value$plusargs("period=%f", number)) period_s = number;
+    period_steps = longint'(period_s / STEP);
+    if (real'(period_steps) * STEP - period_s > 1e-6 * STEP || period_s - real'(period_steps) * STEP > 1e-6 * STEP)
+      $fatal(1, "model_tb: a period of %g s is no whole number of %g s steps", period_s, STEP);
+    // the strobe, the hold-off and the LNA's rest all lie in the low time
+    if (period_steps < 2 * HIGH_STEPS)
+      $fatal(1, "model_tb: a period of %g s is shorter than twice QCLK's high time", period_s);
+    low_steps = period_steps - HIGH_STEPS;
   end
 
   function automatic bit random_bit();
@@ -113,9 +122,9 @@ module model_tb #(parameter real STEP = 1e-9);
   longint errors = 0, ones = 0, zeros = 0, false_ones = 0, missed_ones = 0;
 
   always @(posedge clk) begin
-    period = step / PERIOD_STEPS;
-    phase = step % PERIOD_STEPS;
-    qclk <= phase >= HALF_STEPS;
+    period = step / period_steps;
+    phase = step % period_steps;
+    qclk <= phase >= low_steps;
 
     case (kind)
       SEARCH: begin
@@ -132,15 +141,15 @@ module model_tb #(parameter real STEP = 1e-9);
       end
 
       TRIAL: begin
-        if (period == 0 && phase == HALF_STEPS) bench_cal <= 0;
-        if (period == 1 && phase == HALF_STEPS) begin
+        if (period == 0 && phase == low_steps) bench_cal <= 0;
+        if (period == 1 && phase == low_steps) begin
           bench_cal <= 1;
           bench_kick <= 1;
           kicked_at = step + 1;
           peak = 0;
           have_last = 0;
         end
-        if (period == 2 && phase == HALF_STEPS) bench_kick <= 0;
+        if (period == 2 && phase == low_steps) bench_kick <= 0;
         if (period >= 1 && step - kicked_at >= longint'(1.00e-6 / STEP) && step - kicked_at <= longint'(1.05e-6 / STEP))
           if (tank_v > peak) peak = tank_v;
         if (period >= 1 && step - kicked_at == longint'(1.00e-6 / STEP)) $display("verdict_v = %.9e", tank_v);
@@ -162,7 +171,7 @@ module model_tb #(parameter real STEP = 1e-9);
         end
 
         // settled: dead, or still to 1e-7 over 100 ns
-        if (!noise_on && period >= 8 && phase % HALF_STEPS == 1) begin
+        if (!noise_on && period >= 8 && phase % HIGH_STEPS == 1) begin
           if (have_last && (tank_v < 1e-7 || (tank_v > 1e-3 && (tank_v - last_sample < 1e-7 * tank_v) &&
                                               (last_sample - tank_v < 1e-7 * tank_v)))) begin
             $display("settled_v = %.9e", tank_v);
@@ -189,7 +198,7 @@ module model_tb #(parameter real STEP = 1e-9);
           rf_on <= 0;
         end
         if (kind == PATTERN && phase == 1 && period >= 1) $display("sep%0d = %.9e", period - 1, ed_v);
-        if (phase == HALF_STEPS + 1 && period >= 1) begin
+        if (phase == low_steps + 1 && period >= 1) begin
           if (kind == PATTERN) $display("bit%0d = %0d", period - 1, dout);
           if (sent_last) ones++;
           else zeros++;
@@ -212,15 +221,15 @@ module model_tb #(parameter real STEP = 1e-9);
       // and the end of the step, both against the model's own QCLK rise.
       CARRIER: begin
         rf_on <= 1;
-        if (step >= (periods - 1) * PERIOD_STEPS + 2 && step < periods * PERIOD_STEPS + 2) begin
-          sample = step - (periods - 1) * PERIOD_STEPS - 2;
+        if (step >= (periods - 1) * period_steps + 2 && step < periods * period_steps + 2) begin
+          sample = step - (periods - 1) * period_steps - 2;
           $display("tank_%0d = %.12e", sample, tank_v);
           $display("tail_%0d = %.12e", sample, model.tail_now);
           $display("frame_%0d = %.12e", sample, model.frame_now);
           $display("middle_%0d = %.12e", sample, model.middle_now);
           $display("clock_%0d = %.12e", sample, model.clock_now);
         end
-        if (step == periods * PERIOD_STEPS + 2) $finish;
+        if (step == periods * period_steps + 2) $finish;
       end
 
       default: ;

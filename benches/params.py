@@ -254,7 +254,7 @@ def measure_compression(bench, bank, tank, log=print):
 
 # quench
 
-QUENCH_STOP = 2 * frontend.PERIOD + 2e-9
+QUENCH_TAIL = 2e-9
 RAMP_STEP = 1e-9
 # the DAC's excess is read once its units are fully on, from 3 ns after its opening
 LIFT_SETTLE = 3e-9
@@ -298,11 +298,11 @@ def probed_top(top, netlist):
     return "\n".join(lines + sources)
 
 
-def quench_deck(bank, code, vdd, top, netlist):
+def quench_deck(bank, code, vdd, top, netlist, period=frontend.PERIOD, high=frontend.HIGH):
     """srx_top's blocks on the board with the two probes. A CAL-mode operating point at the code gives the DAC's
     CAL current in the same probe, then two periods in normal mode without RF from the operating point of the
     quench, so the second one starts from where the first left the bias lines."""
-    board = frontend.board("vrf emf 0 dc 0", qclk_start=0).splitlines()
+    board = frontend.board("vrf emf 0 dc 0", qclk_start=0, period=period, high=high).splitlines()
     kept = [line for line in board if not line.startswith("xtop ")]
     if len(kept) != len(board) - 1:
         raise ParamsError("the board has no single srx_top to replace")
@@ -319,7 +319,7 @@ let i_cal_stage = i(vsaw)
 print i_cal i_cal_stage
 alter vcal dc = 0
 save v(qclk) v(sclk) i(vdac) i(vsaw)
-tran 0.2n {QUENCH_STOP:.9g} 0 0.2n
+tran 0.2n {2 * period + QUENCH_TAIL:.9g} 0 0.2n
 linearize v(qclk) v(sclk) i(vdac) i(vsaw)
 wrdata quench.txt v(qclk) v(sclk) i(vdac) i(vsaw)
 .endc
@@ -374,15 +374,18 @@ def quench_timing(t, qclk, sclk, dac, stage, i_cal, lsb, vdd, period=frontend.PE
     return parameters, figures
 
 
-def measure_quench(bench, bank, code, currents):
-    """The quench parameters at the code, and the figures of the push with the CAL current (uA)."""
+def measure_quench(bench, bank, code, currents, period=frontend.PERIOD, high=frontend.HIGH):
+    """The quench parameters at the code with QCLK at the period and high time, and the figures of the push with
+    the CAL current (uA)."""
     top = (ngspice.ROOT / "cells" / "srx_top.sp").read_text()
-    text = bench.run("params_quench", quench_deck(bank, code, bench.vdd, top, bench.netlist.read_text()))
+    name = "params_quench" if period == frontend.PERIOD else f"params_quench_{period * 1e9:.0f}ns"
+    deck = quench_deck(bank, code, bench.vdd, top, bench.netlist.read_text(), period, high)
+    text = bench.run(name, deck)
     i_cal = measures.parse_values(text, ["i_cal"])["i_cal"]
     record = measures.read_table(bench.folder / "quench.txt", ["qclk", "sclk", "dac", "stage"])
     upper = min(code + 1, CODES - 1)
     parameters, figures = quench_timing(record["x"], record["qclk"], record["sclk"], record["dac"], record["stage"],
-                                        i_cal, currents[upper] - currents[upper - 1], bench.vdd)
+                                        i_cal, currents[upper] - currents[upper - 1], bench.vdd, period)
     figures["quench_i_cal_ua"] = i_cal * 1e6
     return parameters, figures
 
@@ -822,6 +825,11 @@ NEEDS = {"tank": [], "compression": ["tank"], "quench": ["tank"], "lna": ["tank"
          "noise": ["tank"]}
 
 
+def quench_code(g_net):
+    """The code that the quench and noise runs take: the AC's critical code, inside the DAC's range."""
+    return min(max(critical.critical_estimate(dict(enumerate(g_net))), 0), critical.TOP)
+
+
 def measure(bench, groups, bank=None, log=print):
     """The named groups' parameters at the bench's corner, with the groups they need. log gets each group's
     CPU seconds and the figures that are not parameters."""
@@ -858,7 +866,7 @@ def measure(bench, groups, bank=None, log=print):
         parameters.update(found)
         lap("compression")
     if "quench" in wanted:
-        code = min(max(critical.critical_estimate(dict(enumerate(tank["g_net"]))), 0), critical.TOP)
+        code = quench_code(tank["g_net"])
         found, figures = measure_quench(bench, bank, code, tank["i_dac"])
         parameters.update(found)
         log(f"quench_code = {code}")
@@ -880,7 +888,7 @@ def measure(bench, groups, bank=None, log=print):
             log(f"threshold_shift_{name}_mv = {shift * 1e3:.4f}")
         lap("slicer")
     if "noise" in wanted:
-        code = min(max(critical.critical_estimate(dict(enumerate(tank["g_net"]))), 0), critical.TOP)
+        code = quench_code(tank["g_net"])
         parameters["noise_i"], ratio = measure_noise(bench, bank, code, tank["f0"][code])
         log(f"noise_code = {code}")
         log(f"noise_i_estimate = {parameters['noise_i']:.4e}")

@@ -72,12 +72,23 @@ def plusarg(name, value):
     return f"+{name}={value}"
 
 
+def whole_steps(period, step=STEP):
+    """The QCLK period as a count of model steps. A period that is no whole number of steps fails."""
+    steps = round(period / step)
+    if steps < 1 or abs(steps * step - period) > 1e-6 * step:
+        raise VerilatorError(f"a QCLK period of {period:.6g} s is no whole number of {step:g} s model steps")
+    return steps
+
+
 def run(folder, mode, parameters, step=STEP, **options):
-    """Run the harness in one mode and return every printed 'name = value' as a float."""
+    """Run the harness in one mode and return every printed 'name = value' as a float. period (s) sets QCLK's
+    period, 200 ns unless given."""
     folder = Path(folder)
     parameters = Path(parameters)
     if not parameters.is_file():
         raise VerilatorError(f"no parameter file {parameters}")
+    if "period" in options:
+        whole_steps(options["period"], step)
     binary = build(folder, step)
     command = [str(binary), f"+mode={mode}", f"+params={parameters}"]
     command += [plusarg(name, value) for name, value in options.items()]
@@ -173,13 +184,13 @@ def ber(folder, parameters, code, count, dbm, carrier, seed=1, **options):
     return counts
 
 
-def carrier(folder, parameters, code, dbm, hz, cal=False, periods=2, **options):
+def carrier(folder, parameters, code, dbm, hz, cal=False, periods=2, period=PERIOD, **options):
     """The noiseless model with the carrier on throughout: the tank (V) at the end of every step of the last
     period, with the tail current (A) and frame (Hz) of the step's last stretch, that stretch's middle and the
     step's end (s from the model's QCLK rise), as {name: list} in step order."""
     found = run(folder, "carrier", parameter_file(folder, parameters), code=code, dbm=float(dbm), hz=float(hz),
-                cal=int(cal), periods=int(periods), **options)
-    count = round(PERIOD / STEP)
+                cal=int(cal), periods=int(periods), period=float(period), **options)
+    count = whole_steps(period)
     names = ("tank", "tail", "frame", "middle", "clock")
     missing = [f"{name}_{index}" for name in names for index in range(count) if f"{name}_{index}" not in found]
     if missing:

@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -325,3 +326,38 @@ def test_a_carrier_without_the_signal_chain_fails(folder):
     bare = without_rf(synthetic(folder / "carrier_without_rf.txt"))
     with pytest.raises(verilated.VerilatorError):
         verilated.pattern(folder, bare, 12, [0, 1], -55.0, tables()["f0"][12])
+
+
+def test_a_longer_period_keeps_the_high_time_and_its_window(folder):
+    # 400 ns of QCLK: 300 ns low, then the same 100 ns high and the window until t_hold after the fall
+    code = 2
+    path = synthetic(folder / "long_period.txt", **chirp())
+    found = verilated.carrier(folder, path, code, -70.0, 2.42e9, period=400e-9)
+    clocks, middles, tails = (np.array(found[name]) for name in ("clock", "middle", "tail"))
+    assert len(clocks) == 400
+    assert clocks[-1] == pytest.approx(100e-9)
+    rise = int(np.argmin(clocks))
+    assert rise == 300 and clocks[rise - 1] == pytest.approx(400e-9)
+    running = tails > 0
+    assert running[rise:].all() and running[:14].all() and not running[15:rise].any()
+    inside = (middles > 2e-9) & (middles < 99e-9)
+    assert tails[inside] == pytest.approx(tables()["i_dac"][code] + 6e3 * middles[inside], rel=1e-9)
+
+
+def test_a_one_after_a_zero_is_the_same_at_every_rate(folder):
+    # the long quench leaves the tank and detector where the short one does, so the separations agree
+    path = synthetic(folder / "rates.txt")
+    carrier = tables()["f0"][12]
+    fast, fast_bits = verilated.pattern(folder, path, 12, [0, 1, 0], -60.0, carrier)
+    slow, slow_bits = verilated.pattern(folder, path, 12, [0, 1, 0], -60.0, carrier, period=1e-6)
+    assert fast_bits == slow_bits == [0, 1, 0]
+    assert slow[1] == pytest.approx(fast[1], rel=1e-3) and slow[1] > 2 * tables()["threshold"]
+
+
+@pytest.mark.parametrize("period", ["333.5e-9", "150e-9", "abc"])
+def test_the_harness_refuses_a_period_it_cannot_step(folder, period):
+    path = synthetic(folder / "refused.txt")
+    binary = verilated.build(folder)
+    done = subprocess.run([str(binary), "+mode=pattern", f"+params={path}", "+code=12", "+bits=01", "+dbm=-60",
+                           "+hz=2.42e9", f"+period={period}"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode != 0 and "period" in done.stdout + done.stderr

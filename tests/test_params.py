@@ -125,12 +125,14 @@ def sawtooth(phase):
     return 1.2e-4 * phase ** 2 / (phase ** 2 + 50e-9 ** 2)
 
 
-def quench_record(opens=1.4e-9, closes=14e-9, strobe=0.08e-9, sign=1, stop=402e-9, dip=False):
-    """Two periods with QCLK rising at 0 and 200 ns. The DAC runs at its CAL current plus the excess from opens
-    after the rise to closes after the fall, and the sawtooth from the rise to the same close."""
+def quench_record(opens=1.4e-9, closes=14e-9, strobe=0.08e-9, sign=1, stop=None, dip=False, period=200e-9):
+    """Two periods with QCLK rising at 0 and at the period, high for 100 ns. The DAC runs at its CAL current plus
+    the excess from opens after the rise to closes after the fall, and the sawtooth from the rise to the same
+    close."""
     vdd = 1.2
+    stop = 2 * period + 2e-9 if stop is None else stop
     t = np.arange(0, stop + 5e-12, 10e-12)
-    phase = t % 200e-9
+    phase = t % period
     qclk = np.where(phase < 100e-9, vdd, 0.0)
     sclk = np.where(phase >= 100e-9 + strobe, vdd, 0.0)
     run = phase < 100e-9 + closes
@@ -166,6 +168,26 @@ def test_quench_timing_of_a_known_record():
     assert figures["sawtooth_ratio"] == pytest.approx(96e-6 / I_CAL, rel=1e-3)
     assert figures["saw_half_ns"] == pytest.approx(np.sqrt(1000 / 0.6), rel=1e-3)
     assert figures["saw_40ns_ua"] == pytest.approx(sawtooth(40e-9) * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("period", [1e-6, 1e-6 / 3])
+def test_quench_timing_at_a_longer_period(period):
+    # the same window, with the tables running over the whole period and empty after the close
+    t, qclk, sclk, dac, stage, vdd = quench_record(period=period)
+    found, figures = params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd, period)
+    assert found["t_dac_on"] == pytest.approx(1.4e-9, abs=0.02e-9)
+    assert found["t_hold"] == pytest.approx(14e-9, abs=0.02e-9)
+    times, saw = np.array(found["ramp_t"]), np.array(found["ramp_i"])
+    assert times[-1] == pytest.approx(period, abs=1e-9) and np.diff(times) == pytest.approx(1e-9)
+    assert saw[60] == pytest.approx(sawtooth(60e-9), rel=1e-3)
+    assert np.all(saw[times > 115e-9] == 0) and np.all(np.array(found["lift_i"])[times > 115e-9] == 0)
+    assert figures["sawtooth_ratio"] == pytest.approx(96e-6 / I_CAL, rel=1e-3)
+
+
+def test_quench_record_of_a_longer_period_without_its_second_period_fails():
+    t, qclk, sclk, dac, stage, vdd = quench_record(period=1e-6, stop=1.9e-6)
+    with pytest.raises(measure.MeasureError):
+        params.quench_timing(t, qclk, sclk, dac, stage, I_CAL, LSB, vdd, 1e-6)
 
 
 def test_quench_excess_in_the_other_order():
@@ -238,6 +260,15 @@ def test_probed_top_is_srx_top_with_its_probes():
     assert aqg[1:3] == ["ramp", "tailaqg"] and aqg[-2] == "0" and aqg[6:11] == ["d4", "d3", "d2", "d1", "d0"]
     assert "xslicer edo edr sclk dout vdd 0 srx_slicer" in deck
     assert "xwt tail 0 cparasitic c=5f" in deck
+
+
+def test_quench_deck_runs_two_periods_of_the_given_clock():
+    deck = params.quench_deck(7, 11, 1.2, TOP, CELLS, period=1e-6)
+    assert "pulse(0 {vdd} 0 100p 100p 9.99e-08 1e-06)" in deck
+    assert "tran 0.2n 2.002e-06 0 0.2n" in deck
+    deck = params.quench_deck(7, 11, 1.2, TOP, CELLS)
+    assert "pulse(0 {vdd} 0 100p 100p 9.99e-08 2e-07)" in deck
+    assert "tran 0.2n 4.02e-07 0 0.2n" in deck
 
 
 def test_probed_top_without_a_block_to_probe_fails():
