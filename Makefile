@@ -48,7 +48,7 @@ ber: extracted
 	$(PYTHON) doc/plots/plot_ber.py build/ber --run "make ber at $$(git rev-parse --short HEAD)"
 
 # a short pattern at 1 and 3 Mb/s on the whole front end, after the search at 5 MHz, with bit errors and the
-# power of each block, outside the sign-off (tens of CPU-minutes a rate; the two rates run side by side)
+# power of each block, outside the sign-off (about 7 and 4 CPU-minutes; the two rates run side by side)
 modes: extracted
 	mkdir -p build/modes
 	$(PYTHON) benches/modes.py $(CORNER) --rate 1 > build/modes/$(CORNER)_1mbps.txt 2>&1 & one=$$!; \

@@ -149,7 +149,8 @@ Pins
      - RF input, matched to 50 ohm with an off-chip 13.5 nH gate inductor (Q 40)
    * - QCLK
      - in
-     - 5 MHz quench clock, 50% duty, low half first in each bit period
+     - quench clock at the data rate (1, 3 or 5 MHz), high for 100 ns at the end of each bit period, 5 MHz
+       during the start-up search
    * - IREF
      - in
      - 10 uA bias reference into the chip
@@ -212,7 +213,7 @@ Operating conditions
    * - channel
      - 2.36 to 2.485 GHz, 16 bank codes
    * - data rate
-     - 5 Mb/s, one bit per QCLK period
+     - 1, 3 or 5 Mb/s, one bit per QCLK period
    * - RF source
      - 50 ohm, off-chip gate inductor 13.5 nH with Q 40
 
@@ -267,6 +268,147 @@ share of the tank current, has its own probe, and the blocks add up to the suppl
 
 The pattern of the ook bench gives 1.642 mW at tt in the CI run of 24279fc, 0.158 mW under the
 specification's 1.8 mW.
+
+Lower data rates
+----------------
+
+SRX also receives at 1 and 3 Mb/s. The host then runs QCLK at 1 or 3 MHz and keeps its high time at 100 ns,
+so only the low time (the quench) grows. The Q-enhancement, the sawtooth, the strobe and the hold-off are
+those of 5 Mb/s, as in the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End",
+Sections I and IV). The start-up search always runs with QCLK at 5 MHz, and its code holds at every rate.
+
+We checked that the long low time leaves the quench alone. The model bench runs the quench transient of the
+whole front end at 3 and 1 MHz beside the one at 5 MHz, two periods from the quench's operating point, at
+the AC's critical code. At tt (extracted core, ``signoff sim signoff/srx.toml model --corner tt`` at commit
+7f904b1) the tables agree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - 5 MHz
+     - 3 MHz
+     - 1 MHz
+   * - DAC opens after the QCLK rise (ns)
+     - 1.433
+     - 1.425
+     - 1.437
+   * - DAC closes after the QCLK fall (ns)
+     - 16.06
+     - 16.15
+     - 16.06
+   * - DAC's own excess over its CAL current, largest / smallest (LSB)
+     - -0.061 / -0.134
+     - -0.082 / -0.150
+     - -0.102 / -0.163
+   * - stage's current at 40 / 80 ns (uA)
+     - 22.9 / 123.2
+     - 22.4 / 122.9
+     - 22.4 / 122.9
+   * - stage's current at the strobe over I_DAC(D)
+     - 0.1186
+     - 0.1185
+     - 0.1185
+
+RAMP starts from the same reset, the hold-off is the same, and the only change is in the DAC's level. In
+the long quench VBD settles further, so at 1 MHz the DAC runs 0.04 LSB lower at tt, 0.07 at ss_cold and
+0.09 at ss_hot, and 0.03 LSB higher at ff_cold (0.144 LSB, inside the lift row's 0.25). The LNA's rest is
+the same at every rate too, because its power in the runs below fits its 5 Mb/s power spread over the longer
+period with a rest of about 44 ns at each rate. No circuit was changed for the lower rates.
+
+Each mode's sensitivity comes from the model with that mode's own quench tables and the code that the
+search found at 5 MHz. The model bench counts 10,000 bits at each end of a 2 dB bracket about the 5 Mb/s
+sensitivity and halves it twice. Where the passing end has no errors, that end is taken, so the figure is
+conservative by up to 0.5 dB. The runs are ``signoff sim signoff/srx.toml model --corner tt`` and
+``--corner ss_cold,ss_hot,ff_cold`` at commit 7f904b1 (extracted core, noise estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - sens (5 Mb/s, dBm)
+     - at most -60
+     - -73.39
+     - -66.38
+     - -65.89
+     - -75.47
+   * - sens_3mbps (dBm)
+     - at most -60
+     - -73.21
+     - -66.40
+     - -65.39
+     - -75.51
+   * - sens_1mbps (dBm)
+     - at most -60
+     - -73.11
+     - -65.88
+     - -65.59
+     - -74.97
+
+On transistors, ``make modes`` runs the pattern 0 100110 at -55 dBm on the whole front end at tt, 1 and 3
+Mb/s, after the parameter runs and the search at 5 MHz (bank 7, code 11, carrier 2.42458 GHz). Every block's
+supply has its probe, as in ``make power``, and the average runs from the first strobe to the last. At
+commit cfc34af (``python3 benches/modes.py tt --rate 1`` and ``--rate 3``, extracted core) both rates
+decoded every bit, with the ones' separations at 114.5 to 116.1 mV and DOUT 5.2 to 5.3 ns after SCLK. The
+5 Mb/s column is the table under "Power":
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - 5 Mb/s (mW)
+     - 3 Mb/s (mW)
+     - 1 Mb/s (mW)
+   * - srx_core
+     - 0.768
+     - 0.462
+     - 0.154
+   * - srx_lna
+     - 0.422
+     - 0.471
+     - 0.519
+   * - srx_dsc
+     - 0.254
+     - 0.254
+     - 0.254
+   * - srx_aqg, sawtooth and balance
+     - 0.060
+     - 0.088
+     - 0.116
+   * - srx_aqg, stage
+     - 0.049
+     - 0.029
+     - 0.010
+   * - srx_bias
+     - 0.048
+     - 0.048
+     - 0.048
+   * - srx_phase
+     - 0.022
+     - 0.014
+     - 0.005
+   * - srx_ed
+     - 0.017
+     - 0.017
+     - 0.017
+   * - srx_slicer
+     - 0.0004
+     - 0.0002
+     - 0.0001
+   * - total
+     - 1.640
+     - 1.382
+     - 1.122
+
+The core and the stage run only in the window, so their power falls with the rate. The rest does not. The
+buffer is always on, the LNA is on for the whole quench but its 44 ns rest, and the balance dummies draw
+their 75 uA through the quench, so at 1 Mb/s these three take 0.89 of the 1.12 mW. A deeper cut at the low
+rates would need the LNA and the dummies off through most of the quench.
 
 Start-up search
 ---------------

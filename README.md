@@ -120,7 +120,7 @@ make          # OOK demo at the typical corner: measures the model's parameters,
 make test     # the project's tests, the core's layout and extraction, then signoff run on both configurations in signoff/
 ```
 
-Both install the Python packages they need (numpy, pytest and matplotlib) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. `make demo CORNER=ss_cold` runs the demo at another corner of the specification (on the schematic core unless `make extracted` has run). `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), `make power BANK=.. CODE=.. CARRIER=..` gives the supply power of each block at tt from one transient, and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. Without PDK_ROOT the benches and `make` take `/opt/pdk`, as `.ci/run` does, and a missing kit ends them with one line that names it.
+Both install the Python packages they need (numpy, pytest and matplotlib) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. `make demo CORNER=ss_cold` runs the demo at another corner of the specification (on the schematic core unless `make extracted` has run). `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), `make power BANK=.. CODE=.. CARRIER=..` gives the supply power of each block at tt from one transient, `make modes` runs a short pattern at 1 and 3 Mb/s on the whole front end at tt with the power of each block (datasheet, "Lower data rates"), and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. Without PDK_ROOT the benches and `make` take `/opt/pdk`, as `.ci/run` does, and a missing kit ends them with one line that names it.
 
 `signoff` is the project's sign-off tool and is needed to run `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -135,12 +135,12 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 | threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | about 310 s | 1254 s |
 | quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 353 to 371 s | 1458 s |
 | ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt also the two offset transients of 306 ns | 860 to 864 s, 1107 s at tt | 3695 s |
-| model | command | the model's parameters and search, then the BER searches of sens, the threshold cases, bandwidth and the gain-budget cases | 305 to 325 s | 1258 s |
+| model | command | the model's parameters and search, then the BER searches of sens, the threshold cases, bandwidth and the gain-budget cases, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 305 to 325 s | 1258 s |
 | search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test | | 22 s |
 | flow | command, no corners | the stock OpenROAD flow of srx_search for ihp-sg13g2, slow and fast corners | | 184 s |
 | faults | | the LNA capacitor (model at tt, 301 s), the search that keeps a bit (23 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 10 minutes |
 
-The command times are each bench's own report (`cpu_s`) in the CI run of 24279fc on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one `signoff sim` run of the same bench at tt on the same machine, and the corners are taken to cost the same. The two layout faults print no CPU figure, and the one short-bit fault reruns dnl at four corners (about 3 minutes by the deck time) besides its build. The benches and faults sum to about 151 CPU-minutes, and pytest, the layout, the extraction, DRC and LVS add about 3, so a whole `make test` comes to about 154 CPU-minutes, within the 180 allowed and near the 150 aimed at. That run stopped on the open band row before `.ci/run` printed its own CPU total, which the next CI run prints. The longest bench at one corner is ook at tt, 18.5 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 154/2 + 18.5/2, about 86 minutes. On this machine's eight cores the whole `.ci/run` took about 31 minutes. The commit 475b54f, before this quench, took 224 CPU-minutes in a run on a 2.0 GHz Xeon of eight cores, and the pattern run's step of 12.5 ps with the pre-warped carrier, the shorter start of the pattern, the CAL-mode loaded core without the quench generator and the quiet bench's smaller parameter set win that back.
+The command times are each bench's own report (`cpu_s`) in the CI run of 24279fc on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The 1 and 3 Mb/s parts of the model bench came later and add 40 to 46 CPU-seconds a corner (`cpu_3mbps_s` plus `cpu_1mbps_s` in hand runs of 7f904b1 with `signoff sim`, Intel Xeon Processor at 2.60 GHz), against 209 to 242 s for the whole bench on that machine. The deck times are those of one `signoff sim` run of the same bench at tt on the same machine, and the corners are taken to cost the same. The two layout faults print no CPU figure, and the one short-bit fault reruns dnl at four corners (about 3 minutes by the deck time) besides its build. The benches and faults sum to about 151 CPU-minutes, and pytest, the layout, the extraction, DRC and LVS add about 3, so a whole `make test` comes to about 154 CPU-minutes, within the 180 allowed and near the 150 aimed at. That run stopped on the open band row before `.ci/run` printed its own CPU total, which the next CI run prints. The longest bench at one corner is ook at tt, 18.5 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 154/2 + 18.5/2, about 86 minutes. On this machine's eight cores the whole `.ci/run` took about 31 minutes. The commit 475b54f, before this quench, took 224 CPU-minutes in a run on a 2.0 GHz Xeon of eight cores, and the pattern run's step of 12.5 ps with the pre-warped carrier, the shorter start of the pattern, the CAL-mode loaded core without the quench generator and the quiet bench's smaller parameter set win that back.
 
 The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The quiet bench measures only the tank, compression and quench tables, which CAL-mode trials read. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 12.5 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency. At tt, with the same bits, power and delays, the ones' separations were 115.3 to 117.2 mV at 12.5 ps (CI run of 24279fc) against 115.9 to 116.3 mV at 10 ps (CI run of 57b2f01), and 8 ps against 5 ps moved them by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 
