@@ -92,7 +92,7 @@ module model_tb #(parameter real STEP = 1e-9);
     if (mode != "search" && mode != "trial" && !$test$plusargs("hz=")) $fatal(1, "model_tb: %s needs +hz=", mode);
     if (STEP * 1e12 / 2 - real'(HALF_TICK) > 1e-6 || real'(HALF_TICK) - STEP * 1e12 / 2 > 1e-6 ||
         real'(HIGH_STEPS) * STEP - HIGH > 1e-15 || HIGH - real'(HIGH_STEPS) * STEP > 1e-15)
-      $fatal(1, "model_tb: a STEP of %g s does not split QCLK's high time into even whole picoseconds", STEP);
+      $fatal(1, "model_tb: a STEP of %g s is no even count of picoseconds or does not divide QCLK's high time", STEP);
     if ($value$plusargs("period=%f", number)) period_s = number;
     period_steps = longint'(period_s / STEP);
     if (real'(period_steps) * STEP - period_s > 1e-6 * STEP || period_s - real'(period_steps) * STEP > 1e-6 * STEP)

@@ -18,7 +18,7 @@ PATTERN = [0, 1, 0, 0, 1, 1, 0]
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("--rate", type=int, choices=[1, 3], required=True, help="Mb/s")
+    parser.add_argument("--rate", type=int, choices=sorted(frontend.PERIODS), required=True, help="Mb/s")
     parser.add_argument("--found", type=float, nargs=3, metavar=("BANK", "CODE", "CARRIER"),
                         help="bank code, DAC code and carrier (Hz) of an earlier search, for a quick run")
     parser.add_argument("--bits", type=int, default=len(PATTERN), help="the first BITS of the pattern")
