@@ -23,7 +23,7 @@ def pins(bank, code, cal, vdd):
     return "\n".join(f"v{name} {name}s 0 dc {value * vdd:g}\nr{name} {name}s {name} 1k" for name, value in levels.items())
 
 
-def board(rf_source, qclk_start=100e-9, period=PERIOD, high=HIGH, top="srx_top"):
+def board(rf_source, qclk_start=100e-9, period=PERIOD, high=HIGH):
     """Supply, reference, RF port and QCLK around srx_top. QCLK first rises at qclk_start and is high for high
     in every period."""
     if not 0 < high < period:
@@ -34,7 +34,7 @@ iref vdd iref dc 10u
 xboard emf rfin srx_board lg={LG}
 vqclk qclks 0 pulse(0 {{vdd}} {qclk_start:g} 100p 100p {high - 100e-12:g} {period:g})
 rqclk qclks qclk 50
-xtop rfin qclk iref cal b3 b2 b1 b0 d4 d3 d2 d1 d0 dout vdd 0 {top}
+xtop rfin qclk iref cal b3 b2 b1 b0 d4 d3 d2 d1 d0 dout vdd 0 srx_top
 cdout dout 0 10f
 """
 
@@ -210,8 +210,8 @@ def rf_source(carrier, dbm, pattern, start, stop, step, period=PERIOD, high=HIGH
 
 
 def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN, start=QCLK_START, step=STEP, period=PERIOD,
-             high=HIGH, top="srx_top", probes=()):
-    """The pattern on the whole front end. probes name 0 V sources inside top whose currents, and the supply's
+             high=HIGH, probes=()):
+    """The pattern on the whole front end. probes name 0 V sources inside xtop whose currents, and the supply's
     (total), are averaged from the first strobe to the last."""
     stop = pattern_stop(len(pattern), start, period, high)
     times = strobes(len(pattern), start, period, high)
@@ -223,7 +223,7 @@ def ook_deck(bank, code, vdd, carrier, dbm=OOK_DBM, pattern=PATTERN, start=QCLK_
     means = "".join(f"\nmeas tran {name} avg {vector} from={times[0]:g} to={times[-1]:g}" for name, vector in averaged)
     source = rf_source(carrier, dbm, pattern, start, stop, step, period, high)
     return f"""{pins(bank, code, 0, vdd)}
-{board(source, qclk_start=start, period=period, high=high, top=top)}
+{board(source, qclk_start=start, period=period, high=high)}
 .options method=trap
 .control
 set num_threads=1

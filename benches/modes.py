@@ -47,8 +47,10 @@ def main():
     # the pattern with every block's supply through a probe
     probes = [probe.split()[0] for _, _, probe in power.PROBES]
     deck = frontend.ook_deck(bank, code, bench.vdd, carrier, pattern=pattern, step=options.step, period=period,
-                             top="srx_top_probed", probes=probes)
-    text = bench.run(f"modes_{options.rate}mbps", power.probed_top() + deck)
+                             probes=probes)
+    if deck.count(" srx_top\n") != 1:
+        raise measure.MeasureError("the pattern's deck has no single srx_top to probe")
+    text = bench.run(f"modes_{options.rate}mbps", power.probed_top() + deck.replace(" srx_top\n", " srx_top_probed\n"))
     bits, separations, average, delays = frontend.ook_figures(bench, text, pattern, period=period)
     print("sent     " + "".join(map(str, pattern)))
     print("received " + "".join(map(str, bits)))

@@ -30,12 +30,10 @@ def test_board_keeps_the_high_time_and_stretches_the_low_time():
 
 
 def test_ook_deck_reads_at_the_next_rise_and_averages_the_probes():
-    deck = frontend.ook_deck(7, 11, 1.2, 2.42e9, pattern=[0, 1, 0], period=1e-6, top="srx_top_probed",
-                             probes=["vplna", "vpcore"])
+    deck = frontend.ook_deck(7, 11, 1.2, 2.42e9, pattern=[0, 1, 0], period=1e-6, probes=["vplna", "vpcore"])
     assert "meas tran dout1 find v(dout) at=2.005e-06" in deck
     assert "meas tran sep1 find vsep at=1.105e-06" in deck
     assert "tran 1n 3.01e-06 0 1.25e-11" in deck
-    assert " dout vdd 0 srx_top_probed\n" in deck
     assert "meas tran total avg vdd#branch from=1.05e-07 to=2.105e-06" in deck
     assert "meas tran vplna avg v.xtop.vplna#branch from=1.05e-07 to=2.105e-06" in deck
     assert "v.xtop.vpcore#branch" in deck.split("tran 1n")[0]
