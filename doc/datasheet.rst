@@ -355,7 +355,7 @@ Mb/s, after the parameter runs and the search at 5 MHz (bank 7, code 11, carrier
 supply has its probe, as in ``make power``, and the average runs from the first strobe to the last. At
 commit cfc34af (``python3 benches/modes.py tt --rate 1`` and ``--rate 3``, extracted core) both rates
 decoded every bit, with the ones' separations at 114.5 to 116.1 mV and DOUT 5.2 to 5.3 ns after SCLK. The
-5 Mb/s column is the table under "Power":
+5 Mb/s column is the same run with ``--rate 5`` at commit 6a6ebc4 (115.4 to 117.2 mV):
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +365,7 @@ decoded every bit, with the ones' separations at 114.5 to 116.1 mV and DOUT 5.2 
      - 3 Mb/s (mW)
      - 1 Mb/s (mW)
    * - srx_core
-     - 0.768
+     - 0.770
      - 0.462
      - 0.154
    * - srx_lna
@@ -401,7 +401,7 @@ decoded every bit, with the ones' separations at 114.5 to 116.1 mV and DOUT 5.2 
      - 0.0002
      - 0.0001
    * - total
-     - 1.640
+     - 1.642
      - 1.382
      - 1.122
 
