@@ -312,8 +312,10 @@ the AC's critical code. At tt (extracted core, ``signoff sim signoff/srx.toml mo
 
 RAMP starts from the same reset, the hold-off is the same, and the only change is in the DAC's level. At
 1 MHz the DAC runs 0.04 LSB lower at tt, 0.07 at ss_cold and 0.09 at ss_hot, and 0.03 LSB higher at ff_cold
-(0.144 LSB, inside the lift row's 0.25). VBD, which the balance dummies load through the quench, is the
-likely path, but it was not probed. The LNA's rest is
+(0.144 LSB, inside the lift row's 0.25). The path is VBD. At 5 MHz it has not quite returned from the last
+window when QCLK rises (0.27 mV above its rest at tt), and at 1 MHz it has, so in the window it sits about
+0.2 mV lower and the DAC about 2 uA lower. That comes from a hand run of the quench deck at tt with VBD saved
+(``params.quench_deck``, extracted core, commit 075ee8b). The LNA's rest is
 the same at every rate too, because its power in the runs below fits its 5 Mb/s power spread over the longer
 period with a rest of about 44 ns at each rate. No circuit was changed for the lower rates.
 
