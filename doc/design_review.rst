@@ -468,6 +468,21 @@ Review of the third landing
      - The README gives the processor model with every CPU figure, and no change lengthens the
        pattern run.
      - The CPU table in the README (CI run).
+   * - V5
+     - On the chip the search's verdict would come from the slicer in CAL mode, which trips at 57 to
+       116 mV of tank over the corners, not at 100 mV. A search on silicon can then land one code off
+       the benches' code, where the gain budget was never shown.
+     - threatens sens on silicon
+     - The slicer gives the verdict: srx_cal wires DOUT to srx_search's loud, read at the QCLK rising
+       edge 1 us after the kick, half a period after the strobe. The model bench runs the search with
+       the slicer's decision in CAL mode (the model's detector and slicer) at its threshold 3 sigma
+       below and above nominal, and at the code that each search finds takes the sensitivity and the
+       gain budget with that same threshold, because the same slicer slices the data. In hand runs of
+       the model bench at 9bbe3f9 (ss_cold, ss_hot) and c765e5d (tt) every such search found the code of
+       the 100 mV search, and the one at -60 dBm cleared the shifted threshold by 9.6 mV or more.
+     - Rows verdict_sens_low and _high, verdict_one_low and _high, verdict_zero_low and _high (model
+       bench at every corner, CI run), and the model's tests of the slicer's search
+       (``tests/test_slicer_verdict.py``).
 
 Review of the plan for the quench and the calibration
 -----------------------------------------------------
