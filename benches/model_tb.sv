@@ -33,7 +33,7 @@ module model_tb #(parameter real STEP = 1e-9);
                      .done, .code0_loud, .top_quiet);
 
   srx_model #(.STEP(STEP)) model (.clk, .qclk, .cal, .code, .kick, .rf_on, .rf_dbm, .rf_hz, .noise_on, .loud, .dout,
-                                  .tank_v, .ed_v);
+                                  .tank_v, .ed_v, .bank(4'd0), .tune(1'b0), .fdiv());
 
   // settings
   typedef enum {SEARCH, TRIAL, PATTERN, BER, CARRIER} kind_t;

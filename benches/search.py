@@ -1,4 +1,5 @@
-"""Start-up search against the model on the parameter sets of tests/cases/search, and its reset test."""
+"""Start-up search against the model on the parameter sets of tests/cases/search, and the reset test of the search
+and of the calibration top."""
 
 import os
 import re
@@ -10,6 +11,7 @@ import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "search"
 RTL = ROOT / "rtl" / "srx_search.sv"
+CAL_RTL = [ROOT / "rtl" / name for name in ("srx_tune_table.sv", "srx_tune.sv", "srx_cal.sv")]
 MODEL = ROOT / "model" / "srx_model.sv"
 TESTBENCH = ROOT / "benches" / "search_tb.sv"
 
@@ -39,11 +41,12 @@ def case_settings(text):
     raise BenchError("the parameter set has no '# search case:' line")
 
 
-def reset_unknowns(output):
-    """Unknown output bits counted by the reset test, in reset and after clocks."""
-    counts = re.findall(r"^reset_unknowns = (\d+)$", output, re.MULTILINE)
+def reset_unknowns(output, prefix=""):
+    """Unknown output bits counted by the reset test, in reset and after clocks, of the search or, with the
+    prefix cal_, of the calibration top."""
+    counts = re.findall(rf"^{prefix}reset_unknowns = (\d+)$", output, re.MULTILINE)
     if len(counts) != 1:
-        raise BenchError("the reset test did not report its unknown bits")
+        raise BenchError(f"the reset test did not report the unknown bits of {prefix or 'search_'}")
     return int(counts[0])
 
 
@@ -69,18 +72,20 @@ def build(work):
 
 def reset_test(work):
     image = work / "reset.vvp"
-    run(["iverilog", "-g2012", "-s", "search_reset_tb", "-o", str(image), str(RTL), str(TESTBENCH)], work)
+    run(["iverilog", "-g2012", "-s", "search_reset_tb", "-o", str(image), *map(str, [*CAL_RTL[:2], RTL, CAL_RTL[2]]),
+         str(TESTBENCH)], work)
     output = run(["vvp", "-n", str(image)], work)
     (work / "reset.log").write_text(output)
-    return reset_unknowns(output)
+    return reset_unknowns(output), reset_unknowns(output, "cal_")
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "search")).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    unknowns = reset_test(work)
+    unknowns, cal_unknowns = reset_test(work)
     print(f"reset_unknowns = {unknowns}")
+    print(f"cal_reset_unknowns = {cal_unknowns}")
 
     cases = sorted(CASES.glob("*.txt"))
     if not cases:

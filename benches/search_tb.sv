@@ -1,4 +1,5 @@
-// Start-up search against the model (search_tb, Verilator) and its reset test (search_reset_tb, Icarus)
+// Start-up search against the model (search_tb, Verilator), and the reset test of the search and of the calibration
+// top (search_reset_tb, Icarus)
 `timescale 1ns / 1ps
 
 module search_reset_tb;
@@ -17,34 +18,69 @@ module search_reset_tb;
 
   srx_search search (.*);
 
-  always #100 qclk = ~qclk;
+  // the calibration top beside it, with FDIV running
+  logic [11:0] ch = 12'd1936;
+  logic        fdiv = 1'b0;
+  logic        cal_cal;
+  logic [4:0]  cal_d;
+  logic [3:0]  cal_b;
+  logic        cal_tune;
+  logic        cal_kick;
+  logic        cal_busy;
+  logic        cal_done;
+  logic        no_fdiv;
+  logic        cal_code0_loud;
+  logic        cal_top_quiet;
 
-  function automatic int unknown_bits();
-    logic [10:0] outputs;
+  srx_cal calibration (
+    .qclk, .rst_n, .start, .ch, .fdiv, .dout(loud), .cal(cal_cal), .d(cal_d), .b(cal_b), .tune(cal_tune),
+    .kick(cal_kick), .busy(cal_busy), .done(cal_done), .no_fdiv, .code0_loud(cal_code0_loud),
+    .top_quiet(cal_top_quiet)
+  );
+
+  always #100 qclk = ~qclk;
+  always #3 fdiv = ~fdiv;
+
+  function automatic int unknown_bits(input logic [31:0] outputs, input int width);
     int count;
-    outputs = {cal, code, kick, busy, done, code0_loud, top_quiet};
     count = 0;
-    for (int i = 0; i < $bits(outputs); i++)
+    for (int i = 0; i < width; i++)
       if ($isunknown(outputs[i]))
         count++;
     return count;
   endfunction
 
+  function automatic int search_unknowns();
+    return unknown_bits({cal, code, kick, busy, done, code0_loud, top_quiet}, 11);
+  endfunction
+
+  function automatic int cal_unknowns();
+    return unknown_bits({cal_cal, cal_d, cal_b, cal_tune, cal_kick, cal_busy, cal_done, no_fdiv, cal_code0_loud,
+                         cal_top_quiet}, 19);
+  endfunction
+
   int after_reset;
   int after_clocks;
+  int cal_after_reset;
+  int cal_after_clocks;
 
   initial begin
-    // reset falls before the first edge, with every input at a defined level
-    #10 rst_n = 1'b0;
-    #40 after_reset = unknown_bits();
+    // reset falls before the first edge of either clock, with every input at a defined level
+    #1 rst_n = 1'b0;
+    #40 after_reset = search_unknowns();
+    cal_after_reset = cal_unknowns();
     $display("reset_unknowns_in_reset = %0d", after_reset);
+    $display("cal_reset_unknowns_in_reset = %0d", cal_after_reset);
 
     #200 rst_n = 1'b1;
     repeat (4) @(posedge qclk);
-    #1 after_clocks = unknown_bits();
+    #1 after_clocks = search_unknowns();
+    cal_after_clocks = cal_unknowns();
     $display("reset_unknowns_after_clocks = %0d", after_clocks);
+    $display("cal_reset_unknowns_after_clocks = %0d", cal_after_clocks);
 
     $display("reset_unknowns = %0d", after_reset + after_clocks);
+    $display("cal_reset_unknowns = %0d", cal_after_reset + cal_after_clocks);
     $finish;
   end
 
@@ -99,7 +135,7 @@ module search_tb;
   srx_model #(.STEP(STEP)) model (
     .clk(clk), .qclk(qclk), .cal(model_cal), .code(model_code), .kick(model_kick),
     .rf_on(1'b0), .rf_dbm(-100.0), .rf_hz(2.42e9), .noise_on(1'b0),
-    .loud(loud), .dout(dout), .tank_v(tank_v), .ed_v(ed_v)
+    .loud(loud), .dout(dout), .tank_v(tank_v), .ed_v(ed_v), .bank(4'd0), .tune(1'b0), .fdiv()
   );
 
   string case_name;

@@ -1,11 +1,13 @@
-# Start-up search through the stock flow, ihp-sg13g2
+# Calibration logic (tuning and start-up search) through the stock flow, ihp-sg13g2
 SRX_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export DESIGN_NAME = srx_search
-export DESIGN_NICKNAME = srx_search
+export DESIGN_NAME = srx_cal
+export DESIGN_NICKNAME = srx_cal
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(SRX_FLOW_DIR)/../rtl/srx_search.sv
+# the correction table's package comes first
+export VERILOG_FILES = $(addprefix $(SRX_FLOW_DIR)/../rtl/,srx_tune_table.sv srx_tune.sv srx_search.sv srx_cal.sv)
+export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SRX_FLOW_DIR)/constraint.sdc
 
 # both Liberty corners in every step, so repair sees slow setup and fast hold

@@ -1,4 +1,4 @@
-"""Start-up search through the stock OpenROAD flow for ihp-sg13g2: routing and slack at the slow and fast corners."""
+"""Calibration logic through the stock OpenROAD flow for ihp-sg13g2: routing and slack at the slow and fast corners."""
 
 import os
 import re
@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = "srx_search"
+DESIGN = "srx_cal"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 

@@ -11,6 +11,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   input  logic       cal,
   input  logic [4:0] code,
   input  logic       kick,
+  input  logic [3:0] bank,
+  input  logic       tune,
   input  logic       rf_on,
   input  real        rf_dbm,
   input  real        rf_hz,
@@ -18,7 +20,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   output logic       loud,
   output logic       dout,
   output real        tank_v,
-  output real        ed_v
+  output real        ed_v,
+  output logic       fdiv
 );
   localparam real PI = 3.14159265358979323846;
   localparam real HALF_PERIOD = 100e-9;
@@ -31,12 +34,15 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   localparam int MAX_VALUES = 1024;
   localparam int MAX_COMP_I = 16;
   localparam int MAX_COMP_A = 64;
-  localparam int NAMES = 27;
+  localparam int NAMES = 28;
   localparam int RF_FIRST = 17;  // lna_f
   localparam int RF_LAST = 25;   // noise_i
+  localparam int TUNE_F = 27;
+  localparam int BANKS = 16;
+  localparam real PRESCALE = 16.0;
 
   // corner parameters, from the file
-  real vdd, temp, bank;
+  real vdd, temp, table_bank;
   real f0[CODES], g_net[CODES], c_tank[CODES], i_dac[CODES];
   real g_off, c_off;
   real f_off;  // code 0's tank with the pair off, from f0 and c_off
@@ -52,7 +58,9 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real det_tau_rise, det_tau_fall;
   real threshold, threshold_sigma;
   real noise_i;
-  bit  has_rf;  // the LNA, detector, slicer and noise tables, which runs in CAL mode alone can do without
+  real tune_f[BANKS];  // running tank at DAC code 28 for each bank code, 0 where it does not run
+  bit  has_rf;
+  bit  has_tune;  // the LNA, detector, slicer and noise tables, which runs in CAL mode alone can do without
 
   // bench overrides: +i_tail= (A), +saw_time= and +saw_size= (scales), +threshold_shift= (sigmas), +seed=
   real tail_override, saw_time, saw_size, threshold_shift;
@@ -130,6 +138,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       "threshold_sigma": return 24;
       "noise_i": return 25;
       "lift_i": return 26;
+      "tune_f": return 27;
       default: return -1;
     endcase
   endfunction
@@ -138,7 +147,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     string names[NAMES] = '{"vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i",
                             "comp_a", "comp_g", "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lna_f",
                             "lna_gm", "det_a", "det_v", "det_tau_rise", "det_tau_fall", "threshold",
-                            "threshold_sigma", "noise_i", "lift_i"};
+                            "threshold_sigma", "noise_i", "lift_i", "tune_f"};
     return names[index];
   endfunction
 
@@ -146,6 +155,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   function automatic int fixed_count(int index);
     case (index)
       3, 4, 5, 6: return CODES;
+      27: return BANKS;
       9, 10, 11, 15, 16, 17, 18, 19, 20, 26: return 0;
       default: return 1;
     endcase
@@ -165,7 +175,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       case (index)
         0: vdd = values[k];
         1: temp = values[k];
-        2: bank = values[k];
+        2: table_bank = values[k];
         3: f0[k] = values[k];
         4: g_net[k] = values[k];
         5: c_tank[k] = values[k];
@@ -190,6 +200,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
         24: threshold_sigma = values[k];
         25: noise_i = values[k];
         26: lift_i[k] = values[k];
+        27: tune_f[k] = values[k];
         default: ;
       endcase
     end
@@ -270,8 +281,9 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       $fatal(1, "srx_model: %s has only %0d of the %0d tables of the LNA, detector, slicer and noise", path, rf_seen,
              RF_LAST - RF_FIRST + 1);
     has_rf = rf_seen != 0;
+    has_tune = seen[TUNE_F];
     for (int k = 0; k < NAMES; k++)
-      if (!seen[k] && !(k >= RF_FIRST && k <= RF_LAST)) $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
+      if (!seen[k] && !(k >= RF_FIRST && k <= RF_LAST) && k != TUNE_F) $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
     check_parameters(path);
   endtask
 
@@ -308,6 +320,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       $fatal(1, "srx_model: %s: t_dac_on, t_hold or t_sclk lies outside a half period", path);
     if (has_rf && !(threshold > 0 && threshold_sigma >= 0)) $fatal(1, "srx_model: %s: threshold must be positive", path);
     if (has_rf && !(noise_i >= 0)) $fatal(1, "srx_model: %s: noise_i is negative", path);
+    for (int k = 0; k < BANKS; k++)
+      if (has_tune && !(tune_f[k] >= 0)) $fatal(1, "srx_model: %s: tune_f of bank code %0d is negative", path, k);
   endtask
 
   // --------------------------------------------------------------------------------------------------
@@ -464,6 +478,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
 
     state = seed * 64'h9E3779B97F4A7C15 + 64'h632BE59BD9B4E019;
     if (state == 0) state = 64'h632BE59BD9B4E019;
+    phase_state = seed * 64'hD1B54A32D192ED03 + 64'h8CB92BA72F3D8DD7;
+    if (phase_state == 0) phase_state = 64'h8CB92BA72F3D8DD7;
     has_spare = 0;
     rise_share = has_rf ? 1 - $exp(-STEP / det_tau_rise) : 0.0;
     fall_share = has_rf ? 1 - $exp(-STEP / det_tau_fall) : 0.0;
@@ -648,5 +664,35 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     frame_now <= last_frame;
     middle_now <= last_middle;
     clock_now <= since_rise;
+  end
+
+  // --------------------------------------------------------------------------------------------------
+  // prescaler
+
+  // Each edge is placed from the exact time of the last one, so rounding a delay to the time precision never
+  // adds up over a count window. The first edge of a tuning run comes a seeded share of a half period in.
+  longint unsigned phase_state;
+  real fdiv_edge;
+
+  function automatic real phase_share();
+    phase_state ^= phase_state >> 12;
+    phase_state ^= phase_state << 25;
+    phase_state ^= phase_state >> 27;
+    return real'((phase_state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
+  endfunction
+
+  always begin
+    if (!(cal && tune) || (has_tune && tune_f[bank] == 0)) begin
+      fdiv = 0;
+      @(cal or tune or bank);
+    end else begin
+      if (!has_tune) $fatal(1, "srx_model: tuning mode asked for, but the parameters have no tune_f");
+      fdiv_edge = $realtime / 1s + phase_share() * PRESCALE / 2 / tune_f[bank];
+      while (cal && tune && tune_f[bank] > 0) begin
+        #(fdiv_edge * 1s - $realtime);
+        if (cal && tune && tune_f[bank] > 0) fdiv = ~fdiv;
+        fdiv_edge += PRESCALE / 2 / tune_f[bank];
+      end
+    end
   end
 endmodule

@@ -89,8 +89,8 @@ def test_missing_report_fails(tmp_path):
 
 
 def test_figures_from_a_work_folder(tmp_path):
-    logs = tmp_path / "logs" / "ihp-sg13g2" / "srx_search" / "base"
-    reports = tmp_path / "reports" / "ihp-sg13g2" / "srx_search" / "base"
+    logs = tmp_path / "logs" / "ihp-sg13g2" / "srx_cal" / "base"
+    reports = tmp_path / "reports" / "ihp-sg13g2" / "srx_cal" / "base"
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
     (logs / "5_2_route.log").write_text("[INFO DRT-0199]   Number of violations = 0.\n"

@@ -402,7 +402,8 @@ def complete():
         "t_dac_on": 48e-9, "t_hold": 14e-9, "t_sclk": 0.13e-9, "ramp_t": [0, 1e-9, 2e-9], "ramp_i": [0, 1e-6, 2e-6],
         "lift_i": [0, -2e-6, 1e-6],
         "lna_f": [2.3e9, 2.55e9], "lna_gm": [6.1e-3, 6.2e-3], "det_a": [0, 0.1], "det_v": [0, 0.06],
-        "det_tau_rise": 12e-9, "det_tau_fall": 20e-9, "threshold": 0.031, "threshold_sigma": 0.0055, "noise_i": 1.5e-22}
+        "det_tau_rise": 12e-9, "det_tau_fall": 20e-9, "threshold": 0.031, "threshold_sigma": 0.0055, "noise_i": 1.5e-22,
+        "tune_f": [2.59e9 - bank * 20e6 for bank in range(12)] + [0.0] * 4}
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -520,3 +521,9 @@ def test_a_truncated_detector_record_fails():
     keep = t < t[-1] - 50e-9
     with pytest.raises(measure.MeasureError):
         params.detector_figures(t[keep], y[keep])
+
+
+@pytest.mark.parametrize("tune_f", [[2.4e9] * 15, [2.4e9] * 15 + [-1.0]])
+def test_tune_f_count_and_sign(tmp_path, tune_f):
+    with pytest.raises(params.ParamsError):
+        params.write(tmp_path / "params.txt", dict(complete(), tune_f=tune_f))
