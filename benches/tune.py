@@ -19,7 +19,7 @@ D_TUNE = 28
 # The pull falls by a factor of about 3.6 from bank code 0 to 15 at tt, so the running tank is run at three bank
 # codes and the pull interpolated between them. A tank within RUN_MARGIN_S of critical at code 28 runs too
 # slowly to settle in the run, so the runs stay below it and the pull is held beyond the last one.
-RUN_MARGIN_S = -40e-6
+RUN_MARGIN_S = -80e-6
 CASES = ROOT / "tests" / "cases" / "search"
 TABLE = ROOT / "rtl" / "srx_tune_table.sv"
 SOURCES = [TABLE, ROOT / "rtl" / "srx_tune.sv", ROOT / "rtl" / "srx_search.sv", ROOT / "rtl" / "srx_cal.sv",
@@ -37,7 +37,7 @@ RUN_STEP = 10e-12
 RUN_STOP = 180e-9
 RUN_WINDOWS = [(60e-9, 100e-9), (100e-9, 140e-9), (140e-9, 180e-9)]
 RUN_SETTLED_HZ = 0.05e6
-START_AMPS = 200e-6
+START_AMPS = 2e-3
 
 # channels in units of f_QCLK / 4 at 5 MHz, across 2.36 to 2.485 GHz
 COUNT_HZ = 1.25e6
