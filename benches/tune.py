@@ -32,11 +32,13 @@ AC_POINTS = 66
 
 # The running tank's frequency creeps for a few hundred ns as the bias settles under the swing (a time constant
 # of about 145 ns at bank code 0, tt), so it is taken in three equal windows and carried to its final value as a
-# one-pole settling. Two windows that already agree within RUN_SETTLED_HZ need no settling.
+# one-pole settling. Two windows that already agree within RUN_SETTLED_HZ need no settling, and a creep that is
+# no one-pole settling is taken as it stands once the last two windows agree within RUN_CREEP_HZ.
 RUN_STEP = 10e-12
 RUN_STOP = 180e-9
 RUN_WINDOWS = [(60e-9, 100e-9), (100e-9, 140e-9), (140e-9, 180e-9)]
 RUN_SETTLED_HZ = 0.05e6
+RUN_CREEP_HZ = 0.25e6
 START_AMPS = 2e-3
 
 # channels in units of f_QCLK / 4 at 5 MHz, across 2.36 to 2.485 GHz
@@ -173,7 +175,12 @@ def running_figures(t, v, step=RUN_STEP, windows=RUN_WINDOWS):
     if abs(frequencies[-1] - frequencies[-2]) <= RUN_SETTLED_HZ:
         final = frequencies[-1]
     else:
-        final, _ = params.settling([sum(window) / 2 for window in windows], frequencies)
+        try:
+            final, _ = params.settling([sum(window) / 2 for window in windows], frequencies)
+        except params.ParamsError:
+            if abs(frequencies[-1] - frequencies[-2]) > RUN_CREEP_HZ:
+                raise
+            final = frequencies[-1]
     inside = (t >= windows[-1][0]) & (t <= windows[-1][1])
     return final, float(np.ptp(v[inside]) / 2)
 

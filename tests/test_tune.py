@@ -99,6 +99,16 @@ def test_running_figures_carried_to_final():
     assert frequency == pytest.approx(2.5963e9, abs=0.15e6)
 
 
+def test_running_figures_creep_and_runaway():
+    # a creep that speeds up is no settling: taken as it stands while it is slow, refused when it is not
+    t, v = settling_wave(2.4492e9, 2.4485e9, -400e-9)
+    frequency, _ = tune.running_figures(t, v)
+    assert frequency == pytest.approx(2.4492e9 - 0.7e6 * math.exp(0.4), abs=0.15e6)
+    t, v = settling_wave(2.4492e9, 2.4402e9, -400e-9)
+    with pytest.raises(Exception):
+        tune.running_figures(t, v)
+
+
 def test_running_figures_garbled():
     t, v = settling_wave(2.42e9, 2.42e9, 50e-9)
     with pytest.raises(Exception):

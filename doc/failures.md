@@ -189,3 +189,11 @@ In the first CI run of the new quench, the build of one layout fault failed: the
 ## Kicked core with an ideal LEN
 
 The first CI run of the new quench missed model_next at ff_cold (1.256% against 1%). The loaded core, which the quiet bench kicks, took LEN through 1 kohm from an ideal source, while in the whole front end LEN comes from srx_phase's last inverter. Even with LEN's 2 pF, the driver's output resistance moves the tank's conductance: at ff_cold code 8 the loaded core gave -42.13 uS against -43.07 uS for the whole front end (AC, extracted core), with 150 ohm -43.14 uS, and the driver's resistance changes over the corners. The loaded core now takes LEN from a copy of that inverter, which gives -43.31 uS at ff_cold, -53.08 at tt and -42.14 at ss_hot against the whole front end's -43.07, -52.93 and -41.90 (the rest is the quench generator, which the loaded core leaves out), and model_next is 0.14 to 0.40% at the four corners (quiet bench by corner, commit 6de4cbf).
+
+## One running-tank run could not stand for every bank code
+
+The tuning bench first took the large-signal pull (running frequency at code 28 less its AC resonance) from one transient at one bank code and applied it to all sixteen. At tt the pull is 49.8 MHz at bank code 0 and 10.6 MHz at bank code 15 (loaded core, extracted), because the swing and the share of fixed capacitance both change along the bank, so one value missed the ends by more than a bank step. The bench now runs the tank at three bank codes (both ends of those that run and one between them) and interpolates the pull in the AC resonance by a quadratic, which holds within 0.8 MHz of a run at every bank code at tt (`python3 benches/tune.py tt --all-banks`, commit 95cec84).
+
+## Code 28 does not run the tank at the low bank frequencies at ss_hot
+
+At ss_hot the net conductance at code 28 is still positive at bank codes 10 to 15 (+34 to +242 uS by the AC of the loaded core, extracted), so the tank does not run there in tuning mode, and bank code 9 sits only 9.9 uS past critical. srx_tune first flagged any bank code without a count. A bank code whose tank does not run now gives no count and is passed over, and no_fdiv is raised only when no bank code gave a count. The receive frequencies of bank codes 10 and up lie below 2.354 GHz at ss_hot, so none of them is the nearest code for a channel of the band.
