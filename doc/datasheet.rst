@@ -285,6 +285,85 @@ over the corners (threshold bench, schematic, CI run of 24279fc). Where that tri
 silicon search would count a code whose tank settles between the trip and 100 mV as loud and find a code
 one lower. The search bench holds a case with such a code (F1), which the model's verdict counts as quiet.
 
+Tuning
+------
+
+srx_cal runs the calibration after power-up with QCLK at 5 MHz: srx_tune picks the bank code, then
+srx_search finds the DAC code at that bank code, and both are left on B3 to B0 and D4 to D0 for receive.
+While tuning, CAL is 1, D is 28 and TUNE is 1, so the tank runs and the prescaler gives FDIV, the tank
+frequency divided by 16. srx_tune counts FDIV over 64 QCLK periods at each bank code in turn, after four
+periods for the tank to settle, so one count is 1.25 MHz of tank frequency, the unit of the channel input
+CH (2.42 GHz is 1936). A fixed correction for each bank code (``rtl/srx_tune_table.sv``) carries the
+running frequency to the receive frequency, the AC resonance at the code parked near critical, and the bank
+code whose estimate lies nearest CH wins. A bank code whose tank does not run at code 28 gives no count and
+is passed over. The count runs in FDIV's own clock domain under a synchronised copy of the window and is
+read once the window's end has come back through a synchroniser.
+
+Tuning takes 16 x 71 periods (227.2 us) and the whole calibration 1171 periods (234.2 us) in the tune
+bench, with a search of 30 periods.
+
+.. list-table:: srx_cal
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - qclk, rst_n
+     - in
+     - quench clock (rising edge) and asynchronous reset, active low
+   * - start
+     - in
+     - a calibration starts at the first rising edge with start high; start must fall before the next
+   * - ch[11:0]
+     - in
+     - channel frequency in units of f_QCLK / 4 (1.25 MHz at 5 MHz)
+   * - fdiv
+     - in
+     - the prescaler's output, at most 2.82 GHz / 16
+   * - dout
+     - in
+     - the slicer's decision, the search's verdict in CAL mode
+   * - cal, d[4:0], b[3:0], tune
+     - out
+     - drive CAL, D4 to D0, B3 to B0 and TUNE; after done, b and d hold the found codes
+   * - kick
+     - out
+     - the search's kick, a stimulus for the testbench only, left open on the chip
+   * - busy, done
+     - out
+     - calibration running, and codes found (held until the next start)
+   * - no_fdiv, code0_loud, top_quiet
+     - out
+     - statuses: no bank code gave a count, code 0 was loud, or code 31 was quiet
+
+The correction is the receive frequency less the running frequency at each bank code. It has two parts,
+which both move with the corner. The AC resonance at code 28 lies 0.4 to 18 MHz below the one near critical,
+and the large swing then pulls the running tank up again, by 10.6 (bank code 15) to 49.8 MHz (bank code 0)
+at tt but only 2.6 to 16 MHz at ss_hot, where the swing is smaller. The table holds the middle of the four
+corners' values, so its error budget has three terms:
+
+.. list-table:: Tuning error budget (extracted core, tune bench runs with ``--all-banks`` at commit 98adda6)
+   :header-rows: 1
+
+   * - term
+     - MHz
+     - source
+   * - count resolution
+     - 1.25
+     - one count of FDIV over 64 QCLK periods
+   * - the correction's spread over the corners
+     - 26.5
+     - the largest deviation of a corner's receive less running frequency from the table
+   * - the pull
+     - 2.1
+     - the largest error of the tune bench's interpolated pull against a run at every bank code
+
+The spread is larger than a bank step (19 to 23 MHz), so a fixed table cannot centre the bank on the
+channel at every corner. Its largest terms lie at the top of the bank (bank code 0, 2.56 GHz), where the
+pull differs most between the corners. The tune bench judges a chosen bank code against this budget: it
+must be the nearest by the receive frequencies, or the next nearest where the channel lies within the
+budget of the midpoint between them.
+
 Results
 -------
 
@@ -299,7 +378,8 @@ the same corner. Stretch rows are printed and gate nothing. The locked rows name
 before the core was drawn, so the table says "transistors, schematic" for s11, for example. In every row
 of the front end the simulated netlist holds the merged extracted core (each run folder's cells.spice), so
 the README's table says "extracted core" (s11: the LNA loaded by the extracted core). The threshold rows
-contain no core and are the schematic, and the flow rows come from the OpenROAD flow of srx_search.
+contain no core and are the schematic, and the flow rows come from the OpenROAD flow of srx_cal (the
+tuning logic and the search).
 
 Noise basis
 -----------

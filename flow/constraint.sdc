@@ -21,6 +21,9 @@ set_load 0.02 [all_outputs]
 set_max_delay $fdiv_period -from [get_clocks qclk] -to [get_clocks fdiv]
 set_max_delay $clk_period -from [get_clocks fdiv] -to [get_clocks qclk]
 set_false_path -hold -from [get_clocks qclk] -to [get_clocks fdiv]
+# FDIV is held low while TUNE is low, as it is from reset until a tuning starts, so the fdiv domain never
+# leaves reset against a running clock.
+set_false_path -from [get_ports rst_n] -to [get_clocks fdiv]
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks qclk]
 
 # 5% on-chip variation derate
