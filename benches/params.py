@@ -736,7 +736,7 @@ PER_CODE = ["f0", "g_net", "c_tank", "i_dac"]
 PAIRS = [("ramp_t", "ramp_i"), ("ramp_t", "lift_i"), ("lna_f", "lna_gm"), ("det_a", "det_v")]
 NAMES = ["vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i", "comp_a", "comp_g",
          "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lift_i", "lna_f", "lna_gm", "det_a", "det_v",
-         "det_tau_rise", "det_tau_fall", "threshold", "threshold_sigma", "noise_i", "tune_f"]
+         "det_tau_rise", "det_tau_fall", "threshold", "threshold_sigma", "noise_i", "tune_f", "tune_code", "tune_start"]
 
 
 def check(parameters):
@@ -753,8 +753,8 @@ def check(parameters):
             raise ParamsError(f"{name} has {array.size} values, not 1")
         if name in PER_CODE and array.size != CODES:
             raise ParamsError(f"{name} has {array.size} values, not one a code")
-        if name == "tune_f" and (array.size != BANKS or np.any(array < 0)):
-            raise ParamsError(f"tune_f needs a frequency, or 0 for a tank that does not run, for each of the {BANKS} bank codes")
+        if name in ("tune_f", "tune_code", "tune_start") and (array.size != BANKS or np.any(array < 0)):
+            raise ParamsError(f"{name} needs a value that is not negative for each of the {BANKS} bank codes")
         values[name] = array
     for first, second in PAIRS + [("comp_i", "comp_a")]:
         if (first in values) != (second in values):

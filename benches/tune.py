@@ -15,31 +15,39 @@ import search
 
 ROOT = ngspice.ROOT
 BANKS = params.BANKS
-D_TUNE = 28
-# The pull falls by a factor of about 3.6 from bank code 0 to 15 at tt, so the running tank is run at three bank
-# codes and the pull interpolated between them. A tank within RUN_MARGIN_S of critical at code 28 runs too
-# slowly to settle in the run, so the runs stay below it and the pull is held beyond the last one.
-RUN_MARGIN_S = -80e-6
+TOP = critical.TOP
+# The count is taken CODES_ABOVE codes past the lowest code that runs, where start-up is sure and the swing is
+# still held by compression, so the pull from the small-signal resonance stays small at every corner.
+CODES_ABOVE = 2
 CASES = ROOT / "tests" / "cases" / "search"
 TABLE = ROOT / "rtl" / "srx_tune_table.sv"
 SOURCES = [TABLE, ROOT / "rtl" / "srx_tune.sv", ROOT / "rtl" / "srx_search.sv", ROOT / "rtl" / "srx_cal.sv",
            ROOT / "model" / "srx_model.sv", ROOT / "benches" / "tune_tb.sv"]
+
+# start from noise
+# srx_tune waits START_ALLOWED after setting a trial code before it looks at FDIV. A tank grows from its
+# thermal noise, sqrt(kT/C), to the prescaler's input level at the rate -G/2C, so a code that runs with less
+# negative conductance than that allows is not found, and the next one is.
+START_ALLOWED = 24 * 200e-9
+PRESCALER_V = 0.1
+BOLTZMANN = 1.380649e-23
+NOISE_KELVIN = 300.0
 
 # CAL mode's AC sweep, wide enough for both ends of the band at every corner
 AC_START = 2.1e9
 AC_STOP = 2.75e9
 AC_POINTS = 66
 
-# The running tank's frequency creeps for a few hundred ns as the bias settles under the swing (a time constant
-# of about 145 ns at bank code 0, tt), so it is taken in three equal windows and carried to its final value as a
-# one-pole settling. Two windows that already agree within RUN_SETTLED_HZ need no settling, and a creep that is
-# no one-pole settling is taken as it stands once the last two windows agree within RUN_CREEP_HZ.
+# The running tank settles from its start in three equal windows, and its frequency is carried to the final value
+# as a one-pole settling. Two windows that already agree within RUN_SETTLED_HZ need no settling, and a creep
+# that is no one-pole settling is taken as it stands once the last two windows agree within RUN_CREEP_HZ. The
+# step across the tank starts it at about the swing that compression holds near critical.
 RUN_STEP = 10e-12
 RUN_STOP = 180e-9
 RUN_WINDOWS = [(60e-9, 100e-9), (100e-9, 140e-9), (140e-9, 180e-9)]
 RUN_SETTLED_HZ = 0.05e6
 RUN_CREEP_HZ = 0.25e6
-START_AMPS = 2e-3
+START_AMPS = 1.5e-3
 
 # channels in units of f_QCLK / 4 at 5 MHz, across 2.36 to 2.485 GHz
 COUNT_HZ = 1.25e6
@@ -74,12 +82,11 @@ set wr_singlescale
 
 
 def measure_ac(bench, name, settings):
-    """{(bank, code): (resonance Hz, net conductance S)} for each setting."""
+    """{(bank, code): (resonance Hz, net conductance S, capacitance F)} for each setting."""
     bench.run(name, ac_deck(settings, bench.vdd))
     found = {}
     for bank, code in settings:
-        frequency, conductance, _, _ = params.tank_file(bench.folder, bank, code)
-        found[bank, code] = (frequency, conductance)
+        found[bank, code] = params.tank_file(bench.folder, bank, code)[:3]
     return found
 
 
@@ -102,10 +109,32 @@ def bisect_critical(measure_codes, banks):
     return {bank: code if code < critical.TOP else None for bank, code in low.items()}
 
 
+def start_time(conductance, capacitance):
+    """Time for a tank of this net conductance (S, negative) to grow from its thermal noise to PRESCALER_V, or
+    infinity where it does not grow."""
+    if conductance >= 0:
+        return math.inf
+    noise = math.sqrt(BOLTZMANN * NOISE_KELVIN / capacitance)
+    return 2 * capacitance / -conductance * math.log(PRESCALER_V / noise)
+
+
+def tuning_codes(critical_code, tanks):
+    """The lowest code that starts within START_ALLOWED and the code counted at, from the critical code and
+    {code: (resonance, conductance, capacitance)} past it. None where no code up to the top starts."""
+    for lowest in range(critical_code + 1, TOP + 1):
+        if lowest not in tanks:
+            raise TuneError(f"code {lowest} was not measured")
+        _, conductance, capacitance = tanks[lowest]
+        if start_time(conductance, capacitance) <= START_ALLOWED:
+            return lowest, min(lowest + CODES_ABOVE, TOP)
+    return None
+
+
 def small_signal(bench, log=print):
-    """For every bank code: the resonance and net conductance at code 28, the code parked near critical and
-    its resonance (None where no code reaches critical)."""
-    table = measure_ac(bench, "tune_ac_28", [(bank, D_TUNE) for bank in range(BANKS)])
+    """For every bank code: the parked code (the highest whose net conductance is positive) and its resonance,
+    the lowest code that starts in time, its start time, and the resonance and conductance of the code counted
+    at. A bank code that no code tunes gets None."""
+    table = {}
     steps = []
 
     def measure_codes(codes):
@@ -115,20 +144,35 @@ def small_signal(bench, log=print):
         return {bank: found[bank, code][1] for bank, code in codes.items()}
 
     critical_codes = bisect_critical(measure_codes, range(BANKS))
+    wanted = sorted({(bank, code) for bank, parked in critical_codes.items() if parked is not None
+                     for code in range(parked + 1, min(parked + 3 + CODES_ABOVE, TOP + 1))} - set(table))
+    table.update(measure_ac(bench, "tune_ac_past", wanted))
     log(f"ac_settings = {len(table)}")
-    return {bank: {"f28": table[bank, D_TUNE][0], "g28": table[bank, D_TUNE][1], "code": critical_codes[bank],
-                   "frx": None if critical_codes[bank] is None else table[bank, critical_codes[bank]][0]}
-            for bank in range(BANKS)}
+
+    tanks = {}
+    for bank, parked in critical_codes.items():
+        codes = {code: table[key] for key in table if key[0] == bank for code in [key[1]]}
+        found = None if parked is None else tuning_codes(parked, codes)
+        if found is None:
+            tanks[bank] = None
+            continue
+        lowest, counted = found
+        tanks[bank] = {"parked": parked, "frx": codes[parked][0], "lowest": lowest, "counted": counted,
+                       "start": start_time(codes[lowest][1], codes[lowest][2]),
+                       "f_ac": codes[counted][0], "g_ac": codes[counted][1]}
+    return tanks
 
 
-def run_banks(tanks, margin=RUN_MARGIN_S):
-    """The bank codes to run: the lowest and the highest whose conductance at code 28 lies below margin, and the
-    one midway between them."""
-    strong = [bank for bank in sorted(tanks) if tanks[bank]["g28"] < margin]
-    if len(strong) < 3:
-        raise TuneError(f"only bank codes {strong} run at code {D_TUNE} with {-margin * 1e6:g} uS to spare")
-    first, last = strong[0], strong[-1]
-    middle = min(strong, key=lambda bank: (abs(2 * bank - first - last), bank))
+def run_banks(tanks):
+    """The bank codes to run: the lowest and the highest that are counted CODES_ABOVE codes past their lowest
+    code, and the one midway between them. A bank code counted at the top code sits nearer critical, and its
+    pull is held from its neighbours."""
+    tuned = [bank for bank in sorted(tanks)
+             if tanks[bank] is not None and tanks[bank]["counted"] == tanks[bank]["lowest"] + CODES_ABOVE]
+    if len(tuned) < 3:
+        raise TuneError(f"only bank codes {tuned} tune {CODES_ABOVE} codes past their lowest running code")
+    first, last = tuned[0], tuned[-1]
+    middle = min(tuned, key=lambda bank: (abs(2 * bank - first - last), bank))
     return [first, middle, last]
 
 
@@ -151,10 +195,10 @@ def crossing_frequency(t, v, start, stop):
     return (found.size - 1) / (found[-1] - found[0])
 
 
-def run_deck(bank, vdd):
-    """The loaded core in tuning mode, started by a current step across the tank."""
+def run_deck(bank, code, vdd):
+    """The loaded core in tuning mode at one bank and DAC code, started by a current step across the tank."""
     start = f"istart outn outp dc 0 pulse(0 {START_AMPS:g} 1n 100p 100p 0.9n 1)"
-    return f"""{frontend.loaded_core(bank, D_TUNE, vdd)}
+    return f"""{frontend.loaded_core(bank, code, vdd)}
 {start}
 .options method=trap
 .control
@@ -185,24 +229,27 @@ def running_figures(t, v, step=RUN_STEP, windows=RUN_WINDOWS):
     return final, float(np.ptp(v[inside]) / 2)
 
 
-def measure_running(bench, bank):
-    bench.run(f"tune_run_{bank}", run_deck(bank, bench.vdd))
+def measure_running(bench, bank, code):
+    bench.run(f"tune_run_{bank}", run_deck(bank, code, bench.vdd))
     table = measure.read_table(bench.folder / f"tune_run_{bank}.txt", ["outp", "outn"])
     return running_figures(table["x"], table["outp"] - table["outn"])
 
 
 def running_estimates(tanks, pulls):
-    """Each bank code's running frequency: its AC resonance at code 28 plus the pull, interpolated in that
-    resonance by a polynomial through the bank codes that were run and held beyond them. A bank code whose
-    conductance at code 28 is not negative does not run and gets 0."""
-    x = [tanks[bank]["f28"] / 1e9 for bank in pulls]
+    """Each bank code's running frequency at its counted code: the AC resonance there plus the pull,
+    interpolated in that resonance by a polynomial through the bank codes that were run and held beyond them.
+    A bank code that does not tune gets 0."""
+    x = [tanks[bank]["f_ac"] / 1e9 for bank in pulls]
     if len(set(x)) != len(x):
         raise TuneError("the bank codes that were run share a resonance")
     fit = np.polyfit(x, [pulls[bank] for bank in pulls], len(x) - 1)
     estimates = {}
     for bank, tank in tanks.items():
-        place = min(max(tank["f28"] / 1e9, min(x)), max(x))
-        estimates[bank] = tank["f28"] + float(np.polyval(fit, place)) if tank["g28"] < 0 else 0.0
+        if tank is None:
+            estimates[bank] = 0.0
+            continue
+        place = min(max(tank["f_ac"] / 1e9, min(x)), max(x))
+        estimates[bank] = tank["f_ac"] + float(np.polyval(fit, place))
     return estimates
 
 
@@ -246,39 +293,48 @@ def judge(receive, channel, chosen, budget):
 
 
 def channel_results(text, channels):
-    """{channel: (bank, done, no_fdiv)} from the testbench's output, every channel present once."""
-    found = {}
+    """{channel: (bank, done, no_fdiv)} from the testbench's output, every channel present once, and {bank: DAC
+    code of its count window, -1 where none}."""
+    found, counted = {}, {}
     for line in text.splitlines():
         match = re.fullmatch(r"(bank|code|done|no_fdiv|periods)_(\d+) = (\d+)", line.strip())
+        window = re.fullmatch(r"counted_b(\d+) = (-?\d+)", line.strip())
         if match:
             found.setdefault(int(match[2]), {})[match[1]] = int(match[3])
+        elif window:
+            counted[int(window[1])] = int(window[2])
         elif line.strip() and not line.startswith("- "):
             raise TuneError(f"the testbench printed a line that can't be read: {line!r}")
     if sorted(found) != list(channels):
         raise TuneError(f"the testbench reported channels {sorted(found)[:5]}..., not {list(channels)[:5]}...")
+    if sorted(counted) != list(range(BANKS)):
+        raise TuneError(f"the testbench reported the count's code for bank codes {sorted(counted)}")
     results = {}
     for channel, values in found.items():
         if sorted(values) != ["bank", "code", "done", "no_fdiv", "periods"]:
             raise TuneError(f"channel {channel} lacks some of its results: {values}")
         results[channel] = (values["bank"], bool(values["done"]), bool(values["no_fdiv"]))
-    return results
+    return results, counted
 
 
 # logic on the model
 
-def model_parameters(folder, corner, running):
-    """The search case of the corner with this run's tune_f. Its tank, compression and quench tables only serve
-    the search after the tuning."""
+def model_parameters(folder, corner, tanks, running):
+    """The search case of the corner with this run's tuning tables. Its tank, compression and quench tables only
+    serve the search after the tuning."""
     base = CASES / f"corner_{corner}.txt"
     values = params.read(base)
+    values["tune_code"] = [TOP + 1 if tanks[bank] is None else tanks[bank]["lowest"] for bank in range(BANKS)]
+    values["tune_start"] = [0.0 if tanks[bank] is None else tanks[bank]["start"] for bank in range(BANKS)]
     values["tune_f"] = [running[bank] for bank in range(BANKS)]
     path = folder / "tune_params.txt"
-    params.write(path, values, [f"{base.relative_to(ROOT)} with tune_f from the tuning bench at {corner}"])
+    params.write(path, values, [f"{base.relative_to(ROOT)} with the tuning tables from the tuning bench at {corner}"])
     return path
 
 
 def calibrate(folder, parameters, channels=CHANNELS):
-    """srx_cal on the model for every channel: {channel: (bank, done, no_fdiv)}."""
+    """srx_cal on the model for every channel: {channel: (bank, done, no_fdiv)}, and each bank code's counted
+    DAC code."""
     objects = folder / "tune_obj"
     search.run(["verilator", "--binary", "--timing", "-j", "1", "-O3", "-Wno-fatal", "--timescale", "1ps/1ps",
          "--top-module", "tune_tb", "-Mdir", str(objects), "-o", "tune_tb", *map(str, SOURCES)], folder)
@@ -300,41 +356,57 @@ def main():
 
     tanks = small_signal(bench)
     for bank, tank in tanks.items():
-        print(f"critical_code_b{bank} = {-1 if tank['code'] is None else tank['code']}")
-        print(f"g28_us_b{bank} = {tank['g28'] * 1e6:.2f}")
-        print(f"f28_mhz_b{bank} = {tank['f28'] / 1e6:.3f}")
-        if tank["frx"] is not None:
-            print(f"frx_mhz_b{bank} = {tank['frx'] / 1e6:.3f}")
+        if tank is None:
+            print(f"lowest_code_b{bank} = {TOP + 1}")
+            continue
+        print(f"parked_code_b{bank} = {tank['parked']}")
+        print(f"frx_mhz_b{bank} = {tank['frx'] / 1e6:.3f}")
+        print(f"lowest_code_b{bank} = {tank['lowest']}")
+        print(f"start_us_b{bank} = {tank['start'] * 1e6:.3f}")
+        print(f"counted_code_b{bank} = {tank['counted']}")
+        print(f"g_counted_us_b{bank} = {tank['g_ac'] * 1e6:.2f}")
+        print(f"f_counted_mhz_b{bank} = {tank['f_ac'] / 1e6:.3f}")
+    tuned = [bank for bank in range(BANKS) if tanks[bank] is not None]
+    print(f"start_worst_us = {max(tanks[bank]['start'] for bank in tuned) * 1e6:.3f}")
     print(f"cpu_ac_s = {ngspice.cpu_seconds() - clock:.1f}")
     clock = ngspice.cpu_seconds()
 
-    pulls = {}
+    pulls, amplitudes = {}, {}
     for bank in run_banks(tanks):
-        frequency, amplitude = measure_running(bench, bank)
-        pulls[bank] = frequency - tanks[bank]["f28"]
+        frequency, amplitudes[bank] = measure_running(bench, bank, tanks[bank]["counted"])
+        pulls[bank] = frequency - tanks[bank]["f_ac"]
         print(f"run_mhz_b{bank} = {frequency / 1e6:.3f}")
-        print(f"run_amplitude_v_b{bank} = {amplitude:.4g}")
+        print(f"run_amplitude_v_b{bank} = {amplitudes[bank]:.4g}")
         print(f"pull_mhz_b{bank} = {pulls[bank] / 1e6:.3f}")
     running = running_estimates(tanks, pulls)
     for bank in range(BANKS):
         print(f"tune_f_mhz_b{bank} = {running[bank] / 1e6:.3f}")
     if options.all_banks:
-        for bank in [bank for bank in range(BANKS) if tanks[bank]["g28"] < RUN_MARGIN_S]:
-            own = measure_running(bench, bank)[0] if bank not in pulls else tanks[bank]["f28"] + pulls[bank]
-            print(f"own_run_mhz_b{bank} = {own / 1e6:.3f}")
-            print(f"own_pull_mhz_b{bank} = {(own - tanks[bank]['f28']) / 1e6:.3f}")
+        for bank in tuned:
+            if bank not in pulls:
+                frequency, amplitudes[bank] = measure_running(bench, bank, tanks[bank]["counted"])
+            else:
+                frequency = tanks[bank]["f_ac"] + pulls[bank]
+            print(f"own_run_mhz_b{bank} = {frequency / 1e6:.3f}")
+            print(f"own_pull_mhz_b{bank} = {(frequency - tanks[bank]['f_ac']) / 1e6:.3f}")
+            print(f"own_amplitude_v_b{bank} = {amplitudes[bank]:.4g}")
+    print(f"run_amplitude_min_v = {min(amplitudes.values()):.4g}")
     print(f"cpu_run_s = {ngspice.cpu_seconds() - clock:.1f}")
     clock = ngspice.cpu_seconds()
 
     corrections, spread, pull_spread = read_table(TABLE.read_text())
     budget = COUNT_HZ + spread + pull_spread
-    receive = {bank: tank["frx"] for bank, tank in tanks.items() if tank["frx"] is not None}
-    for bank in receive:
-        if running[bank] > 0:
-            error = running[bank] + corrections[bank] - receive[bank]
-            print(f"estimate_error_mhz_b{bank} = {error / 1e6:.3f}")
-    results = calibrate(bench.folder, model_parameters(bench.folder, bench.corner, running))
+    receive = {bank: tanks[bank]["frx"] for bank in tuned}
+    for bank in tuned:
+        error = running[bank] + corrections[bank] - receive[bank]
+        print(f"estimate_error_mhz_b{bank} = {error / 1e6:.3f}")
+    results, counted = calibrate(bench.folder, model_parameters(bench.folder, bench.corner, tanks, running))
     failures, worst_excess, worst_offset = 0, 0.0, 0.0
+    for bank in range(BANKS):
+        wanted = -1 if tanks[bank] is None else tanks[bank]["counted"]
+        if counted[bank] != wanted:
+            failures += 1
+            print(f"note: bank code {bank} was counted at code {counted[bank]}, not {wanted}")
     for channel, (bank, done, lost) in results.items():
         frequency = channel * COUNT_HZ
         passed, excess = judge(receive, frequency, bank, budget)

@@ -50,7 +50,7 @@ def package(quarters, spread, pull, source):
              f"// budget: spread_mhz={spread / 1e6:.3f} pull_mhz={pull / 1e6:.3f}",
              "package srx_tune_table;",
              "",
-             "  // receive frequency less running frequency at DAC code 28, in quarter counts of FDIV",
+             "  // receive frequency less running frequency two codes past the lowest running code, in quarter counts of FDIV",
              "  function automatic logic signed [9:0] correction(input logic [3:0] bank);",
              "    case (bank)"]
     lines += [f"      4'd{bank}: correction = {'-' if value < 0 else ''}10'sd{abs(value)};"

@@ -5,7 +5,7 @@ module tune_tb;
 
   localparam real STEP = 1e-9;
   // tuning, search and the handshakes between them, with room to spare
-  localparam int LIMIT_PERIODS = 1400;
+  localparam int LIMIT_PERIODS = 4600;
 
   logic clk = 1'b0;
   logic qclk = 1'b0;
@@ -41,6 +41,14 @@ module tune_tb;
 
   assign dout = loud;
 
+  // the DAC code of each bank code's count window, from the first channel
+  int counted[16];
+  initial foreach (counted[bank]) counted[bank] = -1;
+
+  always @(posedge qclk)
+    if (calibration.tuning.counting_run && calibration.tuning.window && counted[b] < 0)
+      counted[b] = int'(d);
+
   initial begin
     int first, last, stride, periods;
 
@@ -69,6 +77,9 @@ module tune_tb;
       $display("done_%0d = %0d", channel, done && !busy);
       $display("no_fdiv_%0d = %0d", channel, no_fdiv);
       $display("periods_%0d = %0d", channel, periods);
+      if (channel == first)
+        foreach (counted[bank])
+          $display("counted_b%0d = %0d", bank, counted[bank]);
     end
     $finish;
   end

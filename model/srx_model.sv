@@ -34,10 +34,12 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   localparam int MAX_VALUES = 1024;
   localparam int MAX_COMP_I = 16;
   localparam int MAX_COMP_A = 64;
-  localparam int NAMES = 28;
+  localparam int NAMES = 30;
   localparam int RF_FIRST = 17;  // lna_f
   localparam int RF_LAST = 25;   // noise_i
   localparam int TUNE_F = 27;
+  localparam int TUNE_CODE = 28;
+  localparam int TUNE_START = 29;
   localparam int BANKS = 16;
   localparam real PRESCALE = 16.0;
 
@@ -58,9 +60,12 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real det_tau_rise, det_tau_fall;
   real threshold, threshold_sigma;
   real noise_i;
-  real tune_f[BANKS];  // running tank at DAC code 28 for each bank code, 0 where it does not run
-  bit  has_rf;
-  bit  has_tune;  // the LNA, detector, slicer and noise tables, which runs in CAL mode alone can do without
+  // Per bank code: the lowest DAC code that starts in the time srx_tune allows (32 where none), its start time,
+  // and the running frequency at the code that srx_tune counts at (0 where none). The tank runs at that one
+  // frequency at every code from the lowest up.
+  real tune_f[BANKS], tune_code[BANKS], tune_start[BANKS];
+  bit  has_rf;  // the LNA, detector, slicer and noise tables, which runs in CAL mode alone can do without
+  bit  has_tune;
 
   // bench overrides: +i_tail= (A), +saw_time= and +saw_size= (scales), +threshold_shift= (sigmas), +seed=
   real tail_override, saw_time, saw_size, threshold_shift;
@@ -139,6 +144,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       "noise_i": return 25;
       "lift_i": return 26;
       "tune_f": return 27;
+      "tune_code": return 28;
+      "tune_start": return 29;
       default: return -1;
     endcase
   endfunction
@@ -147,7 +154,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     string names[NAMES] = '{"vdd", "temp", "bank", "f0", "g_net", "c_tank", "i_dac", "g_off", "c_off", "comp_i",
                             "comp_a", "comp_g", "t_dac_on", "t_hold", "t_sclk", "ramp_t", "ramp_i", "lna_f",
                             "lna_gm", "det_a", "det_v", "det_tau_rise", "det_tau_fall", "threshold",
-                            "threshold_sigma", "noise_i", "lift_i", "tune_f"};
+                            "threshold_sigma", "noise_i", "lift_i", "tune_f", "tune_code", "tune_start"};
     return names[index];
   endfunction
 
@@ -155,7 +162,7 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   function automatic int fixed_count(int index);
     case (index)
       3, 4, 5, 6: return CODES;
-      27: return BANKS;
+      27, 28, 29: return BANKS;
       9, 10, 11, 15, 16, 17, 18, 19, 20, 26: return 0;
       default: return 1;
     endcase
@@ -201,6 +208,8 @@ module srx_model #(parameter real STEP = 0.25e-9) (
         25: noise_i = values[k];
         26: lift_i[k] = values[k];
         27: tune_f[k] = values[k];
+        28: tune_code[k] = values[k];
+        29: tune_start[k] = values[k];
         default: ;
       endcase
     end
@@ -281,9 +290,13 @@ module srx_model #(parameter real STEP = 0.25e-9) (
       $fatal(1, "srx_model: %s has only %0d of the %0d tables of the LNA, detector, slicer and noise", path, rf_seen,
              RF_LAST - RF_FIRST + 1);
     has_rf = rf_seen != 0;
+    // so do the tuning tables
     has_tune = seen[TUNE_F];
+    if (seen[TUNE_CODE] != has_tune || seen[TUNE_START] != has_tune)
+      $fatal(1, "srx_model: %s needs tune_f, tune_code and tune_start together", path);
     for (int k = 0; k < NAMES; k++)
-      if (!seen[k] && !(k >= RF_FIRST && k <= RF_LAST) && k != TUNE_F) $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
+      if (!seen[k] && !(k >= RF_FIRST && k <= RF_LAST) && !(k >= TUNE_F && k <= TUNE_START))
+        $fatal(1, "srx_model: %s has no '%s'", path, index_name(k));
     check_parameters(path);
   endtask
 
@@ -321,7 +334,9 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     if (has_rf && !(threshold > 0 && threshold_sigma >= 0)) $fatal(1, "srx_model: %s: threshold must be positive", path);
     if (has_rf && !(noise_i >= 0)) $fatal(1, "srx_model: %s: noise_i is negative", path);
     for (int k = 0; k < BANKS; k++)
-      if (has_tune && !(tune_f[k] >= 0)) $fatal(1, "srx_model: %s: tune_f of bank code %0d is negative", path, k);
+      if (has_tune && !(tune_f[k] >= 0 && tune_start[k] >= 0 && tune_code[k] >= 0 && tune_code[k] <= CODES &&
+                        tune_code[k] == $floor(tune_code[k]) && (tune_f[k] > 0) == (tune_code[k] < CODES)))
+        $fatal(1, "srx_model: %s: the tuning tables of bank code %0d don't fit together", path, k);
   endtask
 
   // --------------------------------------------------------------------------------------------------
@@ -681,18 +696,35 @@ module srx_model #(parameter real STEP = 0.25e-9) (
     return real'((phase_state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
   endfunction
 
+  // FDIV starts a bank code's start time after the tank is set running, and stops at once when it is set below
+  // its lowest running code, which the quench between srx_tune's trials makes true on the chip. A stop during
+  // the wait for an edge restarts the start.
+  function automatic bit running();
+    return cal && tune && has_tune && tune_f[bank] > 0 && real'(code) >= tune_code[bank];
+  endfunction
+
+  real stopped_at = -1.0;
+  real started_at;
+
+  always @(cal or tune or bank or code)
+    if (!running()) stopped_at = $realtime / 1s;
+
   always begin
-    if (!(cal && tune) || (has_tune && tune_f[bank] == 0)) begin
+    if (cal && tune && !has_tune) $fatal(1, "srx_model: tuning mode asked for, but the parameters have no tune_f");
+    if (!running()) begin
       fdiv = 0;
-      @(cal or tune or bank);
+      @(cal or tune or bank or code);
     end else begin
-      if (!has_tune) $fatal(1, "srx_model: tuning mode asked for, but the parameters have no tune_f");
-      fdiv_edge = $realtime / 1s + phase_share() * PRESCALE / 2 / tune_f[bank];
-      while (cal && tune && tune_f[bank] > 0) begin
+      started_at = $realtime / 1s;
+      fdiv_edge = started_at + tune_start[bank] + phase_share() * PRESCALE / 2 / tune_f[bank];
+      while (running() && stopped_at < started_at) begin
         #(fdiv_edge * 1s - $realtime);
-        if (cal && tune && tune_f[bank] > 0) fdiv = ~fdiv;
-        fdiv_edge += PRESCALE / 2 / tune_f[bank];
+        if (running() && stopped_at < started_at) begin
+          fdiv = ~fdiv;
+          fdiv_edge += PRESCALE / 2 / tune_f[bank];
+        end
       end
+      fdiv = 0;
     end
   end
 endmodule

@@ -1,5 +1,5 @@
-// Calibration on power-up: srx_tune picks the bank code nearest the channel with the oscillator running at DAC
-// code 28, then srx_search finds the highest quiet DAC code at that bank code, and the pins are left at both
+// Calibration on power-up: srx_tune picks the bank code nearest the channel with the oscillator running just
+// past critical, then srx_search finds the highest quiet DAC code at that bank code, and the pins are left at both
 // found codes for receive. The slicer's DOUT is the search's verdict, read at the QCLK rising edge without a
 // synchroniser because the slicer decides within 50 ns of the QCLK fall.
 module srx_cal (
@@ -20,8 +20,6 @@ module srx_cal (
   output logic        code0_loud,
   output logic        top_quiet
 );
-  localparam logic [4:0] D_TUNE = 5'd28;
-
   typedef enum logic [2:0] {IDLE, TUNE_START, TUNING, SEARCH_START, SEARCHING} phase_t;
 
   phase_t     phase;
@@ -32,9 +30,10 @@ module srx_cal (
   logic       search_cal;
   logic [4:0] search_code;
   logic       search_busy;
+  logic [4:0] tune_code;
 
   srx_tune tuning (
-    .qclk, .rst_n, .start(tune_start), .ch, .fdiv, .bank(b), .tune, .busy(tune_busy), .done(), .no_fdiv
+    .qclk, .rst_n, .start(tune_start), .ch, .fdiv, .bank(b), .code(tune_code), .tune, .busy(tune_busy), .done(), .no_fdiv
   );
 
   // kick is a stimulus for the testbench, because devices are silent in transient; the chip leaves it open
@@ -45,7 +44,7 @@ module srx_cal (
 
   // tune is a register, so the pins switch once between the two phases
   assign cal = tune | search_cal;
-  assign d = tune ? D_TUNE : search_code;
+  assign d = tune ? tune_code : search_code;
 
   always_ff @(posedge qclk or negedge rst_n) begin
     if (!rst_n) begin

@@ -1,10 +1,10 @@
-// Tuning of the bank code. With the oscillator running at DAC code 28, FDIV (the tank divided by 16) is counted
-// over 64 QCLK periods at each bank code in turn, after a few periods for the tank and the prescaler to settle,
-// so one count is f_QCLK / 4 of tank frequency, the unit of CH. The bank code's correction from its running
-// frequency to its receive frequency (srx_tune_table) is added to the count, and the code whose estimate lies
-// nearest CH wins, the lower code on a tie, and a bank code whose tank does not run gives no count and is passed
-// over. FDIV is counted in its own clock domain under a synchronised copy of the window, and the count is read
-// once the window's end has come back through a synchroniser.
+// Tuning of the bank code near critical. For each bank code a binary search finds the lowest DAC code at which
+// FDIV (the tank divided by 16) toggles, each trial starting from a quench at code 0, and FDIV is then counted
+// over 64 QCLK periods two codes above it, so one count is f_QCLK / 4 of tank frequency, the unit of CH. The bank
+// code's correction from that running frequency to its receive frequency (srx_tune_table) is added to the
+// count, the code whose estimate lies nearest CH wins (the lower code on a tie), and a bank code whose tank runs
+// at no code is passed over. FDIV is counted in its own clock domain under a synchronised copy of the window,
+// and the count is read once the window's end has come back through a synchroniser.
 module srx_tune (
   input  logic        qclk,
   input  logic        rst_n,
@@ -12,6 +12,7 @@ module srx_tune (
   input  logic [11:0] ch,
   input  logic        fdiv,
   output logic [3:0]  bank,
+  output logic [4:0]  code,
   output logic        tune,
   output logic        busy,
   output logic        done,
@@ -19,18 +20,29 @@ module srx_tune (
 );
   import srx_tune_table::correction;
 
-  localparam int SETTLE_PERIODS = 4;
+  localparam int CODES_ABOVE = 2;
+  localparam int QUENCH_PERIODS = 2;
+  // A code just past critical grows from the tank's noise for a few us before the prescaler divides (3.1 us
+  // at tt by the tuning bench), and a code that needs longer counts as not running.
+  localparam int START_PERIODS = 24;
+  localparam int PROBE_PERIODS = 4;
+  // the tank runs at about 2.4 GHz / 16 for 0.8 us in a probe, about 120 edges
+  localparam int PROBE_EDGES = 16;
   localparam int WINDOW_PERIODS = 64;
   // the window's end reaches the fdiv domain and comes back in two QCLK edges
   localparam int DRAIN_PERIODS = 3;
 
-  typedef enum logic [1:0] {IDLE, SETTLE, WINDOW, DRAIN} state_t;
+  typedef enum logic [2:0] {IDLE, QUENCH, SETTLE, WINDOW, DRAIN} state_t;
 
   state_t      state;
   logic [6:0]  period;
   logic        armed;
   logic        window;
   logic        started;
+  logic        counting_run;
+  logic [2:0]  trial_bit;
+  logic [4:0]  quiet_code;
+  logic [4:0]  trial_code;
   logic [3:0]  best_bank;
   logic [15:0] best_distance;
 
@@ -77,11 +89,20 @@ module srx_tune (
   assign distance = offset < 0 ? 16'(-offset) : 16'(offset);
 
   // a count that never started or never stopped is no count
-  logic valid;
-  logic better;
+  logic       valid;
+  logic       runs;
+  logic       none_run;
+  logic       better;
+  logic [5:0] lowest_code;
+  logic [4:0] counted_code;
 
   assign valid = started && !counting;
-  assign better = valid && distance < best_distance;
+  assign runs = valid && count >= 12'(PROBE_EDGES);
+  assign better = counting_run && valid && distance < best_distance;
+  assign trial_code = quiet_code | 5'(1 << trial_bit);
+  assign none_run = trial_bit == 3'd0 && !runs && trial_code == 5'd31;
+  assign lowest_code = runs ? {1'b0, trial_code} : {1'b0, trial_code} + 6'd1;
+  assign counted_code = lowest_code > 6'(31 - CODES_ABOVE) ? 5'd31 : 5'(lowest_code + 6'(CODES_ABOVE));
 
   always_ff @(posedge qclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -90,7 +111,11 @@ module srx_tune (
       armed         <= 1'b1;
       window        <= 1'b0;
       started       <= 1'b0;
+      counting_run  <= 1'b0;
+      trial_bit     <= 3'd4;
+      quiet_code    <= 5'd0;
       bank          <= 4'd0;
+      code          <= 5'd0;
       tune          <= 1'b0;
       busy          <= 1'b0;
       done          <= 1'b0;
@@ -111,15 +136,30 @@ module srx_tune (
             no_fdiv       <= 1'b0;
             tune          <= 1'b1;
             bank          <= 4'd0;
+            code          <= 5'd0;
+            trial_bit     <= 3'd4;
+            quiet_code    <= 5'd0;
+            counting_run  <= 1'b0;
             best_bank     <= 4'd0;
             best_distance <= 16'hffff;
             period        <= 7'd0;
-            state         <= SETTLE;
+            state         <= QUENCH;
+          end
+        end
+
+        // code 0 stops the tank before each trial
+        QUENCH: begin
+          if (period == 7'(QUENCH_PERIODS - 1)) begin
+            period <= 7'd0;
+            code   <= trial_code;
+            state  <= SETTLE;
+          end else begin
+            period <= period + 7'd1;
           end
         end
 
         SETTLE: begin
-          if (period == 7'(SETTLE_PERIODS - 1)) begin
+          if (period == 7'(START_PERIODS - 1)) begin
             period  <= 7'd0;
             window  <= 1'b1;
             started <= 1'b0;
@@ -132,7 +172,7 @@ module srx_tune (
         WINDOW: begin
           if (counting)
             started <= 1'b1;
-          if (period == 7'(WINDOW_PERIODS - 1)) begin
+          if (period == 7'(counting_run ? WINDOW_PERIODS - 1 : PROBE_PERIODS - 1)) begin
             period <= 7'd0;
             window <= 1'b0;
             state  <= DRAIN;
@@ -145,21 +185,41 @@ module srx_tune (
           if (period == 7'(DRAIN_PERIODS - 1)) begin
             period <= 7'd0;
 
-            if (better) begin
-              best_bank     <= bank;
-              best_distance <= distance;
-            end
-
-            if (bank == 4'd15) begin
-              bank    <= better ? bank : best_bank;
-              no_fdiv <= !better && best_distance == 16'hffff;
-              tune  <= 1'b0;
-              busy  <= 1'b0;
-              done  <= 1'b1;
-              state <= IDLE;
+            if (!counting_run && !none_run) begin
+              // one step of the search for the highest code that does not run
+              if (!runs)
+                quiet_code <= trial_code;
+              if (trial_bit != 3'd0) begin
+                trial_bit <= trial_bit - 3'd1;
+                code      <= 5'd0;
+                state     <= QUENCH;
+              end else begin
+                counting_run <= 1'b1;
+                code         <= counted_code;
+                state        <= SETTLE;
+              end
             end else begin
-              bank  <= bank + 4'd1;
-              state <= SETTLE;
+              if (better) begin
+                best_bank     <= bank;
+                best_distance <= distance;
+              end
+
+              code         <= 5'd0;
+              counting_run <= 1'b0;
+              trial_bit    <= 3'd4;
+              quiet_code   <= 5'd0;
+
+              if (bank == 4'd15) begin
+                bank    <= better ? bank : best_bank;
+                no_fdiv <= !better && best_distance == 16'hffff;
+                tune    <= 1'b0;
+                busy    <= 1'b0;
+                done    <= 1'b1;
+                state   <= IDLE;
+              end else begin
+                bank  <= bank + 4'd1;
+                state <= QUENCH;
+              end
             end
           end else begin
             period <= period + 7'd1;
