@@ -403,7 +403,8 @@ def complete():
         "lift_i": [0, -2e-6, 1e-6],
         "lna_f": [2.3e9, 2.55e9], "lna_gm": [6.1e-3, 6.2e-3], "det_a": [0, 0.1], "det_v": [0, 0.06],
         "det_tau_rise": 12e-9, "det_tau_fall": 20e-9, "threshold": 0.031, "threshold_sigma": 0.0055, "noise_i": 1.5e-22,
-        "tune_f": [2.59e9 - bank * 20e6 for bank in range(12)] + [0.0] * 4}
+        "tune_f": [2.59e9 - bank * 20e6 for bank in range(12)] + [0.0] * 4,
+        "tune_code": [8 + bank for bank in range(12)] + [32] * 4, "tune_start": [1.5e-6] * 12 + [0.0] * 4}
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -523,7 +524,10 @@ def test_a_truncated_detector_record_fails():
         params.detector_figures(t[keep], y[keep])
 
 
-@pytest.mark.parametrize("tune_f", [[2.4e9] * 15, [2.4e9] * 15 + [-1.0]])
-def test_tune_f_count_and_sign(tmp_path, tune_f):
+@pytest.mark.parametrize("name, values", [
+    ("tune_f", [2.4e9] * 15), ("tune_f", [2.4e9] * 15 + [-1.0]), ("tune_code", [12] * 17),
+    ("tune_start", [1e-6] * 15 + [-1e-6]),
+])
+def test_tuning_tables_count_and_sign(tmp_path, name, values):
     with pytest.raises(params.ParamsError):
-        params.write(tmp_path / "params.txt", dict(complete(), tune_f=tune_f))
+        params.write(tmp_path / "params.txt", dict(complete(), **{name: values}))

@@ -41,20 +41,49 @@ def test_bisect_critical_top_and_bottom():
     assert tune.bisect_critical(measure_two, range(2)) == {0: 20, 1: None}
 
 
-def tanks(g28):
-    return {bank: {"f28": 2.55e9 - 18e6 * bank, "g28": value} for bank, value in enumerate(g28)}
+# start and the codes of each bank code
+
+def test_start_time_known():
+    # 1.45 pF at -10 uS grows 1/290 ns, from about 53 uV to 100 mV in 7.5 of those
+    assert tune.start_time(-10e-6, 1.45e-12) == pytest.approx(2.19e-6, rel=0.01)
+    assert tune.start_time(-20e-6, 1.45e-12) == pytest.approx(tune.start_time(-10e-6, 1.45e-12) / 2)
+    assert tune.start_time(0.0, 1.45e-12) == math.inf
+    assert tune.start_time(5e-6, 1.45e-12) == math.inf
+
+
+def test_tuning_codes_skip_a_slow_start():
+    # code 13 is only 2 uS past critical and starts in about 11 us, so code 14 is the lowest
+    codes = {13: (2.4e9, -2e-6, 1.45e-12), 14: (2.399e9, -45e-6, 1.45e-12), 15: (2.398e9, -90e-6, 1.45e-12),
+             16: (2.397e9, -135e-6, 1.45e-12)}
+    assert tune.tuning_codes(12, codes) == (14, 16)
+    codes[13] = (2.4e9, -20e-6, 1.45e-12)
+    assert tune.tuning_codes(12, codes) == (13, 15)
+
+
+def test_tuning_codes_top_and_missing():
+    assert tune.tuning_codes(29, {30: (2.34e9, -40e-6, 1.45e-12), 31: (2.34e9, -60e-6, 1.45e-12)}) == (30, 31)
+    assert tune.tuning_codes(30, {31: (2.34e9, -1e-6, 1.45e-12)}) is None
+    with pytest.raises(tune.TuneError):
+        tune.tuning_codes(20, {22: (2.4e9, -50e-6, 1.45e-12)})
+
+
+def tanks(lowest, counted=None):
+    counted = counted or [None if code is None else code + 2 for code in lowest]
+    return {bank: None if code is None else {"f_ac": 2.55e9 - 18e6 * bank, "lowest": code, "counted": counted[bank]}
+            for bank, code in enumerate(lowest)}
 
 
 def test_run_banks_picks_ends_and_middle():
-    assert tune.run_banks(tanks([-1e-3] * 16)) == [0, 7, 15]
-    # at ss_hot the high bank codes do not run, or run too close to critical to settle
-    g28 = [-4e-4 + 4.7e-5 * bank for bank in range(16)]
-    assert tune.run_banks(tanks(g28)) == [0, 3, 6]
+    assert tune.run_banks(tanks([8 + bank for bank in range(16)])) == [0, 7, 15]
+    # at ss_hot the high bank codes do not run, and one is counted at the top code
+    lowest = [20 + bank for bank in range(11)] + [None] * 5
+    counted = [min(code + 2, 31) for code in lowest[:11]] + [None] * 5
+    assert tune.run_banks(tanks(lowest, counted)) == [0, 4, 9]
 
 
 def test_run_banks_too_few():
     with pytest.raises(tune.TuneError):
-        tune.run_banks(tanks([-1e-4, -5e-5] + [1e-5] * 14))
+        tune.run_banks(tanks([29, 30] + [None] * 14, [31, 31] + [None] * 14))
 
 
 # running tank
@@ -118,15 +147,15 @@ def test_running_figures_garbled():
 
 
 def test_running_estimates_interpolate_and_hold():
-    found = tanks([-1e-3] * 14 + [-1e-5, 2e-5])
-    pull = {bank: 50e6 - 2.5e6 * bank for bank in range(16)}
-    runs = {bank: pull[bank] for bank in (0, 7, 13)}
+    found = tanks([8 + bank for bank in range(14)] + [None, None])
+    pull = {bank: 5e6 - 0.25e6 * bank for bank in range(16)}
+    runs = {bank: pull[bank] for bank in (0, 6, 12)}
     estimates = tune.running_estimates(found, runs)
-    for bank in range(14):
-        assert estimates[bank] == pytest.approx(found[bank]["f28"] + pull[bank], abs=1e3)
-    # held beyond the last run, and nothing where the tank does not run
-    assert estimates[14] == pytest.approx(found[14]["f28"] + pull[13], abs=1e3)
-    assert estimates[15] == 0.0
+    for bank in range(13):
+        assert estimates[bank] == pytest.approx(found[bank]["f_ac"] + pull[bank], abs=1e3)
+    # held beyond the last run, and nothing where no code tunes
+    assert estimates[13] == pytest.approx(found[13]["f_ac"] + pull[12], abs=1e3)
+    assert estimates[14] == estimates[15] == 0.0
 
 
 # correction table
@@ -208,24 +237,29 @@ def test_judge_unknown_code_fails():
         tune.judge(RECEIVE, 2420e6, 5, 2e6)
 
 
-def results_text(channels, skip=()):
+def results_text(channels, skip=(), counted=True):
     lines = []
     for channel in channels:
-        for name, value in (("bank", 7), ("code", 11), ("done", 1), ("no_fdiv", 0), ("periods", 1171)):
+        for name, value in (("bank", 7), ("code", 11), ("done", 1), ("no_fdiv", 0), ("periods", 4171)):
             if (channel, name) not in skip:
                 lines.append(f"{name}_{channel} = {value}")
+        if counted and channel == channels[0]:
+            lines += [f"counted_b{bank} = {-1 if bank > 10 else 10 + bank}" for bank in range(16)]
     return "\n".join(lines) + "\n- tune_tb.sv:128: Verilog $finish\n"
 
 
 def test_channel_results_known():
-    results = tune.channel_results(results_text([1888, 1889]), range(1888, 1890))
+    results, counted = tune.channel_results(results_text([1888, 1889]), range(1888, 1890))
     assert results == {1888: (7, True, False), 1889: (7, True, False)}
+    assert counted[0] == 10 and counted[10] == 20 and counted[11] == -1
 
 
 @pytest.mark.parametrize("text", [
     results_text([1888]),
     results_text([1888, 1889], skip=[(1889, "done")]),
     results_text([1888, 1889]) + "garbage\n",
+    results_text([1888, 1889], counted=False),
+    results_text([1888, 1889]).replace("counted_b5 = 15\n", ""),
     "",
 ])
 def test_channel_results_missing_or_garbled(text):
