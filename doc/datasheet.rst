@@ -290,17 +290,29 @@ Tuning
 
 srx_cal runs the calibration after power-up with QCLK at 5 MHz: srx_tune picks the bank code, then
 srx_search finds the DAC code at that bank code, and both are left on B3 to B0 and D4 to D0 for receive.
-While tuning, CAL is 1, D is 28 and TUNE is 1, so the tank runs and the prescaler gives FDIV, the tank
-frequency divided by 16. srx_tune counts FDIV over 64 QCLK periods at each bank code in turn, after four
-periods for the tank to settle, so one count is 1.25 MHz of tank frequency, the unit of the channel input
-CH (2.42 GHz is 1936). A fixed correction for each bank code (``rtl/srx_tune_table.sv``) carries the
-running frequency to the receive frequency, the AC resonance at the code parked near critical, and the bank
-code whose estimate lies nearest CH wins. A bank code whose tank does not run at code 28 gives no count and
-is passed over. The count runs in FDIV's own clock domain under a synchronised copy of the window and is
-read once the window's end has come back through a synchroniser.
+While tuning, CAL and TUNE are 1, so the prescaler gives FDIV, the tank frequency divided by 16, whenever
+the tank runs. We tune near critical, because there the swing is set by compression and stays small, so the
+running tank is pulled only a few MHz from its small-signal resonance, and alike at every corner.
 
-Tuning takes 16 x 71 periods (227.2 us) and the whole calibration 1171 periods (234.2 us) in the tune
-bench, with a search of 30 periods.
+For each bank code srx_tune first finds the lowest DAC code at which FDIV toggles, by a binary search of
+five trials. Each trial quenches the tank at code 0 for 2 periods, sets the trial code, waits 24 periods
+(4.8 us) and then counts FDIV for 4 periods, and the code runs when at least 16 edges came. The wait is
+long because a tank just past critical starts from its own thermal noise, about 50 uV, and grows at the
+rate G/2C, where G is its net negative conductance. Growing to 100 mV takes 2C/G x ln(2000), which is
+1 to 3 us for most codes in the tune bench and 4.15 us at worst (ss_hot, bank code 0). A code that would
+need more than 4.8 us counts as not running, so the next one is found instead. srx_tune then sets the
+code two above the one found (K = 2, at most code 31), waits another 24 periods and counts FDIV over 64
+periods, so one count is 1.25 MHz of tank frequency, the unit of the channel input CH (2.42 GHz is 1936).
+A correction for each bank code (``rtl/srx_tune_table.sv``) carries this running frequency to the receive
+frequency, the AC resonance at the highest code below critical, where the search will park the tank. The
+bank code whose estimate lies nearest CH wins, and a bank code at which no code runs is passed over. The
+count runs in FDIV's own clock domain under a synchronised copy of the window and is read once the
+window's end has come back through a synchroniser.
+
+One bank code takes 5 x 33 + 91 = 256 periods (51.2 us), so tuning takes 4096 periods (819.2 us) and the
+whole calibration, with the search, 4131 periods (826.2 us) in the tune bench at tt, ss_cold and ff_cold.
+At ss_hot bank codes 11 to 15 run at no code and take only their 165 periods of search, so the calibration
+takes 3676 periods (735.2 us). The first attempt, which ran the tank at code 28, took 234.2 us.
 
 .. list-table:: srx_cal
    :header-rows: 1
@@ -336,13 +348,13 @@ bench, with a search of 30 periods.
      - out
      - statuses: no bank code gave a count, code 0 was loud, or code 31 was quiet
 
-The correction is the receive frequency less the running frequency at each bank code. It has two parts,
-which both move with the corner. The AC resonance at code 28 lies 0.4 to 18 MHz below the one near critical,
-and the large swing then pulls the running tank up again, by 10.6 (bank code 15) to 49.8 MHz (bank code 0)
-at tt but only 2.6 to 16 MHz at ss_hot, where the swing is smaller. The table holds the middle of the four
-corners' values, so its error budget has three terms:
+The correction is the receive frequency less the running frequency at each bank code. The counted code
+lies two to four codes above the parked one, where the AC resonance is 0.8 to 4.9 MHz lower, and the swing
+of 0.18 to 0.30 V pulls the running tank up by 0.8 to 7.4 MHz, so the two nearly cancel. Over the four
+corners the correction runs from -3.8 to +0.1 MHz. The table holds the middle of the corners' values, so
+the error budget has three terms:
 
-.. list-table:: Tuning error budget (extracted core, tune bench runs with ``--all-banks`` at commit 98adda6)
+.. list-table:: Tuning error budget (extracted core, tune bench runs with ``--all-banks`` at commit 8ed6a40)
    :header-rows: 1
 
    * - term
@@ -352,17 +364,26 @@ corners' values, so its error budget has three terms:
      - 1.25
      - one count of FDIV over 64 QCLK periods
    * - the correction's spread over the corners
-     - 26.5
+     - 1.92
      - the largest deviation of a corner's receive less running frequency from the table
-   * - the pull
-     - 2.1
-     - the largest error of the tune bench's interpolated pull against a run at every bank code
+   * - the interpolated pull
+     - 1.69
+     - the largest error of the tune bench's pull, interpolated from three bank codes, against a run at
+       every bank code
 
-The spread is larger than a bank step (19 to 23 MHz), so a fixed table cannot centre the bank on the
-channel at every corner. Its largest terms lie at the top of the bank (bank code 0, 2.56 GHz), where the
-pull differs most between the corners. The tune bench judges a chosen bank code against this budget: it
-must be the nearest by the receive frequencies, or the next nearest where the channel lies within the
-budget of the midpoint between them.
+The sum, 4.9 MHz, is about a quarter of a bank step (19 to 23 MHz). The tune bench judges a chosen bank
+code against this budget: it must be the nearest by the receive frequencies, or the next nearest where the
+channel lies within the budget of the midpoint between them. On silicon one more term applies. A code
+whose start takes close to 4.8 us may or may not be found, and finding the next code moves the counted
+code up by one, which lowers the running frequency by about 1 MHz (the AC resonance moves 0.4 to 1.3 MHz
+a code near critical).
+
+The prescaler must divide the running tank at the counted code. Its amplitude (half the peak-to-peak
+differential voltage at OUTP and OUTN from 140 to 180 ns after the start) is at least 0.224 V at tt, 0.218 V at ss_cold,
+0.178 V at ss_hot and 0.234 V at ff_cold over every bank code that tunes. Over the bank codes that are the
+nearest or next nearest for a channel of the band the smallest is 0.234, 0.229, 0.178 and 0.240 V. The
+0.178 V at ss_hot is bank code 10, counted at code 31 only one code past its lowest running code. Code 28,
+which the first attempt used, gave 0.30 to 0.64 V at ss_hot.
 
 Results
 -------

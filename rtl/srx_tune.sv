@@ -22,8 +22,8 @@ module srx_tune (
 
   localparam int CODES_ABOVE = 2;
   localparam int QUENCH_PERIODS = 2;
-  // A code just past critical grows from the tank's noise for a few us before the prescaler divides (3.1 us
-  // at tt by the tuning bench), and a code that needs longer counts as not running.
+  // A code just past critical grows from the tank's noise for a few us before the prescaler divides (4.15 us
+  // at worst in the tune bench, ss_hot), and a code that needs longer counts as not running.
   localparam int START_PERIODS = 24;
   localparam int PROBE_PERIODS = 4;
   // the tank runs at about 2.4 GHz / 16 for 0.8 us in a probe, about 120 edges

@@ -197,3 +197,11 @@ The tuning bench first took the large-signal pull (running frequency at code 28 
 ## Code 28 does not run the tank at the low bank frequencies at ss_hot
 
 At ss_hot the net conductance at code 28 is still positive at bank codes 10 to 15 (+34 to +242 uS by the AC of the loaded core, extracted), so the tank does not run there in tuning mode, and bank code 9 sits only 9.9 uS past critical. srx_tune first flagged any bank code without a count. A bank code whose tank does not run now gives no count and is passed over, and no_fdiv is raised only when no bank code gave a count. The receive frequencies of bank codes 10 and up lie below 2.354 GHz at ss_hot, so none of them is the nearest code for a channel of the band.
+
+## Tuning at code 28 missed at ss_hot
+
+srx_tune first counted the running tank at DAC code 28 and carried it to the receive frequency by one fixed table. The large swing there pulls the tank by 49.8 MHz at bank code 0 at tt but 16 MHz at ss_hot, so the table's error spread by 26.5 MHz over the corners, more than a bank step, and srx_cal on the model picked the wrong bank code for 44 of 101 channels at ss_hot (tune bench, commit b50b171, extracted core). Code 28 also left bank codes 10 to 15 without a running tank at ss_hot, because the critical code moves by about 10 codes across the bank. srx_tune now searches each bank code for the lowest code that runs and counts two codes above it, where compression holds the swing to 0.18 to 0.30 V. The pull is then 0.8 to 7.4 MHz and the table's spread 1.9 MHz (tune bench runs with `--all-banks` at commit 8ed6a40).
+
+## Running tank near critical too slow to settle
+
+The first runs near critical started the tank with a 0.3 mA step across it, as small as the swing there. At ss_hot bank code 9, 56 uS past critical, the tank then grew for the whole 180 ns run and its frequency crept by 0.4 to 0.5 MHz a window, which no one-pole settling fits, so the bench stopped (`python3 benches/tune.py ss_hot --all-banks`). A 1.5 mA step starts it at about the final swing, and the same bank code settles at 0.229 V.
