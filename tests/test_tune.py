@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import search
 import tune
 import tune_table
 
@@ -265,3 +266,45 @@ def test_channel_results_known():
 def test_channel_results_missing_or_garbled(text):
     with pytest.raises(tune.TuneError):
         tune.channel_results(text, range(1888, 1890))
+
+
+# srx_cal on the model
+
+def synthetic_tanks(starts=None):
+    starts = starts or {}
+    return {bank: None if bank >= 12 else {"lowest": 8 + bank, "counted": 10 + bank, "start": starts.get(bank, 2e-6)}
+            for bank in range(16)}
+
+
+def synthetic_running():
+    return {bank: 0.0 if bank >= 12 else 2.55e9 - 18e6 * bank for bank in range(16)}
+
+
+def test_calibration_on_the_model(tmp_path):
+    # channels at bank codes 4 and 9, above the top and below the lowest that runs; 12 to 15 never run
+    parameters = tune.model_parameters(tmp_path, "tt", synthetic_tanks({3: 4.5e-6}), synthetic_running())
+    results, counted = tune.calibrate(tmp_path, parameters, channels=(1982, 2054, 72))
+    assert counted == {bank: 10 + bank if bank < 12 else -1 for bank in range(16)}
+    assert results[1982] == (4, True, False)
+    assert results[2054] == (0, True, False)
+    results, _ = tune.calibrate(tmp_path, parameters, channels=(1910, 1910, 1))
+    assert results[1910] == (9, True, False)
+    results, _ = tune.calibrate(tmp_path, parameters, channels=(1700, 1700, 1))
+    assert results[1700] == (11, True, False)
+
+
+def test_calibration_passes_over_a_slow_start(tmp_path):
+    # bank code 4 starts later than srx_tune waits, so it gives no count and its channel goes to a neighbour
+    parameters = tune.model_parameters(tmp_path, "tt", synthetic_tanks({4: 6e-6}), synthetic_running())
+    results, counted = tune.calibrate(tmp_path, parameters, channels=(1982, 1982, 1))
+    assert counted[4] == -1 and counted[5] == 15
+    assert results[1982][0] in (3, 5)
+
+
+def test_calibration_without_tuning_tables_fails(tmp_path):
+    parameters = tune.model_parameters(tmp_path, "tt", synthetic_tanks(), synthetic_running())
+    text = "".join(line for line in parameters.read_text().splitlines(keepends=True)
+                   if not line.startswith("tune_code"))
+    parameters.write_text(text)
+    with pytest.raises(search.BenchError, match="tune_code"):
+        tune.calibrate(tmp_path, parameters, channels=(1982, 1982, 1))
