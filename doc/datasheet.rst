@@ -373,7 +373,10 @@ the error budget has three terms:
 
 The sum, 4.9 MHz, is about a quarter of a bank step (19 to 23 MHz). The tune bench judges a chosen bank
 code against this budget: it must be the nearest by the receive frequencies, or the next nearest where the
-channel lies within the budget of the midpoint between them. On silicon one more term applies. A code
+channel lies within the budget of the midpoint between them. With the table above no channel of the band
+fails at any corner. The chosen code lies at most 1.0 MHz (tt), 0.02 MHz (ss_cold), 3.1 MHz (ss_hot) and
+2.1 MHz (ff_cold) farther from the channel than the nearest (``signoff sim signoff/srx.toml tune --corner
+CORNER`` at commit 9fbb4f8, model with tables from the extracted core). On silicon one more term applies. A code
 whose start takes close to 4.8 us may or may not be found, and finding the next code moves the counted
 code up by one, which lowers the running frequency by about 1 MHz (the AC resonance moves 0.4 to 1.3 MHz
 a code near critical).
