@@ -706,8 +706,11 @@ module srx_model #(parameter real STEP = 0.25e-9) (
   real stopped_at = -1.0;
   real started_at;
 
+  // an event time, held on purpose between stops
+  // verilator lint_off LATCH
   always @(cal or tune or bank or code)
     if (!running()) stopped_at = $realtime / 1s;
+  // verilator lint_on LATCH
 
   always begin
     if (cal && tune && !has_tune) $fatal(1, "srx_model: tuning mode asked for, but the parameters have no tune_f");

@@ -205,3 +205,7 @@ srx_tune first counted the running tank at DAC code 28 and carried it to the rec
 ## Running tank near critical too slow to settle
 
 The first runs near critical started the tank with a 0.3 mA step across it, as small as the swing there. At ss_hot bank code 9, 56 uS past critical, the tank then grew for the whole 180 ns run and its frequency crept by 0.4 to 0.5 MHz a window, which no one-pole settling fits, so the bench stopped (`python3 benches/tune.py ss_hot --all-banks`). A 1.5 mA step starts it at about the final swing, and the same bank code settles at 0.229 V.
+
+## The model's FDIV start did not build in the model harness
+
+The first model of FDIV's start kept the time of the last stop in a block that Verilator reads as a latch. The tune bench builds with warnings allowed and ran, but the model harness of the model, quiet and ook benches builds with warnings as errors and stopped (`python3 -m pytest tests/test_model.py`, commit 8ed6a40). The latch warning is now switched off around that block, which holds an event time on purpose.
