@@ -7,6 +7,7 @@ SRX tuning bank: tank resonance at each of the 16 bank codes
 .include ../cells/srx_coil.sp
 .include ../cells/srx_core.sp
 .include ../cells/srx_dsc.sp
+.include ../cells/srx_presc.sp
 .include board.sp
 .param vdd=1.2
 
@@ -14,7 +15,7 @@ vsup vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
 
-* the tank's loads: LNA with its quiet 50 ohm port, and the buffer
+* the tank's loads: LNA with its quiet 50 ohm port, the buffer and the prescaler, off
 vport emf 0 dc 0
 xboard emf rfin srx_board
 xlna rfin vbl len outp vdd 0 srx_lna
@@ -23,6 +24,9 @@ xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
 xdsc outp outn rfo vbs vdd 0 srx_dsc
 cdet rfo 0 15f
+xpresc outp outn tune fdiv vdd 0 srx_presc
+rtune tune 0 1k
+cfdiv fdiv 0 5f
 
 * bank code from the loop below, DAC at code 16 with the pedestal through 1 kohm
 vb3 b3s 0 0

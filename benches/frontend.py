@@ -12,11 +12,14 @@ KICK_EDGE = 100e-12
 LATE = (1e-6, 1.05e-6)
 QUIET_MV = 100.0
 LG = "13.5n"
+# a standard-cell clock input and its wire
+FDIV_LOAD = "5f"
 
 
-def pins(bank, code, cal, vdd):
+def pins(bank, code, cal, vdd, tune=0):
     """Static control pins, each through 1 kohm from a level source."""
-    levels = {"cal": cal, **{f"b{bit}": bank >> bit & 1 for bit in range(4)}, **{f"d{bit}": code >> bit & 1 for bit in range(5)}}
+    levels = {"cal": cal, "tune": tune, **{f"b{bit}": bank >> bit & 1 for bit in range(4)},
+              **{f"d{bit}": code >> bit & 1 for bit in range(5)}}
     return "\n".join(f"v{name} {name}s 0 dc {value * vdd:g}\nr{name} {name}s {name} 1k" for name, value in levels.items())
 
 
@@ -28,8 +31,9 @@ iref vdd iref dc 10u
 xboard emf rfin srx_board lg={LG}
 vqclk qclks 0 pulse(0 {{vdd}} {qclk_start:g} 100p 100p {PERIOD / 2 - 100e-12:g} {PERIOD:g})
 rqclk qclks qclk 50
-xtop rfin qclk iref cal b3 b2 b1 b0 d4 d3 d2 d1 d0 dout vdd 0 srx_top
+xtop rfin qclk iref cal b3 b2 b1 b0 d4 d3 d2 d1 d0 dout tune fdiv vdd 0 srx_top
 cdout dout 0 10f
+cfdiv fdiv 0 {FDIV_LOAD}
 """
 
 
@@ -71,14 +75,14 @@ def tank(folder, bank, code):
     return f0, conductance, capacitance
 
 
-def loaded_core(bank, code, vdd, cal=1):
-    """Core, coil, LNA on its board, buffer and detector with srx_top's wire loads, the pins through 1 kohm. The
-    phase logic, the quench generator and the slicer are left out, because CAL mode holds them still: the
-    sawtooth is reset, the balance dummies sit in triode and SCLK only strobes. In CAL mode each bit line is
+def loaded_core(bank, code, vdd, cal=1, tune=0):
+    """Core, coil, LNA on its board, buffer, detector and prescaler with srx_top's wire loads, the pins through
+    1 kohm. The phase logic, the quench generator and the slicer are left out, because CAL mode holds them still:
+    the sawtooth is reset, the balance dummies sit in triode and SCLK only strobes. In CAL mode each bit line is
     its code bit, through 1 kohm as from its driver, and LEN is high through a copy of srx_phase's last LEN
     inverter, whose output resistance moves the tank's conductance by up to 1.6 uS over the corners."""
     levels = {"b3": bank >> 3 & 1, "b2": bank >> 2 & 1, "b1": bank >> 1 & 1, "b0": bank & 1, "dp": cal, "lenq": 0,
-              **{f"dg{bit}": code >> bit & 1 for bit in range(5)}}
+              "tune": tune, **{f"dg{bit}": code >> bit & 1 for bit in range(5)}}
     pins = "\n".join(f"vl{name} {name}s 0 dc {value * vdd:g}\nrl{name} {name}s {name} 1k" for name, value in levels.items())
     return f"""vdd vdd 0 {{vdd}}
 iref vdd iref dc 10u
@@ -93,6 +97,8 @@ xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
 xdsc outp outn rfo vbs vdd 0 srx_dsc
 xed rfo edo edr vbe vdd 0 srx_ed
+xpresc outp outn tune fdiv vdd 0 srx_presc
+cfdiv fdiv 0 {FDIV_LOAD}
 {pins}
 xwp outp 0 cparasitic c=8f
 xwn outn 0 cparasitic c=8f
@@ -106,6 +112,8 @@ xwg3 dg3 0 cparasitic c=5f
 xwg2 dg2 0 cparasitic c=5f
 xwg1 dg1 0 cparasitic c=5f
 xwg0 dg0 0 cparasitic c=5f
+xwu tune 0 cparasitic c=4f
+xwv fdiv 0 cparasitic c=3f
 """
 
 

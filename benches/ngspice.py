@@ -11,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_DEFAULT = "/opt/pdk"
-CELLS = ["srx_bias", "srx_lna", "srx_coil", "srx_core", "srx_aqg", "srx_dsc", "srx_ed", "srx_slicer", "srx_phase"]
+CELLS = ["srx_bias", "srx_lna", "srx_coil", "srx_core", "srx_aqg", "srx_dsc", "srx_ed", "srx_slicer", "srx_phase",
+         "srx_presc"]
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|timestep too small|"
                     r"no such vector|Unable to open|Too (few|many) parameters for subcircuit|unknown subckt", re.M)
 

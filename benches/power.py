@@ -19,6 +19,7 @@ PROBES = [
     ("srx_slicer", "xslicer edo edr sclk DOUT vdd_slicer VSS srx_slicer", "vpslicer vdd vdd_slicer 0"),
     ("srx_phase", "xphase QCLK CAL D4 D3 D2 D1 D0 dp dg4 dg3 dg2 dg1 dg0 ramp sclk len vdd_phase VSS srx_phase",
      "vpphase vdd vdd_phase 0"),
+    ("srx_presc", "xpresc outp outn TUNE FDIV vdd_presc VSS srx_presc", "vppresc vdd vdd_presc 0"),
 ]
 PATTERN = [0, 0, 1]
 START = frontend.QCLK_START + frontend.PERIOD

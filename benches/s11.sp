@@ -6,6 +6,7 @@ SRX input match, S11 from 50 ohm across the band
 .include ../cells/srx_lna.sp
 .include ../cells/srx_coil.sp
 .include ../cells/srx_core.sp
+.include ../cells/srx_presc.sp
 .include board.sp
 .param vdd=1.2
 
@@ -25,6 +26,9 @@ rlen vdd len 1k
 * the operating point that AC linearises is one that the circuit never rests at.
 xcoil outp outn vdd srx_coil
 xcore outp outn tail b3 b2 b1 b0 dp dg4 dg3 dg2 dg1 dg0 vbd 0 srx_core
+xpresc outp outn tune fdiv vdd 0 srx_presc
+rtune tune 0 1k
+cfdiv fdiv 0 5f
 rb3 vdd b3 1k
 rb2 b2 0 1k
 rb1 b1 0 1k

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -76,9 +78,24 @@ def test_offset_deck_ends_just_past_the_last_strobe():
 def test_pins_set_the_codes_bit_by_bit():
     text = frontend.pins(bank=8, code=10, cal=1, vdd=1.2)
     levels = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("v")}
-    assert levels == {"vcal": 1.2, "vb0": 0, "vb1": 0, "vb2": 0, "vb3": 1.2,
+    assert levels == {"vcal": 1.2, "vtune": 0, "vb0": 0, "vb1": 0, "vb2": 0, "vb3": 1.2,
                       "vd0": 0, "vd1": 1.2, "vd2": 0, "vd3": 1.2, "vd4": 0}
     assert "rd4 d4s d4 1k" in text
+
+
+def test_tune_pin_is_low_unless_asked():
+    assert "vtune tunes 0 dc 0\nrtune tunes tune 1k" in frontend.pins(bank=0, code=0, cal=1, vdd=1.2)
+    assert "vtune tunes 0 dc 1.2\n" in frontend.pins(bank=0, code=28, cal=1, vdd=1.2, tune=1)
+    assert "vltune tunes 0 dc 1.08\n" in frontend.loaded_core(0, 28, 1.08, tune=1)
+    assert "vltune tunes 0 dc 0\n" in frontend.loaded_core(0, 28, 1.08)
+
+
+def test_board_wires_every_srx_top_port():
+    top = (Path(frontend.__file__).parent.parent / "cells" / "srx_top.sp").read_text()
+    ports = next(line for line in top.splitlines() if line.startswith(".subckt srx_top")).split()[2:]
+    instance = next(line for line in frontend.board("vrf emf 0 dc 0").splitlines() if line.startswith("xtop "))
+    assert len(instance.split()) == len(ports) + 2
+    assert instance.split()[15:17] == ["tune", "fdiv"]
 
 
 def test_tank_of_a_known_impedance(tmp_path):
