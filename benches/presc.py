@@ -15,11 +15,11 @@ STEP = 5e-12
 TUNE_RISE = 0.5e-9
 F_LOW = 2.24e9
 F_HIGH = 2.82e9
-UPWARD = [3.1e9, 3.4e9]
+UPWARD = [3.1e9, 3.4e9, 3.7e9]
 DOWNWARD = [2.7e9, 2.6e9, 2.5e9, 2.4e9]
 DOWNWARD_LOW = [2.0e9, 1.8e9]
 UPWARD_LOW = [2.3e9, 2.4e9, 2.5e9]
-SHARES = [1.0, 0.7, 0.5, 0.42, 0.35, 0.3]
+SHARES = [1.0, 0.7, 0.5, 0.42, 0.35, 0.3, 0.25, 0.2]
 
 # Smallest differential tank amplitude (V, peak) in the tuning mode, 520.9 mV at ss_cold and bank code 15, over
 # bank codes 0 and 15 at the four corners (python3 benches/blocks/tune_amplitude.py CORNER: loaded core with

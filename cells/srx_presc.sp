@@ -19,7 +19,7 @@ xrgn vb gn VSS rppd w=0.5u l=38.5u b=0
 * loads bring the latches' own rate down to the band, where the divider needs the least clock swing.
 xmcp ms gp tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcn mh gn tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt tail TUNE VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ 76 to 235 uA over the corners
+xmt tail TUNE VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ 90 to 271 uA over the corners
 xma1 mn sn ms VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xma2 mp sp ms VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xma3 mn mp mh VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,7 +33,7 @@ xrmn VDD mn VSS rppd w=1u l=34.6u b=0
 xrsp VDD sp VSS rppd w=1u l=34.6u b=0
 xrsn VDD sn VSS rppd w=1u l=34.6u b=0
 
-* to full swing, pair with mirror load, 51 to 100 uA
+* to full swing, pair with mirror load, 46 to 84 uA
 * o1 swings nearly rail to rail at half the tank frequency and clocks the next divider directly.
 xmpa dm mn s1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpb o1 mp s1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

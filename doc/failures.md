@@ -189,3 +189,15 @@ In the first CI run of the new quench, the build of one layout fault failed: the
 ## Kicked core with an ideal LEN
 
 The first CI run of the new quench missed model_next at ff_cold (1.256% against 1%). The loaded core, which the quiet bench kicks, took LEN through 1 kohm from an ideal source, while in the whole front end LEN comes from srx_phase's last inverter. Even with LEN's 2 pF, the driver's output resistance moves the tank's conductance: at ff_cold code 8 the loaded core gave -42.13 uS against -43.07 uS for the whole front end (AC, extracted core), with 150 ohm -43.14 uS, and the driver's resistance changes over the corners. The loaded core now takes LEN from a copy of that inverter, which gives -43.31 uS at ff_cold, -53.08 at tt and -42.14 at ss_hot against the whole front end's -43.07, -52.93 and -41.90 (the rest is the quench generator, which the loaded core leaves out), and model_next is 0.14 to 0.40% at the four corners (quiet bench by corner, commit 6de4cbf).
+
+## Inverter limiter without gain at ss
+
+The first prescaler took the tank through its MIM taps into a self-biased inverter (rppd feedback) and two more inverters in front of a TSPC divider. At ss_hot it did not divide 2.82 GHz even at 0.8 V of tank. At 1.08 V an inverter near mid-supply draws only a few uA per um at ss, so it has about unity gain at 2.8 GHz, and the 78 kohm feedback rppd added about 7 fF of its own. A differential pair with a mirror load ahead of an inverter did divide at ss_hot, but its output's level missed the inverter's threshold at ss_cold. The first divider is now a current-mode latch pair clocked straight from the taps, and a mirror-load pair brings its output at half the tank frequency to full swing (presc bench, schematic).
+
+## Current-mode divider stuck or free-running
+
+The first current-mode divider (2.5 kohm loads, a 2u tail on TUNE) stayed at its balanced state at ss_hot and ran free at ff_cold, because its latches had too little gain and their own rate lay far above the band. With 9 kohm loads and a 0.7u tail it divided at all four corners, and one clock pair now feeds the sense pair of one latch and the hold pair of the other, which saves two devices. With the 0.7u tail the smallest amplitude divided at 2.82 GHz at ss_hot was exactly half the tuning mode's smallest, so the tail is now 0.9u, which gives 0.25 of it at every corner and moves ff_cold's lowest divided frequency from 1.8 to 2.0 GHz.
+
+## No operating point with the prescaler running at ss_cold
+
+With TUNE high from the start, the operating point at ss_cold failed (gmin and source stepping), and the transient operating point of the loaded core ran for minutes without an end. The latches and the TSPC nodes have no well-conditioned DC state there. The operating point with TUNE low converges at every corner, so the prescaler and tuning-mode benches raise TUNE 0.5 ns into the run.
