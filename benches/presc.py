@@ -21,9 +21,9 @@ DOWNWARD_LOW = [2.0e9, 1.8e9]
 UPWARD_LOW = [2.3e9, 2.4e9, 2.5e9]
 SHARES = [1.0, 0.7, 0.5, 0.42, 0.35, 0.3, 0.25, 0.2]
 
-# Smallest differential tank amplitude (V, peak) in the tuning mode, 520.9 mV at ss_cold and bank code 15, over
-# bank codes 0 and 15 at the four corners (python3 benches/blocks/tune_amplitude.py CORNER: loaded core with
-# the prescaler running, extracted core). At ss_hot bank code 15 does not oscillate at code 28.
+# Smallest differential tank amplitude (V, peak) in the tuning mode, 521.0 mV at ss_cold and bank code 15, over
+# bank codes 0 and 15 at the four corners (python3 benches/blocks/tune_amplitude.py CORNER at commit a16434e:
+# loaded core with the prescaler running, extracted core). At ss_hot bank code 15 does not oscillate at code 28.
 TUNING_AMPLITUDE = 0.52
 
 

@@ -2,7 +2,7 @@
 .subckt srx_presc OUTP OUTN TUNE FDIV VDD VSS
 
 * tank taps, equal on both sides
-* About 3.6 fF a side in series with the clock pair's gate, which moves the bank down by 1.3 to 2.2 MHz.
+* About 3.6 fF a side in series with the clock pair's gate, which moves the bank down by 1.3 to 1.9 MHz.
 xcp OUTP gp cap_cmim w=2.5u l=2.5u
 xcn OUTN gn cap_cmim w=2.5u l=2.5u
 

@@ -165,6 +165,12 @@ Pins
    * - DOUT
      - out
      - decided bit, valid from the QCLK rising edge after its strobe
+   * - TUNE
+     - in
+     - 1 runs the prescaler (with CAL = 1 and D = 28, the tuning mode), 0 leaves it at leakage with FDIV low
+   * - FDIV
+     - out
+     - tank frequency divided by 16, full swing, for standard-cell counters
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -284,6 +290,105 @@ silicon the verdict would come from the slicer in CAL mode, whose threshold stan
 over the corners (threshold bench, schematic, CI run of 24279fc). Where that trip lies under 100 mV, a
 silicon search would count a code whose tank settles between the trip and 100 mV as loud and find a code
 one lower. The search bench holds a case with such a code (F1), which the model's verdict counts as quiet.
+
+Tuning-mode prescaler
+---------------------
+
+In the tuning mode (CAL = 1, D = 28, TUNE = 1) the oscillator runs continuously and srx_presc divides the
+tank frequency by 16 into FDIV, which standard-cell logic counts over a window of QCLK periods. The
+prescaler senses OUTP and OUTN through two equal 2.5u x 2.5u MIMs. Its first divide-by-2 is a pair of
+current-mode latches clocked straight from those taps, because at ss an inverter biased at mid-supply has
+about unity gain at 2.8 GHz. A pair with a mirror load brings the half-rate output to full swing, and three
+TSPC stages and an inverter follow. The cell has 47 MOS. With TUNE low the two tails and the dividers' foot
+are off and a PMOS holds the last stage's output high, so FDIV stays low. The taps load each side of the
+tank by about 3.6 fF, which moves every bank code down by 1.3 to 1.9 MHz (bank bench at each corner, commit
+a16434e against c36b17f, extracted core) and S11 at tt from -15.93 to -15.95 dB.
+
+The tank amplitude in the tuning mode comes from started-up runs of the loaded core with the prescaler
+running (``python3 benches/blocks/tune_amplitude.py CORNER`` at commit a16434e, extracted core). The
+frequencies are the running ones, which lie above the AC resonance at code 28.
+
+.. list-table:: Tuning mode, code 28 (differential amplitude, peak)
+   :header-rows: 1
+
+   * - corner
+     - bank code 0
+     - bank code 15
+   * - tt
+     - 841 mV, 2.601 GHz
+     - 534 mV, 2.296 GHz
+   * - ss_cold
+     - 893 mV, 2.590 GHz
+     - 521 mV, 2.249 GHz
+   * - ss_hot
+     - 627 mV, 2.566 GHz
+     - no oscillation
+   * - ff_cold
+     - 931 mV, 2.629 GHz
+     - 707 mV, 2.334 GHz
+
+At ss_hot code 28 lies below critical from bank code 9 up (net conductance +3.2 uS at bank code 9 and +253
+uS at 15, ``python3 benches/blocks/tune_amplitude.py ss_hot --ac`` at a16434e, AC of the loaded core),
+because the coil's loss grows as the bank lowers the frequency and the DAC's step is smallest there. At bank
+codes 7 and 8 the tank grows for about 1 us before it settles (284 mV at bank code 7 and 194 mV at 8 after
+1.5 us, ``tune_amplitude.py ss_hot 7 8 --stop 1.5e-6``). The tuning mode therefore cannot count the bottom of
+the band at ss_hot with code 28, and `signoff/pending` lists this. The taps' bias resistors add about 12 uS of
+differential loss to the tank: bank code 9 at code 28 gave -9.0 uS at ss_hot before the prescaler (a hand
+run of frontend.ac_deck at c36b17f, not committed), about a third of a DAC step there.
+
+The presc bench drives the cell alone through 275 ohm a side (the loaded tank's 550 ohm) and loads FDIV with
+a sg13g2_inv_1 input and 4 fF of wire. A frequency or amplitude counts as divided when each of 8 FDIV periods,
+after two for settling, spans exactly 16 tank periods. The figures are from ``signoff sim signoff/srx.toml
+presc --corner CORNER`` on commit a16434e (schematic), on grids from 1.8 to 3.7 GHz and from 0.2 to 1 of
+the tuning mode's smallest amplitude (521 mV, held as 520 mV).
+
+.. list-table:: srx_presc (schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - row
+   * - highest frequency divided at 520 mV (GHz)
+     - 3.7
+     - 3.4
+     - 3.4
+     - 3.7
+     - at least 2.82
+   * - lowest frequency divided at 520 mV (GHz)
+     - 1.8
+     - 1.8
+     - 1.8
+     - 2.0
+     - at most 2.24
+   * - smallest amplitude divided at 2.82 GHz, share of 520 mV
+     - 0.2
+     - 0.2
+     - 0.25
+     - 0.25
+     - at most 0.5
+   * - supply current while dividing 2.82 GHz (uA)
+     - 270
+     - 173
+     - 170
+     - 392
+     - at most 500
+   * - supply current with TUNE low (nA)
+     - 0.56
+     - 0.08
+     - 4.3
+     - 0.30
+     - at most 1000
+
+The tune_osc bench runs the loaded core in the tuning mode at bank code 7 at tt for 250 ns at a 5 ps
+trapezoidal step (``signoff sim signoff/srx.toml tune_osc --corner tt`` on commit a16434e, extracted
+core). From 100 ns on the tank runs at 2.4351 GHz with 694 mV of amplitude, and FDIV times 16 gives the same
+frequency within 6e-6 % over 21 FDIV periods, each of 16 tank periods. Both frequencies are corrected for the
+trapezoidal rule's warp. The AC resonance of bank code 7 is 2.4125 GHz at code 28 and 2.4230 GHz at code 11,
+the highest code below critical, so the running tank lies 22.5 MHz above the first and 12.1 MHz above the
+second. The tuning logic corrects for that pull.
 
 Results
 -------

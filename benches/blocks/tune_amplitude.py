@@ -1,28 +1,41 @@
-"""Tank amplitude in the tuning mode at bank codes 0 and 15, at one corner, for the prescaler bench's constant."""
+"""Tank amplitude in the tuning mode at chosen bank codes and one corner, for the prescaler bench's constant."""
 
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import frontend  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 import params  # noqa: E402
 import tune_osc  # noqa: E402
 
-# the tank settles within about 60 ns at code 28, and the amplitude needs no fine step
+# the tank settles within about 60 ns at code 28 at the band's ends, and the amplitude needs no fine step
 STEP = 20e-12
 STOP = 200e-9
 
 
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    banks = [int(bank) for bank in sys.argv[2:]] or [0, 15]
-    bench = params.hand_bench(corner, ngspice.ROOT / "build" / "runs" / f"tune_amplitude_{corner}")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("banks", nargs="*", type=int, default=[0, 15])
+    parser.add_argument("--stop", type=float, default=STOP, help="run length (s)")
+    parser.add_argument("--ac", action="store_true", help="also the AC of every bank code at code 28")
+    options = parser.parse_args()
+    bench = params.hand_bench(options.corner, ngspice.ROOT / "build" / "runs" / f"tune_amplitude_{options.corner}")
     print(f"netlist = {bench.netlist.name}")
-    for bank in banks:
+    if options.ac:
+        settings = [(bank, tune_osc.CODE) for bank in range(16)]
+        bench.run("ac_code28", frontend.ac_deck(settings, bench.vdd))
+        for bank, code in settings:
+            f0, conductance, _ = frontend.tank(bench.folder, bank, code)
+            print(f"g28_{bank}_us = {conductance * 1e6:.4g}")
+            print(f"f28_{bank}_ghz = {f0 / 1e9:.5f}")
+    for bank in options.banks:
         try:
-            run = tune_osc.running(bench, bank, STOP, STEP, name=f"running_{bank}")
+            run = tune_osc.running(bench, bank, options.stop, STEP, name=f"running_{bank}")
         except measure.MeasureError as error:
             print(f"bank {bank}: no steady oscillation ({error})")
             continue

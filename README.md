@@ -41,6 +41,7 @@ At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares 
 | srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias | 4 uA a follower and 5 uA of divider |
 | srx_slicer | PMOS-input StrongARM latch and NAND SR latch | dynamic |
 | srx_phase | hold-off, LNA rest, RAMP reset, DAC line drivers and SCLK | dynamic |
+| srx_presc | MIM taps on the tank, current-mode divide-by-2, mirror-load pair to full swing, three TSPC dividers, FDIV driver | 270 uA while TUNE is high (tuning mode), leakage otherwise |
 
 The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies, which come from the quench runs on the extracted core at tt. The datasheet gives the power of each block from one transient.
 
@@ -95,6 +96,10 @@ Every figure below is from the CI run of commit 24279fc (`.ci/run` on a clean cl
 
 The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` from the waveforms of the ook bench at tt in the CI run of 24279fc (extracted core). The datasheet has the quench, bank, DAC, S11 and BER plots and the power of each block.
 
+## Tuning mode
+
+With CAL = 1, D = 28 and TUNE = 1 the oscillator runs continuously, and srx_presc divides the tank frequency by 16 into FDIV for standard-cell logic to count. The prescaler senses the tank through two equal MIMs of about 3.6 fF of load a side, which move the bank down by 1.3 to 1.9 MHz. Its figures, the tank amplitude in the tuning mode and the case that it cannot cover (the bottom of the band at ss_hot, where code 28 does not start the oscillator) are in the datasheet's prescaler section. The presc and tune_osc figures there are from `signoff sim` runs on this machine (an Intel Xeon at 2.6 GHz), not from a CI run.
+
 ## Start-up search and model
 
 `rtl/srx_search.sv` is a five-step binary search clocked by QCLK. A trial sets its code in normal mode, so the quench that follows clears the tank, then switches to CAL mode with a 2 uA, 1 ns kick, and takes the verdict (tank above 100 mV) five periods, or 1 us, later. The search returns the highest quiet code and flags code 0 loud and code 31 quiet, and every bench fails on either flag. In the benches the verdict comes from the model's tank amplitude. On silicon it would come from the slicer in CAL mode, whose threshold stands for 57 to 116 mV of tank over the corners (threshold bench, schematic, CI run of 24279fc), and the datasheet states that difference.
@@ -138,6 +143,8 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 | model | command | the model's parameters and search, then the BER searches of sens, the threshold cases, bandwidth and the gain-budget cases | 305 to 325 s | 1258 s |
 | search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test | | 22 s |
 | flow | command, no corners | the stock OpenROAD flow of srx_search for ihp-sg13g2, slow and fast corners | | 184 s |
+| presc | command | srx_presc alone from a 275 ohm a side source: frequency grid at 520 mV, amplitude grid at 2.82 GHz, TUNE low | 35 to 52 s | about 180 s |
+| tune_osc | command, tt only | AC of bank code 7 at its 32 codes, then 250 ns of the loaded core running at code 28 with the prescaler, 5 ps steps | 33 s at tt | 33 s |
 | faults | | the LNA capacitor (model at tt, 301 s), the search that keeps a bit (23 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 10 minutes |
 
 The command times are each bench's own report (`cpu_s`) in the CI run of 24279fc on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one `signoff sim` run of the same bench at tt on the same machine, and the corners are taken to cost the same. The two layout faults print no CPU figure, and the one short-bit fault reruns dnl at four corners (about 3 minutes by the deck time) besides its build. The benches and faults sum to about 151 CPU-minutes, and pytest, the layout, the extraction, DRC and LVS add about 3, so a whole `make test` comes to about 154 CPU-minutes, within the 180 allowed and near the 150 aimed at. That run stopped on the open band row before `.ci/run` printed its own CPU total, which the next CI run prints. The longest bench at one corner is ook at tt, 18.5 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 154/2 + 18.5/2, about 86 minutes. On this machine's eight cores the whole `.ci/run` took about 31 minutes. The commit 475b54f, before this quench, took 224 CPU-minutes in a run on a 2.0 GHz Xeon of eight cores, and the pattern run's step of 12.5 ps with the pre-warped carrier, the shorter start of the pattern, the CAL-mode loaded core without the quench generator and the quiet bench's smaller parameter set win that back.
