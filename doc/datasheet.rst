@@ -328,10 +328,10 @@ frequencies are the running ones, which lie above the AC resonance at code 28.
      - 707 mV, 2.334 GHz
 
 At ss_hot code 28 lies below critical from bank code 9 up (net conductance +3.2 uS at bank code 9 and +253
-uS at 15, ``python3 benches/blocks/tune_amplitude.py ss_hot --ac`` at a16434e, AC of the loaded core),
+uS at 15, ``python3 benches/blocks/tune_amplitude.py ss_hot --ac`` at 2f0d52b, AC of the loaded core),
 because the coil's loss grows as the bank lowers the frequency and the DAC's step is smallest there. At bank
 codes 7 and 8 the tank grows for about 1 us before it settles (284 mV at bank code 7 and 194 mV at 8 after
-1.5 us, ``tune_amplitude.py ss_hot 7 8 --stop 1.5e-6``). The tuning mode therefore cannot count the bottom of
+1.5 us, ``tune_amplitude.py ss_hot 7 8 --stop 1.5e-6`` at 2f0d52b). The tuning mode therefore cannot count the bottom of
 the band at ss_hot with code 28, and `signoff/pending` lists this. The taps' bias resistors add about 12 uS of
 differential loss to the tank: bank code 9 at code 28 gave -9.0 uS at ss_hot before the prescaler (a hand
 run of frontend.ac_deck at c36b17f, not committed), about a third of a DAC step there.

@@ -98,7 +98,7 @@ The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench
 
 ## Tuning mode
 
-With CAL = 1, D = 28 and TUNE = 1 the oscillator runs continuously, and srx_presc divides the tank frequency by 16 into FDIV for standard-cell logic to count. The prescaler senses the tank through two equal MIMs of about 3.6 fF of load a side, which move the bank down by 1.3 to 1.9 MHz. Its figures, the tank amplitude in the tuning mode and the case that it cannot cover (the bottom of the band at ss_hot, where code 28 does not start the oscillator) are in the datasheet's prescaler section. The presc and tune_osc figures there are from `signoff sim` runs on this machine (an Intel Xeon at 2.6 GHz), not from a CI run.
+With CAL = 1, D = 28 and TUNE = 1 the oscillator runs continuously, and srx_presc divides the tank frequency by 16 into FDIV for standard-cell logic to count. The prescaler senses the tank through two equal MIMs of about 3.6 fF of load a side, which move the bank down by 1.3 to 1.9 MHz. Its figures, the tank amplitude in the tuning mode and the case that it cannot cover (the bottom of the band at ss_hot, where code 28 does not start the oscillator) are in the datasheet's prescaler section. The presc and tune_osc figures there are from `signoff sim` runs on this machine (an Intel Xeon at 2.6 GHz), not from a CI run. The prescaler's 47 MOS are evaluated in every run of the front end even with TUNE low, and they raised the ook bench's own CPU at tt from 149.8 s (c36b17f) to 185.1 s (9951b0a), both `signoff sim signoff/srx.toml ook --corner tt` on this machine, with the same bits, found code and power.
 
 ## Start-up search and model
 
