@@ -12,7 +12,8 @@ import ngspice  # noqa: E402
 import params  # noqa: E402
 import tune_osc  # noqa: E402
 
-# the tank settles within about 60 ns at code 28 at the band's ends, and the amplitude needs no fine step
+# The tank settles within about 60 ns at code 28 at the band's ends, and the amplitude needs no fine step. The
+# running frequency does: at 20 ps the unwarped figure still lies up to 10 MHz above that of a 5 ps run.
 STEP = 20e-12
 STOP = 200e-9
 
@@ -22,6 +23,7 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("banks", nargs="*", type=int, default=[0, 15])
     parser.add_argument("--stop", type=float, default=STOP, help="run length (s)")
+    parser.add_argument("--step", type=float, default=STEP, help="trapezoidal step (s); 5e-12 for frequencies")
     parser.add_argument("--ac", action="store_true", help="also the AC of every bank code at code 28")
     options = parser.parse_args()
     bench = params.hand_bench(options.corner, ngspice.ROOT / "build" / "runs" / f"tune_amplitude_{options.corner}")
@@ -35,7 +37,7 @@ def main():
             print(f"f28_{bank}_ghz = {f0 / 1e9:.5f}")
     for bank in options.banks:
         try:
-            run = tune_osc.running(bench, bank, options.stop, STEP, name=f"running_{bank}")
+            run = tune_osc.running(bench, bank, options.stop, options.step, name=f"running_{bank}")
         except measure.MeasureError as error:
             print(f"bank {bank}: no steady oscillation ({error})")
             continue
