@@ -305,8 +305,9 @@ tank by about 3.6 fF, which moves every bank code down by 1.3 to 1.9 MHz (bank b
 a16434e against c36b17f, extracted core) and S11 at tt from -15.93 to -15.95 dB.
 
 The tank amplitude in the tuning mode comes from started-up runs of the loaded core with the prescaler
-running (``python3 benches/blocks/tune_amplitude.py CORNER`` at commit a16434e, extracted core). The
-frequencies are the running ones, which lie above the AC resonance at code 28.
+running (``python3 benches/blocks/tune_amplitude.py CORNER`` at commit a16434e, extracted core, 20 ps
+steps). Their running frequencies are unwarped from the trapezoidal rule but still lie up to 10 MHz above
+those of 5 ps runs.
 
 .. list-table:: Tuning mode, code 28 (differential amplitude, peak)
    :header-rows: 1
@@ -389,6 +390,12 @@ frequency within 6e-6 % over 21 FDIV periods, each of 16 tank periods. Both freq
 trapezoidal rule's warp. The AC resonance of bank code 7 is 2.4125 GHz at code 28 and 2.4230 GHz at code 11,
 the highest code below critical, so the running tank lies 22.5 MHz above the first and 12.1 MHz above the
 second. The tuning logic corrects for that pull.
+
+The pull is not the same across the band. At tt, 5 ps runs of the loaded core give 2.5904, 2.4351 and 2.2932
+GHz at bank codes 0, 7 and 15, against AC resonances (peak of the tank impedance) at code 28 of 2.5392,
+2.4093 and 2.2810 GHz, so the running tank lies 51.2, 25.8 and 12.1 MHz above them (``python3
+benches/blocks/tune_amplitude.py tt 0 7 15 --ac --step 5e-12 --stop 250e-9`` at 01975da, extracted core). A
+correction taken from one bank code is therefore off by more than a bank step at the other end of the band.
 
 Results
 -------
