@@ -387,7 +387,7 @@ The tune_osc bench runs the loaded core in the tuning mode at bank code 7 at tt 
 trapezoidal step (``signoff sim signoff/srx.toml tune_osc --corner tt`` on commit a16434e, extracted
 core). From 100 ns on the tank runs at 2.4351 GHz with 694 mV of amplitude, and FDIV times 16 gives the same
 frequency within 6e-6 % over 21 FDIV periods, each of 16 tank periods. Both frequencies are corrected for the
-trapezoidal rule's warp. The AC resonance of bank code 7 is 2.4125 GHz at code 28 and 2.4230 GHz at code 11,
+trapezoidal rule's warp. The AC resonance of bank code 7 (where the susceptance crosses zero) is 2.4125 GHz at code 28 and 2.4230 GHz at code 11,
 the highest code below critical, so the running tank lies 22.5 MHz above the first and 12.1 MHz above the
 second. The tuning logic corrects for that pull.
 
