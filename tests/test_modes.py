@@ -70,7 +70,8 @@ def test_ook_figures_take_the_period(tmp_path):
 
 def test_power_table_reads_the_modes_averages():
     names = [probe.split()[0] for _, _, probe in power.PROBES]
-    currents = [20e-6, 450e-6, 300e-6, 20e-6, 60e-6, 160e-6, 10e-6, 1e-6, 5e-6]
+    currents = [20e-6, 450e-6, 300e-6, 20e-6, 60e-6, 160e-6, 10e-6, 1e-6, 5e-6, 0.5e-9]
+    assert len(currents) == len(names)
     text = "\n".join([f"total = {-(sum(currents) + 10e-6)}"] + [f"{name} = {value}" for name, value in zip(names, currents)])
     rows, total = power.table(text, 1.2)
     assert total == pytest.approx((sum(currents) + 10e-6) * 1.2e3)

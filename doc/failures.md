@@ -209,3 +209,15 @@ The first runs near critical started the tank with a 0.3 mA step across it, as s
 ## The model's FDIV start did not build in the model harness
 
 The first model of FDIV's start kept the time of the last stop in a block that Verilator reads as a latch. The tune bench builds with warnings allowed and ran, but the model harness of the model, quiet and ook benches builds with warnings as errors and stopped (`python3 -m pytest tests/test_model.py`, commit 8ed6a40). The latch warning is now switched off around that block, which holds an event time on purpose.
+
+## Inverter limiter without gain at ss
+
+The first prescaler took the tank through its MIM taps into a self-biased inverter (rppd feedback) and two more inverters in front of a TSPC divider. At ss_hot it did not divide 2.82 GHz even at 0.8 V of tank. At 1.08 V an inverter near mid-supply draws only a few uA per um at ss, so it has about unity gain at 2.8 GHz, and the 78 kohm feedback rppd added about 7 fF of its own. A differential pair with a mirror load ahead of an inverter did divide at ss_hot, but its output's level missed the inverter's threshold at ss_cold. The first divider is now a current-mode latch pair clocked straight from the taps, and a mirror-load pair brings its output at half the tank frequency to full swing (presc bench, schematic).
+
+## Current-mode divider stuck or free-running
+
+The first current-mode divider (2.5 kohm loads, a 2u tail on TUNE) stayed at its balanced state at ss_hot and ran free at ff_cold, because its latches had too little gain and their own rate lay far above the band. With 9 kohm loads and a 0.7u tail it divided at all four corners, and one clock pair now feeds the sense pair of one latch and the hold pair of the other, which saves two devices. With the 0.7u tail the smallest amplitude divided at 2.82 GHz at ss_hot was exactly half the tuning mode's smallest, so the tail is now 0.9u, which gives 0.25 of it at every corner and moves ff_cold's lowest divided frequency from 1.8 to 2.0 GHz.
+
+## No operating point with the prescaler running at ss_cold
+
+With TUNE high from the start, the operating point at ss_cold failed (gmin and source stepping), and the transient operating point of the loaded core ran for minutes without an end. The latches and the TSPC nodes have no well-conditioned DC state there. The operating point with TUNE low converges at every corner, so the prescaler and tuning-mode benches raise TUNE 0.5 ns into the run.
