@@ -159,16 +159,16 @@ Pins
      - 1 holds the DAC on at code D and the ramp reset (the search's trials), 0 for receiving
    * - B3 to B0
      - in
-     - tuning bank code; the host picks the code whose resonance lies nearest its channel
+     - tuning bank code, from srx_cal's tuning (the code whose receive frequency lies nearest CH)
    * - D4 to D0
      - in
-     - DAC code from the start-up search
+     - DAC code, from srx_cal (the tuning codes, then the search's trials, then the found code)
    * - DOUT
      - out
      - decided bit, valid from the QCLK rising edge after its strobe
    * - TUNE
      - in
-     - 1 runs the prescaler (with CAL = 1 and D = 28, the tuning mode), 0 leaves it at leakage with FDIV low
+     - 1 runs the prescaler (the tuning mode, with CAL = 1), 0 leaves it at leakage with FDIV low
    * - FDIV
      - out
      - tank frequency divided by 16, full swing, for standard-cell counters
@@ -190,7 +190,8 @@ Pins
      - a search starts at the first rising edge with start high; start must fall before the next
    * - loud
      - in
-     - the trial's verdict, high when the tank exceeds 100 mV
+     - the trial's verdict: DOUT in CAL mode on the chip (srx_cal), the model's tank against 100 mV or its
+       slicer in the benches
    * - cal, code[4:0]
      - out
      - drive CAL and D4 to D0
@@ -226,6 +227,63 @@ Operating conditions
 The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss with wcs passives, 1.08 V, -40 C), ss_hot (ss with
 wcs passives, 1.08 V, 125 C) and ff_cold (ff with bcs passives, 1.32 V, -40 C). The block benches also run
 at the crossings of the ranges (``doc/crossings.rst``).
+
+Bring-up
+--------
+
+SRX calibrates itself after power-up, in two steps run by srx_cal with QCLK at 5 MHz: the bank tuning,
+then the start-up search. The host then sets QCLK to the data rate and reads one bit per period.
+
+1. Apply VDD and IREF, hold srx_cal in reset (rst_n low) and run QCLK at 5 MHz with a 100 ns high time.
+   CAL and TUNE are low, so the front end is in normal mode with the prescaler off.
+2. Release rst_n, set CH to the channel in units of 1.25 MHz (2.42 GHz is 1936), and raise start for at
+   least one QCLK rising edge.
+3. srx_cal tunes (TUNE and CAL high, about 819 us, see "Tuning"): for each bank code it finds the lowest DAC
+   code at which the tank runs, counts FDIV two codes above, and keeps the bank code whose corrected
+   frequency lies nearest CH.
+4. srx_cal then searches the DAC code at that bank code (30 or 36 periods, 6 or 7.2 us), with DOUT as the
+   verdict of each kicked trial (see "Start-up search"). On the chip the trials start from the tank's own
+   noise, and the kick output stays open.
+5. When done rises, B3 to B0 and D4 to D0 hold the found codes and CAL and TUNE are low. A raised no_fdiv,
+   code0_loud or top_quiet means that the codes are unusable and the calibration should be repeated.
+6. Switch QCLK to the data rate, keeping the 100 ns high time. Each bit period ends with a QCLK falling
+   edge, at which the slicer decides, and DOUT holds that bit from the next QCLK rising edge. The first
+   period after done is already a received bit.
+
+The codes hold at every rate, because the active part of the quench is the same. The whole calibration
+takes about 826 us (4131 periods) at tt, ss_cold and ff_cold and 735 us at ss_hot in the tune bench, where
+the bank codes that never run skip their count. While it tunes, the tank runs continuously just past
+critical with the prescaler on, so the calibration draws more than receiving.
+
+.. list-table:: Modes (power: whole front end at tt, ``make modes`` runs, extracted core; sensitivity:
+   model, noise estimate, worst corner of the model bench runs named under "Lower data rates")
+   :header-rows: 1
+
+   * - data rate
+     - QCLK
+     - QCLK high
+     - power at tt (mW)
+     - sensitivity (dBm)
+   * - 5 Mb/s
+     - 5 MHz
+     - 100 ns
+     - 1.642
+     - -65.89 (ss_hot)
+   * - 3 Mb/s
+     - 3 MHz
+     - 100 ns
+     - 1.382
+     - -65.39 (ss_hot)
+   * - 1 Mb/s
+     - 1 MHz
+     - 100 ns
+     - 1.122
+     - -65.59 (ss_hot)
+   * - calibration
+     - 5 MHz
+     - 100 ns
+     -
+     -
 
 Power
 -----
@@ -429,12 +487,24 @@ the tank was loud. A result of 0 gets one more trial at code 0. The search retur
 and flags code 0 loud and code 31 quiet as statuses, on which every bench fails. A search takes 30 or 36
 periods (6 or 7.2 us).
 
-In these runs the verdict is the model's tank amplitude against 100 mV, because the specification defines
-a quiet code by the tank, and the benches then kick the transistors at the found code and the next. On
-silicon the verdict would come from the slicer in CAL mode, whose threshold stands for 57 to 116 mV of tank
-over the corners (threshold bench, schematic, CI run of 24279fc). Where that trip lies under 100 mV, a
-silicon search would count a code whose tank settles between the trip and 100 mV as loud and find a code
-one lower. The search bench holds a case with such a code (F1), which the model's verdict counts as quiet.
+The specification defines a quiet code by the tank amplitude 1 us after the kick against 100 mV, so the
+sign-off search uses the model's tank as its verdict, and the quiet bench then kicks the transistors at the
+found code and the next. On the chip nothing measures the tank against 100 mV. The verdict there is the
+slicer in CAL mode: srx_cal wires DOUT to the search's loud input, and the search reads it at the QCLK
+rising edge 1 us after the kick, half a period after the strobe that decided it. The detector then follows
+a tank that is held at the trial code, and the slicer trips at its fixed threshold, which stands for 57 to
+116 mV of tank over the corners (threshold bench, schematic, CI run of 24279fc). A code whose tank settles
+between that trip and 100 mV is therefore loud on the chip and quiet in the benches, and the search bench
+holds such a case (F1).
+
+The model bench runs the search a second time with the model's slicer as the verdict, with its threshold 3
+sigma below and 3 sigma above nominal (the slicer's mismatch estimate from the kit's devices), and at the
+code that each search finds it takes the sensitivity and the gain budget with that same threshold, because
+the same slicer then slices the data. The carrier stays on the channel of the 100 mV search. The rows
+verdict_sens_low and _high (sensitivity), verdict_one_low and _high (a one at -60 dBm at the bottom of the
+interval that the slicer's verdict leaves) and verdict_zero_low and _high (zeros at its top) hold these
+cases at every corner. In every run so far the slicer's search found the same code as the 100 mV search,
+at both ends of its threshold, and the figures are in "Results".
 
 Tuning
 ------
