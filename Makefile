@@ -15,7 +15,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 demo: deps
-	$(PYTHON) benches/ook.py $(CORNER)
+	$(PYTHON) -u benches/ook.py $(CORNER)
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,10 @@
 # SRX: 2.4 GHz super-regenerative OOK receiver front end
 
-SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per 200 ns quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a 5 MHz quench clock (QCLK) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) is drawn, and every row simulates it extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match. A start-up search in SystemVerilog (`rtl/srx_search.sv`) sets the DAC code, and a real-number model of the front end (`model/srx_model.sv`, under Verilator) takes its parameters from block simulations at each corner. The datasheet is `doc/datasheet.rst`.
+SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5, 3 or 1 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a quench clock (QCLK, at the data rate with a 100 ns high time) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) is drawn, and every row simulates it extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match.
 
-The technique is the combined digital and analog quench of the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End", Vidojkovic et al., Sections II and III.D). A 5-bit current DAC parks an NMOS cross-coupled LC oscillator just below its critical current, and once per bit a sawtooth, turned into current by a switched transconductance stage, rides on top of it and carries the oscillator through critical. The LNA rests for the first half of the quench. A carrier makes the oscillation grow past the detector threshold before the strobe, and without one it stays small.
+SRX calibrates itself after power-up. The calibration logic (`rtl/srx_cal.sv`, synthesisable SystemVerilog) first tunes the 4-bit bank to the channel that the host gives on CH: a transistor prescaler divides the running oscillator by 16, and `rtl/srx_tune.sv` counts it against QCLK at every bank code. It then finds the DAC code with the start-up search (`rtl/srx_search.sv`), whose verdict on the chip is the slicer's decision in CAL mode. A real-number model of the front end (`model/srx_model.sv`, under Verilator) takes its parameters from block simulations at each corner, and the logic runs against it. The datasheet is `doc/datasheet.rst`.
+
+The technique is the combined digital and analog quench of the reference design ("A 500 uW 5Mbps ULP Super-regenerative RF Front-End", Vidojkovic et al., Sections II and III.D). A 5-bit current DAC parks an NMOS cross-coupled LC oscillator just below its critical current, and once per bit a sawtooth, turned into current by a switched transconductance stage, rides on top of it and carries the oscillator through critical. The LNA rests for the first half of the quench. A carrier makes the oscillation grow past the detector threshold before the strobe, and without one it stays small. At 3 and 1 Mb/s only the quench grows, as in the reference design (Sections I and IV), and the active part stays that of 5 Mb/s.
 
 ## Block diagram
 
@@ -11,10 +13,39 @@ The technique is the combined digital and analog quench of the reference design 
   RF --||--UUU-- RFIN --> srx_lna --> OUTP ==[ srx_coil ]== OUTN --> srx_dsc --> RFO --> srx_ed --> EDO --+
                            ^ LEN        |                    |                                  +-> EDR --+
                            |            +==[ srx_core: pair, bank B[3:0], DAC DP, DG[4:0] ]==+            v
-                           |                TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT
-  QCLK, CAL, D[4:0] --> srx_phase --> LEN, DP, DG[4:0], RAMP reset, SCLK ----------------------> SCLK
-  IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)
+                           |            |   TAIL <-- srx_aqg <-- RAMP, DP, D[4:0], VBD       srx_slicer --> DOUT --+
+                           |            +--> srx_presc (TUNE) --> FDIV --------------------------------------+      |
+  QCLK, CAL, D[4:0] --> srx_phase --> LEN, DP, DG[4:0], RAMP reset, SCLK ----------------------> SCLK     |      |
+  IREF --> srx_bias --> VBL, VBD, VBA, VBS, VBE (to every block)                                          v      v
+  QCLK, rst_n, start, CH[11:0] --> srx_cal [ srx_tune --> srx_search ] <-- FDIV, DOUT (loud)
+                                     --> CAL, TUNE, B[3:0], D[4:0], busy, done, statuses
 ```
+
+The analog front end is `cells/srx_top.sp`, and the calibration logic is `rtl/srx_cal.sv`, which the host's digital side instantiates beside it (standard cells, through the stock OpenROAD flow).
+
+| pin of srx_top | direction | function |
+|---|---|---|
+| RFIN | in | RF input, matched to 50 ohm with the off-chip gate inductor |
+| QCLK | in | quench clock at the data rate (5, 3 or 1 MHz), high for the last 100 ns of each bit; 5 MHz while calibrating |
+| IREF | in | 10 uA bias reference |
+| CAL | in | 1 holds the DAC on at code D with the sawtooth reset (tuning and the search's trials), 0 to receive |
+| B3 to B0 | in | bank code, from srx_cal |
+| D4 to D0 | in | DAC code, from srx_cal |
+| TUNE | in | 1 runs the prescaler (tuning mode, with CAL = 1), 0 leaves it at leakage with FDIV low |
+| DOUT | out | decided bit, valid from the QCLK rising edge after its strobe; the search's verdict in CAL mode |
+| FDIV | out | tank frequency divided by 16, full swing |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+| pin of srx_cal | direction | function |
+|---|---|---|
+| qclk, rst_n | in | QCLK and an asynchronous reset, active low |
+| start | in | a calibration starts at the first QCLK rising edge with start high |
+| ch[11:0] | in | channel frequency in units of f_QCLK / 4, so 1.25 MHz at 5 MHz (2.42 GHz is 1936) |
+| fdiv, dout | in | FDIV and DOUT of srx_top |
+| cal, tune, b[3:0], d[4:0] | out | CAL, TUNE, B3 to B0 and D4 to D0 of srx_top; after done, b and d hold the found codes |
+| busy, done | out | calibration running, and codes found |
+| no_fdiv, code0_loud, top_quiet | out | statuses: no bank code ran, code 0 was loud, code 31 was quiet |
+| kick | out | the search's 2 uA kick for the testbenches, left open on the chip |
 
 Each period starts with a quench and ends with the strobe:
 
@@ -96,13 +127,18 @@ Every figure below is from the CI run of commit 24279fc (`.ci/run` on a clean cl
 
 The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` from the waveforms of the ook bench at tt in the CI run of 24279fc (extracted core). The datasheet has the quench, bank, DAC, S11 and BER plots and the power of each block.
 
-## Tuning mode
+## Calibration and bring-up
 
-With CAL = 1, D = 28 and TUNE = 1 the oscillator runs continuously, and srx_presc divides the tank frequency by 16 into FDIV for standard-cell logic to count. The prescaler senses the tank through two equal MIMs of about 3.6 fF of load a side, which move the bank down by 1.3 to 1.9 MHz. Its figures, the tank amplitude in the tuning mode and the case that it cannot cover (the bottom of the band at ss_hot, where code 28 does not start the oscillator) are in the datasheet's prescaler section. The presc and tune_osc figures there are from `signoff sim` runs on this machine (an Intel Xeon at 2.6 GHz), not from a CI run. The prescaler's 47 MOS are evaluated in every run of the front end even with TUNE low, and they raised the ook bench's own CPU at tt from 149.8 s (c36b17f) to 185.1 s (9951b0a), both `signoff sim signoff/srx.toml ook --corner tt` on this machine, with the same bits, found code and power.
+The host holds srx_cal in reset while the supply and IREF come up, runs QCLK at 5 MHz with a 100 ns high time, sets CH to its channel and raises start. srx_cal then works in two steps and leaves the found codes on B3 to B0 and D4 to D0:
 
-## Start-up search and model
+1. Tuning (about 0.82 ms). With CAL and TUNE high, srx_tune takes each bank code in turn, finds the lowest DAC code at which the tank runs (FDIV toggles), and counts FDIV over 64 QCLK periods two codes above it, so one count is 1.25 MHz of tank frequency. A fixed correction for each bank code (`rtl/srx_tune_table.sv`, generated from the tune bench's runs at the four corners) carries that running frequency to the receive frequency, and the bank code nearest CH wins. We tune just past critical because there the swing is small and the running tank lies only a few MHz from its small-signal resonance at every corner, where at a fixed high code the pull was 16 to 50 MHz (datasheet, "Tuning").
+2. The start-up search (6 or 7.2 us). `rtl/srx_search.sv` is a five-step binary search clocked by QCLK. A trial sets its code in normal mode, so the quench that follows clears the tank, then switches to CAL mode and takes the verdict five periods, or 1 us, later. On the chip the verdict is DOUT: the slicer, strobed at every QCLK fall, compares the detector of the held tank with its fixed threshold, which stands for 57 to 116 mV of tank over the corners. The search returns the highest quiet code and flags code 0 loud and code 31 quiet.
 
-`rtl/srx_search.sv` is a five-step binary search clocked by QCLK. A trial sets its code in normal mode, so the quench that follows clears the tank, then switches to CAL mode with a 2 uA, 1 ns kick, and takes the verdict (tank above 100 mV) five periods, or 1 us, later. The search returns the highest quiet code and flags code 0 loud and code 31 quiet, and every bench fails on either flag. In the benches the verdict comes from the model's tank amplitude. On silicon it would come from the slicer in CAL mode, whose threshold stands for 57 to 116 mV of tank over the corners (threshold bench, schematic, CI run of 24279fc), and the datasheet states that difference.
+When done rises, the host sets QCLK to the data rate (5, 3 or 1 MHz, always 100 ns high) and reads DOUT at each QCLK rising edge, one bit per period. The datasheet's "Bring-up" gives the sequence step by step with the power and sensitivity of each mode.
+
+The specification defines a quiet code by the tank against 100 mV, so the sign-off search takes the model's tank as its verdict, and the quiet bench kicks the transistors (2 uA, 1 ns, because devices are silent in transient) at the found code and the next. The model bench runs the search again with the model's slicer as the verdict, its threshold 3 sigma below and above nominal, and holds sensitivity and the gain budget at the code that each finds (rows verdict_*). The tune bench runs srx_cal on the model for 101 channels across the band at every corner, with the model's FDIV from running-tank tables of the loaded core at that corner (row tune).
+
+## Model
 
 `model/srx_model.sv` follows the tank's complex envelope, dA/dt = (-G(I, |A|) A + i_in) / 2C, in a frame that runs at the tank's own resonance. The tail current I follows the quench as measured: the DAC at its CAL-mode current with its own small excess (lift_i) from its opening to the end of the hold-off, plus the sawtooth stage's current (ramp_i). G, C and the resonance follow I along the per-code tables, so the sawtooth detunes the tank as it pushes it (0.6 to 0.9 MHz a code). The model also takes the LNA's current at the carrier's offset from resonance, the kick's projection at the tank frequency, and a seeded noise current with the density of `.noise`. The detector and the slicer follow their measured transfer and threshold. `benches/params.py` measures every parameter at the bench's corner in about 170 to 200 CPU-seconds on this machine: the AC of every code, short driven transients of the loaded core for the compression, one quench transient of the whole front end with a probe in srx_core's VSS pin (the DAC's own current) and one in srx_aqg's TAIL pin (the stage's), the LNA's AC, the detector's transfer, the slicer's threshold with a linear mismatch estimate, and `.noise`. The quiet, ook and model benches each make their own, because benches share no results. The search bench runs on parameter sets in `tests/cases/search/`, written by `benches/search_cases.py` from the parameter files of a named run (the model bench runs of commit 22df635 at the four corners).
 
@@ -125,7 +161,7 @@ make          # OOK demo at the typical corner: measures the model's parameters,
 make test     # the project's tests, the core's layout and extraction, then signoff run on both configurations in signoff/
 ```
 
-Both install the Python packages they need (numpy, pytest and matplotlib) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. `make demo CORNER=ss_cold` runs the demo at another corner of the specification (on the schematic core unless `make extracted` has run). `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), `make power BANK=.. CODE=.. CARRIER=..` gives the supply power of each block at tt from one transient, `make modes` runs a short pattern at 1 and 3 Mb/s on the whole front end at tt with the power of each block (datasheet, "Lower data rates"), and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. Without PDK_ROOT the benches and `make` take `/opt/pdk`, as `.ci/run` does, and a missing kit ends them with one line that names it.
+Both install the Python packages they need (numpy, pytest and matplotlib) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. The demo prints each step as it starts (the model's parameters from block runs, the search, the pattern on the whole front end, the noiseless model, and at tt the two offset transients) and then its figures. It simulates the drawn core extracted once `make extracted` has left its netlist, as the sign-off run does, and the schematic core before that, and it says which. At commit d1021a9, with the extracted core, `make` took 331 s of wall time and 329 CPU-seconds on one core of this machine (an Intel Xeon at 2.6 GHz). `make demo CORNER=ss_cold` runs the demo at another corner of the specification. `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), `make power BANK=.. CODE=.. CARRIER=..` gives the supply power of each block at tt from one transient, `make modes` runs a short pattern at 1 and 3 Mb/s on the whole front end at tt with the power of each block (datasheet, "Lower data rates"), and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. Without PDK_ROOT the benches and `make` take `/opt/pdk`, as `.ci/run` does, and a missing kit ends them with one line that names it.
 
 `signoff` is the project's sign-off tool and is needed to run `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
