@@ -352,6 +352,8 @@ def silicon_verdict(folder, path, values, found_code, carrier, sens_at):
         code, code0_loud, top_quiet = slicer_verdict.search(folder, path, shift)
         print(f"verdict_{side}_code = {code}")
         print(f"verdict_{side}_code_step = {code - found_code}")
+        # the chip's trials start from the tank's noise, with no kick; printed beside the kicked search
+        print(f"verdict_{side}_noise_code = {slicer_verdict.search(folder, path, shift, from_noise=True, seed=SEED)[0]}")
         if code0_loud or top_quiet:
             # its rows then fail as unmeasured
             print(f"note: the slicer's search at {shift:+g} sigma flags code {'0 loud' if code0_loud else '31 quiet'}")

@@ -29,7 +29,9 @@ module model_tb #(parameter real STEP = 1e-9);
 
   assign cal = searching ? search_cal : bench_cal;
   assign code = searching ? search_code : bench_code;
-  assign kick = searching ? search_kick : bench_kick;
+  // +kick=0 leaves the search's trials to start from the tank's noise alone, as on the chip
+  bit kick_on = 1;
+  assign kick = searching ? search_kick & kick_on : bench_kick;
 
   // +verdict=slicer gives the search the slicer's decision in CAL mode, as on the chip, in place of the tank's
   // amplitude against 100 mV
@@ -87,7 +89,8 @@ module model_tb #(parameter real STEP = 1e-9);
         if (bits[k] != "0" && bits[k] != "1") $fatal(1, "model_tb: +bits=%s is not a string of 0 and 1", bits);
       count = longint'(bits.len());
     end
-    if (mode == "trial" && $value$plusargs("noise=%d", value)) noise_on = value != 0;
+    if ((mode == "trial" || mode == "search") && $value$plusargs("noise=%d", value)) noise_on = value != 0;
+    if (mode == "search" && $value$plusargs("kick=%d", value)) kick_on = value != 0;
     if (mode == "ber") begin
       if (!$value$plusargs("bits=%d", count) || count < 1) $fatal(1, "model_tb: ber needs +bits=COUNT");
       if (!(p_one >= 0 && p_one <= 1)) $fatal(1, "model_tb: +p_one=%g is no probability", p_one);

@@ -34,6 +34,9 @@ def slicer_loud(folder, path, code, shift):
     return loud
 
 
-def search(folder, path, shift):
-    """srx_search against the model with the slicer's verdict, its threshold shifted by shift sigmas."""
+def search(folder, path, shift, from_noise=False, seed=1):
+    """srx_search against the model with the slicer's verdict, its threshold shifted by shift sigmas. from_noise
+    leaves out the kick and turns the noise on, so each trial starts from the tank's noise as on the chip."""
+    if from_noise:
+        return verilated.search(folder, path, verdict="slicer", threshold_shift=shift, kick=0, noise=1, seed=seed)
     return verilated.search(folder, path, verdict="slicer", threshold_shift=shift)

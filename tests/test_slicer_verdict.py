@@ -63,3 +63,14 @@ def test_slicer_verdict_needs_the_signal_chain(folder):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(verilated.VerilatorError, match="detector and slicer tables"):
         slicer_verdict.search(folder, path, 0.0)
+
+
+def test_trials_from_noise_alone(folder):
+    # without a kick or noise nothing starts the tank, so every code is quiet; with noise the tank starts at the
+    # codes past critical, later than from the kick, so the code found is never lower
+    g_net = tables()["g_net"]
+    g_net[14:] = -50e-6 - 200e-6 * (np.arange(14, CODES) - 13)
+    path = synthetic(folder / "noise_start.txt", g_net=g_net)
+    assert verilated.search(folder, path, verdict="slicer", kick=0) == (31, False, True)
+    kicked = slicer_verdict.search(folder, path, 0.0)[0]
+    assert slicer_verdict.search(folder, path, 0.0, from_noise=True)[0] in (kicked, kicked + 1)
