@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+import frontend
 import measure
 import ngspice
 
@@ -19,7 +20,9 @@ UPWARD = [3.1e9, 3.4e9, 3.7e9]
 DOWNWARD = [2.7e9, 2.6e9, 2.5e9, 2.4e9]
 DOWNWARD_LOW = [2.0e9, 1.8e9]
 UPWARD_LOW = [2.3e9, 2.4e9, 2.5e9]
-SHARES = [1.0, 0.7, 0.5, 0.42, 0.35, 0.3, 0.25, 0.2]
+# amplitude bisected from 0.1 to 1 of the tuning amplitude, to 0.9 / 64
+SHARE_LOW = 0.1
+SHARE_STEPS = 6
 
 # Smallest differential tank amplitude (V, peak) in the tuning mode, 521.0 mV at ss_cold and bank code 15, over
 # bank codes 0 and 15 at the four corners (python3 benches/blocks/tune_amplitude.py CORNER at commit a16434e:
@@ -92,6 +95,16 @@ def tune_source(tune, vdd, name="vtune"):
     return f"{name} tunes 0 dc 0"
 
 
+def tuning_core(bank, code, vdd):
+    """The loaded core in the tuning mode: CAL mode at the bank and DAC code with TUNE rising at the start, so the
+    prescaler runs and loads the tank as it does while counting."""
+    core = frontend.loaded_core(bank, code, vdd, cal=1)
+    static = "vltune tunes 0 dc 0\n"
+    if static not in core:
+        raise PrescalerError("the loaded core has no TUNE source to replace")
+    return core.replace(static, tune_source(1, vdd, "vltune") + "\n")
+
+
 def stop_time(frequency):
     """Long enough for the settling periods, the counted ones and one more."""
     return (SETTLE_PERIODS + OUTPUT_PERIODS + 2) * RATIO / frequency
@@ -122,14 +135,19 @@ def edge(passes, start, outward, inward):
     return None
 
 
-def smallest(passes, amplitudes):
-    """The smallest amplitude that divides, walking down the list while each one passes; None if the first fails."""
-    found = None
-    for amplitude in amplitudes:
-        if not passes(amplitude):
-            break
-        found = amplitude
-    return found
+def smallest(passes, low, high, steps):
+    """The smallest share from low to high that divides, bisected to (high - low) / 2**steps; None when high
+    fails. Division is taken to hold at every share above one that divides, as it does at one frequency on a
+    divider's sensitivity curve."""
+    if not passes(high):
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def off(bench, frequency, amplitude):
@@ -143,15 +161,20 @@ def off(bench, frequency, amplitude):
 def main():
     bench = ngspice.Bench(sys.argv[1] if len(sys.argv) > 1 else "tt")
     amplitude = TUNING_AMPLITUDE
-    currents = {}
+    currents, divided = {}, {}
 
     def at_amplitude(frequency):
-        correct, currents[frequency] = trial(bench, frequency, amplitude)
-        return correct
+        divided[frequency], currents[frequency] = trial(bench, frequency, amplitude)
+        return divided[frequency]
+
+    def at_share(share):
+        if share == 1.0 and F_HIGH in divided:
+            return divided[F_HIGH]
+        return trial(bench, F_HIGH, share * amplitude)[0]
 
     high = edge(at_amplitude, F_HIGH, UPWARD, DOWNWARD)
     low = edge(at_amplitude, F_LOW, DOWNWARD_LOW, UPWARD_LOW)
-    least = smallest(lambda share: trial(bench, F_HIGH, share * amplitude)[0], SHARES)
+    least = smallest(at_share, SHARE_LOW, 1.0, SHARE_STEPS)
     print(f"tuning_amp_mv = {amplitude * 1e3:.4g}")
     if high is not None:
         print(f"f_high_ghz = {high / 1e9:.4g}")
@@ -159,7 +182,7 @@ def main():
         print(f"f_low_ghz = {low / 1e9:.4g}")
     if least is not None:
         print(f"amp_least_mv = {least * amplitude * 1e3:.4g}")
-        print(f"amp_ratio = {least:.4g}")
+        print(f"amp_ratio = {least:.4f}")
     print(f"i_run_ua = {currents[F_HIGH] * 1e6:.4g}")
     current, level = off(bench, F_HIGH, amplitude)
     print(f"i_off_ua = {current * 1e6:.4g}")

@@ -11,6 +11,7 @@ import frontend
 import measure
 import ngspice
 import params
+import presc
 import search
 
 ROOT = ngspice.ROOT
@@ -196,9 +197,10 @@ def crossing_frequency(t, v, start, stop):
 
 
 def run_deck(bank, code, vdd):
-    """The loaded core in tuning mode at one bank and DAC code, started by a current step across the tank."""
+    """The loaded core in tuning mode at one bank and DAC code, the prescaler running, started by a current step
+    across the tank."""
     start = f"istart outn outp dc 0 pulse(0 {START_AMPS:g} 1n 100p 100p 0.9n 1)"
-    return f"""{frontend.loaded_core(bank, code, vdd)}
+    return f"""{presc.tuning_core(bank, code, vdd)}
 {start}
 .options method=trap
 .control
@@ -351,7 +353,7 @@ def main():
     parser.add_argument("--all-banks", action="store_true",
                         help="run the running tank at every bank code as well, for the correction table")
     options = parser.parse_args()
-    bench = params.hand_bench(options.corner)
+    bench = ngspice.Bench(options.corner, ROOT / "build" / "runs" / f"tune_{options.corner}")
     clock = ngspice.cpu_seconds()
 
     tanks = small_signal(bench)

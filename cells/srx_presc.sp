@@ -2,13 +2,16 @@
 .subckt srx_presc OUTP OUTN TUNE FDIV VDD VSS
 
 * tank taps, equal on both sides
-* About 3.6 fF a side in series with the clock pair's gate, which moves the bank down by 1.3 to 1.9 MHz.
-xcp OUTP gp cap_cmim w=2.5u l=2.5u
-xcn OUTN gn cap_cmim w=2.5u l=2.5u
+* 18 fF each, so the gates see most of the tank's swing. The tank still carries little more than the gate side in
+* series.
+xcp OUTP gp cap_cmim w=3.5u l=3.5u
+xcn OUTN gn cap_cmim w=3.5u l=3.5u
 
-* clock pair bias at 0.75 VDD, 12 uA from the foot
-xrb1 VDD vb VSS rppd w=0.5u l=48u b=0
-xrb2 vb vsp VSS rppd w=0.5u l=144u b=0
+* clock pair bias, a diode fed from TUNE
+* The clock devices mirror the diode at 4:1, so their overdrive follows the process. A fixed fraction of VDD
+* gave ff_cold three times the current of ss_hot, and no one tail width then divided small swings at both.
+xrb1 TUNE vb VSS rppd w=0.5u l=35u b=0
+xmd vb vb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcb vb VSS cap_cmim w=6u l=6u
 xrgp vb gp VSS rppd w=0.5u l=38.5u b=0
 xrgn vb gn VSS rppd w=0.5u l=38.5u b=0
@@ -17,9 +20,8 @@ xrgn vb gn VSS rppd w=0.5u l=38.5u b=0
 * Current mode, because at ss a self-biased inverter near mid-supply runs almost in weak inversion and has no
 * gain left at 2.8 GHz. Each clock device feeds one latch's sense pair and the other's hold pair. The 9 kohm
 * loads bring the latches' own rate down to the band, where the divider needs the least clock swing.
-xmcp ms gp tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcn mh gn tail VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt tail TUNE VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ 90 to 271 uA over the corners
+xmcp ms gp VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcn mh gn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xma1 mn sn ms VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xma2 mp sp ms VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xma3 mn mp mh VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -41,7 +43,10 @@ xmla dm dm VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.6
 xmlb o1 dm VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmt2 s1 TUNE VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* power-down foot of the TSPC dividers and the bias divider, 24 to 34 uA
+* power-down foot of the TSPC dividers
+* The resistor holds the foot at VDD while TUNE is low. Left floating, it sent every operating point with TUNE
+* low into gmin stepping.
+xrv VDD vsp VSS rppd w=0.5u l=192u b=0
 xmf vsp TUNE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * divider 2, TSPC

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 import pytest
 
@@ -93,14 +91,34 @@ def test_edge_walks_out_while_passing_and_in_until_passing():
     assert presc.edge(lambda frequency: frequency >= 2.3e9, 2.24e9, [2.0e9, 1.8e9], [2.3e9]) == 2.3e9
 
 
-def test_smallest_stops_at_the_first_failure():
-    shares = [1.0, 0.7, 0.5, 0.35]
-    assert presc.smallest(lambda share: share >= 0.5, shares) == 0.5
-    assert presc.smallest(lambda share: share >= 0.7, shares) == 0.7
-    assert presc.smallest(lambda share: True, shares) == 0.35
-    assert presc.smallest(lambda share: False, shares) is None
-    # a pass below a failure is not taken: the range must be contiguous from the top
-    assert presc.smallest(lambda share: share != 0.7, shares) == 1.0
+def test_smallest_bisects_to_the_edge():
+    assert presc.smallest(lambda share: share >= 0.3, 0.1, 1.0, 6) == pytest.approx(0.3, abs=0.9 / 64)
+    assert presc.smallest(lambda share: share >= 0.3, 0.1, 1.0, 6) >= 0.3
+    assert presc.smallest(lambda share: share >= 0.7, 0.1, 1.0, 6) == pytest.approx(0.7, abs=0.9 / 64)
+    assert presc.smallest(lambda share: True, 0.1, 1.0, 6) == pytest.approx(0.1 + 0.9 / 64)
+    assert presc.smallest(lambda share: False, 0.1, 1.0, 6) is None
+    assert presc.smallest(lambda share: share < 1.0, 0.1, 1.0, 6) is None
+
+
+def test_smallest_asks_no_share_below_a_failure():
+    asked = []
+
+    def passes(share):
+        asked.append(share)
+        return share >= 0.45
+
+    presc.smallest(passes, 0.1, 1.0, 6)
+    assert asked[:3] == [1.0, 0.55, 0.325]
+    assert all(share > 0.325 for share in asked[3:])
+
+
+def test_tuning_core_runs_the_prescaler_at_the_codes():
+    deck = presc.tuning_core(5, 19, VDD)
+    assert "vltune tunes 0 pwl(0 0 5e-10 0 6e-10 1.2)" in deck
+    assert "vltune tunes 0 dc 0" not in deck
+    assert "vlb2 b2s 0 dc 1.2" in deck and "vlb1 b1s 0 dc 0" in deck and "vlb0 b0s 0 dc 1.2" in deck
+    assert "vldg4 dg4s 0 dc 1.2" in deck and "vldg1 dg1s 0 dc 1.2" in deck and "vldg2 dg2s 0 dc 0" in deck
+    assert "xpresc outp outn tune fdiv vdd 0 srx_presc" in deck
 
 
 def test_deck_drives_both_sides_in_antiphase_through_the_source_resistance():
@@ -122,15 +140,3 @@ def test_frequency_from_rising_crossings():
         tune_osc.frequency(t, y, 0.0, 19.5e-9)
     with pytest.raises(measure.MeasureError):
         tune_osc.frequency(t, np.full_like(t, np.nan), 0.0, 0.0)
-
-
-def test_unwarped_inverts_the_trapezoidal_map():
-    step = 5e-12
-    circuit = 2.42e9
-    simulated = math.atan(math.pi * circuit * step) / (math.pi * step)
-    assert simulated < circuit
-    assert tune_osc.unwarped(simulated, step) == pytest.approx(circuit, rel=1e-9)
-    with pytest.raises(measure.MeasureError):
-        tune_osc.unwarped(1.2e11, step)
-    with pytest.raises(measure.MeasureError):
-        tune_osc.unwarped(-2.4e9, step)
