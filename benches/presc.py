@@ -24,10 +24,11 @@ UPWARD_LOW = [2.3e9, 2.4e9, 2.5e9]
 SHARE_LOW = 0.1
 SHARE_STEPS = 6
 
-# Smallest differential tank amplitude (V, peak) in the tuning mode, 521.0 mV at ss_cold and bank code 15, over
-# bank codes 0 and 15 at the four corners (python3 benches/blocks/tune_amplitude.py CORNER at commit a16434e:
-# loaded core with the prescaler running, extracted core). At ss_hot bank code 15 does not oscillate at code 28.
-TUNING_AMPLITUDE = 0.52
+# Smallest tank amplitude in the tuning mode (V, peak differential: half the peak-to-peak of OUTP less OUTN over
+# the last 40 ns), at ss_hot bank code 10, counted at code 31, its lowest running code, over every bank code that
+# tunes at the four corners (python3 benches/tune.py CORNER --all-banks at commit 7bf94d4: loaded core with the
+# prescaler running, extracted core). The other corners' smallest are 0.214 to 0.228 V.
+TUNING_AMPLITUDE = 0.1224
 
 
 class PrescalerError(measure.MeasureError):
