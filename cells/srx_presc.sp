@@ -2,10 +2,10 @@
 .subckt srx_presc OUTP OUTN TUNE FDIV VDD VSS
 
 * tank taps, equal on both sides
-* 18 fF each, so the gates see most of the tank's swing. The tank still carries little more than the gate side in
+* 37.5 fF each, so the gates see most of the tank's swing. The tank still carries little more than the gate side in
 * series.
-xcp OUTP gp cap_cmim w=3.5u l=3.5u
-xcn OUTN gn cap_cmim w=3.5u l=3.5u
+xcp OUTP gp cap_cmim w=5u l=5u
+xcn OUTN gn cap_cmim w=5u l=5u
 
 * clock pair bias, a diode fed from TUNE
 * The clock devices mirror the diode at 4:1, so their overdrive follows the process. A fixed fraction of VDD

@@ -221,3 +221,19 @@ The first current-mode divider (2.5 kohm loads, a 2u tail on TUNE) stayed at its
 ## No operating point with the prescaler running at ss_cold
 
 With TUNE high from the start, the operating point at ss_cold failed (gmin and source stepping), and the transient operating point of the loaded core ran for minutes without an end. The latches and the TSPC nodes have no well-conditioned DC state there. The operating point with TUNE low converges at every corner, so the prescaler and tuning-mode benches raise TUNE 0.5 ns into the run.
+
+## Tuning benches called a helper that no longer existed
+
+After the merge of the tuning loop and the prescaler, the tune bench, tune_osc and the tuning-mode amplitude script still built their bench with `params.hand_bench`, which an earlier commit had folded into `ngspice.Bench` (it now takes the extracted core by itself). None of them could run on the merged main, so the tune row could not be judged. They now build `ngspice.Bench` directly. The amplitude script is gone, because the tune bench with `--all-banks` now prints the tuning amplitude of every bank code.
+
+## Running-tank runs with the prescaler off
+
+The tune bench ran the running tank on the loaded core with TUNE low, so its correction table and amplitudes left out the running prescaler, whose clock pair loads the tank through the taps. The running runs now raise TUNE 0.5 ns into the run, as the tuning mode does. The AC runs that find the parked and lowest running codes still have TUNE low, as the search and receive do.
+
+## Prescaler bias from a fraction of VDD
+
+With the prescaler running, the smallest tank amplitude in the tuning mode is 0.122 V (ss_hot, bank code 10, counted at code 31, its lowest running code). The prescaler then had to divide 61 mV at 2.82 GHz, and it divided only 130 mV at ss_hot and ff_cold. Its clock pair took its gate bias from a 0.75 VDD divider and its current through a 0.9u tail switch on TUNE, so the cell drew 171 uA at ss_hot and 308 uA at ff_cold with no input. A 1.8u tail divided 95 mV at ss_hot but not 160 mV at ff_cold, where a 0.6u tail divided below 50 mV. Taps of 5u alone gave 85 mV at ss_hot and 110 mV at ff_cold (hand runs of the presc bench's trial at 2.82 GHz, schematic, not committed). The clock pair now mirrors a diode fed from TUNE through 18 kohm, with no tail switch, so its overdrive follows the process. With 3.5u taps this divided 53.6 mV at ss_hot and 43.2 mV at ff_cold at 2.82 GHz, but at ff_cold 122 mV divided only down to 2.3 GHz against the 2.24 GHz of presc_f_low (`signoff sim signoff/srx.toml presc --corner CORNER` at commit f3fca1c, schematic), so the taps are now 5u.
+
+## Floating TSPC foot with TUNE low
+
+The diode bias replaced the divider that had also tied the TSPC dividers' foot to VDD. With TUNE low the foot then floated, every operating point of a deck with the prescaler went into gmin stepping (the tune bench's AC took 77 CPU-seconds at tt instead of 15), and at ss_cold the operating point failed (`python3 benches/tune.py ss_cold --all-banks`). A 100 kohm rppd now holds the foot at VDD.
