@@ -26,9 +26,9 @@ SHARE_STEPS = 6
 
 # Smallest tank amplitude in the tuning mode (V, peak differential: half the peak-to-peak of OUTP less OUTN over
 # the last 40 ns), at ss_hot bank code 10, counted at code 31, its lowest running code, over every bank code that
-# tunes at the four corners (python3 benches/tune.py CORNER --all-banks at commit 7bf94d4: loaded core with the
-# prescaler running, extracted core). The other corners' smallest are 0.214 to 0.228 V.
-TUNING_AMPLITUDE = 0.1224
+# tunes at the four corners (python3 benches/tune.py CORNER --all-banks at commit eab839e: loaded core with the
+# prescaler running, extracted core). The other corners' smallest are 0.210 to 0.230 V.
+TUNING_AMPLITUDE = 0.1086
 
 
 class PrescalerError(measure.MeasureError):
