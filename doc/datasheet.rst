@@ -441,16 +441,17 @@ Tuning
 
 srx_cal runs the calibration after power-up with QCLK at 5 MHz: srx_tune picks the bank code, then
 srx_search finds the DAC code at that bank code, and both are left on B3 to B0 and D4 to D0 for receive.
-While tuning, CAL and TUNE are 1, so the prescaler gives FDIV, the tank frequency divided by 16, whenever
-the tank runs. We tune near critical, because there the swing is set by compression and stays small, so the
-running tank is pulled only a few MHz from its small-signal resonance, and alike at every corner.
+While tuning, CAL and TUNE are 1 and srx_tune sets the DAC code, so the oscillator runs continuously and the
+prescaler gives FDIV, the tank frequency divided by 16. We tune near critical, because there the swing is set
+by compression and stays small, so the running tank is pulled only a few MHz from its small-signal resonance,
+and alike at every corner.
 
 For each bank code srx_tune first finds the lowest DAC code at which FDIV toggles, by a binary search of
 five trials. Each trial quenches the tank at code 0 for 2 periods, sets the trial code, waits 24 periods
 (4.8 us) and then counts FDIV for 4 periods, and the code runs when at least 16 edges came. The wait is
 long because a tank just past critical starts from its own thermal noise, about 50 uV, and grows at the
 rate G/2C, where G is its net negative conductance. Growing to 100 mV takes 2C/G x ln(2000), which is
-1 to 3 us for most codes in the tune bench and 4.15 us at worst (ss_hot, bank code 0). A code that would
+1 to 3 us for most codes in the tune bench and 4.27 us at worst (ff_cold, bank code 11). A code that would
 need more than 4.8 us counts as not running, so the next one is found instead. srx_tune then sets the
 code two above the one found (K = 2, at most code 31), waits another 24 periods and counts FDIV over 64
 periods, so one count is 1.25 MHz of tank frequency, the unit of the channel input CH (2.42 GHz is 1936).
@@ -500,12 +501,13 @@ takes 3676 periods (735.2 us). The first attempt, which ran the tank at code 28,
      - statuses: no bank code gave a count, code 0 was loud, or code 31 was quiet
 
 The correction is the receive frequency less the running frequency at each bank code. The counted code
-lies two to four codes above the parked one, where the AC resonance is 0.8 to 4.9 MHz lower, and the swing
-of 0.18 to 0.30 V pulls the running tank up by 0.8 to 7.4 MHz, so the two nearly cancel. Over the four
-corners the correction runs from -3.8 to +0.1 MHz. The table holds the middle of the corners' values, so
-the error budget has three terms:
+lies one to four codes above the parked one, where the AC resonance is 0.4 to 3.8 MHz lower, and the swing
+of 0.11 to 0.28 V pulls the running tank up by 0.2 to 5.9 MHz, so the two nearly cancel. Over the four
+corners the correction runs from -2.6 to +0.4 MHz. The tune bench takes these figures from the loaded core
+with the prescaler running (TUNE rising 0.5 ns into each run), because its clock pair loads the tank
+through the taps. The table holds the middle of the corners' values, so the error budget has three terms:
 
-.. list-table:: Tuning error budget (extracted core, tune bench runs with ``--all-banks`` at commit 8ed6a40)
+.. list-table:: Tuning error budget (extracted core, tune bench runs with ``--all-banks`` at commit eab839e)
    :header-rows: 1
 
    * - term
@@ -515,83 +517,111 @@ the error budget has three terms:
      - 1.25
      - one count of FDIV over 64 QCLK periods
    * - the correction's spread over the corners
-     - 1.92
+     - 1.33
      - the largest deviation of a corner's receive less running frequency from the table
    * - the interpolated pull
-     - 1.69
+     - 1.16
      - the largest error of the tune bench's pull, interpolated from three bank codes, against a run at
        every bank code
 
-The sum, 4.9 MHz, is about a quarter of a bank step (19 to 23 MHz). The tune bench judges a chosen bank
+The sum, 3.7 MHz, is about a fifth of a bank step (19 to 23 MHz). The tune bench judges a chosen bank
 code against this budget: it must be the nearest by the receive frequencies, or the next nearest where the
-channel lies within the budget of the midpoint between them. With the table above no channel of the band
-fails at any corner. The chosen code lies at most 1.0 MHz (tt), 0.02 MHz (ss_cold), 3.1 MHz (ss_hot) and
-2.1 MHz (ff_cold) farther from the channel than the nearest (``signoff sim signoff/srx.toml tune --corner
-CORNER`` at commit 9fbb4f8, model with tables from the extracted core). On silicon one more term applies. A code
-whose start takes close to 4.8 us may or may not be found, and finding the next code moves the counted
-code up by one, which lowers the running frequency by about 1 MHz (the AC resonance moves 0.4 to 1.3 MHz
-a code near critical).
+channel lies within the budget of the midpoint between them. Every bank code whose receive frequency lies
+near the band runs at every corner. At ss_hot bank codes 11 to 15 run at no code, but bank code 10's receive
+frequency is already 2.3415 GHz and bank code 9's is 2.3606 GHz, so the band's bottom channel (2.36 GHz)
+lies nearest bank code 9 and the ones that do not run are never needed.
+
+.. list-table:: Tune bench (``signoff sim signoff/srx.toml tune --corner CORNER`` at commit 9e29ef8, model with tables from the extracted core)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - channels of 2.36 to 2.485 GHz that fail (of 101)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - the chosen code's excess distance over the nearest's (MHz)
+     - 0.62
+     - 2.18
+     - 1.99
+     - 1.89
+   * - CPU (s, Xeon at 2.6 GHz)
+     - 112
+     - 137
+     - 98
+     - 112
+
+Every corner tunes every channel of the band, and the chosen code lies at most 2.2 MHz farther from the channel
+than the nearest. From 59 to 76 s of each run is the model's build and the 101 channels on it.
+
+On silicon one more term applies. A code whose start takes close to 4.8 us may or may not be found, and
+finding the next code moves the counted code up by one, which lowers the running frequency by about 1 MHz
+(the AC resonance moves 0.4 to 1.3 MHz a code near critical).
 
 The prescaler must divide the running tank at the counted code. Its amplitude (half the peak-to-peak
-differential voltage at OUTP and OUTN from 140 to 180 ns after the start) is at least 0.224 V at tt, 0.218 V at ss_cold,
-0.178 V at ss_hot and 0.234 V at ff_cold over every bank code that tunes. Over the bank codes that are the
-nearest or next nearest for a channel of the band the smallest is 0.234, 0.229, 0.178 and 0.240 V. The
-0.178 V at ss_hot is bank code 10, counted at code 31 only one code past its lowest running code. Code 28,
-which the first attempt used, gave 0.30 to 0.64 V at ss_hot.
+differential voltage of OUTP less OUTN from 140 to 180 ns after the start) is at least 0.230 V at tt,
+0.210 V at ss_cold, 0.109 V at ss_hot and 0.223 V at ff_cold over every bank code that tunes. The 0.109 V
+at ss_hot is bank code 10, whose lowest running code is 31, so it is counted there with no codes to spare.
+Over the bank codes whose receive frequencies lie within 10 MHz of the band the smallest is 0.230, 0.222,
+0.224 and 0.223 V.
 
 Tuning-mode prescaler
 ---------------------
 
-In the tuning mode (CAL = 1, D = 28, TUNE = 1) the oscillator runs continuously and srx_presc divides the
-tank frequency by 16 into FDIV, which standard-cell logic counts over a window of QCLK periods. The
-prescaler senses OUTP and OUTN through two equal 2.5u x 2.5u MIMs. Its first divide-by-2 is a pair of
-current-mode latches clocked straight from those taps, because at ss an inverter biased at mid-supply has
-about unity gain at 2.8 GHz. A pair with a mirror load brings the half-rate output to full swing, and three
-TSPC stages and an inverter follow. The cell has 47 MOS. With TUNE low the two tails and the dividers' foot
-are off and a PMOS holds the last stage's output high, so FDIV stays low. The taps load each side of the
-tank by about 3.6 fF, which moves every bank code down by 1.3 to 1.9 MHz (bank bench at each corner, commit
-a16434e against c36b17f, extracted core) and S11 at tt from -15.93 to -15.95 dB.
+In the tuning mode srx_presc divides the running tank by 16 into FDIV, which standard-cell logic counts over
+a window of QCLK periods. The prescaler senses OUTP and OUTN through two equal 5u x 5u MIMs (37.5 fF). Its
+first divide-by-2 is a pair of current-mode latches with 9 kohm rppd loads, clocked straight from those
+taps by one clock pair. The clock pair has no tail. Its gates are biased through 20 kohm from a diode that
+is fed from TUNE through 18 kohm, and each clock device mirrors that diode at 4:1, so the divider's current
+and the clock pair's overdrive follow the process. A pair with a mirror load brings the half-rate output to
+full swing, and three TSPC stages and an inverter follow. The cell has 47 MOS.
 
-The tank amplitude in the tuning mode comes from started-up runs of the loaded core with the prescaler
-running (``python3 benches/blocks/tune_amplitude.py CORNER`` at commit a16434e, extracted core, 20 ps
-steps). Their running frequencies are unwarped from the trapezoidal rule but still lie up to 10 MHz above
-those of 5 ps runs.
+With TUNE low the diode carries no current, so the clock pair's gates sit at VSS. The mirror-load pair's
+tail and the TSPC dividers' foot are off, a 100 kohm rppd holds the foot at VDD, and a PMOS holds the last
+stage's output high, so FDIV stays low.
 
-.. list-table:: Tuning mode, code 28 (differential amplitude, peak)
+The taps load each side of the tank through the clock pair's gate and its bias resistors, which moves the bank
+down. The bank bench gives the figures below (``signoff sim signoff/srx.toml bank --corner CORNER`` at commit
+9e29ef8, extracted core), 1.5 to 2.6 MHz below those of the CI run of 24279fc, which had no prescaler. S11 and
+the receive benches were not rerun with this cell. Its MOS count is unchanged and TUNE is low while receiving.
+
+.. list-table:: Bank with the prescaler's taps (extracted core)
    :header-rows: 1
 
-   * - corner
-     - bank code 0
-     - bank code 15
-   * - tt
-     - 841 mV, 2.601 GHz
-     - 534 mV, 2.296 GHz
-   * - ss_cold
-     - 893 mV, 2.590 GHz
-     - 521 mV, 2.249 GHz
-   * - ss_hot
-     - 627 mV, 2.566 GHz
-     - no oscillation
-   * - ff_cold
-     - 931 mV, 2.629 GHz
-     - 707 mV, 2.334 GHz
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - lowest bank frequency (GHz)
+     - 2.2911
+     - 2.2450
+     - 2.2705
+     - 2.3129
+   * - highest bank frequency (GHz)
+     - 2.5528
+     - 2.5225
+     - 2.5567
+     - 2.5484
+   * - largest step (MHz)
+     - 20.80
+     - 22.04
+     - 22.86
+     - 18.64
 
-At ss_hot code 28 lies below critical from bank code 9 up (net conductance +3.2 uS at bank code 9 and +253
-uS at 15, ``python3 benches/blocks/tune_amplitude.py ss_hot --ac`` at 2f0d52b, AC of the loaded core),
-because the coil's loss grows as the bank lowers the frequency and the DAC's step is smallest there. At bank
-codes 7 and 8 the tank grows for about 1 us before it settles (284 mV at bank code 7 and 194 mV at 8 after
-1.5 us, ``tune_amplitude.py ss_hot 7 8 --stop 1.5e-6`` at 2f0d52b). The tuning mode therefore cannot count the bottom of
-the band at ss_hot with code 28, and `signoff/pending` lists this. The taps' bias resistors add about 12 uS of
-differential loss to the tank: bank code 9 at code 28 gave -9.0 uS at ss_hot before the prescaler (a hand
-run of frontend.ac_deck at c36b17f, not committed), about a third of a DAC step there.
+The presc bench drives the cell alone through 275 ohm a side (the loaded tank's 550 ohm) and loads FDIV
+with a sg13g2_inv_1 input and 4 fF of wire. Its amplitude is the peak differential voltage of the two
+sources behind those resistors, which the tune bench's amplitude (half the peak-to-peak of OUTP less OUTN)
+matches, because the taps' load drops only a few percent across 550 ohm at 2.8 GHz. A frequency or amplitude
+counts as divided when each of 8 FDIV periods, after two for settling, spans exactly 16 tank periods. The
+frequency grid runs from 1.8 to 3.7 GHz at the tuning mode's smallest amplitude (108.6 mV, ss_hot), and the
+smallest amplitude at 2.82 GHz is bisected from 0.1 to 1 of it, to within 0.014 of it.
 
-The presc bench drives the cell alone through 275 ohm a side (the loaded tank's 550 ohm) and loads FDIV with
-a sg13g2_inv_1 input and 4 fF of wire. A frequency or amplitude counts as divided when each of 8 FDIV periods,
-after two for settling, spans exactly 16 tank periods. The figures are from ``signoff sim signoff/srx.toml
-presc --corner CORNER`` on commit a16434e (schematic), on grids from 1.8 to 3.7 GHz and from 0.2 to 1 of
-the tuning mode's smallest amplitude (521 mV, held as 520 mV).
-
-.. list-table:: srx_presc (schematic)
+.. list-table:: srx_presc (``signoff sim signoff/srx.toml presc --corner CORNER`` at commit 9e29ef8, schematic)
    :header-rows: 1
 
    * - figure
@@ -600,50 +630,60 @@ the tuning mode's smallest amplitude (521 mV, held as 520 mV).
      - ss_hot
      - ff_cold
      - row
-   * - highest frequency divided at 520 mV (GHz)
+   * - highest frequency divided at 108.6 mV (GHz)
      - 3.7
-     - 3.4
-     - 3.4
+     - 3.1
+     - 3.1
      - 3.7
      - at least 2.82
-   * - lowest frequency divided at 520 mV (GHz)
-     - 1.8
-     - 1.8
-     - 1.8
+   * - lowest frequency divided at 108.6 mV (GHz)
      - 2.0
+     - 1.8
+     - 1.8
+     - 2.24
      - at most 2.24
-   * - smallest amplitude divided at 2.82 GHz, share of 520 mV
-     - 0.2
-     - 0.2
-     - 0.25
-     - 0.25
+   * - smallest amplitude divided at 2.82 GHz (mV)
+     - 12.4
+     - 44.5
+     - 46.0
+     - 35.3
+     -
+   * - the same, share of 108.6 mV
+     - 0.114
+     - 0.409
+     - 0.423
+     - 0.325
      - at most 0.5
    * - supply current while dividing 2.82 GHz (uA)
-     - 270
-     - 173
-     - 170
-     - 392
+     - 285.5
+     - 194.7
+     - 200.4
+     - 390.2
      - at most 500
    * - supply current with TUNE low (nA)
-     - 0.56
-     - 0.08
-     - 4.3
-     - 0.30
+     - 0.53
+     - 0.009
+     - 4.7
+     - 0.23
      - at most 1000
+   * - CPU (s, Xeon at 2.6 GHz)
+     - 40
+     - 37
+     - 81
+     - 54
+     -
 
-The tune_osc bench runs the loaded core in the tuning mode at bank code 7 at tt for 250 ns at a 5 ps
-trapezoidal step (``signoff sim signoff/srx.toml tune_osc --corner tt`` on commit a16434e, extracted
-core). From 100 ns on the tank runs at 2.4351 GHz with 694 mV of amplitude, and FDIV times 16 gives the same
-frequency within 6e-6 % over 21 FDIV periods, each of 16 tank periods. Both frequencies are corrected for the
-trapezoidal rule's warp. The AC resonance of bank code 7 (where the susceptance crosses zero) is 2.4125 GHz at code 28 and 2.4230 GHz at code 11,
-the highest code below critical, so the running tank lies 22.5 MHz above the first and 12.1 MHz above the
-second. The tuning logic corrects for that pull.
+At tt the bisection reached its floor, so 12.4 mV is an upper bound. ff_cold divides 108.6 mV at 2.24 GHz, the
+row's limit, but not at 2.0 GHz, the grid's next point, and ss_hot and ss_cold have the least amplitude margin (0.42 and 0.41
+of the tuning amplitude against 0.5). FDIV stays below 0.01 mV with TUNE low at every corner.
 
-The pull is not the same across the band. At tt, 5 ps runs of the loaded core give 2.5904, 2.4351 and 2.2932
-GHz at bank codes 0, 7 and 15, against AC resonances (peak of the tank impedance) at code 28 of 2.5392,
-2.4093 and 2.2810 GHz, so the running tank lies 51.2, 25.8 and 12.1 MHz above them (``python3
-benches/blocks/tune_amplitude.py tt 0 7 15 --ac --step 5e-12 --stop 250e-9`` at 01975da, extracted core). A
-correction taken from one bank code is therefore off by more than a bank step at the other end of the band.
+The tune_osc bench runs the loaded core in the tuning mode at bank code 7 at tt, at the code that srx_tune
+counts (the lowest running code, 12, plus 2), for 200 ns at a 10 ps trapezoidal step (``signoff sim
+signoff/srx.toml tune_osc --corner tt`` at commit 9e29ef8, extracted core, 11.6 CPU-seconds). From 100 ns on
+the tank runs at 2.4235 GHz with 251 mV of amplitude, and FDIV times 16 gives the same frequency within
+1.8e-5 % over 14 FDIV periods, each of 16 tank periods. Both frequencies are corrected for the trapezoidal
+rule's warp. The AC resonance at code 14 is 2.4201 GHz, so the running tank lies 3.4 MHz above it (the
+pull), and 1.0 MHz above the receive frequency, the AC resonance at the parked code 11 (2.4225 GHz).
 
 Results
 -------
