@@ -308,3 +308,12 @@ def test_calibration_without_tuning_tables_fails(tmp_path):
     parameters.write_text(text)
     with pytest.raises(search.BenchError, match="tune_code"):
         tune.calibrate(tmp_path, parameters, channels=(1982, 1982, 1))
+
+
+def test_running_tank_runs_with_the_prescaler_on():
+    deck = tune.run_deck(9, 21, 1.08)
+    assert "vltune tunes 0 pwl(0 0 5e-10 0 6e-10 1.08)" in deck
+    assert "vltune tunes 0 dc 0" not in deck
+    assert "vldg4 dg4s 0 dc 1.08" in deck and "vldg2 dg2s 0 dc 1.08" in deck and "vldg1 dg1s 0 dc 0" in deck
+    assert "vlb3 b3s 0 dc 1.08" in deck and "vlb0 b0s 0 dc 1.08" in deck and "vlb1 b1s 0 dc 0" in deck
+    assert f"pulse(0 {tune.START_AMPS:g} 1n" in deck
