@@ -27,8 +27,8 @@ def main():
     period = frontend.PERIODS[options.rate]
     pattern = PATTERN[:options.bits]
     folder = ngspice.ROOT / "build" / "modes" / f"{options.corner}_{options.rate}mbps"
-    bench = params.hand_bench(options.corner, folder)
-    print(f"netlist = {bench.netlist.name}")
+    bench = ngspice.Bench(options.corner, folder)
+    print(f"note: srx_core is the {bench.core} core")
 
     if options.found:
         bank, code, carrier = int(options.found[0]), int(options.found[1]), options.found[2]

@@ -6,10 +6,10 @@ breaks the plan, with the fix that was taken and the run that shows it. Cases A1
 second reading of the plan and the specification. Cases P1 and P2 were found while the blocks were
 wired together, R1 to R5 in a reading of the first whole circuit's netlists, waveforms and sign-off
 run, G1 to G5 in a review of the plan for the drawn core and the model, D1 to D3 while the core was
-drawn, and M1 to M4 in the model's first runs. V1 to V4 came from a reading of the third landing (the
-drawn core, the model, the search and the flow), and W1 to W3 and W5 from a review of the plan for the
-quench and the calibration against the landed design's parameter tables (W4 concerns the tuning loop,
-which is not built yet). Figures named "CI" come from the CI
+drawn, and M1 to M4 in the model's first runs. V1 to V5 came from a reading of the third landing (the
+drawn core, the model, the search and the flow), W1 to W5 from a review of the plan for the quench and
+the calibration against the landed design's parameter tables, and T1 to T6 while the calibration was
+built. Figures named "CI" come from the CI
 run of the commit that the README names, and every one says whether it comes from the model, the
 schematic or the extracted core.
 
@@ -537,6 +537,18 @@ Review of the plan for the quench and the calibration
        neither srx_phase nor srx_aqg, so its table stands.
      - Rows gain_short_window and gain_long_window (model bench, CI run), and the quench table of
        ``doc/crossings.rst`` (crossing runs of 9be2e5a).
+   * - W4
+     - The tuning loop as first planned ran at a code above the found one before the search had found
+       any, and its row asked for the nearest code, while any error of the estimate picks the far code
+       near a midpoint between two codes. At the top code the small-signal resonance alone lies 3.9
+       (ss_hot) to 13.6 MHz (ff_cold) below the found code's.
+     - blocks the tuning row and the bring-up
+     - The loop tunes before the search, at codes that it finds itself, and corrects each bank code's
+       running frequency to its receive frequency with a table from the AC and driven runs of the loaded
+       core. The datasheet states the loop's error budget, and the row takes the next nearest code where
+       the channel lies within that budget of the midpoint. The first build ran the tank at the fixed
+       code 28 and missed (T1, T2 below).
+     - Row tune at every corner (tune bench, CI run).
    * - W5
      - The extra bits of a pattern run for agree_offset would push the longest bench past its cap on
        the slower machine (already 30.3 CPU-minutes a corner), and the calibration work adds BER
