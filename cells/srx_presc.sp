@@ -4,8 +4,15 @@
 * tank taps, equal on both sides
 * 37.5 fF each, so the gates see most of the tank's swing. The tank still carries little more than the gate side in
 * series.
-xcp OUTP gp cap_cmim w=5u l=5u
-xcn OUTN gn cap_cmim w=5u l=5u
+xcp OUTP tp cap_cmim w=5u l=5u
+xcn OUTN tn cap_cmim w=5u l=5u
+
+* tap switches, open while receiving
+* With TUNE low the taps float behind about 1 fF of switch, so the tank no longer sees the gate bias resistors,
+* which took 21 to 24 uS of its conductance and 2 MHz of its band. Their on resistance in the tuning mode
+* stays far below the taps' reactance.
+xswp tp TUNE gp VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswn tn TUNE gn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * clock pair bias, a diode fed from TUNE
 * The clock devices mirror the diode at 4:1, so their overdrive follows the process. A fixed fraction of VDD
