@@ -14,12 +14,11 @@ SETTLE_PERIODS = 2
 SOURCE_OHMS = 275.0
 STEP = 5e-12
 TUNE_RISE = 0.5e-9
-F_LOW = 2.24e9
-F_HIGH = 2.82e9
-UPWARD = [3.1e9, 3.4e9, 3.7e9]
-DOWNWARD = [2.7e9, 2.6e9, 2.5e9, 2.4e9]
-DOWNWARD_LOW = [2.0e9, 1.8e9]
-UPWARD_LOW = [2.3e9, 2.4e9, 2.5e9]
+# the range to divide: the corner's lowest bank frequency to 10% above its highest
+HIGH_SHARE = 1.1
+# grid steps from each end, outward while it divides, inward until it does
+OUTWARD = [0.03e9, 0.1e9, 0.3e9, 0.6e9, 0.9e9]
+INWARD = [0.05e9, 0.1e9, 0.2e9, 0.3e9]
 # amplitude bisected from 0.1 to 1 of the tuning amplitude, to 0.9 / 64
 SHARE_LOW = 0.1
 SHARE_STEPS = 6
@@ -120,6 +119,19 @@ def trial(bench, frequency, amplitude):
     return correct, -measure.parse_values(text, ["idd"])["idd"]
 
 
+def bank_range(bench):
+    """The frequencies that the prescaler must divide at the bench's corner (Hz): the lowest bank frequency and 10%
+    above the highest, from the bank's AC at DAC code 16."""
+    _, frequencies = frontend.select_bank(bench)
+    return min(frequencies.values()), HIGH_SHARE * max(frequencies.values())
+
+
+def margins(low, high, f_low, f_high):
+    """Margins (Hz) of the lowest and highest frequencies divided past the ends of the range, negative where the
+    prescaler stops inside it; None where it divides at no frequency tried from that end."""
+    return (None if low is None else f_low - low), (None if high is None else high - f_high)
+
+
 def edge(passes, start, outward, inward):
     """The last frequency that divides, walking outward from start while it passes, or inward from it until it
     does. None when even the last inward step fails."""
@@ -168,24 +180,31 @@ def main():
         divided[frequency], currents[frequency] = trial(bench, frequency, amplitude)
         return divided[frequency]
 
-    def at_share(share):
-        if share == 1.0 and F_HIGH in divided:
-            return divided[F_HIGH]
-        return trial(bench, F_HIGH, share * amplitude)[0]
+    f_low, f_high = bank_range(bench)
+    print(f"range_low_ghz = {f_low / 1e9:.4f}")
+    print(f"range_high_ghz = {f_high / 1e9:.4f}")
 
-    high = edge(at_amplitude, F_HIGH, UPWARD, DOWNWARD)
-    low = edge(at_amplitude, F_LOW, DOWNWARD_LOW, UPWARD_LOW)
+    def at_share(share):
+        if share == 1.0 and f_high in divided:
+            return divided[f_high]
+        return trial(bench, f_high, share * amplitude)[0]
+
+    high = edge(at_amplitude, f_high, [f_high + step for step in OUTWARD], [f_high - step for step in INWARD])
+    low = edge(at_amplitude, f_low, [f_low - step for step in OUTWARD], [f_low + step for step in INWARD])
     least = smallest(at_share, SHARE_LOW, 1.0, SHARE_STEPS)
     print(f"tuning_amp_mv = {amplitude * 1e3:.4g}")
+    low_margin, high_margin = margins(low, high, f_low, f_high)
     if high is not None:
         print(f"f_high_ghz = {high / 1e9:.4g}")
+        print(f"f_high_margin_mhz = {high_margin / 1e6:.4g}")
     if low is not None:
         print(f"f_low_ghz = {low / 1e9:.4g}")
+        print(f"f_low_margin_mhz = {low_margin / 1e6:.4g}")
     if least is not None:
         print(f"amp_least_mv = {least * amplitude * 1e3:.4g}")
         print(f"amp_ratio = {least:.4f}")
-    print(f"i_run_ua = {currents[F_HIGH] * 1e6:.4g}")
-    current, level = off(bench, F_HIGH, amplitude)
+    print(f"i_run_ua = {currents[f_high] * 1e6:.4g}")
+    current, level = off(bench, f_high, amplitude)
     print(f"i_off_ua = {current * 1e6:.4g}")
     print(f"fdiv_off_mv = {level * 1e3:.4g}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

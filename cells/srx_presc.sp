@@ -4,15 +4,17 @@
 * tank taps, equal on both sides
 * 37.5 fF each, so the gates see most of the tank's swing. The tank still carries little more than the gate side in
 * series.
-xcp OUTP tp cap_cmim w=5u l=5u
-xcn OUTN tn cap_cmim w=5u l=5u
+xcp tp gp cap_cmim w=5u l=5u
+xcn tn gn cap_cmim w=5u l=5u
 
 * tap switches, open while receiving
-* With TUNE low the taps float behind about 1 fF of switch, so the tank no longer sees the gate bias resistors,
-* which took 21 to 24 uS of its conductance and 2 MHz of its band. Their on resistance in the tuning mode
-* stays far below the taps' reactance.
-xswp tp TUNE gp VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswn tn TUNE gn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* With TUNE low the taps float behind the switches' drains, so the tank no longer sees the gate bias resistors,
+* which took 21 to 24 uS of its conductance and 2 MHz of its band. PMOS on the tank side, because the tank sits
+* at VDD and the gates near 0.7 V, where an NMOS switch would barely turn on.
+xswp tp tuneb OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
+xswn tn tuneb OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
+xmtn tuneb TUNE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtp tuneb TUNE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * clock pair bias, a diode fed from TUNE
 * The clock devices mirror the diode at 4:1, so their overdrive follows the process. A fixed fraction of VDD

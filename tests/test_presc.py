@@ -140,3 +140,12 @@ def test_frequency_from_rising_crossings():
         tune_osc.frequency(t, y, 0.0, 19.5e-9)
     with pytest.raises(measure.MeasureError):
         tune_osc.frequency(t, np.full_like(t, np.nan), 0.0, 0.0)
+
+
+def test_margins_past_both_ends_of_the_range():
+    # divides from 2.1 to 3.1 GHz over a range of 2.3 to 2.8 GHz; swapped ends would turn both signs
+    low, high = presc.margins(2.1e9, 3.1e9, 2.3e9, 2.8e9)
+    assert low == pytest.approx(0.2e9) and high == pytest.approx(0.3e9)
+    low, high = presc.margins(2.4e9, 2.7e9, 2.3e9, 2.8e9)
+    assert low == pytest.approx(-0.1e9) and high == pytest.approx(-0.1e9)
+    assert presc.margins(None, 3.1e9, 2.3e9, 2.8e9) == (None, pytest.approx(0.3e9))
