@@ -237,3 +237,11 @@ With the prescaler running, the smallest tank amplitude in the tuning mode is 0.
 ## Floating TSPC foot with TUNE low
 
 The diode bias replaced the divider that had also tied the TSPC dividers' foot to VDD. With TUNE low the foot then floated, every operating point of a deck with the prescaler went into gmin stepping (the tune bench's AC took 77 CPU-seconds at tt instead of 15), and at ss_cold the operating point failed (`python3 benches/tune.py ss_cold --all-banks`). A 100 kohm rppd now holds the foot at VDD.
+
+## The prescaler's taps loaded the receiving tank
+
+With TUNE low the prescaler's 37.5 fF taps still reached the clock pair's gates and their 20 kohm bias resistors, whose resistance lies near the taps' reactance, where a series RC takes the most conductance. The tank's AC at bank code 7 gained 21 to 24 uS of loss and lost 2 MHz (ss_hot, tt and ff_cold, hand runs at commit cf9f773, extracted core), and with the earlier taps the model bench gave -63.5 dBm at ss_hot against -65.9 dBm before the prescaler, a band of 50 MHz at ff_cold and 4.3e-4 for verdict_zero_low there (model bench runs at commit f3fca1c). An NMOS switch between each tap and its gate barely turned on, because the gates sit near 0.7 V: the gate swing fell to a quarter of the tap's and no frequency divided (presc bench at tt). The switches are now PMOS on the tank side, where the tank sits at VDD, with their own TUNE inverter. With TUNE low the tank then carries 0.5 to 1 uS and 0.7 MHz more than with no prescaler at all (hand runs at commit e2133d9).
+
+## Prescaler range held at fixed frequencies
+
+The presc rows first asked for division from 2.24 GHz (ss_cold's lowest bank frequency) to 2.82 GHz (10% above ss_hot's highest) at every corner. With the tap switches in place, ff_cold divided down to 2.3 GHz only, while its own lowest bank frequency is 2.311 GHz. The bench now takes each corner's range from the bank's AC (the lowest frequency, and 10% above the highest) and prints the margins past both ends.
