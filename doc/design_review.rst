@@ -560,3 +560,65 @@ Review of the plan for the quench and the calibration
        leave out the quench generator, which CAL mode holds still. In the CI run of 24279fc about 154 CPU-minutes in all,
        ook at 18.5 CPU-minutes at tt (README).
      - The CPU table in the README with the processor model (CI run).
+
+Found while building the calibration
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - T1
+     - The loop first ran the tank at the fixed code 28. Its large-signal pull was 49.8 MHz at bank
+       code 0 at tt and 16 MHz at ss_hot, so one correction table spread 26.5 MHz over the corners,
+       more than a bank step, and srx_cal on the model chose a wrong bank code for 44 of 101 channels
+       at ss_hot (tune bench, commit b50b171, extracted core).
+     - blocks the tune row
+     - srx_tune finds, per bank code, the lowest DAC code at which FDIV toggles and counts two codes
+       above it, where compression keeps the swing small. The correction then spreads 1.3 MHz over the
+       corners, and the loop's budget is 3.7 MHz against bank steps of 19 to 23 MHz.
+     - Row tune at every corner (tune bench, CI run), and the window fault that fails it.
+   * - T2
+     - The critical code moves by about 10 codes across the bank (6 to 16 at tt), not 2, so code 28
+       does not start the tank at ss_hot bank codes 10 to 15, and one running-tank run cannot stand
+       for every bank code (pull 49.8 MHz at bank code 0 against 10.6 MHz at 15 at tt).
+     - blocks the tuning mode at ss_hot
+     - Bank codes at which no code runs are passed over (at ss_hot they lie below the band). The tune
+       bench runs the tank at three bank codes and interpolates the pull, within 1.2 MHz of a run at
+       every bank code.
+     - Row tune at ss_hot (CI run); the error budget in the datasheet.
+   * - T3
+     - The prescaler's first limiter, a self-biased inverter, had no gain at 2.8 GHz at ss, and a
+       divider biased from a fraction of VDD drew three times more at ff_cold than at ss_hot, so no
+       one tail divided the smallest tuning swing (0.109 V at ss_hot) at both.
+     - blocks the tuning mode
+     - A current-mode first divider straight from the taps, its clock pair mirrored from a diode on
+       TUNE, then three TSPC dividers.
+     - Rows presc_f_high, presc_f_low and presc_amplitude at every corner (presc bench, CI run).
+   * - T4
+     - With TUNE low, the taps and the gates' bias resistors took 21 to 24 uS from the receiving tank
+       and 2 MHz of its band, which cost ss_hot about 2 dB of sensitivity and widened ff_cold's band.
+     - threatens sens, bw and the gain budget
+     - PMOS switches on the tank side, open while receiving, leave 0.5 to 1 uS and 0.7 MHz.
+     - Every receive row at every corner (CI run); the tank's AC with and without the prescaler
+       (``doc/failures.md``).
+   * - T5
+     - The prescaler adds 51 MOS that every pattern run evaluates at every step, even with TUNE low.
+       The first cell raised the ook bench's CPU at tt by 24%.
+     - threatens the CPU caps
+     - None in the cell beyond keeping its count low. The CPU table records each bench's figure.
+     - The CPU table in the README (CI run).
+   * - T6
+     - On the chip nothing kicks the tank, so each of the search's trials starts from the tank's noise,
+       about 30 times smaller than the kick's 1.4 mV, and a code that the kick carries past the trip in
+       1 us may stay under it.
+     - threatens the found code on silicon
+     - The model bench also runs the slicer's search with noise and no kick at both ends of the
+       threshold and prints its code beside the kicked one. In hand runs at tt, ss_cold, ss_hot and
+       ff_cold the two agreed.
+     - Printed figures verdict_low_noise_code and verdict_high_noise_code (model bench, CI run).
