@@ -24,10 +24,11 @@ SHARE_LOW = 0.1
 SHARE_STEPS = 6
 
 # Smallest tank amplitude in the tuning mode (V, peak differential: half the peak-to-peak of OUTP less OUTN over
-# the last 40 ns), at ss_hot bank code 10, counted at code 31, its lowest running code, over every bank code that
-# tunes at the four corners (python3 benches/tune.py CORNER --all-banks at commit eab839e: loaded core with the
-# prescaler running, extracted core). The other corners' smallest are 0.210 to 0.230 V.
-TUNING_AMPLITUDE = 0.1086
+# the last 40 ns), at ss_hot bank code 9, counted at code 30, over every bank code that srx_tune counts at the four
+# corners (python3 benches/tune.py CORNER --all-banks at commit e2133d9: loaded core with the prescaler running,
+# extracted core). The other corners' smallest are 0.183 to 0.196 V. ss_hot's bank code 10 first runs at code
+# 30, so srx_tune passes it over and its 76 mV never reaches the prescaler's count.
+TUNING_AMPLITUDE = 0.1451
 
 
 class PrescalerError(measure.MeasureError):

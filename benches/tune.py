@@ -121,13 +121,15 @@ def start_time(conductance, capacitance):
 
 def tuning_codes(critical_code, tanks):
     """The lowest code that starts within START_ALLOWED and the code counted at, from the critical code and
-    {code: (resonance, conductance, capacitance)} past it. None where no code up to the top starts."""
+    {code: (resonance, conductance, capacitance)} past it. None where no code starts early enough to leave
+    CODES_ABOVE codes above it."""
     for lowest in range(critical_code + 1, TOP + 1):
         if lowest not in tanks:
             raise TuneError(f"code {lowest} was not measured")
         _, conductance, capacitance = tanks[lowest]
         if start_time(conductance, capacitance) <= START_ALLOWED:
-            return lowest, min(lowest + CODES_ABOVE, TOP)
+            # srx_tune passes over a bank code with no room above its lowest running code
+            return (lowest, lowest + CODES_ABOVE) if lowest + CODES_ABOVE <= TOP else None
     return None
 
 

@@ -3,7 +3,7 @@
 // over 64 QCLK periods two codes above it, so one count is f_QCLK / 4 of tank frequency, the unit of CH. The bank
 // code's correction from that running frequency to its receive frequency (srx_tune_table) is added to the
 // count, the code whose estimate lies nearest CH wins (the lower code on a tie), and a bank code whose tank runs
-// at no code is passed over. FDIV is counted in its own clock domain under a synchronised copy of the window,
+// at no code, or only within two codes of the top, is passed over. FDIV is counted in its own clock domain under a synchronised copy of the window,
 // and the count is read once the window's end has come back through a synchroniser.
 module srx_tune (
   input  logic        qclk,
@@ -100,9 +100,11 @@ module srx_tune (
   assign runs = valid && count >= 12'(PROBE_EDGES);
   assign better = counting_run && valid && distance < best_distance;
   assign trial_code = quiet_code | 5'(1 << trial_bit);
-  assign none_run = trial_bit == 3'd0 && !runs && trial_code == 5'd31;
+  // A bank code whose tank first runs within CODES_ABOVE of the top has no code left to count at, and its swing
+  // there is too small for the prescaler, so it is passed over like one that never runs.
+  assign none_run = trial_bit == 3'd0 && lowest_code > 6'(31 - CODES_ABOVE);
   assign lowest_code = runs ? {1'b0, trial_code} : {1'b0, trial_code} + 6'd1;
-  assign counted_code = lowest_code > 6'(31 - CODES_ABOVE) ? 5'd31 : 5'(lowest_code + 6'(CODES_ABOVE));
+  assign counted_code = 5'(lowest_code + 6'(CODES_ABOVE));
 
   always_ff @(posedge qclk or negedge rst_n) begin
     if (!rst_n) begin

@@ -62,7 +62,10 @@ def test_tuning_codes_skip_a_slow_start():
 
 
 def test_tuning_codes_top_and_missing():
-    assert tune.tuning_codes(29, {30: (2.34e9, -40e-6, 1.45e-12), 31: (2.34e9, -60e-6, 1.45e-12)}) == (30, 31)
+    top = {29: (2.34e9, -30e-6, 1.45e-12), 30: (2.34e9, -40e-6, 1.45e-12), 31: (2.34e9, -60e-6, 1.45e-12)}
+    assert tune.tuning_codes(28, top) == (29, 31)
+    # a tank that first runs at code 30 leaves no two codes above it, so the bank code is passed over
+    assert tune.tuning_codes(29, top) is None
     assert tune.tuning_codes(30, {31: (2.34e9, -1e-6, 1.45e-12)}) is None
     with pytest.raises(tune.TuneError):
         tune.tuning_codes(20, {22: (2.4e9, -50e-6, 1.45e-12)})
