@@ -25,7 +25,7 @@ SHARE_STEPS = 6
 
 # Smallest tank amplitude in the tuning mode (V, peak differential: half the peak-to-peak of OUTP less OUTN over
 # the last 40 ns), at ss_hot bank code 9, counted at code 30, over every bank code that srx_tune counts at the four
-# corners (python3 benches/tune.py CORNER --all-banks at commit e2133d9: loaded core with the prescaler running,
+# corners (python3 benches/tune.py CORNER --all-banks at commit e8fd349: loaded core with the prescaler running,
 # extracted core). The other corners' smallest are 0.183 to 0.196 V. ss_hot's bank code 10 first runs at code
 # 30, so srx_tune passes it over and its 76 mV never reaches the prescaler's count.
 TUNING_AMPLITUDE = 0.1451
