@@ -43,8 +43,11 @@ def division(t, tank, fdiv, vdd, ratio=RATIO, periods=OUTPUT_PERIODS, skip=SETTL
     t, tank, fdiv = (np.asarray(x, dtype=float) for x in (t, tank, fdiv))
     if not (t.shape == tank.shape == fdiv.shape) or t.size < 2 or not np.all(np.isfinite([tank, fdiv])):
         raise PrescalerError("the prescaler's record is garbled")
-    if not np.all(np.diff(t) > 0):
+    if not np.all(np.diff(t) >= 0):
         raise PrescalerError("the prescaler's record does not run forward in time")
+    # ngspice writes a time point twice at some breakpoints; the later sample stands
+    kept = np.append(np.diff(t) > 0, True)
+    t, tank, fdiv = t[kept], tank[kept], fdiv[kept]
     inputs = measure.crossings(t, tank, 0.0, rising=True)
     if inputs.size < 2:
         raise PrescalerError("the tank input never oscillates")

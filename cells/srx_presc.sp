@@ -13,6 +13,10 @@ xcn tn gn cap_cmim w=5u l=5u
 * at VDD and the gates near 0.7 V, where an NMOS switch would barely turn on.
 xswp tp tuneb OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
 xswn tn tuneb OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=5.52u pd=8.68u
+* keepers hold the taps' inner plates at VDD while the switches are open, because a floating plate left the
+* operating point of the bank bench at ss_cold without a solution
+xkp tp TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkn tn TUNE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtn tuneb TUNE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtp tuneb TUNE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

@@ -149,3 +149,12 @@ def test_margins_past_both_ends_of_the_range():
     low, high = presc.margins(2.4e9, 2.7e9, 2.3e9, 2.8e9)
     assert low == pytest.approx(-0.1e9) and high == pytest.approx(-0.1e9)
     assert presc.margins(None, 3.1e9, 2.3e9, 2.8e9) == (None, pytest.approx(0.3e9))
+
+
+def test_a_repeated_time_point_is_no_garble():
+    # ngspice writes some breakpoints twice; the record still divides by 16, and a wrong ratio still shows
+    t, tank, fdiv = record([16] * 12)
+    repeat = lambda x: np.insert(x, 500, x[500])
+    assert presc.division(repeat(t), repeat(tank), repeat(fdiv), VDD)[0]
+    t, tank, fdiv = record([16] * 5 + [15] + [16] * 6)
+    assert not presc.division(repeat(t), repeat(tank), repeat(fdiv), VDD)[0]

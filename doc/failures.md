@@ -245,3 +245,7 @@ With TUNE low the prescaler's 37.5 fF taps still reached the clock pair's gates 
 ## Prescaler range held at fixed frequencies
 
 The presc rows first asked for division from 2.24 GHz (ss_cold's lowest bank frequency) to 2.82 GHz (10% above ss_hot's highest) at every corner. With the tap switches in place, ff_cold divided down to 2.3 GHz only, while its own lowest bank frequency is 2.311 GHz. The bench now takes each corner's range from the bank's AC (the lowest frequency, and 10% above the highest) and prints the margins past both ends.
+
+## Floating tap plates after the switches
+
+In the first CI run with the prescaler's tap switches (commit 7345bc1) the bank bench at ss_cold had no operating point (gmin and source stepping failed), and S11's operating point converged only by ngspice's transient fallback. With TUNE low the taps' inner plates sat between an open switch and a MIM, with no DC path but the switch's leakage. Two minimum PMOS keepers, on while TUNE is low, now hold them at VDD, which the tank's common mode already is, so they take nothing from the tank. The same rerun of the presc bench at ss_cold stopped because ngspice had written one time point twice at a breakpoint, which the measurement took as a record running backwards. It now keeps the later of two equal time points and still refuses a record that runs backwards.
