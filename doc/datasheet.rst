@@ -3,10 +3,11 @@ SRX datasheet
 
 SRX is a super-regenerative on-off-keying receiver front end for one 2.4 GHz body-area-network channel,
 hard IP on IHP SG13G2. It takes the antenna's signal from 50 ohm through an off-chip gate inductor and
-gives one decided bit per 200 ns quench period on DOUT, at 5 Mb/s. Every block is a transistor-level
+gives one decided bit per quench period on DOUT, at 5, 3 or 1 Mb/s. Every block is a transistor-level
 circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail
-DAC) is drawn, and every row simulates it extracted. A start-up search in SystemVerilog (srx_search) sets
-the DAC code.
+DAC) is drawn, and every row simulates it extracted. SRX calibrates itself after power-up: the calibration
+logic in SystemVerilog (srx_cal) tunes the bank to the channel with a transistor prescaler (srx_presc) and a
+counter (srx_tune), then sets the DAC code with a start-up search (srx_search) whose verdict is the slicer's.
 
 How it works
 ------------
@@ -251,12 +252,13 @@ then the start-up search. The host then sets QCLK to the data rate and reads one
    period after done is already a received bit.
 
 The codes hold at every rate, because the active part of the quench is the same. The whole calibration
-takes about 826 us (4131 periods) at tt, ss_cold and ff_cold and 735 us at ss_hot in the tune bench, where
-the bank codes that never run skip their count. While it tunes, the tank runs continuously just past
+takes about 826 us (4131 periods) at tt, ss_cold and ff_cold and 717 us at ss_hot in the tune bench, where
+the bank codes that run at no usable code skip their count. While it tunes, the tank runs continuously just past
 critical with the prescaler on, so the calibration draws more than receiving.
 
-.. list-table:: Modes (power: whole front end at tt, ``make modes`` runs, extracted core; sensitivity:
-   model, noise estimate, worst corner of the model bench runs named under "Lower data rates")
+.. list-table:: Modes (power: whole front end at tt, extracted core, the ook bench in the CI run of e94de07
+   at 5 Mb/s and ``make modes`` at commit 294787c at 3 and 1 Mb/s; sensitivity: model, noise estimate, worst
+   corner of the CI run of e94de07)
    :header-rows: 1
 
    * - data rate
@@ -268,17 +270,17 @@ critical with the prescaler on, so the calibration draws more than receiving.
      - 5 MHz
      - 100 ns
      - 1.642
-     - -65.89 (ss_hot)
+     - -65.64 (ss_hot)
    * - 3 Mb/s
      - 3 MHz
      - 100 ns
      - 1.382
-     - -65.39 (ss_hot)
+     - -65.14 (ss_hot)
    * - 1 Mb/s
      - 1 MHz
      - 100 ns
      - 1.122
-     - -65.59 (ss_hot)
+     - -65.34 (ss_hot)
    * - calibration
      - 5 MHz
      - 100 ns
@@ -330,7 +332,7 @@ share of the tank current, has its own probe, and the blocks add up to the suppl
      - 1.640
      -
 
-The pattern of the ook bench gives 1.642 mW at tt in the CI run of 24279fc, 0.158 mW under the
+The pattern of the ook bench gives 1.642 mW at tt in the CI run of e94de07, 0.158 mW under the
 specification's 1.8 mW.
 
 Lower data rates
@@ -386,8 +388,7 @@ period with a rest of about 44 ns at each rate. No circuit was changed for the l
 Each mode's sensitivity comes from the model with that mode's own quench tables and the code that the
 search found at 5 MHz. The model bench counts 10,000 bits at each end of a 2 dB bracket about the 5 Mb/s
 sensitivity and halves it twice. Where the passing end has no errors, that end is taken, so the figure is
-conservative by up to 0.5 dB. The runs are ``signoff sim signoff/srx.toml model --corner tt`` and
-``--corner ss_cold,ss_hot,ff_cold`` at commit 7f904b1 (extracted core, noise estimate):
+conservative by up to 0.5 dB. The figures come from the CI run of e94de07 (extracted core, noise estimate):
 
 .. list-table::
    :header-rows: 1
@@ -400,29 +401,31 @@ conservative by up to 0.5 dB. The runs are ``signoff sim signoff/srx.toml model 
      - ff_cold
    * - sens (5 Mb/s, dBm)
      - at most -60
-     - -73.39
-     - -66.38
-     - -65.89
-     - -75.47
+     - -73.14
+     - -66.58
+     - -65.64
+     - -79.30
    * - sens_3mbps (dBm)
      - at most -60
-     - -73.21
-     - -66.40
-     - -65.39
-     - -75.51
+     - -72.90
+     - -66.08
+     - -65.14
+     - -79.40
    * - sens_1mbps (dBm)
      - at most -60
-     - -73.11
-     - -65.88
-     - -65.59
-     - -74.97
+     - -72.91
+     - -65.58
+     - -65.34
+     - -79.30
 
 On transistors, ``make modes`` runs the pattern 0 100110 at -55 dBm on the whole front end at tt, 1 and 3
 Mb/s, after the parameter runs and the search at 5 MHz (bank 7, code 11, carrier 2.42458 GHz). Every block's
-supply has its probe, as in ``make power``, and the average runs from the first strobe to the last. At
-commit cfc34af (``python3 benches/modes.py tt --rate 1`` and ``--rate 3``, extracted core) both rates
-decoded every bit, with the ones' separations at 114.5 to 116.1 mV and DOUT 5.2 to 5.3 ns after SCLK. The
-5 Mb/s column is the same run with ``--rate 5`` at commit 6a6ebc4 (115.4 to 117.2 mV):
+supply has its probe, as in ``make power``, and the average runs from the first strobe to the last. In
+``make modes`` at commit 294787c (extracted core, the prescaler in srx_top with TUNE low) both rates decoded
+every bit, with the ones' separations at 113.2 to 116.0 mV, in 467 s of wall time and 442 and 206
+CPU-seconds on this machine (an Intel Xeon at 2.6 GHz). The powers equal those of the same runs at commit
+cfc34af, before the prescaler, within 0.1 uW, and the prescaler draws under 0.1 uW. The 5 Mb/s column is
+the same run with ``--rate 5`` at commit 6a6ebc4, before the prescaler (115.4 to 117.2 mV):
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +496,7 @@ found code and the next. On the chip nothing measures the tank against 100 mV. T
 slicer in CAL mode: srx_cal wires DOUT to the search's loud input, and the search reads it at the QCLK
 rising edge 1 us after the kick, half a period after the strobe that decided it. The detector then follows
 a tank that is held at the trial code, and the slicer trips at its fixed threshold, which stands for 57 to
-116 mV of tank over the corners (threshold bench, schematic, CI run of 24279fc). A code whose tank settles
+116 mV of tank over the corners (threshold bench, schematic, CI run of e94de07). A code whose tank settles
 between that trip and 100 mV is therefore loud on the chip and quiet in the benches, and the search bench
 holds such a case (F1).
 
@@ -527,14 +530,16 @@ code two above the one found (K = 2, at most code 31), waits another 24 periods 
 periods, so one count is 1.25 MHz of tank frequency, the unit of the channel input CH (2.42 GHz is 1936).
 A correction for each bank code (``rtl/srx_tune_table.sv``) carries this running frequency to the receive
 frequency, the AC resonance at the highest code below critical, where the search will park the tank. The
-bank code whose estimate lies nearest CH wins, and a bank code at which no code runs is passed over. The
+bank code whose estimate lies nearest CH wins. A bank code at which no code runs, or whose lowest running
+code lies within two codes of the top so that no code is left to count at, is passed over. The
 count runs in FDIV's own clock domain under a synchronised copy of the window and is read once the
 window's end has come back through a synchroniser.
 
 One bank code takes 5 x 33 + 91 = 256 periods (51.2 us), so tuning takes 4096 periods (819.2 us) and the
 whole calibration, with the search, 4131 periods (826.2 us) in the tune bench at tt, ss_cold and ff_cold.
-At ss_hot bank codes 11 to 15 run at no code and take only their 165 periods of search, so the calibration
-takes 3676 periods (735.2 us). The first attempt, which ran the tank at code 28, took 234.2 us.
+At ss_hot bank codes 11 to 15 run at no code and bank code 10 first runs at code 30, so these six take only
+their 165 periods of search, and the calibration takes 3585 periods (717.0 us). The first attempt, which ran
+the tank at code 28, took 234.2 us.
 
 .. list-table:: srx_cal
    :header-rows: 1
@@ -571,13 +576,12 @@ takes 3676 periods (735.2 us). The first attempt, which ran the tank at code 28,
      - statuses: no bank code gave a count, code 0 was loud, or code 31 was quiet
 
 The correction is the receive frequency less the running frequency at each bank code. The counted code
-lies one to four codes above the parked one, where the AC resonance is 0.4 to 3.8 MHz lower, and the swing
-of 0.11 to 0.28 V pulls the running tank up by 0.2 to 5.9 MHz, so the two nearly cancel. Over the four
-corners the correction runs from -2.6 to +0.4 MHz. The tune bench takes these figures from the loaded core
-with the prescaler running (TUNE rising 0.5 ns into each run), because its clock pair loads the tank
-through the taps. The table holds the middle of the corners' values, so the error budget has three terms:
+lies two to three codes above the parked one, where the AC resonance is lower, and the swing of 0.15 to
+0.26 V moves the running tank by -3.8 to +0.4 MHz from that resonance, so over the four corners the
+correction runs from +3.1 to +6.6 MHz. The tune bench takes these figures from the loaded core with the
+prescaler running (TUNE rising 0.5 ns into each run), because its clock pair loads the tank through the taps. The table holds the middle of the corners' values, so the error budget has three terms:
 
-.. list-table:: Tuning error budget (extracted core, tune bench runs with ``--all-banks`` at commit eab839e)
+.. list-table:: Tuning error budget (extracted core, tune bench runs with ``--all-banks`` at commit e8fd349)
    :header-rows: 1
 
    * - term
@@ -587,21 +591,22 @@ through the taps. The table holds the middle of the corners' values, so the erro
      - 1.25
      - one count of FDIV over 64 QCLK periods
    * - the correction's spread over the corners
-     - 1.33
+     - 1.64
      - the largest deviation of a corner's receive less running frequency from the table
    * - the interpolated pull
-     - 1.16
+     - 1.61
      - the largest error of the tune bench's pull, interpolated from three bank codes, against a run at
        every bank code
 
-The sum, 3.7 MHz, is about a fifth of a bank step (19 to 23 MHz). The tune bench judges a chosen bank
+The sum, 4.5 MHz, is about a fifth of a bank step (19 to 23 MHz). The tune bench judges a chosen bank
 code against this budget: it must be the nearest by the receive frequencies, or the next nearest where the
 channel lies within the budget of the midpoint between them. Every bank code whose receive frequency lies
-near the band runs at every corner. At ss_hot bank codes 11 to 15 run at no code, but bank code 10's receive
-frequency is already 2.3415 GHz and bank code 9's is 2.3606 GHz, so the band's bottom channel (2.36 GHz)
-lies nearest bank code 9 and the ones that do not run are never needed.
+near the band is counted at every corner. At ss_hot bank codes 11 to 15 run at no code, and bank code 10
+first runs at code 30, so all six are passed over. Bank code 10 receives at 2.3427 GHz and bank code 9 at
+2.3618 GHz, so the band's bottom channel (2.36 GHz) lies nearest bank code 9, and the passed-over codes are
+never needed.
 
-.. list-table:: Tune bench (``signoff sim signoff/srx.toml tune --corner CORNER`` at commit 9e29ef8, model with tables from the extracted core)
+.. list-table:: Tune bench (CI run of e94de07, model with tables from the extracted core)
    :header-rows: 1
 
    * - figure
@@ -615,83 +620,63 @@ lies nearest bank code 9 and the ones that do not run are never needed.
      - 0
      - 0
    * - the chosen code's excess distance over the nearest's (MHz)
-     - 0.62
-     - 2.18
-     - 1.99
-     - 1.89
-   * - CPU (s, Xeon at 2.6 GHz)
-     - 112
-     - 137
-     - 98
-     - 112
+     - 0.68
+     - 0.00
+     - 2.40
+     - 2.98
+   * - the chosen code's largest distance from the channel (MHz)
+     - 10.41
+     - 10.79
+     - 13.20
+     - 10.30
 
-Every corner tunes every channel of the band, and the chosen code lies at most 2.2 MHz farther from the channel
-than the nearest. From 59 to 76 s of each run is the model's build and the 101 channels on it.
+Every corner tunes every channel of the band, and the chosen code lies at most 3.0 MHz farther from the
+channel than the nearest.
 
-On silicon one more term applies. A code whose start takes close to 4.8 us may or may not be found, and
-finding the next code moves the counted code up by one, which lowers the running frequency by about 1 MHz
-(the AC resonance moves 0.4 to 1.3 MHz a code near critical).
+On silicon one more term applies. The tune bench finds each bank code's lowest running code from the AC with
+TUNE low, while srx_tune counts with the taps connected, which take about 22 uS (a third of a DAC step) from
+the tank. A code whose start takes close to 4.8 us may or may not be found, and finding the next code moves
+the counted code up by one, which lowers the running frequency by about 1 MHz (the AC resonance moves 0.4 to
+1.3 MHz a code near critical).
 
 The prescaler must divide the running tank at the counted code. Its amplitude (half the peak-to-peak
-differential voltage of OUTP less OUTN from 140 to 180 ns after the start) is at least 0.230 V at tt,
-0.210 V at ss_cold, 0.109 V at ss_hot and 0.223 V at ff_cold over every bank code that tunes. The 0.109 V
-at ss_hot is bank code 10, whose lowest running code is 31, so it is counted there with no codes to spare.
-Over the bank codes whose receive frequencies lie within 10 MHz of the band the smallest is 0.230, 0.222,
-0.224 and 0.223 V.
+differential voltage of OUTP less OUTN over the last 40 ns of the run) is at least 0.183 V at tt, 0.187 V at
+ss_cold, 0.145 V at ss_hot and 0.196 V at ff_cold over every bank code that is counted (``python3
+benches/tune.py CORNER --all-banks`` at commit e8fd349). The 0.145 V at ss_hot is bank code 9, counted at
+code 30. Bank code 10 there would have been counted at code 31, only one code past its lowest running code,
+with 76 mV, which is why srx_tune passes such a bank code over.
 
 Tuning-mode prescaler
 ---------------------
 
 In the tuning mode srx_presc divides the running tank by 16 into FDIV, which standard-cell logic counts over
-a window of QCLK periods. The prescaler senses OUTP and OUTN through two equal 5u x 5u MIMs (37.5 fF). Its
-first divide-by-2 is a pair of current-mode latches with 9 kohm rppd loads, clocked straight from those
-taps by one clock pair. The clock pair has no tail. Its gates are biased through 20 kohm from a diode that
-is fed from TUNE through 18 kohm, and each clock device mirrors that diode at 4:1, so the divider's current
-and the clock pair's overdrive follow the process. A pair with a mirror load brings the half-rate output to
-full swing, and three TSPC stages and an inverter follow. The cell has 47 MOS.
+a window of QCLK periods. The prescaler senses OUTP and OUTN through two equal 5u x 5u MIMs (37.5 fF), each
+behind a PMOS switch on the tank side that TUNE closes. Its first divide-by-2 is a pair of current-mode
+latches with 9 kohm rppd loads, clocked straight from the taps by one clock pair. The clock pair has no
+tail. Its gates are biased through 20 kohm from a diode that is fed from TUNE through 18 kohm, and each
+clock device mirrors that diode at 4:1, so the divider's current and the clock pair's overdrive follow the
+process. A pair with a mirror load brings the half-rate output to full swing, and three TSPC stages and an
+inverter follow. The cell has 51 MOS.
 
-With TUNE low the diode carries no current, so the clock pair's gates sit at VSS. The mirror-load pair's
-tail and the TSPC dividers' foot are off, a 100 kohm rppd holds the foot at VDD, and a PMOS holds the last
-stage's output high, so FDIV stays low.
-
-The taps load each side of the tank through the clock pair's gate and its bias resistors, which moves the bank
-down. The bank bench gives the figures below (``signoff sim signoff/srx.toml bank --corner CORNER`` at commit
-9e29ef8, extracted core), 1.5 to 2.6 MHz below those of the CI run of 24279fc, which had no prescaler. S11 and
-the receive benches were not rerun with this cell. Its MOS count is unchanged and TUNE is low while receiving.
-
-.. list-table:: Bank with the prescaler's taps (extracted core)
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - lowest bank frequency (GHz)
-     - 2.2911
-     - 2.2450
-     - 2.2705
-     - 2.3129
-   * - highest bank frequency (GHz)
-     - 2.5528
-     - 2.5225
-     - 2.5567
-     - 2.5484
-   * - largest step (MHz)
-     - 20.80
-     - 22.04
-     - 22.86
-     - 18.64
+With TUNE low the switches are open, so the receiving tank sees only their drains, 0.5 to 1 uS and 0.7 MHz
+more than with no prescaler at all (the tank's AC at bank code 7 at ss_hot, tt and ff_cold, hand runs at
+commit e2133d9). Without them, the taps and the gates' bias resistors took 21 to 24 uS and 2 MHz. The diode
+then carries no current, so the clock pair's gates sit at VSS, the mirror-load pair's tail and the TSPC
+dividers' foot are off, a 100 kohm rppd holds the foot at VDD, and a PMOS holds the last stage's output
+high, so FDIV stays low. The switches sit on the tank side because the tank's common mode is VDD, where a
+PMOS turns fully on, while the gates sit near 0.7 V, where an NMOS switch passed only a quarter of the swing.
 
 The presc bench drives the cell alone through 275 ohm a side (the loaded tank's 550 ohm) and loads FDIV
 with a sg13g2_inv_1 input and 4 fF of wire. Its amplitude is the peak differential voltage of the two
-sources behind those resistors, which the tune bench's amplitude (half the peak-to-peak of OUTP less OUTN)
-matches, because the taps' load drops only a few percent across 550 ohm at 2.8 GHz. A frequency or amplitude
-counts as divided when each of 8 FDIV periods, after two for settling, spans exactly 16 tank periods. The
-frequency grid runs from 1.8 to 3.7 GHz at the tuning mode's smallest amplitude (108.6 mV, ss_hot), and the
-smallest amplitude at 2.82 GHz is bisected from 0.1 to 1 of it, to within 0.014 of it.
+sources behind those resistors, which the tune bench's amplitude matches, because the taps' load drops only
+a few percent across 550 ohm at 2.8 GHz. A frequency or amplitude counts as divided when each of 8 FDIV
+periods, after two for settling, spans exactly 16 tank periods. The range to divide is the corner's own:
+from its lowest bank frequency to 10% above its highest, from the bank's AC at DAC code 16. The bench walks
+outward from each end in steps of 30, 100, 300, 600 and 900 MHz while the cell divides, at the tuning mode's
+smallest amplitude (145.1 mV, ss_hot), and bisects the smallest amplitude that divides at the top of the
+range from 0.1 to 1 of it, to within 0.014 of it.
 
-.. list-table:: srx_presc (``signoff sim signoff/srx.toml presc --corner CORNER`` at commit 9e29ef8, schematic)
+.. list-table:: srx_presc (CI run of e94de07, schematic)
    :header-rows: 1
 
    * - figure
@@ -700,60 +685,59 @@ smallest amplitude at 2.82 GHz is bisected from 0.1 to 1 of it, to within 0.014 
      - ss_hot
      - ff_cold
      - row
-   * - highest frequency divided at 108.6 mV (GHz)
-     - 3.7
-     - 3.1
-     - 3.1
-     - 3.7
-     - at least 2.82
-   * - lowest frequency divided at 108.6 mV (GHz)
-     - 2.0
-     - 1.8
-     - 1.8
-     - 2.24
-     - at most 2.24
-   * - smallest amplitude divided at 2.82 GHz (mV)
-     - 12.4
-     - 44.5
-     - 46.0
-     - 35.3
+   * - range to divide (GHz)
+     - 2.290 to 2.805
+     - 2.244 to 2.771
+     - 2.268 to 2.809
+     - 2.311 to 2.800
      -
-   * - the same, share of 108.6 mV
+   * - divided beyond the top at 145.1 mV (MHz)
+     - 900
+     - 300
+     - 300
+     - 900
+     - at least 0
+   * - divided below the bottom at 145.1 mV (MHz)
+     - 600
+     - 900
+     - 600
+     - 300
+     - at least 0
+   * - smallest amplitude divided at the top (mV)
+     - 16.6
+     - 39.0
+     - 45.1
+     - 39.0
+     -
+   * - the same, share of 145.1 mV
      - 0.114
-     - 0.409
-     - 0.423
-     - 0.325
+     - 0.269
+     - 0.311
+     - 0.269
      - at most 0.5
-   * - supply current while dividing 2.82 GHz (uA)
-     - 285.5
-     - 194.7
-     - 200.4
-     - 390.2
+   * - supply current while dividing the top (uA)
+     - 287.1
+     - 195.9
+     - 201.6
+     - 392.1
      - at most 500
    * - supply current with TUNE low (nA)
-     - 0.53
-     - 0.009
-     - 4.7
-     - 0.23
+     - 0.32
+     - under 0.01
+     - 3.4
+     - 0.18
      - at most 1000
-   * - CPU (s, Xeon at 2.6 GHz)
-     - 40
-     - 37
-     - 81
-     - 54
-     -
 
-At tt the bisection reached its floor, so 12.4 mV is an upper bound. ff_cold divides 108.6 mV at 2.24 GHz, the
-row's limit, but not at 2.0 GHz, the grid's next point, and ss_hot and ss_cold have the least amplitude margin (0.42 and 0.41
-of the tuning amplitude against 0.5). FDIV stays below 0.01 mV with TUNE low at every corner.
+At tt the bisection reached its floor, so 16.6 mV is an upper bound. The margins are grid steps, so 900 MHz
+means that the cell divided at every step tried. FDIV stays below 0.001 mV with TUNE low at every corner.
 
 The tune_osc bench runs the loaded core in the tuning mode at bank code 7 at tt, at the code that srx_tune
-counts (the lowest running code, 12, plus 2), for 200 ns at a 10 ps trapezoidal step (``signoff sim
-signoff/srx.toml tune_osc --corner tt`` at commit 9e29ef8, extracted core, 11.6 CPU-seconds). From 100 ns on
-the tank runs at 2.4235 GHz with 251 mV of amplitude, and FDIV times 16 gives the same frequency within
-1.8e-5 % over 14 FDIV periods, each of 16 tank periods. Both frequencies are corrected for the trapezoidal
-rule's warp. The AC resonance at code 14 is 2.4201 GHz, so the running tank lies 3.4 MHz above it (the
-pull), and 1.0 MHz above the receive frequency, the AC resonance at the parked code 11 (2.4225 GHz).
+counts (the lowest running code, 12, plus 2), for 200 ns at a 10 ps trapezoidal step (CI run of e94de07,
+extracted core). From 100 ns on the tank runs at 2.4196 GHz with 240 mV of amplitude, and FDIV times 16 gives
+the same frequency within 5.8e-5 % over 14 FDIV periods, each of 16 tank periods. Both frequencies are
+corrected for the trapezoidal rule's warp. The AC resonance at code 14 is 2.4211 GHz, so the running tank lies
+1.5 MHz below it (the pull), and 3.9 MHz below the receive frequency, the AC resonance at the parked code 11
+(2.4235 GHz).
 
 Results
 -------
@@ -858,11 +842,14 @@ at -55 dBm the receiver still has 11 to 20 dB of excess over its sensitivity, an
 Open items
 ----------
 
-``signoff/pending`` lists what stays open, with its reasons and the attempts made. No row of the
-specification or of the project fails in the CI run named under "Results". The findings that stay open are:
+``signoff/pending`` lists what stays open, with its reasons and the attempts made. In the CI run named
+under "Results" one project row fails, the band at ff_cold (90 MHz against 30), which the list holds with its
+attempts. With the prescaler in srx_top the benches' bank choice at ff_cold (the code nearest 2.42 GHz) moved
+from bank code 8 to bank code 7, whose found code lies at critical, where the Q-enhancement is largest. The
+binding rows of the specification are all met. The findings that stay open are:
 
-- The first loud code settles at 120 to 190 mV over the corners, not the 200 mV aimed at, so the quiet
-  boundary stays soft (at ss_hot the found code settles at about 43 mV after the kick).
+- The first loud code settles at 120 to 190 mV over the corners (quiet bench by corner, commit 6de4cbf), not
+  the 200 mV aimed at, so the quiet boundary stays soft.
 - At the passives-against-transistors crossings the bank misses the band's ends by up to 25 MHz.
 - At the six crossings at 125 C the stage's share of I_DAC(D) at the strobe is 0.142 to 0.162, above the
   0.1356 that the sawtooth row allows at the sign-off corners.

@@ -56,6 +56,7 @@ Each period starts with a quench and ends with the strobe:
 | regeneration | high, from about 20 ns (hot) to 45 ns (ss_cold) in | the DAC plus the stage's current, rising through critical | on | a carrier grows past the detector's threshold, and without one the tank stays small |
 | strobe | falling edge, then the hold-off | unchanged until the hold-off ends | on | the slicer decides on a detector that stands still |
 | CAL = 1 | any | the DAC at code D, RAMP held at VSS | on | the start-up search's trials |
+| CAL = 1, TUNE = 1 | 5 MHz | the DAC at srx_tune's code, past critical | on | the tank runs, and the prescaler divides it for srx_tune's count |
 
 At the QCLK rising edge srx_phase opens the DAC lines (DP and DG[4:0]) and releases RAMP, 1.0 to 2.7 ns after the edge. The DAC starts at its CAL-mode current and stays there, because srx_aqg holds one dummy unit on VBD for every DAC unit. The dummies' drains are high in the quench and are pulled low as the DAC opens, so their gates take back the charge that the DAC's units give to VBD as they leave triode, which otherwise lifted the DAC by 2.6 LSB at tt when it opened. In srx_aqg a 6 uA PMOS from VBA charges RAMP (a 20u x 20u MIM) against a diode matched to the VBD diode, so RAMP climbs and settles at VBD's voltage. The stage's fingers on RAMP have the W/L of 9% of each DAC bit and are 0.35u long. The pedestal's finger is always enabled and the bits' follow D[4:0] through static switches, so the stage's current is a share of I_DAC(D), which tracks the critical current over the corners. Short fingers lose more to velocity saturation where mobility is high, so the share at the strobe is largest at ss_hot, whose LNA and detector are the weakest, and smallest at the cold corners. With a carrier present the oscillation grows past the detector's threshold before the period ends, and without one it stays small.
 
@@ -72,9 +73,9 @@ At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares 
 | srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias | 4 uA a follower and 5 uA of divider |
 | srx_slicer | PMOS-input StrongARM latch and NAND SR latch | dynamic |
 | srx_phase | hold-off, LNA rest, RAMP reset, DAC line drivers and SCLK | dynamic |
-| srx_presc | MIM taps on the tank, current-mode divide-by-2, mirror-load pair to full swing, three TSPC dividers, FDIV driver | 270 uA while TUNE is high (tuning mode), leakage otherwise |
+| srx_presc | two 37.5 fF taps on the tank behind PMOS switches that TUNE closes, a current-mode first divide-by-2, a full-swing pair and three TSPC dividers (51 MOS) | 196 to 392 uA over the corners while TUNE is high (presc bench), leakage otherwise |
 
-The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies, which come from the quench runs on the extracted core at tt. The datasheet gives the power of each block from one transient.
+The logic is three synthesisable SystemVerilog modules: `rtl/srx_cal.sv` (the power-up sequence), `rtl/srx_tune.sv` (the bank tuning, with its generated correction table `rtl/srx_tune_table.sv`) and `rtl/srx_search.sv` (the DAC search). The currents are the bias currents that the netlists set, except those of srx_aqg's stage and dummies, which come from the quench runs on the extracted core at tt. The datasheet gives the power of each block from one transient.
 
 SRX has no feedback amplifier and no self-biased block. Every bias comes from IREF through mirrors in srx_bias (the sawtooth's diode is fed from VBA too) or from rppd dividers on VDD (the gate biases of srx_dsc and srx_ed), and the LNA's rest and the hold-off are delays of logic gates, so no stability or start-up bench applies.
 
@@ -82,50 +83,60 @@ DOUT is not defined from power-up until the first strobe. The SR latch in srx_sl
 
 ## Results
 
-Every figure below is from the CI run of commit 24279fc (`.ci/run` on a clean clone on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on both configurations). The last column says where each figure comes from. srx_core.toml ended SIGNOFF PASS. srx.toml missed one project row, the band at ff_cold (30.25 MHz against 30, in bold), which `signoff/pending` now lists with its attempts, so it ends SIGNOFF OPEN. Figures in italics miss a stretch row, which gates nothing.
+Every figure below is from the CI run of commit e94de07 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.6 GHz, `signoff run` on both configurations). The last column says where each figure comes from. srx_core.toml ended SIGNOFF PASS. srx.toml missed one project row, the band at ff_cold (90 MHz against 30, in bold), which `signoff/pending` lists with its attempts, so it ended SIGNOFF OPEN. Every binding row of the specification is met. Figures in italics miss a stretch row, which gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -15.93 | -16.28 | -15.83 | -16.13 | LNA loaded by the extracted core |
-| bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.293 | 2.247 | 2.272 | 2.315 | extracted core |
-| bank_high | highest bank frequency (GHz) | at least 2.485 | 2.555 | 2.525 | 2.559 | 2.551 | extracted core |
-| bank_step | largest step between adjacent codes (MHz) | at most 28 | 20.85 | 22.1 | 22.93 | 18.69 | extracted core |
+| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -15.94 | -16.28 | -15.84 | -16.14 | LNA loaded by the extracted core |
+| bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.292 | 2.246 | 2.271 | 2.314 | extracted core |
+| bank_high | highest bank frequency (GHz) | at least 2.485 | 2.554 | 2.523 | 2.558 | 2.549 | extracted core |
+| bank_step | largest step between adjacent codes (MHz) | at most 28 | 20.82 | 22.07 | 22.88 | 18.66 | extracted core |
 | dnl, dnl_corners | largest DAC DNL of 30 fixed-seed samples, loaded by the pair (LSB) | at most 0.5 | 0.224 | 0.231 | 0.1715 | 0.2533 | extracted core |
 | dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.2273 | 0.2896 | 0.2281 | 0.2641 | extracted core (rc) |
-| (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 8 | 6 / 23 | 8 / 7 | model |
-| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.04436 | 8.445e-05 | 42.97 | 1.155e-05 | extracted core |
-| loud_next | the same, next code (mV) | at least 100 | 151.7 | 121.2 | 189.8 | 124.5 | extracted core |
-| model_next | model against transistors at the next code (%) | -1 to 1 | -0.1422 | 0.164 | 0.4029 | 0.1439 | model and extracted core |
+| (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 8 | 6 / 23 | 7 / 7 | model |
+| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.02675 | 5.085e-05 | 26.09 | 0.3965 | extracted core |
+| loud_next | the same, next code (mV) | at least 100 | 149.5 | 118.8 | 186.4 | 163.7 | extracted core |
+| model_next | model against transistors at the next code (%) | -1 to 1 | 0.03833 | 0.4285 | 0.4319 | -0.1188 | model and extracted core |
 | ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 | 0 | extracted core |
-| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 5.327 | 5.978 | 8.954 | 3.655 | extracted core |
+| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 5.327 | 5.978 | 8.971 | 3.655 | extracted core |
 | power | average power over the pattern (mW) | at most 1.8 at tt | 1.642 |  |  |  | extracted core |
-| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.142 | 0.05603 | 0.3193 | 0.3161 | model and extracted core |
-| agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.5855 |  |  |  | model and extracted core |
-| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.06143 | -0.1324 | -0.07162 | 0.1181 | extracted core |
-| sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1333 | 0.1044 | extracted core |
-| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 28.75 | 19 | 20 | **30.25** | model, noise estimate |
-| sens, sens_tt | input power for a BER of 1e-3 (dBm) | at most -60 | -73.39 | -66.38 | -65.89 | -75.47 | model, noise estimate |
-| sens_threshold_low, _high | the same, slicer threshold 3 sigma low / high (dBm) | at most -60 | -75.79 / -71.44 | -70.19 / -64.32 | -68.33 / -63.77 | -78.09 / -73.46 | model, noise estimate |
-| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 54.06 | 26.88 | 14.6 | 77.84 | model |
+| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.1182 | 0.03638 | 0.3355 | 0.351 | model and extracted core |
+| agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.4453 |  |  |  | model and extracted core |
+| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.06143 | -0.1324 | -0.07161 | 0.09211 | extracted core |
+| sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1333 | 0.1055 | extracted core |
+| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 28 | 19 | 19.5 | **90** | model, noise estimate |
+| sens, sens_tt | input power for a BER of 1e-3 at 5 Mb/s (dBm) | at most -60 | -73.14 | -66.58 | -65.64 | -79.3 | model, noise estimate |
+| sens_3mbps | the same at 3 Mb/s, quench tables at 3 MHz (dBm) | at most -60 | -72.9 | -66.08 | -65.14 | -79.4 | model, noise estimate |
+| sens_1mbps | the same at 1 Mb/s, quench tables at 1 MHz (dBm) | at most -60 | -72.91 | -65.58 | -65.34 | -79.3 | model, noise estimate |
+| sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -75.55 / -71.17 | -70.03 / -64.16 | -68.02 / -63.54 | -81.58 / -77.51 | model, noise estimate |
+| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 53.96 | 26.79 | 14.51 | 76.98 | model |
 | gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 | 0 | model, noise estimate |
-| gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 29.51 / 0 | 27.86 / 0 | | model |
-| sens_stretch | sensitivity (dBm), stretch | at most -65 | -73.39 | -66.38 | -65.89 | -75.47 | model, noise estimate |
-| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *28.75* | *19* | *20* | *30.25* | model, noise estimate |
+| gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 29.41 / 0 | 27.74 / 0 | | model |
+| (verdict) | DAC code found with the slicer's verdict, threshold 3 sigma low / high, kicked and from noise | | 11 / 11 | 8 / 8 | 23 / 23 | 7 / 7 | model |
+| verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -75.55 / -71.17 | -70.03 / -64.16 | -68.02 / -63.54 | -81.58 / -77.51 | model, noise estimate |
+| verdict_one_low, _high | one at -60 dBm one step below the slicer's flip, over the threshold (mV) | at least 0 | 62.14 / 43.79 | 31.74 / 12.77 | 27.15 / 9.483 | 81.19 / 61.9 | model |
+| verdict_zero_low, _high | zeros read as ones at the slicer's flip | at most 1e-4 | 0 / 0 | 0 / 0 | 0 / 0 | 6.667e-05 / 0 | model, noise estimate |
+| sens_stretch | sensitivity (dBm), stretch | at most -65 | -73.14 | -66.58 | -65.64 | -79.3 | model, noise estimate |
+| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *28* | *19* | *19.5* | *90* | model, noise estimate |
 | threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 18.87 | 10.98 | 24.72 | 16.39 | schematic |
 | threshold_mean | mean threshold (mV) | 20 to 40 | 29.81 | 22.96 | 35.3 | 27.4 | schematic |
-| threshold_spread | sigma over mean | at most 0.25 | 0.143 | 0.183 | 0.121 | 0.154 | schematic |
+| threshold_spread | sigma over mean | at most 0.25 | 0.143 | 0.1832 | 0.1208 | 0.1543 | schematic |
 | decision_fall | threshold moved by the falling detector (mV) | -1 to 1 | 0.045 | 0.0361 | 0.0553 | 0.0392 | schematic |
 | (threshold_tank) | tank amplitude at the nominal threshold (mV), stretch | at most 150 | 74.21 | 56.96 | 115.6 | 58.75 | schematic |
-| search_bench, search_reset | failed checks of the search bench (14 cases), unknown outputs after reset | 0 | 0 / 0 | | | | model (Verilator), Icarus |
-| flow_drc, flow_antenna | routed DRC and antenna violations of srx_search | 0 | 0 / 0 | | | | OpenROAD flow |
-| setup, hold | worst slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | slow 157.1 / 0.75, fast 158.7 / 0.24 | | | | OpenROAD flow |
-
+| tune | channels of 2.36 to 2.485 GHz (1.25 MHz apart, 101) for which srx_cal picks a wrong bank code | 0 | 0 | 0 | 0 | 0 | model with the extracted core's tables |
+| presc_f_high, presc_f_low | division by 16 past 10% above the highest / below the lowest bank frequency, at the smallest tuning swing (MHz) | at least 0 | 900 / 600 | 300 / 900 | 300 / 600 | 900 / 300 | schematic |
+| presc_amplitude | smallest swing divided at the top of the range, over the smallest tuning swing | at most 0.5 | 0.1141 | 0.2688 | 0.3109 | 0.2688 | schematic |
+| presc_current, presc_off | prescaler's supply current running (uA) / with TUNE low (nA) | at most 500 uA / 1 uA | 287.1 / 0.32 | 195.9 / under 0.01 | 201.6 / 3.4 | 392.1 / 0.18 | schematic |
+| tune_fdiv | FDIV times 16 against the running tank's frequency, tuning mode at bank code 7 (%) | -0.1 to 0.1 | 5.8e-05 | | | | extracted core |
+| search_bench, search_reset, cal_reset | failed checks of the search bench (14 cases), unknown outputs of srx_search and srx_cal after reset | 0 | 0 / 0 / 0 | | | | model (Verilator), Icarus |
+| flow_drc, flow_antenna | routed DRC and antenna violations of srx_cal (srx_tune and srx_search) | 0 | 0 / 0 | | | | OpenROAD flow |
+| setup, hold | worst slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | slow 1.28 / 0.74, fast 3.83 / 0.23 | | | | OpenROAD flow |
 
 "CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run` on `signoff/srx_core.toml` and `signoff/srx.toml`, every row at every corner). "Extracted core" means that srx_core is the extracted layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic"; the `cells.spice` of each run folder holds the merged extracted core. "Schematic" rows do not contain the core. "Model" means srx_model under Verilator with parameters measured by the same bench at the same corner. Every BER, sensitivity and bandwidth figure is an estimate, because the model's noise comes from `.noise` of the LNA and tank. The power row binds at tt only, and the other corners are given for reference.
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
-The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` from the waveforms of the ook bench at tt in the CI run of 24279fc (extracted core). The datasheet has the quench, bank, DAC, S11 and BER plots and the power of each block.
+The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` from the waveforms of the ook bench at tt in the CI run of e94de07 (extracted core). The datasheet has the quench, bank, DAC, S11 and BER plots and the power of each block.
 
 ## Calibration and bring-up
 
@@ -169,21 +180,22 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 
 | bench | kind | what it runs | CPU a corner | CPU in all |
 |---|---|---|---|---|
-| s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 4.5 s | about 18 s |
-| bank | deck and post step | 16 AC sweeps of the tank with the LNA and buffer as loads, DAC at code 16 | 6.6 s | about 26 s |
-| dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 45 s | about 180 s |
-| dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 115 s | about 460 s |
-| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | about 310 s | 1254 s |
-| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 353 to 371 s | 1458 s |
-| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt also the two offset transients of 306 ns | 860 to 864 s, 1107 s at tt | 3695 s |
-| model | command | the model's parameters and search, then the BER searches of sens, the threshold cases, bandwidth and the gain-budget cases, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 305 to 325 s | 1258 s |
-| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test | | 22 s |
-| flow | command, no corners | the stock OpenROAD flow of srx_search for ihp-sg13g2, slow and fast corners | | 184 s |
-| presc | command | srx_presc alone from a 275 ohm a side source: frequency grid at 520 mV, amplitude grid at 2.82 GHz, TUNE low | 35 to 52 s | about 180 s |
-| tune_osc | command, tt only | AC of bank code 7 at its 32 codes, then 250 ns of the loaded core running at code 28 with the prescaler, 5 ps steps | 33 s at tt | 33 s |
-| faults | | the LNA capacitor (model at tt, 301 s), the search that keeps a bit (23 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 10 minutes |
+| s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 2.4 s | about 10 s |
+| bank | deck and post step | 16 AC sweeps of the tank with the LNA, buffer and prescaler as loads, DAC at code 16 | 4.7 s | about 19 s |
+| dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 17 s | about 69 s |
+| dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 31 s | about 124 s |
+| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | 100 to 142 s | 500 s |
+| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 99 to 106 s | 411 s |
+| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt also the two offset transients of 306 ns | 163 to 180 s, 205 s at tt | 713 s |
+| model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 154 to 176 s | 668 s |
+| tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 75 to 111 s | 368 s |
+| presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 61 to 69 s | 262 s |
+| tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 11 s | 11 s |
+| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test of srx_search and srx_cal | | 12 s |
+| flow | command, no corners | the stock OpenROAD flow of srx_cal (srx_tune and srx_search) for ihp-sg13g2, slow and fast corners | | 330 s |
+| faults | | the LNA capacitor (model at tt, 182 s), the long count window (tune at every corner, 397 s), the search that keeps a bit (16 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 12 minutes |
 
-The command times are each bench's own report (`cpu_s`) in the CI run of 24279fc on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The 1 and 3 Mb/s parts of the model bench came later and add 40 to 46 CPU-seconds a corner (`cpu_3mbps_s` plus `cpu_1mbps_s` in hand runs of 7f904b1 with `signoff sim`, Intel Xeon Processor at 2.60 GHz), against 209 to 242 s for the whole bench on that machine. The deck times are those of one `signoff sim` run of the same bench at tt on the same machine, and the corners are taken to cost the same. The two layout faults print no CPU figure, and the one short-bit fault reruns dnl at four corners (about 3 minutes by the deck time) besides its build. The benches and faults sum to about 151 CPU-minutes, and pytest, the layout, the extraction, DRC and LVS add about 3, so a whole `make test` comes to about 154 CPU-minutes, within the 180 allowed and near the 150 aimed at. That run stopped on the open band row before `.ci/run` printed its own CPU total, which the next CI run prints. The longest bench at one corner is ook at tt, 18.5 CPU-minutes, under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 154/2 + 18.5/2, about 86 minutes. On this machine's eight cores the whole `.ci/run` took about 31 minutes. The commit 475b54f, before this quench, took 224 CPU-minutes in a run on a 2.0 GHz Xeon of eight cores, and the pattern run's step of 12.5 ps with the pre-warped carrier, the shorter start of the pattern, the CAL-mode loaded core without the quench generator and the quiet bench's smaller parameter set win that back.
+The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of e94de07 on this machine (Intel Xeon Processor at 2.6 GHz, eight cores, which the benches shared). The deck times are those of one `signoff sim` run of the same bench at tt on the same machine and commit, and the corners are taken to cost the same. The two layout faults print no CPU figure. The whole `.ci/run` took 826 s of wall time, and the CPU time that it printed for itself and every process it waited for was 70 min 22 s of user and 1 min 17 s of system time, 71.6 CPU-minutes in all, within the 180 allowed. The command benches and the three faults that report their CPU sum to 64.5 CPU-minutes, and the decks, the short-bit fault's build, pytest, the layout, the extraction, DRC and LVS make up the rest. The longest bench is the flow, 5.5 CPU-minutes, and the longest corner of an analog bench ook at tt, 3.4 CPU-minutes, both under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 71.6/2 + 5.5/2, about 39 minutes. CPU time differs by machine: the commit 24279fc took about 154 CPU-minutes by the benches' own reports on a 2.0 GHz Xeon, and the commit 43d235a 48.7 CPU-minutes on an eight-core AMD EPYC, so every CPU figure here holds for the processor named.
 
 The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The quiet bench measures only the tank, compression and quench tables, which CAL-mode trials read. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 12.5 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency. At tt, with the same bits, power and delays, the ones' separations were 115.3 to 117.2 mV at 12.5 ps (CI run of 24279fc) against 115.9 to 116.3 mV at 10 ps (CI run of 57b2f01), and 8 ps against 5 ps moved them by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 
