@@ -249,3 +249,11 @@ The presc rows first asked for division from 2.24 GHz (ss_cold's lowest bank fre
 ## Floating tap plates after the switches
 
 In the first CI run with the prescaler's tap switches (commit 7345bc1) the bank bench at ss_cold had no operating point (gmin and source stepping failed), and S11's operating point converged only by ngspice's transient fallback. With TUNE low the taps' inner plates sat between an open switch and a MIM, with no DC path but the switch's leakage. Two minimum PMOS keepers, on while TUNE is low, now hold them at VDD, which the tank's common mode already is, so they take nothing from the tank. The same rerun of the presc bench at ss_cold stopped because ngspice had written one time point twice at a breakpoint, which the measurement took as a record running backwards. It now keeps the later of two equal time points and still refuses a record that runs backwards.
+
+## A bank code counted at the top code
+
+With the tap switches in place, the tune bench's lowest running code comes from the AC with TUNE low, while the count runs with the taps connected. At ss_hot bank code 10 first ran at code 30, so it was counted at code 31, one code past it, and its swing there was 76 mV (`python3 benches/tune.py ss_hot --all-banks`, commit e2133d9), under what the prescaler had been checked at. srx_tune now passes over a bank code whose lowest running code leaves fewer than two codes above it. At ss_hot that is bank code 10, which receives at 2.343 GHz, below the band, and the smallest swing that is counted is 145 mV (bank code 9), at which the presc bench now runs.
+
+## The band at ff_cold moved with the bank choice
+
+The benches choose the bank code whose resonance at DAC code 16 lies nearest 2.42 GHz, and at ff_cold bank codes 7 and 8 lay within a MHz of a tie. The prescaler's taps moved the tank down by 0.7 to 2 MHz and the choice went from bank code 8 to 7, where the found code 7 has -2.2 uS of small-signal net conductance: its kicked tank still stays under 100 mV at 1 us, so the search keeps it, and the tank is parked at critical. The band at -55 dBm went from 30.25 MHz to 90 MHz (model bench, CI run of e94de07), while the gain budget's rows at the top of the found interval still hold. It stays in `signoff/pending`, because a band that follows where critical falls within one DAC step needs a push that shrinks where the gain is high, which the margins step takes up.
