@@ -285,11 +285,11 @@ def main():
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
 
     # sensitivity, and with the slicer's threshold 3 sigma either side
-    sens, sens_at = {}, {}
+    sens_at = {}
     for label, shift in (("sens", 0.0), ("sens_lo", -3.0), ("sens_hi", 3.0)):
         counter = Counter(folder, path, code, carrier, threshold_shift=shift)
         dbm, ends = sensitivity(counter)
-        sens[label] = sens_at[shift] = dbm
+        sens_at[shift] = dbm
         report(label, dbm, ends, counter)
 
     # bandwidth at -55 dBm
@@ -318,16 +318,10 @@ def main():
     print(f"i_found_ua = {currents[code] * 1e6:.3f}")
     print(f"i_top_ua = {top * 1e6:.3f}")
     print(f"i_bottom_ua = {bottom * 1e6:.3f}")
-    threshold = values["threshold"]
     for label, scales in WINDOWS:
         for name, scale in scales.items():
             print(f"{label}_{name} = {scale:.4g}")
-        separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom, **scales)
-        print(f"{label}_one_margin_mv = {(separations[1] - threshold) * 1e3:.3f}")
-        zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0, **scales)
-        print(f"{label}_zero_ber = {zeros['false_ones'] / zeros['zeros']:.4g}")
-        print(f"{label}_zero_false_ones = {zeros['false_ones']}")
-        print(f"{label}_zero_bits = {zeros['zeros']}")
+        gain_budget(label, folder, path, code, carrier, bottom, top, values["threshold"], **scales)
     print(f"cpu_5mbps_s = {ngspice.cpu_seconds():.1f}")
 
     silicon_verdict(folder, path, values, code, carrier, sens_at)
@@ -336,9 +330,20 @@ def main():
     if bench is None:
         print("note: the 1 and 3 Mb/s modes need the block runs, so a given parameter file leaves them out")
     else:
-        modes(bench, found, SENS_START_DBM if sens["sens"] is None else sens["sens"])
+        modes(bench, found, SENS_START_DBM if sens_at[0.0] is None else sens_at[0.0])
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
+
+
+def gain_budget(label, folder, path, code, carrier, bottom, top, trip, **options):
+    """A noiseless one at -60 dBm with the tail at bottom, its margin over the slicer's trip, and zeros read as ones
+    with noise with the tail at top."""
+    separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom, **options)
+    print(f"{label}_one_margin_mv = {(separations[1] - trip) * 1e3:.3f}")
+    zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0, **options)
+    print(f"{label}_zero_ber = {zeros['false_ones'] / zeros['zeros']:.4g}")
+    print(f"{label}_zero_false_ones = {zeros['false_ones']}")
+    print(f"{label}_zero_bits = {zeros['zeros']}")
 
 
 def silicon_verdict(folder, path, values, found_code, carrier, sens_at):
@@ -370,13 +375,7 @@ def silicon_verdict(folder, path, values, found_code, carrier, sens_at):
         trip = values["threshold"] + shift * values["threshold_sigma"]
         print(f"verdict_{side}_trip_mv = {trip * 1e3:.3f}")
         print(f"verdict_{side}_i_top_ua = {top * 1e6:.3f}")
-        separations, _ = verilated.pattern(folder, path, code, [0, 1], F3_DBM, carrier, i_tail=bottom,
-                                           threshold_shift=shift)
-        print(f"verdict_{side}_one_margin_mv = {(separations[1] - trip) * 1e3:.3f}")
-        zeros = verilated.ber(folder, path, code, ZERO_BITS, -200.0, carrier, seed=SEED, i_tail=top, p_one=0.0,
-                              threshold_shift=shift)
-        print(f"verdict_{side}_zero_ber = {zeros['false_ones'] / zeros['zeros']:.4g}")
-        print(f"verdict_{side}_zero_bits = {zeros['zeros']}")
+        gain_budget(f"verdict_{side}", folder, path, code, carrier, bottom, top, trip, threshold_shift=shift)
     print(f"cpu_verdict_s = {ngspice.cpu_seconds() - clock:.1f}")
 
 
