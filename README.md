@@ -153,6 +153,8 @@ The specification defines a quiet code by the tank against 100 mV, so the sign-o
 
 `model/srx_model.sv` follows the tank's complex envelope, dA/dt = (-G(I, |A|) A + i_in) / 2C, in a frame that runs at the tank's own resonance. The tail current I follows the quench as measured: the DAC at its CAL-mode current with its own small excess (lift_i) from its opening to the end of the hold-off, plus the sawtooth stage's current (ramp_i). G, C and the resonance follow I along the per-code tables, so the sawtooth detunes the tank as it pushes it (0.6 to 0.9 MHz a code). The model also takes the LNA's current at the carrier's offset from resonance, the kick's projection at the tank frequency, and a seeded noise current with the density of `.noise`. The detector and the slicer follow their measured transfer and threshold. `benches/params.py` measures every parameter at the bench's corner in about 170 to 200 CPU-seconds on this machine: the AC of every code, short driven transients of the loaded core for the compression, one quench transient of the whole front end with a probe in srx_core's VSS pin (the DAC's own current) and one in srx_aqg's TAIL pin (the stage's), the LNA's AC, the detector's transfer, the slicer's threshold with a linear mismatch estimate, and `.noise`. The quiet, ook and model benches each make their own, because benches share no results. The search bench runs on parameter sets in `tests/cases/search/`, written by `benches/search_cases.py` from the parameter files of a named run (the model bench runs of commit 22df635 at the four corners).
 
+In the tuning mode the model also gives FDIV: for each bank code the lowest DAC code at which the tank runs, its start time and the running frequency two codes above it, from tables that the tune bench measures on the loaded core at its corner. Its receive path ignores the bank input and keeps the tables of the bank code that its parameter file names.
+
 The model's selectivity is held to the transistors at tt: the ook bench runs two short transients of the whole front end with the carrier 10 MHz above and below the found code's resonance, where the band's edge lies, and compares the detector's one/zero separation with the noiseless model's on the same bits (row agree_offset).
 
 ## The drawn core
