@@ -256,9 +256,9 @@ takes about 826 us (4131 periods) at tt, ss_cold and ff_cold and 717 us at ss_ho
 the bank codes that run at no usable code skip their count. While it tunes, the tank runs continuously just past
 critical with the prescaler on, so the calibration draws more than receiving.
 
-.. list-table:: Modes (power: whole front end at tt, extracted core, the ook bench in the CI run of e94de07
+.. list-table:: Modes (power: whole front end at tt, extracted core, the ook bench in the CI run of 6f54446
    at 5 Mb/s and ``make modes`` at commit 294787c at 3 and 1 Mb/s; sensitivity: model, noise estimate, worst
-   corner of the CI run of e94de07)
+   corner of the CI run of 6f54446)
    :header-rows: 1
 
    * - data rate
@@ -280,7 +280,7 @@ critical with the prescaler on, so the calibration draws more than receiving.
      - 1 MHz
      - 100 ns
      - 1.122
-     - -65.34 (ss_hot)
+     - -65.33 (ss_hot)
    * - calibration
      - 5 MHz
      - 100 ns
@@ -332,7 +332,7 @@ share of the tank current, has its own probe, and the blocks add up to the suppl
      - 1.640
      -
 
-The pattern of the ook bench gives 1.642 mW at tt in the CI run of e94de07, 0.158 mW under the
+The pattern of the ook bench gives 1.642 mW at tt in the CI run of 6f54446, 0.158 mW under the
 specification's 1.8 mW.
 
 Lower data rates
@@ -388,7 +388,7 @@ period with a rest of about 44 ns at each rate. No circuit was changed for the l
 Each mode's sensitivity comes from the model with that mode's own quench tables and the code that the
 search found at 5 MHz. The model bench counts 10,000 bits at each end of a 2 dB bracket about the 5 Mb/s
 sensitivity and halves it twice. Where the passing end has no errors, that end is taken, so the figure is
-conservative by up to 0.5 dB. The figures come from the CI run of e94de07 (extracted core, noise estimate):
+conservative by up to 0.5 dB. The figures come from the CI run of 6f54446 (extracted core, noise estimate):
 
 .. list-table::
    :header-rows: 1
@@ -401,22 +401,22 @@ conservative by up to 0.5 dB. The figures come from the CI run of e94de07 (extra
      - ff_cold
    * - sens (5 Mb/s, dBm)
      - at most -60
-     - -73.14
-     - -66.58
+     - -73.16
+     - -66.60
      - -65.64
-     - -79.30
+     - -79.32
    * - sens_3mbps (dBm)
      - at most -60
-     - -72.90
-     - -66.08
+     - -72.66
+     - -66.10
      - -65.14
-     - -79.40
+     - -79.39
    * - sens_1mbps (dBm)
      - at most -60
-     - -72.91
-     - -65.58
-     - -65.34
-     - -79.30
+     - -72.84
+     - -65.60
+     - -65.33
+     - -79.38
 
 On transistors, ``make modes`` runs the pattern 0 100110 at -55 dBm on the whole front end at tt, 1 and 3
 Mb/s, after the parameter runs and the search at 5 MHz (bank 7, code 11, carrier 2.42458 GHz). Every block's
@@ -496,7 +496,7 @@ found code and the next. On the chip nothing measures the tank against 100 mV. T
 slicer in CAL mode: srx_cal wires DOUT to the search's loud input, and the search reads it at the QCLK
 rising edge 1 us after the kick, half a period after the strobe that decided it. The detector then follows
 a tank that is held at the trial code, and the slicer trips at its fixed threshold, which stands for 57 to
-116 mV of tank over the corners (threshold bench, schematic, CI run of e94de07). A code whose tank settles
+116 mV of tank over the corners (threshold bench, schematic, CI run of 6f54446). A code whose tank settles
 between that trip and 100 mV is therefore loud on the chip and quiet in the benches, and the search bench
 holds such a case (F1).
 
@@ -606,7 +606,7 @@ first runs at code 30, so all six are passed over. Bank code 10 receives at 2.34
 2.3618 GHz, so the band's bottom channel (2.36 GHz) lies nearest bank code 9, and the passed-over codes are
 never needed.
 
-.. list-table:: Tune bench (CI run of e94de07, model with tables from the extracted core)
+.. list-table:: Tune bench (CI run of 6f54446, model with tables from the extracted core)
    :header-rows: 1
 
    * - figure
@@ -676,7 +676,7 @@ outward from each end in steps of 30, 100, 300, 600 and 900 MHz while the cell d
 smallest amplitude (145.1 mV, ss_hot), and bisects the smallest amplitude that divides at the top of the
 range from 0.1 to 1 of it, to within 0.014 of it.
 
-.. list-table:: srx_presc (CI run of e94de07, schematic)
+.. list-table:: srx_presc (CI run of 6f54446, schematic)
    :header-rows: 1
 
    * - figure
@@ -732,7 +732,7 @@ At tt the bisection reached its floor, so 16.6 mV is an upper bound. The margins
 means that the cell divided at every step tried. FDIV stays below 0.001 mV with TUNE low at every corner.
 
 The tune_osc bench runs the loaded core in the tuning mode at bank code 7 at tt, at the code that srx_tune
-counts (the lowest running code, 12, plus 2), for 200 ns at a 10 ps trapezoidal step (CI run of e94de07,
+counts (the lowest running code, 12, plus 2), for 200 ns at a 10 ps trapezoidal step (CI run of 6f54446,
 extracted core). From 100 ns on the tank runs at 2.4196 GHz with 240 mV of amplitude, and FDIV times 16 gives
 the same frequency within 5.8e-5 % over 14 FDIV periods, each of 16 tank periods. Both frequencies are
 corrected for the trapezoidal rule's warp. The AC resonance at code 14 is 2.4211 GHz, so the running tank lies

@@ -478,7 +478,7 @@ Review of the third landing
        the slicer's decision in CAL mode (the model's detector and slicer) at its threshold 3 sigma
        below and above nominal, and at the code that each search finds takes the sensitivity and the
        gain budget with that same threshold, because the same slicer slices the data. In the CI run of
-       e94de07 every such search found the code of the 100 mV search, the one at -60 dBm cleared the
+       6f54446 every such search found the code of the 100 mV search, the one at -60 dBm cleared the
        shifted threshold by 9.5 mV or more, and the zeros at the slicer's flip read as ones at 6.7e-5
        at most (ff_cold, threshold 3 sigma low).
      - Rows verdict_sens_low and _high, verdict_one_low and _high, verdict_zero_low and _high (model
@@ -620,6 +620,6 @@ Found while building the calibration
        1 us may stay under it.
      - threatens the found code on silicon
      - The model bench also runs the slicer's search with noise and no kick at both ends of the
-       threshold and prints its code beside the kicked one. In the CI run of e94de07 the two agreed at
+       threshold and prints its code beside the kicked one. In the CI run of 6f54446 the two agreed at
        every corner.
      - Printed figures verdict_low_noise_code and verdict_high_noise_code (model bench, CI run).

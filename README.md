@@ -83,7 +83,7 @@ DOUT is not defined from power-up until the first strobe. The SR latch in srx_sl
 
 ## Results
 
-Every figure below is from the CI run of commit e94de07 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.6 GHz, `signoff run` on both configurations). The last column says where each figure comes from. srx_core.toml ended SIGNOFF PASS. srx.toml missed one project row, the band at ff_cold (90 MHz against 30, in bold), which `signoff/pending` lists with its attempts, so it ended SIGNOFF OPEN. Every binding row of the specification is met. Figures in italics miss a stretch row, which gates nothing.
+Every figure below is from the CI run of commit 6f54446 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.6 GHz, `signoff run` on both configurations). The last column says where each figure comes from. srx_core.toml ended SIGNOFF PASS. srx.toml missed one project row, the band at ff_cold (90 MHz against 30, in bold), which `signoff/pending` lists with its attempts, so it ended SIGNOFF OPEN. Every binding row of the specification is met. Figures in italics miss a stretch row, which gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
@@ -95,29 +95,29 @@ Every figure below is from the CI run of commit e94de07 (`.ci/run` on a clean cl
 | dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.2273 | 0.2896 | 0.2281 | 0.2641 | extracted core (rc) |
 | (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 8 | 6 / 23 | 7 / 7 | model |
 | quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.02675 | 5.085e-05 | 26.09 | 0.3965 | extracted core |
-| loud_next | the same, next code (mV) | at least 100 | 149.5 | 118.8 | 186.4 | 163.7 | extracted core |
-| model_next | model against transistors at the next code (%) | -1 to 1 | 0.03833 | 0.4285 | 0.4319 | -0.1188 | model and extracted core |
+| loud_next | the same, next code (mV) | at least 100 | 149.5 | 118.9 | 186.4 | 163.7 | extracted core |
+| model_next | model against transistors at the next code (%) | -1 to 1 | 0.03833 | 0.4267 | 0.4319 | -0.1188 | model and extracted core |
 | ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 | 0 | extracted core |
 | dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 5.327 | 5.978 | 8.971 | 3.655 | extracted core |
 | power | average power over the pattern (mW) | at most 1.8 at tt | 1.642 |  |  |  | extracted core |
-| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.1182 | 0.03638 | 0.3355 | 0.351 | model and extracted core |
+| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.1182 | 0.03614 | 0.3355 | 0.351 | model and extracted core |
 | agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.4453 |  |  |  | model and extracted core |
-| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.06143 | -0.1324 | -0.07161 | 0.09211 | extracted core |
+| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.06144 | -0.1324 | -0.07161 | 0.09215 | extracted core |
 | sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1333 | 0.1055 | extracted core |
-| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 28 | 19 | 19.5 | **90** | model, noise estimate |
-| sens, sens_tt | input power for a BER of 1e-3 at 5 Mb/s (dBm) | at most -60 | -73.14 | -66.58 | -65.64 | -79.3 | model, noise estimate |
-| sens_3mbps | the same at 3 Mb/s, quench tables at 3 MHz (dBm) | at most -60 | -72.9 | -66.08 | -65.14 | -79.4 | model, noise estimate |
-| sens_1mbps | the same at 1 Mb/s, quench tables at 1 MHz (dBm) | at most -60 | -72.91 | -65.58 | -65.34 | -79.3 | model, noise estimate |
-| sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -75.55 / -71.17 | -70.03 / -64.16 | -68.02 / -63.54 | -81.58 / -77.51 | model, noise estimate |
+| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 28.75 | 19 | 19.5 | **90** | model, noise estimate |
+| sens, sens_tt | input power for a BER of 1e-3 at 5 Mb/s (dBm) | at most -60 | -73.16 | -66.6 | -65.64 | -79.32 | model, noise estimate |
+| sens_3mbps | the same at 3 Mb/s, quench tables at 3 MHz (dBm) | at most -60 | -72.66 | -66.1 | -65.14 | -79.39 | model, noise estimate |
+| sens_1mbps | the same at 1 Mb/s, quench tables at 1 MHz (dBm) | at most -60 | -72.84 | -65.6 | -65.33 | -79.38 | model, noise estimate |
+| sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -75.55 / -71.19 | -70.03 / -64.14 | -68.02 / -63.54 | -81.59 / -77.52 | model, noise estimate |
 | gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 53.96 | 26.79 | 14.51 | 76.98 | model |
 | gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 | 0 | model, noise estimate |
 | gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 29.41 / 0 | 27.74 / 0 | | model |
 | (verdict) | DAC code found with the slicer's verdict, threshold 3 sigma low / high, kicked and from noise | | 11 / 11 | 8 / 8 | 23 / 23 | 7 / 7 | model |
-| verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -75.55 / -71.17 | -70.03 / -64.16 | -68.02 / -63.54 | -81.58 / -77.51 | model, noise estimate |
+| verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -75.55 / -71.19 | -70.03 / -64.14 | -68.02 / -63.54 | -81.59 / -77.52 | model, noise estimate |
 | verdict_one_low, _high | one at -60 dBm one step below the slicer's flip, over the threshold (mV) | at least 0 | 62.14 / 43.79 | 31.74 / 12.77 | 27.15 / 9.483 | 81.19 / 61.9 | model |
 | verdict_zero_low, _high | zeros read as ones at the slicer's flip | at most 1e-4 | 0 / 0 | 0 / 0 | 0 / 0 | 6.667e-05 / 0 | model, noise estimate |
-| sens_stretch | sensitivity (dBm), stretch | at most -65 | -73.14 | -66.58 | -65.64 | -79.3 | model, noise estimate |
-| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *28* | *19* | *19.5* | *90* | model, noise estimate |
+| sens_stretch | sensitivity (dBm), stretch | at most -65 | -73.16 | -66.6 | -65.64 | -79.32 | model, noise estimate |
+| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *28.75* | *19* | *19.5* | *90* | model, noise estimate |
 | threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 18.87 | 10.98 | 24.72 | 16.39 | schematic |
 | threshold_mean | mean threshold (mV) | 20 to 40 | 29.81 | 22.96 | 35.3 | 27.4 | schematic |
 | threshold_spread | sigma over mean | at most 0.25 | 0.143 | 0.1832 | 0.1208 | 0.1543 | schematic |
@@ -136,7 +136,7 @@ Every figure below is from the CI run of commit e94de07 (`.ci/run` on a clean cl
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
-The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` from the waveforms of the ook bench at tt in the CI run of e94de07 (extracted core). The datasheet has the quench, bank, DAC, S11 and BER plots and the power of each block.
+The figure shows the detector (EDO), its replica (EDR) and DOUT in the ook bench at tt, with the sent bit above each period. It is drawn by `doc/plots/plot_ook.py` from the waveforms of the ook bench at tt in the CI run of 6f54446 (extracted core). The datasheet has the quench, bank, DAC, S11 and BER plots and the power of each block.
 
 ## Calibration and bring-up
 
@@ -186,18 +186,18 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 | bank | deck and post step | 16 AC sweeps of the tank with the LNA, buffer and prescaler as loads, DAC at code 16 | 4.7 s | about 19 s |
 | dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 17 s | about 69 s |
 | dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 31 s | about 124 s |
-| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | 100 to 142 s | 500 s |
-| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 99 to 106 s | 411 s |
-| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt also the two offset transients of 306 ns | 163 to 180 s, 205 s at tt | 713 s |
-| model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 154 to 176 s | 668 s |
-| tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 75 to 111 s | 368 s |
-| presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 61 to 69 s | 262 s |
-| tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 11 s | 11 s |
-| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test of srx_search and srx_cal | | 12 s |
-| flow | command, no corners | the stock OpenROAD flow of srx_cal (srx_tune and srx_search) for ihp-sg13g2, slow and fast corners | | 330 s |
-| faults | | the LNA capacitor (model at tt, 182 s), the long count window (tune at every corner, 397 s), the search that keeps a bit (16 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 12 minutes |
+| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | 119 to 180 s | 608 s |
+| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 90 to 103 s | 389 s |
+| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt also the two offset transients of 306 ns | 160 to 176 s, 203 s at tt | 700 s |
+| model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 175 to 203 s | 770 s |
+| tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 115 to 157 s | 578 s |
+| presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 68 to 131 s | 416 s |
+| tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 16 s | 16 s |
+| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test of srx_search and srx_cal | | 11 s |
+| flow | command, no corners | the stock OpenROAD flow of srx_cal (srx_tune and srx_search) for ihp-sg13g2, slow and fast corners | | 393 s |
+| faults | | the LNA capacitor (model at tt, 162 s), the long count window (tune at every corner, 359 s), the search that keeps a bit (11 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 11 minutes |
 
-The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of e94de07 on this machine (Intel Xeon Processor at 2.6 GHz, eight cores, which the benches shared). The deck times are those of one `signoff sim` run of the same bench at tt on the same machine and commit, and the corners are taken to cost the same. The two layout faults print no CPU figure. The whole `.ci/run` took 826 s of wall time, and the CPU time that it printed for itself and every process it waited for was 70 min 22 s of user and 1 min 17 s of system time, 71.6 CPU-minutes in all, within the 180 allowed. The command benches and the three faults that report their CPU sum to 64.5 CPU-minutes, and the decks, the short-bit fault's build, pytest, the layout, the extraction, DRC and LVS make up the rest. The longest bench is the flow, 5.5 CPU-minutes, and the longest corner of an analog bench ook at tt, 3.4 CPU-minutes, both under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 71.6/2 + 5.5/2, about 39 minutes. CPU time differs by machine: the commit 24279fc took about 154 CPU-minutes by the benches' own reports on a 2.0 GHz Xeon, and the commit 43d235a 48.7 CPU-minutes on an eight-core AMD EPYC, so every CPU figure here holds for the processor named.
+The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of 6f54446 on this machine (Intel Xeon Processor at 2.6 GHz, eight cores, which the benches shared). The deck times are those of one `signoff sim` run of the same bench at tt on the same machine at commit e94de07, whose decks and cells are those of 6f54446, and the corners are taken to cost the same. The two layout faults print no CPU figure. The whole `.ci/run` took 848 s of wall time, and the CPU time that it printed for itself and every process it waited for was 78 min 18 s of user and 1 min 12 s of system time, 79.5 CPU-minutes in all, within the 180 allowed. The command benches and the three faults that report their CPU sum to 73.6 CPU-minutes, and the decks, the short-bit fault's build, pytest, the layout, the extraction, DRC and LVS make up the rest. The same benches reported 9.1 CPU-minutes less in the CI run of e94de07 on the same machine (presc 262 s against 416 s, tune 368 s against 578 s), so a bench's CPU here moves by up to a third with what else the machine runs. The longest bench is the flow, 6.5 CPU-minutes, and the longest corner of an analog bench the model bench at ss_cold, 3.4 CPU-minutes, both under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 79.5/2 + 6.5/2, about 43 minutes. CPU time differs by machine: the commit 24279fc took about 154 CPU-minutes by the benches' own reports on a 2.0 GHz Xeon, and the commit 43d235a 48.7 CPU-minutes on an eight-core AMD EPYC, so every CPU figure here holds for the processor named.
 
 The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The quiet bench measures only the tank, compression and quench tables, which CAL-mode trials read. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 12.5 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency. At tt, with the same bits, power and delays, the ones' separations were 115.3 to 117.2 mV at 12.5 ps (CI run of 24279fc) against 115.9 to 116.3 mV at 10 ps (CI run of 57b2f01), and 8 ps against 5 ps moved them by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 

@@ -256,4 +256,4 @@ With the tap switches in place, the tune bench's lowest running code comes from 
 
 ## The band at ff_cold moved with the bank choice
 
-The benches choose the bank code whose resonance at DAC code 16 lies nearest 2.42 GHz, and at ff_cold bank codes 7 and 8 lay within a MHz of a tie. The prescaler's taps moved the tank down by 0.7 to 2 MHz and the choice went from bank code 8 to 7, where the found code 7 has -2.2 uS of small-signal net conductance: its kicked tank still stays under 100 mV at 1 us, so the search keeps it, and the tank is parked at critical. The band at -55 dBm went from 30.25 MHz to 90 MHz (model bench, CI run of e94de07), while the gain budget's rows at the top of the found interval still hold. It stays in `signoff/pending`, because a band that follows where critical falls within one DAC step needs a push that shrinks where the gain is high, which the margins step takes up.
+The benches choose the bank code whose resonance at DAC code 16 lies nearest 2.42 GHz, and at ff_cold bank codes 7 and 8 lay within a MHz of a tie. The prescaler's taps moved the tank down by 0.7 to 2 MHz and the choice went from bank code 8 to 7, where the found code 7 has -2.2 uS of small-signal net conductance: its kicked tank still stays under 100 mV at 1 us, so the search keeps it, and the tank is parked at critical. The band at -55 dBm went from 30.25 MHz to 90 MHz (model bench, CI runs of e94de07 and 6f54446), while the gain budget's rows at the top of the found interval still hold. It stays in `signoff/pending`, because a band that follows where critical falls within one DAC step needs a push that shrinks where the gain is high, which the margins step takes up.
