@@ -91,7 +91,7 @@ module srx_tune (
   // a count that never started or never stopped is no count
   logic       valid;
   logic       runs;
-  logic       none_run;
+  logic       passed_over;
   logic       better;
   logic [5:0] lowest_code;
   logic [4:0] counted_code;
@@ -102,7 +102,7 @@ module srx_tune (
   assign trial_code = quiet_code | 5'(1 << trial_bit);
   // A bank code whose tank first runs within CODES_ABOVE of the top has no code left to count at, and its swing
   // there is too small for the prescaler, so it is passed over like one that never runs.
-  assign none_run = trial_bit == 3'd0 && lowest_code > 6'(31 - CODES_ABOVE);
+  assign passed_over = trial_bit == 3'd0 && lowest_code > 6'(31 - CODES_ABOVE);
   assign lowest_code = runs ? {1'b0, trial_code} : {1'b0, trial_code} + 6'd1;
   assign counted_code = 5'(lowest_code + 6'(CODES_ABOVE));
 
@@ -187,7 +187,7 @@ module srx_tune (
           if (period == 7'(DRAIN_PERIODS - 1)) begin
             period <= 7'd0;
 
-            if (!counting_run && !none_run) begin
+            if (!counting_run && !passed_over) begin
               // one step of the search for the highest code that does not run
               if (!runs)
                 quiet_code <= trial_code;
