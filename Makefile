@@ -1,5 +1,4 @@
 # SRX front end: the OOK demo at typical, and the project's checks
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 
@@ -7,12 +6,26 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+# Every Python step runs in a virtual environment of our own, and signoff's post steps and command benches
+# find it first on PATH. Debian's python3 refuses pip installs outside one.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
+# drawn blocks and the configurations that sign them off, the front end last
+BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/srx_*.py))
+CONFIGS := $(filter-out %.limits.toml signoff/srx.toml,$(wildcard signoff/srx_*.toml)) signoff/srx.toml
+
 .PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber power modes
 
 all: demo
 
-deps:
+deps: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 demo: deps
 	$(PYTHON) -u benches/ook.py $(CORNER)
@@ -20,20 +33,20 @@ demo: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run, even when the first one fails
-signoff:
-	status=0; for config in signoff/srx_core.toml signoff/srx.toml; do signoff run $$config || status=1; done; exit $$status
+# every configuration runs, even when one fails
+signoff: deps
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit extracted signoff
 
-# srx_core's GDS, from the kit's PCells (needs the klayout module)
+# the drawn blocks' GDS, from the kit's PCells (needs the klayout module)
 layout:
 	@# the kit's PCell library writes and deletes a fixed file name in the temporary folder, so two builds at
 	@# once (the faults' copies) need folders of their own
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/srx_core.py; status=$$?; rm -rf $$tmp; exit $$status
+	tmp=$$(mktemp -d) && for block in $(BLOCKS); do TMPDIR=$$tmp $(PYTHON_EXE) layout/$$block.py || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
 
 # the front end simulates the drawn core extracted, its parallel units merged
-extracted: layout
+extracted: layout deps
 	signoff extract signoff/srx_core.toml srx_core
 	$(PYTHON) layout/merge_extracted.py
 
@@ -57,13 +70,13 @@ modes: extracted
 	test $$one -eq 0 -a $$three -eq 0
 
 # supply power by block at typical from one transient, at a found code of a sign-off run
-power:
+power: deps
 	@test -n "$(BANK)" -a -n "$(CODE)" -a -n "$(CARRIER)" || { echo "give BANK, CODE and CARRIER (Hz) of the run"; exit 1; }
 	$(PYTHON) benches/power.py tt --bank $(BANK) --code $(CODE) --carrier $(CARRIER)
 
 # the datasheet's plots and table from a finished sign-off run, named in RUN (needs matplotlib)
 RUN_DIR ?= build/signoff
-datasheet:
+datasheet: deps
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='CI run of COMMIT'"; exit 1; }
 	$(PYTHON) doc/plots/plot_blocks.py $(RUN_DIR)/srx --run "$(RUN)"
 	$(PYTHON) doc/plots/plot_ook.py $(RUN_DIR)/srx/spec/ook/tt doc/ook_tt.png "$(RUN)"

@@ -1,9 +1,8 @@
 """Layout of srx_core from the kit's PCells, written to build/layout/srx_core.gds."""
 
 import math
-import os
-import sys
-from pathlib import Path
+
+from pcells import PITCH, Drawing, above, below
 
 # sizes: finger width w and length l in um, and fingers (units for the DAC sources and bank MIMs)
 SIZES = {
@@ -41,184 +40,11 @@ DAC = {"dacp": ("xdp", "xsp", "DP"), "dac4": ("xdg4", "xsg4", "DG4"), "dac3": ("
        "dac2": ("xdg2", "xsg2", "DG2"), "dac1": ("xdg1", "xsg1", "DG1"), "dac0": ("xdg0", "xsg0", "DG0")}
 DAC_COLUMNS = 8           # inner columns, inside the dummy ring
 RAIL_WIDTH = 1.2          # VSS rail under each DAC row, Metal1
-ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = Path("build/layout/srx_core.gds")
 
-kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "V1": (19, 0),
-    "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
-    "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
-}
-PINS = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "TM1": (126, 2)}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-CUTS = ["V1", "V2", "V3", "V4", "TV1"]
-
-LINE = 0.29               # M2 line and via pad height
-PITCH = 0.55              # M2 line pitch
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("srx_core")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-pin_index = {name: layout.layer(*number) for name, number in PINS.items()}
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def box(layer, x1, y1, x2, y2, cell=None):
-    (cell or top).shapes(index[layer]).insert(
-        pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def hline(layer, x1, x2, y, height=LINE):
-    # short stubs grow to 0.6 um, above the Metal2 minimum area
-    if abs(x2 - x1) < 0.6:
-        middle = (x1 + x2) / 2
-        x1, x2 = middle - 0.3, middle + 0.3
-    box(layer, x1, y - height / 2, x2, y + height / 2)
-
-
-def vline(layer, x, y1, y2, width=0.3):
-    box(layer, x - width / 2, y1, x + width / 2, y2)
-
-
-def label(layer, text, x, y):
-    top.shapes(pin_index[layer]).insert(pya.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
-    top.shapes(pin_index[layer]).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
-
-
-def stack(x, y, lower, upper, columns=1, rows=1):
-    """Cuts from metal lower up to metal upper, with pads on the metals in between."""
-    first, last = METALS.index(lower), METALS.index(upper)
-    for level in range(first, last):
-        cut = CUTS[level]
-        size, space = (0.42, 0.42) if cut == "TV1" else (0.19, 0.22)
-        pitch = size + space
-        width = columns * size + (columns - 1) * space
-        height = rows * size + (rows - 1) * space
-        for column in range(columns):
-            for row in range(rows):
-                cx = x - width / 2 + size / 2 + column * pitch
-                cy = y - height / 2 + size / 2 + row * pitch
-                box(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-        below, above = METALS[level], METALS[level + 1]
-        if cut == "TV1":
-            box(below, x - width / 2 - 0.1, y - height / 2 - 0.1, x + width / 2 + 0.1, y + height / 2 + 0.1)
-            side = max(1.64, width + 0.84)
-            box(above, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-            continue
-        for metal, inner in ((below, level > first), (above, level + 1 < last)):
-            if inner:
-                margin = 0.105
-                box(metal, x - width / 2 - margin, y - height / 2 - margin,
-                    x + width / 2 + margin, y + height / 2 + margin)
-            else:
-                box(metal, x - width / 2 - 0.01, y - height / 2 - 0.05,
-                    x + width / 2 + 0.01, y + height / 2 + 0.05)
-
-
-# devices
-class Device:
-    def __init__(self, cell, stripes, bar, width):
-        self.cell, self.stripes, self.bar, self.width = cell, stripes, bar, width
-
-
-class Placed:
-    def __init__(self, device, x, y):
-        self.device, self.x, self.y = device, x, y
-        self.stripes = [x + s for s in device.stripes]
-        self.top = y + device.width
-        self.bar = (x + device.bar[0], x + device.bar[1])
-        self.gate_x = (self.bar[0] + self.bar[1]) / 2
-        self.right = x + device.stripes[-1] + 0.15
-
-
-devices = {}
-
-
-def device(width, length, fingers):
-    """One nmos PCell with its gates joined by a poly bar and contacted on Metal1 above.
-
-    The kit's nmos PCell draws bare poly fingers with no gate contact, so the bar is drawn here.
-    """
-    key = (width, length, fingers)
-    if key in devices:
-        return devices[key]
-    pcell = layout.create_cell("nmos", "SG13_dev", {
-        "w": f"{width * fingers:.3f}u", "l": f"{length:.3f}u", "ng": fingers})
-    cell = layout.create_cell(f"nmos_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p"))
-    cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
-    stripes, gates = [], []
-    for shape in pcell.begin_shapes_rec(index["M1"]):
-        shape_box = shape.shape().bbox().transformed(shape.trans())
-        if shape_box.height() == nm(width):
-            stripes.append(shape_box.center().x * layout.dbu)
-    for shape in pcell.begin_shapes_rec(index["GatPoly"]):
-        shape_box = shape.shape().bbox().transformed(shape.trans())
-        gates.append((shape_box.left * layout.dbu, shape_box.right * layout.dbu))
-    stripes = sorted(set(stripes))
-    gates.sort()
-
-    # gate bar
-    x1, x2 = gates[0][0], gates[-1][1]
-    if x2 - x1 < 0.36:
-        middle = (x1 + x2) / 2
-        x1, x2 = middle - 0.18, middle + 0.18
-    box("GatPoly", x1, width + 0.10, x2, width + 0.56, cell)
-    count = max(1, int((x2 - x1 - 0.30) / 0.34) + 1)
-    start = (x1 + x2) / 2 - (count - 1) * 0.34 / 2
-    for number in range(count):
-        cx = start + number * 0.34
-        box("Cont", cx - 0.08, width + 0.255, cx + 0.08, width + 0.415, cell)
-    bar = (start - 0.13, start + (count - 1) * 0.34 + 0.13)
-    box("M1", bar[0], width + 0.19, bar[1], width + 0.48, cell)
-    devices[key] = Device(cell, stripes, bar, width)
-    return devices[key]
-
-
-def place(dev, x, y):
-    top.insert(pya.CellInstArray(dev.cell.cell_index(), pya.Trans(nm(x), nm(y))))
-    return Placed(dev, x, y)
-
-
-def drop(placed, stripe, y):
-    """Stripe down to an M2 line at y, below the device."""
-    x = placed.stripes[stripe]
-    box("M1", x - 0.08, y, x + 0.08, placed.y)
-    stack(x, y, "M1", "M2")
-
-
-def rise(placed, y):
-    """Gate bar up to an M2 line at y, above the device."""
-    x = placed.gate_x
-    box("M1", x - 0.105, placed.top + 0.3, x + 0.105, y)
-    stack(x, y, "M1", "M2")
-
-
-def below(y0, level):
-    return y0 - 0.55 - PITCH * level
-
-
-def above(y0, height, level):
-    return y0 + height + 1.0 + PITCH * level
-
-
-def ptap(x, y, width, height):
-    pcell = layout.create_cell("ptap1", "SG13_dev", {"w": f"{width:.3f}u", "l": f"{height:.3f}u"})
-    top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(nm(x - width / 2), nm(y - height / 2))))
-
-
-def mim(x, y, side):
-    pcell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
-    top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(nm(x), nm(y))))
+drawing = Drawing("srx_core")
+box, hline, vline, label, stack = drawing.box, drawing.hline, drawing.vline, drawing.label, drawing.stack
+place, drop, rise, ptap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ptap, drawing.mim
+device = drawing.device
 
 
 # DAC array
@@ -501,8 +327,4 @@ label("M3", "VSS", -x_vss, bottom_rail)
 
 
 if __name__ == "__main__":
-    os.chdir(ROOT)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    box_um = top.dbbox()
-    print(f"srx_core: {box_um.width():.2f} x {box_um.height():.2f} um, written to {OUTPUT}")
+    drawing.write()
