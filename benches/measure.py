@@ -167,7 +167,8 @@ def crossings(t, y, level, rising):
 
 def dout_delays(t, sclk, dout, vdd, start=0.0):
     """Delay from each SCLK rising edge to the DOUT edge that follows it, for every strobe whose bit changes.
-    Both at mid-supply. DOUT may change only once between one strobe and the next."""
+    Both at mid-supply. DOUT may change only once between one strobe and the next. A DOUT that never
+    changes gives no delay, and its bits are counted apart."""
     half = vdd / 2
     strobes = crossings(t, sclk, half, rising=True)
     strobes = strobes[strobes >= start]
@@ -175,9 +176,7 @@ def dout_delays(t, sclk, dout, vdd, start=0.0):
         raise MeasureError("SCLK has no rising edge")
     edges = np.sort(np.concatenate([crossings(t, dout, half, True), crossings(t, dout, half, False)]))
     edges = edges[edges >= start]
-    if edges.size == 0:
-        raise MeasureError("DOUT never changes")
-    if edges[0] < strobes[0]:
+    if edges.size and edges[0] < strobes[0]:
         raise MeasureError(f"DOUT changes at {edges[0]:.4g} s, before the first SCLK rising edge")
     delays = []
     for index, strobe in enumerate(strobes):

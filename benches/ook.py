@@ -46,7 +46,11 @@ def main():
     print(f"power_mw = {power * 1e3:.5g}")
     for index, delay in delays:
         print(f"dout_delay_bit{index}_ns = {delay * 1e9:.4g}")
-    print(f"dout_delay_ns = {max(delay for _, delay in delays) * 1e9:.4g}")
+    if delays:
+        print(f"dout_delay_ns = {max(delay for _, delay in delays) * 1e9:.4g}")
+    else:
+        # the delay row then fails as unmeasured, beside the bit errors
+        print("note: DOUT never changes, so dout_delay_ns is not printed")
 
     # agreement of the noiseless model with the transistors on the detector's one/zero separation
     step("the noiseless model on the same pattern")

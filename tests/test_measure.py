@@ -210,10 +210,14 @@ def test_dout_delays_catch_a_swapped_edge():
         measure.dout_delays(t, dout, sclk, 1.2)
 
 
+def test_dout_held_gives_no_delay():
+    t, sclk, dout = strobed([None, None, None])
+    assert measure.dout_delays(t, sclk, dout, 1.2) == []
+    assert measure.dout_delays(t, sclk, np.full_like(t, 1.2), 1.2) == []
+
+
 def test_dout_delays_without_edges_fail():
     t, sclk, dout = strobed([None, None, None])
-    with pytest.raises(measure.MeasureError, match="never"):
-        measure.dout_delays(t, sclk, dout, 1.2)
     with pytest.raises(measure.MeasureError, match="no rising"):
         measure.dout_delays(t, np.zeros_like(t), dout, 1.2)
     with pytest.raises(measure.MeasureError):

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import frontend
+import measure
 import model
 import power
 import verilated
@@ -67,6 +68,22 @@ def test_ook_figures_take_the_period(tmp_path):
     with pytest.raises(Exception):
         frontend.ook_figures(bench, "\n".join(lines[:-1]), [0, 1, 0], period=1e-6)
 
+
+
+def test_a_pattern_with_dout_held_low_counts_its_ones_as_errors(tmp_path):
+    # a rejected carrier: every one of the pattern is missed, and only the delay goes unmeasured
+    pattern = [0, 1, 1, 0, 1]
+    strobes = np.array(frontend.strobes(len(pattern)))
+    lines = [f"dout{index} = 0.0" for index in range(len(pattern))]
+    lines += [f"sep{index} = 0.001" for index in range(len(pattern))] + ["charge = -1.2e-9"]
+    t = np.sort(np.concatenate([[0.0], strobes, strobes + 1e-12, strobes + 50e-9]))
+    sclk = np.array([1.2 if any(0 < time - strobe <= 50e-9 for strobe in strobes) else 0.0 for time in t])
+    np.savetxt(tmp_path / "ook_edges.txt", np.column_stack([t, sclk, np.zeros_like(t)]))
+    bench = PatternBench(tmp_path, lines)
+    bits, separations, average, delays = frontend.ook_figures(bench, bench.text, pattern)
+    assert bits == [0] * len(pattern)
+    assert measure.bit_errors(pattern[1:], bits[1:]) == 3
+    assert delays == []
 
 def test_power_table_reads_the_modes_averages():
     names = [probe.split()[0] for _, _, probe in power.PROBES]
