@@ -16,7 +16,7 @@ export PATH := $(VENV)/bin:$(PATH)
 BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/srx_*.py))
 CONFIGS := $(filter-out %.limits.toml signoff/srx.toml,$(wildcard signoff/srx_*.toml)) signoff/srx.toml
 
-.PHONY: all demo test unit signoff deps clean layout extracted crossings datasheet ber power modes
+.PHONY: all demo test unit signoff deps clean layout extracted antenna crossings datasheet ber power modes
 
 all: demo
 
@@ -37,13 +37,17 @@ unit: deps
 signoff: deps
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit extracted signoff
+test: unit extracted antenna signoff
 
 # the drawn blocks' GDS, from the kit's PCells (needs the klayout module)
 layout:
 	@# the kit's PCell library writes and deletes a fixed file name in the temporary folder, so two builds at
 	@# once (the faults' copies) need folders of their own
 	tmp=$$(mktemp -d) && for block in $(BLOCKS); do TMPDIR=$$tmp $(PYTHON_EXE) layout/$$block.py || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
+
+# signoff runs no antenna rules on analog blocks, so the kit's own deck runs on every drawn block
+antenna: layout deps
+	$(PYTHON) layout/antenna.py
 
 # the front end simulates the drawn core extracted, its parallel units merged
 extracted: layout deps
