@@ -5,6 +5,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -528,14 +529,26 @@ def measure_detector(bench):
 
 # slicer
 
-DETECTOR_DEVICES = ["xm1", "xm2", "xm3", "xm4"]
-INPUT_DEVICES = ["xmio", "xmir"]
-# one device of each latch pair, the partner counted alike: the latch is balanced at the trip
-LATCH_DEVICES = {"xmlo": "xmlr", "xmno": "xmnr"}
+# Devices by role, found by their drain, gate and source nets, so that a drawn block's extracted units are found
+# as well as the schematic's devices. Drain and source may come either way round.
+DETECTOR_ROLES = {"follower": ("VDD", "g1", "EDO"), "replica": ("VDD", "g2", "EDR"),
+                  "sink": ("EDO", "VBE", "VSS"), "replica_sink": ("EDR", "VBE", "VSS")}
+INPUT_ROLES = {"input_edo": ("xo", "EDO", "tail"), "input_edr": ("xr", "EDR", "tail")}
+LATCH_ROLES = {"latch_po": ("outo", "outr", "xo"), "latch_no": ("outo", "outr", "VSS")}
+# one side of each latch pair, the partner counted alike: the latch is balanced at the trip
+LATCH_PARTNERS = {"latch_po": "latch_pr", "latch_no": "latch_nr"}
 LATCH_SHIFT = 0.05
 LATCH_BRACKET_UA = 3.0
 LATCH_STEPS = 7
 MISMATCH = ["delvto", "factuo", "dw", "dl"]
+
+
+class Mos(NamedTuple):
+    instance: str
+    kind: str
+    width: float
+    length: float
+    sigma: dict
 
 
 def kit_mismatch():
@@ -565,10 +578,18 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
-def devices(netlist, cell, names, mismatch):
-    """{name: (kind, w, l, sigmas)} of the named MOS instances of a cell in the netlist, with the kit's
-    one-sigma mismatch of each: threshold and mobility over sqrt(m w l), width and length as they are."""
-    inside, found = False, {}
+def net(name):
+    """A net's name without the piece that an extraction adds, in lower case."""
+    return name.split("__")[0].lower()
+
+
+def devices(netlist, cell, roles, mismatch):
+    """{role: [Mos]} of a cell in the netlist, each role's MOS found by its drain, gate and source nets, with the
+    kit's one-sigma mismatch of each: threshold and mobility over sqrt(m w l), width and length as they are.
+    Every role must be found."""
+    wanted = {(net(drain), net(gate), net(source)): role for role, (drain, gate, source) in roles.items()}
+    wanted.update({(source, gate, drain): role for (drain, gate, source), role in list(wanted.items())})
+    inside, found = False, {role: [] for role in roles}
     for line in netlist.splitlines():
         fields = line.split()
         if not fields:
@@ -577,8 +598,11 @@ def devices(netlist, cell, names, mismatch):
             inside = fields[1] == cell
         elif fields[0].lower() == ".ends":
             inside = False
-        elif inside and fields[0] in names:
-            kind = next((field[-4:] for field in fields if field.startswith("sg13_lv_")), None)
+        elif inside and len(fields) > 5 and fields[5].startswith("sg13_lv_"):
+            role = wanted.get(tuple(net(name) for name in fields[1:4]))
+            if role is None:
+                continue
+            kind = fields[5][-4:]
             values = dict(field.split("=", 1) for field in fields if "=" in field)
             try:
                 width, length, count = (spice_number(values.get(key, "1")) for key in ("w", "l", "m"))
@@ -587,13 +611,24 @@ def devices(netlist, cell, names, mismatch):
             if kind not in ("nmos", "pmos") or "w" not in values or "l" not in values:
                 raise ParamsError(f"{cell}.{fields[0]} is no sized sg13_lv MOS: {line!r}")
             root = math.sqrt(count * width * length * 1e12)
-            found[fields[0]] = (kind, width, length, {
+            found[role].append(Mos(fields[0].lower(), kind, width, length, {
                 "delvto": mismatch[kind, "delvto"] / root, "factuo": mismatch[kind, "factuo"] / root,
-                "dw": mismatch[kind, "dw"], "dl": mismatch[kind, "dl"]})
-    missing = [name for name in names if name not in found]
+                "dw": mismatch[kind, "dw"], "dl": mismatch[kind, "dl"]}))
+    missing = [role for role, members in found.items() if not members]
     if missing:
-        raise ParamsError(f"{cell} has no MOS {', '.join(missing)}")
+        raise ParamsError(f"{cell} has no MOS for {', '.join(missing)}")
     return found
+
+
+def combined(members, quantity="delvto"):
+    """One-sigma mismatch of a role's units taken together, whose areas add."""
+    return 1 / math.sqrt(sum(1 / member.sigma[quantity] ** 2 for member in members))
+
+
+def units(detector):
+    """(name, Mos) of every detector device, numbered within its role."""
+    return [(f"{role}{number}", member) for role, members in detector.items()
+            for number, member in enumerate(members, 1)]
 
 
 def slicer_deck(detector, latch):
@@ -601,8 +636,8 @@ def slicer_deck(detector, latch):
     device moved by one sigma of each mismatch, and the trip with each latch device's threshold moved by
     LATCH_SHIFT, bisected in a bracket around the nominal trip."""
     ops = []
-    for name, (kind, width, length, sigma) in detector.items():
-        device = f"@n.xed.{name}.nsg13_lv_{kind}"
+    for name, (instance, kind, width, length, sigma) in units(detector):
+        device = f"@n.xed.{instance}.nsg13_lv_{kind}"
         moves = [("delvto", sigma["delvto"], 0), ("factuo", 1 + sigma["factuo"], 1),
                  ("w", width + sigma["dw"], width), ("l", length + sigma["dl"], length)]
         for parameter, value, nominal in moves:
@@ -614,12 +649,15 @@ destroy all
 print rest_{name}_{parameter}
 alter {device}[{parameter}] = {nominal:.9g}""")
     bisections = []
-    for name, (kind, *_rest) in latch.items():
-        device = f"@n.xslicer.{name}.nsg13_lv_{kind}"
-        bisections.append(f"""alter {device}[delvto] = {LATCH_SHIFT:g}
+    for name, members in latch.items():
+        paths = [f"@n.xslicer.{member.instance}.nsg13_lv_{member.kind}[delvto]" for member in members]
+        shift = "\n".join(f"alter {path} = {LATCH_SHIFT:g}" for path in paths)
+        back = "\n".join(f"alter {path} = 0" for path in paths)
+        bisections.append(f"""{shift}
 {threshold.bisection(name, "blo", "bhi", LATCH_STEPS, False)}
-alter {device}[delvto] = 0""")
-    lets = "\n".join(f"let rest_{name}_{parameter} = 0" for name in detector for parameter in ("delvto", "factuo", "w", "l"))
+{back}""")
+    lets = "\n".join(f"let rest_{name}_{parameter} = 0" for name, _ in units(detector)
+                     for parameter in ("delvto", "factuo", "w", "l"))
     return f"""{threshold.FRONT}
 .options method=gear
 .control
@@ -651,7 +689,8 @@ def slicer_figures(text, detector, inputs, latch):
     threshold at one sigma. The shifts add in quadrature. A detector device moves the rest level, above which
     the threshold is taken, and a latch device moves the trip. The input pair's threshold mismatch sits at the
     slicer's inputs, so it moves the trip by exactly its own size."""
-    names = ["rest_sep"] + [f"rest_{name}_{parameter}" for name in detector for parameter in ("delvto", "factuo", "w", "l")]
+    names = ["rest_sep"] + [f"rest_{name}_{parameter}" for name, _ in units(detector)
+                            for parameter in ("delvto", "factuo", "w", "l")]
     for name in ["static", *latch]:
         names += [f"{name}_{end}" for end in ("lo_ua", "hi_ua", "sep_lo", "sep_hi")]
     values = measures.parse_values(text, names)
@@ -659,15 +698,15 @@ def slicer_figures(text, detector, inputs, latch):
     static = threshold.trip(values, "static", threshold.LIFT_UA)
     bracket = (values["static_lo_ua"] - LATCH_BRACKET_UA, values["static_hi_ua"] + LATCH_BRACKET_UA)
     shifts = {}
-    for name in detector:
+    for name, _ in units(detector):
         for parameter in ("delvto", "factuo", "w", "l"):
             shifts[f"{name}_{parameter}"] = rest - values[f"rest_{name}_{parameter}"]
-    for name, (_, _, _, sigma) in inputs.items():
-        shifts[f"{name}_delvto"] = sigma["delvto"]
-    for name, (_, _, _, sigma) in latch.items():
-        shift = (threshold.trip(values, name, bracket) - static) / LATCH_SHIFT * sigma["delvto"]
+    for name, members in inputs.items():
+        shifts[f"{name}_delvto"] = combined(members)
+    for name, members in latch.items():
+        shift = (threshold.trip(values, name, bracket) - static) / LATCH_SHIFT * combined(members)
         shifts[f"{name}_delvto"] = shift
-        shifts[f"{LATCH_DEVICES[name]}_delvto"] = -shift
+        shifts[f"{LATCH_PARTNERS[name]}_delvto"] = -shift
     sigma = math.sqrt(sum(shift ** 2 for shift in shifts.values()))
     return {"threshold": static - rest, "threshold_sigma": sigma}, shifts
 
@@ -675,9 +714,9 @@ def slicer_figures(text, detector, inputs, latch):
 def measure_slicer(bench):
     netlist = bench.netlist.read_text()
     mismatch = kit_mismatch()
-    detector = devices(netlist, "srx_ed", DETECTOR_DEVICES, mismatch)
-    inputs = devices(netlist, "srx_slicer", INPUT_DEVICES, mismatch)
-    latch = devices(netlist, "srx_slicer", list(LATCH_DEVICES), mismatch)
+    detector = devices(netlist, "srx_ed", DETECTOR_ROLES, mismatch)
+    inputs = devices(netlist, "srx_slicer", INPUT_ROLES, mismatch)
+    latch = devices(netlist, "srx_slicer", LATCH_ROLES, mismatch)
     text = bench.run("params_slicer", slicer_deck(detector, latch))
     return slicer_figures(text, detector, inputs, latch)
 

@@ -348,30 +348,37 @@ def test_lna_transfer_is_the_voltage_over_the_impedance():
 
 def slicer_log(rest=0.002, static=(2.50, 2.52, 0.0309, 0.0311), latch=(2.55, 2.57, 0.0329, 0.0331)):
     lines = [f"rest_sep = {rest}"]
-    for name in ("xm1", "xm2"):
+    for name in ("follower1", "replica1"):
         for parameter, moved in (("delvto", 0.003), ("factuo", 0.0001), ("w", 0.0), ("l", -0.001)):
-            shift = moved if name == "xm1" else -moved
+            shift = moved if name == "follower1" else -moved
             lines.append(f"rest_{name}_{parameter} = {rest + shift}")
-    for name, values in (("static", static), ("xmno", latch)):
-        lines += [f"{name}_{end} = {value}" for end, value in zip(("lo_ua", "hi_ua", "sep_lo", "sep_hi"), values)]
+    for name, values in (("static", static), ("latch_no", latch)):
+        lines += [f"{name}_{end}" + f" = {value}" for end, value in zip(("lo_ua", "hi_ua", "sep_lo", "sep_hi"), values)]
     return "\n".join(lines) + "\n"
 
 
-def slicer_devices():
-    detector = {name: ("nmos", 10e-6, 0.13e-6, {}) for name in ("xm1", "xm2")}
-    inputs = {"xmio": ("pmos", 6e-6, 0.5e-6, {"delvto": 0.0013}), "xmir": ("pmos", 2e-6, 0.5e-6, {"delvto": 0.0022})}
-    latch = {"xmno": ("nmos", 0.5e-6, 0.13e-6, {"delvto": 0.015})}
+def slicer_devices(edo_units=1):
+    detector = {"follower": [params.Mos("xm1", "nmos", 10e-6, 0.13e-6, {})],
+                "replica": [params.Mos("xm2", "nmos", 10e-6, 0.13e-6, {})]}
+    # units of the EDO input whose areas add up to one device of 1.3 mV sigma
+    unit = 0.0013 * math.sqrt(edo_units)
+    inputs = {"input_edo": [params.Mos(f"x{number}", "pmos", 6e-6 / edo_units, 0.5e-6, {"delvto": unit})
+                            for number in range(edo_units)],
+              "input_edr": [params.Mos("xmir", "pmos", 2e-6, 0.5e-6, {"delvto": 0.0022})]}
+    latch = {"latch_no": [params.Mos("xmno", "nmos", 0.5e-6, 0.13e-6, {"delvto": 0.015})]}
     return detector, inputs, latch
 
 
-def test_slicer_threshold_and_its_spread_from_known_shifts():
-    detector, inputs, latch = slicer_devices()
+@pytest.mark.parametrize("edo_units", [1, 3])
+def test_slicer_threshold_and_its_spread_from_known_shifts(edo_units):
+    detector, inputs, latch = slicer_devices(edo_units)
     found, shifts = params.slicer_figures(slicer_log(), detector, inputs, latch)
     assert found["threshold"] == pytest.approx(0.029)
     # the latch moved the trip by 2 mV at 50 mV, so 0.6 mV at its 15 mV sigma, and its partner alike
-    assert shifts["xmno_delvto"] == pytest.approx(0.0006)
-    assert shifts["xmnr_delvto"] == pytest.approx(-0.0006)
-    assert shifts["xm1_delvto"] == pytest.approx(-0.003)
+    assert shifts["latch_no_delvto"] == pytest.approx(0.0006)
+    assert shifts["latch_nr_delvto"] == pytest.approx(-0.0006)
+    assert shifts["follower1_delvto"] == pytest.approx(-0.003)
+    assert shifts["input_edo_delvto"] == pytest.approx(0.0013)
     expected = 2 * (0.003 ** 2 + 0.0001 ** 2 + 0.001 ** 2) + 0.0013 ** 2 + 0.0022 ** 2 + 2 * 0.0006 ** 2
     assert found["threshold_sigma"] == pytest.approx(math.sqrt(expected))
 
@@ -379,9 +386,23 @@ def test_slicer_threshold_and_its_spread_from_known_shifts():
 def test_slicer_with_a_missing_figure_or_a_trip_at_the_bracket_fails():
     detector, inputs, latch = slicer_devices()
     with pytest.raises(measure.MeasureError):
-        params.slicer_figures(slicer_log().replace("rest_xm2_l", "rest_xm2_x"), detector, inputs, latch)
+        params.slicer_figures(slicer_log().replace("rest_replica1_l", "rest_replica1_x"), detector, inputs, latch)
     with pytest.raises(measure.MeasureError):
         params.slicer_figures(slicer_log(static=(0.0, 0.02, 0.0, 0.001)), detector, inputs, latch)
+
+
+def test_slicer_deck_moves_every_unit_and_every_latch_unit():
+    detector, _, latch = slicer_devices()
+    detector["follower"].append(params.Mos("x7", "nmos", 5e-6, 0.26e-6, {"delvto": 0.001, "factuo": 0.001,
+                                                                         "dw": 0, "dl": 0}))
+    for members in detector.values():
+        for number, member in enumerate(members):
+            members[number] = member._replace(sigma={"delvto": 0.001, "factuo": 0.001, "dw": 0, "dl": 0})
+    latch["latch_no"].append(params.Mos("x9", "nmos", 0.5e-6, 0.13e-6, {"delvto": 0.015}))
+    deck = params.slicer_deck(detector, latch)
+    assert "alter @n.xed.x7.nsg13_lv_nmos[delvto]" in deck and "rest_follower2_l" in deck
+    assert "alter @n.xslicer.x9.nsg13_lv_nmos[delvto] = 0.05" in deck
+    assert "alter @n.xslicer.xmno.nsg13_lv_nmos[delvto] = 0.05" in deck
 
 
 NETLIST = """.subckt srx_ed RFO EDO EDR VBE VDD VSS
@@ -393,21 +414,40 @@ xc1 EDO VSS cap_cmim w=36u l=36u
 xm1 A B A A sg13_lv_pmos w=1u l=1u
 .ends other
 """
+# Magic's form: nets in pieces, drain and source either way round, a shorted dummy
+EXTRACTED = """.subckt srx_ed RFO EDO EDR VBE VDD VSS
+X0 EDO__a1 g1 VDD__a2 VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=0.26u pre_layout=0
+X1 VDD g1 EDO__a3 VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=0.26u pre_layout=0
+X2 VSS VSS VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=0.26u pre_layout=0
+X3 EDO VBE VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=2u l=2u pre_layout=0
+.ends srx_ed
+"""
 KIT = {("nmos", "delvto"): 0.0039, ("nmos", "factuo"): 0.005, ("nmos", "dw"): 4e-9, ("nmos", "dl"): 2e-9,
        ("pmos", "delvto"): 0.0022, ("pmos", "factuo"): 0.0033, ("pmos", "dw"): 4e-9, ("pmos", "dl"): 2e-9}
+ROLES = {"follower": ("VDD", "g1", "EDO"), "sink": ("EDO", "VBE", "VSS")}
 
 
-def test_devices_read_from_the_netlist_with_the_kits_scaling():
-    found = params.devices(NETLIST, "srx_ed", ["xm1", "xm3"], KIT)
-    kind, width, length, sigma = found["xm1"]
-    assert (kind, width, length) == ("nmos", pytest.approx(10e-6), pytest.approx(0.13e-6))
-    assert sigma["delvto"] == pytest.approx(0.0039 / math.sqrt(1.3))
-    assert found["xm3"][3]["factuo"] == pytest.approx(0.005 / 2)
-    assert found["xm3"][3]["dl"] == 2e-9
+def test_devices_found_by_their_nets_with_the_kits_scaling():
+    found = params.devices(NETLIST, "srx_ed", ROLES, KIT)
+    (follower,), (sink,) = found["follower"], found["sink"]
+    assert (follower.instance, follower.kind, follower.width, follower.length) == \
+        ("xm1", "nmos", pytest.approx(10e-6), pytest.approx(0.13e-6))
+    assert follower.sigma["delvto"] == pytest.approx(0.0039 / math.sqrt(1.3))
+    assert sink.sigma["factuo"] == pytest.approx(0.005 / 2)
+    assert sink.sigma["dl"] == 2e-9
     with pytest.raises(measure.MeasureError):
-        params.devices(NETLIST, "srx_ed", ["xm1", "xm2"], KIT)
+        params.devices(NETLIST, "srx_ed", dict(ROLES, replica=("VDD", "g2", "EDR")), KIT)
     with pytest.raises(measure.MeasureError):
-        params.devices(NETLIST, "srx_ed", ["xc1"], KIT)
+        params.devices(NETLIST, "other", ROLES, KIT)
+
+
+def test_extracted_units_are_found_each_with_its_own_draw():
+    found = params.devices(EXTRACTED, "srx_ed", ROLES, KIT)
+    assert [member.instance for member in found["follower"]] == ["x0", "x1"]
+    assert [member.instance for member in found["sink"]] == ["x3"]
+    # two units of 1.3 um2 each: each draws as its own area, and together they spread as one of 2.6 um2
+    assert found["follower"][0].sigma["delvto"] == pytest.approx(0.0039 / math.sqrt(1.3))
+    assert params.combined(found["follower"]) == pytest.approx(0.0039 / math.sqrt(2.6))
 
 
 def test_noise_figures_and_the_resistor_check():
