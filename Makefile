@@ -16,7 +16,7 @@ export PATH := $(VENV)/bin:$(PATH)
 BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/srx_*.py))
 CONFIGS := $(filter-out %.limits.toml signoff/srx.toml,$(wildcard signoff/srx_*.toml)) signoff/srx.toml
 
-.PHONY: all demo test unit signoff deps clean layout extracted antenna crossings datasheet ber power modes
+.PHONY: all demo test unit signoff deps clean layout extracted antenna crossings datasheet views ber power modes
 
 all: demo
 
@@ -78,14 +78,23 @@ power: deps
 	@test -n "$(BANK)" -a -n "$(CODE)" -a -n "$(CARRIER)" || { echo "give BANK, CODE and CARRIER (Hz) of the run"; exit 1; }
 	$(PYTHON) benches/power.py tt --bank $(BANK) --code $(CODE) --carrier $(CARRIER)
 
-# the datasheet's plots and table from a finished sign-off run, named in RUN (needs matplotlib)
+# the benches of the rows that the drawn blocks move, with every block as its schematic, outside the sign-off
+# (about 35 CPU-minutes); the datasheet sets them beside the extracted figures of a sign-off run
+VIEW_BENCHES := s11 bank threshold model ook
+views: extracted deps
+	signoff sim signoff/srx.toml $(VIEW_BENCHES) --schematic --out build/views/srx -j 4
+
+# the datasheet's plots and tables from a finished sign-off run, named in RUN, and a views run, named in
+# VIEWS_RUN (needs matplotlib)
 RUN_DIR ?= build/signoff
+VIEWS_DIR ?= build/views/srx
 datasheet: deps
-	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='CI run of COMMIT'"; exit 1; }
+	@test -n "$(RUN)" -a -n "$(VIEWS_RUN)" || { echo "name the runs: make datasheet RUN='CI run of COMMIT' VIEWS_RUN='make views at COMMIT'"; exit 1; }
 	$(PYTHON) doc/plots/plot_blocks.py $(RUN_DIR)/srx --run "$(RUN)"
 	$(PYTHON) doc/plots/plot_ook.py $(RUN_DIR)/srx/spec/ook/tt doc/ook_tt.png "$(RUN)"
 	$(PYTHON) doc/plots/plot_quench.py $(RUN_DIR)/srx --run "$(RUN)"
 	$(PYTHON) doc/plots/datasheet_table.py $(RUN_DIR) --run "$(RUN)"
+	$(PYTHON) doc/plots/views_table.py $(VIEWS_DIR) $(RUN_DIR)/srx --schematic-run "$(VIEWS_RUN)" --extracted-run "$(RUN)"
 
 clean:
 	rm -rf build
