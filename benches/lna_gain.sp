@@ -26,9 +26,10 @@ xlna rfin vbl len outp vdd 0 srx_lna
 rlen vdd len 1k
 
 * tank at resonance, seen from OUTP
-* A resistor to VDD stands for the half coil's loss at 2.42 GHz (Q 12 x 2 pi x 2.42 GHz x 1.5 nH = 274 ohm).
-* The tank's capacitance cancels the coil there, so OUTP sees only this resistance.
-xrtank vdd outp 0 rppd w=2u l=2u b=0
+* The tank's capacitance cancels the coil at 2.42 GHz, so OUTP sees the half coil's loss alone
+* (Q 12 x 2 pi x 2.42 GHz x 1.5 nH = 274 ohm), and the coil's DC path to VDD.
+rtank vdd outp 274
+iprobe 0 outp dc 0 ac 0
 
 .control
 set num_threads=1
@@ -36,6 +37,16 @@ op
 ac lin 1 2.42e9 2.42e9
 * gain against the port's available voltage, half the EMF
 let gain = db(v(outp) / 0.5)
-echo "lna_gain_db = $&gain[0]"
+let zin = v(xboard.n1) / ((v(emf) - v(xboard.n1)) / 50)
+let s11 = db((zin - 50) / (zin + 50))
+echo "lna_gain_db = $&gain"
+echo "lna_s11_db = $&s11"
+
+* OUTP's own capacitance, 1 A into OUTP with the port quiet; the load is a plain resistor
+alter vport acmag = 0
+alter iprobe acmag = 1
+ac lin 1 2.42e9 2.42e9
+let cout = imag(1 / v(outp)) / (2 * pi * 2.42e9) * 1e15
+echo "outp_cap_ff = $&cout"
 .endc
 .end
