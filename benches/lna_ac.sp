@@ -1,4 +1,4 @@
-srx lna_gain: LNA alone, gain from the 50 ohm port to OUTP at the band's centre
+srx lna_ac: the LNA alone at 2.42 GHz, its gain and S11 from the 50 ohm port and its capacitance on OUTP
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -42,7 +42,8 @@ let s11 = db((zin - 50) / (zin + 50))
 echo "lna_gain_db = $&gain"
 echo "lna_s11_db = $&s11"
 
-* OUTP's own capacitance, 1 A into OUTP with the port quiet; the load is a plain resistor
+* capacitance on OUTP, 1 A into OUTP with the port quiet
+* The load is a plain resistor, so the imaginary part of the admittance is the LNA's alone.
 alter vport acmag = 0
 alter iprobe acmag = 1
 ac lin 1 2.42e9 2.42e9
