@@ -3,9 +3,11 @@
 
 * input match
 * With the off-chip Lg, C2 and the gate capacitance transform the 1 kohm bias resistor to 50 ohm
-* (input Q near 4.4). C2 was centred for the worst S11 over the four corners, not for tt alone.
+* (input Q near 4.4). C2 was centred for the worst S11 over the four corners, not for tt alone, on the
+* extracted LNA. Its gate wiring adds about 46 fF to VSS, most of it the DC block's bottom plate over the
+* substrate, so this schematic alone is matched worse than the drawn block.
 xc1 RFIN gate cap_cmim w=50u l=50u $ DC block, 3.75 pF, 18 ohm at 2.42 GHz
-xc2 gate VSS cap_cmim w=9.3u l=9.3u $ 130 fF shunt
+xc2 gate VSS cap_cmim w=7.0u l=7.0u $ 74 fF shunt
 
 * gate bias
 xrb gate VBL VSS rppd w=1u l=3.6u b=0 $ 1 kohm, the real part that is matched
@@ -24,8 +26,4 @@ xmin drain gate VSS VSS sg13_lv_nmos w=94u l=0.2u ng=94 as=18.16p ad=17.86p ps=1
 * ss_hot. It also slows LEN's edges to about 10 ns, which softens the LNA's return.
 xmcas OUTP LEN drain VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide for headroom at ss_cold
 xcl LEN VSS cap_cmim w=36.5u l=36.5u $ 2 pF
-
-* wiring
-xwg gate VSS cparasitic c=10f
-xwd drain VSS cparasitic c=5f
 .ends srx_lna
