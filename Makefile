@@ -49,10 +49,12 @@ layout:
 antenna: layout deps
 	$(PYTHON) layout/antenna.py
 
-# the front end simulates the drawn core extracted, its parallel units merged
+# every drawn block extracted as the sign-off run extracts it; the core and the LNA with their parallel units
+# merged, which the front end simulates
 extracted: layout deps
-	signoff extract signoff/srx_core.toml srx_core
-	$(PYTHON) layout/merge_extracted.py
+	for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block || exit 1; done
+	$(PYTHON) layout/merge_extracted.py srx_core
+	$(PYTHON) layout/merge_extracted.py srx_lna
 
 # block benches at the crossings of the ranges, once outside the sign-off (about 2 CPU-hours)
 crossings: extracted

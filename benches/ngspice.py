@@ -56,6 +56,17 @@ def header_text(corner):
     return "\n".join(lines) + "\n"
 
 
+def netlist_of(cell):
+    """What a sign-off run simulates for a cell: a drawn block extracted, once make extracted has left its
+    netlist (merged where the front end takes it merged), and otherwise its schematic."""
+    folder = ROOT / "build" / "extracted"
+    if (ROOT / "layout" / f"{cell}.py").is_file():
+        for path in (folder / f"{cell}_merged.spice", folder / f"{cell}.spice"):
+            if path.is_file():
+                return path
+    return ROOT / "cells" / f"{cell}.sp"
+
+
 class Bench:
     """Where a command bench runs: the sign-off run's folder, header and netlist, or our own for a hand run."""
 
@@ -77,12 +88,8 @@ class Bench:
             self.corner, self.vdd, self.temp = corner_name, float(corner["vdd"]), float(corner["temp"])
             self.header = self.folder / "header.spice"
             self.header.write_text(header_text(corner))
-            # the drawn core extracted once make extracted has left its netlist, as the sign-off run takes it
-            extracted = ROOT / "build" / "extracted" / "srx_core_merged.spice"
-            self.core = "extracted" if extracted.is_file() else "schematic"
-            sources = [ROOT / "cells" / f"{cell}.sp" for cell in CELLS if cell != "srx_core" or self.core == "schematic"]
-            if self.core == "extracted":
-                sources.append(extracted)
+            sources = [netlist_of(cell) for cell in CELLS]
+            self.core = "schematic" if sources[CELLS.index("srx_core")].parent.name == "cells" else "extracted"
             self.netlist = self.folder / "cells.spice"
             self.netlist.write_text("".join(path.read_text() for path in sources))
             shutil.copy(kit(".spiceinit"), self.folder / ".spiceinit")

@@ -3,11 +3,11 @@
 
 * input match
 * With the off-chip Lg, C2 and the gate capacitance transform the 1 kohm bias resistor to 50 ohm
-* (input Q near 4.4). C2 was centred for the worst S11 over the four corners, not for tt alone, on the
-* extracted LNA. Its gate wiring adds about 46 fF to VSS, most of it the DC block's bottom plate over the
-* substrate, so this schematic alone is matched worse than the drawn block.
+* (input Q near 4.4). The drawn gate adds about 46 fF to VSS, most of it the DC block's bottom plate over
+* the substrate, which this schematic leaves out. C2 sits between the two, so S11 holds with about the same
+* margin on this schematic and on the drawn block, each at its worst corner.
 xc1 RFIN gate cap_cmim w=50u l=50u $ DC block, 3.75 pF, 18 ohm at 2.42 GHz
-xc2 gate VSS cap_cmim w=7.0u l=7.0u $ 74 fF shunt
+xc2 gate VSS cap_cmim w=8.5u l=8.5u $ 108 fF shunt
 
 * gate bias
 xrb gate VBL VSS rppd w=1u l=3.6u b=0 $ 1 kohm, the real part that is matched

@@ -1,11 +1,12 @@
-"""Merge the drawn units of Magic's srx_core netlist into one device per set of parallel units."""
+"""Merge the drawn units of a block's Magic netlist into one device per set of parallel units."""
 
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-SOURCE = Path("build/extracted/srx_core.spice")
-TARGET = Path("build/extracted/srx_core_merged.spice")
+FOLDER = Path("build/extracted")
+FLOATING = 1e12
+SHARED = ("as", "ad", "ps", "pd", "m", "w", "l")
 
 
 class NetlistError(Exception):
@@ -51,7 +52,7 @@ def parse(text):
     if len(header) != 1 or not lines[-1].lower().startswith(".ends"):
         raise NetlistError("expected one .subckt ... .ends")
     ports = header[0].split()[2:]
-    mos, mims, resistors, capacitors = [], [], [], []
+    mos, passives, resistors, capacitors = [], [], [], []
     for line in lines:
         words = line.split()
         kind = words[0][0].lower()
@@ -60,14 +61,19 @@ def parse(text):
         if kind == "x" and len(words) >= 6 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
             mos.append((words[5], words[1:5], parameters(words[6:])))
         elif kind == "x" and len(words) >= 4 and words[3] == "cap_cmim":
-            mims.append(line)
+            passives.append((words, 2))
+        elif kind == "x" and len(words) >= 5 and words[4] == "rppd":
+            passives.append((words, 3))
+        elif kind == "r" and len(words) >= 4 and number(words[3]) >= FLOATING:
+            # Magic ties a floating net to ground through a huge resistor, which is no piece of a net
+            passives.append((words, 2))
         elif kind == "r" and len(words) >= 4:
             resistors.append(words[1:3])
         elif kind == "c" and len(words) >= 4:
             capacitors.append((words[0], words[1], words[2], " ".join(words[3:])))
         else:
             raise NetlistError(f"unexpected line: {line}")
-    return header[0], ports, mos, mims, resistors, capacitors
+    return header[0], ports, mos, passives, resistors, capacitors
 
 
 def collapse(ports, resistors, nodes):
@@ -102,9 +108,9 @@ def collapse(ports, resistors, nodes):
 
 
 def merge(text):
-    header, ports, mos, mims, resistors, capacitors = parse(text)
+    header, ports, mos, passives, resistors, capacitors = parse(text)
     nodes = [node for _, terminals, _ in mos for node in terminals]
-    nodes += [node for line in mims for node in line.split()[1:3]]
+    nodes += [node for words, count in passives for node in words[1:1 + count]]
     nodes += [node for _, a, b, _ in capacitors for node in (a, b)]
     nodes += [node for pair in resistors for node in pair]
     names = collapse(ports, resistors, nodes)
@@ -120,32 +126,39 @@ def merge(text):
             drain, source = source, drain
             values = dict(values, **{"as": values["ad"], "ad": values["as"],
                                      "ps": values["pd"], "pd": values["ps"]})
-        key = (model, drain, gate, source, bulk, values["l"], values["w"])
+        # the rest, such as pre_layout=0 that leaves the wiring's overlap and fringe to the extraction, goes
+        # through as Magic wrote it
+        rest = tuple(sorted((name, value) for name, value in values.items() if name not in SHARED))
+        key = (model, drain, gate, source, bulk, values["l"], values["w"], rest)
         groups[key].append(values)
 
-    out = [f"* srx_core, Magic's extraction with parallel units merged and shorted dummies dropped",
+    cell = header.split()[1]
+    out = [f"* {cell}, Magic's extraction with parallel units merged and shorted dummies dropped",
            header]
     for count, (key, members) in enumerate(sorted(groups.items())):
-        model, drain, gate, source, bulk, length, width = key
+        model, drain, gate, source, bulk, length, width, rest = key
         copies = sum(int(values.get("m", "1")) for values in members)
         shares = []
         for name in ("as", "ad", "ps", "pd"):
             total = sum(number(values[name]) * int(values.get("m", "1")) for values in members)
             shares.append(f"{name}={total / copies:.6g}")
+        extra = "".join(f" {name}={value}" for name, value in rest)
         out.append(f"X{count} {drain} {gate} {source} {bulk} {model} w={width} l={length} "
-                   f"{' '.join(shares)} m={copies}")
-    for count, line in enumerate(mims):
-        words = line.split()
-        out.append(" ".join([f"XC{count}", names[words[1]], names[words[2]]] + words[3:]))
+                   f"{' '.join(shares)} m={copies}{extra}")
+    for count, (words, terminals) in enumerate(passives):
+        name = words[0] if words[0][0].lower() == "r" else f"XP{count}"
+        out.append(" ".join([name] + [names[node] for node in words[1:1 + terminals]] + words[1 + terminals:]))
     for name, a, b, value in capacitors:
         out.append(f"{name} {names[a]} {names[b]} {value}")
-    out.append(".ends srx_core")
+    out.append(f".ends {cell}")
     summary = {"mos_in": len(mos), "mos_out": len(groups), "dummies": dropped,
-               "mim": len(mims), "capacitors": len(capacitors), "resistors": len(resistors)}
+               "mim": sum(words[3] == "cap_cmim" for words, _ in passives), "capacitors": len(capacitors), "resistors": len(resistors)}
     return "\n".join(out) + "\n", summary
 
 
-def main(source=SOURCE, target=TARGET):
+def main(cell="srx_core", source=None, target=None):
+    source = source or FOLDER / f"{cell}.spice"
+    target = target or FOLDER / f"{cell}_merged.spice"
     try:
         text, summary = merge(Path(source).read_text())
     except (OSError, NetlistError, KeyError, ValueError) as error:
@@ -159,4 +172,4 @@ def main(source=SOURCE, target=TARGET):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    sys.exit(main(*sys.argv[1:4]))

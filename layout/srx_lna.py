@@ -5,7 +5,7 @@ from pcells import Drawing
 # sizes: finger width w and length l in um and fingers (MIMs: sides in um; rppd: w, l, bends)
 SIZES = {
     "xc1": (50.0, 50.0),
-    "xc2": (7.0, 7.0),
+    "xc2": (8.5, 8.5),
     "xrb": (1.0, 3.6, 0),
     "xcb": (36.5, 36.5),
     "xmin": (1.0, 0.2, 94),

@@ -36,10 +36,12 @@ def test_parallel_units_merge_and_dummies_drop():
     # X0 and X1 are one source-drain pair once A's pieces are joined, with D and S swapped
     assert units[0].split()[1:5] == ["A", "G", "B", "VSS"]
     assert "m=2" in units[0] and "w=6u" in units[0]
+    # Magic's pre_layout=0 stays, or the model adds its own overlap to what the extraction holds
+    assert all(line.endswith("pre_layout=0") for line in lines if "sg13_lv_nmos" in line)
     # the shorter unit stays its own device
     assert any("l=0.5u" in line and "m=1" in line for line in lines)
     assert "C0 A B 3f" in lines and "C1 G VSS 2f" in lines
-    assert "XC0 A B cap_cmim l=5.7u w=5.7u" in lines
+    assert "XP0 A B cap_cmim l=5.7u w=5.7u" in lines
 
 
 def test_areas_keep_their_total():
@@ -65,6 +67,24 @@ def test_garbled_or_missing_netlists_fail(tmp_path):
     with pytest.raises(merge_extracted.NetlistError):
         merge_extracted.merge(NETLIST.replace(".ends srx_core", ""))
     script = ROOT / "layout" / "merge_extracted.py"
-    done = subprocess.run([sys.executable, str(script), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
+    done = subprocess.run([sys.executable, str(script), "srx_core", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
     assert done.returncode != 0 and not (tmp_path / "out.spice").exists()
+
+
+def test_resistors_and_a_floating_tie_are_kept_as_devices():
+    netlist = """.subckt srx_lna RFIN VBL OUTP VSS
+X0 OUTP gate VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=1u l=0.2u
+X1 VSS gate OUTP VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=1u l=0.2u
+X53 VBL gate__1 VSS rppd l=3.6u w=1u b=0
+R0 gate__1 gate 0.8
+Rfloat0 net_n6 0 1e15
+C0 net_n6 VSS 0.5f
+.ends srx_lna
+"""
+    text, summary = merge_extracted.merge(netlist)
+    lines = text.splitlines()
+    assert "XP0 VBL gate VSS rppd l=3.6u w=1u b=0" in lines
+    assert "Rfloat0 net_n6 0 1e15" in lines and "C0 net_n6 VSS 0.5f" in lines
+    assert summary["mos_out"] == 1 and summary["resistors"] == 1 and summary["mim"] == 0
+    assert lines[-1] == ".ends srx_lna"
