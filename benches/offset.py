@@ -1,6 +1,6 @@
 """Selectivity of the model against the transistors: the detector's one/zero separation with the carrier off the
 channel on both sides, one short transient of the whole front end a side and the noiseless model on the same bits.
-The ook bench runs it at tt after its pattern, on its own parameters and search."""
+The ook bench runs it at tt and ff_cold after its pattern, on its own parameters and search."""
 
 import math
 import sys
@@ -19,6 +19,7 @@ GROUPS = params.GROUPS
 # beat's phase at the crossing of critical decides the figure and a few MHz of frame error swing it by 10 dB.
 OFFSET = 10e6
 PATTERN = [0, 1]
+CORNERS = ("tt", "ff_cold")
 SIDES = {"plus": OFFSET, "minus": -OFFSET}
 
 

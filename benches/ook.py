@@ -64,8 +64,9 @@ def main():
         # the agree row then fails as unmeasured, and the pattern's own rows still stand
         print("note: no separation to compare, so sep_err_db is not printed")
 
-    # selectivity against the model on the main lobe, 10 MHz off the channel, at tt only
-    if bench.corner == "tt":
+    # selectivity against the model on the main lobe, 10 MHz off the channel, at tt and at the corner of the
+    # widest band
+    if bench.corner in offset.CORNERS:
         step("two short transients with the carrier 10 MHz above and below the channel")
         try:
             offset.sides(bench, found)
