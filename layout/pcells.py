@@ -184,6 +184,19 @@ class Drawing:
     def mim(self, x, y, side, length=None):
         self.pcell("cmim", x, y, w=f"{side:.3f}u", l=f"{(length or side):.3f}u")
 
+    def resistor(self, x, y, width, length, bends):
+        """A kit rppd whose body rises from y. With an odd number of bends both ends lie below the body.
+
+        Returns the centres of the two end pads, left first, and the right edge of the body.
+        """
+        cell = self.pcell("rppd", x, y, w=f"{width:.3f}u", l=f"{length:.3f}u", b=bends)
+        centres = [shape.shape().bbox().transformed(shape.trans()).center()
+                   for shape in cell.begin_shapes_rec(self.index["M1"])]
+        pads = sorted((x + centre.x * self.layout.dbu, y + centre.y * self.layout.dbu) for centre in centres)
+        if len(pads) != 2:
+            raise SystemExit(f"rppd with {bends} bends has {len(pads)} end pads")
+        return pads, x + cell.bbox().right * self.layout.dbu
+
     def write(self, path=None):
         os.chdir(ROOT)
         output = Path(path or f"build/layout/{self.name}.gds")

@@ -1,0 +1,197 @@
+"""Layout of srx_ed from the kit's PCells, written to build/layout/srx_ed.gds."""
+
+from pcells import Drawing, above, below
+
+# sizes: MOS finger w, l and fingers; MIM sides; rppd w, l of one stripe and bends
+SIZES = {
+    "xm1": (5.0, 0.26, 4),      # follower
+    "xm2": (5.0, 0.26, 4),      # replica
+    "xm3": (2.0, 2.0, 1),       # follower sink
+    "xm4": (2.0, 2.0, 1),       # replica sink
+    "xc1": (36.0, 36.0),        # C_ED
+    "xc2": (36.0, 36.0),
+    "xcc": (8.0, 8.0),
+    "xcg2": (8.0, 8.0),
+    "xcb": (12.0, 12.0),
+    "xrb1": (0.5, 18.56, 5),
+    "xrb2": (0.5, 18.54, 17),
+    "xrg1": (0.5, 18.64, 1),
+    "xrg2": (0.5, 18.64, 1),
+}
+
+# follower row, common centroid inside dummies: A is xm1, B is xm2
+FOLLOWERS = "dABBABAABd"
+SINKS = "dABd"
+
+X_OUT, X_GATE, X_VSS, X_VDD = 9.0, 10.0, 11.0, 12.0     # M3 trunks, EDO and g1 on the left
+Y_FOLLOW, Y_SINK, Y_RES, Y_MIM = 0.0, -6.0, -31.0, -36.0
+X_ED, Y_ED = 16.0, -28.0                                   # inner edge and bottom of C_ED and its twin
+
+drawing = Drawing("srx_ed")
+box, hline, vline, label, stack = drawing.box, drawing.hline, drawing.vline, drawing.label, drawing.stack
+place, drop, rise, ptap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ptap, drawing.mim
+device, resistor = drawing.device, drawing.resistor
+
+
+def row(unit, pattern, y0, pitch):
+    """Units of one device placed about x = 0, one a letter of the pattern."""
+    width = unit.stripes[-1] + 0.15
+    left = -len(pattern) * pitch / 2 + (pitch - width) / 2
+    return [(kind, place(unit, left + number * pitch, y0)) for number, kind in enumerate(pattern)]
+
+
+def tie_gate(placed):
+    """A dummy's gate bar tied to its left stripe."""
+    stripe = placed.stripes[0]
+    bar_y = placed.top + 0.335
+    box("M1", stripe - 0.08, placed.top - 0.2, stripe + 0.08, bar_y + 0.145)
+    box("M1", stripe - 0.08, bar_y - 0.145, placed.bar[1], bar_y + 0.145)
+
+
+# followers: drains on VDD, sources on EDO and EDR
+follower = device(*SIZES["xm1"][:2], 1)
+followers = row(follower, FOLLOWERS, Y_FOLLOW, 1.6)
+line = {"VDD": below(Y_FOLLOW, 0), "EDO": below(Y_FOLLOW, 1), "EDR": below(Y_FOLLOW, 2), "VSS": below(Y_FOLLOW, 3)}
+gate = {"g1": above(Y_FOLLOW, follower.width, 0), "g2": above(Y_FOLLOW, follower.width, 1),
+        "VSS": above(Y_FOLLOW, follower.width, 2)}
+nets = {"A": ("EDO", "g1"), "B": ("EDR", "g2"), "d": ("VSS", "VSS")}
+for kind, placed in followers:
+    source, gate_net = nets[kind]
+    drop(placed, 0, line["VDD"] if kind != "d" else line["VSS"])
+    drop(placed, 1, line[source])
+    rise(placed, gate[gate_net])
+
+
+def span(pattern_row, kind, stripe=None):
+    """Leftmost and rightmost stripe (or gate) of one kind of unit in a row."""
+    xs = [placed.stripes[stripe] if stripe is not None else placed.gate_x for k, placed in pattern_row if k == kind]
+    return min(xs), max(xs)
+
+
+hline("M2", -X_VDD, X_VDD, line["VDD"])
+hline("M2", -X_OUT, span(followers, "A", 1)[1] + 0.145, line["EDO"])
+hline("M2", span(followers, "B", 1)[0] - 0.145, X_OUT, line["EDR"])
+hline("M2", -X_VSS, X_VSS, line["VSS"])
+hline("M2", -X_GATE, span(followers, "A")[1] + 0.2, gate["g1"])
+hline("M2", span(followers, "B")[0] - 0.2, X_GATE, gate["g2"])
+hline("M2", -X_VSS, X_VSS, gate["VSS"])
+
+# sinks: sources on VSS, drains on EDO and EDR, gates on VBE
+sink = device(*SIZES["xm3"])
+sinks = row(sink, SINKS, Y_SINK, 3.4)
+sink_line = {"EDO": below(Y_SINK, 0), "EDR": below(Y_SINK, 1), "VSS": below(Y_SINK, 2)}
+vbe_line = above(Y_SINK, sink.width, 0)
+for kind, placed in sinks:
+    drop(placed, 0, sink_line["VSS"])
+    if kind == "d":
+        drop(placed, 1, sink_line["VSS"])
+        tie_gate(placed)
+        continue
+    drop(placed, 1, sink_line[nets[kind][0]])
+    rise(placed, vbe_line)
+hline("M2", -X_OUT, span(sinks, "A", 1)[1] + 0.145, sink_line["EDO"])
+hline("M2", span(sinks, "B", 1)[0] - 0.145, X_OUT, sink_line["EDR"])
+hline("M2", -X_VSS, X_VSS, sink_line["VSS"])
+hline("M2", span(sinks, "A")[0] - 0.2, span(sinks, "B")[1] + 0.2, vbe_line)
+label("M2", "VBE", 0.0, vbe_line)
+
+# bias divider and gate resistors, ends below
+res_line = {"vb": Y_RES - 1.0, "VDD": Y_RES - 1.55, "VSS": Y_RES - 2.1, "gate": Y_RES - 2.65}
+
+
+def down(x, y, to):
+    """End pad of a resistor down to an M2 line."""
+    box("M1", x - 0.08, to, x + 0.08, y)
+    stack(x, to, "M1", "M2")
+
+
+pads, right = resistor(-15.0, Y_RES, *SIZES["xrg1"])
+down(*pads[0], res_line["gate"])
+down(*pads[1], res_line["vb"])
+hline("M2", pads[0][0] - 0.145, -X_GATE, res_line["gate"])
+vb_left = pads[1][0]
+pads, _ = resistor(-right, Y_RES, *SIZES["xrg2"])
+down(*pads[0], res_line["vb"])
+down(*pads[1], res_line["gate"])
+hline("M2", X_GATE, pads[1][0] + 0.145, res_line["gate"])
+hline("M2", vb_left - 0.145, pads[0][0] + 0.145, res_line["vb"])
+
+pads, _ = resistor(-12.0, Y_RES, *SIZES["xrb1"])
+down(*pads[0], res_line["VDD"])
+down(*pads[1], res_line["vb"])
+pads, _ = resistor(-6.0, Y_RES, *SIZES["xrb2"])
+down(*pads[0], res_line["vb"])
+down(*pads[1], res_line["VSS"])
+hline("M2", -X_VDD, X_VDD, res_line["VDD"])
+hline("M2", -X_ED - 24.5, X_ED + 24.5, res_line["VSS"])
+
+# bias and coupling MIMs below the resistors
+side = SIZES["xcb"][0]
+mim(-side / 2, Y_MIM - side, side)
+box("TM1", -0.82, Y_MIM - 2.0, 0.82, res_line["vb"] + 0.82)
+stack(0.0, res_line["vb"], "M2", "TM1")
+box("M5", side / 2, Y_MIM - 1.5, side / 2 + 2.3, Y_MIM - 0.7)
+box("M5", side / 2 + 1.69, Y_MIM - 1.5, side / 2 + 2.31, res_line["VSS"])
+stack(side / 2 + 2.0, res_line["VSS"], "M2", "M5")
+
+side = SIZES["xcc"][0]
+coupling_x = -X_GATE - 3.0 - side
+mim(coupling_x, Y_MIM - side, side)
+box("M5", coupling_x + side, Y_MIM - 2.4, -X_GATE + 0.31, Y_MIM - 1.6)
+stack(-X_GATE, Y_MIM - 2.0, "M3", "M5")
+box("TM1", coupling_x - 3.0, Y_MIM - 2.82, coupling_x + 1.0, Y_MIM - 1.18)
+label("TM1", "RFO", coupling_x - 2.0, Y_MIM - 2.0)
+
+side = SIZES["xcg2"][0]
+filter_x = X_GATE + 3.0
+mim(filter_x, Y_MIM - side, side)
+box("TM1", X_GATE - 0.82, Y_MIM - 2.82, filter_x + 1.0, Y_MIM - 1.18)
+stack(X_GATE, Y_MIM - 2.0, "M3", "TM1")
+box("M5", filter_x + side, Y_MIM - 2.4, filter_x + side + 2.31, Y_MIM - 1.6)
+box("M5", filter_x + side + 1.69, Y_MIM - 2.4, filter_x + side + 2.31, res_line["VSS"])
+stack(filter_x + side + 2.0, res_line["VSS"], "M2", "M5")
+
+# C_ED and its twin, mirrored: top plates to EDO and EDR, bottom plates down to VSS
+side = SIZES["xc1"][0]
+strap_y = (line["VSS"] + vbe_line) / 2
+for sign, net in ((-1, "EDO"), (1, "EDR")):
+    inner = sign * X_ED
+    mim(inner if sign > 0 else inner - side, Y_ED, side)
+    box("TM1", sign * (X_OUT - 0.82), strap_y - 0.82, sign * (X_ED + 1.0), strap_y + 0.82)
+    stack(sign * X_OUT, strap_y, "M3", "TM1")
+    x_bottom = sign * (X_ED + 24.0)
+    box("M5", x_bottom - 0.31, res_line["VSS"], x_bottom + 0.31, Y_ED + 0.3)
+    stack(x_bottom, res_line["VSS"], "M2", "M5")
+
+# trunks
+for sign, out, gate_net in ((-1, "EDO", "g1"), (1, "EDR", "g2")):
+    x = sign * X_OUT
+    vline("M3", x, sink_line[out] - 0.3, line[out] + 0.3)
+    stack(x, line[out], "M2", "M3")
+    stack(x, sink_line[out], "M2", "M3")
+    label("M3", out, x, (line[out] + sink_line[out]) / 2)
+
+    x = sign * X_GATE
+    vline("M3", x, Y_MIM - 2.3, gate[gate_net] + 0.3)
+    stack(x, gate[gate_net], "M2", "M3")
+    stack(x, res_line["gate"], "M2", "M3")
+
+    x = sign * X_VSS
+    vline("M3", x, res_line["VSS"] - 0.3, gate["VSS"] + 0.3)
+    for y in (gate["VSS"], line["VSS"], sink_line["VSS"], res_line["VSS"]):
+        stack(x, y, "M2", "M3")
+    for y in (line["VSS"], sink_line["VSS"]):
+        ptap(x + sign * 1.6, y, 1.0, 1.0)
+        stack(x + sign * 1.6, y, "M1", "M2")
+        hline("M2", x, x + sign * 1.6, y)
+
+    x = sign * X_VDD
+    vline("M3", x, res_line["VDD"] - 0.3, line["VDD"] + 0.3)
+    stack(x, line["VDD"], "M2", "M3")
+    stack(x, res_line["VDD"], "M2", "M3")
+label("M3", "VSS", -X_VSS, (line["VSS"] + sink_line["VSS"]) / 2)
+label("M3", "VDD", -X_VDD, (line["VDD"] + sink_line["VSS"]) / 2)
+
+
+if __name__ == "__main__":
+    drawing.write()
