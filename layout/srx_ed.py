@@ -25,6 +25,7 @@ SINKS = "dABd"
 
 X_OUT, X_GATE, X_VSS, X_VDD = 9.0, 10.0, 11.0, 12.0     # M3 trunks, EDO and g1 on the left
 Y_FOLLOW, Y_SINK, Y_RES, Y_MIM = 0.0, -6.0, -31.0, -36.0
+Y_GATE_RES, Y_GATE_MIM = 10.0, 11.0
 X_ED, Y_ED = 16.0, -28.0                                   # inner edge and bottom of C_ED and its twin
 
 drawing = Drawing("srx_ed")
@@ -95,37 +96,57 @@ hline("M2", -X_VSS, X_VSS, sink_line["VSS"])
 hline("M2", span(sinks, "A")[0] - 0.2, span(sinks, "B")[1] + 0.2, vbe_line)
 label("M2", "VBE", 0.0, vbe_line)
 
-# bias divider and gate resistors, ends below
-res_line = {"vb": Y_RES - 1.0, "VDD": Y_RES - 1.55, "VSS": Y_RES - 2.1, "gate": Y_RES - 2.65}
-
-
 def down(x, y, to):
     """End pad of a resistor down to an M2 line."""
     box("M1", x - 0.08, to, x + 0.08, y)
     stack(x, to, "M1", "M2")
 
 
-pads, right = resistor(-15.0, Y_RES, *SIZES["xrg1"])
-down(*pads[0], res_line["gate"])
-down(*pads[1], res_line["vb"])
-hline("M2", pads[0][0] - 0.145, -X_GATE, res_line["gate"])
+# gate resistors above the follower row, so that g1 stays short
+# Every femtofarad on g1 divides the tone with xcc; 10 fF there cost a quarter of the transfer.
+vb_line = gate["VSS"] + 1.55
+pads, right = resistor(-X_OUT - 0.3, Y_GATE_RES, *SIZES["xrg1"])
+down(*pads[0], gate["g1"])
+down(*pads[1], vb_line)
 vb_left = pads[1][0]
-pads, _ = resistor(-right, Y_RES, *SIZES["xrg2"])
-down(*pads[0], res_line["vb"])
-down(*pads[1], res_line["gate"])
-hline("M2", X_GATE, pads[1][0] + 0.145, res_line["gate"])
-hline("M2", vb_left - 0.145, pads[0][0] + 0.145, res_line["vb"])
+pads, _ = resistor(-right, Y_GATE_RES, *SIZES["xrg2"])
+down(*pads[0], vb_line)
+down(*pads[1], gate["g2"])
+hline("M2", vb_left - 0.145, pads[0][0] + 0.145, vb_line)
+stack(0.0, vb_line, "M2", "M3")
 
+# coupling MIM (g1 on its bottom plate) and the replica's filter MIM, mirrored
+side = SIZES["xcc"][0]
+coupling_x = -X_GATE - 3.0 - side
+mim(coupling_x, Y_GATE_MIM, side)
+box("M5", coupling_x + side, Y_GATE_MIM + 0.6, -X_GATE + 0.31, Y_GATE_MIM + 1.4)
+stack(-X_GATE, Y_GATE_MIM + 1.0, "M3", "M5")
+box("TM1", coupling_x - 3.0, Y_GATE_MIM + 0.18, coupling_x + 1.0, Y_GATE_MIM + 1.82)
+label("TM1", "RFO", coupling_x - 2.0, Y_GATE_MIM + 1.0)
+
+side = SIZES["xcg2"][0]
+filter_x = X_GATE + 3.0
+mim(filter_x, Y_GATE_MIM, side)
+box("TM1", X_GATE - 0.82, Y_GATE_MIM + 0.18, filter_x + 1.0, Y_GATE_MIM + 1.82)
+stack(X_GATE, Y_GATE_MIM + 1.0, "M3", "TM1")
+# bottom plate straight into the VSS bottom plate of C_ED's twin below
+box("M5", filter_x + 4.0, Y_ED + SIZES["xc2"][1], filter_x + 7.0, Y_GATE_MIM)
+
+# bias divider below the sinks, ends below
+res_line = {"vb": Y_RES - 1.0, "VDD": Y_RES - 1.55, "VSS": Y_RES - 2.1}
 pads, _ = resistor(-12.0, Y_RES, *SIZES["xrb1"])
 down(*pads[0], res_line["VDD"])
 down(*pads[1], res_line["vb"])
+vb_left = pads[1][0]
 pads, _ = resistor(-6.0, Y_RES, *SIZES["xrb2"])
 down(*pads[0], res_line["vb"])
 down(*pads[1], res_line["VSS"])
+hline("M2", vb_left - 0.145, 0.3, res_line["vb"])
 hline("M2", -X_VDD, X_VDD, res_line["VDD"])
 hline("M2", -X_ED - 24.5, X_ED + 24.5, res_line["VSS"])
+vline("M3", 0.0, res_line["vb"] - 0.3, vb_line + 0.3)
 
-# bias and coupling MIMs below the resistors
+# bias MIM below the divider
 side = SIZES["xcb"][0]
 mim(-side / 2, Y_MIM - side, side)
 box("TM1", -0.82, Y_MIM - 2.0, 0.82, res_line["vb"] + 0.82)
@@ -133,23 +154,6 @@ stack(0.0, res_line["vb"], "M2", "TM1")
 box("M5", side / 2, Y_MIM - 1.5, side / 2 + 2.3, Y_MIM - 0.7)
 box("M5", side / 2 + 1.69, Y_MIM - 1.5, side / 2 + 2.31, res_line["VSS"])
 stack(side / 2 + 2.0, res_line["VSS"], "M2", "M5")
-
-side = SIZES["xcc"][0]
-coupling_x = -X_GATE - 3.0 - side
-mim(coupling_x, Y_MIM - side, side)
-box("M5", coupling_x + side, Y_MIM - 2.4, -X_GATE + 0.31, Y_MIM - 1.6)
-stack(-X_GATE, Y_MIM - 2.0, "M3", "M5")
-box("TM1", coupling_x - 3.0, Y_MIM - 2.82, coupling_x + 1.0, Y_MIM - 1.18)
-label("TM1", "RFO", coupling_x - 2.0, Y_MIM - 2.0)
-
-side = SIZES["xcg2"][0]
-filter_x = X_GATE + 3.0
-mim(filter_x, Y_MIM - side, side)
-box("TM1", X_GATE - 0.82, Y_MIM - 2.82, filter_x + 1.0, Y_MIM - 1.18)
-stack(X_GATE, Y_MIM - 2.0, "M3", "TM1")
-box("M5", filter_x + side, Y_MIM - 2.4, filter_x + side + 2.31, Y_MIM - 1.6)
-box("M5", filter_x + side + 1.69, Y_MIM - 2.4, filter_x + side + 2.31, res_line["VSS"])
-stack(filter_x + side + 2.0, res_line["VSS"], "M2", "M5")
 
 # C_ED and its twin, mirrored: top plates to EDO and EDR, bottom plates down to VSS
 side = SIZES["xc1"][0]
@@ -172,9 +176,8 @@ for sign, out, gate_net in ((-1, "EDO", "g1"), (1, "EDR", "g2")):
     label("M3", out, x, (line[out] + sink_line[out]) / 2)
 
     x = sign * X_GATE
-    vline("M3", x, Y_MIM - 2.3, gate[gate_net] + 0.3)
+    vline("M3", x, gate[gate_net] - 0.3, Y_GATE_MIM + 1.3)
     stack(x, gate[gate_net], "M2", "M3")
-    stack(x, res_line["gate"], "M2", "M3")
 
     x = sign * X_VSS
     vline("M3", x, res_line["VSS"] - 0.3, gate["VSS"] + 0.3)
