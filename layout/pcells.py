@@ -53,6 +53,12 @@ class Placed:
         self.right = x + device.stripes[-1] + 0.15
 
 
+def span(units, letter, stripe=None):
+    """Leftmost and rightmost stripe (or gate, without a stripe) of the units of one letter in a row."""
+    xs = [placed.stripes[stripe] if stripe is not None else placed.gate_x for kind, placed in units if kind == letter]
+    return min(xs), max(xs)
+
+
 class Drawing:
     """One top cell, drawn in um on the kit's layers."""
 
@@ -168,6 +174,17 @@ class Drawing:
         x = placed.gate_x
         self.box("M1", x - 0.105, placed.top + 0.3, x + 0.105, y)
         self.stack(x, y, "M1", "M2")
+
+    def row(self, unit, pattern, y, pitch):
+        """Units of one device centred on x = 0, one a letter of the pattern, as (letter, Placed) pairs."""
+        width = unit.stripes[-1] + 0.15
+        left = -len(pattern) * pitch / 2 + (pitch - width) / 2
+        return [(letter, self.place(unit, left + number * pitch, y)) for number, letter in enumerate(pattern)]
+
+    def down(self, x, y, to):
+        """A resistor's end pad down to an M2 line at to."""
+        self.box("M1", x - 0.08, to, x + 0.08, y)
+        self.stack(x, to, "M1", "M2")
 
     def pcell(self, name, x, y, **values):
         """A kit PCell placed with its origin at (x, y)."""

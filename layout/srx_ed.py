@@ -1,6 +1,6 @@
 """Layout of srx_ed from the kit's PCells, written to build/layout/srx_ed.gds."""
 
-from pcells import Drawing, above, below
+from pcells import Drawing, above, below, span
 
 # sizes: MOS finger w, l and fingers; MIM sides; rppd w, l of one stripe and bends
 SIZES = {
@@ -31,14 +31,7 @@ X_ED, Y_ED = 16.0, -28.0                                   # inner edge and bott
 drawing = Drawing("srx_ed")
 box, hline, vline, label, stack = drawing.box, drawing.hline, drawing.vline, drawing.label, drawing.stack
 place, drop, rise, ptap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ptap, drawing.mim
-device, resistor = drawing.device, drawing.resistor
-
-
-def row(unit, pattern, y0, pitch):
-    """Units of one device placed about x = 0, one a letter of the pattern."""
-    width = unit.stripes[-1] + 0.15
-    left = -len(pattern) * pitch / 2 + (pitch - width) / 2
-    return [(kind, place(unit, left + number * pitch, y0)) for number, kind in enumerate(pattern)]
+device, resistor, row, down = drawing.device, drawing.resistor, drawing.row, drawing.down
 
 
 def tie_gate(placed):
@@ -61,14 +54,6 @@ for kind, placed in followers:
     drop(placed, 0, line["VDD"] if kind != "d" else line["VSS"])
     drop(placed, 1, line[source])
     rise(placed, gate[gate_net])
-
-
-def span(pattern_row, kind, stripe=None):
-    """Leftmost and rightmost stripe (or gate) of one kind of unit in a row."""
-    xs = [placed.stripes[stripe] if stripe is not None else placed.gate_x for k, placed in pattern_row if k == kind]
-    return min(xs), max(xs)
-
-
 hline("M2", -X_VDD, X_VDD, line["VDD"])
 hline("M2", -X_OUT, span(followers, "A", 1)[1] + 0.145, line["EDO"])
 hline("M2", span(followers, "B", 1)[0] - 0.145, X_OUT, line["EDR"])
@@ -95,12 +80,6 @@ hline("M2", span(sinks, "B", 1)[0] - 0.145, X_OUT, sink_line["EDR"])
 hline("M2", -X_VSS, X_VSS, sink_line["VSS"])
 hline("M2", span(sinks, "A")[0] - 0.2, span(sinks, "B")[1] + 0.2, vbe_line)
 label("M2", "VBE", 0.0, vbe_line)
-
-def down(x, y, to):
-    """End pad of a resistor down to an M2 line."""
-    box("M1", x - 0.08, to, x + 0.08, y)
-    stack(x, to, "M1", "M2")
-
 
 # gate resistors above the follower row, so that g1 stays short
 # Every femtofarad on g1 divides the tone with xcc; 10 fF there cost a quarter of the transfer.

@@ -1,0 +1,169 @@
+"""Layout of srx_dsc from the kit's PCells, written to build/layout/srx_dsc.gds."""
+
+from pcells import Drawing, above, below, span
+
+# sizes: MOS finger w, l and fingers; MIM sides; rppd w, l of one stripe and bends
+SIZES = {
+    "xcp": (8.0, 8.0),
+    "xcn": (8.0, 8.0),
+    "xrb1": (0.5, 20.64, 1),
+    "xrb2": (0.5, 15.73, 5),
+    "xcb": (10.0, 10.0),
+    "xrgp": (0.5, 19.64, 1),
+    "xrgn": (0.5, 19.64, 1),
+    "xm1": (2.0, 0.13, 4),      # input pair, drain d1
+    "xm2": (2.0, 0.13, 4),      # drain RFO
+    "xm3": (3.0, 0.13, 4),      # mirror diode
+    "xm4": (3.0, 0.13, 4),      # mirror output
+    "xm5": (10.0, 1.0, 3),      # tail
+}
+
+# pair and mirror rows, common centroid inside dummies: A and C on d1, B and D on RFO
+PAIR = "dABBABAABd"
+MIRROR = "dABBABAABd"
+
+X_OUT, X_GATE, X_VSS, X_VDD = 9.0, 10.0, 11.0, 12.0     # M3 trunks, d1 and gp on the left
+Y_PAIR, Y_MIRROR, Y_TAIL, Y_RES = 0.0, 8.0, -14.0, -42.0
+Y_MIM = Y_RES - 5.0
+X_IN, Y_IN = 13.0, -3.0                                    # inner edge and bottom of xcp and xcn
+
+drawing = Drawing("srx_dsc")
+box, hline, vline, label, stack = drawing.box, drawing.hline, drawing.vline, drawing.label, drawing.stack
+place, drop, rise, ptap, ntap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ptap, drawing.ntap, drawing.mim
+device, resistor, row, down = drawing.device, drawing.resistor, drawing.row, drawing.down
+
+# input pair: sources on src, drains on d1 and RFO
+pair_unit = device(*SIZES["xm1"][:2], 1)
+pair = row(pair_unit, PAIR, Y_PAIR, 1.6)
+line = {"src": below(Y_PAIR, 0), "d1": below(Y_PAIR, 1), "RFO": below(Y_PAIR, 2), "VSS": below(Y_PAIR, 3)}
+gate = {"gp": above(Y_PAIR, pair_unit.width, 0), "gn": above(Y_PAIR, pair_unit.width, 1),
+        "VSS": above(Y_PAIR, pair_unit.width, 2)}
+nets = {"A": ("d1", "gp"), "B": ("RFO", "gn"), "d": ("VSS", "VSS")}
+for kind, placed in pair:
+    drain, gate_net = nets[kind]
+    drop(placed, 0, line["src"] if kind != "d" else line["VSS"])
+    drop(placed, 1, line[drain])
+    rise(placed, gate[gate_net])
+hline("M2", span(pair, "A", 0)[0] - 0.145, span(pair, "B", 0)[1] + 0.145, line["src"])
+hline("M2", -X_OUT, span(pair, "A", 1)[1] + 0.145, line["d1"])
+hline("M2", span(pair, "B", 1)[0] - 0.145, X_OUT, line["RFO"])
+hline("M2", -X_VSS, X_VSS, line["VSS"])
+hline("M2", -X_GATE, span(pair, "A")[1] + 0.2, gate["gp"])
+hline("M2", span(pair, "B")[0] - 0.2, X_GATE, gate["gn"])
+hline("M2", -X_VSS, X_VSS, gate["VSS"])
+
+# mirror load in its own NWell: sources on VDD, drains on d1 and RFO, gates on d1
+mirror_unit = device(*SIZES["xm3"][:2], 1, kind="pmos")
+mirror = row(mirror_unit, MIRROR, Y_MIRROR, 1.6)
+mirror_line = {"VDD": below(Y_MIRROR, 0), "d1": below(Y_MIRROR, 1), "RFO": below(Y_MIRROR, 2)}
+mirror_gate = {"d1": above(Y_MIRROR, mirror_unit.width, 0), "VDD": above(Y_MIRROR, mirror_unit.width, 1)}
+for kind, placed in mirror:
+    drain = nets[kind][0] if kind != "d" else "VDD"
+    drop(placed, 0, mirror_line["VDD"])
+    drop(placed, 1, mirror_line[drain])
+    rise(placed, mirror_gate["VDD" if kind == "d" else "d1"])
+hline("M2", -X_VDD, X_VDD, mirror_line["VDD"])
+hline("M2", -X_OUT, span(mirror, "A", 1)[1] + 0.145, mirror_line["d1"])
+hline("M2", span(mirror, "B", 1)[0] - 0.145, X_OUT, mirror_line["RFO"])
+hline("M2", -X_OUT, span(mirror, "B")[1] + 0.2, mirror_gate["d1"])
+hline("M2", -X_VDD, X_VDD, mirror_gate["VDD"])
+edge = mirror[-1][1].right + 1.3
+box("NWell", -edge - 1.0, Y_MIRROR - 0.6, edge + 1.0, Y_MIRROR + mirror_unit.width + 0.6)
+for sign in (-1, 1):
+    ntap(sign * edge, Y_MIRROR + 1.0, 1.0, 1.0)
+    box("M1", sign * edge - 0.08, mirror_line["VDD"], sign * edge + 0.08, Y_MIRROR + 1.0)
+    stack(sign * edge, mirror_line["VDD"], "M1", "M2")
+
+# tail below the pair: drains on src, gate on VBS
+tail = device(*SIZES["xm5"])
+placed = place(tail, -(tail.stripes[-1] + 0.15) / 2, Y_TAIL)
+tail_line = {"src": below(Y_TAIL, 0), "VSS": below(Y_TAIL, 1)}
+for number in range(len(placed.stripes)):
+    drop(placed, number, tail_line["VSS"] if number % 2 == 0 else tail_line["src"])
+vbs_line = above(Y_TAIL, tail.width, 0)
+rise(placed, vbs_line)
+hline("M2", placed.gate_x - 0.6, placed.gate_x + 0.6, vbs_line)
+label("M2", "VBS", placed.gate_x, vbs_line)
+hline("M2", min(placed.stripes[1], 0.0) - 0.145, max(placed.stripes[-1], 0.0) + 0.145, tail_line["src"])
+hline("M2", -X_VSS, X_VSS, tail_line["VSS"])
+vline("M3", 0.0, tail_line["src"] - 0.3, line["src"] + 0.3, width=0.6)
+stack(0.0, tail_line["src"], "M2", "M3")
+stack(0.0, line["src"], "M2", "M3")
+
+# coupling MIMs, mirrored: top plates OUTP and OUTN, bottom plates to the gate trunks
+side = SIZES["xcp"][0]
+strap_y = Y_IN + 4.0
+for sign, port in ((-1, "OUTP"), (1, "OUTN")):
+    inner = sign * X_IN
+    x0 = inner if sign > 0 else inner - side
+    mim(x0, Y_IN, side)
+    box("M5", sign * (X_GATE - 0.31), strap_y - 0.4, sign * (X_IN + 1.0), strap_y + 0.4)
+    stack(sign * X_GATE, strap_y, "M3", "M5")
+    outer = sign * (X_IN + side)
+    box("TM1", outer - sign * 1.0, strap_y - 0.82, outer + sign * 3.0, strap_y + 0.82)
+    label("TM1", port, outer + sign * 2.0, strap_y)
+
+# bias divider and gate resistors below the tail, ends below
+res_line = {"vb": Y_RES - 1.0, "VDD": Y_RES - 1.55, "VSS": Y_RES - 2.1, "gate": Y_RES - 2.65}
+pads, right = resistor(-15.0, Y_RES, *SIZES["xrgp"])
+down(*pads[0], res_line["gate"])
+down(*pads[1], res_line["vb"])
+hline("M2", pads[0][0] - 0.145, -X_GATE, res_line["gate"])
+vb_left = pads[1][0]
+pads, _ = resistor(-right, Y_RES, *SIZES["xrgn"])
+down(*pads[0], res_line["vb"])
+down(*pads[1], res_line["gate"])
+hline("M2", X_GATE, pads[1][0] + 0.145, res_line["gate"])
+hline("M2", vb_left - 0.145, pads[0][0] + 0.145, res_line["vb"])
+
+pads, _ = resistor(-12.5, Y_RES, *SIZES["xrb1"])
+down(*pads[0], res_line["VDD"])
+down(*pads[1], res_line["vb"])
+pads, _ = resistor(-6.0, Y_RES, *SIZES["xrb2"])
+down(*pads[0], res_line["vb"])
+down(*pads[1], res_line["VSS"])
+hline("M2", -X_VDD - 0.5, X_VDD, res_line["VDD"])
+hline("M2", -X_VSS, X_VSS, res_line["VSS"])
+
+# bias MIM below the resistors
+side = SIZES["xcb"][0]
+mim(-side / 2, Y_MIM - side, side)
+box("TM1", -0.82, Y_MIM - 2.0, 0.82, res_line["vb"] + 0.82)
+stack(0.0, res_line["vb"], "M2", "TM1")
+box("M5", side / 2, Y_MIM - 1.5, side / 2 + 2.3, Y_MIM - 0.7)
+box("M5", side / 2 + 1.69, Y_MIM - 1.5, side / 2 + 2.31, res_line["VSS"])
+stack(side / 2 + 2.0, res_line["VSS"], "M2", "M5")
+
+# trunks
+for sign, drain, gate_net in ((-1, "d1", "gp"), (1, "RFO", "gn")):
+    x = sign * X_OUT
+    top = mirror_gate["d1"] if drain == "d1" else mirror_line["RFO"]
+    vline("M3", x, line[drain] - 0.3, top + 0.3)
+    for y in (line[drain], mirror_line[drain], top):
+        stack(x, y, "M2", "M3")
+
+    x = sign * X_GATE
+    vline("M3", x, res_line["gate"] - 0.3, gate[gate_net] + 0.3)
+    stack(x, gate[gate_net], "M2", "M3")
+    stack(x, res_line["gate"], "M2", "M3")
+
+    x = sign * X_VSS
+    vline("M3", x, res_line["VSS"] - 0.3, gate["VSS"] + 0.3)
+    for y in (gate["VSS"], line["VSS"], tail_line["VSS"], res_line["VSS"]):
+        stack(x, y, "M2", "M3")
+    for y in (line["VSS"], tail_line["VSS"]):
+        ptap(x + sign * 1.6, y, 1.0, 1.0)
+        stack(x + sign * 1.6, y, "M1", "M2")
+        hline("M2", x, x + sign * 1.6, y)
+
+    x = sign * X_VDD
+    vline("M3", x, res_line["VDD"] - 0.3, mirror_gate["VDD"] + 0.3)
+    for y in (mirror_gate["VDD"], mirror_line["VDD"], res_line["VDD"]):
+        stack(x, y, "M2", "M3")
+label("M3", "RFO", X_OUT, (line["RFO"] + mirror_line["RFO"]) / 2)
+label("M3", "VSS", -X_VSS, (line["VSS"] + tail_line["VSS"]) / 2)
+label("M3", "VDD", -X_VDD, (line["VSS"] + tail_line["VSS"]) / 2)
+
+
+if __name__ == "__main__":
+    drawing.write()
