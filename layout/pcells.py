@@ -201,18 +201,25 @@ class Drawing:
     def mim(self, x, y, side, length=None):
         self.pcell("cmim", x, y, w=f"{side:.3f}u", l=f"{(length or side):.3f}u")
 
-    def resistor(self, x, y, width, length, bends):
-        """A kit rppd whose body rises from y. With an odd number of bends both ends lie below the body.
+    def resistor(self, x, y, width, length, bends, hanging=False):
+        """A kit rppd whose body rises from y, or hangs from it, turned over. With an odd number of bends both
+        ends lie below a rising body and above a hanging one.
 
-        Returns the centres of the two end pads, left first, and the right edge of the body.
+        Returns the centres of the two end pads, left first, and the right edge of the cell.
         """
-        cell = self.pcell("rppd", x, y, w=f"{width:.3f}u", l=f"{length:.3f}u", b=bends)
-        centres = [shape.shape().bbox().transformed(shape.trans()).center()
+        cell = self.layout.create_cell("rppd", "SG13_dev", {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "b": bends})
+        extent = cell.bbox()
+        if hanging:
+            trans = pya.Trans(pya.Trans.R180, nm(x) + extent.right, nm(y))
+        else:
+            trans = pya.Trans(nm(x), nm(y))
+        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+        centres = [shape.shape().bbox().transformed(pya.ICplxTrans(trans) * shape.trans()).center()
                    for shape in cell.begin_shapes_rec(self.index["M1"])]
-        pads = sorted((x + centre.x * self.layout.dbu, y + centre.y * self.layout.dbu) for centre in centres)
+        pads = sorted((centre.x * self.layout.dbu, centre.y * self.layout.dbu) for centre in centres)
         if len(pads) != 2:
             raise SystemExit(f"rppd with {bends} bends has {len(pads)} end pads")
-        return pads, x + cell.bbox().right * self.layout.dbu
+        return pads, x + (extent.right - (extent.left if hanging else 0)) * self.layout.dbu
 
     def write(self, path=None):
         os.chdir(ROOT)

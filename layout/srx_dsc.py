@@ -23,7 +23,7 @@ PAIR = "dABBABAABd"
 MIRROR = "dABBABAABd"
 
 X_OUT, X_GATE, X_VSS, X_VDD = 9.0, 10.0, 11.0, 12.0     # M3 trunks, d1 and gp on the left
-Y_PAIR, Y_MIRROR, Y_TAIL, Y_RES = 0.0, 8.0, -14.0, -42.0
+Y_PAIR, Y_MIRROR, Y_TAIL, Y_RES = 0.0, 8.0, -15.0, -42.0
 Y_MIM = Y_RES - 5.0
 X_IN, Y_IN = 13.0, -3.0                                    # inner edge and bottom of xcp and xcn
 
@@ -35,7 +35,9 @@ device, resistor, row, down = drawing.device, drawing.resistor, drawing.row, dra
 # input pair: sources on src, drains on d1 and RFO
 pair_unit = device(*SIZES["xm1"][:2], 1)
 pair = row(pair_unit, PAIR, Y_PAIR, 1.6)
-line = {"src": below(Y_PAIR, 0), "d1": below(Y_PAIR, 1), "RFO": below(Y_PAIR, 2), "VSS": below(Y_PAIR, 3)}
+# RFO's lines run outermost with an empty track beside them, clear of d1's, whose swing is opposite. Every
+# femtofarad on RFO costs about 2% of the gain, and RFO beside d1 cost 13% (balance bench at tt, extracted).
+line = {"d1": below(Y_PAIR, 0), "src": below(Y_PAIR, 1), "VSS": below(Y_PAIR, 2), "RFO": below(Y_PAIR, 4)}
 gate = {"gp": above(Y_PAIR, pair_unit.width, 0), "gn": above(Y_PAIR, pair_unit.width, 1),
         "VSS": above(Y_PAIR, pair_unit.width, 2)}
 nets = {"A": ("d1", "gp"), "B": ("RFO", "gn"), "d": ("VSS", "VSS")}
@@ -55,7 +57,7 @@ hline("M2", -X_VSS, X_VSS, gate["VSS"])
 # mirror load in its own NWell: sources on VDD, drains on d1 and RFO, gates on d1
 mirror_unit = device(*SIZES["xm3"][:2], 1, kind="pmos")
 mirror = row(mirror_unit, MIRROR, Y_MIRROR, 1.6)
-mirror_line = {"VDD": below(Y_MIRROR, 0), "d1": below(Y_MIRROR, 1), "RFO": below(Y_MIRROR, 2)}
+mirror_line = {"d1": below(Y_MIRROR, 0), "VDD": below(Y_MIRROR, 1), "RFO": below(Y_MIRROR, 3)}
 mirror_gate = {"d1": above(Y_MIRROR, mirror_unit.width, 0), "VDD": above(Y_MIRROR, mirror_unit.width, 1)}
 for kind, placed in mirror:
     drain = nets[kind][0] if kind != "d" else "VDD"
@@ -103,19 +105,24 @@ for sign, port in ((-1, "OUTP"), (1, "OUTN")):
     box("TM1", outer - sign * 1.0, strap_y - 0.82, outer + sign * 3.0, strap_y + 0.82)
     label("TM1", port, outer + sign * 2.0, strap_y)
 
-# bias divider and gate resistors below the tail, ends below
-res_line = {"vb": Y_RES - 1.0, "VDD": Y_RES - 1.55, "VSS": Y_RES - 2.1, "gate": Y_RES - 2.65}
-pads, right = resistor(-15.0, Y_RES, *SIZES["xrgp"])
-down(*pads[0], res_line["gate"])
-down(*pads[1], res_line["vb"])
-hline("M2", pads[0][0] - 0.145, -X_GATE, res_line["gate"])
-vb_left = pads[1][0]
-pads, _ = resistor(-right, Y_RES, *SIZES["xrgn"])
-down(*pads[0], res_line["vb"])
-down(*pads[1], res_line["gate"])
-hline("M2", X_GATE, pads[1][0] + 0.145, res_line["gate"])
-hline("M2", vb_left - 0.145, pads[0][0] + 0.145, res_line["vb"])
+# gate resistors hanging under the coupling MIMs, so that gp and gn stay short; vb comes up on M3
+res_line = {"vb": Y_RES - 1.0, "VDD": Y_RES - 1.55, "VSS": Y_RES - 2.1}
+hang_y = Y_IN - 1.2
+stub_y = hang_y + 0.9
+for sign, gate_net, name in ((-1, "gp", "xrgp"), (1, "gn", "xrgn")):
+    pads, right = resistor(-15.8 if sign < 0 else 14.4, hang_y, *SIZES[name], hanging=True)
+    inner, outer = sorted(pads, key=lambda pad: abs(pad[0]))
+    box("M1", inner[0] - 0.08, inner[1], inner[0] + 0.08, stub_y)
+    stack(inner[0], stub_y, "M1", "M2")
+    hline("M2", inner[0], sign * X_GATE, stub_y)
+    stack(sign * X_GATE, stub_y, "M2", "M3")
+    box("M1", outer[0] - 0.08, outer[1], outer[0] + 0.08, stub_y)
+    stack(outer[0], stub_y, "M1", "M3")
+    vline("M3", outer[0], res_line["vb"] - 0.3, stub_y + 0.3)
+    stack(outer[0], res_line["vb"], "M2", "M3")
+    hline("M2", outer[0], 0.0, res_line["vb"])
 
+# bias divider below the tail, ends below
 pads, _ = resistor(-12.5, Y_RES, *SIZES["xrb1"])
 down(*pads[0], res_line["VDD"])
 down(*pads[1], res_line["vb"])
@@ -143,9 +150,8 @@ for sign, drain, gate_net in ((-1, "d1", "gp"), (1, "RFO", "gn")):
         stack(x, y, "M2", "M3")
 
     x = sign * X_GATE
-    vline("M3", x, res_line["gate"] - 0.3, gate[gate_net] + 0.3)
+    vline("M3", x, stub_y - 0.3, gate[gate_net] + 0.3)
     stack(x, gate[gate_net], "M2", "M3")
-    stack(x, res_line["gate"], "M2", "M3")
 
     x = sign * X_VSS
     vline("M3", x, res_line["VSS"] - 0.3, gate["VSS"] + 0.3)
