@@ -18,7 +18,7 @@ SIZES = {
     "xm5": (10.0, 1.0, 3),      # tail
 }
 
-# pair and mirror rows, common centroid inside dummies: A and C on d1, B and D on RFO
+# pair and mirror rows, common centroid inside dummies: A on d1, B on RFO
 PAIR = "dABBABAABd"
 MIRROR = "dABBABAABd"
 
@@ -105,12 +105,12 @@ for sign, port in ((-1, "OUTP"), (1, "OUTN")):
     box("TM1", outer - sign * 1.0, strap_y - 0.82, outer + sign * 3.0, strap_y + 0.82)
     label("TM1", port, outer + sign * 2.0, strap_y)
 
-# gate resistors hanging under the coupling MIMs, so that gp and gn stay short; vb comes up on M3
+# gate resistors hanging under the coupling MIMs, so that gp and gn stay short
 res_line = {"vb": Y_RES - 1.0, "VDD": Y_RES - 1.55, "VSS": Y_RES - 2.1}
 hang_y = Y_IN - 1.2
 stub_y = hang_y + 0.9
-for sign, gate_net, name in ((-1, "gp", "xrgp"), (1, "gn", "xrgn")):
-    pads, right = resistor(-15.8 if sign < 0 else 14.4, hang_y, *SIZES[name], hanging=True)
+for sign, name in ((-1, "xrgp"), (1, "xrgn")):
+    pads, _ = resistor(-15.8 if sign < 0 else 14.4, hang_y, *SIZES[name], hanging=True)
     inner, outer = sorted(pads, key=lambda pad: abs(pad[0]))
     box("M1", inner[0] - 0.08, inner[1], inner[0] + 0.08, stub_y)
     stack(inner[0], stub_y, "M1", "M2")
