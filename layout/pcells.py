@@ -181,6 +181,53 @@ class Drawing:
         left = -len(pattern) * pitch / 2 + (pitch - width) / 2
         return [(letter, self.place(unit, left + number * pitch, y)) for number, letter in enumerate(pattern)]
 
+    def wire_row(self, units, nets, line, gate):
+        """Each unit of a row down to the M2 lines of its two stripes and up to the M2 line of its gate.
+
+        nets gives, for each letter, the nets of the left stripe, the right stripe and the gate.
+        """
+        for letter, placed in units:
+            left, right, gate_net = nets[letter]
+            self.drop(placed, 0, line[left])
+            self.drop(placed, 1, line[right])
+            self.rise(placed, gate[gate_net])
+
+    def split_lines(self, units, line, gate, nets, x_out, x_gate, x_vss):
+        """M2 lines of a row of two matched devices, A's run out to trunks on the left and B's on the right.
+
+        nets names A's and B's right-stripe lines and then their gate lines. The VSS lines span both sides.
+        """
+        right_a, right_b, gate_a, gate_b = nets
+        self.hline("M2", -x_out, span(units, "A", 1)[1] + 0.145, line[right_a])
+        self.hline("M2", span(units, "B", 1)[0] - 0.145, x_out, line[right_b])
+        self.hline("M2", -x_vss, x_vss, line["VSS"])
+        self.hline("M2", -x_gate, span(units, "A")[1] + 0.2, gate[gate_a])
+        self.hline("M2", span(units, "B")[0] - 0.2, x_gate, gate[gate_b])
+        self.hline("M2", -x_vss, x_vss, gate["VSS"])
+
+    def trunk(self, x, lines, ends=()):
+        """An M3 trunk at x onto M2 lines, each through a via stack, running on to the heights in ends."""
+        reach = [*lines, *ends]
+        self.vline("M3", x, min(reach) - 0.3, max(reach) + 0.3)
+        for y in lines:
+            self.stack(x, y, "M2", "M3")
+
+    def tie(self, x, y, offset):
+        """A substrate tap offset from a point of an M2 line, joined to it."""
+        self.ptap(x + offset, y, 1.0, 1.0)
+        self.stack(x + offset, y, "M1", "M2")
+        self.hline("M2", x, x + offset, y)
+
+    def bias_mim(self, side, top, vb_y, vss_y):
+        """A MIM centred on x = 0 under a divider, its top edge at top: top plate up to the M2 line at vb_y,
+        bottom plate to the one at vss_y."""
+        self.mim(-side / 2, top - side, side)
+        self.box("TM1", -0.82, top - 2.0, 0.82, vb_y + 0.82)
+        self.stack(0.0, vb_y, "M2", "TM1")
+        self.box("M5", side / 2, top - 1.5, side / 2 + 2.3, top - 0.7)
+        self.box("M5", side / 2 + 1.69, top - 1.5, side / 2 + 2.31, vss_y)
+        self.stack(side / 2 + 2.0, vss_y, "M2", "M5")
+
     def down(self, x, y, to):
         """A resistor's end pad down to an M2 line at to."""
         self.box("M1", x - 0.08, to, x + 0.08, y)

@@ -29,7 +29,7 @@ X_IN, Y_IN = 13.0, -3.0                                    # inner edge and bott
 
 drawing = Drawing("srx_dsc")
 box, hline, vline, label, stack = drawing.box, drawing.hline, drawing.vline, drawing.label, drawing.stack
-place, drop, rise, ptap, ntap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ptap, drawing.ntap, drawing.mim
+place, drop, rise, ntap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ntap, drawing.mim
 device, resistor, row, down = drawing.device, drawing.resistor, drawing.row, drawing.down
 
 # input pair: sources on src, drains on d1 and RFO
@@ -40,30 +40,17 @@ pair = row(pair_unit, PAIR, Y_PAIR, 1.6)
 line = {"d1": below(Y_PAIR, 0), "src": below(Y_PAIR, 1), "VSS": below(Y_PAIR, 2), "RFO": below(Y_PAIR, 4)}
 gate = {"gp": above(Y_PAIR, pair_unit.width, 0), "gn": above(Y_PAIR, pair_unit.width, 1),
         "VSS": above(Y_PAIR, pair_unit.width, 2)}
-nets = {"A": ("d1", "gp"), "B": ("RFO", "gn"), "d": ("VSS", "VSS")}
-for kind, placed in pair:
-    drain, gate_net = nets[kind]
-    drop(placed, 0, line["src"] if kind != "d" else line["VSS"])
-    drop(placed, 1, line[drain])
-    rise(placed, gate[gate_net])
+drawing.wire_row(pair, {"A": ("src", "d1", "gp"), "B": ("src", "RFO", "gn"), "d": ("VSS", "VSS", "VSS")}, line, gate)
 hline("M2", span(pair, "A", 0)[0] - 0.145, span(pair, "B", 0)[1] + 0.145, line["src"])
-hline("M2", -X_OUT, span(pair, "A", 1)[1] + 0.145, line["d1"])
-hline("M2", span(pair, "B", 1)[0] - 0.145, X_OUT, line["RFO"])
-hline("M2", -X_VSS, X_VSS, line["VSS"])
-hline("M2", -X_GATE, span(pair, "A")[1] + 0.2, gate["gp"])
-hline("M2", span(pair, "B")[0] - 0.2, X_GATE, gate["gn"])
-hline("M2", -X_VSS, X_VSS, gate["VSS"])
+drawing.split_lines(pair, line, gate, ("d1", "RFO", "gp", "gn"), X_OUT, X_GATE, X_VSS)
 
 # mirror load in its own NWell: sources on VDD, drains on d1 and RFO, gates on d1
 mirror_unit = device(*SIZES["xm3"][:2], 1, kind="pmos")
 mirror = row(mirror_unit, MIRROR, Y_MIRROR, 1.6)
 mirror_line = {"d1": below(Y_MIRROR, 0), "VDD": below(Y_MIRROR, 1), "RFO": below(Y_MIRROR, 3)}
 mirror_gate = {"d1": above(Y_MIRROR, mirror_unit.width, 0), "VDD": above(Y_MIRROR, mirror_unit.width, 1)}
-for kind, placed in mirror:
-    drain = nets[kind][0] if kind != "d" else "VDD"
-    drop(placed, 0, mirror_line["VDD"])
-    drop(placed, 1, mirror_line[drain])
-    rise(placed, mirror_gate["VDD" if kind == "d" else "d1"])
+drawing.wire_row(mirror, {"A": ("VDD", "d1", "d1"), "B": ("VDD", "RFO", "d1"), "d": ("VDD", "VDD", "VDD")},
+                 mirror_line, mirror_gate)
 hline("M2", -X_VDD, X_VDD, mirror_line["VDD"])
 hline("M2", -X_OUT, span(mirror, "A", 1)[1] + 0.145, mirror_line["d1"])
 hline("M2", span(mirror, "B", 1)[0] - 0.145, X_OUT, mirror_line["RFO"])
@@ -133,39 +120,17 @@ hline("M2", -X_VDD - 0.5, X_VDD, res_line["VDD"])
 hline("M2", -X_VSS, X_VSS, res_line["VSS"])
 
 # bias MIM below the resistors
-side = SIZES["xcb"][0]
-mim(-side / 2, Y_MIM - side, side)
-box("TM1", -0.82, Y_MIM - 2.0, 0.82, res_line["vb"] + 0.82)
-stack(0.0, res_line["vb"], "M2", "TM1")
-box("M5", side / 2, Y_MIM - 1.5, side / 2 + 2.3, Y_MIM - 0.7)
-box("M5", side / 2 + 1.69, Y_MIM - 1.5, side / 2 + 2.31, res_line["VSS"])
-stack(side / 2 + 2.0, res_line["VSS"], "M2", "M5")
+drawing.bias_mim(SIZES["xcb"][0], Y_MIM, res_line["vb"], res_line["VSS"])
 
 # trunks
 for sign, drain, gate_net in ((-1, "d1", "gp"), (1, "RFO", "gn")):
-    x = sign * X_OUT
     top = mirror_gate["d1"] if drain == "d1" else mirror_line["RFO"]
-    vline("M3", x, line[drain] - 0.3, top + 0.3)
-    for y in (line[drain], mirror_line[drain], top):
-        stack(x, y, "M2", "M3")
-
-    x = sign * X_GATE
-    vline("M3", x, stub_y - 0.3, gate[gate_net] + 0.3)
-    stack(x, gate[gate_net], "M2", "M3")
-
-    x = sign * X_VSS
-    vline("M3", x, res_line["VSS"] - 0.3, gate["VSS"] + 0.3)
-    for y in (gate["VSS"], line["VSS"], tail_line["VSS"], res_line["VSS"]):
-        stack(x, y, "M2", "M3")
+    drawing.trunk(sign * X_OUT, (line[drain], mirror_line[drain], top))
+    drawing.trunk(sign * X_GATE, (gate[gate_net],), (stub_y,))
+    drawing.trunk(sign * X_VSS, (gate["VSS"], line["VSS"], tail_line["VSS"], res_line["VSS"]))
     for y in (line["VSS"], tail_line["VSS"]):
-        ptap(x + sign * 1.6, y, 1.0, 1.0)
-        stack(x + sign * 1.6, y, "M1", "M2")
-        hline("M2", x, x + sign * 1.6, y)
-
-    x = sign * X_VDD
-    vline("M3", x, res_line["VDD"] - 0.3, mirror_gate["VDD"] + 0.3)
-    for y in (mirror_gate["VDD"], mirror_line["VDD"], res_line["VDD"]):
-        stack(x, y, "M2", "M3")
+        drawing.tie(sign * X_VSS, y, sign * 1.6)
+    drawing.trunk(sign * X_VDD, (mirror_gate["VDD"], mirror_line["VDD"], res_line["VDD"]))
 label("M3", "RFO", X_OUT, (line["RFO"] + mirror_line["RFO"]) / 2)
 label("M3", "VSS", -X_VSS, (line["VSS"] + tail_line["VSS"]) / 2)
 label("M3", "VDD", -X_VDD, (line["VSS"] + tail_line["VSS"]) / 2)

@@ -30,7 +30,7 @@ X_ED, Y_ED = 16.0, -28.0                                   # inner edge and bott
 
 drawing = Drawing("srx_ed")
 box, hline, vline, label, stack = drawing.box, drawing.hline, drawing.vline, drawing.label, drawing.stack
-place, drop, rise, ptap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ptap, drawing.mim
+drop, rise, mim = drawing.drop, drawing.rise, drawing.mim
 device, resistor, row, down = drawing.device, drawing.resistor, drawing.row, drawing.down
 
 
@@ -48,19 +48,10 @@ followers = row(follower, FOLLOWERS, Y_FOLLOW, 1.6)
 line = {"VDD": below(Y_FOLLOW, 0), "EDO": below(Y_FOLLOW, 1), "EDR": below(Y_FOLLOW, 2), "VSS": below(Y_FOLLOW, 3)}
 gate = {"g1": above(Y_FOLLOW, follower.width, 0), "g2": above(Y_FOLLOW, follower.width, 1),
         "VSS": above(Y_FOLLOW, follower.width, 2)}
-nets = {"A": ("EDO", "g1"), "B": ("EDR", "g2"), "d": ("VSS", "VSS")}
-for kind, placed in followers:
-    source, gate_net = nets[kind]
-    drop(placed, 0, line["VDD"] if kind != "d" else line["VSS"])
-    drop(placed, 1, line[source])
-    rise(placed, gate[gate_net])
+nets = {"A": ("VDD", "EDO", "g1"), "B": ("VDD", "EDR", "g2"), "d": ("VSS", "VSS", "VSS")}
+drawing.wire_row(followers, nets, line, gate)
 hline("M2", -X_VDD, X_VDD, line["VDD"])
-hline("M2", -X_OUT, span(followers, "A", 1)[1] + 0.145, line["EDO"])
-hline("M2", span(followers, "B", 1)[0] - 0.145, X_OUT, line["EDR"])
-hline("M2", -X_VSS, X_VSS, line["VSS"])
-hline("M2", -X_GATE, span(followers, "A")[1] + 0.2, gate["g1"])
-hline("M2", span(followers, "B")[0] - 0.2, X_GATE, gate["g2"])
-hline("M2", -X_VSS, X_VSS, gate["VSS"])
+drawing.split_lines(followers, line, gate, ("EDO", "EDR", "g1", "g2"), X_OUT, X_GATE, X_VSS)
 
 # sinks: sources on VSS, drains on EDO and EDR, gates on VBE
 sink = device(*SIZES["xm3"])
@@ -73,7 +64,7 @@ for kind, placed in sinks:
         drop(placed, 1, sink_line["VSS"])
         tie_gate(placed)
         continue
-    drop(placed, 1, sink_line[nets[kind][0]])
+    drop(placed, 1, sink_line[nets[kind][1]])
     rise(placed, vbe_line)
 hline("M2", -X_OUT, span(sinks, "A", 1)[1] + 0.145, sink_line["EDO"])
 hline("M2", span(sinks, "B", 1)[0] - 0.145, X_OUT, sink_line["EDR"])
@@ -127,13 +118,7 @@ hline("M2", -X_ED - 24.5, X_ED + 24.5, res_line["VSS"])
 vline("M3", 0.0, res_line["vb"] - 0.3, vb_line + 0.3)
 
 # bias MIM below the divider
-side = SIZES["xcb"][0]
-mim(-side / 2, Y_MIM - side, side)
-box("TM1", -0.82, Y_MIM - 2.0, 0.82, res_line["vb"] + 0.82)
-stack(0.0, res_line["vb"], "M2", "TM1")
-box("M5", side / 2, Y_MIM - 1.5, side / 2 + 2.3, Y_MIM - 0.7)
-box("M5", side / 2 + 1.69, Y_MIM - 1.5, side / 2 + 2.31, res_line["VSS"])
-stack(side / 2 + 2.0, res_line["VSS"], "M2", "M5")
+drawing.bias_mim(SIZES["xcb"][0], Y_MIM, res_line["vb"], res_line["VSS"])
 
 # C_ED and its twin, mirrored: top plates to EDO and EDR, bottom plates down to VSS
 side = SIZES["xc1"][0]
@@ -149,29 +134,13 @@ for sign, net in ((-1, "EDO"), (1, "EDR")):
 
 # trunks
 for sign, out, gate_net in ((-1, "EDO", "g1"), (1, "EDR", "g2")):
-    x = sign * X_OUT
-    vline("M3", x, sink_line[out] - 0.3, line[out] + 0.3)
-    stack(x, line[out], "M2", "M3")
-    stack(x, sink_line[out], "M2", "M3")
-    label("M3", out, x, (line[out] + sink_line[out]) / 2)
-
-    x = sign * X_GATE
-    vline("M3", x, gate[gate_net] - 0.3, Y_GATE_MIM + 1.3)
-    stack(x, gate[gate_net], "M2", "M3")
-
-    x = sign * X_VSS
-    vline("M3", x, res_line["VSS"] - 0.3, gate["VSS"] + 0.3)
-    for y in (gate["VSS"], line["VSS"], sink_line["VSS"], res_line["VSS"]):
-        stack(x, y, "M2", "M3")
+    drawing.trunk(sign * X_OUT, (line[out], sink_line[out]))
+    label("M3", out, sign * X_OUT, (line[out] + sink_line[out]) / 2)
+    drawing.trunk(sign * X_GATE, (gate[gate_net],), (Y_GATE_MIM + 1.0,))
+    drawing.trunk(sign * X_VSS, (gate["VSS"], line["VSS"], sink_line["VSS"], res_line["VSS"]))
     for y in (line["VSS"], sink_line["VSS"]):
-        ptap(x + sign * 1.6, y, 1.0, 1.0)
-        stack(x + sign * 1.6, y, "M1", "M2")
-        hline("M2", x, x + sign * 1.6, y)
-
-    x = sign * X_VDD
-    vline("M3", x, res_line["VDD"] - 0.3, line["VDD"] + 0.3)
-    stack(x, line["VDD"], "M2", "M3")
-    stack(x, res_line["VDD"], "M2", "M3")
+        drawing.tie(sign * X_VSS, y, sign * 1.6)
+    drawing.trunk(sign * X_VDD, (line["VDD"], res_line["VDD"]))
 label("M3", "VSS", -X_VSS, (line["VSS"] + sink_line["VSS"]) / 2)
 label("M3", "VDD", -X_VDD, (line["VDD"] + sink_line["VSS"]) / 2)
 
