@@ -10,7 +10,7 @@ import ngspice
 
 STROBE = 5e-9
 STOP = 27e-9
-TANK_MV = [0, 30, 50, 70, 100, 150]
+TANK_MV = [0, 30, 50, 70, 100, 150, 200, 300]
 STEP = 40e-9
 LIFT_UA = (0.0, 6.0)
 STATIC_STEPS = 8

@@ -18,7 +18,7 @@ def sample_log(rest=0.002, static=(2.5, 2.52, 0.0309, 0.0311), falling=(2.55, 2.
     return "\n".join(lines) + "\n"
 
 
-def transfer_log(rises_mv=(0, 10, 25, 45, 70, 110), rest=0.002):
+def transfer_log(rises_mv=(0, 10, 25, 45, 70, 110, 150, 230), rest=0.002):
     return "\n".join(f"sep{index} = {rest + rise * 1e-3}" for index, rise in enumerate(rises_mv)) + "\n"
 
 
@@ -71,7 +71,7 @@ def test_garbled_or_missing_output_fails():
 
 def test_a_transfer_that_does_not_rise_fails():
     with pytest.raises(measure.MeasureError, match="does not rise"):
-        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 10, 25, 25, 70, 110)))
+        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 10, 25, 25, 70, 110, 150, 230)))
     # a threshold beyond the largest tank amplitude of the transfer
     with pytest.raises(measure.MeasureError, match="outside"):
-        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 5, 10, 15, 20, 25)))
+        threshold.figures(sample_log(), transfer_log(rises_mv=(0, 5, 10, 15, 20, 25, 27, 29)))
