@@ -16,7 +16,7 @@ export PATH := $(VENV)/bin:$(PATH)
 BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/srx_*.py))
 CONFIGS := $(filter-out %.limits.toml signoff/srx.toml,$(wildcard signoff/srx_*.toml)) signoff/srx.toml
 
-.PHONY: all demo test unit signoff deps clean layout extracted antenna crossings datasheet views ber power modes
+.PHONY: all demo test unit signoff deps clean layout extracted antenna pictures crossings datasheet views ber power modes
 
 all: demo
 
@@ -44,6 +44,10 @@ layout:
 	@# the kit's PCell library writes and deletes a fixed file name in the temporary folder, so two builds at
 	@# once (the faults' copies) need folders of their own
 	tmp=$$(mktemp -d) && for block in $(BLOCKS); do TMPDIR=$$tmp $(PYTHON_EXE) layout/$$block.py || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
+
+# small pictures of the drawn blocks for the README and the datasheet
+pictures: layout
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/plot_layout.py $$block $$([ $$block = srx_core ] && echo 480 || echo 320) || exit 1; done
 
 # signoff runs no antenna rules on analog blocks, so the kit's own deck runs on every drawn block
 antenna: layout deps

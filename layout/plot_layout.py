@@ -1,4 +1,4 @@
-"""Picture of srx_core's GDS, drawn by KLayout with the kit's layer colours."""
+"""Picture of a drawn block's GDS, drawn by KLayout with the kit's layer colours."""
 
 import os
 import sys
@@ -6,12 +6,12 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-GDS = Path("build/layout/srx_core.gds")
-PNG = Path("doc/srx_core_layout.png")
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
-def main(gds=GDS, png=PNG, width=480):
+def main(block="srx_core", width=480):
+    gds, png = Path(f"build/layout/{block}.gds"), Path(f"doc/{block}_layout.png")
+    width = int(width)
     if not Path(gds).is_file():
         print(f"plot_layout: no layout at {gds}; run make layout first", file=sys.stderr)
         return 1
@@ -31,4 +31,4 @@ def main(gds=GDS, png=PNG, width=480):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:3]))
