@@ -257,3 +257,19 @@ With the tap switches in place, the tune bench's lowest running code comes from 
 ## The band at ff_cold moved with the bank choice
 
 The benches choose the bank code whose resonance at DAC code 16 lies nearest 2.42 GHz, and at ff_cold bank codes 7 and 8 lay within a MHz of a tie. The prescaler's taps moved the tank down by 0.7 to 2 MHz and the choice went from bank code 8 to 7, where the found code 7 has -2.2 uS of small-signal net conductance: its kicked tank still stays under 100 mV at 1 us, so the search keeps it, and the tank is parked at critical. The band at -55 dBm went from 30.25 MHz to 90 MHz (model bench, CI runs of e94de07 and 6f54446), while the gain budget's rows at the top of the found interval still hold. It stays in `signoff/pending`, because a band that follows where critical falls within one DAC step needs a push that shrinks where the gain is high, which the margins step takes up.
+
+## S11 with the drawn LNA
+
+The drawn gate carries about 46 fF to VSS against the 10 fF that the schematic had estimated, most of it the DC block's 50 um bottom plate (Metal5) over the substrate, with the poly bar, the strap and the tab. With C2 at 130 fF the extracted LNA gave -7.2 dB at ss_cold against -8. C2 at 74 fF gave -16.5 to -17.8 dB extracted, but the schematic, which now carries no wire load, fell to -5.9 to -7.6 dB, and the specification states S11 on schematic transistors. C2 is now 108 fF (8.5 um square), between the two: -9.48 dB extracted and -9.29 dB on the schematic, each at its worst corner (`signoff sim signoff/srx.toml s11`, with and without `--schematic`, C2 swept from 7.0 to 8.6 um).
+
+## The merged netlists lost pre_layout=0
+
+Magic writes pre_layout=0 on every extracted MOS, which tells the kit's model to leave the gate's overlap and fringe capacitance to the extraction. `layout/merge_extracted.py` kept only w, l, the junction terms and m, so the merged core (and at first the merged LNA) took the model's own estimate on top of Magic's. The LNA showed it: merged, its input impedance at 2.42 GHz was 49.4 + j22.8 ohm against 55.7 + j1.5 ohm unmerged, and S11 at tt -10.95 dB against -18.33 dB (s11 bench, hand runs). Every parameter beyond the shared ones now goes through unchanged, and a test checks it. The merged core of every earlier run had the same fault, so its figures from before this change carry a little too much gate capacitance on the pair, the switches and the DAC.
+
+## The detector's gate trunk
+
+In the first drawing of srx_ed the coupling MIM and the gate resistors sat below the bias divider, so g1 ran on a 44 um trunk. The one/zero transfer fell from 39.7 to 31.6 mV at tt, about a quarter of it for every 10 fF on g1. They now sit just above the follower row, and the transfer is 36.1 mV (ed_transfer bench, extracted).
+
+## The drawn buffer's gain
+
+The first drawing of srx_dsc gave a gain of 0.94 to RFO at tt against 1.32 on the schematic. Each fF on RFO costs about 2% of it, and the RFO line ran beside d1, which swings the other way, which cost 13%. RFO now runs outermost with an empty track beside it and the gate resistors hang under the coupling MIMs, which gave 1.09 at tt and 0.83 at ss_hot (dsc_balance bench, extracted). With it the tank amplitude that the threshold takes at ss_hot went from 115.6 mV to 190 mV, past the 150 mV top of the threshold bench's transfer, whose nominal run then stopped before it measured decision_fall. The transfer now runs to 300 mV of tank.
