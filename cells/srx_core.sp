@@ -15,7 +15,7 @@ xcgp TAIL OUTP TAIL VSS sg13_lv_nmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=26
 xcgn TAIL OUTN TAIL VSS sg13_lv_nmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * fixed MIM
-xcfix OUTP OUTN cap_cmim w=16u l=16u
+xcfix OUTP OUTN cap_cmim w=17.2u l=17.2u
 
 
 * bank bit 3

@@ -8,7 +8,7 @@ from pcells import PITCH, Drawing, above, below
 SIZES = {
     "xmp": (3.0, 0.13, 4),       # and xmn, one unit a finger
     "xcgp": (10.0, 0.5, 24),    # and xcgn
-    "xcfix": (16.0, 16.0, 1),
+    "xcfix": (17.2, 17.2, 1),
     "xcb3": (5.7, 5.7, 8),      # unit MIMs a side
     "xcb2": (5.7, 5.7, 4),
     "xcb1": (5.7, 5.7, 2),
