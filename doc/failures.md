@@ -273,3 +273,5 @@ In the first drawing of srx_ed the coupling MIM and the gate resistors sat below
 ## The drawn buffer's gain
 
 The first drawing of srx_dsc gave a gain of 0.94 to RFO at tt against 1.32 on the schematic. Each fF on RFO costs about 2% of it, and the RFO line ran beside d1, which swings the other way, which cost 13%. RFO now runs outermost with an empty track beside it and the gate resistors hang under the coupling MIMs, which gave 1.09 at tt and 0.83 at ss_hot (dsc_balance bench, extracted). With it the tank amplitude that the threshold takes at ss_hot went from 115.6 mV to 190 mV, past the 150 mV top of the threshold bench's transfer, whose nominal run then stopped before it measured decision_fall. The transfer now runs to 300 mV of tank.
+
+With pre_layout=0 kept, the extracted tank sat 2% higher in frequency, and bank_low at ff_cold went to 2.3621 GHz against at most 2.36 (bank bench at the four corners, drawn blocks extracted). The fixed MIM went back up from 16 to 17.2 um, which gives 2.3204 GHz at ff_cold and 2.5210 GHz at ss_cold, 40 and 36 MHz inside the band's two ends, and a largest step of 23.1 MHz at ss_hot.
