@@ -184,12 +184,12 @@ class Drawing:
     def wire_row(self, units, nets, line, gate):
         """Each unit of a row down to the M2 lines of its two stripes and up to the M2 line of its gate.
 
-        nets gives, for each letter, the nets of the left stripe, the right stripe and the gate.
+        nets gives, for each letter, the net of every stripe from the left and then the gate's.
         """
         for letter, placed in units:
-            left, right, gate_net = nets[letter]
-            self.drop(placed, 0, line[left])
-            self.drop(placed, 1, line[right])
+            *stripes, gate_net = nets[letter]
+            for number, net in enumerate(stripes):
+                self.drop(placed, number, line[net])
             self.rise(placed, gate[gate_net])
 
     def split_lines(self, units, line, gate, nets, x_out, x_gate, x_vss):

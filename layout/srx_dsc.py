@@ -13,16 +13,17 @@ SIZES = {
     "xrgn": (0.5, 19.64, 1),
     "xm1": (2.0, 0.13, 4),      # input pair, drain d1
     "xm2": (2.0, 0.13, 4),      # drain RFO
-    "xm3": (3.0, 0.13, 4),      # mirror diode
-    "xm4": (3.0, 0.13, 4),      # mirror output
+    "xm3": (2.0, 0.13, 4),      # mirror diode
+    "xm4": (2.0, 0.13, 4),      # mirror output
     "xm5": (10.0, 1.0, 3),      # tail
 }
 
-# pair and mirror rows, common centroid inside dummies: A on d1, B on RFO
-PAIR = "dABBABAABd"
-MIRROR = "dABBABAABd"
+# pair and mirror rows, common centroid inside dummies: A on d1, B on RFO, each unit two fingers on one drain
+PAIR = "dABBAd"
+MIRROR = "dABBAd"
+UNIT_FINGERS, UNIT_PITCH = 2, 2.1
 
-X_OUT, X_GATE, X_VSS, X_VDD = 9.0, 10.0, 11.0, 12.0     # M3 trunks, d1 and gp on the left
+X_OUT, X_GATE, X_VSS, X_VDD = 6.6, 10.0, 11.0, 12.0     # M3 trunks, d1 and gp on the left
 Y_PAIR, Y_MIRROR, Y_TAIL, Y_RES = 0.0, 8.0, -15.0, -42.0
 Y_MIM = Y_RES - 5.0
 X_IN, Y_IN = 13.0, -3.0                                    # inner edge and bottom of xcp and xcn
@@ -32,30 +33,53 @@ box, hline, vline, label, stack = drawing.box, drawing.hline, drawing.vline, dra
 place, drop, rise, ntap, mim = drawing.place, drawing.drop, drawing.rise, drawing.ntap, drawing.mim
 device, resistor, row, down = drawing.device, drawing.resistor, drawing.row, drawing.down
 
+
+def tie_dummies(units, y):
+    """Every stripe of a row's dummies down to the M2 line at y, and each dummy's gate bar to its left stripe."""
+    for letter, placed in units:
+        if letter != "d":
+            continue
+        for number in range(len(placed.stripes)):
+            drop(placed, number, y)
+        stripe = placed.stripes[0]
+        bar_y = placed.top + 0.335
+        box("M1", stripe - 0.08, placed.top - 0.2, stripe + 0.08, bar_y + 0.145)
+        box("M1", stripe - 0.08, bar_y - 0.145, placed.bar[1], bar_y + 0.145)
+
+
+def active(units):
+    return [(letter, placed) for letter, placed in units if letter != "d"]
+
 # input pair: sources on src, drains on d1 and RFO
-pair_unit = device(*SIZES["xm1"][:2], 1)
-pair = row(pair_unit, PAIR, Y_PAIR, 1.6)
+pair_unit = device(*SIZES["xm1"][:2], UNIT_FINGERS)
+pair = row(pair_unit, PAIR, Y_PAIR, UNIT_PITCH)
 # RFO's lines run outermost with an empty track beside them, clear of d1's, whose swing is opposite. Every
 # femtofarad on RFO costs about 2% of the gain, and RFO beside d1 cost 13% (balance bench at tt, extracted).
+# gp and gn swing opposite too, so an empty track lies between their lines, and the dummies' gates are tied
+# at the dummies rather than by a line of their own.
 line = {"d1": below(Y_PAIR, 0), "src": below(Y_PAIR, 1), "VSS": below(Y_PAIR, 2), "RFO": below(Y_PAIR, 4)}
-gate = {"gp": above(Y_PAIR, pair_unit.width, 0), "gn": above(Y_PAIR, pair_unit.width, 1),
-        "VSS": above(Y_PAIR, pair_unit.width, 2)}
-drawing.wire_row(pair, {"A": ("src", "d1", "gp"), "B": ("src", "RFO", "gn"), "d": ("VSS", "VSS", "VSS")}, line, gate)
-hline("M2", span(pair, "A", 0)[0] - 0.145, span(pair, "B", 0)[1] + 0.145, line["src"])
-drawing.split_lines(pair, line, gate, ("d1", "RFO", "gp", "gn"), X_OUT, X_GATE, X_VSS)
+gate = {"gp": above(Y_PAIR, pair_unit.width, 0), "gn": above(Y_PAIR, pair_unit.width, 2)}
+drawing.wire_row(active(pair), {"A": ("src", "d1", "src", "gp"), "B": ("src", "RFO", "src", "gn")}, line, gate)
+tie_dummies(pair, line["VSS"])
+hline("M2", span(pair, "A", 0)[0] - 0.145, span(pair, "A", 2)[1] + 0.145, line["src"])
+hline("M2", -X_OUT, span(pair, "A", 1)[1] + 0.145, line["d1"])
+hline("M2", span(pair, "B", 1)[0] - 0.145, X_OUT, line["RFO"])
+hline("M2", -X_VSS, X_VSS, line["VSS"])
+hline("M2", -X_GATE, span(pair, "A")[1] + 0.2, gate["gp"])
+hline("M2", span(pair, "B")[0] - 0.2, X_GATE, gate["gn"])
 
 # mirror load in its own NWell: sources on VDD, drains on d1 and RFO, gates on d1
-mirror_unit = device(*SIZES["xm3"][:2], 1, kind="pmos")
-mirror = row(mirror_unit, MIRROR, Y_MIRROR, 1.6)
+mirror_unit = device(*SIZES["xm3"][:2], UNIT_FINGERS, kind="pmos")
+mirror = row(mirror_unit, MIRROR, Y_MIRROR, UNIT_PITCH)
 mirror_line = {"d1": below(Y_MIRROR, 0), "VDD": below(Y_MIRROR, 1), "RFO": below(Y_MIRROR, 3)}
-mirror_gate = {"d1": above(Y_MIRROR, mirror_unit.width, 0), "VDD": above(Y_MIRROR, mirror_unit.width, 1)}
-drawing.wire_row(mirror, {"A": ("VDD", "d1", "d1"), "B": ("VDD", "RFO", "d1"), "d": ("VDD", "VDD", "VDD")},
+mirror_gate = {"d1": above(Y_MIRROR, mirror_unit.width, 0)}
+drawing.wire_row(active(mirror), {"A": ("VDD", "d1", "VDD", "d1"), "B": ("VDD", "RFO", "VDD", "d1")},
                  mirror_line, mirror_gate)
+tie_dummies(mirror, mirror_line["VDD"])
 hline("M2", -X_VDD, X_VDD, mirror_line["VDD"])
 hline("M2", -X_OUT, span(mirror, "A", 1)[1] + 0.145, mirror_line["d1"])
 hline("M2", span(mirror, "B", 1)[0] - 0.145, X_OUT, mirror_line["RFO"])
-hline("M2", -X_OUT, span(mirror, "B")[1] + 0.2, mirror_gate["d1"])
-hline("M2", -X_VDD, X_VDD, mirror_gate["VDD"])
+hline("M2", -X_OUT, span(mirror, "A")[1] + 0.2, mirror_gate["d1"])
 edge = mirror[-1][1].right + 1.3
 box("NWell", -edge - 1.0, Y_MIRROR - 0.6, edge + 1.0, Y_MIRROR + mirror_unit.width + 0.6)
 for sign in (-1, 1):
@@ -127,10 +151,10 @@ for sign, drain, gate_net in ((-1, "d1", "gp"), (1, "RFO", "gn")):
     top = mirror_gate["d1"] if drain == "d1" else mirror_line["RFO"]
     drawing.trunk(sign * X_OUT, (line[drain], mirror_line[drain], top))
     drawing.trunk(sign * X_GATE, (gate[gate_net],), (stub_y,))
-    drawing.trunk(sign * X_VSS, (gate["VSS"], line["VSS"], tail_line["VSS"], res_line["VSS"]))
+    drawing.trunk(sign * X_VSS, (line["VSS"], tail_line["VSS"], res_line["VSS"]))
     for y in (line["VSS"], tail_line["VSS"]):
         drawing.tie(sign * X_VSS, y, sign * 1.6)
-    drawing.trunk(sign * X_VDD, (mirror_gate["VDD"], mirror_line["VDD"], res_line["VDD"]))
+    drawing.trunk(sign * X_VDD, (mirror_line["VDD"], res_line["VDD"]))
 label("M3", "RFO", X_OUT, (line["RFO"] + mirror_line["RFO"]) / 2)
 label("M3", "VSS", -X_VSS, (line["VSS"] + tail_line["VSS"]) / 2)
 label("M3", "VDD", -X_VDD, (line["VSS"] + tail_line["VSS"]) / 2)
