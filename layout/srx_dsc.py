@@ -11,10 +11,10 @@ SIZES = {
     "xcb": (10.0, 10.0),
     "xrgp": (0.5, 19.64, 1),
     "xrgn": (0.5, 19.64, 1),
-    "xm1": (2.0, 0.13, 4),      # input pair, drain d1
-    "xm2": (2.0, 0.13, 4),      # drain RFO
-    "xm3": (2.0, 0.13, 4),      # mirror diode
-    "xm4": (2.0, 0.13, 4),      # mirror output
+    "xm1": (2.5, 0.13, 4),      # input pair, drain d1
+    "xm2": (2.5, 0.13, 4),      # drain RFO
+    "xm3": (1.5, 0.13, 4),      # mirror diode
+    "xm4": (1.5, 0.13, 4),      # mirror output
     "xm5": (10.0, 1.0, 3),      # tail
 }
 
