@@ -14,8 +14,10 @@ xrgp vb gp VSS rppd w=0.5u l=19.64u b=1
 xrgn vb gn VSS rppd w=0.5u l=19.64u b=1
 
 * input pair, 75 uA a side near weak inversion for gm at low current
-* Two units a side, each two 2u fingers on one shared drain and its own instance with its own mismatch draw,
-* drawn d A B B A d. The shared drains halve the diffusion on d1 and RFO against single-finger units.
+* Two units a side, each two 2.5u fingers on one shared drain and its own instance with its own mismatch
+* draw, drawn d A B B A d. Shared drains halve the diffusion on d1 and RFO. 2.5u rather than 2u fingers add
+* 6% of gain at ss_cold, where the pair leaves weak inversion, and 2% at tt (balance bench, extracted netlist
+* with the sizes varied).
 xm1a d1 gp src VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xm1b d1 gp src VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xm2a RFO gn src VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
@@ -23,8 +25,9 @@ xm2b RFO gn src VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd
 xmd1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xmd2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
-* mirror load, 8u a side: the mirror's pole at d1 sits near the carrier, and narrower devices move it up
-* Units in the pair's pattern and form, inside their own NWell with ntap ties at both ends.
+* mirror load, 6u a side: d1's pole sits near the carrier, and a narrower mirror moves it up
+* RFO still sits 0.27 V over src at ss_cold (balance bench, extracted). Units in the pair's pattern and form,
+* inside their own NWell with ntap ties at both ends.
 xm3a d1 d1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xm3b d1 d1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xm4a RFO d1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
