@@ -529,9 +529,11 @@ def measure_detector(bench):
 # slicer
 
 DETECTOR_DEVICES = ["xm1", "xm2", "xm3", "xm4"]
-INPUT_DEVICES = ["xmio", "xmir"]
-# one device of each latch pair, the partner counted alike: the latch is balanced at the trip
-LATCH_DEVICES = {"xmlo": "xmlr", "xmno": "xmnr"}
+# The slicer's devices are found by their nets, because the extracted slicer numbers its devices afresh.
+# Input units by their gate, and one device of each latch pair by kind, gate and channel nets, the
+# partner counted alike: the latch is balanced at the trip.
+INPUT_GATES = ["EDO", "EDR"]
+LATCH_NETS = {"latch_p": ("pmos", "outr", {"outo", "xo"}), "latch_n": ("nmos", "outr", {"outo", "vss"})}
 LATCH_SHIFT = 0.05
 LATCH_BRACKET_UA = 3.0
 LATCH_STEPS = 7
@@ -565,10 +567,9 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
-def devices(netlist, cell, names, mismatch):
-    """{name: (kind, w, l, sigmas)} of the named MOS instances of a cell in the netlist, with the kit's
-    one-sigma mismatch of each: threshold and mobility over sqrt(m w l), width and length as they are."""
-    inside, found = False, {}
+def cell_lines(netlist, cell):
+    """(line, fields) of every instance line inside a cell's subcircuit."""
+    inside = False
     for line in netlist.splitlines():
         fields = line.split()
         if not fields:
@@ -577,7 +578,16 @@ def devices(netlist, cell, names, mismatch):
             inside = fields[1] == cell
         elif fields[0].lower() == ".ends":
             inside = False
-        elif inside and fields[0] in names:
+        elif inside:
+            yield line, fields
+
+
+def devices(netlist, cell, names, mismatch):
+    """{name: (kind, w, l, sigmas)} of the named MOS instances of a cell in the netlist, with the kit's
+    one-sigma mismatch of each: threshold and mobility over sqrt(m w l), width and length as they are."""
+    found = {}
+    for line, fields in cell_lines(netlist, cell):
+        if fields[0] in names:
             kind = next((field[-4:] for field in fields if field.startswith("sg13_lv_")), None)
             values = dict(field.split("=", 1) for field in fields if "=" in field)
             try:
@@ -594,6 +604,37 @@ def devices(netlist, cell, names, mismatch):
     if missing:
         raise ParamsError(f"{cell} has no MOS {', '.join(missing)}")
     return found
+
+
+def mos_lines(netlist, cell):
+    """(name, kind, drain, gate, source, fields) of every sg13_lv MOS of a cell, nets in lower case and
+    without the extraction's piece suffixes."""
+    found = []
+    for _, fields in cell_lines(netlist, cell):
+        if fields[0][0] in "xX" and len(fields) > 5 and fields[5].startswith("sg13_lv_"):
+            drain, gate, source = (field.lower().split("__")[0] for field in fields[1:4])
+            found.append((fields[0], fields[5][-4:], drain, gate, source, fields))
+    return found
+
+
+def slicer_devices(netlist, mismatch):
+    """The slicer's input units, {gate net: {name: device}}, and one device of each latch pair,
+    {name: device}, found by their nets, each device as devices() gives it."""
+    lines = mos_lines(netlist, "srx_slicer")
+    inputs = {}
+    for gate in INPUT_GATES:
+        names = [name for name, kind, _, net, _, _ in lines if kind == "pmos" and net == gate.lower()]
+        if not names:
+            raise ParamsError(f"srx_slicer has no input unit on {gate}")
+        inputs[gate] = devices(netlist, "srx_slicer", names, mismatch)
+    latch_names = []
+    for role, (want_kind, want_gate, channel) in LATCH_NETS.items():
+        names = [name for name, kind, drain, gate, source, _ in lines
+                 if kind == want_kind and gate == want_gate and {drain, source} == channel]
+        if len(names) != 1:
+            raise ParamsError(f"srx_slicer has {len(names)} devices in the place of its {role}, not one")
+        latch_names += names
+    return inputs, devices(netlist, "srx_slicer", latch_names, mismatch)
 
 
 def slicer_deck(detector, latch):
@@ -615,7 +656,7 @@ print rest_{name}_{parameter}
 alter {device}[{parameter}] = {nominal:.9g}""")
     bisections = []
     for name, (kind, *_rest) in latch.items():
-        device = f"@n.xslicer.{name}.nsg13_lv_{kind}"
+        device = f"@n.xslicer.{name.lower()}.nsg13_lv_{kind}"
         bisections.append(f"""alter {device}[delvto] = {LATCH_SHIFT:g}
 {threshold.bisection(name, "blo", "bhi", LATCH_STEPS, False)}
 alter {device}[delvto] = 0""")
@@ -662,12 +703,14 @@ def slicer_figures(text, detector, inputs, latch):
     for name in detector:
         for parameter in ("delvto", "factuo", "w", "l"):
             shifts[f"{name}_{parameter}"] = rest - values[f"rest_{name}_{parameter}"]
-    for name, (_, _, _, sigma) in inputs.items():
-        shifts[f"{name}_delvto"] = sigma["delvto"]
+    # units in parallel share their side's current, so each moves the trip by its own shift over their count
+    for gate, units in inputs.items():
+        draws = [sigma["delvto"] for _, _, _, sigma in units.values()]
+        shifts[f"{gate.lower()}_delvto"] = math.sqrt(sum(draw ** 2 for draw in draws)) / len(draws)
     for name, (_, _, _, sigma) in latch.items():
         shift = (threshold.trip(values, name, bracket) - static) / LATCH_SHIFT * sigma["delvto"]
         shifts[f"{name}_delvto"] = shift
-        shifts[f"{LATCH_DEVICES[name]}_delvto"] = -shift
+        shifts[f"{name}_partner_delvto"] = -shift
     sigma = math.sqrt(sum(shift ** 2 for shift in shifts.values()))
     return {"threshold": static - rest, "threshold_sigma": sigma}, shifts
 
@@ -676,8 +719,7 @@ def measure_slicer(bench):
     netlist = bench.netlist.read_text()
     mismatch = kit_mismatch()
     detector = devices(netlist, "srx_ed", DETECTOR_DEVICES, mismatch)
-    inputs = devices(netlist, "srx_slicer", INPUT_DEVICES, mismatch)
-    latch = devices(netlist, "srx_slicer", list(LATCH_DEVICES), mismatch)
+    inputs, latch = slicer_devices(netlist, mismatch)
     text = bench.run("params_slicer", slicer_deck(detector, latch))
     return slicer_figures(text, detector, inputs, latch)
 

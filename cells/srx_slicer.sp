@@ -7,15 +7,36 @@ xmcp clkn SCLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 
 * tail
 * Long and narrow on purpose. It runs in triode as a large resistor, so the pair sits near
-* weak inversion and the threshold below barely moves with the input common mode.
-xmt tail clkn VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weak inversion and the threshold below barely moves with the input common mode. At 0.6u it
+* gives the pair enough current to decide within about 17 ns of the strobe at ss_hot with the
+* drawn wiring.
+xmt tail clkn VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* input pair
-* The EDO device is three times as wide as the EDR device, in two fingers to keep its drain
-* small, so EDO has to sit 22 to 36 mV above EDR (over the corners) before DOUT goes high.
-* Moving either device's drain area shifts that threshold as much as the width ratio does.
-xmio xo EDO tail VDD sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmir xr EDR tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input pair, 2u x 0.5u units in one row, dummies at the ends (d o o r o o r o o d)
+* EDO has three times the width of EDR, so EDO has to sit 26 to 35 mV above EDR (over the
+* corners, extracted) before DOUT goes high. Every unit has its own drain, and the drain and
+* wire load on xo against xr moves that threshold as much as the width ratio does: the unit
+* width sets it, 1.6u gave 4 mV more.
+xmio1 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmio2 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmio3 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmio4 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmio5 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmio6 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmir1 xr EDR tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmir2 xr EDR tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdi1 VDD VDD VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdi2 VDD VDD VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire loads, estimated from a draft of the drawing
+xwxo xo VSS cparasitic c=4f
+xwxr xr VSS cparasitic c=4.2f
+xwoo outo VSS cparasitic c=6.4f
+xwor outr VSS cparasitic c=6.9f
+xwxx xo xr cparasitic c=1.3f
+xwoox outo outr cparasitic c=1.8f
+xwtxo tail xo cparasitic c=1.4f
+xwtxr tail xr cparasitic c=0.7f
 
 * regenerative latch
 xmlo outo outr xo VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -36,12 +57,12 @@ xmron resetn outo VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xmrop resetn outo VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * SR latch, holds the decision from strobe to strobe
-xmq1 q setn qa VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-xmq2 qa qn VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xmq1 q setn qa VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmq2 qa qn VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmq3 q setn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmq4 q qn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmqn1 qn resetn qb VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-xmqn2 qb q VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xmqn1 qn resetn qb VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmqn2 qb q VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmqn3 qn resetn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmqn4 qn q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

@@ -359,7 +359,8 @@ def slicer_log(rest=0.002, static=(2.50, 2.52, 0.0309, 0.0311), latch=(2.55, 2.5
 
 def slicer_devices():
     detector = {name: ("nmos", 10e-6, 0.13e-6, {}) for name in ("xm1", "xm2")}
-    inputs = {"xmio": ("pmos", 6e-6, 0.5e-6, {"delvto": 0.0013}), "xmir": ("pmos", 2e-6, 0.5e-6, {"delvto": 0.0022})}
+    unit = ("pmos", 1e-6, 0.5e-6, {"delvto": 0.0031})
+    inputs = {"EDO": {f"xmio{number}": unit for number in range(6)}, "EDR": {"xmir1": unit, "xmir2": unit}}
     latch = {"xmno": ("nmos", 0.5e-6, 0.13e-6, {"delvto": 0.015})}
     return detector, inputs, latch
 
@@ -370,9 +371,12 @@ def test_slicer_threshold_and_its_spread_from_known_shifts():
     assert found["threshold"] == pytest.approx(0.029)
     # the latch moved the trip by 2 mV at 50 mV, so 0.6 mV at its 15 mV sigma, and its partner alike
     assert shifts["xmno_delvto"] == pytest.approx(0.0006)
-    assert shifts["xmnr_delvto"] == pytest.approx(-0.0006)
+    assert shifts["xmno_partner_delvto"] == pytest.approx(-0.0006)
     assert shifts["xm1_delvto"] == pytest.approx(-0.003)
-    expected = 2 * (0.003 ** 2 + 0.0001 ** 2 + 0.001 ** 2) + 0.0013 ** 2 + 0.0022 ** 2 + 2 * 0.0006 ** 2
+    # six units of 3.1 mV spread as one device of 1.27 mV, two as one of 2.19 mV
+    assert shifts["edo_delvto"] == pytest.approx(0.0031 / math.sqrt(6))
+    assert shifts["edr_delvto"] == pytest.approx(0.0031 / math.sqrt(2))
+    expected = 2 * (0.003 ** 2 + 0.0001 ** 2 + 0.001 ** 2) + 0.0031 ** 2 / 6 + 0.0031 ** 2 / 2 + 2 * 0.0006 ** 2
     assert found["threshold_sigma"] == pytest.approx(math.sqrt(expected))
 
 
@@ -408,6 +412,30 @@ def test_devices_read_from_the_netlist_with_the_kits_scaling():
         params.devices(NETLIST, "srx_ed", ["xm1", "xm2"], KIT)
     with pytest.raises(measure.MeasureError):
         params.devices(NETLIST, "srx_ed", ["xc1"], KIT)
+
+
+SLICER = """.subckt srx_slicer EDO EDR SCLK DOUT VDD VSS
+X0 xo__a_1 EDO tail VDD sg13_lv_pmos w=1u l=0.5u
+X1 tail EDO xo VDD sg13_lv_pmos w=1u l=0.5u
+X2 xr EDR tail VDD sg13_lv_pmos w=1u l=0.5u
+X3 xo outr outo VDD sg13_lv_pmos w=1u l=0.13u
+X4 outr outo xr VDD sg13_lv_pmos w=1u l=0.13u
+X5 VSS outr outo VSS sg13_lv_nmos w=0.5u l=0.13u
+X6 outr outo VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+X7 setn outr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends srx_slicer
+"""
+
+
+def test_slicer_devices_found_by_their_nets():
+    inputs, latch = params.slicer_devices(SLICER, KIT)
+    assert sorted(inputs["EDO"]) == ["X0", "X1"] and sorted(inputs["EDR"]) == ["X2"]
+    assert sorted(latch) == ["X3", "X5"]
+    assert latch["X5"][0] == "nmos"
+    with pytest.raises(measure.MeasureError):
+        params.slicer_devices(SLICER.replace("X3 xo outr outo", "X3 xo outo outr"), KIT)
+    with pytest.raises(measure.MeasureError):
+        params.slicer_devices(SLICER.replace(" EDR tail", " EDO tail"), KIT)
 
 
 def test_noise_figures_and_the_resistor_check():
