@@ -16,7 +16,7 @@ xmt tail clkn VDD VDD sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1
 * EDO has three times the width of EDR, so EDO has to sit 26 to 35 mV above EDR (over the
 * corners, extracted) before DOUT goes high. Every unit has its own drain, and the drain and
 * wire load on xo against xr moves that threshold as much as the width ratio does: the unit
-* width sets it, 1.6u gave 4 mV more.
+* width sets it, and 1.6u units gave 4 mV more at ss_cold. The wiring comes from the extraction.
 xmio1 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmio2 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmio3 xo EDO tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,16 +27,6 @@ xmir1 xr EDR tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmir2 xr EDR tail VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmdi1 VDD VDD VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmdi2 VDD VDD VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire loads, estimated from a draft of the drawing
-xwxo xo VSS cparasitic c=4f
-xwxr xr VSS cparasitic c=4.2f
-xwoo outo VSS cparasitic c=6.4f
-xwor outr VSS cparasitic c=6.9f
-xwxx xo xr cparasitic c=1.3f
-xwoox outo outr cparasitic c=1.8f
-xwtxo tail xo cparasitic c=1.4f
-xwtxr tail xr cparasitic c=0.7f
 
 * regenerative latch
 xmlo outo outr xo VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
