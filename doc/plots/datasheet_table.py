@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-CONFIGURATIONS = {"srx": ["signoff/srx.limits.toml", "signoff/srx.toml"],
-                  "srx_core": ["signoff/srx_core.limits.toml", "signoff/srx_core.toml"]}
+CONFIGURATIONS = {name: [f"signoff/{name}.limits.toml", f"signoff/{name}.toml"]
+                  for name in ("srx", "srx_core", "srx_lna", "srx_dsc", "srx_ed", "srx_slicer")}
 
 
 class TableError(Exception):
@@ -105,12 +105,12 @@ def table(configurations, run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the build/signoff folder of a run that holds srx/ and srx_core/")
+    parser.add_argument("folder", help="the build/signoff folder of a run that holds a folder for each configuration")
     parser.add_argument("--run", required=True, help="the run's name, such as 'CI run of 0cd118e'")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet_table.rst"))
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
-    configurations = [(name, folder / name / "spec" / "values.csv") for name in ("srx", "srx_core")]
+    configurations = [(name, folder / name / "spec" / "values.csv") for name in CONFIGURATIONS]
     Path(arguments.out).write_text(table(configurations, arguments.run))
 
 
