@@ -26,4 +26,5 @@ xmin drain gate VSS VSS sg13_lv_nmos w=94u l=0.2u ng=94 as=18.16p ad=17.86p ps=1
 * ss_hot. It also slows LEN's edges to about 10 ns, which softens the LNA's return.
 xmcas OUTP LEN drain VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide for headroom at ss_cold
 xcl LEN VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+xdl VSS LEN dantenna w=0.78u l=0.78u $ antenna diode, because xcl's top plate is 260 times the cascode's gate area
 .ends srx_lna

@@ -60,7 +60,7 @@ def parse(text):
             continue
         if kind == "x" and len(words) >= 6 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
             mos.append((words[5], words[1:5], parameters(words[6:])))
-        elif kind == "x" and len(words) >= 4 and words[3] == "cap_cmim":
+        elif kind == "x" and len(words) >= 4 and words[3] in ("cap_cmim", "dantenna"):
             passives.append((words, 2))
         elif kind == "x" and len(words) >= 5 and words[4] == "rppd":
             passives.append((words, 3))

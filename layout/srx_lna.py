@@ -2,7 +2,7 @@
 
 from pcells import Drawing
 
-# sizes: finger width w and length l in um and fingers (MIMs: sides in um; rppd: w, l, bends)
+# sizes: finger width w and length l in um and fingers (MIMs and the diode: sides in um; rppd: w, l, bends)
 SIZES = {
     "xc1": (50.0, 50.0),
     "xc2": (8.5, 8.5),
@@ -11,6 +11,7 @@ SIZES = {
     "xmin": (1.0, 0.2, 94),
     "xmcas": (5.0, 0.13, 8),
     "xcl": (36.5, 36.5),
+    "xdl": (0.78, 0.78),
 }
 
 RAIL = 2.0                # VSS rail under the input device, Metal1
@@ -116,6 +117,15 @@ hline("M2", cascode.bar[1] - 0.35, len_x + 0.3, len_y)
 stack(len_x, len_y, "M2", "TM1")
 box("TM1", len_x - 1.0, len_y, len_x + 1.0, mim_y + 1.0)
 label("M2", "LEN", len_x - 1.5, len_y)
+
+# antenna diode just above the gate bar, on Metal1
+# The top plate of xcl on LEN is about 260 times the cascode's gate area, past the kit's antenna ratio without a
+# diode. The diode's Metal1 is grown 0.05 um past the PCell's own, which the DRC deck wants (M1.c1).
+diode_side = SIZES["xdl"][0]
+diode_x, diode_y = cascode.bar[1] - 0.6 - diode_side / 2, cascode.top + 0.9
+pcell("dantenna", diode_x, diode_y, w=f"{diode_side:.3f}u", l=f"{diode_side:.3f}u")
+box("M1", diode_x + 0.09, diode_y + 0.09, diode_x + diode_side - 0.09, diode_y + diode_side - 0.09)
+box("M1", diode_x + 0.19, cascode.top + 0.4, diode_x + diode_side - 0.19, diode_y + 0.2)
 
 # VBL: resistor top to the top plate of its MIM
 vbl_x = cb_x - 3.0

@@ -72,11 +72,13 @@ def test_garbled_or_missing_netlists_fail(tmp_path):
     assert done.returncode != 0 and not (tmp_path / "out.spice").exists()
 
 
-def test_resistors_and_a_floating_tie_are_kept_as_devices():
-    netlist = """.subckt srx_lna RFIN VBL OUTP VSS
+def test_resistors_diodes_and_a_floating_tie_are_kept_as_devices():
+    netlist = """.subckt srx_lna RFIN VBL LEN OUTP VSS
 X0 OUTP gate VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=1u l=0.2u
 X1 VSS gate OUTP VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=1u l=0.2u
 X53 VBL gate__1 VSS rppd l=3.6u w=1u b=0
+X46 VSS__1 LEN dantenna l=0.78u w=0.78u
+R1 VSS__1 VSS 0.2
 R0 gate__1 gate 0.8
 Rfloat0 net_n6 0 1e15
 C0 net_n6 VSS 0.5f
@@ -85,6 +87,7 @@ C0 net_n6 VSS 0.5f
     text, summary = merge_extracted.merge(netlist)
     lines = text.splitlines()
     assert "XP0 VBL gate VSS rppd l=3.6u w=1u b=0" in lines
+    assert "XP1 VSS LEN dantenna l=0.78u w=0.78u" in lines
     assert "Rfloat0 net_n6 0 1e15" in lines and "C0 net_n6 VSS 0.5f" in lines
-    assert summary["mos_out"] == 1 and summary["resistors"] == 1 and summary["mim"] == 0
+    assert summary["mos_out"] == 1 and summary["resistors"] == 2 and summary["mim"] == 0
     assert lines[-1] == ".ends srx_lna"
