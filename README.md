@@ -155,15 +155,31 @@ The specification defines a quiet code by the tank against 100 mV, so the sign-o
 
 In the tuning mode the model also gives FDIV: for each bank code the lowest DAC code at which the tank runs, its start time and the running frequency two codes above it, from tables that the tune bench measures on the loaded core at its corner. Its receive path ignores the bank input and keeps the tables of the bank code that its parameter file names.
 
-The model's selectivity is held to the transistors at tt: the ook bench runs two short transients of the whole front end with the carrier 10 MHz above and below the found code's resonance, where the band's edge lies, and compares the detector's one/zero separation with the noiseless model's on the same bits (row agree_offset).
+The model's selectivity is held to the transistors at tt and at ff_cold, the corner of the widest band: the ook bench runs two short transients of the whole front end with the carrier 10 MHz above and below the found code's resonance, where the band's edge lies, and compares the detector's one/zero separation with the noiseless model's on the same bits (row agree_offset).
 
-## The drawn core
+## Drawn blocks
 
-![srx_core layout](doc/srx_core_layout.png)
+| block | drawn as | size (um) | area (um2) | layout |
+|---|---|---|---|---|
+| srx_core | pair interdigitated with dummies, bank MIMs mirrored about the tank axis, 41 DAC units in a common-centroid array inside dummies | 81.2 x 165.0 | 13,396 | ![srx_core](doc/srx_core_layout.png) |
+| srx_lna | 94-finger input device on a 2 um VSS rail inside a substrate ring, the match MIMs beside its gate, the cascode above it with OUTP leaving upward, an antenna diode on LEN | 136.4 x 73.2 | 9,977 | ![srx_lna](doc/srx_lna_layout.png) |
+| srx_dsc | pair and mirror as two-finger units in d A B B A d rows inside dummies, coupling MIMs mirrored | 48.0 x 68.4 | 3,283 | ![srx_dsc](doc/srx_dsc_layout.png) |
+| srx_ed | follower and replica as unit fingers in one d A B B A B A A B d row, sinks in d A B d, C_ED and its twin mirrored | 105.2 x 77.9 | 8,199 | ![srx_ed](doc/srx_ed_layout.png) |
+| srx_slicer | input pair as six EDO and two EDR units in d o o r o o r o o d, every row mirrored about the latch's axis with mirror-image wiring | 30.6 x 35.4 | 1,082 | ![srx_slicer](doc/srx_slicer_layout.png) |
 
-`layout/srx_core.py` draws srx_core from the kit's PCells: the pair interdigitated with dummies at both ends (common centroid), the two gate capacitors, the fixed MIM, the bank's unit MIMs mirrored about the tank axis with each bit's switch on the axis, and the DAC's 41 unit sources (pedestal 10, bits 16, 8, 4, 2, 1) in a common-centroid array of 8 by 6 slots inside a ring of dummies, each unit's source on a 1.2 um VSS rail. OUTP and OUTN run as mirrored TopMetal1 trunks. Every size comes from one table at the top of the script, one line per schematic device. The core measures 80.0 by 163.8 um (13,102 um2), with 0 DRC errors in the kit's deck and an LVS match against `cells/srx_core.sp` (CI). The picture is drawn from the GDS by `layout/plot_layout.py`.
+Each drawn block has a short KLayout script in `layout/` that places the kit's PCells, with every size in one table at its top, one line per schematic device. `layout/pcells.py` holds what the scripts share (the PCell library, via stacks, device rows and bent resistors). srx_aqg, srx_bias, srx_phase, srx_presc and the lumped coil are not drawn, and their schematics keep their junction areas and estimated wire loads. A drawn block's schematic carries none, because signoff's LVS refuses ideal capacitors in it and the extraction holds the wiring.
 
-Magic's extraction keeps every drawn unit and dummy (202 MOS). `layout/merge_extracted.py` merges the parallel units into one device with m per set, drops the shorted dummies and shorts the wire resistors while keeping every capacitor (28 MOS, 31 MIM). signoff matches this netlist against the schematic and holds its capacitance, and the front end's benches simulate it. The DC bench of the core alone (dnl_core) uses the full resistance and capacitance extraction instead, because only resistance can move a DC sweep.
+Every drawn block has its own configuration of kind analog (`signoff/srx_core.toml`, `srx_lna.toml`, `srx_dsc.toml`, `srx_ed.toml`, `srx_slicer.toml`) with DRC in the kit's deck, LVS, one row on the block alone that its layout can move, and a planted layout slip that LVS cannot see. signoff runs no antenna rules on analog blocks, so `make antenna` runs the kit's antenna deck on every drawn block within `make test`, and fails on any violation or a missing report.
+
+| configuration | row | figure | limit | planted slip that the row must catch |
+|---|---|---|---|---|
+| srx_core | dnl_core, dnl_core_nominal | DAC DNL of the core alone with its wire resistance (LSB) | at most 0.5 | a bit one unit short (and a unit's source left open, which LVS catches) |
+| srx_lna | lna_outp_cap | capacitance that the LNA adds to OUTP at 2.42 GHz (fF) | 38 to 49.5 | OUTP routed about 130 um the long way |
+| srx_dsc | dsc_balance | capacitance on OUTP less that on OUTN (fF) | -3 to 3 | the route from xcp to OUTP taken round the block |
+| srx_ed | ed_one | EDO minus EDR 20 ns into a 200 mV tone at RFO (mV) | 25 to 55 | g1 taken round the block |
+| srx_slicer | slicer_trip | EDO minus EDR that trips the slicer, no mismatch (mV) | 20 to 40 | xo's column moved to the block's far end |
+
+In srx.toml every drawn block has its layout key, so every row of the front end simulates the five blocks extracted (capacitance). Magic keeps every drawn finger. `layout/merge_extracted.py` merges the parallel units of the core and of the LNA into one device with m per set (28 and 2 MOS), drops the core's shorted dummies and keeps every capacitor and every other parameter Magic wrote, such as pre_layout=0. The buffer, the detector and the slicer are simulated as Magic extracted them, so each drawn finger of a matched pair draws its own mismatch in the threshold bench's 30 samples. The DC bench of the core alone (dnl_core) uses its full resistance and capacitance extraction, because only resistance can move a DC sweep.
 
 ## Setting up and running
 
@@ -208,12 +224,12 @@ The threshold bench draws the decision threshold of bias, detector, replica and 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and srx_top |
-| layout/ | the layout script of srx_core, the merge of its extracted units and the picture's script |
+| layout/ | a layout script for each drawn block, the steps they share, the merge of extracted units, the antenna check and the pictures' script |
 | model/ | srx_model.sv, the real-number model of the front end |
-| rtl/ | srx_search.sv, the start-up search |
-| flow/ | the OpenROAD flow of the search (configuration, constraints and the bench script) |
+| rtl/ | srx_cal.sv, srx_tune.sv with its generated table, and srx_search.sv |
+| flow/ | the OpenROAD flow of the calibration logic (configuration, constraints and the bench script) |
 | benches/ | the sign-off benches with their post steps and the Python of the command benches (decks, parameter runs, the Verilator harness, measurements), the board around the RF input, the crossings' driver with its configuration, and the BER sweeps |
 | benches/blocks/ | block benches used while designing |
-| signoff/ | the configurations, the locked limits and the open items |
+| signoff/ | the configurations (the front end and each drawn block), the locked limits and the open items |
 | tests/ | tests of the measurement code and the model, the search bench's parameter sets (tests/cases/search/) and the planted faults |
 | doc/ | datasheet, design review, crossings, design failures, the plots and their scripts (doc/plots/) |
