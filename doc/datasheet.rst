@@ -5,7 +5,8 @@ SRX is a super-regenerative on-off-keying receiver front end for one 2.4 GHz bod
 hard IP on IHP SG13G2. It takes the antenna's signal from 50 ohm through an off-chip gate inductor and
 gives one decided bit per quench period on DOUT, at 5, 3 or 1 Mb/s. Every block is a transistor-level
 circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail
-DAC) is drawn, and every row simulates it extracted. SRX calibrates itself after power-up: the calibration
+DAC) and the signal path (LNA, buffer, detector and slicer) are drawn, and every row simulates them
+extracted. SRX calibrates itself after power-up: the calibration
 logic in SystemVerilog (srx_cal) tunes the bank to the channel with a transistor prescaler (srx_presc) and a
 counter (srx_tune), then sets the DAC code with a start-up search (srx_search) whose verdict is the slicer's.
 

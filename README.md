@@ -1,6 +1,6 @@
 # SRX: 2.4 GHz super-regenerative OOK receiver front end
 
-SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5, 3 or 1 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a quench clock (QCLK, at the data rate with a 100 ns high time) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) is drawn, and every row simulates it extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match.
+SRX is a hard IP block for a body-area-network radio on IHP SG13G2. It receives on-off keyed data at 5, 3 or 1 Mb/s in the 2.36 to 2.485 GHz band from a 50 ohm antenna, and gives one decided bit per quench period on DOUT. It runs from 1.08 to 1.32 V between -40 and 125 C, from a quench clock (QCLK, at the data rate with a 100 ns high time) and a 10 uA bias reference (IREF) that the host supplies. Every block is a transistor-level circuit of sg13_lv devices, cap_cmim and rppd. The oscillator core (cross-coupled pair, tuning bank and tail DAC) and the signal path (LNA, buffer, detector and slicer) are drawn, and every row simulates them extracted. The only lumped parts are the 3 nH tank coil, for which the kit has no model, and the off-chip gate inductor of the input match.
 
 SRX calibrates itself after power-up. The calibration logic (`rtl/srx_cal.sv`, synthesisable SystemVerilog) first tunes the 4-bit bank to the channel that the host gives on CH: a transistor prescaler divides the running oscillator by 16, and `rtl/srx_tune.sv` counts it against QCLK at every bank code. It then finds the DAC code with the start-up search (`rtl/srx_search.sv`), whose verdict on the chip is the slicer's decision in CAL mode. A real-number model of the front end (`model/srx_model.sv`, under Verilator) takes its parameters from block simulations at each corner, and the logic runs against it. The datasheet is `doc/datasheet.rst`.
 
@@ -187,10 +187,10 @@ Two commands on a fresh machine of this kind (Debian with ngspice, Verilator, Ic
 
 ```
 make          # OOK demo at the typical corner: measures the model's parameters, runs the search, sends 0 10110010, prints the sent and decoded bits
-make test     # the project's tests, the core's layout and extraction, then signoff run on both configurations in signoff/
+make test     # the project's tests, the drawn blocks' layout, extraction and antenna check, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages they need (numpy, pytest and matplotlib) from `requirements.txt`, and `.ci/run` installs Verilator and Icarus Verilog from Debian where they are missing. The demo prints each step as it starts (the model's parameters from block runs, the search, the pattern on the whole front end, the noiseless model, and at tt the two offset transients) and then its figures. It simulates the drawn core extracted once `make extracted` has left its netlist, as the sign-off run does, and the schematic core before that, and it says which. At commit d1021a9, with the extracted core, `make` took 331 s of wall time and 329 CPU-seconds on one core of this machine (an Intel Xeon at 2.6 GHz). `make demo CORNER=ss_cold` runs the demo at another corner of the specification. `make layout` writes `build/layout/srx_core.gds`, `make extracted` the merged extracted netlist, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), `make power BANK=.. CODE=.. CARRIER=..` gives the supply power of each block at tt from one transient, `make modes` runs a short pattern at 1 and 3 Mb/s on the whole front end at tt with the power of each block (datasheet, "Lower data rates"), and `make datasheet RUN='...' RUN_DIR=...` draws the datasheet's plots and table from a finished sign-off run. Without PDK_ROOT the benches and `make` take `/opt/pdk`, as `.ci/run` does, and a missing kit ends them with one line that names it.
+Both install the Python packages they need (numpy, pytest and matplotlib) from `requirements.txt` into a virtual environment under `build/venv`, which the Makefile puts first on PATH, so signoff's post steps and command benches run from it too. `.ci/run` installs Verilator, Icarus Verilog and python3-venv from Debian where they are missing. The demo prints each step as it starts (the model's parameters from block runs, the search, the pattern on the whole front end, the noiseless model, and at tt the two offset transients) and then its figures. It simulates the drawn blocks extracted once `make extracted` has left their netlists, as the sign-off run does, and their schematics before that, and it says which for the core. At commit d1021a9, with the extracted core, `make` took 331 s of wall time and 329 CPU-seconds on one core of this machine (an Intel Xeon at 2.6 GHz). `make demo CORNER=ss_cold` runs the demo at another corner of the specification. `make layout` writes every drawn block's GDS to `build/layout/`, `make extracted` their extracted netlists (the core and the LNA merged), `make antenna` runs the kit's antenna deck on them, `make pictures` draws their pictures, `make views` runs the benches of the rows that the drawn blocks move with every block as its schematic, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.rst`), `make ber` sweeps the model's BER against power and carrier offset at the four corners (`doc/ber.png`), `make power BANK=.. CODE=.. CARRIER=..` gives the supply power of each block at tt from one transient, `make modes` runs a short pattern at 1 and 3 Mb/s on the whole front end at tt with the power of each block (datasheet, "Lower data rates"), and `make datasheet RUN='...' VIEWS_RUN='...' RUN_DIR=...` draws the datasheet's plots and tables from a finished sign-off run and a views run. Without PDK_ROOT the benches and `make` take `/opt/pdk`, as `.ci/run` does, and a missing kit ends them with one line that names it.
 
 `signoff` is the project's sign-off tool and is needed to run `make test`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
