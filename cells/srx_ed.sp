@@ -8,23 +8,26 @@ xrb2 vb VSS VSS rppd w=0.5u l=18.54u b=17
 xcb vb VSS cap_cmim w=12u l=12u
 
 * RF coupled onto the bias; 20 kohm is far above the buffer's 2.6 kohm load at 2.4 GHz
-xcc RFO g1 cap_cmim w=8u l=8u
+* xcc is 12u rather than 8u. It passes 0.92 of RFO to g1 against 0.77, and its heavier load on RFO costs
+* less than that (threshold bench at ss_hot, extracted).
+xcc RFO g1 cap_cmim w=12u l=12u
 xrg1 vb g1 VSS rppd w=0.5u l=18.64u b=1
 
-* detector follower and replica, four 5u fingers each, drawn d A B B A B A A B d
-* Their threshold mismatch is the detector's offset, so the gate area of each is four times that of a
-* 10u x 0.13u device (2.6 mV of offset sigma, not 5). The larger gate load costs about 2 dB of tank
-* amplitude at the threshold. Each finger is its own instance with its own mismatch draw.
-xm1a VDD g1 EDO VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm1b VDD g1 EDO VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm1c VDD g1 EDO VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm1d VDD g1 EDO VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm2a VDD g2 EDR VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm2b VDD g2 EDR VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm2c VDD g2 EDR VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xm2d VDD g2 EDR VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmd1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmd2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* detector follower and replica, four 2u fingers each, drawn d A B B A B A A B d
+* The follower's gate and overlap load g1 behind xcc, and at ss_hot 5u fingers held the threshold at 134 mV
+* of tank, against 104 mV with 2u fingers and the larger xcc. The smaller gates raise the detector's offset
+* sigma from 2.1 to about 3 mV, still below the slicer's (threshold bench, 30 samples at ss_cold, extracted).
+* Each finger is its own instance with its own mismatch draw.
+xm1a VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1b VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1c VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1d VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2a VDD g2 EDR VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2b VDD g2 EDR VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2c VDD g2 EDR VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2d VDD g2 EDR VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd2 VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sinks, drawn d A B d
 xm3 EDO VBE VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -36,7 +39,8 @@ xmd4 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xc1 EDO VSS cap_cmim w=36u l=36u
 
 * replica on the same bias behind a low-pass, so it holds the DC level only
+* xcg2 is drawn as xcc's twin, mirrored.
 xrg2 vb g2 VSS rppd w=0.5u l=18.64u b=1
-xcg2 g2 VSS cap_cmim w=8u l=8u
+xcg2 g2 VSS cap_cmim w=12u l=12u
 xc2 EDR VSS cap_cmim w=36u l=36u
 .ends srx_ed

@@ -4,14 +4,14 @@ from pcells import Drawing, above, below, span
 
 # sizes: MOS finger w, l and fingers; MIM sides; rppd w, l of one stripe and bends
 SIZES = {
-    "xm1": (5.0, 0.26, 4),      # follower
-    "xm2": (5.0, 0.26, 4),      # replica
+    "xm1": (2.0, 0.26, 4),      # follower
+    "xm2": (2.0, 0.26, 4),      # replica
     "xm3": (2.0, 2.0, 1),       # follower sink
     "xm4": (2.0, 2.0, 1),       # replica sink
     "xc1": (36.0, 36.0),        # C_ED
     "xc2": (36.0, 36.0),
-    "xcc": (8.0, 8.0),
-    "xcg2": (8.0, 8.0),
+    "xcc": (12.0, 12.0),
+    "xcg2": (12.0, 12.0),
     "xcb": (12.0, 12.0),
     "xrb1": (0.5, 18.56, 5),
     "xrb2": (0.5, 18.54, 17),
@@ -25,7 +25,7 @@ SINKS = "dABd"
 
 X_OUT, X_GATE, X_VSS, X_VDD = 9.0, 10.0, 11.0, 12.0     # M3 trunks, EDO and g1 on the left
 Y_FOLLOW, Y_SINK, Y_RES, Y_MIM = 0.0, -6.0, -31.0, -36.0
-Y_GATE_RES, Y_GATE_MIM = 10.0, 11.0
+Y_GATE_RES, Y_GATE_MIM = 8.0, 10.0
 X_ED, Y_ED = 16.0, -28.0                                   # inner edge and bottom of C_ED and its twin
 
 drawing = Drawing("srx_ed")
@@ -46,8 +46,9 @@ def tie_gate(placed):
 follower = device(*SIZES["xm1"][:2], 1)
 followers = row(follower, FOLLOWERS, Y_FOLLOW, 1.6)
 line = {"VDD": below(Y_FOLLOW, 0), "EDO": below(Y_FOLLOW, 1), "EDR": below(Y_FOLLOW, 2), "VSS": below(Y_FOLLOW, 3)}
-gate = {"g1": above(Y_FOLLOW, follower.width, 0), "g2": above(Y_FOLLOW, follower.width, 1),
-        "VSS": above(Y_FOLLOW, follower.width, 2)}
+# g2 one line further up, so that the two gate lines do not run side by side
+gate = {"g1": above(Y_FOLLOW, follower.width, 0), "g2": above(Y_FOLLOW, follower.width, 2),
+        "VSS": above(Y_FOLLOW, follower.width, 3)}
 nets = {"A": ("VDD", "EDO", "g1"), "B": ("VDD", "EDR", "g2"), "d": ("VSS", "VSS", "VSS")}
 drawing.wire_row(followers, nets, line, gate)
 hline("M2", -X_VDD, X_VDD, line["VDD"])
