@@ -16,7 +16,8 @@ xrg1 vb g1 VSS rppd w=0.5u l=18.64u b=1
 * detector follower and replica, four 2u fingers each, drawn d A B B A B A A B d
 * The follower's gate and overlap load g1 behind xcc, and at ss_hot 5u fingers held the threshold at 134 mV
 * of tank, against 104 mV with 2u fingers and the larger xcc. The smaller gates raise the detector's offset
-* sigma from 2.1 to about 3 mV, still below the slicer's (threshold bench, 30 samples at ss_cold, extracted).
+* sigma at ss_cold from 2.1 to 4.2 mV and the threshold's from 3.6 to 4.1 mV, a spread of 0.17 of the mean
+* (threshold bench, 30 samples, extracted).
 * Each finger is its own instance with its own mismatch draw.
 xm1a VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm1b VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -74,8 +74,8 @@ hline("M2", span(sinks, "A")[0] - 0.2, span(sinks, "B")[1] + 0.2, vbe_line)
 label("M2", "VBE", 0.0, vbe_line)
 
 # gate resistors above the follower row, so that g1 stays short
-# Every femtofarad on g1 divides the tone with xcc. 10 fF more there cost a quarter of the separation
-# (transfer bench at tt, extracted).
+# Every femtofarad on g1 divides the tone with xcc. 25 fF more there halve the separation (transfer bench
+# at tt, extracted).
 vb_line = gate["VSS"] + 1.55
 pads, right = resistor(-X_OUT - 0.3, Y_GATE_RES, *SIZES["xrg1"])
 down(*pads[0], gate["g1"])
