@@ -22,8 +22,8 @@ FALLING_STEPS = 4
 # meets as it meets a rectified tone. In the falling runs the lift dies with the tank once DP has fallen,
 # which is how the quench lets EDO down. The lift goes with about the square of the tank amplitude, so it
 # dies in half the loaded tank's 1.3 ns. RFO only needs a DC path, because the detector couples it in.
-# Without a wire load on IREF one ss_hot sample stopped on a time step too small at the IREF node, and one
-# ss_cold sample at RFO, so both carry their wire loads.
+# Without a wire load on IREF one ss_hot sample stopped on a time step too small at the IREF node, one
+# ss_cold sample at RFO, and with the 2u followers one tt sample at VBE, so all three carry their wire loads.
 FRONT = f"""vdd vdd 0 {{vdd}}
 .csparam vdd={{vdd}}
 iref vdd iref dc 10u
@@ -31,6 +31,7 @@ xwiref iref 0 cparasitic c=50f
 xbias iref vbl vbd vba vbs vbe vdd 0 srx_bias
 rrfo rfo vdd 2.6k
 xcwi rfo 0 cparasitic c=4f
+xcwe vbe 0 cparasitic c=5f
 xed rfo edo edr vbe vdd 0 srx_ed
 xslicer edo edr sclk dout vdd 0 srx_slicer
 vqclk qclks 0 pwl(0 {{vdd}} {STROBE:g} {{vdd}} {STROBE + 100e-12:g} 0)
