@@ -275,3 +275,19 @@ In the first drawing of srx_ed the coupling MIM and the gate resistors sat below
 The first drawing of srx_dsc gave a gain of 0.94 to RFO at tt against 1.32 on the schematic. Each fF on RFO costs about 2% of it, and the RFO line ran beside d1, which swings the other way, which cost 13%. RFO now runs outermost with an empty track beside it and the gate resistors hang under the coupling MIMs, which gave 1.09 at tt and 0.83 at ss_hot (dsc_balance bench, extracted). With it the tank amplitude that the threshold takes at ss_hot went from 115.6 mV to 190 mV, past the 150 mV top of the threshold bench's transfer, whose nominal run then stopped before it measured decision_fall. The transfer now runs to 300 mV of tank.
 
 With pre_layout=0 kept, the extracted tank sat 2% higher in frequency, and bank_low at ff_cold went to 2.3621 GHz against at most 2.36 (bank bench at the four corners, drawn blocks extracted). The fixed MIM went back up from 16 to 17.2 um, which gives 2.3204 GHz at ff_cold and 2.5210 GHz at ss_cold, 40 and 36 MHz inside the band's two ends, and a largest step of 23.1 MHz at ss_hot.
+
+## Sensitivity at ss_hot with the drawn detector
+
+With the buffer, the detector and the LNA drawn, the model bench at ss_hot gave -60.4 dBm of sensitivity and -57.9 dBm with the slicer's threshold 3 sigma high (row sens_threshold_high, at most -60), against -64.7 and -62.8 dBm with the same three blocks as schematics (model bench runs at ss_hot). The model's detector transfer at 150 mV of tank fell from 45.8 to 36.9 mV, because the follower's gate load on g1 and the side coupling between g1 and g2 divided the tone behind the 8 um coupling MIM. The follower and its replica now have 2u fingers instead of 5u, the coupling MIM and its twin are 12 um, the gate MIMs sit lower and the g2 line runs apart from g1. The threshold then takes 104 mV of tank at ss_hot instead of 134 mV (threshold bench), and the model bench at ss_hot gave -65.6 and -63.8 dBm. The smaller gates raise the detector's offset sigma from about 2.1 to 3 mV, and the lowest of 30 samples at ss_cold is 17.1 mV against 10.1.
+
+## The slicer's decision slowed by its clock
+
+In the first drawing of the slicer the inverted clock ran beside outo and outr, and at the strobe it kicked them to -0.19 V, so at ss_hot the decision took about 20 ns and the threshold bench, which reads DOUT 21.5 ns after the strobe, read a higher threshold. The clock columns now sit at the inverter's end and the tail is 0.6u instead of 0.3u, which decides about 4 ns sooner. A 1.4 fF difference between the wiring of outo and outr moved the trip at ss_cold by 10 mV, so every row is mirrored with mirror-image wiring. Wire loads estimated to ground alone gave 6 mV at ss_hot against 31 mV extracted, because the coupling of xo, xr, outo and outr to each other and to tail matters, and the unit-form schematic that centred the threshold carried those couplings.
+
+## The LNA's cascode gates and the antenna rules
+
+LEN carries a 36.5 um MIM, whose plate area against the cascode's eight 5u x 0.13u gates broke the kit's antenna ratio on TopMetal1 and TopMetal2 (16 items in the kit's antenna deck). A flipped MIM would have moved the violation to Metal5, so LEN now has a kit antenna diode (0.78 um square) beside the cascode's gate bar, in the schematic and the layout alike.
+
+## The model bench timed out
+
+On the 2.0 GHz Xeon with every bench of the run sharing the cores, a corner of the model bench took longer than its 10 minute time-out, and every corner stopped before its BER figures. The command benches' time-outs now allow for that machine (ook and model 60 minutes, quiet and tune 45).
