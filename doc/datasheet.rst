@@ -747,15 +747,28 @@ Results
 
 Every row of the specification and of the project's own checks is listed, with the worst value at each
 corner (the worst of the 30 mismatch samples where the row draws them), the least margin over the corners
-(positive when met) and the source of the figure. "Extracted core" means that srx_core is the extracted
-layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and
-estimated wire loads. "Model" means srx_model under Verilator, with parameters from block simulations at
-the same corner. Stretch rows are printed and gate nothing. The locked rows name their source as written
-before the core was drawn, so the table says "transistors, schematic" for s11, for example. In every row
-of the front end the simulated netlist holds the merged extracted core (each run folder's cells.spice), so
-the README's table says "extracted core" (s11: the LNA loaded by the extracted core). The threshold rows
-contain no core and are the schematic, and the flow rows come from the OpenROAD flow of srx_cal (the
-tuning logic and the search).
+(positive when met) and the source of the figure. "Drawn blocks extracted" means that srx_core, srx_lna,
+srx_dsc, srx_ed and srx_slicer are their extracted layouts (capacitance; the core's and the LNA's parallel
+units merged) and every other block is its schematic with junction areas and estimated wire loads. "Model"
+means srx_model under Verilator, with parameters from block simulations at the same corner. Stretch rows
+are printed and gate nothing. The locked rows name their source as written before the blocks were drawn, so
+the table says "extracted core" for the bank rows, for example, while every run folder's cells.spice holds
+all five drawn blocks extracted. The prescaler's rows run srx_presc alone (schematic), and the flow rows come
+from the OpenROAD flow of srx_cal (the tuning logic and the search). The rows of the drawn blocks'
+own configurations (lna_outp_cap, dsc_balance, ed_one, slicer_trip, dnl_core) run each block alone,
+extracted.
+
+Schematic and extracted views
+-----------------------------
+
+The rows that the drawn blocks move are set side by side below: the schematic view, with every block as its
+schematic, and the extracted view of the sign-off run. The drawn blocks' schematics carry no wire loads, so
+the schematic view holds their devices alone. The specification states S11 on schematic transistors, so the
+schematic view's s11 is the specification's own figure.
+
+.. include:: views_table.rst
+
+VIEWS_NOTES
 
 Noise basis
 -----------
@@ -801,7 +814,23 @@ Plots
 
 .. figure:: srx_core_layout.png
 
-   The drawn core, 80.0 by 163.8 um.
+   The drawn core, 81.2 by 165.0 um.
+
+.. figure:: srx_lna_layout.png
+
+   The drawn LNA, 136.4 by 73.2 um.
+
+.. figure:: srx_dsc_layout.png
+
+   The drawn buffer, 48.0 by 68.4 um.
+
+.. figure:: srx_ed_layout.png
+
+   The drawn detector and replica, 105.2 by 75.9 um.
+
+.. figure:: srx_slicer_layout.png
+
+   The drawn slicer, 30.6 by 35.4 um.
 
 Sweeps outside the sign-off
 ---------------------------

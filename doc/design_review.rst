@@ -9,9 +9,10 @@ run, G1 to G5 in a review of the plan for the drawn core and the model, D1 to D3
 drawn, and M1 to M4 in the model's first runs. V1 to V5 came from a reading of the third landing (the
 drawn core, the model, the search and the flow), W1 to W5 from a review of the plan for the quench and
 the calibration against the landed design's parameter tables, and T1 to T6 while the calibration was
-built. Figures named "CI" come from the CI
+built. X1 to X6 came from a reading of the fourth landing, Y1 to Y3 from a review of the plan for the drawn
+signal path, and S1 to S7 were met while the LNA, buffer, detector and slicer were drawn. Figures named "CI" come from the CI
 run of the commit that the README names, and every one says whether it comes from the model, the
-schematic or the extracted core.
+schematic or the extracted blocks.
 
 Plan review
 -----------
@@ -623,3 +624,166 @@ Found while building the calibration
        threshold and prints its code beside the kicked one. In the CI run of 6f54446 the two agreed at
        every corner.
      - Printed figures verdict_low_noise_code and verdict_high_noise_code (model bench, CI run).
+
+Review of the fourth landing
+----------------------------
+
+A reading of the calibration's landing (the modes, the verdict, the tuning loop and its prescaler), with its
+CI run repeated on another machine, named these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - X1
+     - On a fresh Debian machine python3 is the distribution's own, which refuses pip installs outside a
+       virtual environment, so ``make`` and ``.ci/run`` stopped at their first Python step.
+     - blocks the two set-up commands
+     - Every Python step runs from a virtual environment under build/ (``make deps``), which the Makefile
+       puts first on PATH, so signoff's post steps and command benches find it too. ``.ci/run`` installs
+       python3-venv from Debian where python3 has no venv module.
+     - ``make unit`` with Debian's python3 (3.13) first on PATH built the environment and passed 323 tests
+       (hand run); ``.ci/run`` (CI run).
+   * - X2
+     - agree_offset held the model's selectivity to the transistors at tt alone, while ff_cold has the
+       widest band and the one failing bw row.
+     - a band edge that only the model would show
+     - The ook bench runs the two offset transients at ff_cold too, 10 MHz either side, and the row holds
+       at tt and ff_cold. A hand run at ff_cold gave 0.76 dB (97.0 mV on the transistors against 88.9 mV
+       on the model at +10 MHz).
+     - Row agree_offset at tt and ff_cold (CI run).
+   * - X3
+     - frontend.ook stopped with "DOUT never changes" when every one of a pattern was missed, so a
+       rejected carrier read as a crash.
+     - misleads whoever reads a failed run
+     - A DOUT without edges gives no delay, the ook bench counts the missed ones as bit errors and prints
+       a note that the delay is unmeasured (the dout_delay row then fails as unmeasured).
+     - ``tests/test_modes.py``, a pattern with DOUT held low that must give three errors and no delay.
+   * - X4
+     - The README's CPU total was a sum of the benches' own reports.
+     - the CPU record
+     - The README gives the total that ``.ci/run`` prints for itself and every process it waited for,
+       with the processor model, beside the per-bench table.
+     - The CPU table in the README (CI run).
+   * - X5
+     - The buffer runs through the quench and the charge-balance dummies draw about 75 uA in it.
+     - margin on the power row
+     - None in the drawing step, as the review asked; the margins step rests the buffer and trims the
+       dummies.
+     - Row power and ``make power``.
+   * - X6
+     - bw at ff_cold was met once and stood in the pending list.
+     - a met row turned into an open one
+     - FILL
+     - Row bw at every corner (CI run).
+
+Review of the plan for the drawn signal path
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - Y1
+     - The slicer's threshold came from a 3:1 pair whose EDO device shared one drain between two fingers,
+       drain area moved the threshold as much as the width ratio, and the unit fingers that the drawing
+       needs were not in the schematic, while the threshold rows held by 3 mV (mean) and 0.9 mV (lowest
+       sample) at ss_cold.
+     - would fail the threshold rows once drawn
+     - The schematic was rewritten in the drawn form first: six 2u x 0.5u EDO units and two EDR units, each
+       with its own drain, between end dummies, with wire loads estimated from a draft of the drawing,
+       including the coupling of xo, xr, outo and outr to each other and to tail; the tail went from 0.3u
+       to 0.6u, which decides about 4 ns sooner at ss_hot. The threshold was centred on that schematic and
+       then drawn. With the slicer extracted (buffer and detector still schematics) the mean at ss_cold is
+       25.64 mV and the lowest sample 19.84 mV (threshold bench).
+     - Rows threshold, threshold_mean, threshold_spread and decision_fall at every corner, everything
+       drawn (CI run); the slicer's own row slicer_trip.
+   * - Y2
+     - The specification states S11 on schematic transistors, but once the LNA has a layout key every row
+       runs it extracted, and signoff's LVS refuses the estimated wire loads in a drawn block's schematic.
+     - a label that would turn false
+     - s11 runs on the extracted LNA, and ``make views`` records the schematic S11 beside it. C2 sits
+       between the two, so both meet -8 dB: -9.48 dB extracted and -9.29 dB on the schematic at their
+       worst corners (hand runs of the s11 bench).
+     - Row s11 at every corner (CI run); the views table (``make views``).
+   * - Y3
+     - A layout fault that drops or resizes a device fails LVS before its row runs.
+     - the fault check could not work
+     - Each drawn block's planted slip is one that LVS cannot see: OUTP routed about 130 um the long way
+       (LNA), the route from xcp to OUTP round the block (buffer), g1 round the block (detector), and xo's
+       column moved to the block's west end (slicer).
+     - The four configurations' [[fault]] entries (CI run).
+
+Found while drawing the signal path
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - S1
+     - The drawn LNA's gate carries about 46 fF to VSS, not the 10 fF estimated, most of it the DC
+       block's bottom plate over the substrate, and S11 at ss_cold was -7.2 dB with the old C2.
+     - fails s11
+     - C2 from 130 fF to 108 fF, between the drawn gate and the schematic (see Y2).
+     - Row s11 (CI run) and the views table.
+   * - S2
+     - ``layout/merge_extracted.py`` dropped Magic's pre_layout=0, so the merged core and LNA carried the
+       model's own overlap and fringe on top of the extraction's. Merged, the LNA gave S11 of -10.95 dB at
+       tt against -18.33 dB unmerged.
+     - every row on the merged core was a little pessimistic on capacitance
+     - The merge keeps every parameter beyond the shared ones, and a test checks pre_layout. The tank then
+       sat 2% higher and bank_low at ff_cold read 2.3621 GHz, so the fixed MIM went from 16 to 17.2 um.
+     - ``tests/test_merge_extracted.py``; rows bank_low, bank_high and bank_step (CI run).
+   * - S3
+     - The drawn buffer's gain to RFO fell from 1.39 (old schematic) to 1.09 at tt and 0.83 at ss_hot, and
+       the tank amplitude that the threshold takes at ss_hot rose from 115.6 to 190 mV.
+     - costs sensitivity at ss_hot
+     - Two-finger units on shared drains, shorter d1 and RFO trunks, dummies' gates tied locally, gp and
+       gn apart, pair fingers 2.5u and mirror fingers 1.5u: 1.475 at tt and 1.173 at ss_hot, above the old
+       schematic at every corner, at the same 150 uA.
+     - dsc_balance bench; threshold_tank (CI run).
+   * - S4
+     - The threshold bench's transfer stopped at 150 mV of tank, so a nominal threshold above it ended the
+       nominal run before it measured decision_fall.
+     - a binding project row unmeasured
+     - The transfer runs to 300 mV.
+     - ``tests/test_threshold.py``; decision_fall at every corner (CI run).
+   * - S5
+     - With the LNA, buffer and detector drawn, the model gave -60.4 dBm of sensitivity at ss_hot and
+       -57.9 dBm with the threshold 3 sigma high, against -64.7 and -62.8 dBm with the same blocks as
+       schematics. The detector's transfer fell by a fifth: the follower's gates and the coupling between
+       g1 and g2 divided the tone behind the 8 um coupling MIM.
+     - fails sens_threshold_high at ss_hot
+     - 2u follower and replica fingers instead of 5u, a 12 um coupling MIM and twin, g2 apart from g1. The
+       threshold takes 104 mV of tank at ss_hot instead of 134 mV, and a model bench run there gave -65.6
+       and -63.8 dBm (hand runs). The detector's offset sigma rises from about 2.1 to 3 mV.
+     - Rows sens, sens_threshold_high and the verdict rows at every corner; threshold rows (CI run).
+   * - S6
+     - The LNA's cascode gates hang on LEN's 36.5 um MIM, which broke the kit's antenna ratio on
+       TopMetal1 and TopMetal2 (16 items).
+     - fails the antenna stand-in
+     - A kit antenna diode (0.78 um square) on LEN beside the cascode's gate bar, in the schematic and the
+       layout alike. ``layout/merge_extracted.py`` keeps it.
+     - ``make antenna`` (CI run).
+   * - S7
+     - The drawn blocks add their units and dummies to every transient of the whole front end (about
+       211 MOS became 255), and the unit-form slicer alone made a cut of the ook pattern 19% slower.
+     - the CPU caps
+     - FILL
+     - The CPU table in the README (CI run).

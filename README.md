@@ -65,13 +65,13 @@ At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares 
 | block | contents | current at tt |
 |---|---|---|
 | srx_bias | IREF's diode, the mirrors of VBA, VBD, VBS, VBE and VBL, and their decoupling | IREF and 29.5 uA of lines |
-| srx_lna | cascode common source, rppd gate bias, capacitive match, 2 pF on the cascode's gate (LEN) | about 450 uA while LEN is high |
+| srx_lna | cascode common source, rppd gate bias, capacitive match, 2 pF and an antenna diode on the cascode's gate (LEN) (drawn) | about 450 uA while LEN is high |
 | srx_coil | centre-tapped 3 nH coil, lumped, Q 12 | |
 | srx_core | cross-coupled pair, 4-bit MIM bank, switched pedestal and five DAC bits (drawn) | I_DAC(D) from the QCLK rising edge to the end of the hold-off |
 | srx_aqg | sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD | 6 uA into RAMP, the stage rising to 12% of I_DAC(D) at the strobe, about 75 uA into the dummies in the quench |
-| srx_dsc | AC-coupled NMOS pair with mirror load, rppd gate bias | 150 uA of tail and 8 uA of divider, always on |
-| srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias | 4 uA a follower and 5 uA of divider |
-| srx_slicer | PMOS-input StrongARM latch and NAND SR latch | dynamic |
+| srx_dsc | AC-coupled NMOS pair with mirror load, rppd gate bias (drawn) | 150 uA of tail and 8 uA of divider, always on |
+| srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias (drawn) | 4 uA a follower and 5 uA of divider |
+| srx_slicer | PMOS-input StrongARM latch with its threshold from six EDO and two EDR input units, and NAND SR latch (drawn) | dynamic |
 | srx_phase | hold-off, LNA rest, RAMP reset, DAC line drivers and SCLK | dynamic |
 | srx_presc | two 37.5 fF taps on the tank behind PMOS switches that TUNE closes, a current-mode first divide-by-2, a full-swing pair and three TSPC dividers (51 MOS) | 196 to 392 uA over the corners while TUNE is high (presc bench), leakage otherwise |
 
@@ -164,7 +164,7 @@ The model's selectivity is held to the transistors at tt and at ff_cold, the cor
 | srx_core | pair interdigitated with dummies, bank MIMs mirrored about the tank axis, 41 DAC units in a common-centroid array inside dummies | 81.2 x 165.0 | 13,396 | ![srx_core](doc/srx_core_layout.png) |
 | srx_lna | 94-finger input device on a 2 um VSS rail inside a substrate ring, the match MIMs beside its gate, the cascode above it with OUTP leaving upward, an antenna diode on LEN | 136.4 x 73.2 | 9,977 | ![srx_lna](doc/srx_lna_layout.png) |
 | srx_dsc | pair and mirror as two-finger units in d A B B A d rows inside dummies, coupling MIMs mirrored | 48.0 x 68.4 | 3,283 | ![srx_dsc](doc/srx_dsc_layout.png) |
-| srx_ed | follower and replica as unit fingers in one d A B B A B A A B d row, sinks in d A B d, C_ED and its twin mirrored | 105.2 x 77.9 | 8,199 | ![srx_ed](doc/srx_ed_layout.png) |
+| srx_ed | follower and replica as unit fingers in one d A B B A B A A B d row, sinks in d A B d, C_ED and its twin mirrored | 105.2 x 75.9 | 7,989 | ![srx_ed](doc/srx_ed_layout.png) |
 | srx_slicer | input pair as six EDO and two EDR units in d o o r o o r o o d, every row mirrored about the latch's axis with mirror-image wiring | 30.6 x 35.4 | 1,082 | ![srx_slicer](doc/srx_slicer_layout.png) |
 
 Each drawn block has a short KLayout script in `layout/` that places the kit's PCells, with every size in one table at its top, one line per schematic device. `layout/pcells.py` holds what the scripts share (the PCell library, via stacks, device rows and bent resistors). srx_aqg, srx_bias, srx_phase, srx_presc and the lumped coil are not drawn, and their schematics keep their junction areas and estimated wire loads. A drawn block's schematic carries none, because signoff's LVS refuses ideal capacitors in it and the extraction holds the wiring.
