@@ -26,5 +26,7 @@ xmin drain gate VSS VSS sg13_lv_nmos w=94u l=0.2u ng=94 as=18.16p ad=17.86p ps=1
 * ss_hot. It also slows LEN's edges to about 10 ns, which softens the LNA's return.
 xmcas OUTP LEN drain VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ wide for headroom at ss_cold
 xcl LEN VSS cap_cmim w=36.5u l=36.5u $ 2 pF
-xdl VSS LEN dantenna w=0.78u l=0.78u $ antenna diode, because xcl's top plate is 260 times the cascode's gate area
+* The top plate of xcl is 260 times the cascode's gate area, so LEN needs an antenna diode. The kit's dantenna
+* stops the transients with a time step too small, so the drain of an off NMOS serves as the diode.
+xmdl LEN VSS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ antenna diode, its gate large enough for VSS's metal
 .ends srx_lna

@@ -778,8 +778,9 @@ Found while drawing the signal path
      - The LNA's cascode gates hang on LEN's 36.5 um MIM, which broke the kit's antenna ratio on
        TopMetal1 and TopMetal2 (16 items).
      - fails the antenna stand-in
-     - A kit antenna diode (0.78 um square) on LEN beside the cascode's gate bar, in the schematic and the
-       layout alike. ``layout/merge_extracted.py`` keeps it.
+     - The drain of an off NMOS (2u x 0.5u, gate and source on VSS) on LEN beside the cascode, in the
+       schematic and the layout alike. The kit's dantenna was tried first, and its model stopped every
+       transient of the front end with a time step too small.
      - ``make antenna`` (CI run).
    * - S7
      - The drawn blocks add their units and dummies to every transient of the whole front end (about

@@ -11,7 +11,7 @@ SIZES = {
     "xmin": (1.0, 0.2, 94),
     "xmcas": (5.0, 0.13, 8),
     "xcl": (36.5, 36.5),
-    "xdl": (0.78, 0.78),
+    "xmdl": (2.0, 0.5, 1),
 }
 
 RAIL = 2.0                # VSS rail under the input device, Metal1
@@ -118,14 +118,18 @@ stack(len_x, len_y, "M2", "TM1")
 box("TM1", len_x - 1.0, len_y, len_x + 1.0, mim_y + 1.0)
 label("M2", "LEN", len_x - 1.5, len_y)
 
-# antenna diode just above the gate bar, on Metal1
+# antenna diode: the drain of an off NMOS beside the cascode, its source and gate on the VSS strip below
 # The top plate of xcl on LEN is about 260 times the cascode's gate area, past the kit's antenna ratio without a
-# diode. The diode's Metal1 is grown 0.05 um past the PCell's own, which the DRC deck wants (M1.c1).
-diode_side = SIZES["xdl"][0]
-diode_x, diode_y = cascode.bar[1] - 0.6 - diode_side / 2, cascode.top + 0.9
-pcell("dantenna", diode_x, diode_y, w=f"{diode_side:.3f}u", l=f"{diode_side:.3f}u")
-box("M1", diode_x + 0.09, diode_y + 0.09, diode_x + diode_side - 0.09, diode_y + diode_side - 0.09)
-box("M1", diode_x + 0.19, cascode.top + 0.4, diode_x + diode_side - 0.19, diode_y + 0.2)
+# diode. The kit's dantenna stops the front end's transients with a time step too small at its corner diode,
+# which has series resistance and no capacitance, so a drain junction serves instead.
+tie_w, tie_l, tie_fingers = SIZES["xmdl"]
+tie = place(drawing.device(tie_w, tie_l, tie_fingers), cascode.right + 0.8, cas_y)
+tie_source, tie_drain = tie.stripes[0], tie.stripes[1]
+tie_bar_y = cas_y + tie_w + 0.335
+box("M1", tie_source - 0.08, ring_top, tie_source + 0.08, tie_bar_y + 0.145)
+box("M1", tie_source - 0.08, tie_bar_y - 0.145, tie.bar[1], tie_bar_y + 0.145)
+stack(tie_drain, cas_y + 0.5, "M1", "M2")
+vline("M2", tie_drain, cas_y + 0.3, len_y + 0.1)
 
 # VBL: resistor top to the top plate of its MIM
 vbl_x = cb_x - 3.0

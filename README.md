@@ -65,7 +65,7 @@ At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares 
 | block | contents | current at tt |
 |---|---|---|
 | srx_bias | IREF's diode, the mirrors of VBA, VBD, VBS, VBE and VBL, and their decoupling | IREF and 29.5 uA of lines |
-| srx_lna | cascode common source, rppd gate bias, capacitive match, 2 pF and an antenna diode on the cascode's gate (LEN) (drawn) | about 450 uA while LEN is high |
+| srx_lna | cascode common source, rppd gate bias, capacitive match, 2 pF and an antenna diode (an off NMOS's drain) on the cascode's gate (LEN) (drawn) | about 450 uA while LEN is high |
 | srx_coil | centre-tapped 3 nH coil, lumped, Q 12 | |
 | srx_core | cross-coupled pair, 4-bit MIM bank, switched pedestal and five DAC bits (drawn) | I_DAC(D) from the QCLK rising edge to the end of the hold-off |
 | srx_aqg | sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD | 6 uA into RAMP, the stage rising to 12% of I_DAC(D) at the strobe, about 75 uA into the dummies in the quench |
@@ -162,7 +162,7 @@ The model's selectivity is held to the transistors at tt and at ff_cold, the cor
 | block | drawn as | size (um) | area (um2) | layout |
 |---|---|---|---|---|
 | srx_core | pair interdigitated with dummies, bank MIMs mirrored about the tank axis, 41 DAC units in a common-centroid array inside dummies | 81.2 x 165.0 | 13,396 | ![srx_core](doc/srx_core_layout.png) |
-| srx_lna | 94-finger input device on a 2 um VSS rail inside a substrate ring, the match MIMs beside its gate, the cascode above it with OUTP leaving upward, an antenna diode on LEN | 136.4 x 73.2 | 9,977 | ![srx_lna](doc/srx_lna_layout.png) |
+| srx_lna | 94-finger input device on a 2 um VSS rail inside a substrate ring, the match MIMs beside its gate, the cascode above it with OUTP leaving upward, an off NMOS beside it as LEN's antenna diode | 136.4 x 73.2 | 9,977 | ![srx_lna](doc/srx_lna_layout.png) |
 | srx_dsc | pair and mirror as two-finger units in d A B B A d rows inside dummies, coupling MIMs mirrored | 48.0 x 68.4 | 3,283 | ![srx_dsc](doc/srx_dsc_layout.png) |
 | srx_ed | follower and replica as unit fingers in one d A B B A B A A B d row, sinks in d A B d, C_ED and its twin mirrored | 105.2 x 75.9 | 7,989 | ![srx_ed](doc/srx_ed_layout.png) |
 | srx_slicer | input pair as six EDO and two EDR units in d o o r o o r o o d, every row mirrored about the latch's axis with mirror-image wiring | 30.6 x 35.4 | 1,082 | ![srx_slicer](doc/srx_slicer_layout.png) |

@@ -286,7 +286,7 @@ In the first drawing of the slicer the inverted clock ran beside outo and outr, 
 
 ## The LNA's cascode gates and the antenna rules
 
-LEN carries a 36.5 um MIM, whose plate area against the cascode's eight 5u x 0.13u gates broke the kit's antenna ratio on TopMetal1 and TopMetal2 (16 items in the kit's antenna deck). A flipped MIM would have moved the violation to Metal5, so LEN now has a kit antenna diode (0.78 um square) beside the cascode's gate bar, in the schematic and the layout alike.
+LEN carries a 36.5 um MIM, whose plate area against the cascode's eight 5u x 0.13u gates broke the kit's antenna ratio on TopMetal1 and TopMetal2 (16 items in the kit's antenna deck). A flipped MIM would have moved the violation to Metal5, so LEN first got a kit antenna diode (dantenna, 0.78 um square). Its model stopped every transient of the front end with a time step too small at the diode's corner part, which has 486 kohm of series resistance and no capacitance (model parameters at tt, quench run), so the diode is now the drain of an off NMOS (2u x 0.5u, gate and source on VSS) beside the cascode. A 1u x 0.13u one broke the ratio with a diode on VSS instead, whose metal is large against so small a gate (kit's antenna deck).
 
 ## The model bench timed out
 
