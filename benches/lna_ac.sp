@@ -2,7 +2,6 @@ srx lna_ac: the LNA alone at 2.42 GHz, its gain and S11 from the 50 ohm port and
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
 .include ../cells/srx_lna.sp
 .include board.sp
 

@@ -2,7 +2,6 @@ SRX LNA, bias current and transconductance into the tank
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
 .include ../../cells/srx_bias.sp
 .include ../../cells/srx_lna.sp
 .include ../../cells/srx_coil.sp
