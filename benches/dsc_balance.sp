@@ -26,10 +26,10 @@ xrb1 vdd vbd 0 rppd w=0.5u l=18.56u b=5
 xrb2 vbd 0 0 rppd w=0.5u l=18.54u b=17
 xcbd vbd 0 cap_cmim w=12u l=12u
 .subckt detector rfo vbd vbe vdd
-xcc rfo g cap_cmim w=12u l=12u
+xcc rfo g cap_cmim w=11u l=11u
 xrg vbd g 0 rppd w=0.5u l=18.64u b=1
 xm vdd g edo 0 sg13_lv_nmos w=8u l=0.26u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-xms edo vbe 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms edo vbe 0 0 sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xced edo 0 cap_cmim w=36u l=36u
 .ends detector
 

@@ -8,14 +8,15 @@ xrb2 vb VSS VSS rppd w=0.5u l=18.54u b=17
 xcb vb VSS cap_cmim w=12u l=12u
 
 * RF coupled onto the bias; 20 kohm is far above the buffer's 2.6 kohm load at 2.4 GHz
-* xcc is 12u rather than 8u. It passes 0.92 of RFO to g1 against 0.77, and its heavier load on RFO costs
-* less than that (threshold bench at ss_hot, extracted).
-xcc RFO g1 cap_cmim w=12u l=12u
+* xcc is 11u rather than 8u. It passes 0.92 of RFO to g1 against 0.77, and its heavier load on RFO costs
+* less than that. A 12u MIM gains nothing more, because its larger bottom plate loads g1 (threshold bench at
+* ss_hot, extracted).
+xcc RFO g1 cap_cmim w=11u l=11u
 xrg1 vb g1 VSS rppd w=0.5u l=18.64u b=1
 
 * detector follower and replica, four 2u fingers each, drawn d A B B A B A A B d
 * The follower's gate and overlap load g1 behind xcc, and at ss_hot 5u fingers held the threshold at 134 mV
-* of tank, against 104 mV with 2u fingers and the larger xcc. The smaller gates raise the detector's offset
+* of tank, against 104 mV with 2u fingers, the larger xcc and the 1.5u sinks. The smaller gates raise the detector's offset
 * sigma at ss_cold from 2.1 to 4.2 mV and the threshold's from 3.6 to 4.1 mV, a spread of 0.17 of the mean
 * (threshold bench, 30 samples, extracted).
 * Each finger is its own instance with its own mismatch draw.
@@ -31,17 +32,19 @@ xmd1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xmd2 VSS VSS VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sinks, drawn d A B d
-xm3 EDO VBE VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 EDR VBE VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd3 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd4 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1.5u wide, 3 uA a side rather than 4. The settled transfer at ss_hot gains about 1 mV of tank, and the
+* slower follower keeps ed_one at ff_cold under its 55 mV (54.6 against 55.6 mV with 2u sinks, extracted).
+xm3 EDO VBE VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xm4 EDR VBE VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmd3 VSS VSS VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmd4 VSS VSS VSS VSS sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* C_ED sets about 8 MHz with the follower's gm and 2 mV/ns of fall
+* C_ED sets about 6 MHz with the follower's gm and 1.5 mV/ns of fall
 xc1 EDO VSS cap_cmim w=36u l=36u
 
 * replica on the same bias behind a low-pass, so it holds the DC level only
 * xcg2 is drawn as xcc's twin, mirrored.
 xrg2 vb g2 VSS rppd w=0.5u l=18.64u b=1
-xcg2 g2 VSS cap_cmim w=12u l=12u
+xcg2 g2 VSS cap_cmim w=11u l=11u
 xc2 EDR VSS cap_cmim w=36u l=36u
 .ends srx_ed

@@ -1,17 +1,19 @@
 """Layout of srx_ed from the kit's PCells, written to build/layout/srx_ed.gds."""
 
-from pcells import Drawing, above, below, span
+import pya
+
+from pcells import Drawing, above, below, nm, span
 
 # sizes: MOS finger w, l and fingers; MIM sides; rppd w, l of one stripe and bends
 SIZES = {
     "xm1": (2.0, 0.26, 4),      # follower
     "xm2": (2.0, 0.26, 4),      # replica
-    "xm3": (2.0, 2.0, 1),       # follower sink
-    "xm4": (2.0, 2.0, 1),       # replica sink
+    "xm3": (1.5, 2.0, 1),       # follower sink
+    "xm4": (1.5, 2.0, 1),       # replica sink
     "xc1": (36.0, 36.0),        # C_ED
     "xc2": (36.0, 36.0),
-    "xcc": (12.0, 12.0),
-    "xcg2": (12.0, 12.0),
+    "xcc": (11.0, 11.0),
+    "xcg2": (11.0, 11.0),
     "xcb": (12.0, 12.0),
     "xrb1": (0.5, 18.56, 5),
     "xrb2": (0.5, 18.54, 17),
@@ -88,19 +90,23 @@ hline("M2", vb_left - 0.145, pads[0][0] + 0.145, vb_line)
 stack(0.0, vb_line, "M2", "M3")
 
 # coupling MIM (g1 on its bottom plate) and the replica's filter MIM, mirrored
+# The TM1 straps start level with the kit's own TM1 over the MIM, whose inset changes with the MIM's size,
+# so that the two leave no step narrower than TM1's minimum width.
 side = SIZES["xcc"][0]
 coupling_x = -X_GATE - 3.0 - side
 mim(coupling_x, Y_GATE_MIM, side)
+plate = pya.Box(nm(coupling_x), nm(Y_GATE_MIM), nm(coupling_x + side), nm(Y_GATE_MIM + side))
+y_strap = pya.Region(drawing.top.begin_shapes_rec_overlapping(drawing.index["TM1"], plate)).bbox().bottom / 1000 + 0.82
 box("M5", coupling_x + side, Y_GATE_MIM + 0.6, -X_GATE + 0.31, Y_GATE_MIM + 1.4)
 stack(-X_GATE, Y_GATE_MIM + 1.0, "M3", "M5")
-box("TM1", coupling_x - 3.0, Y_GATE_MIM + 0.18, coupling_x + 1.0, Y_GATE_MIM + 1.82)
-label("TM1", "RFO", coupling_x - 2.0, Y_GATE_MIM + 1.0)
+box("TM1", coupling_x - 3.0, y_strap - 0.82, coupling_x + 1.0, y_strap + 0.82)
+label("TM1", "RFO", coupling_x - 2.0, y_strap)
 
 side = SIZES["xcg2"][0]
 filter_x = X_GATE + 3.0
 mim(filter_x, Y_GATE_MIM, side)
-box("TM1", X_GATE - 0.82, Y_GATE_MIM + 0.18, filter_x + 1.0, Y_GATE_MIM + 1.82)
-stack(X_GATE, Y_GATE_MIM + 1.0, "M3", "TM1")
+box("TM1", X_GATE - 0.82, y_strap - 0.82, filter_x + 1.0, y_strap + 0.82)
+stack(X_GATE, y_strap, "M3", "TM1")
 # bottom plate straight into the VSS bottom plate of C_ED's twin below
 box("M5", filter_x + 4.0, Y_ED + SIZES["xc2"][1], filter_x + 7.0, Y_GATE_MIM)
 
@@ -137,7 +143,7 @@ for sign, net in ((-1, "EDO"), (1, "EDR")):
 for sign, out, gate_net in ((-1, "EDO", "g1"), (1, "EDR", "g2")):
     drawing.trunk(sign * X_OUT, (line[out], sink_line[out]))
     label("M3", out, sign * X_OUT, (line[out] + sink_line[out]) / 2)
-    drawing.trunk(sign * X_GATE, (gate[gate_net],), (Y_GATE_MIM + 1.0,))
+    drawing.trunk(sign * X_GATE, (gate[gate_net],), (max(Y_GATE_MIM + 1.0, y_strap),))
     drawing.trunk(sign * X_VSS, (gate["VSS"], line["VSS"], sink_line["VSS"], res_line["VSS"]))
     for y in (line["VSS"], sink_line["VSS"]):
         drawing.tie(sign * X_VSS, y, sign * 1.6)
