@@ -9,16 +9,16 @@ xcb vb VSS cap_cmim w=12u l=12u
 
 * RF coupled onto the bias; 20 kohm is far above the buffer's 2.6 kohm load at 2.4 GHz
 * xcc is 11u rather than 8u. It passes 0.92 of RFO to g1 against 0.77, and its heavier load on RFO costs
-* less than that. A 12u MIM gains nothing more, because its larger bottom plate loads g1 (threshold bench at
-* ss_hot, extracted).
+* less than that (threshold bench at ss_hot, extracted). A 12u MIM gave the same ed_one at ff_cold, because
+* its larger bottom plate loads g1 as well.
 xcc RFO g1 cap_cmim w=11u l=11u
 xrg1 vb g1 VSS rppd w=0.5u l=18.64u b=1
 
 * detector follower and replica, four 2u fingers each, drawn d A B B A B A A B d
-* The follower's gate and overlap load g1 behind xcc, and at ss_hot 5u fingers held the threshold at 134 mV
-* of tank, against 104 mV with 2u fingers, the larger xcc and the 1.5u sinks. The smaller gates raise the detector's offset
-* sigma at ss_cold from 2.1 to 4.2 mV and the threshold's from 3.6 to 4.1 mV, a spread of 0.17 of the mean
-* (threshold bench, 30 samples, extracted).
+* Their gates and overlaps load g1 behind xcc. With 5u fingers the ss_hot threshold took 134 mV of tank,
+* and with 2u fingers, the 11u xcc and the 1.5u sinks it takes 104 mV. The smaller gates give the detector
+* 4.1 mV of offset sigma at ss_cold, against 2.1 mV with 5u fingers, and the threshold a spread of 0.15 of
+* its mean (threshold bench, 30 samples, extracted).
 * Each finger is its own instance with its own mismatch draw.
 xm1a VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm1b VDD g1 EDO VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
