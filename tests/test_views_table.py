@@ -52,3 +52,12 @@ def test_a_missing_values_file_or_separation_fails(tmp_path):
     log.write_text("sep_bit1_mv = 3\n")
     with pytest.raises(views_table.sheet.TableError):
         views_table.table(tmp_path / "sch", tmp_path / "ext", "run A", "run B")
+
+
+def test_the_markdown_table_keeps_every_cell(tmp_path):
+    run(tmp_path / "sch", {"tt": -15.8}, [24.0, 11.5], 118.0)
+    run(tmp_path / "ext", {"tt": -14.1}, [12.5, 30.0], 109.5)
+    lines = views_table.markdown(views_table.table(tmp_path / "sch", tmp_path / "ext", "run A", "run B")).splitlines()
+    assert lines[0] == "| row | limit | unit | tt | ss_cold | ss_hot | ff_cold |"
+    assert "| s11 | at most -8 | dB | -15.8 / -14.1 | -- / -- | -- / -- | -- / -- |" in lines
+    assert lines[-1] == "| ook separation |  | mV | 118 / 109.5 |  |  |  |"

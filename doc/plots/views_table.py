@@ -31,6 +31,20 @@ def pair(schematic, extracted):
     return f"{sheet.number(schematic)} / {sheet.number(extracted)}"
 
 
+def markdown(text):
+    """The same table as Markdown, for the README."""
+    rows, row = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            row = [line[len("   * - "):]]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[len("     - "):])
+    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def table(schematic_folder, extracted_folder, schematic_run, extracted_run):
     views = {}
     for name, folder in (("schematic", schematic_folder), ("extracted", extracted_folder)):
@@ -67,9 +81,12 @@ def main():
     parser.add_argument("--schematic-run", required=True, help="the first run's name")
     parser.add_argument("--extracted-run", required=True, help="the second run's name")
     parser.add_argument("--out", default=str(ROOT / "doc" / "views_table.rst"))
+    parser.add_argument("--markdown", help="also write the table as Markdown to this file")
     arguments = parser.parse_args()
     text = table(arguments.schematic, arguments.extracted, arguments.schematic_run, arguments.extracted_run)
     Path(arguments.out).write_text(text)
+    if arguments.markdown:
+        Path(arguments.markdown).write_text(markdown(text))
 
 
 if __name__ == "__main__":
