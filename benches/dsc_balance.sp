@@ -21,7 +21,7 @@ xmne vbe vbe 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xce vbe 0 cap_cmim w=25.8u l=25.8u
 
 * detector input with the devices and sizes of srx_ed: bias divider, coupling MIM, gate resistor,
-* the eight follower fingers as one device, sink and C_ED
+* the four follower fingers as one device, sink and C_ED
 xrb1 vdd vbd 0 rppd w=0.5u l=18.56u b=5
 xrb2 vbd 0 0 rppd w=0.5u l=18.54u b=17
 xcbd vbd 0 cap_cmim w=12u l=12u

@@ -70,7 +70,7 @@ At the QCLK falling edge SCLK (one inverter of QCLK) rises, the slicer compares 
 | srx_core | cross-coupled pair, 4-bit MIM bank, switched pedestal and five DAC bits (drawn) | I_DAC(D) from the QCLK rising edge to the end of the hold-off |
 | srx_aqg | sawtooth mirror, the stage's fingers into TAIL, and the dummy units on VBD | 6 uA into RAMP, the stage rising to 12% of I_DAC(D) at the strobe, about 75 uA into the dummies in the quench |
 | srx_dsc | AC-coupled NMOS pair with mirror load, rppd gate bias (drawn) | 150 uA of tail and 8 uA of divider, always on |
-| srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias (drawn) | 4 uA a follower and 5 uA of divider |
+| srx_ed | weak-inversion follower with C_ED and its replica, rppd gate bias (drawn) | 3 uA a follower and 5 uA of divider |
 | srx_slicer | PMOS-input StrongARM latch with its threshold from six EDO and two EDR input units, and NAND SR latch (drawn) | dynamic |
 | srx_phase | hold-off, LNA rest, RAMP reset, DAC line drivers and SCLK | dynamic |
 | srx_presc | two 37.5 fF taps on the tank behind PMOS switches that TUNE closes, a current-mode first divide-by-2, a full-swing pair and three TSPC dividers (51 MOS) | 196 to 392 uA over the corners while TUNE is high (presc bench), leakage otherwise |
