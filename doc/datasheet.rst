@@ -99,7 +99,7 @@ the LNA stays on. The data's user reads DOUT at the next QCLK rising edge.
      - 150 uA of tail and 8 uA of divider, always on
    * - srx_ed
      - weak-inversion follower with C_ED and its replica, rppd gate bias
-     - 4 uA a follower and 5 uA of divider
+     - 3 uA a follower and 5 uA of divider
    * - srx_slicer
      - PMOS-input StrongARM latch and NAND SR latch
      - dynamic
