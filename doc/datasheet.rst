@@ -768,7 +768,22 @@ schematic view's s11 is the specification's own figure.
 
 .. include:: views_table.rst
 
-VIEWS_NOTES
+What moved, row by row:
+
+- s11: the drawn gate carries about 46 fF to VSS that the schematic leaves out, most of it the DC block's
+  bottom plate over the substrate, so C2 sits between the two views and both meet -8 dB.
+- bank_low, bank_high, bank_step: in the schematic view the core is its schematic too. The extracted core's
+  trunks and units, the LNA's drawn OUTP and the buffer's drawn inputs lower every code by about 0.7 to 1.6%.
+- threshold rows: the slicer's threshold is set by its drawn wiring, the capacitance of xo, xr, outo and
+  outr and their coupling to each other and to tail. Its schematic carries none of it, and there the nominal
+  threshold is 8 to 15 mV against 24 to 36 mV extracted, so at ss_cold one sample trips at rest and the
+  schematic view's threshold rows go unmeasured. The unit-form schematic with estimated wire loads, on which
+  the threshold was centred before the drawing, stands in the history of cells/srx_slicer.sp.
+- decision_fall and threshold_tank follow the same threshold: the tank amplitude it takes is lower on the
+  schematic because the threshold is.
+- sens, bw, power, agree, agree_offset and the ook separation: the model and ook benches were not run in the
+  schematic view. At 10 to 25 CPU-minutes a corner on this machine they did not fit beside the CI run, so
+  those rows give the extracted figure alone.
 
 Noise basis
 -----------
