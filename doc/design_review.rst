@@ -792,7 +792,7 @@ Found while drawing the signal path
      - The unit-form slicer's threshold is set by its wiring (the capacitance of xo, xr, outo and outr and
        their coupling to each other and to tail). Its schematic, which carries no wire load once drawn,
        trips at 8 to 15 mV nominal against 24 to 36 mV extracted, and at ss_cold one of 30 samples trips
-       at rest (threshold bench, ``--schematic``, commit da1eb94).
+       at rest (threshold bench, ``--schematic``, commit b220459).
      - the schematic view misses the threshold rows
      - None in the schematic: the threshold was centred on the unit-form schematic with estimated wire
        loads and their couplings, then drawn, and the rows hold on the drawn block at every corner with
