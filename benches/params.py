@@ -13,6 +13,7 @@ import critical
 import frontend
 import measure as measures
 import ngspice
+import power
 import threshold
 
 GROUPS = ["tank", "compression", "quench", "lna", "detector", "slicer", "noise"]
@@ -29,10 +30,12 @@ class ParamsError(measures.MeasureError):
 
 def tank_deck(bank, vdd):
     """AC of the tank at every DAC code in CAL mode with the supply current of each operating point, then
-    once in the quench (CAL low, QCLK low), where the DAC and the ramp are off."""
+    once in the quench (CAL low, QCLK low), where the DAC and the ramp are off. The slicer's own current is
+    left out, because an operating point may leave its latch balanced and drawing its tail current at one
+    code and not the next."""
     runs = []
     for code in range(CODES):
-        runs.append(f"{frontend.set_code(code, vdd)}\nop\nlet idd_{code} = -i(vdd)\nprint idd_{code}\n"
+        runs.append(f"{frontend.set_code(code, vdd)}\nop\nlet idd_{code} = -i(vdd) - i(v.xtop.vpslicer)\nprint idd_{code}\n"
                     f"ac lin 201 1.9g 2.9g\nlet zd = v(xtop.outp) - v(xtop.outn)\n"
                     f"wrdata ac_{bank}_{code}.txt real(zd) imag(zd)\ndestroy all")
     body = "\n".join(runs)
@@ -45,7 +48,7 @@ set wr_singlescale
 {body}
 alter vcal dc = 0
 op
-let idd_off = -i(vdd)
+let idd_off = -i(vdd) - i(v.xtop.vpslicer)
 print idd_off
 ac lin 401 1.9g 3.9g
 let zd = v(xtop.outp) - v(xtop.outn)
@@ -87,7 +90,8 @@ def tank_file(folder, bank, code):
 
 
 def measure_tank(bench, bank):
-    text = bench.run(f"params_tank_{bank}", tank_deck(bank, bench.vdd))
+    deck = tank_deck(bank, bench.vdd)
+    text = bench.run(f"params_tank_{bank}", power.probed_top() + deck.replace(" srx_top\n", " srx_top_probed\n"))
     tanks = [tank_file(bench.folder, bank, code) for code in range(CODES)]
     slopes = [value[3] for value in tanks]
     f_off, g_off, c_off, _ = tank_file(bench.folder, bank, "off")

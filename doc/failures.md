@@ -291,3 +291,7 @@ LEN carries a 36.5 um MIM, whose plate area against the cascode's eight 5u x 0.1
 ## The model bench timed out
 
 On the 2.0 GHz Xeon with every bench of the run sharing the cores, a corner of the model bench took longer than its 10 minute time-out, and every corner stopped before its BER figures. The command benches' time-outs now allow for that machine (ook and model 60 minutes, quiet and tune 45).
+
+## The DAC currents at ff_cold and the slicer's operating point
+
+The model's tank tables take each code's DAC current from the supply current of an operating point in CAL mode, less that of the quench. In the CI run of da1eb94 the unit-form slicer's latch came out balanced in the operating points of some codes at ff_cold and drew its 79.5 uA tail current there, and 0.9 nA at the next code, so the currents fell from code 4 to 5, 7 to 8, 15 to 16, 20 to 21 and 24 to 25, and the quiet, ook and model benches stopped at ff_cold before their figures (probes of every block's supply at codes 4, 5, 7 and 8, hand run at ff_cold). The tank deck now leaves the slicer's own current out, through a probe in its supply, and the currents rise at every code (`python3 benches/params.py ff_cold tank`, 48 CPU-seconds). No CI run has been made since.
