@@ -83,56 +83,60 @@ DOUT is not defined from power-up until the first strobe. The SR latch in srx_sl
 
 ## Results
 
-Every figure below is from the CI run of commit 6f54446 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.6 GHz, `signoff run` on both configurations). The last column says where each figure comes from. srx_core.toml ended SIGNOFF PASS. srx.toml missed one project row, the band at ff_cold (90 MHz against 30, in bold), which `signoff/pending` lists with its attempts, so it ended SIGNOFF OPEN. Every binding row of the specification is met. Figures in italics miss a stretch row, which gates nothing.
+Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on every configuration). The last column says where each figure comes from. srx_core.toml, srx_lna.toml, srx_dsc.toml, srx_ed.toml and srx_slicer.toml ended SIGNOFF PASS. srx.toml ended SIGNOFF FAIL: its quiet, ook and model benches stopped at ff_cold, because the unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail current, so the measured DAC currents did not rise with the code there. Every row measured at tt, ss_cold and ss_hot is listed below from that run, and the rows of those three benches are blank at ff_cold. The tank deck now leaves the slicer's own current out (commit 8e8f8b9, checked by a tank run at ff_cold by hand), and no CI run has been made since. Figures in italics miss a stretch row, which gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -15.94 | -16.28 | -15.84 | -16.14 | LNA loaded by the extracted core |
-| bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.292 | 2.246 | 2.271 | 2.314 | extracted core |
-| bank_high | highest bank frequency (GHz) | at least 2.485 | 2.554 | 2.523 | 2.558 | 2.549 | extracted core |
-| bank_step | largest step between adjacent codes (MHz) | at most 28 | 20.82 | 22.07 | 22.88 | 18.66 | extracted core |
-| dnl, dnl_corners | largest DAC DNL of 30 fixed-seed samples, loaded by the pair (LSB) | at most 0.5 | 0.224 | 0.231 | 0.1715 | 0.2533 | extracted core |
-| dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.2273 | 0.2896 | 0.2281 | 0.2641 | extracted core (rc) |
-| (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 8 | 6 / 23 | 7 / 7 | model |
-| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.02675 | 5.085e-05 | 26.09 | 0.3965 | extracted core |
-| loud_next | the same, next code (mV) | at least 100 | 149.5 | 118.9 | 186.4 | 163.7 | extracted core |
-| model_next | model against transistors at the next code (%) | -1 to 1 | 0.03833 | 0.4267 | 0.4319 | -0.1188 | model and extracted core |
-| ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 | 0 | extracted core |
-| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 5.327 | 5.978 | 8.971 | 3.655 | extracted core |
-| power | average power over the pattern (mW) | at most 1.8 at tt | 1.642 |  |  |  | extracted core |
-| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.1182 | 0.03614 | 0.3355 | 0.351 | model and extracted core |
-| agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.4453 |  |  |  | model and extracted core |
-| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.06144 | -0.1324 | -0.07161 | 0.09215 | extracted core |
-| sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1333 | 0.1055 | extracted core |
-| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 28.75 | 19 | 19.5 | **90** | model, noise estimate |
-| sens, sens_tt | input power for a BER of 1e-3 at 5 Mb/s (dBm) | at most -60 | -73.16 | -66.6 | -65.64 | -79.32 | model, noise estimate |
-| sens_3mbps | the same at 3 Mb/s, quench tables at 3 MHz (dBm) | at most -60 | -72.66 | -66.1 | -65.14 | -79.39 | model, noise estimate |
-| sens_1mbps | the same at 1 Mb/s, quench tables at 1 MHz (dBm) | at most -60 | -72.84 | -65.6 | -65.33 | -79.38 | model, noise estimate |
-| sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -75.55 / -71.19 | -70.03 / -64.14 | -68.02 / -63.54 | -81.59 / -77.52 | model, noise estimate |
-| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 53.96 | 26.79 | 14.51 | 76.98 | model |
-| gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 | 0 | model, noise estimate |
+| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -11.98 | -9.517 | -12.23 | -11.37 | extracted LNA loaded by the drawn blocks |
+| bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.291 | 2.24 | 2.263 | 2.32 | drawn blocks extracted |
+| bank_high | highest bank frequency (GHz) | at least 2.485 | 2.558 | 2.521 | 2.552 | 2.564 | drawn blocks extracted |
+| bank_step | largest step between adjacent codes (MHz) | at most 28 | 21.33 | 22.38 | 23.14 | 19.39 | drawn blocks extracted |
+| dnl, dnl_corners | largest DAC DNL of 30 fixed-seed samples, loaded by the pair (LSB) | at most 0.5 | 0.224 | 0.231 | 0.1717 | 0.2533 | drawn blocks extracted |
+| dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.1977 | 0.263 | 0.2266 | 0.2332 | extracted core (rc) |
+| (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 9 | 6 / 24 | -- | model |
+| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.000251 | 61.73 | 96.03 |  | drawn blocks extracted |
+| loud_next | the same, next code (mV) | at least 100 | 128.9 | 173.3 | 200.3 |  | drawn blocks extracted |
+| model_next | model against transistors at the next code (%) | -1 to 1 | -0.4705 | -0.06766 | -0.3411 |  | model and drawn blocks extracted |
+| ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 |  | drawn blocks extracted |
+| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 6.849 | 8.056 | 11.25 |  | drawn blocks extracted |
+| power | average power over the pattern (mW) | at most 1.8 at tt | 1.64 |  |  |  | drawn blocks extracted |
+| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.1795 | 0.08809 | 0.6313 |  | model and drawn blocks extracted |
+| agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.6078 |  |  |  | model and drawn blocks extracted |
+| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.1646 | -0.1674 | -0.1884 |  | drawn blocks extracted |
+| sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1322 |  | drawn blocks extracted |
+| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 22 | 21 | 20 |  | model, noise estimate |
+| sens, sens_tt | input power for a BER of 1e-3 at 5 Mb/s (dBm) | at most -60 | -70.15 | -70.93 | -65.67 |  | model, noise estimate |
+| sens_3mbps | the same at 3 Mb/s, quench tables at 3 MHz (dBm) | at most -60 | -69.65 | -69.93 | -65.3 |  | model, noise estimate |
+| sens_1mbps | the same at 1 Mb/s, quench tables at 1 MHz (dBm) | at most -60 | -69.15 | -70.17 | -65.01 |  | model, noise estimate |
+| sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -72.69 / -68.15 | -73.97 / -68.7 | -67.99 / -63.58 |  | model, noise estimate |
+| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 55.39 | 27.98 | 13.3 |  | model |
+| gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 |  | model, noise estimate |
 | gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 29.41 / 0 | 27.74 / 0 | | model |
-| (verdict) | DAC code found with the slicer's verdict, threshold 3 sigma low / high, kicked and from noise | | 11 / 11 | 8 / 8 | 23 / 23 | 7 / 7 | model |
-| verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -75.55 / -71.19 | -70.03 / -64.14 | -68.02 / -63.54 | -81.59 / -77.52 | model, noise estimate |
-| verdict_one_low, _high | one at -60 dBm one step below the slicer's flip, over the threshold (mV) | at least 0 | 62.14 / 43.79 | 31.74 / 12.77 | 27.15 / 9.483 | 81.19 / 61.9 | model |
-| verdict_zero_low, _high | zeros read as ones at the slicer's flip | at most 1e-4 | 0 / 0 | 0 / 0 | 0 / 0 | 6.667e-05 / 0 | model, noise estimate |
-| sens_stretch | sensitivity (dBm), stretch | at most -65 | -73.16 | -66.6 | -65.64 | -79.32 | model, noise estimate |
-| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *28.75* | *19* | *19.5* | *90* | model, noise estimate |
-| threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 18.87 | 10.98 | 24.72 | 16.39 | schematic |
-| threshold_mean | mean threshold (mV) | 20 to 40 | 29.81 | 22.96 | 35.3 | 27.4 | schematic |
-| threshold_spread | sigma over mean | at most 0.25 | 0.143 | 0.1832 | 0.1208 | 0.1543 | schematic |
-| decision_fall | threshold moved by the falling detector (mV) | -1 to 1 | 0.045 | 0.0361 | 0.0553 | 0.0392 | schematic |
-| (threshold_tank) | tank amplitude at the nominal threshold (mV), stretch | at most 150 | 74.21 | 56.96 | 115.6 | 58.75 | schematic |
+| (verdict) | DAC code found with the slicer's verdict, threshold 3 sigma low / high, kicked and from noise | | 11 / 11, 11 / 11 | 9 / 9, 8 / 8 | 24 / 24, 23 / 24 | -- | model |
+| verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -72.69 / -68.15 | -73.97 / -68.7 | -67.99 / -63.58 |  | model, noise estimate |
+| verdict_one_low, _high | one at -60 dBm one step below the slicer's flip, over the threshold (mV) | at least 0 | 63.34 / 43.1 | 33.4 / 12.41 | 26.08 / 5.684 |  | model |
+| verdict_zero_low, _high | zeros read as ones at the slicer's flip | at most 1e-4 | 0 / 0 | 0 / 0 | 0 / 0 |  | model, noise estimate |
+| sens_stretch | sensitivity (dBm), stretch | at most -65 | -70.15 | -70.93 | -65.67 |  | model, noise estimate |
+| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *22* | *21* | *20* | -- | model, noise estimate |
+| threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 19.06 | 15.14 | 23.86 | 20.75 | drawn blocks extracted |
+| threshold_mean | mean threshold (mV) | 20 to 40 | 31.26 | 26.73 | 35.44 | 30.44 | drawn blocks extracted |
+| threshold_spread | sigma over mean | at most 0.25 | 0.1306 | 0.1502 | 0.1146 | 0.1311 | drawn blocks extracted |
+| decision_fall | threshold moved by the falling detector (mV) | -1 to 1 | 0.0666 | 0.0605 | 0.0781 | 0.0605 | drawn blocks extracted |
+| (threshold_tank) | tank amplitude at the nominal threshold (mV), stretch | at most 150 | 67.34 | 53.27 | 103.6 | 53.92 | drawn blocks extracted |
 | tune | channels of 2.36 to 2.485 GHz (1.25 MHz apart, 101) for which srx_cal picks a wrong bank code | 0 | 0 | 0 | 0 | 0 | model with the extracted core's tables |
 | presc_f_high, presc_f_low | division by 16 past 10% above the highest / below the lowest bank frequency, at the smallest tuning swing (MHz) | at least 0 | 900 / 600 | 300 / 900 | 300 / 600 | 900 / 300 | schematic |
-| presc_amplitude | smallest swing divided at the top of the range, over the smallest tuning swing | at most 0.5 | 0.1141 | 0.2688 | 0.3109 | 0.2688 | schematic |
-| presc_current, presc_off | prescaler's supply current running (uA) / with TUNE low (nA) | at most 500 uA / 1 uA | 287.1 / 0.32 | 195.9 / under 0.01 | 201.6 / 3.4 | 392.1 / 0.18 | schematic |
-| tune_fdiv | FDIV times 16 against the running tank's frequency, tuning mode at bank code 7 (%) | -0.1 to 0.1 | 5.8e-05 | | | | extracted core |
+| presc_amplitude | smallest swing divided at the top of the range, over the smallest tuning swing | at most 0.5 | 0.1141 | 0.2688 | 0.3109 | 0.2547 | schematic |
+| presc_current, presc_off | prescaler's supply current running (uA) / with TUNE low (nA) | at most 500 uA / 1 uA | 287.1 / 0.32 | 195.9 / under 0.01 | 201.6 / 3.4 | 392 / 0.18 | schematic |
+| tune_fdiv | FDIV times 16 against the running tank's frequency, tuning mode at bank code 7 (%) | -0.1 to 0.1 | 5.5e-05 | | | | drawn blocks extracted |
 | search_bench, search_reset, cal_reset | failed checks of the search bench (14 cases), unknown outputs of srx_search and srx_cal after reset | 0 | 0 / 0 / 0 | | | | model (Verilator), Icarus |
 | flow_drc, flow_antenna | routed DRC and antenna violations of srx_cal (srx_tune and srx_search) | 0 | 0 / 0 | | | | OpenROAD flow |
 | setup, hold | worst slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | slow 1.28 / 0.74, fast 3.83 / 0.23 | | | | OpenROAD flow |
+| lna_outp_cap | capacitance that the LNA adds to OUTP at 2.42 GHz (fF) | 38 to 49.5 | 45.01 | 41.03 | 44.36 | 45.38 | srx_lna alone, extracted |
+| dsc_balance | load on OUTP less that on OUTN (fF) | -3 to 3 | -1.097 | -0.4529 | 0.4512 | -2.314 | srx_dsc alone, extracted |
+| ed_one | EDO minus EDR 20 ns into a 200 mV tone at RFO (mV) | 25 to 55 | 45.51 | 52.87 | 33.8 | 54.63 | srx_ed alone, extracted |
+| slicer_trip | EDO minus EDR that trips the slicer, no mismatch (mV) | 20 to 40 | 31.31 | 24.07 | 35.54 | 29.81 | srx_slicer alone, extracted |
 
-"CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run` on `signoff/srx_core.toml` and `signoff/srx.toml`, every row at every corner). "Extracted core" means that srx_core is the extracted layout (capacitance, parallel units merged) and every other block is the schematic with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic"; the `cells.spice` of each run folder holds the merged extracted core. "Schematic" rows do not contain the core. "Model" means srx_model under Verilator with parameters measured by the same bench at the same corner. Every BER, sensitivity and bandwidth figure is an estimate, because the model's noise comes from `.noise` of the LNA and tank. The power row binds at tt only, and the other corners are given for reference.
+"CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run` on every configuration in `signoff/`, every row at every corner). "Drawn blocks extracted" means that srx_core, srx_lna, srx_dsc, srx_ed and srx_slicer are their extracted layouts (capacitance; the core's and the LNA's parallel units merged) and every other block is the schematic with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic"; the `cells.spice` of each run folder holds the extracted blocks. The prescaler's rows run srx_presc alone, a schematic. "Model" means srx_model under Verilator with parameters measured by the same bench at the same corner. Every BER, sensitivity and bandwidth figure is an estimate, because the model's noise comes from `.noise` of the LNA and tank. The power row binds at tt only, and the other corners are given for reference.
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
@@ -202,18 +206,22 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 | bank | deck and post step | 16 AC sweeps of the tank with the LNA, buffer and prescaler as loads, DAC at code 16 | 4.7 s | about 19 s |
 | dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 17 s | about 69 s |
 | dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 31 s | about 124 s |
-| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer | 119 to 180 s | 608 s |
+| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer up to 300 mV of tank | 119 to 180 s | 608 s |
 | quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 90 to 103 s | 389 s |
-| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt also the two offset transients of 306 ns | 160 to 176 s, 203 s at tt | 700 s |
+| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt and ff_cold also the two offset transients of 306 ns | 160 to 176 s, 203 s at tt | 700 s |
 | model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 175 to 203 s | 770 s |
 | tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 115 to 157 s | 578 s |
 | presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 68 to 131 s | 416 s |
 | tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 16 s | 16 s |
+| lna_ac | deck (srx_lna.toml) | the LNA alone at 2.42 GHz from a 50 ohm port through Lg, OUTP on the half coil's loss, biased by srx_bias's devices | LNA_CPU | |
+| balance | deck (srx_dsc.toml) | AC of three buffers loaded by copies of the detector's input, OUTP alone, OUTN alone and both | BAL_CPU | |
+| transfer | deck (srx_ed.toml) | 20 ns of the detector from a 200 mV tone at RFO behind 2.6 kohm | ED_CPU | |
+| slicer_trip | deck (srx_slicer.toml) | ten halvings of the EDO step that trips the slicer, EDO and EDR from followers, a clearing strobe first | TRIP_CPU | |
 | search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test of srx_search and srx_cal | | 11 s |
 | flow | command, no corners | the stock OpenROAD flow of srx_cal (srx_tune and srx_search) for ihp-sg13g2, slow and fast corners | | 393 s |
 | faults | | the LNA capacitor (model at tt, 162 s), the long count window (tune at every corner, 359 s), the search that keeps a bit (11 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 11 minutes |
 
-The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of 6f54446 on this machine (Intel Xeon Processor at 2.6 GHz, eight cores, which the benches shared). The deck times are those of one `signoff sim` run of the same bench at tt on the same machine at commit e94de07, whose decks and cells are those of 6f54446, and the corners are taken to cost the same. The two layout faults print no CPU figure. The whole `.ci/run` took 848 s of wall time, and the CPU time that it printed for itself and every process it waited for was 78 min 18 s of user and 1 min 12 s of system time, 79.5 CPU-minutes in all, within the 180 allowed. The command benches and the three faults that report their CPU sum to 73.6 CPU-minutes, and the decks, the short-bit fault's build, pytest, the layout, the extraction, DRC and LVS make up the rest. The same benches reported 9.1 CPU-minutes less in the CI run of e94de07 on the same machine (presc 262 s against 416 s, tune 368 s against 578 s), so a bench's CPU here moves by up to a third with what else the machine runs. The longest bench is the flow, 6.5 CPU-minutes, and the longest corner of an analog bench the model bench at ss_cold, 3.4 CPU-minutes, both under the 30 allowed. On a two-core machine the run can end as late as W/2 + L/2 = 79.5/2 + 6.5/2, about 43 minutes. CPU time differs by machine: the commit 24279fc took about 154 CPU-minutes by the benches' own reports on a 2.0 GHz Xeon, and the commit 43d235a 48.7 CPU-minutes on an eight-core AMD EPYC, so every CPU figure here holds for the processor named.
+The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of da1eb94 on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one ngspice run of the same deck at tt from that run's folders. The command benches that finished took 237.5 CPU-minutes in all, without ook, quiet and model at ff_cold, which stopped early; with them the run would come to about 320 CPU-minutes with the faults, the decks, pytest, layout, extraction, DRC and LVS. The longest bench is ook, 1,681 CPU-seconds at tt and 73 CPU-minutes over three corners. This machine is much slower than the 2.6 GHz Xeon of the earlier CI runs: tune_osc, whose circuit barely changed, took 16 CPU-seconds in the CI run of 6f54446 there and 85 here, and 66 alone at tt, so the same benches cost about four to five times as much. The drawn blocks add their units and dummies to every transient of the whole front end (about 211 MOS became 255), and the unit-form slicer alone made a cut of the ook pattern 19% slower. The run therefore exceeds the 180 CPU-minutes allowed, and the ook bench the 30 allowed for one bench, on this machine; `signoff/pending` lists both with these figures.
 
 The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The quiet bench measures only the tank, compression and quench tables, which CAL-mode trials read. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 12.5 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency. At tt, with the same bits, power and delays, the ones' separations were 115.3 to 117.2 mV at 12.5 ps (CI run of 24279fc) against 115.9 to 116.3 mV at 10 ps (CI run of 57b2f01), and 8 ps against 5 ps moved them by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 
