@@ -61,3 +61,12 @@ def test_the_markdown_table_keeps_every_cell(tmp_path):
     assert lines[0] == "| row | limit | unit | tt | ss_cold | ss_hot | ff_cold |"
     assert "| s11 | at most -8 | dB | -15.8 / -14.1 | -- / -- | -- / -- | -- / -- |" in lines
     assert lines[-1] == "| ook separation |  | mV | 118 / 109.5 |  |  |  |"
+
+
+def test_a_failed_ook_run_leaves_its_corner_unmeasured(tmp_path):
+    run(tmp_path / "sch", {"tt": -15.8}, [24.0], 118.0)
+    run(tmp_path / "ext", {"tt": -14.1}, [24.0], None)
+    log = tmp_path / "ext" / "spec" / "ook" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("cpu_bank_s = 27.6\nook bench failed: parameters: the DAC currents do not rise\n")
+    assert cell(views_table.table(tmp_path / "sch", tmp_path / "ext", "run A", "run B"), "ook separation", "tt") == "118 / --"

@@ -20,7 +20,10 @@ def separations(folder):
         log = Path(folder) / "spec" / "ook" / corner / "command.log"
         if not log.is_file():
             continue
-        match = re.search(rf"^{SEPARATION}\s*=\s*(\S+)", log.read_text(), re.M)
+        text = log.read_text()
+        if re.search(r"^ook bench failed:", text, re.M):
+            continue
+        match = re.search(rf"^{SEPARATION}\s*=\s*(\S+)", text, re.M)
         if not match:
             raise sheet.TableError(f"{log} has no {SEPARATION}")
         found[corner] = float(match[1])

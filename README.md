@@ -111,7 +111,7 @@ Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean cl
 | sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -72.69 / -68.15 | -73.97 / -68.7 | -67.99 / -63.58 |  | model, noise estimate |
 | gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 55.39 | 27.98 | 13.3 |  | model |
 | gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 |  | model, noise estimate |
-| gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 29.41 / 0 | 27.74 / 0 | | model |
+| gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 30.96 / 0 | 28.01 / 0 | | model |
 | (verdict) | DAC code found with the slicer's verdict, threshold 3 sigma low / high, kicked and from noise | | 11 / 11, 11 / 11 | 9 / 9, 8 / 8 | 24 / 24, 23 / 24 | -- | model |
 | verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -72.69 / -68.15 | -73.97 / -68.7 | -67.99 / -63.58 |  | model, noise estimate |
 | verdict_one_low, _high | one at -60 dBm one step below the slicer's flip, over the threshold (mV) | at least 0 | 63.34 / 43.1 | 33.4 / 12.41 | 26.08 / 5.684 |  | model |
@@ -137,6 +137,32 @@ Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean cl
 | slicer_trip | EDO minus EDR that trips the slicer, no mismatch (mV) | 20 to 40 | 31.31 | 24.07 | 35.54 | 29.81 | srx_slicer alone, extracted |
 
 "CI" is the sign-off run of `.ci/run` on a clean clone (`signoff run` on every configuration in `signoff/`, every row at every corner). "Drawn blocks extracted" means that srx_core, srx_lna, srx_dsc, srx_ed and srx_slicer are their extracted layouts (capacitance; the core's and the LNA's parallel units merged) and every other block is the schematic with junction areas and estimated wire loads. signoff's own table labels these rows "on the schematic"; the `cells.spice` of each run folder holds the extracted blocks. The prescaler's rows run srx_presc alone, a schematic. "Model" means srx_model under Verilator with parameters measured by the same bench at the same corner. Every BER, sensitivity and bandwidth figure is an estimate, because the model's noise comes from `.noise` of the LNA and tank. The power row binds at tt only, and the other corners are given for reference.
+
+### Schematic and extracted views
+
+The rows that the drawn blocks move, with every block as its schematic beside the extracted figure (schematic / extracted). The schematic view is `make views` run by hand at commit b220459, whose circuits are those of da1eb94, for the s11, bank and threshold benches at the four corners. The model and ook benches were not run in that view: at 10 to 28 CPU-minutes a corner on this machine they did not fit beside the CI run, so sens, bw, power, agree and the ook separation have no schematic figure. A -- in the extracted column marks a row that stopped at ff_cold in the CI run and so has no figure in its values file; the results table above gives its measured corners. The drawn blocks' schematics carry no wire loads. The specification states S11 on schematic transistors, so the schematic view's s11 (worst -9.37 dB at ss_hot) is its own figure.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| s11 | at most -8 | dB | -9.875 / -11.98 | -12.94 / -9.517 | -9.371 / -12.23 | -10.54 / -11.37 |
+| bank_low | at most 2.36 | GHz | 2.31 / 2.291 | 2.259 / 2.24 | 2.285 / 2.263 | 2.337 / 2.32 |
+| bank_high | at least 2.485 | GHz | 2.599 / 2.558 | 2.562 / 2.521 | 2.598 / 2.552 | 2.6 / 2.564 |
+| bank_step | at most 28 | MHz | 22.5 / 21.33 | 23.78 / 22.38 | 24.84 / 23.14 | 20.37 / 19.39 |
+| threshold | at least 10.1 | mV | -- / 19.06 | -- / 15.14 | -- / 23.86 | -- / 20.75 |
+| threshold_mean | at least 20 and at most 40 | mV | -- / 31.26 | -- / 26.73 | -- / 35.44 | -- / 30.44 |
+| threshold_spread | at most 0.25 | sigma/mean | -- / 0.1306 | -- / 0.1502 | -- / 0.1146 | -- / 0.1311 |
+| decision_fall | at least -1 and at most 1 | mV | 0.0358 / 0.0666 | 0.0284 / 0.0605 | 0.0457 / 0.0781 | 0.0294 / 0.0605 |
+| sens | at most -60 | dBm | -- / -- | -- / -- | -- / -- | -- / -- |
+| sens_tt | at most -60 | dBm | -- / -70.15 |  |  |  |
+| bw | at most 30 | MHz | -- / -- | -- / -- | -- / -- | -- / -- |
+| power | at most 1.8 | mW | -- / 1.64 |  |  |  |
+| agree | at most 3 | dB | -- / -- | -- / -- | -- / -- | -- / -- |
+| agree_offset | at most 3 | dB | -- / -- |  |  | -- / -- |
+| ook separation |  | mV | -- / 125.5 | -- / 127.3 | -- / 102.2 |  |
+
+- s11: the drawn gate carries about 46 fF to VSS that the schematic leaves out, so C2 sits between the two views and both meet -8 dB.
+- bank rows: the schematic view has the core as its schematic too. The extracted core's trunks and units, the LNA's drawn OUTP and the buffer's drawn inputs lower every code by 0.7 to 1.6%.
+- threshold rows: the slicer's threshold is set by its drawn wiring (the capacitance of xo, xr, outo and outr and their coupling to each other and to tail). Without it the nominal threshold is 8 to 15 mV against 24 to 36 mV extracted, and at ss_cold one sample trips at rest, so the schematic view's sample rows go unmeasured. decision_fall follows the same threshold.
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
