@@ -745,6 +745,13 @@ Results
 
 .. include:: datasheet_table.rst
 
+The table comes from the CI run of da1eb94, in which the quiet, ook and model benches stopped at ff_cold: the
+unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail
+current, so the measured DAC currents did not rise with the code. signoff's values file holds no figure for a
+row that stopped at any corner, so those rows are blank here, and the README's results table gives their
+measured corners. The tank deck now leaves the slicer's own current out (commit 8e8f8b9), and no CI run has
+been made since.
+
 Every row of the specification and of the project's own checks is listed, with the worst value at each
 corner (the worst of the 30 mismatch samples where the row draws them), the least margin over the corners
 (positive when met) and the source of the figure. "Drawn blocks extracted" means that srx_core, srx_lna,
@@ -887,11 +894,13 @@ at -55 dBm the receiver still has 11 to 20 dB of excess over its sensitivity, an
 Open items
 ----------
 
-``signoff/pending`` lists what stays open, with its reasons and the attempts made. In the CI run named
-under "Results" one project row fails, the band at ff_cold (90 MHz against 30), which the list holds with its
-attempts. With the prescaler in srx_top the benches' bank choice at ff_cold (the code nearest 2.42 GHz) moved
-from bank code 8 to bank code 7, whose found code lies at critical, where the Q-enhancement is largest. The
-binding rows of the specification are all met. The findings that stay open are:
+``signoff/pending`` lists what stays open, with its reasons and the attempts made. The CI run of da1eb94
+ended SIGNOFF PASS on the five drawn blocks' configurations and SIGNOFF FAIL on the front end, whose rows of
+the quiet, ook and model benches went unmeasured at ff_cold (see "Results"). The band at ff_cold, 90 MHz in
+the CI run of 6f54446, stays listed with its attempts, because it follows where critical falls within one
+DAC step. The sign-off run exceeds the 180 CPU-minutes allowed on this machine, an Intel Xeon at 2.0 GHz,
+which runs the same benches four to five times slower than the 2.6 GHz Xeon of the earlier runs; the list
+holds that with its figures. The findings that stay open are:
 
 - The first loud code settles at 120 to 190 mV over the corners (quiet bench by corner, commit 6de4cbf), not
   the 200 mV aimed at, so the quiet boundary stays soft.

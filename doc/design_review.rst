@@ -679,7 +679,14 @@ CI run repeated on another machine, named these cases.
    * - X6
      - bw at ff_cold was met once and stood in the pending list.
      - a met row turned into an open one
-     - FILL
+     - Not met. The found code's net conductance lies anywhere within one DAC step (about 73 uS at ff_cold)
+       of the quiet boundary, and over the 100 ns window a step is worth about 2.5 nepers (22 dB) of gain,
+       so a band taken at a fixed -55 dBm follows where critical falls within the step. At bank code 7 the
+       found code sits at -2.2 uS, at critical, and gave 90 MHz (CI run of 6f54446); the recorded attempts
+       on the stage and the DAC's timing (in ``signoff/pending``) gave 29.25 to 122 MHz. In the CI run of
+       da1eb94 tt, ss_cold and ss_hot gave 22, 21 and 20 MHz, and ff_cold went unmeasured (the DAC currents
+       at ff_cold, since mended). The row stays listed; a push that shrinks where the gain is high belongs to
+       the margins step.
      - Row bw at every corner (CI run).
 
 Review of the plan for the drawn signal path
@@ -786,7 +793,11 @@ Found while drawing the signal path
      - The drawn blocks add their units and dummies to every transient of the whole front end (about
        211 MOS became 255), and the unit-form slicer alone made a cut of the ook pattern 19% slower.
      - the CPU caps
-     - FILL
+     - Not met on this machine. The CI run of da1eb94 on an Intel Xeon at 2.0 GHz took 237.5 CPU-minutes
+       in the command benches that finished, about 320 with the rest, and ook 73 CPU-minutes over three
+       corners; tune_osc took 85 CPU-seconds there against 16 on the 2.6 GHz Xeon of the CI run of 6f54446.
+       The drawn blocks' units stay separate, because each finger must draw its own mismatch. Listed in
+       ``signoff/pending`` with these figures.
      - The CPU table in the README (CI run).
    * - S8
      - The unit-form slicer's threshold is set by its wiring (the capacitance of xo, xr, outo and outr and
