@@ -228,26 +228,26 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 
 | bench | kind | what it runs | CPU a corner | CPU in all |
 |---|---|---|---|---|
-| s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 2.4 s | about 10 s |
-| bank | deck and post step | 16 AC sweeps of the tank with the LNA, buffer and prescaler as loads, DAC at code 16 | 4.7 s | about 19 s |
-| dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 17 s | about 69 s |
-| dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 31 s | about 124 s |
-| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer up to 300 mV of tank | 119 to 180 s | 608 s |
-| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 90 to 103 s | 389 s |
-| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt and ff_cold also the two offset transients of 306 ns | 160 to 176 s, 203 s at tt | 700 s |
-| model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 175 to 203 s | 770 s |
-| tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 115 to 157 s | 578 s |
-| presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 68 to 131 s | 416 s |
-| tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 16 s | 16 s |
-| lna_ac | deck (srx_lna.toml) | the LNA alone at 2.42 GHz from a 50 ohm port through Lg, OUTP on the half coil's loss, biased by srx_bias's devices | LNA_CPU | |
-| balance | deck (srx_dsc.toml) | AC of three buffers loaded by copies of the detector's input, OUTP alone, OUTN alone and both | BAL_CPU | |
-| transfer | deck (srx_ed.toml) | 20 ns of the detector from a 200 mV tone at RFO behind 2.6 kohm | ED_CPU | |
-| slicer_trip | deck (srx_slicer.toml) | ten halvings of the EDO step that trips the slicer, EDO and EDR from followers, a clearing strobe first | TRIP_CPU | |
-| search | command, no corners | Verilator bench of srx_search around srx_model on 14 parameter sets, and the Icarus reset test of srx_search and srx_cal | | 11 s |
-| flow | command, no corners | the stock OpenROAD flow of srx_cal (srx_tune and srx_search) for ihp-sg13g2, slow and fast corners | | 393 s |
-| faults | | the LNA capacitor (model at tt, 162 s), the long count window (tune at every corner, 359 s), the search that keeps a bit (11 s), the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), and the open source (LVS) | | about 11 minutes |
+| s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 0.7 s | about 3 s |
+| bank | deck and post step | 16 AC sweeps of the tank with the LNA, buffer and prescaler as loads, DAC at code 16 | 3.3 s | about 13 s |
+| dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 1 s a sample | about 2 minutes |
+| dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 2.7 s a sample | about 6 minutes |
+| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer up to 300 mV of tank | about 350 s for 31 runs | 1,400 s |
+| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 677 to 779 s | 2,192 s at three corners (ff_cold stopped) |
+| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt and ff_cold also the two offset transients of 306 ns | 1,312 to 1,681 s | 4,381 s at three corners (ff_cold stopped) |
+| model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 671 to 693 s | 2,049 s at three corners (ff_cold stopped) |
+| tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 354 to 469 s | 1,630 s |
+| presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 418 to 469 s | 1,764 s |
+| tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 85 s | 85 s |
+| lna_ac | deck (srx_lna.toml) | 0.8 s | about 3 s |
+| balance | deck (srx_dsc.toml) | 0.7 s | about 3 s |
+| transfer | deck (srx_ed.toml) | 1.2 s | about 5 s |
+| slicer_trip | deck (srx_slicer.toml) | 29 s | about 2 minutes |
+| search | command, no corners |  | 20 s |
+| flow | command, no corners |  | 728 s |
+| faults | | the LNA capacitor doubled (s11 at every corner), the long count window (tune at every corner), the search that keeps a bit, the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), the open source (LVS), and each drawn block's slip on its own row | | 1,574 s by the command benches' reports, and the decks |
 
-The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of da1eb94 on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one ngspice run of the same deck at tt from that run's folders. The command benches that finished took 237.5 CPU-minutes in all, without ook, quiet and model at ff_cold, which stopped early; with them the run would come to about 320 CPU-minutes with the faults, the decks, pytest, layout, extraction, DRC and LVS. The longest bench is ook, 1,681 CPU-seconds at tt and 73 CPU-minutes over three corners. This machine is much slower than the 2.6 GHz Xeon of the earlier CI runs: tune_osc, whose circuit barely changed, took 16 CPU-seconds in the CI run of 6f54446 there and 85 here, and 66 alone at tt, so the same benches cost about four to five times as much. The drawn blocks add their units and dummies to every transient of the whole front end (about 211 MOS became 255), and the unit-form slicer alone made a cut of the ook pattern 19% slower. The run therefore exceeds the 180 CPU-minutes allowed, and the ook bench the 30 allowed for one bench, on this machine; `signoff/pending` lists both with these figures.
+The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of da1eb94 on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one ngspice run of the same deck at tt from that run's folders. `.ci/run` took 3,313 s of wall time and stopped at srx.toml's FAIL before it printed its own CPU times, so the total here is the benches' own reports. The command benches that finished took 237.5 CPU-minutes in all, and those that the faults reran 26 more, without ook, quiet and model at ff_cold, which stopped early; with them the run would come to about 320 CPU-minutes with the faults, the decks, pytest, layout, extraction, DRC and LVS. The longest bench is ook, 1,681 CPU-seconds at tt and 73 CPU-minutes over three corners. This machine is much slower than the 2.6 GHz Xeon of the earlier CI runs: tune_osc, whose circuit barely changed, took 16 CPU-seconds in the CI run of 6f54446 there and 85 here, and 66 alone at tt, so the same benches cost about four to five times as much. The drawn blocks add their units and dummies to every transient of the whole front end (about 211 MOS became 255), and the unit-form slicer alone made a cut of the ook pattern 19% slower. The run therefore exceeds the 180 CPU-minutes allowed, and the ook bench the 30 allowed for one bench, on this machine; `signoff/pending` lists both with these figures.
 
 The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The quiet bench measures only the tank, compression and quench tables, which CAL-mode trials read. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 12.5 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency. At tt, with the same bits, power and delays, the ones' separations were 115.3 to 117.2 mV at 12.5 ps (CI run of 24279fc) against 115.9 to 116.3 mV at 10 ps (CI run of 57b2f01), and 8 ps against 5 ps moved them by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 
