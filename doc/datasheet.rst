@@ -897,8 +897,9 @@ Open items
 ``signoff/pending`` lists what stays open, with its reasons and the attempts made. The CI run of da1eb94
 ended SIGNOFF PASS on the five drawn blocks' configurations and SIGNOFF FAIL on the front end, whose rows of
 the quiet, ook and model benches went unmeasured at ff_cold (see "Results"). The band at ff_cold, 90 MHz in
-the CI run of 6f54446, stays listed with its attempts, because it follows where critical falls within one
-DAC step. The sign-off run exceeds the 180 CPU-minutes allowed on this machine, an Intel Xeon at 2.0 GHz,
+the CI run of 6f54446, was 29.25 MHz in a model bench run at ff_cold by hand after the mend (commit 6ad10e4,
+bank code 8), inside its 30 MHz by one step of its bracket; it follows where critical falls within one DAC
+step. The same hand runs put model_next at ff_cold at -1.021% against 1%, which the list now holds. The sign-off run exceeds the 180 CPU-minutes allowed on this machine, an Intel Xeon at 2.0 GHz,
 which runs the same benches four to five times slower than the 2.6 GHz Xeon of the earlier runs; the list
 holds that with its figures. The findings that stay open are:
 

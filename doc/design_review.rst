@@ -685,8 +685,10 @@ CI run repeated on another machine, named these cases.
        found code sits at -2.2 uS, at critical, and gave 90 MHz (CI run of 6f54446); the recorded attempts
        on the stage and the DAC's timing (in ``signoff/pending``) gave 29.25 to 122 MHz. In the CI run of
        da1eb94 tt, ss_cold and ss_hot gave 22, 21 and 20 MHz, and ff_cold went unmeasured (the DAC currents
-       at ff_cold, since mended). The row stays listed; a push that shrinks where the gain is high belongs to
-       the margins step.
+       at ff_cold, since mended). With the mend, a model bench run at ff_cold by hand (commit 6ad10e4) chose
+       bank code 8 and gave 29.25 MHz, inside the row by one step of its bracket, so the row is off the
+       pending list until CI confirms it; a push that shrinks where the gain is high belongs to the margins
+       step.
      - Row bw at every corner (CI run).
 
 Review of the plan for the drawn signal path
