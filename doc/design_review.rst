@@ -679,7 +679,7 @@ CI run repeated on another machine, named these cases.
    * - X6
      - bw at ff_cold was met once and stood in the pending list.
      - a met row turned into an open one
-     - Not met. The found code's net conductance lies anywhere within one DAC step (about 73 uS at ff_cold)
+     - Not yet shown in CI. The found code's net conductance lies anywhere within one DAC step (about 73 uS at ff_cold)
        of the quiet boundary, and over the 100 ns window a step is worth about 2.5 nepers (22 dB) of gain,
        so a band taken at a fixed -55 dBm follows where critical falls within the step. At bank code 7 the
        found code sits at -2.2 uS, at critical, and gave 90 MHz (CI run of 6f54446); the recorded attempts

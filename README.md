@@ -83,7 +83,7 @@ DOUT is not defined from power-up until the first strobe. The SR latch in srx_sl
 
 ## Results
 
-Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on every configuration). The last column says where each figure comes from. srx_core.toml, srx_lna.toml, srx_dsc.toml, srx_ed.toml and srx_slicer.toml ended SIGNOFF PASS. srx.toml ended SIGNOFF FAIL: its quiet, ook and model benches stopped at ff_cold, because the unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail current, so the measured DAC currents did not rise with the code there. Every row measured at tt, ss_cold and ss_hot is listed below from that run, and the rows of those three benches are blank at ff_cold. The tank deck now leaves the slicer's own current out (commit 8e8f8b9, checked by a tank run at ff_cold by hand), and no CI run has been made since. Figures in italics miss a stretch row, which gates nothing.
+Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on every configuration). The last column says where each figure comes from. srx_core.toml, srx_lna.toml, srx_dsc.toml, srx_ed.toml and srx_slicer.toml ended SIGNOFF PASS. srx.toml ended SIGNOFF FAIL: its quiet, ook and model benches stopped at ff_cold, because the unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail current, so the measured DAC currents did not rise with the code there. Every row measured at tt, ss_cold and ss_hot is listed below from that run, and the rows of those three benches are blank at ff_cold. The tank deck now leaves the slicer's own current out (commit 8e8f8b9), and no CI run has been made since. Hand runs at ff_cold after it (`signoff sim signoff/srx.toml quiet` and `model --corner ff_cold`, commit 6ad10e4) gave the found code 7 of bank code 8 quiet, the next code at 120.5 mV with the model 1.021% low (row model_next, now in `signoff/pending`), a sensitivity of -74.47 dBm and a band of 29.25 MHz against 30. Figures in italics miss a stretch row, which gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
