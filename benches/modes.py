@@ -48,9 +48,7 @@ def main():
     probes = [probe.split()[0] for _, _, probe in power.PROBES]
     deck = frontend.ook_deck(bank, code, bench.vdd, carrier, pattern=pattern, step=options.step, period=period,
                              probes=probes)
-    if deck.count(" srx_top\n") != 1:
-        raise measure.MeasureError("the pattern's deck has no single srx_top to probe")
-    text = bench.run(f"modes_{options.rate}mbps", power.probed_top() + deck.replace(" srx_top\n", " srx_top_probed\n"))
+    text = bench.run(f"modes_{options.rate}mbps", power.probed(deck))
     bits, separations, average, delays = frontend.ook_figures(bench, text, pattern, period=period)
     print("sent     " + "".join(map(str, pattern)))
     print("received " + "".join(map(str, bits)))

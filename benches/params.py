@@ -90,8 +90,7 @@ def tank_file(folder, bank, code):
 
 
 def measure_tank(bench, bank):
-    deck = tank_deck(bank, bench.vdd)
-    text = bench.run(f"params_tank_{bank}", power.probed_top() + deck.replace(" srx_top\n", " srx_top_probed\n"))
+    text = bench.run(f"params_tank_{bank}", power.probed(tank_deck(bank, bench.vdd)))
     tanks = [tank_file(bench.folder, bank, code) for code in range(CODES)]
     slopes = [value[3] for value in tanks]
     f_off, g_off, c_off, _ = tank_file(bench.folder, bank, "off")

@@ -44,6 +44,13 @@ def probed_top():
     return "\n".join(lines[:end] + probes + lines[end:]) + "\n"
 
 
+def probed(deck):
+    """A deck of the whole front end with srx_top swapped for srx_top_probed."""
+    if deck.count(" srx_top\n") != 1:
+        raise measure.MeasureError("the deck has no single srx_top to probe")
+    return probed_top() + deck.replace(" srx_top\n", " srx_top_probed\n")
+
+
 def power_deck(bank, code, vdd, carrier):
     deck = frontend.ook_deck(bank, code, vdd, carrier, pattern=PATTERN)
     names = [probe.split()[0] for _, _, probe in PROBES]
