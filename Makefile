@@ -86,7 +86,7 @@ power: deps
 
 # the benches of the rows that the drawn blocks move, with every block as its schematic, outside the sign-off
 # (about 35 CPU-minutes); the datasheet sets them beside the extracted figures of a sign-off run
-VIEW_BENCHES := s11 bank threshold model ook
+VIEW_BENCHES := s11 s11_park bank threshold model ook
 views: extracted deps
 	signoff sim signoff/srx.toml $(VIEW_BENCHES) --schematic --out build/views/srx -j 4
 

@@ -8,7 +8,7 @@ import datasheet_table as sheet
 
 ROOT = Path(__file__).resolve().parents[2]
 # the rows that the drawn blocks move
-ROWS = ["s11", "bank_low", "bank_high", "bank_step", "threshold", "threshold_mean", "threshold_spread", "decision_fall",
+ROWS = ["s11", "s11_park", "bank_low", "bank_high", "bank_step", "threshold", "threshold_mean", "threshold_spread", "decision_fall",
         "sens", "sens_tt", "bw", "power", "agree", "agree_offset"]
 SEPARATION = "sep_tran_mv"
 

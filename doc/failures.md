@@ -295,3 +295,17 @@ On the 2.0 GHz Xeon with every bench of the run sharing the cores, a corner of t
 ## The DAC currents at ff_cold and the slicer's operating point
 
 The model's tank tables take each code's DAC current from the supply current of an operating point in CAL mode, less that of the quench. In the CI run of da1eb94 the unit-form slicer's latch came out balanced in the operating points of some codes at ff_cold and drew its 79.5 uA tail current there, and 0.9 nA at the next code, so the currents fell from code 4 to 5, 7 to 8, 15 to 16, 20 to 21 and 24 to 25, and the quiet, ook and model benches stopped at ff_cold before their figures (probes of every block's supply at codes 4, 5, 7 and 8, hand run at ff_cold). The tank deck now leaves the slicer's own current out, through a probe in its supply, and the currents rise at every code (`python3 benches/params.py ff_cold tank`, 48 CPU-seconds). No CI run has been made since.
+
+## S11 with the tank at its park
+
+The s11 bench holds the DAC at code 0 with the pedestal on, about 670 uS of net conductance at tt, a state that the tank never holds while it receives. With the LNA on and the tank parked at the highest DAC code below critical, as in the first 25 to 45 ns of every bit and in every CAL-mode trial of the search, the input turns active at the tank's resonance. The s11_park bench takes the worst over that park at every bank code whose resonance lies in the band, and over the quench. It gave +15.6, +5.4, +13.2 and +12.1 dB at tt, ss_cold, ss_hot and ff_cold on the schematic and +28.7, +15.9, +12.3 and +18.2 dB with the drawn blocks extracted (signoff sim of s11_park, both views), while the quench alone stays between -9.2 and -12.6 dB.
+
+The LNA's reverse admittance at 2.42 GHz is about -6 - j34 uS on the schematic at tt (-4 - j45 uS extracted), through the input device's gate-drain capacitance and the cascode's output conductance, and the forward one about 6 mS. The tank at OUTP presents about 1/(4 G) at resonance, so the gate sees Y12 Y21/(4 G) in parallel, which outgrows the source's conductance once the net conductance G falls below roughly 40 to 55 uS on the schematic and 70 to 100 uS extracted. The DAC's grid puts the park anywhere between 0 and one LSB (30 to 70 uS) above critical, and the runs found parks at 1.0 to 8.7 uS. Any finite isolation therefore leaves a park state that misses -8 dB.
+
+Three attempts on the schematic, each run through the s11_park bench at the four corners:
+
+- A cascode 0.3 um long instead of 0.13 um cut |Y12| from 35 to 27 uS. Worst S11 +29.9 dB at tt (park 0.5 uS), +24.9, +21.8 and +17.9 dB at the other corners.
+- A second cascode below the first, its gate at 0.8 LEN from an rppd divider with 1 pF, cut Y12 Y21 by 11 to 12 times but cost 1.7 to 1.9 dB of gain and 14% of the LNA's current. Worst S11 +0.44 dB at tt (park 1.4 uS), -11.06 at ss_cold, -8.58 at ss_hot and -8.78 at ff_cold.
+- A 2.3 fF MIM from OUTN to the input gate neutralises the gate-drain path, leaving Y12 about -6.5 + j0.4 uS at tt. Worst S11 -5.77 dB at tt, +1.02 at ss_cold, +26.0 at ss_hot (park 0.22 uS) and -0.10 at ff_cold.
+
+The neutralising MIM added to the second cascode made it worse (+2.4 to +32.8 dB), because the second cascode had already taken most of the path that the MIM cancels. None meets the row, and the analysis shows that none can while the park may fall arbitrarily close to critical, so the LNA is unchanged. The row s11_park stays in `signoff/pending` as unmet.
