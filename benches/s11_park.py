@@ -146,6 +146,7 @@ def main():
     print(f"park_code = {parks[bank][0]}")
     print(f"park_g_us = {parks[bank][2] * 1e6:.2f}")
     print(f"banks_in_band = {len(banks)}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

@@ -148,7 +148,8 @@ Pins
      - function
    * - RFIN
      - in
-     - RF input, matched to 50 ohm with an off-chip 13.5 nH gate inductor (Q 40)
+     - RF input, matched to 50 ohm with an off-chip 13.5 nH gate inductor (Q 40) in the quench; with the
+       tank at its park the input turns active at the tank's resonance (row s11_park, unmet)
    * - QCLK
      - in
      - quench clock at the data rate (1, 3 or 5 MHz), high for 100 ns at the end of each bit period, 5 MHz
@@ -745,6 +746,43 @@ Results
 
 .. include:: datasheet_table.rst
 
+S11 fails with the tank at its park. With the LNA on and the DAC at the highest code below critical, as in
+the first 25 to 45 ns of every bit and in every CAL-mode trial of the search, the tank presents about
+1/(4 G) at resonance, where G is its net conductance, and the LNA's reverse admittance (about -6 - j34 uS
+on the schematic at tt) carries it to the gate as Y12 Y21/(4 G). Below about 40 to 55 uS on the schematic,
+and 70 to 100 uS extracted, that outgrows the source's conductance and the input turns active, while the
+DAC's grid can put the park anywhere within one LSB (30 to 70 uS) above critical. The s11 row's figure is
+therefore the worst over the quench and the park (the s11_park bench, signoff sim at commit 6396773):
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - schematic, worst over the quench and the park (dB)
+     - +15.6
+     - +5.39
+     - +13.24
+     - +12.05
+   * - drawn blocks extracted, the same (dB)
+     - +28.72
+     - +15.94
+     - +12.31
+     - +18.21
+   * - drawn blocks extracted, the quench alone (dB)
+     - -12.01
+     - -9.38
+     - -12.08
+     - -11.79
+
+The row misses -8 dB at every corner and stays in ``signoff/pending`` as unmet. The s11 bench's own state,
+the DAC at code 0 with the pedestal on, meets it (the s11 line of the table above), and so does the quench.
+Three attempts on the LNA cut the reverse path by up to 12 times without meeting the row, and the LNA is
+unchanged. They are recorded in the row's out_of_reach list.
+
 The table comes from the CI run of da1eb94, in which the quiet, ook and model benches stopped at ff_cold: the
 unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail
 current, so the measured DAC currents did not rise with the code. signoff's values file holds no figure for a
@@ -771,14 +809,18 @@ Schematic and extracted views
 The rows that the drawn blocks move are set side by side below: the schematic view, with every block as its
 schematic, and the extracted view of the sign-off run. The drawn blocks' schematics carry no wire loads, so
 the schematic view holds their devices alone. The specification states S11 on schematic transistors, so the
-schematic view's s11 is the specification's own figure.
+schematic view's S11 is the specification's own figure, +15.6 dB at worst over the quench and the park.
 
 .. include:: views_table.rst
 
 What moved, row by row:
 
 - s11: the drawn gate carries about 46 fF to VSS that the schematic leaves out, most of it the DC block's
-  bottom plate over the substrate, so C2 sits between the two views and both meet -8 dB.
+  bottom plate over the substrate, so C2 sits between the two views and both meet -8 dB in the s11
+  bench's state (DAC at code 0, pedestal on).
+- s11_park: each view parks at its own codes, 3.7 to 8.7 uS above critical on the schematic and 1.0 to
+  5.7 uS extracted, and S11 grows as the park nears critical. The drawn LNA adds 4.5 fF from OUTP to its
+  drain and 4.3 fF from drain to gate to the reverse path.
 - bank_low, bank_high, bank_step: in the schematic view the core is its schematic too. The extracted core's
   trunks and units, the LNA's drawn OUTP and the buffer's drawn inputs lower every code by about 0.7 to 1.6%.
 - threshold rows: the slicer's threshold is set by its drawn wiring, the capacitance of xo, xr, outo and
@@ -820,7 +862,8 @@ Plots
 
 .. figure:: s11.png
 
-   S11 across the band (s11 bench, the LNA loaded by the extracted core).
+   S11 across the band with the DAC at code 0 and the pedestal on (s11 bench, the LNA loaded by the
+   extracted core). With the tank at its park S11 fails (row s11_park).
 
 .. figure:: quench.png
 

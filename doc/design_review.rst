@@ -811,3 +811,9 @@ Found while drawing the signal path
        loads and their couplings, then drawn, and the rows hold on the drawn block at every corner with
        the cap corners. The views table records the schematic figures.
      - Threshold rows at every corner (CI run); the views table.
+   * - S9
+     - With the tank parked just below critical and the LNA on, the input turns active: +15.6 dB at tt on
+       the schematic.
+     - fails s11_park
+     - None found. Three LNA attempts missed; the row is listed unmet.
+     - Row s11_park, both views.

@@ -25,7 +25,7 @@ The analog front end is `cells/srx_top.sp`, and the calibration logic is `rtl/sr
 
 | pin of srx_top | direction | function |
 |---|---|---|
-| RFIN | in | RF input, matched to 50 ohm with the off-chip gate inductor |
+| RFIN | in | RF input, matched to 50 ohm with the off-chip gate inductor in the quench; with the tank at its park the input turns active at the tank's resonance (row s11_park, unmet) |
 | QCLK | in | quench clock at the data rate (5, 3 or 1 MHz), high for the last 100 ns of each bit; 5 MHz while calibrating |
 | IREF | in | 10 uA bias reference |
 | CAL | in | 1 holds the DAC on at code D with the sawtooth reset (tuning and the search's trials), 0 to receive |
@@ -85,9 +85,12 @@ DOUT is not defined from power-up until the first strobe. The SR latch in srx_sl
 
 Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on every configuration). The last column says where each figure comes from. srx_core.toml, srx_lna.toml, srx_dsc.toml, srx_ed.toml and srx_slicer.toml ended SIGNOFF PASS. srx.toml ended SIGNOFF FAIL: its quiet, ook and model benches stopped at ff_cold, because the unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail current, so the measured DAC currents did not rise with the code there. Every row measured at tt, ss_cold and ss_hot is listed below from that run, and the rows of those three benches are blank at ff_cold. The tank deck now leaves the slicer's own current out (commit 8e8f8b9), and no CI run has been made since. Hand runs at ff_cold after it (`signoff sim signoff/srx.toml quiet` and `model --corner ff_cold`, commit 6ad10e4) gave the found code 7 of bank code 8 quiet, the next code at 120.5 mV with the model 1.021% low (row model_next, now in `signoff/pending`), a sensitivity of -74.47 dBm and a band of 29.25 MHz against 30. Figures in italics miss a stretch row, which gates nothing.
 
+S11 fails with the tank at its park. With the LNA on and the DAC at the highest code below critical, as in the first 25 to 45 ns of every bit and in every CAL-mode trial of the search, the tank's impedance at resonance grows as one over its net conductance, and the LNA's reverse path carries it to RFIN, so the input turns active there. The s11 row's figure is the worst over the quench and the park, from the s11_park bench (`signoff sim signoff/srx.toml s11_park` at the four corners, commit 6396773, drawn blocks extracted), and it misses -8 dB at every corner. The s11 bench's own state, the DAC at code 0 with the pedestal on, meets it. The row stays in `signoff/pending` with three recorded attempts (`doc/failures.md`).
+
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| s11 | worst S11 across 2.36 to 2.485 GHz (dB) | at most -8 | -11.98 | -9.517 | -12.23 | -11.37 | extracted LNA loaded by the drawn blocks |
+| s11, s11_park | worst S11 across 2.36 to 2.485 GHz over the quench and the park (dB) | at most -8 | 28.72 | 15.94 | 12.31 | 18.21 | drawn blocks extracted, s11_park bench at 6396773; unmet |
+| s11 | the same with the DAC at code 0 and the pedestal on, the s11 bench's state (dB) | at most -8 | -11.98 | -9.517 | -12.23 | -11.37 | extracted LNA loaded by the drawn blocks |
 | bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.291 | 2.24 | 2.263 | 2.32 | drawn blocks extracted |
 | bank_high | highest bank frequency (GHz) | at least 2.485 | 2.558 | 2.521 | 2.552 | 2.564 | drawn blocks extracted |
 | bank_step | largest step between adjacent codes (MHz) | at most 28 | 21.33 | 22.38 | 23.14 | 19.39 | drawn blocks extracted |
@@ -140,11 +143,12 @@ Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean cl
 
 ### Schematic and extracted views
 
-The rows that the drawn blocks move, with every block as its schematic beside the extracted figure (schematic / extracted). The schematic view is `make views` run by hand at commit b220459, whose circuits are those of da1eb94, for the s11, bank and threshold benches at the four corners. The model and ook benches were not run in that view: at 10 to 28 CPU-minutes a corner on this machine they did not fit beside the CI run, so sens, bw, power, agree and the ook separation have no schematic figure. A -- in the extracted column marks a row that stopped at ff_cold in the CI run and so has no figure in its values file; the results table above gives its measured corners. The drawn blocks' schematics carry no wire loads. The specification states S11 on schematic transistors, so the schematic view's s11 (worst -9.37 dB at ss_hot) is its own figure.
+The rows that the drawn blocks move, with every block as its schematic beside the extracted figure (schematic / extracted). The schematic view is `make views` run by hand at commit b220459, whose circuits are those of da1eb94, for the s11, bank and threshold benches at the four corners. The model and ook benches were not run in that view: at 10 to 28 CPU-minutes a corner on this machine they did not fit beside the CI run, so sens, bw, power, agree and the ook separation have no schematic figure. A -- in the extracted column marks a row that stopped at ff_cold in the CI run and so has no figure in its values file; the results table above gives its measured corners. The drawn blocks' schematics carry no wire loads. The specification states S11 on schematic transistors, so the schematic view's S11 is its own figure. Over the quench and the park it is +15.6 dB at worst (tt), and in the s11 bench's state -9.37 dB at worst (ss_hot). The s11_park line comes from `make views` at commit 6396773 with `VIEW_BENCHES` set to s11, s11_park, bank and threshold, beside the extracted run of the same commit (`signoff sim`).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | s11 | at most -8 | dB | -9.875 / -11.98 | -12.94 / -9.517 | -9.371 / -12.23 | -10.54 / -11.37 |
+| s11_park | at most -8 | dB | 15.6 / 28.72 | 5.39 / 15.94 | 13.24 / 12.31 | 12.05 / 18.21 |
 | bank_low | at most 2.36 | GHz | 2.31 / 2.291 | 2.259 / 2.24 | 2.285 / 2.263 | 2.337 / 2.32 |
 | bank_high | at least 2.485 | GHz | 2.599 / 2.558 | 2.562 / 2.521 | 2.598 / 2.552 | 2.6 / 2.564 |
 | bank_step | at most 28 | MHz | 22.5 / 21.33 | 23.78 / 22.38 | 24.84 / 23.14 | 20.37 / 19.39 |
@@ -160,9 +164,10 @@ The rows that the drawn blocks move, with every block as its schematic beside th
 | agree_offset | at most 3 | dB | -- / -- |  |  | -- / -- |
 | ook separation |  | mV | -- / 125.5 | -- / 127.3 | -- / 102.2 |  |
 
-- s11: the drawn gate carries about 46 fF to VSS that the schematic leaves out, so C2 sits between the two views and both meet -8 dB.
+- s11: the drawn gate carries about 46 fF to VSS that the schematic leaves out, so C2 sits between the two views and both meet -8 dB in the s11 bench's state.
+- s11_park: each view parks at its own codes, 1.0 to 5.7 uS above critical extracted and 3.7 to 8.7 uS on the schematic, and the nearer the park is to critical the worse S11 is. The drawn LNA adds 4.5 fF from OUTP to its drain and 4.3 fF from drain to gate to the reverse path.
 - bank rows: the schematic view has the core as its schematic too. The extracted core's trunks and units, the LNA's drawn OUTP and the buffer's drawn inputs lower every code by 0.7 to 1.6%.
-- threshold rows: the slicer's threshold is set by its drawn wiring (the capacitance of xo, xr, outo and outr and their coupling to each other and to tail). Without it the nominal threshold is 8 to 15 mV against 24 to 36 mV extracted, and at ss_cold one sample trips at rest, so the schematic view's sample rows go unmeasured. decision_fall follows the same threshold.
+- threshold rows: the slicer's threshold is set by its drawn wiring (the capacitance of xo, xr, outo and outr and their coupling to each other and to tail). Without it the nominal threshold is 8 to 15 mV against 24 to 36 mV extracted, and at ss_cold one sample trips at rest, so the schematic view's sample rows go unmeasured. In the views run at 6396773 one sample at ff_cold also stopped with a time step too small at VBE. decision_fall follows the same threshold.
 
 ![OOK at -55 dBm at tt](doc/ook_tt.png)
 
@@ -229,6 +234,7 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 | bench | kind | what it runs | CPU a corner | CPU in all |
 |---|---|---|---|---|
 | s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 0.7 s | about 3 s |
+| s11_park | command | the park of every bank code by bisection on AC sweeps of the loaded core in CAL mode, then S11 of each park in the band and of the quench, 0.5 MHz steps and 50 kHz for 3 MHz either side of each park | about 16 s | about 70 s |
 | bank | deck and post step | 16 AC sweeps of the tank with the LNA, buffer and prescaler as loads, DAC at code 16 | 3.3 s | about 13 s |
 | dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 1 s a sample | about 2 minutes |
 | dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 2.7 s a sample | about 6 minutes |
