@@ -752,7 +752,8 @@ the first 25 to 45 ns of every bit and in every CAL-mode trial of the search, th
 on the schematic at tt) carries it to the gate as Y12 Y21/(4 G). Below about 40 to 55 uS on the schematic,
 and 70 to 100 uS extracted, that outgrows the source's conductance and the input turns active, while the
 DAC's grid can put the park anywhere within one LSB (30 to 70 uS) above critical. The s11 row's figure is
-therefore the worst over the quench and the park (the s11_park bench, signoff sim at commit 6396773):
+therefore the worst over the quench and the park (the s11_park bench, schematic from ``make views`` at
+6396773, extracted from the CI run of 01561b9):
 
 .. list-table::
    :header-rows: 1
@@ -781,14 +782,11 @@ therefore the worst over the quench and the park (the s11_park bench, signoff si
 The row misses -8 dB at every corner and stays in ``signoff/pending`` as unmet. The s11 bench's own state,
 the DAC at code 0 with the pedestal on, meets it (the s11 line of the table above), and so does the quench.
 Three attempts on the LNA cut the reverse path by up to 12 times without meeting the row, and the LNA is
-unchanged. They are recorded in the row's out_of_reach list.
+unchanged. They are recorded in ``doc/attempts/``.
 
-The table comes from the CI run of da1eb94, in which the quiet, ook and model benches stopped at ff_cold: the
-unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail
-current, so the measured DAC currents did not rise with the code. signoff's values file holds no figure for a
-row that stopped at any corner, so those rows are blank here, and the README's results table gives their
-measured corners. The tank deck now leaves the slicer's own current out (commit 8e8f8b9), and no CI run has
-been made since.
+The table comes from the CI run of 01561b9, which measured every row at every corner. Two rows miss and are
+listed in ``signoff/pending``: s11_park at every corner, described below, and model_next at ff_cold, where the
+model's kicked amplitude at the next code is 1.021% under the transistors against 1%.
 
 Every row of the specification and of the project's own checks is listed, with the worst value at each
 corner (the worst of the 30 mismatch samples where the row draws them), the least margin over the corners
@@ -831,7 +829,7 @@ What moved, row by row:
 - decision_fall and threshold_tank follow the same threshold: the tank amplitude it takes is lower on the
   schematic because the threshold is.
 - sens, bw, power, agree, agree_offset and the ook separation: the model and ook benches were not run in the
-  schematic view. At 10 to 25 CPU-minutes a corner on this machine they did not fit beside the CI run, so
+  schematic view. At 12 to 31 CPU-minutes a corner on this machine they did not fit beside the CI run, so
   those rows give the extracted figure alone.
 
 Noise basis
@@ -937,14 +935,13 @@ at -55 dBm the receiver still has 11 to 20 dB of excess over its sensitivity, an
 Open items
 ----------
 
-``signoff/pending`` lists what stays open, with its reasons and the attempts made. The CI run of da1eb94
-ended SIGNOFF PASS on the five drawn blocks' configurations and SIGNOFF FAIL on the front end, whose rows of
-the quiet, ook and model benches went unmeasured at ff_cold (see "Results"). The band at ff_cold, 90 MHz in
-the CI run of 6f54446, was 29.25 MHz in a model bench run at ff_cold by hand after the mend (commit 6ad10e4,
-bank code 8), inside its 30 MHz by one step of its bracket; it follows where critical falls within one DAC
-step. The same hand runs put model_next at ff_cold at -1.021% against 1%, which the list now holds. The sign-off run exceeds the 180 CPU-minutes allowed on this machine, an Intel Xeon at 2.0 GHz,
-which runs the same benches four to five times slower than the 2.6 GHz Xeon of the earlier runs; the list
-holds that with its figures. The findings that stay open are:
+``signoff/pending`` lists what stays open, with its reasons and the attempts made. The CI run of 01561b9
+ended SIGNOFF PASS on the five drawn blocks' configurations and SIGNOFF OPEN on the front end, whose open
+items are S11 with the tank at its park (row s11_park, every corner) and model_next at ff_cold (-1.021%
+against 1%). The band at ff_cold is 29.25 MHz, inside its 30 MHz by one step of its bracket; it follows
+where critical falls within one DAC step. The sign-off run exceeds the 180 CPU-minutes allowed on this
+machine, an Intel Xeon at 2.0 GHz, which runs the same benches four to five times slower than the 2.6 GHz
+Xeon of the earlier runs; the list holds that with its figures. The findings that stay open are:
 
 - The first loud code settles at 120 to 190 mV over the corners (quiet bench by corner, commit 6de4cbf), not
   the 200 mV aimed at, so the quiet boundary stays soft.

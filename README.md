@@ -83,44 +83,44 @@ DOUT is not defined from power-up until the first strobe. The SR latch in srx_sl
 
 ## Results
 
-Every figure below is from the CI run of commit da1eb94 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on every configuration). The last column says where each figure comes from. srx_core.toml, srx_lna.toml, srx_dsc.toml, srx_ed.toml and srx_slicer.toml ended SIGNOFF PASS. srx.toml ended SIGNOFF FAIL: its quiet, ook and model benches stopped at ff_cold, because the unit-form slicer's latch came out balanced in some of the tank deck's operating points and drew its tail current, so the measured DAC currents did not rise with the code there. Every row measured at tt, ss_cold and ss_hot is listed below from that run, and the rows of those three benches are blank at ff_cold. The tank deck now leaves the slicer's own current out (commit 8e8f8b9), and no CI run has been made since. Hand runs at ff_cold after it (`signoff sim signoff/srx.toml quiet` and `model --corner ff_cold`, commit 6ad10e4) gave the found code 7 of bank code 8 quiet, the next code at 120.5 mV with the model 1.021% low (row model_next, now in `signoff/pending`), a sensitivity of -74.47 dBm and a band of 29.25 MHz against 30. Figures in italics miss a stretch row, which gates nothing.
+Every figure below is from the CI run of commit 01561b9 (`.ci/run` on a clean clone with an empty HOME on this machine, an eight-core Intel Xeon at 2.0 GHz, `signoff run` on every configuration). The last column says where each figure comes from. srx_core.toml, srx_lna.toml, srx_dsc.toml, srx_ed.toml and srx_slicer.toml ended SIGNOFF PASS, and srx.toml ended SIGNOFF OPEN with two items open, both listed in `signoff/pending`: model_next at ff_cold (the model 1.021% under the transistors against 1%) and s11_park at every corner. In that run the s11_park row's three attempts were written as text where signoff reads the names of record files, so it printed the row as an error beside its figures. The records are now files in `doc/attempts/`. Figures in italics miss a stretch row, which gates nothing.
 
-S11 fails with the tank at its park. With the LNA on and the DAC at the highest code below critical, as in the first 25 to 45 ns of every bit and in every CAL-mode trial of the search, the tank's impedance at resonance grows as one over its net conductance, and the LNA's reverse path carries it to RFIN, so the input turns active there. The s11 row's figure is the worst over the quench and the park, from the s11_park bench (`signoff sim signoff/srx.toml s11_park` at the four corners, commit 6396773, drawn blocks extracted), and it misses -8 dB at every corner. The s11 bench's own state, the DAC at code 0 with the pedestal on, meets it. The row stays in `signoff/pending` with three recorded attempts (`doc/failures.md`).
+S11 fails with the tank at its park. With the LNA on and the DAC at the highest code below critical, as in the first 25 to 45 ns of every bit and in every CAL-mode trial of the search, the tank's impedance at resonance grows as one over its net conductance, and the LNA's reverse path carries it to RFIN, so the input turns active there. The s11 row's figure is the worst over the quench and the park, from the s11_park bench, and it misses -8 dB at every corner. The s11 bench's own state, the DAC at code 0 with the pedestal on, meets it. The row stays in `signoff/pending` with three recorded attempts (`doc/attempts/`).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| s11, s11_park | worst S11 across 2.36 to 2.485 GHz over the quench and the park (dB) | at most -8 | 28.72 | 15.94 | 12.31 | 18.21 | drawn blocks extracted, s11_park bench at 6396773; unmet |
+| s11, s11_park | worst S11 across 2.36 to 2.485 GHz over the quench and the park (dB) | at most -8 | 28.72 | 15.94 | 12.31 | 18.21 | drawn blocks extracted; unmet |
 | s11 | the same with the DAC at code 0 and the pedestal on, the s11 bench's state (dB) | at most -8 | -11.98 | -9.517 | -12.23 | -11.37 | extracted LNA loaded by the drawn blocks |
 | bank_low | lowest bank frequency (GHz) | at most 2.36 | 2.291 | 2.24 | 2.263 | 2.32 | drawn blocks extracted |
 | bank_high | highest bank frequency (GHz) | at least 2.485 | 2.558 | 2.521 | 2.552 | 2.564 | drawn blocks extracted |
 | bank_step | largest step between adjacent codes (MHz) | at most 28 | 21.33 | 22.38 | 23.14 | 19.39 | drawn blocks extracted |
 | dnl, dnl_corners | largest DAC DNL of 30 fixed-seed samples, loaded by the pair (LSB) | at most 0.5 | 0.224 | 0.231 | 0.1717 | 0.2533 | drawn blocks extracted |
 | dnl_core | the same, drawn core alone with its wire resistance (LSB) | at most 0.5 | 0.1977 | 0.263 | 0.2266 | 0.2332 | extracted core (rc) |
-| (search) | bank code / DAC code found by srx_search on the model | | 7 / 11 | 5 / 9 | 6 / 24 | -- | model |
-| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 0.000251 | 61.73 | 96.03 |  | drawn blocks extracted |
-| loud_next | the same, next code (mV) | at least 100 | 128.9 | 173.3 | 200.3 |  | drawn blocks extracted |
-| model_next | model against transistors at the next code (%) | -1 to 1 | -0.4705 | -0.06766 | -0.3411 |  | model and drawn blocks extracted |
-| ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 |  | drawn blocks extracted |
-| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 6.849 | 8.056 | 11.25 |  | drawn blocks extracted |
+| (search) | bank code / DAC code found by srx_search on the model |  | 7 / 11 | 5 / 9 | 6 / 24 | 8 / 7 | model |
+| quiet_found | tank 1 us after the kick, found code (mV) | at most 100 | 2.51e-04 | 61.73 | 96.03 | 3.50e-06 | drawn blocks extracted |
+| loud_next | the same, next code (mV) | at least 100 | 128.9 | 173.3 | 200.3 | 120.5 | drawn blocks extracted |
+| model_next | model against transistors at the next code (%) | -1 to 1 | -0.4705 | -0.06768 | -0.3411 | -1.021 | model and drawn blocks extracted |
+| ook_tt, ook | errors in 0 10110010 at -55 dBm | 0 | 0 | 0 | 0 | 0 | drawn blocks extracted |
+| dout_delay | worst SCLK-to-DOUT delay in the pattern (ns) | at most 50 | 6.849 | 8.056 | 11.25 | 4.666 | drawn blocks extracted |
 | power | average power over the pattern (mW) | at most 1.8 at tt | 1.64 |  |  |  | drawn blocks extracted |
-| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.1795 | 0.08809 | 0.6313 |  | model and drawn blocks extracted |
-| agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.6078 |  |  |  | model and drawn blocks extracted |
-| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.1646 | -0.1674 | -0.1884 |  | drawn blocks extracted |
-| sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1322 |  | drawn blocks extracted |
-| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 22 | 21 | 20 |  | model, noise estimate |
-| sens, sens_tt | input power for a BER of 1e-3 at 5 Mb/s (dBm) | at most -60 | -70.15 | -70.93 | -65.67 |  | model, noise estimate |
-| sens_3mbps | the same at 3 Mb/s, quench tables at 3 MHz (dBm) | at most -60 | -69.65 | -69.93 | -65.3 |  | model, noise estimate |
-| sens_1mbps | the same at 1 Mb/s, quench tables at 1 MHz (dBm) | at most -60 | -69.15 | -70.17 | -65.01 |  | model, noise estimate |
-| sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -72.69 / -68.15 | -73.97 / -68.7 | -67.99 / -63.58 |  | model, noise estimate |
-| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 55.39 | 27.98 | 13.3 |  | model |
-| gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 |  | model, noise estimate |
-| gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 | | 30.96 / 0 | 28.01 / 0 | | model |
-| (verdict) | DAC code found with the slicer's verdict, threshold 3 sigma low / high, kicked and from noise | | 11 / 11, 11 / 11 | 9 / 9, 8 / 8 | 24 / 24, 23 / 24 | -- | model |
-| verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -72.69 / -68.15 | -73.97 / -68.7 | -67.99 / -63.58 |  | model, noise estimate |
-| verdict_one_low, _high | one at -60 dBm one step below the slicer's flip, over the threshold (mV) | at least 0 | 63.34 / 43.1 | 33.4 / 12.41 | 26.08 / 5.684 |  | model |
-| verdict_zero_low, _high | zeros read as ones at the slicer's flip | at most 1e-4 | 0 / 0 | 0 / 0 | 0 / 0 |  | model, noise estimate |
-| sens_stretch | sensitivity (dBm), stretch | at most -65 | -70.15 | -70.93 | -65.67 |  | model, noise estimate |
-| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *22* | *21* | *20* | -- | model, noise estimate |
+| agree | model against transistors, detector one/zero separation (dB) | at most 3 | 0.1795 | 0.2037 | 0.6313 | 0.02937 | model and drawn blocks extracted |
+| agree_offset | the same with the carrier 10 MHz above or below, the larger (dB) | at most 3 | 0.6078 |  |  | 0.9633 | model and drawn blocks extracted |
+| lift | DAC's own excess over its CAL current in the window (LSB) | at most 0.25 | -0.1646 | -0.1784 | -0.1884 | -0.0101 | drawn blocks extracted |
+| sawtooth | stage's current at the strobe over I_DAC(D) | 0.0904 to 0.1356 | 0.1186 | 0.09143 | 0.1322 | 0.1044 | drawn blocks extracted |
+| bw | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz) | at most 30 | 22 | 21 | 20 | 29.25 | model, noise estimate |
+| sens, sens_tt | input power for a BER of 1e-3 at 5 Mb/s (dBm) | at most -60 | -70.15 | -70.62 | -65.67 | -74.47 | model, noise estimate |
+| sens_3mbps | the same at 3 Mb/s, quench tables at 3 MHz (dBm) | at most -60 | -69.65 | -69.62 | -65.3 | -74.31 | model, noise estimate |
+| sens_1mbps | the same at 1 Mb/s, quench tables at 1 MHz (dBm) | at most -60 | -69.15 | -69.86 | -65.01 | -74.22 | model, noise estimate |
+| sens_threshold_low, _high | sensitivity with the slicer threshold 3 sigma low / high (dBm) | at most -60 | -72.69 / -68.15 | -73.66 / -68.38 | -67.99 / -63.58 | -77.03 / -72.52 | model, noise estimate |
+| gain_bottom_one | one at -60 dBm at the bottom of the found interval, over the threshold (mV) | at least 0 | 55.39 | 23.71 | 13.3 | 91.87 | model |
+| gain_top_zero | zeros read as ones at the top of the found interval | at most 1e-4 | 0 | 0 | 0 | 0 | model, noise estimate |
+| gain_short_window, gain_long_window | the same two cases with the sawtooth of the supply and MIM crossings (mV / BER) | at least 0 / at most 1e-4 |  | 26.53 / 0 | 28.01 / 0 |  | model |
+| (verdict) | DAC code found with the slicer's verdict, threshold 3 sigma low / high, kicked and from noise |  | 11 / 11, 11 / 11 | 9 / 9, 8 / 8 | 24 / 24, 23 / 24 | 7 / 7, 7 / 7 | model |
+| verdict_sens_low, _high | sensitivity at that code with that threshold (dBm) | at most -60 | -72.69 / -68.15 | -73.66 / -68.38 | -67.99 / -63.58 | -77.03 / -72.52 | model, noise estimate |
+| verdict_one_low, _high | one at -60 dBm one step below the slicer's flip, over the threshold (mV) | at least 0 | 63.34 / 43.1 | 29.12 / 8.12 | 26.08 / 5.684 | 94.7 / 73.91 | model |
+| verdict_zero_low, _high | zeros read as ones at the slicer's flip | at most 1e-4 | 0 / 0 | 0 / 0 | 0 / 0 | 3.33e-05 / 0 | model, noise estimate |
+| sens_stretch | sensitivity (dBm), stretch | at most -65 | -70.15 | -70.62 | -65.67 | -74.47 | model, noise estimate |
+| bw_stretch | carrier-offset range with a BER below 1e-3 at -55 dBm (MHz), stretch | at most 15 | *22* | *21* | *20* | *29.25* | model, noise estimate |
 | threshold | lowest decision threshold of 30 samples (mV) | at least 10.1 | 19.06 | 15.14 | 23.86 | 20.75 | drawn blocks extracted |
 | threshold_mean | mean threshold (mV) | 20 to 40 | 31.26 | 26.73 | 35.44 | 30.44 | drawn blocks extracted |
 | threshold_spread | sigma over mean | at most 0.25 | 0.1306 | 0.1502 | 0.1146 | 0.1311 | drawn blocks extracted |
@@ -130,7 +130,7 @@ S11 fails with the tank at its park. With the LNA on and the DAC at the highest 
 | presc_f_high, presc_f_low | division by 16 past 10% above the highest / below the lowest bank frequency, at the smallest tuning swing (MHz) | at least 0 | 900 / 600 | 300 / 900 | 300 / 600 | 900 / 300 | schematic |
 | presc_amplitude | smallest swing divided at the top of the range, over the smallest tuning swing | at most 0.5 | 0.1141 | 0.2688 | 0.3109 | 0.2547 | schematic |
 | presc_current, presc_off | prescaler's supply current running (uA) / with TUNE low (nA) | at most 500 uA / 1 uA | 287.1 / 0.32 | 195.9 / under 0.01 | 201.6 / 3.4 | 392 / 0.18 | schematic |
-| tune_fdiv | FDIV times 16 against the running tank's frequency, tuning mode at bank code 7 (%) | -0.1 to 0.1 | 5.5e-05 | | | | drawn blocks extracted |
+| tune_fdiv | FDIV times 16 against the running tank's frequency, tuning mode at bank code 7 (%) | -0.1 to 0.1 | 5.5e-05 |  |  |  | drawn blocks extracted |
 | search_bench, search_reset, cal_reset | failed checks of the search bench (14 cases), unknown outputs of srx_search and srx_cal after reset | 0 | 0 / 0 / 0 | | | | model (Verilator), Icarus |
 | flow_drc, flow_antenna | routed DRC and antenna violations of srx_cal (srx_tune and srx_search) | 0 | 0 / 0 | | | | OpenROAD flow |
 | setup, hold | worst slack at the slow and fast Liberty corners, 5% derate (ns) | at least 0 | slow 1.28 / 0.74, fast 3.83 / 0.23 | | | | OpenROAD flow |
@@ -143,7 +143,7 @@ S11 fails with the tank at its park. With the LNA on and the DAC at the highest 
 
 ### Schematic and extracted views
 
-The rows that the drawn blocks move, with every block as its schematic beside the extracted figure (schematic / extracted). The schematic view is `make views` run by hand at commit b220459, whose circuits are those of da1eb94, for the s11, bank and threshold benches at the four corners. The model and ook benches were not run in that view: at 10 to 28 CPU-minutes a corner on this machine they did not fit beside the CI run, so sens, bw, power, agree and the ook separation have no schematic figure. A -- in the extracted column marks a row that stopped at ff_cold in the CI run and so has no figure in its values file; the results table above gives its measured corners. The drawn blocks' schematics carry no wire loads. The specification states S11 on schematic transistors, so the schematic view's S11 is its own figure. Over the quench and the park it is +15.6 dB at worst (tt), and in the s11 bench's state -9.37 dB at worst (ss_hot). The s11_park line comes from `make views` at commit 6396773 with `VIEW_BENCHES` set to s11, s11_park, bank and threshold, beside the extracted run of the same commit (`signoff sim`).
+The rows that the drawn blocks move, with every block as its schematic beside the extracted figure (schematic / extracted). The schematic view is `make views` run by hand at commit 6396773 with `VIEW_BENCHES` set to s11, s11_park, bank and threshold, at the four corners, and the extracted view is the CI run of 01561b9; the circuits of the two commits are the same. The model and ook benches were not run in the schematic view: at 12 to 31 CPU-minutes a corner on this machine they did not fit beside the CI run, so sens, bw, power, agree and the ook separation have no schematic figure. The drawn blocks' schematics carry no wire loads. The specification states S11 on schematic transistors, so the schematic view's S11 is its own figure. Over the quench and the park it is +15.6 dB at worst (tt), and in the s11 bench's state -9.37 dB at worst (ss_hot).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -156,13 +156,13 @@ The rows that the drawn blocks move, with every block as its schematic beside th
 | threshold_mean | at least 20 and at most 40 | mV | -- / 31.26 | -- / 26.73 | -- / 35.44 | -- / 30.44 |
 | threshold_spread | at most 0.25 | sigma/mean | -- / 0.1306 | -- / 0.1502 | -- / 0.1146 | -- / 0.1311 |
 | decision_fall | at least -1 and at most 1 | mV | 0.0358 / 0.0666 | 0.0284 / 0.0605 | 0.0457 / 0.0781 | 0.0294 / 0.0605 |
-| sens | at most -60 | dBm | -- / -- | -- / -- | -- / -- | -- / -- |
+| sens | at most -60 | dBm | -- / -70.15 | -- / -70.62 | -- / -65.67 | -- / -74.47 |
 | sens_tt | at most -60 | dBm | -- / -70.15 |  |  |  |
-| bw | at most 30 | MHz | -- / -- | -- / -- | -- / -- | -- / -- |
+| bw | at most 30 | MHz | -- / 22 | -- / 21 | -- / 20 | -- / 29.25 |
 | power | at most 1.8 | mW | -- / 1.64 |  |  |  |
-| agree | at most 3 | dB | -- / -- | -- / -- | -- / -- | -- / -- |
-| agree_offset | at most 3 | dB | -- / -- |  |  | -- / -- |
-| ook separation |  | mV | -- / 125.5 | -- / 127.3 | -- / 102.2 |  |
+| agree | at most 3 | dB | -- / 0.1795 | -- / 0.2037 | -- / 0.6313 | -- / 0.02937 |
+| agree_offset | at most 3 | dB | -- / 0.6078 |  |  | -- / 0.9633 |
+| ook separation |  | mV | -- / 125.5 | -- / 127.3 | -- / 102.2 | -- / 153.9 |
 
 - s11: the drawn gate carries about 46 fF to VSS that the schematic leaves out, so C2 sits between the two views and both meet -8 dB in the s11 bench's state.
 - s11_park: each view parks at its own codes, 1.0 to 5.7 uS above critical extracted and 3.7 to 8.7 uS on the schematic, and the nearer the park is to critical the worse S11 is. The drawn LNA adds 4.5 fF from OUTP to its drain and 4.3 fF from drain to gate to the reverse path.
@@ -234,26 +234,26 @@ Both install the Python packages they need (numpy, pytest and matplotlib) from `
 | bench | kind | what it runs | CPU a corner | CPU in all |
 |---|---|---|---|---|
 | s11 | deck and post step | AC of the LNA loaded by the tank, 50 ohm port through Lg, 26 points | 0.7 s | about 3 s |
-| s11_park | command | the park of every bank code by bisection on AC sweeps of the loaded core in CAL mode, then S11 of each park in the band and of the quench, 0.5 MHz steps and 50 kHz for 3 MHz either side of each park | about 16 s | about 70 s |
+| s11_park | command | the park of every bank code by bisection on AC sweeps of the loaded core in CAL mode, then S11 of each park in the band and of the quench, 0.5 MHz steps and 50 kHz for 3 MHz either side of each park | 14 to 81 s | 141 s |
 | bank | deck and post step | 16 AC sweeps of the tank with the LNA, buffer and prescaler as loads, DAC at code 16 | 3.3 s | about 13 s |
 | dnl | deck and post step | one DC sweep of the 32 codes with the running pair as load, one mismatch sample a run, 30 samples | 1 s a sample | about 2 minutes |
 | dnl_core | deck and post step | the same on the drawn core alone, rc extracted, and a nominal run at tt | 2.7 s a sample | about 6 minutes |
-| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer up to 300 mV of tank | about 350 s for 31 runs | 1,400 s |
-| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 677 to 779 s | 2,192 s at three corners (ff_cold stopped) |
-| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt and ff_cold also the two offset transients of 306 ns | 1,312 to 1,681 s | 4,381 s at three corners (ff_cold stopped) |
-| model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 671 to 693 s | 2,049 s at three corners (ff_cold stopped) |
-| tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 354 to 469 s | 1,630 s |
-| presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 418 to 469 s | 1,764 s |
-| tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 85 s | 85 s |
+| threshold | command | operating point and slicer bisection a sample, 30 samples; the nominal run adds the falling detector and the detector's transfer up to 300 mV of tank | about 350 s for 31 runs | 1,407 s |
+| quiet | command | the model's tank, compression and quench tables and the search, then two kicked runs of 1.08 us at 20 ps on the loaded core | 773 to 884 s | 3,331 s |
+| ook | command | the model's parameters and search, then 1.81 us of the whole front end at 12.5 ps and the noiseless model on the same pattern; at tt and ff_cold also the two offset transients of 306 ns | 1,444 to 1,887 s | 6,749 s |
+| model | command | the model's parameters and search, the BER searches of sens, the threshold cases, bandwidth and the gain budget, the slicer's search at 3 sigma either way with its sensitivity and gain budget, and at 1 and 3 Mb/s a quench run at the mode's QCLK and a short BER bracket | 712 to 797 s | 3,018 s |
+| tune | command | AC of every bank code near critical, three running-tank runs of the loaded core with the prescaler, then srx_cal on the model for 101 channels | 345 to 463 s | 1,590 s |
+| presc | command | the bank's AC for the corner's range, then srx_presc alone from 275 ohm a side: outward from both ends of the range at the smallest tuning swing, the smallest swing at the top, TUNE low | 415 to 464 s | 1,763 s |
+| tune_osc | command, tt only | AC of bank code 7 near critical, then 200 ns of the loaded core running two codes past its lowest running code with the prescaler, 10 ps steps | 89 s | 89 s |
 | lna_ac | deck (srx_lna.toml) | 0.8 s | about 3 s |
 | balance | deck (srx_dsc.toml) | 0.7 s | about 3 s |
 | transfer | deck (srx_ed.toml) | 1.2 s | about 5 s |
 | slicer_trip | deck (srx_slicer.toml) | 29 s | about 2 minutes |
-| search | command, no corners |  | 20 s |
-| flow | command, no corners |  | 728 s |
-| faults | | the LNA capacitor doubled (s11 at every corner), the long count window (tune at every corner), the search that keeps a bit, the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), the open source (LVS), and each drawn block's slip on its own row | | 1,574 s by the command benches' reports, and the decks |
+| search | command, no corners |  | 32 s |
+| flow | command, no corners |  | 708 s |
+| faults | | the LNA capacitor doubled (s11 at every corner), the long count window (tune at every corner), the search that keeps a bit, the short DAC bit with a redrawn and re-extracted core (dnl at every corner, and dnl_core_nominal), the open source (LVS), and each drawn block's slip on its own row | | 1,568 s by the command benches' reports, and the decks |
 
-The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of da1eb94 on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one ngspice run of the same deck at tt from that run's folders. `.ci/run` took 3,313 s of wall time and stopped at srx.toml's FAIL before it printed its own CPU times, so the total here is the benches' own reports. The command benches that finished took 237.5 CPU-minutes in all, and those that the faults reran 26 more, without ook, quiet and model at ff_cold, which stopped early; with them the run would come to about 320 CPU-minutes with the faults, the decks, pytest, layout, extraction, DRC and LVS. The longest bench is ook, 1,681 CPU-seconds at tt and 73 CPU-minutes over three corners. This machine is much slower than the 2.6 GHz Xeon of the earlier CI runs: tune_osc, whose circuit barely changed, took 16 CPU-seconds in the CI run of 6f54446 there and 85 here, and 66 alone at tt, so the same benches cost about four to five times as much. The drawn blocks add their units and dummies to every transient of the whole front end (about 211 MOS became 255), and the unit-form slicer alone made a cut of the ook pattern 19% slower. The run therefore exceeds the 180 CPU-minutes allowed, and the ook bench the 30 allowed for one bench, on this machine; `signoff/pending` lists both with these figures.
+The command times are each bench's own report (`cpu_s`, the bench's process and the simulators it ran) in the CI run of 01561b9 on this machine (Intel Xeon Processor at 2.0 GHz, eight cores, which the benches shared). The deck times are those of one ngspice run of the same deck at tt from the folders of the CI run of da1eb94, whose decks are the same. `.ci/run` took 3,868 s of wall time and 363.8 CPU-minutes in all (21,829 s of user and system time of every process it waited for, by `time -v`), with pip, pytest, layout, extraction, DRC, LVS, the decks and the faults. The command benches took 313.8 CPU-minutes and those that the faults reran 26.1 more. The longest bench is ook, 112.5 CPU-minutes over the four corners and 31.5 at ff_cold alone, so the two-core bound (sum/2 + longest/2) is 238 minutes. This machine is much slower than the 2.6 GHz Xeon of the earlier CI runs: tune_osc, whose circuit barely changed, took 16 CPU-seconds in the CI run of 6f54446 there and 89 here, so the same benches cost about four to five times as much. The drawn blocks add their units and dummies to every transient of the whole front end (about 211 MOS became 255), and the unit-form slicer alone made a cut of the ook pattern 19% slower. The run therefore exceeds the 180 CPU-minutes allowed, the ook bench the 30 allowed for one bench, and one corner of ook alone the same 30, on this machine; `signoff/pending` lists them with these figures.
 
 The command benches quiet, ook and model each measure the model's parameters and run the search, because benches share no results. The quiet bench measures only the tank, compression and quench tables, which CAL-mode trials read. The bank code is the one whose resonance, with the pair at DAC code 16, lies nearest 2.42 GHz. A kick is a 2 uA, 1 ns differential current pulse into the tank in CAL mode, and a code is quiet when the tank amplitude in the 50 ns from 1 us after the kick stays under 100 mV. The amplitude is half the peak-to-peak differential voltage in that window, because the LNA's current in one coil half puts about 0.9 mV of DC across the tank. The quiet bench kicks the loaded core (core, coil, LNA, buffer, detector and bias, without the phase logic, the quench generator and the slicer, which CAL mode holds still) at the found code and the next, at 20 ps. The OOK run uses the whole front end with trapezoidal integration at 12.5 ps, with the carrier pre-warped to atan(pi f h)/(pi h) so that the discrete tank sees it at its own frequency. At tt, with the same bits, power and delays, the ones' separations were 115.3 to 117.2 mV at 12.5 ps (CI run of 24279fc) against 115.9 to 116.3 mV at 10 ps (CI run of 57b2f01), and 8 ps against 5 ps moved them by -0.16 to +0.14 dB. QCLK first rises 5 ns in, because the operating point is already the quench. The model bench counts BER in chunks of fresh seeds until 100 errors or 100,000 bits at both ends of the final bracket.
 

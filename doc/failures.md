@@ -308,4 +308,4 @@ Three attempts on the schematic, each run through the s11_park bench at the four
 - A second cascode below the first, its gate at 0.8 LEN from an rppd divider with 1 pF, cut Y12 Y21 by 11 to 12 times but cost 1.7 to 1.9 dB of gain and 14% of the LNA's current. Worst S11 +0.44 dB at tt (park 1.4 uS), -11.06 at ss_cold, -8.58 at ss_hot and -8.78 at ff_cold.
 - A 2.3 fF MIM from OUTN to the input gate neutralises the gate-drain path, leaving Y12 about -6.5 + j0.4 uS at tt. Worst S11 -5.77 dB at tt, +1.02 at ss_cold, +26.0 at ss_hot (park 0.22 uS) and -0.10 at ff_cold.
 
-The neutralising MIM added to the second cascode made it worse (+2.4 to +32.8 dB), because the second cascode had already taken most of the path that the MIM cancels. None meets the row, and the analysis shows that none can while the park may fall arbitrarily close to critical, so the LNA is unchanged. The row s11_park stays in `signoff/pending` as unmet.
+The neutralising MIM added to the second cascode made it worse (+2.4 to +32.8 dB), because the second cascode had already taken most of the path that the MIM cancels. None meets the row, and the analysis shows that none can while the park may fall arbitrarily close to critical, so the LNA is unchanged. The row s11_park stays in `signoff/pending` as unmet, and each attempt's change and runs are recorded in `doc/attempts/`.
