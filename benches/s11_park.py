@@ -32,19 +32,10 @@ def band_points(start, stop, step):
 def parked_codes(bench):
     """{bank: (code, resonance Hz, net conductance S)} for the highest DAC code of each bank code whose net tank
     conductance in CAL mode is still positive. A bank code that stays below critical at the top code parks there."""
-    table = {}
-
-    def measure_codes(codes):
-        found = tune.measure_ac(bench, f"park_ac_step{len(table)}", sorted(codes.items()))
-        table.update(found)
-        return {bank: found[bank, code][1] for bank, code in codes.items()}
-
-    codes = tune.bisect_critical(measure_codes, range(params.BANKS))
+    codes, table = tune.critical_table(bench, "park")
     parks = {}
     for bank, code in codes.items():
         code = critical.TOP if code is None else code
-        if (bank, code) not in table:
-            table.update(tune.measure_ac(bench, f"park_ac_top{bank}", [(bank, code)]))
         frequency, conductance, _ = table[bank, code]
         parks[bank] = (code, frequency, conductance)
     return parks
@@ -132,11 +123,9 @@ def main():
     swept = states(parks, banks)
     sweeps = sweeps_of(parks, swept)
     bench.run("s11_park", s11_deck(sweeps, bench.vdd))
-    park_names = [sweep[0] for sweep in sweeps if sweep[3]]
-    quench_names = [sweep[0] for sweep in sweeps if not sweep[3]]
-    park = worst_s11(bench.folder, park_names)
-    quench = worst_s11(bench.folder, quench_names)
-    bank = int(park[2].split("_b")[1].split("_")[0])
+    park = worst_s11(bench.folder, [sweep[0] for sweep in sweeps if sweep[3]])
+    quench = worst_s11(bench.folder, [sweep[0] for sweep in sweeps if not sweep[3]])
+    bank = {sweep[0]: sweep[1] for sweep in sweeps}[park[2]]
 
     print(f"s11_max_db = {max(park[0], quench[0]):.4f}")
     print(f"s11_park_db = {park[0]:.4f}")

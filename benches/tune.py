@@ -110,6 +110,21 @@ def bisect_critical(measure_codes, banks):
     return {bank: code if code < critical.TOP else None for bank, code in low.items()}
 
 
+def critical_table(bench, prefix):
+    """bisect_critical of every bank code on AC runs of the loaded core named PREFIX_ac_stepN, and every
+    {(bank, code): (resonance Hz, net conductance S, capacitance F)} measured on the way."""
+    table = {}
+    steps = []
+
+    def measure_codes(codes):
+        found = measure_ac(bench, f"{prefix}_ac_step{len(steps)}", sorted(codes.items()))
+        steps.append(len(found))
+        table.update(found)
+        return {bank: found[bank, code][1] for bank, code in codes.items()}
+
+    return bisect_critical(measure_codes, range(BANKS)), table
+
+
 def start_time(conductance, capacitance):
     """Time for a tank of this net conductance (S, negative) to grow from its thermal noise to PRESCALER_V, or
     infinity where it does not grow."""
@@ -137,16 +152,7 @@ def small_signal(bench, log=print):
     """For every bank code: the parked code (the highest whose net conductance is positive) and its resonance,
     the lowest code that starts in time, its start time, and the resonance and conductance of the code counted
     at. A bank code that no code tunes gets None."""
-    table = {}
-    steps = []
-
-    def measure_codes(codes):
-        found = measure_ac(bench, f"tune_ac_step{len(steps)}", sorted(codes.items()))
-        steps.append(len(found))
-        table.update(found)
-        return {bank: found[bank, code][1] for bank, code in codes.items()}
-
-    critical_codes = bisect_critical(measure_codes, range(BANKS))
+    critical_codes, table = critical_table(bench, "tune")
     wanted = sorted({(bank, code) for bank, parked in critical_codes.items() if parked is not None
                      for code in range(parked + 1, min(parked + 3 + CODES_ABOVE, TOP + 1))} - set(table))
     table.update(measure_ac(bench, "tune_ac_past", wanted))
